@@ -1,0 +1,71 @@
+# make sample   the CI sample: INVx1 and XNOR2xp5 at four corners
+# make lib      the whole R library at nine corners
+# make test     the unit tests
+# RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
+
+FLAVOUR ?= R
+VENV ?= build/venv
+PYTHON ?= $(VENV)/bin/python
+UVDROP ?= $(VENV)/bin/uvdrop
+RUN ?=
+
+SAMPLE_CELLS := INVx1 XNOR2xp5
+SAMPLE_CORNERS := tt_700mv_25c tt_630mv_25c ss_560mv_100c ff_770mv_0c
+LIB_CELLS := INVx1 INVx2 INVx4 INVx8 BUFx4f AOI221xp5 XNOR2xp5 MAJx2 FAx1
+LIB_CORNERS := tt_700mv_25c tt_665mv_25c tt_630mv_25c ss_630mv_100c ss_595mv_100c ss_560mv_100c ff_770mv_0c ff_735mv_0c ff_700mv_0c
+
+SAMPLE_FRAGMENT := build/cells/R/tt_630mv_25c/INVx1.lib
+SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
+
+KIT_STAMP := build/kit/$(FLAVOUR)/stamp
+CHARACTERISE_SOURCES := $(wildcard uvdrop/*.py) $(wildcard decks/*.sp) cells.toml
+LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py
+
+# the set of jobs: the sample unless the goal is lib
+ifneq ($(filter lib,$(MAKECMDGOALS)),)
+JOB_SET := lib
+JOB_CELLS := $(LIB_CELLS)
+JOB_CORNERS := $(LIB_CORNERS)
+LIB_ROOT := build/lib
+else
+JOB_SET := sample
+JOB_CELLS := $(SAMPLE_CELLS)
+JOB_CORNERS := $(SAMPLE_CORNERS)
+LIB_ROOT := build/sample/lib
+endif
+JOBS_MK := build/make/$(JOB_SET).mk
+
+.PHONY: all sample lib test venv samples clean-run
+.DELETE_ON_ERROR:
+
+all: sample
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+$(KIT_STAMP): cells.toml uvdrop/kit.py uvdrop/cells.py uvdrop/corners.py | $(VENV)/stamp
+	$(UVDROP) kit --flavour $(FLAVOUR)
+	touch $@
+
+$(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
+	$(UVDROP) jobs --flavour $(FLAVOUR) $(addprefix --cell ,$(JOB_CELLS)) $(addprefix --corner ,$(JOB_CORNERS)) --out $@ --library-root $(LIB_ROOT)
+
+ifeq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
+include $(JOBS_MK)
+endif
+
+sample lib: $(LIBRARIES)
+
+samples: $(SAMPLE_FRAGMENT)
+	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)
+
+test: $(VENV)/stamp
+	$(PYTHON) -m pytest -q
+
+clean-run:
+	rm -rf build/run

@@ -1,0 +1,6 @@
+* uvdrop leakage run: control lines of one static input state, placed in the pins deck
+destroy all
+{source_alters}
+op
+let {name} = -i(vdd) * {vdd}
+print {name}

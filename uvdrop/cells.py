@@ -1,0 +1,112 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import CORNERS
+from .errors import UvdropError
+from .function import Expression
+
+SUPPLY_PINS = ("VDD", "VSS")
+
+
+@dataclass
+class Cell:
+    name: str
+    full_name: str
+    kit_liberty: str
+    pins: list
+    area: float
+    functions: dict = field(default_factory=dict)
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins if pin in self.functions]
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin not in SUPPLY_PINS and pin not in self.functions]
+
+    def output_values(self, inputs):
+        return {pin: expression.evaluate(inputs) for pin, expression in self.functions.items()}
+
+
+@dataclass(frozen=True)
+class Omission:
+    cell: str
+    corner: str
+    arc: str
+    error: str
+    run: str
+
+    def covers(self, cell, corner, arc="*"):
+        return (
+            self.cell in ("*", cell)
+            and self.corner in ("*", corner)
+            and (self.arc == "*" or self.arc == arc)
+        )
+
+
+class Catalogue:
+    def __init__(self, path="cells.toml"):
+        self.path = Path(path)
+        try:
+            data = tomllib.loads(self.path.read_text())
+        except FileNotFoundError:
+            raise UvdropError(f"cell catalogue {self.path} not found") from None
+        except tomllib.TOMLDecodeError as error:
+            raise UvdropError(f"cell catalogue {self.path}: {error}") from None
+        self.suffix = data.get("suffix", "")
+        self.cells = {}
+        for name, entry in data.get("cells", {}).items():
+            self.cells[name] = self._cell(name, entry)
+        self.omissions = [self._omission(key, entry) for key, entry in data.get("omit", {}).items()]
+
+    def _cell(self, name, entry):
+        try:
+            functions = {pin: Expression(text) for pin, text in entry["functions"].items()}
+            cell = Cell(
+                name=name,
+                full_name=name + self.suffix,
+                kit_liberty=entry["kit_liberty"],
+                pins=list(entry["pins"]),
+                area=float(entry["area"]),
+                functions=functions,
+            )
+        except KeyError as missing:
+            raise UvdropError(f"{self.path}: cell {name} has no {missing}") from None
+        except UvdropError as error:
+            raise UvdropError(f"{self.path}: cell {name}: {error}") from None
+        known = set(cell.pins)
+        for pin, expression in functions.items():
+            unknown = [name for name in expression.inputs if name not in known]
+            if pin not in known or unknown:
+                raise UvdropError(f"{self.path}: cell {name}: function of {pin} names pins not on the cell")
+        return cell
+
+    def _omission(self, key, entry):
+        parts = key.split("/")
+        if len(parts) not in (2, 3) or not isinstance(entry, dict):
+            raise UvdropError(f"{self.path}: omit key '{key}' is not CELL/CORNER or CELL/CORNER/ARC")
+        cell, corner = parts[0], parts[1]
+        arc = parts[2] if len(parts) == 3 else "*"
+        if cell != "*" and cell not in self.cells:
+            raise UvdropError(f"{self.path}: omit names unknown cell '{cell}'")
+        if corner != "*" and corner not in CORNERS:
+            raise UvdropError(f"{self.path}: omit names unknown corner '{corner}'")
+        for required in ("error", "run"):
+            if not str(entry.get(required, "")).strip():
+                raise UvdropError(f"{self.path}: omit '{key}' has no {required}")
+        return Omission(cell, corner, arc, entry["error"], entry["run"])
+
+    def cell(self, name):
+        base = name[: -len(self.suffix)] if self.suffix and name.endswith(self.suffix) else name
+        try:
+            return self.cells[base]
+        except KeyError:
+            raise UvdropError(f"unknown cell '{name}' (not in {self.path})") from None
+
+    def omitted(self, cell, corner, arc="*"):
+        return any(omission.covers(cell, corner, arc) for omission in self.omissions)
+
+    def written_cells(self, corner):
+        return [cell for name, cell in self.cells.items() if not self.omitted(name, corner)]

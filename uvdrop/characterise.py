@@ -1,0 +1,287 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import LinearNDInterpolator
+
+from . import kit, spice
+from .arcs import find_arc
+from .errors import UnresolvedPoint, UvdropError
+from .grid import Refinement
+from .measure import Unresolved, edge, read_waveform
+
+RAMP_START_PS = 10.0
+FIRST_TAIL_PS = 500.0
+FIRST_STEP_PS = 0.25
+STEPS_PER_EDGE = 10.0
+MIN_STEP_PS = 0.05
+MAX_STEP_PS = 5.0
+RETRIES = 3
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def spice_number(value, unit=""):
+    return f"{value:.6g}{unit}"
+
+
+class ArcSimulator:
+    """Runs the points of one arc, both input edges, with windows scaled from known points."""
+
+    def __init__(self, description, cell, arc, run, cache):
+        self.description = description
+        self.cell = cell
+        self.arc = arc
+        self.run = run
+        self.cache = cache
+        self.vdd = description["vdd"]
+        self.known = {"rise": {}, "fall": {}}
+        self.decks = {edge_name: self._deck(edge_name == "rise") for edge_name in ("rise", "fall")}
+        entry = description["cells"][cell.name]
+        self.files = [description["models"], description["osdi"], entry["netlist"]]
+        self.points_run = 0
+        self.points_cached = 0
+
+    def _levels(self, input_rises):
+        return (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
+
+    def _deck(self, input_rises):
+        cell, arc, vdd = self.cell, self.arc, self.vdd
+        entry = self.description["cells"][cell.name]
+        start, end = self._levels(input_rises)
+        side = [f"v{pin.lower()} {pin} 0 {vdd if value else 0}" for pin, value in arc.state]
+        loads = [f"cload_{pin.lower()} {pin} 0 1f" for pin in cell.outputs]
+        initial = cell.output_values(arc.inputs(0 if input_rises else 1))
+        nodesets = [f".nodeset v({pin})={vdd if initial[pin] else 0}" for pin in cell.outputs]
+        return spice.render(
+            "arc.sp",
+            cell=cell.full_name,
+            arc=arc.name,
+            input_edge="rising" if input_rises else "falling",
+            corner=self.description["corner"],
+            models=self.description["models"],
+            netlist=str(Path(entry["netlist"]).resolve()),
+            temp=spice_number(self.description["temp"]),
+            options=spice.options(vdd),
+            vdd=spice_number(vdd),
+            related=arc.related,
+            start=spice_number(start),
+            end=spice_number(end),
+            side_sources="\n".join(side) or "* no side inputs",
+            ports=" ".join(cell.pins),
+            full_name=cell.full_name,
+            loads="\n".join(loads),
+            nodesets="\n".join(nodesets),
+            osdi=self.description["osdi"],
+            points="{points}",
+        )
+
+    def _point_block(self, input_rises, slew, load, stop, step, waveform):
+        start, end = self._levels(input_rises)
+        ramp = slew / 0.8
+        return spice.render(
+            "arc_point.sp",
+            start=spice_number(start),
+            end=spice_number(end),
+            ramp_start=spice_number(RAMP_START_PS, "p"),
+            ramp_end=spice_number(RAMP_START_PS + ramp, "p"),
+            load_alters="\n".join(f"alter cload_{pin.lower()} {spice_number(load, 'f')}" for pin in self.cell.outputs),
+            step=spice_number(step, "p"),
+            stop=spice_number(stop, "p"),
+            waveform=waveform,
+            output=self.arc.output,
+        )
+
+    def _estimate(self, output_edge, points):
+        """Expected delay and slew from the points already run, or None before any."""
+        known = self.known[output_edge]
+        if len(known) < 4:
+            return {point: None for point in points}
+        keys = list(known)
+        coordinates = np.array([[math.log(s), math.log(l)] for s, l in keys])
+        values = np.array([[known[key]["delay"], known[key]["slew"]] for key in keys])
+        try:
+            interpolator = LinearNDInterpolator(coordinates, values)
+        except Exception:
+            return {point: None for point in points}
+        estimates = {}
+        for point in points:
+            guess = np.ravel(interpolator(math.log(point[0]), math.log(point[1])))
+            if np.any(np.isnan(guess)):
+                nearest = min(keys, key=lambda key: abs(math.log(key[0] / point[0])) + abs(math.log(key[1] / point[1])))
+                guess = values[keys.index(nearest)]
+            estimates[point] = (float(guess[0]), float(guess[1]))
+        return estimates
+
+    def _window(self, slew, estimate):
+        """Stop time and largest step in ps for one point."""
+        ramp = slew / 0.8
+        middle = RAMP_START_PS + ramp / 2
+        if estimate is None:
+            return middle + FIRST_TAIL_PS + ramp / 2, FIRST_STEP_PS
+        delay, expected_slew = estimate
+        tail = 1.5 * max(delay, 0.0) + 3 * max(expected_slew, 1.0) + 30.0
+        stop = max(middle + tail, RAMP_START_PS + ramp + 20.0)
+        step = min(max(min(ramp, expected_slew) / STEPS_PER_EDGE, MIN_STEP_PS), MAX_STEP_PS)
+        return stop, step
+
+    def simulate(self, points):
+        """Both edges of every point: {(slew, load): {table: ps, 'ecsm_rise': [...], ...}}."""
+        if len(self.known["rise"]) < 4 and len(points) > 4:
+            # the extreme points first, so that every other window is scaled from them
+            slews = [point[0] for point in points]
+            loads = [point[1] for point in points]
+            extremes = list(dict.fromkeys((slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))))
+            first = self.simulate(extremes)
+            rest = self.simulate([point for point in points if point not in first])
+            return {**first, **rest}
+        results = {point: {} for point in points}
+        for input_rises in (True, False):
+            output_rises = self.arc.output_rises(input_rises)
+            output_edge = "rise" if output_rises else "fall"
+            estimates = self._estimate(output_edge, points)
+            windows = {point: self._window(point[0], estimates[point]) for point in points}
+            pending = list(points)
+            reasons = {}
+            for attempt in range(RETRIES + 1):
+                measured = self._run_batch(input_rises, output_rises, pending, windows)
+                still = []
+                for point in pending:
+                    outcome = measured[point]
+                    if isinstance(outcome, str):
+                        reasons[point] = outcome
+                        still.append(point)
+                        stop, step = windows[point]
+                        middle = RAMP_START_PS + point[0] / 0.8 / 2
+                        windows[point] = (middle + 2 * (stop - middle), step)
+                    else:
+                        self.known[output_edge][point] = outcome
+                        results[point][output_edge] = outcome
+                pending = still
+                if not pending:
+                    break
+            if pending:
+                point = pending[0]
+                raise UnresolvedPoint(
+                    f"{self.cell.name} arc {self.arc.name} at {self.description['corner']}: point slew "
+                    f"{point[0]:g} ps, load {point[1]:g} fF, input {'rising' if input_rises else 'falling'} "
+                    f"did not resolve after {RETRIES} doublings of the window: {reasons[point]}"
+                )
+        tables = {}
+        for point, edges in results.items():
+            rise, fall = edges["rise"], edges["fall"]
+            tables[point] = {
+                "cell_rise": rise["delay"],
+                "rise_transition": rise["slew"],
+                "cell_fall": fall["delay"],
+                "fall_transition": fall["slew"],
+                "ecsm_rise": rise["ecsm"],
+                "ecsm_fall": fall["ecsm"],
+            }
+        return tables
+
+    def _run_batch(self, input_rises, output_rises, points, windows):
+        header = self.decks["rise" if input_rises else "fall"]
+        outcomes = {}
+        blocks = []
+        for point in points:
+            stop, step = windows[point]
+            canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform")
+            key = self.cache.key(header.replace("{points}", canonical), self.files)
+            cached = self.cache.get(key)
+            if cached is not None:
+                self.points_cached += 1
+                outcomes[point] = cached
+                continue
+            waveform = f"p{len(blocks)}.txt"
+            blocks.append((point, key, waveform, self._point_block(input_rises, point[0], point[1], stop, step, waveform)))
+        if not blocks:
+            return outcomes
+        for _, _, waveform, _ in blocks:
+            self.run.path(waveform).unlink(missing_ok=True)
+        deck = header.replace("{points}", "\n".join(block for _, _, _, block in blocks))
+        returncode, errors, _ = self.run.simulate(deck, "input_rise" if input_rises else "input_fall")
+        self.points_run += len(blocks)
+        for point, key, waveform, _ in blocks:
+            try:
+                if not self.run.path(waveform).exists():
+                    said = "; ".join(errors[:2]) or "no error line"
+                    raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said})")
+                time, voltage = read_waveform(self.run.path(waveform))
+                middle = (RAMP_START_PS + point[0] / 0.8 / 2) * 1e-12
+                found = edge(time, voltage, self.vdd, output_rises, middle)
+                result = {
+                    "delay": found["delay"] * 1e12,
+                    "slew": found["slew"] * 1e12,
+                    "ecsm": [value * 1e12 for value in found["ecsm"]],
+                    "stop": windows[point][0],
+                    "step": windows[point][1],
+                }
+                self.cache.put(key, result)
+                outcomes[point] = result
+            except Unresolved as problem:
+                outcomes[point] = str(problem)
+            self.run.path(waveform).unlink(missing_ok=True)
+        return outcomes
+
+
+def characterise_arc(catalogue, flavour, corner_name, cell_name, arc_name, out_root="build/arcs", kit_root="build/kit"):
+    description = kit.corner_description(flavour, corner_name, kit_root)
+    cell = catalogue.cell(cell_name)
+    if cell.name not in description["cells"]:
+        raise UvdropError(f"cell {cell.name} is not in the corner description; run 'uvdrop kit' again")
+    arc = find_arc(cell, arc_name)
+    index = description["cells"][cell.name]["index"][arc.output]
+
+    started_cpu = spice.process_seconds()
+    started_wall = spice.wall_clock()
+    run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}")
+    cache = spice.Cache()
+    simulator = ArcSimulator(description, cell, arc, run, cache)
+    refinement = Refinement(index["slew"], index["load"], simulator.simulate, TABLES)
+    try:
+        refinement.run()
+    except UvdropError as error:
+        raise UvdropError(f"{cell.name} arc {arc.name} at {corner_name}: {error}") from None
+
+    slews, loads = refinement.slews, refinement.loads
+    output_rises = {"ecsm_rise": True, "ecsm_fall": False}
+    data = {
+        "cell": cell.name,
+        "full_name": cell.full_name,
+        "arc": arc.name,
+        "corner": corner_name,
+        "flavour": flavour,
+        "related": arc.related,
+        "output": arc.output,
+        "state": [[pin, value] for pin, value in arc.state],
+        "sense": arc.sense,
+        "when": arc.when,
+        "sdf_cond": arc.sdf_cond,
+        "index_1": slews,
+        "index_2": loads,
+        "tables": {name: refinement.table(name) for name in TABLES},
+        "ecsm": {
+            name: refinement.table(name) for name in output_rises
+        },
+        "residuals": {
+            name: {
+                "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),
+                "worst_pct": max((abs(100 * entry["error"] / entry["simulated"]) for entry in entries if entry["simulated"]), default=0.0),
+                "centres": len(entries),
+            }
+            for name, entries in refinement.residuals.items()
+        },
+        "passes": refinement.passes,
+        "points": len(refinement.values),
+        "simulated_points": simulator.points_run,
+        "cached_points": simulator.points_cached,
+        "ngspice_processes": run.processes,
+        "cpu_seconds": spice.process_seconds() - started_cpu,
+        "ngspice_cpu_seconds": run.ngspice_seconds,
+        "wall_seconds": spice.wall_clock() - started_wall,
+    }
+    path = Path(out_root) / flavour / corner_name / cell.name / f"{arc.name}.json"
+    kit.write_json(path, data)
+    run.clean()
+    return path, data

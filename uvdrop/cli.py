@@ -1,0 +1,151 @@
+import argparse
+import sys
+from .errors import UvdropError
+
+
+def _catalogue(args):
+    from .cells import Catalogue
+
+    return Catalogue(args.catalogue)
+
+
+def _corners(names):
+    from .corners import CORNERS, corner
+
+    return [corner(name) for name in names] if names else list(CORNERS.values())
+
+
+def command_kit(args):
+    from .kit import build_kit
+
+    build_kit(_catalogue(args), args.flavour, _corners(args.corner), args.out)
+
+
+def command_arcs(args):
+    from .arcs import cell_arcs, timing_groups
+
+    catalogue = _catalogue(args)
+    cells = [catalogue.cell(name) for name in args.cell] if args.cell else list(catalogue.cells.values())
+    for cell in cells:
+        for arc in cell_arcs(cell):
+            print(f"{cell.name} {arc.name} {arc.sense} when={arc.when!r} sdf_cond={arc.sdf_cond!r}")
+        if args.groups:
+            for group in timing_groups(cell):
+                kind = f"when {group.when!r}" if group.conditional else f"unconditional over {len(group.arcs)} states"
+                print(f"  group {group.related} to {group.output} {group.sense} {kind}")
+
+
+def command_jobs(args):
+    from .make import write_jobs
+
+    write_jobs(_catalogue(args), args.flavour, args.cell, _corners(args.corner), args.out, args.library_root)
+
+
+def command_characterise(args):
+    from .characterise import characterise_arc
+
+    path, data = characterise_arc(_catalogue(args), args.flavour, args.corner, args.cell, args.arc)
+    print(
+        f"{data['cell']} {data['arc']} {data['corner']}: {data['points']} points on "
+        f"{len(data['index_1'])}x{len(data['index_2'])}, {data['simulated_points']} simulated, "
+        f"{data['cached_points']} from cache, {data['wall_seconds']:.1f} s"
+    )
+
+
+def command_pins(args):
+    from .pins import characterise_pins
+
+    characterise_pins(_catalogue(args), args.flavour, args.corner, args.cell)
+
+
+def command_liberty(args):
+    from .liberty import write_fragment
+
+    write_fragment(_catalogue(args), args.flavour, args.corner, args.cell)
+
+
+def command_merge(args):
+    from .liberty import merge
+
+    print(merge(_catalogue(args), args.flavour, args.corner, args.cell, args.out))
+
+
+def command_progress(args):
+    from .make import progress
+
+    print(progress(args.jobs, args.flavour, args.corner, args.cell, args.arc))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="uvdrop", description="ASAP7 characterisation at supply-droop corners")
+    parser.add_argument("--catalogue", default="cells.toml", help="cell catalogue (default cells.toml)")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    step = steps.add_parser("kit", help="convert the kit netlists and describe the corners")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", action="append", help="corner name (default: all nine)")
+    step.add_argument("--out", default="build/kit")
+    step.set_defaults(handler=command_kit)
+
+    step = steps.add_parser("arcs", help="list the arcs derived from each cell's function")
+    step.add_argument("--cell", action="append")
+    step.add_argument("--groups", action="store_true", help="also list the Liberty timing groups")
+    step.set_defaults(handler=command_arcs)
+
+    step = steps.add_parser("jobs", help="write the make rules of every arc and corner")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--cell", action="append", required=True)
+    step.add_argument("--corner", action="append", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("--library-root", required=True)
+    step.set_defaults(handler=command_jobs)
+
+    step = steps.add_parser("characterise", help="simulate and refine the tables of one arc")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--arc", required=True)
+    step.set_defaults(handler=command_characterise)
+
+    step = steps.add_parser("pins", help="measure pin capacitance and leakage of one cell")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.set_defaults(handler=command_pins)
+
+    step = steps.add_parser("liberty", help="write the Liberty fragment of one cell and corner")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.set_defaults(handler=command_liberty)
+
+    step = steps.add_parser("merge", help="merge the fragments of one corner into its library")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", action="append", help="cells to merge (default: the catalogue less its omissions)")
+    step.add_argument("--out", default="build/lib")
+    step.set_defaults(handler=command_merge)
+
+    step = steps.add_parser("progress", help="print one line of progress after an arc job")
+    step.add_argument("--jobs", required=True, help="file listing the arc results of the run")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--arc", required=True)
+    step.set_defaults(handler=command_progress)
+
+    args = parser.parse_args(argv)
+    try:
+        if isinstance(getattr(args, "corner", None), str):
+            from .corners import corner
+
+            corner(args.corner)
+        args.handler(args)
+    except UvdropError as error:
+        print(f"uvdrop {args.step}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

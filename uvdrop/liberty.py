@@ -1,0 +1,327 @@
+import hashlib
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .arcs import cell_arcs, timing_groups
+from .errors import UvdropError
+from .measure import ECSM_LEVELS, check_ecsm_identities
+
+GENERATOR = "uvdrop liberty"
+DELAY_TEMPLATE = "delay_template"
+ECSM_TEMPLATE = "ecsm_waveform_template"
+TABLE_DIGITS = 6
+ECSM_DIGITS = 4
+
+
+def number(value, digits=TABLE_DIGITS):
+    text = f"{value:.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def vector(values, digits=TABLE_DIGITS):
+    return ", ".join(number(value, digits) for value in values)
+
+
+def library_name(flavour, corner):
+    return f"asap7sc7p5t_{flavour}_{corner}"
+
+
+def header_lines(description):
+    header = description["header"]
+    vdd = description["vdd"]
+    temp = description["temp"]
+    condition = description["condition"]
+    load_scale, load_unit = header["capacitive_load_unit"]
+    lines = [
+        f"library ({library_name(description['flavour'], description['corner'])}) {{",
+        '  comment : "ngspice characterisation of the kit netlists";',
+        "  delay_model : table_lookup;",
+        f"  capacitive_load_unit ({number(load_scale)},{load_unit});",
+    ]
+    for name in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit"):
+        lines.append(f'  {name} : "{header[name]}";')
+    lines += [
+        f"  voltage_map (VDD, {number(vdd)});",
+        "  voltage_map (VSS, 0);",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_output_pin_cap : 0;",
+    ]
+    for name in (
+        "input_threshold_pct_fall",
+        "input_threshold_pct_rise",
+        "output_threshold_pct_fall",
+        "output_threshold_pct_rise",
+        "slew_derate_from_library",
+        "slew_lower_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise",
+        "slew_upper_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise",
+    ):
+        lines.append(f"  {name} : {number(header[name])};")
+    lines += [
+        f"  nom_process : {number(header['nom_process'])};",
+        f"  nom_temperature : {number(temp)};",
+        f"  nom_voltage : {number(vdd)};",
+        f"  operating_conditions ({condition}) {{",
+        f"    process : {number(header['nom_process'])};",
+        f"    temperature : {number(temp)};",
+        f"    voltage : {number(vdd)};",
+        "  }",
+        f"  default_operating_conditions : {condition};",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "  }",
+        f"  lu_table_template ({ECSM_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "    variable_3 : normalized_voltage;",
+        f'    index_3 ("{vector(ECSM_LEVELS)}");',
+        "  }",
+        "  input_voltage (default_VDD_VSS_input) {",
+        "    vil : 0;",
+        f"    vih : {number(vdd)};",
+        "    vimin : 0;",
+        f"    vimax : {number(vdd)};",
+        "  }",
+        "  output_voltage (default_VDD_VSS_output) {",
+        "    vol : 0;",
+        f"    voh : {number(vdd)};",
+        "    vomin : 0;",
+        f"    vomax : {number(vdd)};",
+        "  }",
+    ]
+    return lines
+
+
+def table_lines(name, slews, loads, values, indent, waveforms=None):
+    pad = " " * indent
+    lines = [
+        f"{pad}{name} ({DELAY_TEMPLATE}) {{",
+        f'{pad}  index_1 ("{vector(slews)}");',
+        f'{pad}  index_2 ("{vector(loads)}");',
+        f"{pad}  values ( \\",
+    ]
+    rows = [f'{pad}    "{vector(row)}"' for row in values]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{pad}  );")
+    if waveforms is not None:
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                lines += [
+                    f"{pad}  ecsm_waveform ({ECSM_TEMPLATE}) {{",
+                    f'{pad}    index_1 ("{number(slew)}");',
+                    f'{pad}    index_2 ("{number(load)}");',
+                    f'{pad}    values ("{vector(waveforms[i][j], ECSM_DIGITS)}");',
+                    f"{pad}  }}",
+                ]
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def check_arc_identities(data):
+    """Every point's ECSM waveform against its delay and slew, exactly as measured."""
+    problems = []
+    for output_rises, delay_name, slew_name, ecsm_name in (
+        (True, "cell_rise", "rise_transition", "ecsm_rise"),
+        (False, "cell_fall", "fall_transition", "ecsm_fall"),
+    ):
+        delays = data["tables"][delay_name]
+        slews = data["tables"][slew_name]
+        waveforms = data["ecsm"][ecsm_name]
+        for i, slew_index in enumerate(data["index_1"]):
+            for j, load_index in enumerate(data["index_2"]):
+                for problem in check_ecsm_identities(delays[i][j], slews[i][j], waveforms[i][j], output_rises):
+                    problems.append(f"{data['arc']} {ecsm_name} at slew {slew_index:g}, load {load_index:g}: {problem}")
+    return problems
+
+
+def combine_states(arcs_data):
+    """Per-point largest delay and, separately, largest slew over the side states of one pair."""
+    first = arcs_data[0]
+    for other in arcs_data[1:]:
+        if other["index_1"] != first["index_1"] or other["index_2"] != first["index_2"]:
+            raise UvdropError(
+                f"side states {first['arc']} and {other['arc']} of {first['cell']} were refined on different grids; "
+                "an unconditional group needs one shared grid"
+            )
+    tables = {}
+    for name in first["tables"]:
+        tables[name] = np.max([np.asarray(data["tables"][name]) for data in arcs_data], axis=0).tolist()
+    return first["index_1"], first["index_2"], tables
+
+
+def timing_lines(group, arcs_data, indent):
+    pad = " " * indent
+    lines = [
+        f"{pad}timing () {{",
+        f'{pad}  related_pin : "{group.related}";',
+        f"{pad}  timing_sense : {group.sense};",
+        f"{pad}  timing_type : combinational;",
+    ]
+    if group.conditional:
+        lines += [f'{pad}  when : "{group.when}";', f'{pad}  sdf_cond : "{group.sdf_cond}";']
+    data = [arcs_data[arc.name] for arc in group.arcs]
+    if group.single_state:
+        slews, loads, tables = data[0]["index_1"], data[0]["index_2"], data[0]["tables"]
+        ecsm = data[0]["ecsm"]
+    else:
+        # a worst-of-states group has no simulated waveform that matches both its delay and its slew
+        slews, loads, tables = combine_states(data)
+        ecsm = None
+    for name, waveform_name in (
+        ("cell_rise", None),
+        ("rise_transition", "ecsm_rise"),
+        ("cell_fall", None),
+        ("fall_transition", "ecsm_fall"),
+    ):
+        waveforms = ecsm[waveform_name] if ecsm is not None and waveform_name else None
+        lines += table_lines(name, slews, loads, tables[name], indent + 2, waveforms)
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def cell_lines(cell, description, pins, arcs_data):
+    entry = description["cells"][cell.name]
+    lines = [f"  cell ({cell.full_name}) {{", f"    area : {number(cell.area)};"]
+    for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        lines += [
+            f"    pg_pin ({supply}) {{",
+            f'      voltage_name : "{supply}";',
+            f"      pg_type : {kind};",
+            "    }",
+        ]
+    lines.append(f"    cell_leakage_power : {number(pins['leakage_mean_pw'])};")
+    for item in pins["leakage"]:
+        lines += [
+            "    leakage_power () {",
+            f'      when : "{item["when"]}";',
+            f"      value : {number(item['power_pw'])};",
+            "      related_pg_pin : VDD;",
+            "    }",
+        ]
+    for pin in cell.inputs:
+        capacitance = pins["capacitance_ff"][pin]
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            "      related_ground_pin : VSS;",
+            "      related_power_pin : VDD;",
+            f"      capacitance : {number(capacitance['capacitance'])};",
+            f"      rise_capacitance : {number(capacitance['rise'])};",
+            f"      fall_capacitance : {number(capacitance['fall'])};",
+            "      input_voltage : default_VDD_VSS_input;",
+            "    }",
+        ]
+    groups = timing_groups(cell)
+    for output in cell.outputs:
+        loads = [arcs_data[arc.name]["index_2"][-1] for group in groups if group.output == output for arc in group.arcs]
+        lines += [
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f'      function : "{cell.functions[output].liberty()}";',
+            "      related_ground_pin : VSS;",
+            "      related_power_pin : VDD;",
+            f"      max_capacitance : {number(min(loads) if loads else max(entry['index'][output]['load']))};",
+            "      output_voltage : default_VDD_VSS_output;",
+        ]
+        for group in groups:
+            if group.output == output:
+                lines += timing_lines(group, arcs_data, 6)
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
+    folder = Path(arcs_root) / flavour / corner / cell.name
+    paths = [folder / f"{arc.name}.json" for arc in cell_arcs(cell) if not catalogue.omitted(cell.name, corner, arc.name)]
+    return paths + [folder / "pins.json"]
+
+
+def inputs_digest(paths):
+    digest = hashlib.sha256()
+    for path in paths:
+        try:
+            digest.update(Path(path).read_bytes())
+        except FileNotFoundError:
+            raise UvdropError(f"missing characterisation result {path}") from None
+    return digest.hexdigest()
+
+
+def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells", arcs_root="build/arcs", kit_root="build/kit"):
+    description = kit.corner_description(flavour, corner, kit_root)
+    cell = catalogue.cell(cell_name)
+    paths = fragment_inputs(catalogue, flavour, corner, cell, arcs_root)
+    digest = inputs_digest(paths)
+    arcs_data = {}
+    for path in paths[:-1]:
+        data = kit.read_json(path, "arc result")
+        if data.get("corner") != corner or data.get("cell") != cell.name:
+            raise UvdropError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell.name} at {corner}")
+        arcs_data[data["arc"]] = data
+    pins = kit.read_json(paths[-1], "pin result")
+
+    problems = []
+    for data in arcs_data.values():
+        problems += check_arc_identities(data)
+    if problems:
+        raise UvdropError(f"{cell.name} at {corner}: ECSM identities fail:\n  " + "\n  ".join(problems[:10]))
+
+    command = f"uvdrop liberty --flavour {flavour} --corner {corner} --cell {cell.name}"
+    lines = [f"/* Generated by {GENERATOR} from ngspice runs of the kit netlist; do not edit. */", f"/* {command} */"]
+    lines += header_lines(description)
+    lines += cell_lines(cell, description, pins, arcs_data)
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+
+    path = Path(out_root) / flavour / corner / f"{cell.name}.lib"
+    kit.write_atomic(path, text)
+    kit.write_atomic(path.with_suffix(".inputs"), digest + "\n")
+    return path
+
+
+def cell_block(text, path):
+    """The cell group of a fragment: from its 'cell (' line to the line before the library's close."""
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.startswith("  cell (")]
+    if len(starts) != 1 or lines[-1] != "}":
+        raise UvdropError(f"fragment {path} does not hold exactly one cell group")
+    return lines[starts[0] : -1]
+
+
+def merge(catalogue, flavour, corner, names=None, out_root="build/lib", cells_root="build/cells", arcs_root="build/arcs", kit_root="build/kit"):
+    description = kit.corner_description(flavour, corner, kit_root)
+    cells = catalogue.written_cells(corner)
+    if names:
+        chosen = {catalogue.cell(name).name for name in names}
+        left_out = sorted(chosen - {cell.name for cell in cells})
+        if left_out:
+            raise UvdropError(f"cells {', '.join(left_out)} are omitted at {corner} in {catalogue.path}")
+        cells = [cell for cell in cells if cell.name in chosen]
+    if not cells:
+        raise UvdropError(f"no cell of {catalogue.path} is written at {corner}")
+    blocks = []
+    for cell in cells:
+        path = Path(cells_root) / flavour / corner / f"{cell.name}.lib"
+        if not path.exists():
+            raise UvdropError(f"missing fragment {path}; run 'make' to build it")
+        recorded = path.with_suffix(".inputs")
+        current = inputs_digest(fragment_inputs(catalogue, flavour, corner, cell, arcs_root))
+        if not recorded.exists() or recorded.read_text().strip() != current:
+            raise UvdropError(f"fragment {path} is out of date with its arc results; run 'make' to rebuild it")
+        blocks += cell_block(path.read_text(), path)
+    names = " ".join(cell.name for cell in cells)
+    lines = [
+        f"/* Generated by uvdrop merge from the fragments of {names}; do not edit. */",
+        f"/* uvdrop merge --flavour {flavour} --corner {corner} "
+        + " ".join(f"--cell {cell.name}" for cell in cells) + f" --out {out_root} */",
+    ]
+    lines += header_lines(description) + blocks + ["}"]
+    path = Path(out_root) / flavour / corner / f"{library_name(flavour, corner)}.lib"
+    kit.write_atomic(path, "\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,141 @@
+import itertools
+import re
+from pathlib import Path
+
+from . import kit, spice
+from .characterise import spice_number
+from .errors import UvdropError
+
+CAPACITANCE_SLEW_PS = 20.0
+CAPACITANCE_SETTLE_PS = 300.0
+RAMP_START_PS = 10.0
+PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def _pwl(name, points):
+    values = " ".join(f"{spice_number(time, 'p')} {spice_number(value)}" for time, value in points)
+    return f"alter @v{name.lower()}[pwl] = [ {values} ]"
+
+
+def input_states(cell):
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        yield dict(zip(cell.inputs, values))
+
+
+def state_label(state):
+    return " * ".join(pin if value else "!" + pin for pin, value in state.items())
+
+
+def pins_deck(description, cell):
+    """The pins deck and, for each printed name, what it measures."""
+    vdd = description["vdd"]
+    entry = description["cells"][cell.name]
+    first_load = min(min(index["load"]) for index in entry["index"].values())
+    ramp = CAPACITANCE_SLEW_PS / 0.8
+    stop = RAMP_START_PS + ramp + CAPACITANCE_SETTLE_PS
+    runs = []
+    meaning = {}
+
+    for number, state in enumerate(input_states(cell)):
+        alters = [_pwl(pin, [(0, vdd * value), (1000, vdd * value)]) for pin, value in state.items()]
+        name = f"leak{number}"
+        meaning[name] = ("leakage", state)
+        runs.append(spice.render("pins_leakage.sp", source_alters="\n".join(alters), name=name, vdd=spice_number(vdd)))
+
+    count = 0
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            for rising in (True, False):
+                start, end = (0.0, vdd) if rising else (vdd, 0.0)
+                alters = [_pwl(other, [(0, vdd * value), (1000, vdd * value)]) for other, value in state.items()]
+                alters.append(_pwl(pin, [(0, start), (RAMP_START_PS, start), (RAMP_START_PS + ramp, end), (stop, end)]))
+                name = f"charge{count}"
+                count += 1
+                meaning[name] = ("capacitance", pin, rising, state)
+                runs.append(
+                    spice.render(
+                        "pins_capacitance.sp",
+                        source_alters="\n".join(alters),
+                        step=spice_number(min(ramp / 40, 0.5), "p"),
+                        stop=spice_number(stop, "p"),
+                        name=name,
+                        pin=pin.lower(),
+                    )
+                )
+
+    sources = [f"v{pin.lower()} {pin} 0 pwl(0 0 1n 0)" for pin in cell.inputs]
+    loads = [f"cload_{pin.lower()} {pin} 0 {spice_number(first_load, 'f')}" for pin in cell.outputs]
+    deck = spice.render(
+        "pins.sp",
+        cell=cell.full_name,
+        corner=description["corner"],
+        models=description["models"],
+        netlist=str(Path(entry["netlist"]).resolve()),
+        temp=spice_number(description["temp"]),
+        options=spice.options(vdd),
+        vdd=spice_number(vdd),
+        input_sources="\n".join(sources),
+        ports=" ".join(cell.pins),
+        full_name=cell.full_name,
+        loads="\n".join(loads),
+        osdi=description["osdi"],
+        runs="\n".join(runs),
+    )
+    return deck, meaning, first_load
+
+
+def characterise_pins(catalogue, flavour, corner_name, cell_name, out_root="build/arcs", kit_root="build/kit"):
+    description = kit.corner_description(flavour, corner_name, kit_root)
+    cell = catalogue.cell(cell_name)
+    if cell.name not in description["cells"]:
+        raise UvdropError(f"cell {cell.name} is not in the corner description; run 'uvdrop kit' again")
+    vdd = description["vdd"]
+    deck, meaning, first_load = pins_deck(description, cell)
+    entry = description["cells"][cell.name]
+    cache = spice.Cache()
+    key = cache.key(deck, [description["models"], description["osdi"], entry["netlist"]])
+    printed = cache.get(key)
+    if printed is None:
+        run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins")
+        returncode, errors, output = run.simulate(deck, "pins")
+        printed = {name.lower(): float(value) for name, value in PRINTED.findall(output)}
+        missing = [name for name in meaning if name not in printed]
+        if errors or missing:
+            said = "; ".join(errors[:3]) or f"exit {returncode}"
+            raise UvdropError(
+                f"{cell.name} pins at {corner_name}: ngspice run failed ({said}); "
+                f"{len(missing)} of {len(meaning)} measurements missing, see {run.folder}"
+            )
+        cache.put(key, {name: printed[name] for name in meaning})
+        run.clean()
+
+    leakage = []
+    capacitance = {pin: {"rise": 0.0, "fall": 0.0, "rise_state": "", "fall_state": ""} for pin in cell.inputs}
+    for name, what in meaning.items():
+        value = printed[name]
+        if what[0] == "leakage":
+            leakage.append({"when": state_label(what[1]), "power_pw": value * 1e12})
+            continue
+        _, pin, rising, state = what
+        farads = abs(value) / vdd
+        edge = "rise" if rising else "fall"
+        if farads * 1e15 > capacitance[pin][edge]:
+            capacitance[pin][edge] = farads * 1e15
+            capacitance[pin][f"{edge}_state"] = state_label(state)
+    for pin, values in capacitance.items():
+        values["capacitance"] = max(values["rise"], values["fall"])
+    data = {
+        "cell": cell.name,
+        "corner": corner_name,
+        "flavour": flavour,
+        "capacitance_ff": capacitance,
+        "capacitance_slew_ps": CAPACITANCE_SLEW_PS,
+        "capacitance_load_ff": first_load,
+        "leakage": leakage,
+        "leakage_mean_pw": sum(item["power_pw"] for item in leakage) / len(leakage),
+    }
+    path = Path(out_root) / flavour / corner_name / cell.name / "pins.json"
+    kit.write_json(path, data)
+    return path, data

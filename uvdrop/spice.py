@@ -1,0 +1,147 @@
+import hashlib
+import json
+import os
+import re
+import resource
+import shutil
+import string
+import subprocess
+import sys
+import time
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit
+from .errors import UvdropError
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+CACHE_ROOT = Path("build/cache")
+RUN_ROOT = Path("build/run")
+
+# the options of signoff's own arc decks, read from its decks after a run; abstol follows the supply
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
+ABSTOL_PER_VOLT = 1e-9 / 0.6
+
+
+def options(vdd):
+    return OPTIONS.format(abstol=ABSTOL_PER_VOLT * vdd)
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+
+MEASUREMENT_SOURCES = ("measure.py", "spice.py", "characterise.py", "pins.py")
+
+
+def render(template, **fields):
+    """Fill a deck template's {name} fields; every field must be given."""
+    path = DECKS / template
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise UvdropError(f"missing deck template {path}") from None
+    names = {name for _, name, _, _ in string.Formatter().parse(text) if name}
+    missing = sorted(names - fields.keys())
+    if missing:
+        raise UvdropError(f"deck template {template} needs {', '.join(missing)}")
+    return text.format(**fields)
+
+
+@lru_cache(maxsize=None)
+def source_digest():
+    """Digest of the code that renders decks and parses results, part of every cache key."""
+    digest = hashlib.sha256()
+    here = Path(__file__).resolve().parent
+    for name in MEASUREMENT_SOURCES:
+        path = here / name
+        if path.exists():
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+class Cache:
+    """Parsed results keyed by the SHA-256 of a rendered deck and its inputs."""
+
+    def __init__(self, root=CACHE_ROOT, log=None):
+        self.root = Path(root)
+        self.log = log or (lambda message: print(message, file=sys.stderr))
+        self.hits = 0
+        self.misses = 0
+
+    def key(self, deck_text, files):
+        digest = hashlib.sha256()
+        digest.update(deck_text.encode())
+        for path in files:
+            digest.update(kit.file_digest(path).encode())
+        digest.update(kit.ngspice_version().encode())
+        digest.update(source_digest().encode())
+        return digest.hexdigest()
+
+    def _path(self, key):
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self._path(key)
+        if not path.exists():
+            self.misses += 1
+            return None
+        try:
+            value = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError):
+            self.log(f"cache entry {path} does not parse; deleted and simulated again")
+            path.unlink(missing_ok=True)
+            self.misses += 1
+            return None
+        self.hits += 1
+        return value
+
+    def put(self, key, value):
+        kit.write_json(self._path(key), value)
+
+
+class Run:
+    """One worker's run folder and its ngspice processes."""
+
+    def __init__(self, name, root=RUN_ROOT):
+        self.folder = Path(root) / name
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        self.ngspice_seconds = 0.0
+        self.processes = 0
+
+    def simulate(self, deck_text, name="deck"):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=self.folder,
+                capture_output=True,
+                text=True,
+                env={**os.environ, "OMP_NUM_THREADS": "1"},
+            )
+        except FileNotFoundError:
+            raise UvdropError("ngspice is not on PATH") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.ngspice_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.processes += 1
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.out").write_text(output)
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
+        return result.returncode, errors, output
+
+    def path(self, name):
+        return self.folder / name
+
+    def clean(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def process_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+
+
+def wall_clock():
+    return time.perf_counter()
