@@ -59,7 +59,8 @@ ifeq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
 include $(JOBS_MK)
 endif
 
-sample lib: $(LIBRARIES)
+# the job results first, longest first, so that -j starts the slow arcs early
+sample lib: $(JOB_RESULTS) $(LIBRARIES)
 
 samples: $(SAMPLE_FRAGMENT)
 	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)

@@ -233,7 +233,6 @@ def characterise_arc(catalogue, flavour, corner_name, cell_name, arc_name, out_r
     arc = find_arc(cell, arc_name)
     index = description["cells"][cell.name]["index"][arc.output]
 
-    started_cpu = spice.process_seconds()
     started_wall = spice.wall_clock()
     run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}")
     cache = spice.Cache()
@@ -277,7 +276,7 @@ def characterise_arc(catalogue, flavour, corner_name, cell_name, arc_name, out_r
         "simulated_points": simulator.points_run,
         "cached_points": simulator.points_cached,
         "ngspice_processes": run.processes,
-        "cpu_seconds": spice.process_seconds() - started_cpu,
+        "cpu_seconds": spice.process_seconds(),
         "ngspice_cpu_seconds": run.ngspice_seconds,
         "wall_seconds": spice.wall_clock() - started_wall,
     }

@@ -76,6 +76,12 @@ def command_progress(args):
     print(progress(args.jobs, args.flavour, args.corner, args.cell, args.arc))
 
 
+def command_summary(args):
+    from .summary import sample_report
+
+    sample_report(args.listing, args.signoff, args.command, args.ci_seconds, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvdrop", description="ASAP7 characterisation at supply-droop corners")
     parser.add_argument("--catalogue", default="cells.toml", help="cell catalogue (default cells.toml)")
@@ -133,6 +139,14 @@ def main(argv=None):
     step.add_argument("--cell", required=True)
     step.add_argument("--arc", required=True)
     step.set_defaults(handler=command_progress)
+
+    step = steps.add_parser("summary", help="write the short report of a characterisation run")
+    step.add_argument("--listing", required=True, help="the arc results of the run, as written by 'uvdrop jobs'")
+    step.add_argument("--signoff", required=True, help="signoff's report.json of the run")
+    step.add_argument("--command", required=True, help="the command that made the run")
+    step.add_argument("--ci-seconds", type=float, help="the measured time of .ci/run")
+    step.add_argument("--out", required=True)
+    step.set_defaults(handler=command_summary)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,43 @@
+# uvdrop
+
+uvdrop re-characterises ASAP7 standard cells with ngspice at supply-droop corners. It writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's extracted cell netlists.
+
+Release 1 covers the R flavour at nine corners: the three process corners of the kit at their nominal supply, and each 35 mV and 70 mV below it. The CI sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c. The reference manual is in docs/.
+
+## Requirements
+
+| Tool | Use |
+| --- | --- |
+| ASAP7 in `$PDK_ROOT/asap7` | BSIM-CMG models, the OSDI module and the cell netlists |
+| ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty headers, index vectors and the LEF |
+| ngspice 45 with OSDI | every simulation |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| `signoff` | the project's sign-off of the written libraries |
+| Python 3.11, GNU make | the package and its job control |
+
+The Python packages are numpy, scipy, liberty-parser, spicelib, matplotlib and pytest, installed from PyPI into build/venv by `make venv`.
+
+`signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+## Use
+
+Build the sample libraries on this machine's kit:
+
+    make -j$(nproc) sample
+
+Run the tests:
+
+    make test
+
+The sample libraries are written to build/sample/lib/R/CORNER/. `make lib` builds all nine cells at all nine corners into build/lib/R/CORNER/. Sign them off with
+
+    signoff run signoff/sample.toml
+    signoff run signoff/droop_r.toml
+
+Each characterisation job is one arc at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
+
+    make -j200 lib RUN="srun -n1 -c1"
+
+## Unmet figures
+
+signoff/pending lists every cell, corner, check and fault of the specification that is not built yet. No release is cut while it holds a row.
