@@ -1,28 +1,36 @@
-import json
-import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import LinearNDInterpolator
 
 from . import kit, spice
 from .arcs import find_arc
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
-from .measure import Unresolved, edge, read_waveform
+from .measure import ECSM_LEVELS, Unresolved, edge, read_waveform
 
 RAMP_START_PS = 10.0
 FIRST_TAIL_PS = 500.0
 FIRST_STEP_PS = 0.25
 STEPS_PER_EDGE = 10.0
 MIN_STEP_PS = 0.05
-MAX_STEP_PS = 5.0
+MAX_STEP_PS = 2.0
 RETRIES = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def spice_number(value, unit=""):
     return f"{value:.6g}{unit}"
+
+
+def valid_point(value):
+    """A cached point holds a number for delay, slew, stop and step and every ECSM time."""
+    if not isinstance(value, dict):
+        return False
+    numbers = [value.get(name) for name in ("delay", "slew", "stop", "step")]
+    ecsm = value.get("ecsm")
+    if not isinstance(ecsm, list) or len(ecsm) != len(ECSM_LEVELS):
+        return False
+    return all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers + ecsm)
 
 
 class ArcSimulator:
@@ -93,23 +101,26 @@ class ArcSimulator:
         )
 
     def _estimate(self, output_edge, points):
-        """Expected delay and slew from the points already run, or None before any."""
+        """Expected delay and slew from the points already run, or None before any.
+
+        The estimate weights the four nearest known points by inverse distance in
+        log slew and log load; it only sizes the window, which doubles on a miss.
+        """
         known = self.known[output_edge]
         if len(known) < 4:
             return {point: None for point in points}
         keys = list(known)
-        coordinates = np.array([[math.log(s), math.log(l)] for s, l in keys])
+        coordinates = np.log(np.array(keys))
         values = np.array([[known[key]["delay"], known[key]["slew"]] for key in keys])
-        try:
-            interpolator = LinearNDInterpolator(coordinates, values)
-        except Exception:
-            return {point: None for point in points}
         estimates = {}
         for point in points:
-            guess = np.ravel(interpolator(math.log(point[0]), math.log(point[1])))
-            if np.any(np.isnan(guess)):
-                nearest = min(keys, key=lambda key: abs(math.log(key[0] / point[0])) + abs(math.log(key[1] / point[1])))
-                guess = values[keys.index(nearest)]
+            distance = np.hypot(*(coordinates - np.log(point)).T)
+            nearest = np.argsort(distance)[:4]
+            if distance[nearest[0]] < 1e-12:
+                guess = values[nearest[0]]
+            else:
+                weights = 1.0 / distance[nearest] ** 2
+                guess = weights @ values[nearest] / weights.sum()
             estimates[point] = (float(guess[0]), float(guess[1]))
         return estimates
 
@@ -188,7 +199,7 @@ class ArcSimulator:
             stop, step = windows[point]
             canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform")
             key = self.cache.key(header.replace("{points}", canonical), self.files)
-            cached = self.cache.get(key)
+            cached = self.cache.get(key, valid=valid_point)
             if cached is not None:
                 self.points_cached += 1
                 outcomes[point] = cached
@@ -200,13 +211,13 @@ class ArcSimulator:
         for _, _, waveform, _ in blocks:
             self.run.path(waveform).unlink(missing_ok=True)
         deck = header.replace("{points}", "\n".join(block for _, _, _, block in blocks))
-        returncode, errors, _ = self.run.simulate(deck, "input_rise" if input_rises else "input_fall")
+        returncode, _, output = self.run.simulate(deck, "input_rise" if input_rises else "input_fall")
         self.points_run += len(blocks)
         for point, key, waveform, _ in blocks:
             try:
                 if not self.run.path(waveform).exists():
-                    said = "; ".join(errors[:2]) or "no error line"
-                    raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said})")
+                    said = " / ".join(spice.causes(output)) or "no error line"
+                    raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said}; see {self.run.folder})")
                 time, voltage = read_waveform(self.run.path(waveform))
                 middle = (RAMP_START_PS + point[0] / 0.8 / 2) * 1e-12
                 found = edge(time, voltage, self.vdd, output_rises, middle)
@@ -225,7 +236,17 @@ class ArcSimulator:
         return outcomes
 
 
-def characterise_arc(catalogue, flavour, corner_name, cell_name, arc_name, out_root="build/arcs", kit_root="build/kit"):
+def characterise_arc(
+    catalogue,
+    flavour,
+    corner_name,
+    cell_name,
+    arc_name,
+    out_root="build/arcs",
+    kit_root="build/kit",
+    cache_root=spice.CACHE_ROOT,
+    run_root=spice.RUN_ROOT,
+):
     description = kit.corner_description(flavour, corner_name, kit_root)
     cell = catalogue.cell(cell_name)
     if cell.name not in description["cells"]:
@@ -234,12 +255,14 @@ def characterise_arc(catalogue, flavour, corner_name, cell_name, arc_name, out_r
     index = description["cells"][cell.name]["index"][arc.output]
 
     started_wall = spice.wall_clock()
-    run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}")
-    cache = spice.Cache()
+    run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}", run_root)
+    cache = spice.Cache(cache_root)
     simulator = ArcSimulator(description, cell, arc, run, cache)
     refinement = Refinement(index["slew"], index["load"], simulator.simulate, TABLES)
     try:
         refinement.run()
+    except UnresolvedPoint:
+        raise
     except UvdropError as error:
         raise UvdropError(f"{cell.name} arc {arc.name} at {corner_name}: {error}") from None
 

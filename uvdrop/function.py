@@ -3,7 +3,7 @@ import re
 
 from .errors import UvdropError
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
 class Expression:

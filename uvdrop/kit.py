@@ -7,8 +7,6 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .errors import UvdropError
 
 VT_NAMES = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
@@ -192,6 +190,8 @@ CELL_START = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
 
 
 def _parse(text, path, what):
+    from liberty.parser import parse_liberty
+
     try:
         return parse_liberty(text)
     except Exception as error:

@@ -12,6 +12,8 @@ from .measure import ECSM_LEVELS, check_ecsm_identities
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
 ECSM_TEMPLATE = "ecsm_waveform_template"
+ARC_KEYS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
+PIN_KEYS = ("capacitance_ff", "leakage", "leakage_mean_pw")
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
@@ -217,7 +219,9 @@ def cell_lines(cell, description, pins, arcs_data):
             "      input_voltage : default_VDD_VSS_input;",
             "    }",
         ]
-    groups = timing_groups(cell)
+    # a group is written only when every state it covers was characterised; an omitted arc
+    # drops its conditional group and the worst-of-states group over it
+    groups = [group for group in timing_groups(cell) if all(arc.name in arcs_data for arc in group.arcs)]
     for output in cell.outputs:
         loads = [arcs_data[arc.name]["index_2"][-1] for group in groups if group.output == output for arc in group.arcs]
         lines += [
@@ -261,10 +265,16 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     arcs_data = {}
     for path in paths[:-1]:
         data = kit.read_json(path, "arc result")
-        if data.get("corner") != corner or data.get("cell") != cell.name:
-            raise UvdropError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell.name} at {corner}")
+        missing = [key for key in ARC_KEYS if key not in data]
+        if missing:
+            raise UvdropError(f"arc result {path} has no {', '.join(missing)}")
+        if data["corner"] != corner or data["cell"] != cell.name:
+            raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
         arcs_data[data["arc"]] = data
     pins = kit.read_json(paths[-1], "pin result")
+    missing = [key for key in PIN_KEYS if key not in pins]
+    if missing:
+        raise UvdropError(f"pin result {paths[-1]} has no {', '.join(missing)}")
 
     problems = []
     for data in arcs_data.values():

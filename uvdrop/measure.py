@@ -19,6 +19,8 @@ def read_waveform(path):
         data = np.fromfile(path, sep=" ")
     except OSError as error:
         raise Unresolved(f"no waveform ({error.strerror})") from None
+    except ValueError:
+        raise Unresolved(f"waveform file {path} holds a field that is not a number") from None
     if data.size < 4 or data.size % 2:
         raise Unresolved(f"waveform file {path} holds {data.size} numbers")
     data = data.reshape(-1, 2)

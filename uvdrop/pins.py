@@ -40,7 +40,16 @@ def pins_deck(description, cell):
         alters = [_pwl(pin, [(0, vdd * value), (1000, vdd * value)]) for pin, value in state.items()]
         name = f"leak{number}"
         meaning[name] = ("leakage", state)
-        runs.append(spice.render("pins_leakage.sp", source_alters="\n".join(alters), name=name, vdd=spice_number(vdd)))
+        runs.append(
+            spice.render(
+                "pins_leakage.sp",
+                source_alters="\n".join(alters),
+                name=name,
+                vdd=spice_number(vdd),
+                leakage_abstol=spice_number(spice.LEAKAGE_ABSTOL),
+                abstol=spice_number(spice.abstol(vdd)),
+            )
+        )
 
     count = 0
     for pin in cell.inputs:
@@ -86,7 +95,42 @@ def pins_deck(description, cell):
     return deck, meaning, first_load
 
 
-def characterise_pins(catalogue, flavour, corner_name, cell_name, out_root="build/arcs", kit_root="build/kit"):
+def summarise(cell, meaning, printed, vdd):
+    """Capacitance per pin, the largest over side states for each edge, and leakage per state."""
+    leakage = []
+    capacitance = {pin: {"rise": None, "fall": None, "rise_state": "", "fall_state": ""} for pin in cell.inputs}
+    for name, what in meaning.items():
+        if name not in printed:
+            raise UvdropError(f"{cell.name}: no value printed for {name}")
+        value = printed[name]
+        if what[0] == "leakage":
+            leakage.append({"when": state_label(what[1]), "power_pw": value * 1e12})
+            continue
+        _, pin, rising, state = what
+        femtofarads = abs(value) / vdd * 1e15
+        edge = "rise" if rising else "fall"
+        if capacitance[pin][edge] is None or femtofarads > capacitance[pin][edge]:
+            capacitance[pin][edge] = femtofarads
+            capacitance[pin][f"{edge}_state"] = state_label(state)
+    for pin, values in capacitance.items():
+        if values["rise"] is None or values["fall"] is None:
+            raise UvdropError(f"{cell.name}: pin {pin} has no capacitance run for both edges")
+        values["capacitance"] = max(values["rise"], values["fall"])
+    if not leakage:
+        raise UvdropError(f"{cell.name}: no leakage state was measured")
+    return capacitance, leakage
+
+
+def characterise_pins(
+    catalogue,
+    flavour,
+    corner_name,
+    cell_name,
+    out_root="build/arcs",
+    kit_root="build/kit",
+    cache_root=spice.CACHE_ROOT,
+    run_root=spice.RUN_ROOT,
+):
     description = kit.corner_description(flavour, corner_name, kit_root)
     cell = catalogue.cell(cell_name)
     if cell.name not in description["cells"]:
@@ -94,16 +138,16 @@ def characterise_pins(catalogue, flavour, corner_name, cell_name, out_root="buil
     vdd = description["vdd"]
     deck, meaning, first_load = pins_deck(description, cell)
     entry = description["cells"][cell.name]
-    cache = spice.Cache()
+    cache = spice.Cache(cache_root)
     key = cache.key(deck, [description["models"], description["osdi"], entry["netlist"]])
-    printed = cache.get(key)
+    printed = cache.get(key, valid=lambda value: isinstance(value, dict) and set(value) == set(meaning))
     if printed is None:
-        run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins")
+        run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins", run_root)
         returncode, errors, output = run.simulate(deck, "pins")
         printed = {name.lower(): float(value) for name, value in PRINTED.findall(output)}
         missing = [name for name in meaning if name not in printed]
         if errors or missing:
-            said = "; ".join(errors[:3]) or f"exit {returncode}"
+            said = " / ".join(spice.causes(output)) or f"exit {returncode}"
             raise UvdropError(
                 f"{cell.name} pins at {corner_name}: ngspice run failed ({said}); "
                 f"{len(missing)} of {len(meaning)} measurements missing, see {run.folder}"
@@ -111,21 +155,7 @@ def characterise_pins(catalogue, flavour, corner_name, cell_name, out_root="buil
         cache.put(key, {name: printed[name] for name in meaning})
         run.clean()
 
-    leakage = []
-    capacitance = {pin: {"rise": 0.0, "fall": 0.0, "rise_state": "", "fall_state": ""} for pin in cell.inputs}
-    for name, what in meaning.items():
-        value = printed[name]
-        if what[0] == "leakage":
-            leakage.append({"when": state_label(what[1]), "power_pw": value * 1e12})
-            continue
-        _, pin, rising, state = what
-        farads = abs(value) / vdd
-        edge = "rise" if rising else "fall"
-        if farads * 1e15 > capacitance[pin][edge]:
-            capacitance[pin][edge] = farads * 1e15
-            capacitance[pin][f"{edge}_state"] = state_label(state)
-    for pin, values in capacitance.items():
-        values["capacitance"] = max(values["rise"], values["fall"])
+    capacitance, leakage = summarise(cell, meaning, printed, vdd)
     data = {
         "cell": cell.name,
         "corner": corner_name,

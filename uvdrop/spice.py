@@ -23,10 +23,19 @@ OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={ab
 ABSTOL_PER_VOLT = 1e-9 / 0.6
 
 
-def options(vdd):
-    return OPTIONS.format(abstol=ABSTOL_PER_VOLT * vdd)
+# leakage currents are tens of pA, far below the arc decks' abstol, so each leakage op tightens it
+LEAKAGE_ABSTOL = 1e-14
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+
+def abstol(vdd):
+    return ABSTOL_PER_VOLT * vdd
+
+
+def options(vdd):
+    return OPTIONS.format(abstol=abstol(vdd))
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too small|singular", re.IGNORECASE)
 
 MEASUREMENT_SOURCES = ("measure.py", "spice.py", "characterise.py", "pins.py")
 
@@ -78,15 +87,19 @@ class Cache:
     def _path(self, key):
         return self.root / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def get(self, key, valid=None):
+        """The cached value, or None; an entry that does not parse or fails valid() is deleted."""
         path = self._path(key)
         if not path.exists():
             self.misses += 1
             return None
         try:
             value = json.loads(path.read_text())
+            usable = valid(value) if valid else value is not None
         except (OSError, json.JSONDecodeError):
-            self.log(f"cache entry {path} does not parse; deleted and simulated again")
+            usable = False
+        if not usable:
+            self.log(f"cache entry {path} does not parse as a result; deleted and simulated again")
             path.unlink(missing_ok=True)
             self.misses += 1
             return None
@@ -135,6 +148,11 @@ class Run:
 
     def clean(self):
         shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def causes(output, count=4):
+    """The lines of an ngspice log that say why a run failed."""
+    return [line.strip() for line in output.splitlines() if CAUSE_LINE.search(line)][:count]
 
 
 def process_seconds():

@@ -1,0 +1,147 @@
+import pytest
+
+from uvdrop.arcs import NEGATIVE, POSITIVE, Arc, cell_arcs, find_arc, side_states, timing_groups
+from uvdrop.errors import UvdropError
+
+
+def groups_of(cell, related, output):
+    return [group for group in timing_groups(cell) if group.related == related and group.output == output]
+
+
+@pytest.mark.parametrize(
+    "name, count",
+    [
+        ("INVx1", 1),
+        ("INVx2", 1),
+        ("INVx4", 1),
+        ("INVx8", 1),
+        ("BUFx4f", 1),
+        ("XNOR2xp5", 4),
+        ("AOI221xp5", 21),
+        ("MAJx2", 6),
+        ("FAx1", 18),
+    ],
+)
+def test_arc_count_per_cell(catalogue, name, count):
+    assert len(cell_arcs(catalogue.cell(name))) == count
+
+
+def test_arc_count_over_the_nine_cells(catalogue):
+    assert len(catalogue.cells) == 9
+    assert sum(len(cell_arcs(cell)) for cell in catalogue.cells.values()) == 54
+
+
+def test_arc_names_are_unique_within_each_cell(catalogue):
+    for cell in catalogue.cells.values():
+        names = [arc.name for arc in cell_arcs(cell)]
+        assert len(names) == len(set(names)), cell.name
+
+
+def test_inverter_gets_one_unconditional_group(catalogue):
+    cell = catalogue.cell("INVx1")
+    (arc,) = cell_arcs(cell)
+    assert (arc.related, arc.output, arc.state, arc.sense) == ("A", "Y", (), NEGATIVE)
+    assert arc.name == "A-Y"
+    assert arc.when == "" and arc.sdf_cond == ""
+
+    (group,) = timing_groups(cell)
+    assert not group.conditional
+    assert group.single_state
+    assert group.when == "" and group.sdf_cond == ""
+    assert group.sense == NEGATIVE
+
+
+def test_buffer_is_positive_unate(catalogue):
+    (group,) = timing_groups(catalogue.cell("BUFx4f"))
+    assert group.sense == POSITIVE and not group.conditional
+
+
+def test_xnor_gets_conditional_groups_only(catalogue):
+    cell = catalogue.cell("XNOR2xp5")
+    groups = timing_groups(cell)
+    assert len(groups) == 4
+    assert all(group.conditional and group.single_state for group in groups)
+
+    found = {(group.related, group.when, group.sdf_cond): group.sense for group in groups}
+    assert found == {
+        ("A", "B", "B"): POSITIVE,
+        ("A", "!B", "~B"): NEGATIVE,
+        ("B", "A", "A"): POSITIVE,
+        ("B", "!A", "~A"): NEGATIVE,
+    }
+
+
+def test_xnor_arc_names(catalogue):
+    names = sorted(arc.name for arc in cell_arcs(catalogue.cell("XNOR2xp5")))
+    assert names == ["A-Y-B", "A-Y-nB", "B-Y-A", "B-Y-nA"]
+
+
+def test_unate_pair_with_several_states_gets_an_unconditional_group(catalogue):
+    cell = catalogue.cell("AOI221xp5")
+    groups = groups_of(cell, "A1", "Y")
+    conditional = [group for group in groups if group.conditional]
+    unconditional = [group for group in groups if not group.conditional]
+    assert len(conditional) == 3
+    assert len(unconditional) == 1
+    assert unconditional[0].sense == NEGATIVE
+    assert unconditional[0].when == "" and unconditional[0].sdf_cond == ""
+    assert not unconditional[0].single_state
+    assert set(unconditional[0].arcs) == {group.arcs[0] for group in conditional}
+
+    # side pins follow the netlist's pin order, B1 B2 C A2
+    assert {group.when for group in conditional} == {"!B1 * !B2 * !C * A2", "!B1 * B2 * !C * A2", "B1 * !B2 * !C * A2"}
+    assert {group.sdf_cond for group in conditional} == {"~B1 & ~B2 & ~C & A2", "~B1 & B2 & ~C & A2", "B1 & ~B2 & ~C & A2"}
+
+
+def test_majority_groups(catalogue):
+    cell = catalogue.cell("MAJx2")
+    groups = timing_groups(cell)
+    assert len(groups) == 9
+    assert all(group.sense == POSITIVE for group in groups)
+    assert sum(not group.conditional for group in groups) == 3
+    assert {group.when for group in groups_of(cell, "A", "Y") if group.conditional} == {"!B * C", "B * !C"}
+
+
+def test_full_adder_sum_is_conditional_only_and_carry_has_an_unconditional_group(catalogue):
+    cell = catalogue.cell("FAx1")
+    assert cell.inputs == ["A", "B", "CI"]
+    assert cell.outputs == ["CON", "SN"]
+    for related in cell.inputs:
+        carry = groups_of(cell, related, "CON")
+        assert len(carry) == 3
+        assert sum(not group.conditional for group in carry) == 1
+        assert all(group.sense == NEGATIVE for group in carry)
+
+        total = groups_of(cell, related, "SN")
+        assert len(total) == 4
+        assert all(group.conditional for group in total)
+        assert {group.sense for group in total} == {POSITIVE, NEGATIVE}
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="FAx1 has no CON to SN timing group: arcs come from input pins only, so the kit's "
+    "combinational_rise and combinational_fall groups from CON are never built",
+)
+def test_full_adder_has_carry_to_sum_groups(catalogue):
+    assert groups_of(catalogue.cell("FAx1"), "CON", "SN")
+
+
+def test_side_states_sense_follows_the_function(catalogue):
+    cell = catalogue.cell("XNOR2xp5")
+    assert side_states(cell, "A", "Y") == [((("B", 0),), NEGATIVE), ((("B", 1),), POSITIVE)]
+
+
+def test_arc_inputs_and_output_edge():
+    arc = Arc("XNOR2xp5", "A", "Y", (("B", 0),), NEGATIVE)
+    assert arc.inputs(1) == {"A": 1, "B": 0}
+    assert arc.output_rises(input_rises=False)
+    assert not arc.output_rises(input_rises=True)
+    assert Arc("XNOR2xp5", "A", "Y", (("B", 1),), POSITIVE).output_rises(input_rises=True)
+
+
+def test_unknown_arc_raises(catalogue):
+    cell = catalogue.cell("XNOR2xp5")
+    assert find_arc(cell, "A-Y-nB").state == (("B", 0),)
+    with pytest.raises(UvdropError, match="no arc 'A-Y'"):
+        find_arc(cell, "A-Y")

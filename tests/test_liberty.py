@@ -1,0 +1,442 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import CASES, CORNER, LOADS, SLEWS, snapshot, write_description
+from uvdrop import kit
+from uvdrop.arcs import cell_arcs, timing_groups
+from uvdrop.cells import Catalogue
+from uvdrop.errors import UvdropError
+from uvdrop.grid import allowed_miss, bilinear
+from uvdrop.liberty import combine_states, merge, timing_lines, vector, write_fragment
+from uvdrop.measure import ECSM_LEVELS
+
+LIBRARY = "asap7sc7p5t_R_tt_630mv_25c.lib"
+
+
+def waveform(delay, slew, output_rises):
+    sign = 1.0 if output_rises else -1.0
+    return [delay + sign * (level - 0.5) * slew / 0.8 for level in ECSM_LEVELS]
+
+
+def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER):
+    """Arc JSON in the shape characterise writes, from delay and slew functions of (slew, load)."""
+
+    def grid(function, shift):
+        return [[function(s, l) + shift for l in loads] for s in slews]
+
+    rise_delay, rise_slew = grid(delay, 0.0), grid(slew, 0.0)
+    fall_delay, fall_slew = grid(delay, -1.25), grid(slew, -2.5)
+    return {
+        "cell": cell,
+        "arc": arc,
+        "corner": corner,
+        "flavour": "R",
+        "index_1": list(slews),
+        "index_2": list(loads),
+        "tables": {
+            "cell_rise": rise_delay,
+            "rise_transition": rise_slew,
+            "cell_fall": fall_delay,
+            "fall_transition": fall_slew,
+        },
+        "ecsm": {
+            "ecsm_rise": [[waveform(d, s, True) for d, s in zip(*row)] for row in zip(rise_delay, rise_slew)],
+            "ecsm_fall": [[waveform(d, s, False) for d, s in zip(*row)] for row in zip(fall_delay, fall_slew)],
+        },
+    }
+
+
+def pins_data(cell, inputs):
+    states = [{"when": f"state{number}", "power_pw": 10.0 + number} for number in range(2 ** len(inputs))]
+    return {
+        "cell": cell,
+        "corner": CORNER,
+        "capacitance_ff": {pin: {"rise": 0.51, "fall": 0.53, "capacitance": 0.53} for pin in inputs},
+        "leakage": states,
+        "leakage_mean_pw": sum(state["power_pw"] for state in states) / len(states),
+    }
+
+
+def inverter_arc(scale=1.0):
+    return arc_data(
+        "INVx1",
+        "A-Y",
+        lambda s, l: scale * (3.217 + 0.31337 * s + 4.1234 * l),
+        lambda s, l: scale * (5.5 + 0.4 * s + 7.77 * l),
+    )
+
+
+def xnor_arcs():
+    return {
+        name: arc_data("XNOR2xp5", name, lambda s, l, k=k: 6.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 9.0 + k + 0.5 * s + 8.0 * l)
+        for k, name in enumerate(["A-Y-B", "A-Y-nB", "B-Y-A", "B-Y-nA"])
+    }
+
+
+class Tree:
+    """A build tree under tmp_path with the kit, arcs, cells and lib roots."""
+
+    def __init__(self, root, catalogue):
+        self.root = Path(root)
+        self.catalogue = catalogue
+        self.kit = self.root / "kit"
+        self.arcs = self.root / "arcs"
+        self.cells = self.root / "cells"
+        self.lib = self.root / "lib"
+        write_description(self.kit)
+
+    def put(self, cell, name, data):
+        path = self.arcs / "R" / CORNER / cell / f"{name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data))
+        return path
+
+    def put_inverter(self, scale=1.0):
+        self.put("INVx1", "A-Y", inverter_arc(scale))
+        self.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+
+    def put_xnor(self, skip=()):
+        for name, data in xnor_arcs().items():
+            if name not in skip:
+                self.put("XNOR2xp5", name, data)
+        self.put("XNOR2xp5", "pins", pins_data("XNOR2xp5", ["A", "B"]))
+
+    def fragment(self, cell):
+        return write_fragment(self.catalogue, "R", CORNER, cell, self.cells, self.arcs, self.kit)
+
+    def merge(self, names=None):
+        return merge(self.catalogue, "R", CORNER, names, self.lib, self.cells, self.arcs, self.kit)
+
+    def library(self):
+        return self.lib / "R" / CORNER / LIBRARY
+
+
+@pytest.fixture
+def tree(tmp_path, sample_catalogue):
+    return Tree(tmp_path, sample_catalogue)
+
+
+def omitting(tmp_path, key):
+    path = tmp_path / "cells.toml"
+    path.write_text(
+        (CASES / "sample_cells.toml").read_text()
+        + f'\n[omit."{key}"]\nerror = "largest residual +3.100 ps (+4.20%) in cell_fall"\nrun = "uvdrop characterise"\n'
+    )
+    return Catalogue(path)
+
+
+def parsed_cell(path):
+    library = parse_liberty(Path(path).read_text())
+    (cell,) = library.get_groups("cell")
+    return library, cell
+
+
+def test_fragment_is_written(tree):
+    tree.put_inverter()
+    path = tree.fragment("INVx1")
+    assert path == tree.cells / "R" / CORNER / "INVx1.lib"
+    text = path.read_text()
+    assert text.endswith("}\n")
+    assert text.count("library (") == 1
+    for line in (
+        "cell (INVx1_ASAP7_75t_R) {",
+        "voltage_map (VDD, 0.63);",
+        "nom_voltage : 0.63;",
+        "operating_conditions (PVT_0P63V_25C) {",
+        "default_operating_conditions : PVT_0P63V_25C;",
+        "lu_table_template (ecsm_waveform_template) {",
+        f'index_3 ("{vector(ECSM_LEVELS)}");',
+        "timing_sense : negative_unate;",
+    ):
+        assert line in text
+    assert "when :" not in text.split("cell (")[1].split("pin (Y)")[1]
+
+    # one ecsm group per point in each transition table, none elsewhere
+    assert text.count("ecsm_waveform (ecsm_waveform_template) {") == 2 * len(SLEWS) * len(LOADS)
+    assert text.count("index_3") == 1
+
+
+def test_fragment_reads_back_with_its_tables(tree):
+    tree.put_inverter()
+    path = tree.fragment("INVx1")
+    _, cell = parsed_cell(path)
+    assert float(cell.get("area")) == pytest.approx(0.04374)
+    (output,) = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "Y"]
+    (timing,) = output.get_groups("timing")
+    data = inverter_arc()
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        values = timing.get_groups(name)[0].get_array("values")
+        assert np.allclose(values, data["tables"][name], rtol=1e-5)
+    assert kit.cell_index_vectors(path.read_text(), "INVx1_ASAP7_75t_R", path) == {"Y": {"slew": SLEWS, "load": LOADS}}
+
+
+def test_ecsm_values_have_four_significant_digits(tree):
+    tree.put_inverter()
+    text = tree.fragment("INVx1").read_text()
+    first = waveform(3.217 + 0.31337 * 5.0 + 4.1234 * 0.72, 5.5 + 0.4 * 5.0 + 7.77 * 0.72, True)
+    assert f'values ("{", ".join(f"{value:.4g}" for value in first)}");' in text
+    assert '    index_1 ("5");' in text and '    index_2 ("0.72");' in text
+
+
+def test_failing_identities_stop_the_writer(tree):
+    data = inverter_arc()
+    data["ecsm"]["ecsm_fall"][2][1][5] += 0.01
+    tree.put("INVx1", "A-Y", data)
+    tree.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    with pytest.raises(UvdropError, match="ECSM identities fail") as raised:
+        tree.fragment("INVx1")
+    assert "A-Y ecsm_fall at slew 20, load 1.44" in str(raised.value)
+    assert not tree.cells.exists()
+
+
+def test_swapped_falling_waveform_stops_the_writer(tree):
+    data = inverter_arc()
+    data["ecsm"]["ecsm_fall"] = data["ecsm"]["ecsm_rise"]
+    tree.put("INVx1", "A-Y", data)
+    tree.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    with pytest.raises(UvdropError, match="ECSM identities fail"):
+        tree.fragment("INVx1")
+    assert not tree.cells.exists()
+
+
+def test_arc_result_of_another_corner_stops_the_writer(tree):
+    tree.put("INVx1", "A-Y", {**inverter_arc(), "corner": "tt_700mv_25c"})
+    tree.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    with pytest.raises(UvdropError, match="not INVx1 at tt_630mv_25c"):
+        tree.fragment("INVx1")
+
+
+def test_missing_arc_result_stops_the_writer(tree):
+    tree.put_xnor(skip=("B-Y-nA",))
+    with pytest.raises(UvdropError, match="missing characterisation result .*B-Y-nA.json"):
+        tree.fragment("XNOR2xp5")
+    assert not tree.cells.exists()
+
+
+def test_xnor_fragment_has_conditional_groups_only(tree):
+    tree.put_xnor()
+    _, cell = parsed_cell(tree.fragment("XNOR2xp5"))
+    (output,) = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "Y"]
+    found = set()
+    for timing in output.get_groups("timing"):
+        related = str(timing.get("related_pin")).strip('"')
+        when = str(timing.get("when")).strip('"')
+        condition = str(timing.get("sdf_cond")).strip('"')
+        found.add((related, when, condition, str(timing.get("timing_sense"))))
+        assert len(timing.get_groups("rise_transition")[0].get_groups("ecsm_waveform")) == 9
+    assert found == {
+        ("A", "B", "B", "positive_unate"),
+        ("A", "!B", "~B", "negative_unate"),
+        ("B", "A", "A", "positive_unate"),
+        ("B", "!A", "~A", "negative_unate"),
+    }
+
+
+def test_merge_writes_the_library_in_catalogue_order(tree):
+    tree.put_xnor()
+    tree.put_inverter()
+    tree.fragment("XNOR2xp5")
+    tree.fragment("INVx1")
+    path = tree.merge()
+    assert path == tree.library()
+    text = path.read_text()
+    assert text.endswith("}\n")
+    assert text.count("library (asap7sc7p5t_R_tt_630mv_25c) {") == 1
+    assert text.count("operating_conditions (PVT_0P63V_25C)") == 1
+    assert text.count("cell (INVx1_ASAP7_75t_R)") == 1
+    assert text.count("cell (XNOR2xp5_ASAP7_75t_R)") == 1
+    assert text.index("cell (INVx1_ASAP7_75t_R)") < text.index("cell (XNOR2xp5_ASAP7_75t_R)")
+    library = parse_liberty(text)
+    assert [str(cell.args[0]) for cell in library.get_groups("cell")] == ["INVx1_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
+
+
+def test_missing_fragment_fails_the_merge(tree):
+    tree.put_inverter()
+    tree.put_xnor()
+    tree.fragment("INVx1")
+    with pytest.raises(UvdropError, match="missing fragment .*XNOR2xp5.lib"):
+        tree.merge()
+    assert not tree.lib.exists()
+
+
+def test_stale_fragment_fails_the_merge(tree):
+    tree.put_inverter()
+    tree.fragment("INVx1")
+    tree.merge(["INVx1"])
+    before = tree.library().read_bytes()
+
+    tree.put("INVx1", "A-Y", inverter_arc(scale=1.01))
+    with pytest.raises(UvdropError, match="out of date"):
+        tree.merge(["INVx1"])
+    assert tree.library().read_bytes() == before
+
+
+def test_changed_pin_result_makes_the_fragment_stale(tree):
+    tree.put_inverter()
+    tree.fragment("INVx1")
+    data = pins_data("INVx1", ["A"])
+    data["capacitance_ff"]["A"]["capacitance"] = 0.6
+    tree.put("INVx1", "pins", data)
+    with pytest.raises(UvdropError, match="out of date"):
+        tree.merge(["INVx1"])
+
+
+def test_fragment_without_its_input_digest_is_stale(tree):
+    tree.put_inverter()
+    path = tree.fragment("INVx1")
+    path.with_suffix(".inputs").unlink()
+    with pytest.raises(UvdropError, match="out of date"):
+        tree.merge(["INVx1"])
+
+
+def test_omitted_cell_is_left_out(tmp_path):
+    tree = Tree(tmp_path, omitting(tmp_path, f"XNOR2xp5/{CORNER}"))
+    tree.put_inverter()
+    tree.fragment("INVx1")
+    text = tree.merge().read_text()
+    assert "cell (INVx1_ASAP7_75t_R)" in text
+    assert "XNOR2xp5" not in text
+    with pytest.raises(UvdropError, match="omitted at tt_630mv_25c"):
+        tree.merge(["XNOR2xp5"])
+
+
+def test_omitted_arc_is_left_out_of_the_fragment(tmp_path):
+    tree = Tree(tmp_path, omitting(tmp_path, f"XNOR2xp5/{CORNER}/A-Y-B"))
+    tree.put_xnor(skip=("A-Y-B",))
+    text = tree.fragment("XNOR2xp5").read_text()
+    assert 'when : "!B";' in text
+    assert 'when : "B";' not in text
+
+
+def test_every_written_file_is_complete(tree):
+    tree.put_inverter()
+    tree.put_xnor()
+    tree.fragment("INVx1")
+    tree.fragment("XNOR2xp5")
+    tree.merge()
+    written = [path for path in tree.root.rglob("*") if path.is_file()]
+    assert not [path for path in written if path.name.startswith(".") or path.suffix == ".tmp"]
+    for path in written:
+        if path.suffix == ".lib":
+            assert path.read_text().endswith("\n}\n")
+            parse_liberty(path.read_text())
+
+
+def test_failed_merge_leaves_no_partial_file(tree):
+    tree.put_inverter()
+    tree.fragment("INVx1")
+    before = snapshot(tree.root)
+    with pytest.raises(UvdropError):
+        tree.merge(["INVx1", "XNOR2xp5"])
+    assert snapshot(tree.root) == before
+
+
+def two_states():
+    first = {
+        "cell": "MAJx2",
+        "arc": "A-Y-nB_C",
+        "index_1": [5.0, 10.0],
+        "index_2": [0.72, 1.44, 2.88],
+        "tables": {
+            "cell_rise": [[10.0, 12.0, 20.0], [11.0, 15.0, 21.0]],
+            "rise_transition": [[20.0, 18.0, 26.0], [8.0, 19.0, 40.0]],
+        },
+    }
+    second = {
+        **first,
+        "arc": "A-Y-B_nC",
+        "tables": {
+            "cell_rise": [[9.0, 13.0, 25.0], [12.0, 14.0, 20.0]],
+            "rise_transition": [[30.0, 14.0, 30.0], [9.0, 17.0, 41.0]],
+        },
+    }
+    return first, second
+
+
+def test_combine_states_takes_delay_and_slew_maxima_separately():
+    first, second = two_states()
+    for order in ((first, second), (second, first)):
+        slews, loads, tables = combine_states(list(order))
+        assert slews == [5.0, 10.0] and loads == [0.72, 1.44, 2.88]
+        assert tables["cell_rise"] == [[10.0, 13.0, 25.0], [12.0, 15.0, 21.0]]
+        assert tables["rise_transition"] == [[30.0, 18.0, 30.0], [9.0, 19.0, 41.0]]
+
+    # the slower state does not always have the larger slew, in either order
+    assert tables["cell_rise"][0][0] == first["tables"]["cell_rise"][0][0]
+    assert tables["rise_transition"][0][0] == second["tables"]["rise_transition"][0][0]
+    assert tables["cell_rise"][0][1] == second["tables"]["cell_rise"][0][1]
+    assert tables["rise_transition"][0][1] == first["tables"]["rise_transition"][0][1]
+
+
+def crossover_states():
+    # state B is slower below 1.7 fF and state !B above it, and !B always has the larger slew
+    loads = [0.36, 0.72, 1.44, 2.88, 5.76]
+    states = {
+        "B": (lambda s, l: 10.0 + 0.1 * s + 2.0 * l, lambda s, l: 20.0 + 0.5 * s + 1.0 * l),
+        "!B": (lambda s, l: 6.6 + 0.1 * s + 4.0 * l, lambda s, l: 36.3 + 0.5 * s + 1.0 * l),
+    }
+    data = [arc_data("MAJx2", name, delay, slew, loads=loads) for name, (delay, slew) in states.items()]
+    return loads, states, data
+
+
+def test_unconditional_tables_stay_continuous_where_the_slowest_state_changes():
+    loads, states, data = crossover_states()
+    for order in (data, data[::-1]):
+        slews, grid_loads, tables = combine_states(order)
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            expected = np.maximum(np.asarray(data[0]["tables"][name]), np.asarray(data[1]["tables"][name]))
+            assert np.array_equal(np.asarray(tables[name]), expected)
+
+    # at 1.44 fF state B sets the delay while state !B sets the slew
+    column = loads.index(1.44)
+    assert tables["cell_rise"][0][column] == data[0]["tables"]["cell_rise"][0][column]
+    assert tables["rise_transition"][0][column] == data[1]["tables"]["rise_transition"][0][column]
+
+    # interpolated across the crossover, both tables follow the worst of the two states
+    for load in (1.5, 1.69, 1.71, 2.0, 2.5):
+        for slew in (7.5, 15.0):
+            delay = max(function(slew, load) for function, _ in states.values())
+            transition = max(function(slew, load) for _, function in states.values())
+            assert abs(bilinear(slews, grid_loads, tables["cell_rise"], slew, load) - delay) <= allowed_miss(delay)
+            assert bilinear(slews, grid_loads, tables["rise_transition"], slew, load) == pytest.approx(transition)
+
+
+def test_states_on_different_grids_raise():
+    first, second = two_states()
+    with pytest.raises(UvdropError, match="different grids"):
+        combine_states([first, {**second, "index_2": [0.72, 1.44, 2.16]}])
+    with pytest.raises(UvdropError, match="different grids"):
+        combine_states([{**first, "index_1": [5.0, 20.0]}, second])
+
+
+def test_timing_lines_write_ecsm_groups_only_in_single_state_groups(catalogue):
+    cell = catalogue.cell("MAJx2")
+    _, _, data = crossover_states()
+    arcs_data = {arc.name: {**data[number % 2], "arc": arc.name} for number, arc in enumerate(cell_arcs(cell))}
+
+    groups = timing_groups(cell)
+    points = len(data[0]["index_1"]) * len(data[0]["index_2"])
+    for group in groups:
+        text = "\n".join(timing_lines(group, arcs_data, 6))
+        if group.single_state:
+            assert text.count("ecsm_waveform (") == 2 * points
+            assert f'when : "{group.when}";' in text
+        else:
+            assert "ecsm_waveform" not in text
+            assert "when :" not in text and "sdf_cond" not in text
+    assert sum(not group.single_state for group in groups) == 3
+
+
+@pytest.mark.parametrize("key", ["tables", "ecsm", "index_2"])
+def test_incomplete_arc_result_stops_the_writer_with_a_message(tree, key):
+    data = inverter_arc()
+    del data[key]
+    tree.put("INVx1", "A-Y", data)
+    tree.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    with pytest.raises(UvdropError, match="A-Y"):
+        tree.fragment("INVx1")
+    assert not tree.cells.exists()

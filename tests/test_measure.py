@@ -1,0 +1,207 @@
+import math
+
+import numpy as np
+import pytest
+
+from uvdrop.errors import UvdropError
+from uvdrop.measure import ECSM_LEVELS, Unresolved, check_ecsm_identities, crossings, edge, read_waveform
+
+VDD = 0.63
+PS = 1e-12
+INPUT_MID = 30 * PS
+
+
+def rising_ramp(start=50.0, width=40.0, stop=300.0, step=0.5):
+    time = np.arange(0.0, stop + step, step)
+    voltage = VDD * np.clip((time - start) / width, 0.0, 1.0)
+    return time * PS, voltage
+
+
+def falling_exponential(start=60.0, tau=20.0, stop=400.0, step=0.05):
+    time = np.arange(0.0, stop + step, step)
+    voltage = np.where(time < start, VDD, VDD * np.exp(-(time - start) / tau))
+    return time * PS, voltage
+
+
+def piecewise(points, step=0.1):
+    """A waveform through (ps, fraction of VDD) corners, sampled every step ps."""
+    corners = np.array(points, dtype=float)
+    time = np.arange(corners[0, 0], corners[-1, 0] + step / 2, step)
+    return time * PS, VDD * np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def in_ps(result):
+    return result["delay"] / PS, result["slew"] / PS, [value / PS for value in result["ecsm"]]
+
+
+def test_crossings_in_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, voltage, 0.5).tolist() == [0.5, 1.5, 2.5]
+    assert crossings(time, voltage, 0.25).tolist() == [0.25, 1.75, 2.25]
+    assert crossings(time, voltage, 1.5).size == 0
+
+
+def test_crossing_on_a_sample_is_found_once():
+    time = np.array([0.0, 1.0, 2.0])
+    assert crossings(time, np.array([0.0, 0.5, 1.0]), 0.5).tolist() == [1.0]
+    assert crossings(time, np.array([1.0, 0.5, 0.0]), 0.5).tolist() == [1.0]
+
+
+def test_rising_edge():
+    time, voltage = rising_ramp()
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    assert delay == pytest.approx(40.0)
+    assert slew == pytest.approx(32.0)
+    assert ecsm == pytest.approx([20.0 + 40.0 * level for level in ECSM_LEVELS])
+    assert check_ecsm_identities(delay, slew, ecsm, True) == []
+
+
+def test_falling_edge_times_run_against_the_normalized_voltage():
+    time, voltage = falling_exponential()
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, False, INPUT_MID))
+
+    assert delay == pytest.approx(30.0 + 20.0 * math.log(2.0), rel=1e-4)
+    assert slew == pytest.approx(20.0 * math.log(9.0), rel=1e-4)
+    assert ecsm == pytest.approx([30.0 + 20.0 * math.log(1.0 / level) for level in ECSM_LEVELS], rel=1e-4)
+
+    at = dict(zip(ECSM_LEVELS, ecsm))
+    assert at[0.9] < at[0.1]
+    assert all(later < earlier for earlier, later in zip(ecsm, ecsm[1:]))
+    assert at[0.5] == delay
+    assert at[0.1] - at[0.9] == pytest.approx(slew, abs=1e-12)
+    assert check_ecsm_identities(delay, slew, ecsm, False) == []
+
+
+def test_output_that_never_crosses_is_unresolved():
+    time = np.arange(0.0, 300.0, 0.5) * PS
+    with pytest.raises(Unresolved, match="0 crossings of 0.05 VDD"):
+        edge(time, np.zeros_like(time), VDD, True, INPUT_MID)
+
+
+def test_output_crossing_half_vdd_twice_is_unresolved():
+    time, voltage = piecewise([(0, 0.0), (50, 0.0), (70, 0.55), (80, 0.45), (300, 0.45)])
+    with pytest.raises(Unresolved, match="2 crossings of 0.5 VDD"):
+        edge(time, voltage, VDD, True, INPUT_MID)
+
+
+def test_output_that_does_not_start_settled_is_unresolved():
+    time, voltage = piecewise([(0, 0.2), (50, 0.2), (90, 1.0), (300, 1.0)])
+    with pytest.raises(Unresolved, match="not settled"):
+        edge(time, voltage, VDD, True, INPUT_MID)
+
+
+def test_start_just_past_the_settling_limit_is_unresolved():
+    time, voltage = piecewise([(0, 0.1001), (50, 0.1001), (90, 1.0), (300, 1.0)])
+    with pytest.raises(Unresolved, match="not settled"):
+        edge(time, voltage, VDD, True, INPUT_MID)
+
+    time, voltage = piecewise([(0, 1 - 0.1001), (50, 1 - 0.1001), (90, 0.0), (300, 0.0)])
+    with pytest.raises(Unresolved, match="not settled"):
+        edge(time, voltage, VDD, False, INPUT_MID)
+
+
+def test_start_a_little_off_the_rail_is_measured():
+    time, voltage = piecewise([(0, 0.04), (50, 0.04), (90, 1.0), (300, 1.0)])
+    delay, slew, _ = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    assert slew == pytest.approx(0.8 * 40.0 / 0.96)
+    assert delay == pytest.approx(20.0 + 40.0 * 0.46 / 0.96)
+
+
+def test_early_kick_across_five_percent_takes_the_last_crossing():
+    time, voltage = piecewise([(0, 0.0), (20, 0.07), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
+    assert crossings(time, voltage, 0.05 * VDD).size == 3
+
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    last = 50.0 + 40.0 * (0.05 - 0.02) / 0.98
+    assert ecsm[0] == pytest.approx(last - 30.0)
+    assert delay == pytest.approx(50.0 + 40.0 * 0.48 / 0.98 - 30.0)
+    assert check_ecsm_identities(delay, slew, ecsm, True) == []
+
+
+def test_kick_across_ten_percent_is_unresolved():
+    time, voltage = piecewise([(0, 0.0), (20, 0.12), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
+    with pytest.raises(Unresolved, match="3 crossings of 0.1 VDD"):
+        edge(time, voltage, VDD, True, INPUT_MID)
+
+
+def good_waveforms():
+    rising = [20.0 + 40.0 * level for level in ECSM_LEVELS]
+    falling = [20.0 + 40.0 * (1 - level) for level in ECSM_LEVELS]
+    return rising, falling
+
+
+def test_identities_hold_for_both_edges():
+    rising, falling = good_waveforms()
+    assert check_ecsm_identities(40.0, 32.0, rising, True) == []
+    assert check_ecsm_identities(40.0, 32.0, falling, False) == []
+
+
+def test_identities_catch_a_wrong_delay():
+    rising, falling = good_waveforms()
+    (problem,) = check_ecsm_identities(40.5, 32.0, rising, True)
+    assert "time at 0.5" in problem
+    (problem,) = check_ecsm_identities(39.5, 32.0, falling, False)
+    assert "time at 0.5" in problem
+
+
+def test_identity_tolerance_just_past_and_just_inside():
+    rising, _ = good_waveforms()
+    assert check_ecsm_identities(40.0 + 2e-9, 32.0, rising, True) != []
+    assert check_ecsm_identities(40.0 + 0.5e-9, 32.0, rising, True) == []
+    assert check_ecsm_identities(40.0, 32.0 + 2e-9, rising, True) != []
+
+
+def test_identities_catch_a_swapped_slew_sense():
+    rising, falling = good_waveforms()
+    problems = check_ecsm_identities(40.0, 32.0, falling, True)
+    assert any("time 0.1 to 0.9" in problem for problem in problems)
+    assert any("not monotonic" in problem for problem in problems)
+
+    problems = check_ecsm_identities(40.0, 32.0, rising, False)
+    assert any("time 0.1 to 0.9" in problem for problem in problems)
+
+
+def test_identities_catch_non_monotonic_times():
+    rising, falling = good_waveforms()
+    rising[2], rising[3] = rising[3], rising[2]
+    (problem,) = check_ecsm_identities(40.0, 32.0, rising, True)
+    assert "not monotonic" in problem
+
+    falling[10] = falling[9]
+    (problem,) = check_ecsm_identities(40.0, 32.0, falling, False)
+    assert "not monotonic" in problem
+
+
+def test_identities_reject_a_short_waveform():
+    rising, _ = good_waveforms()
+    with pytest.raises(UvdropError, match="has 10 times, expected 11"):
+        check_ecsm_identities(40.0, 32.0, rising[:-1], True)
+
+
+def test_read_waveform(tmp_path):
+    path = tmp_path / "p0.txt"
+    path.write_text(" 0.000000e+00  0.000000e+00\n 1.000000e-12  3.150000e-01\n 2.000000e-12  6.300000e-01\n")
+    time, voltage = read_waveform(path)
+    assert time.tolist() == [0.0, 1e-12, 2e-12]
+    assert voltage.tolist() == [0.0, 0.315, 0.63]
+
+
+def test_missing_waveform_is_unresolved(tmp_path):
+    with pytest.raises(Unresolved, match="no waveform"):
+        read_waveform(tmp_path / "p0.txt")
+
+
+@pytest.mark.parametrize("text", ["", "0 0\n", "0 0\n1e-12 0.1\n2e-12\n"])
+def test_short_or_odd_waveform_is_unresolved(tmp_path, text):
+    path = tmp_path / "p0.txt"
+    path.write_text(text)
+    with pytest.raises(Unresolved, match="holds"):
+        read_waveform(path)
+
+
+def test_garbled_waveform_is_unresolved(tmp_path):
+    path = tmp_path / "p0.txt"
+    path.write_text("0 0\n1e-12 0.1\nrun aborted\n3e-12 0.3\n")
+    with pytest.raises(Unresolved):
+        read_waveform(path)
