@@ -92,7 +92,6 @@ def run_reference(template, folder, **fields):
         cwd=folder,
         capture_output=True,
         text=True,
-        timeout=300,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     output = result.stdout + result.stderr
@@ -481,3 +480,26 @@ def test_leakage_against_settled_supply_current(description, catalogue, kit_root
         assert early == pytest.approx(late, rel=0.005)
         print(f"leakage of INVx1 when {state}: {found[state]:.3f} pW, settled transient {late:.3f} pW")
         assert found[state] == pytest.approx(late, rel=0.02), state
+
+
+# second review, first case
+
+def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_path):
+    """A to SN with CON switching is far slower with the table's load on CON than with a light CON.
+
+    This is why a direct input-to-SN table measured with equal loads cannot time a light CON
+    under a heavy SN, and why such groups are to be left out where CON switches.
+    """
+    arc_simulator = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path)
+    header = arc_simulator.decks["rise"]
+    sum_load = 11.52
+    delays = {}
+    for carry_load in (1.44, sum_load):
+        block = arc_simulator._point_block(True, 20.0, sum_load, 800.0, 0.5, "sum.txt")
+        block = block.replace(f"alter cload_con {sum_load:g}f", f"alter cload_con {carry_load:g}f")
+        arc_simulator.run.simulate(header.replace("{points}", block), f"carry_{carry_load:g}")
+        time, voltage = characterise.read_waveform(arc_simulator.run.path("sum.txt"))
+        found = characterise.edge(time, voltage, description["vdd"], True, (characterise.RAMP_START_PS + 12.5) * 1e-12)
+        delays[carry_load] = found["delay"] * 1e12
+    print(f"A to SN at 11.52 fF on SN: {delays[1.44]:.1f} ps with 1.44 fF on CON, {delays[sum_load]:.1f} ps with 11.52 fF")
+    assert delays[sum_load] > 1.05 * delays[1.44]

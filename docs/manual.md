@@ -69,7 +69,7 @@ A point resolves when the output starts within 10% of VDD of the rail opposite i
 
 ### Window, step and options
 
-The first four points of an arc, the corners of its grid, run with a window of 500 ps past the ramp and a largest step of 0.25 ps. Every later point takes its expected delay d and slew s from a linear interpolation over the points already run, and runs to 1.5 d + 3 s + 30 ps past the input's mid-point with a largest step of one tenth of the smaller of the ramp and s, kept between 0.05 ps and 5 ps. A point that does not resolve runs again with its window doubled, at most three times. A point that still does not resolve fails the job with the cell, arc, corner, slew, load and input edge in the message.
+The first four points of an arc, the corners of its grid, run with a window of 500 ps past the ramp and a largest step of 0.25 ps. Every later point takes its expected delay d and slew s from the four nearest points already run, weighted by inverse distance in log slew and log load, and runs to 1.5 d + 3 s + 30 ps past the input's mid-point with a largest step of one tenth of the smaller of the ramp and s, kept between 0.05 ps and 2 ps. A point that does not resolve runs again with its window doubled, at most three times. A point that still does not resolve fails the job with the cell, arc, corner, slew, load and input edge in the message.
 
 The simulator options are those of signoff's own arc decks, read from its decks after a run: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and `abstol` proportional to the supply (1.667 nA per volt). Every process runs with `set num_threads=1`.
 
@@ -79,11 +79,11 @@ A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven
 
 ### Cache
 
-Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version and the digest of the code that renders decks and parses results. A change of the measurement code therefore misses the cache. An entry is written atomically, and an entry that does not parse is deleted, simulated again and logged.
+Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version and the digest of the code that renders decks and parses results. A change of the measurement code therefore misses the cache. An entry is written atomically. An entry that does not parse, or that lacks a number for any delay, slew or ECSM time, is deleted, simulated again and logged.
 
 ### Pin capacitance and leakage
 
-Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean.
+Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 fA, because the arc decks' abstol of about 1 nA is larger than the leakage current itself.
 
 ## Liberty
 
