@@ -82,6 +82,15 @@ def command_summary(args):
     sample_report(args.listing, args.signoff, args.command, args.ci_seconds, args.out)
 
 
+def cell_step(steps, name, help, handler):
+    step = steps.add_parser(name, help=help)
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.set_defaults(handler=handler)
+    return step
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvdrop", description="ASAP7 characterisation at supply-droop corners")
     parser.add_argument("--catalogue", default="cells.toml", help="cell catalogue (default cells.toml)")
@@ -106,24 +115,10 @@ def main(argv=None):
     step.add_argument("--library-root", required=True)
     step.set_defaults(handler=command_jobs)
 
-    step = steps.add_parser("characterise", help="simulate and refine the tables of one arc")
-    step.add_argument("--flavour", default="R")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", required=True)
+    step = cell_step(steps, "characterise", "simulate and refine the tables of one arc", command_characterise)
     step.add_argument("--arc", required=True)
-    step.set_defaults(handler=command_characterise)
-
-    step = steps.add_parser("pins", help="measure pin capacitance and leakage of one cell")
-    step.add_argument("--flavour", default="R")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", required=True)
-    step.set_defaults(handler=command_pins)
-
-    step = steps.add_parser("liberty", help="write the Liberty fragment of one cell and corner")
-    step.add_argument("--flavour", default="R")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", required=True)
-    step.set_defaults(handler=command_liberty)
+    cell_step(steps, "pins", "measure pin capacitance and leakage of one cell", command_pins)
+    cell_step(steps, "liberty", "write the Liberty fragment of one cell and corner", command_liberty)
 
     step = steps.add_parser("merge", help="merge the fragments of one corner into its library")
     step.add_argument("--flavour", default="R")

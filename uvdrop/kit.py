@@ -385,3 +385,12 @@ def build_kit(catalogue, flavour, corners, out_root="build/kit"):
 
 def corner_description(flavour, corner_name, root="build/kit"):
     return read_json(Path(root) / flavour / f"{corner_name}.json", "corner description (run 'uvdrop kit' first)")
+
+
+def corner_cell(catalogue, flavour, corner_name, cell_name, root="build/kit"):
+    """The corner description and the catalogue cell, which the description must hold."""
+    description = corner_description(flavour, corner_name, root)
+    cell = catalogue.cell(cell_name)
+    if cell.name not in description["cells"]:
+        raise UvdropError(f"cell {cell.name} is not in the corner description; run 'uvdrop kit' again")
+    return description, cell

@@ -131,10 +131,7 @@ def characterise_pins(
     cache_root=spice.CACHE_ROOT,
     run_root=spice.RUN_ROOT,
 ):
-    description = kit.corner_description(flavour, corner_name, kit_root)
-    cell = catalogue.cell(cell_name)
-    if cell.name not in description["cells"]:
-        raise UvdropError(f"cell {cell.name} is not in the corner description; run 'uvdrop kit' again")
+    description, cell = kit.corner_cell(catalogue, flavour, corner_name, cell_name, kit_root)
     vdd = description["vdd"]
     deck, meaning, first_load = pins_deck(description, cell)
     entry = description["cells"][cell.name]
