@@ -11,8 +11,8 @@ SN switches only after CON, so a direct A, B or CI to SN table characterised wit
 outputs at the same load carries the delay of charging that load on CON too. The test
 test_fax1_sum_delay_depends_on_the_carry_load runs A rising with B high and CI low, a 20 ps
 input and 11.52 fF on SN at tt_700mv_25c. It gave an A to SN delay of 131.8 ps with 1.44 fF
-on CON and 235.0 ps with 11.52 fF on CON (make test at commit 73d329c with the test added,
-2026-12-19). A table
+on CON and 235.0 ps with 11.52 fF on CON (``pytest tests/test_simulation.py -k fax1`` at
+commit 67ecf32, 2026-12-19). A table
 measured with equal loads is therefore about 100 ps late for a light CON under a heavy SN,
 and maximum-delay analysis takes it over the correct path through CON.
 

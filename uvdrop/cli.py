@@ -79,7 +79,7 @@ def command_progress(args):
 def command_summary(args):
     from .summary import sample_report
 
-    sample_report(args.listing, args.signoff, args.command, args.ci_seconds, args.out)
+    sample_report(args.listing, args.signoff, args.command, args.commit, args.ci_log, args.ci_commit, args.out)
 
 
 def cell_step(steps, name, help, handler):
@@ -139,7 +139,9 @@ def main(argv=None):
     step.add_argument("--listing", required=True, help="the arc results of the run, as written by 'uvdrop jobs'")
     step.add_argument("--signoff", required=True, help="signoff's report.json of the run")
     step.add_argument("--command", required=True, help="the command that made the run")
-    step.add_argument("--ci-seconds", type=float, help="the measured time of .ci/run")
+    step.add_argument("--commit", required=True, help="the commit that the run was made at")
+    step.add_argument("--ci-log", help="the output of a finished .ci/run, with its step markers")
+    step.add_argument("--ci-commit", help="the commit that .ci/run ran on")
     step.add_argument("--out", required=True)
     step.set_defaults(handler=command_summary)
 

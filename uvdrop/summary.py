@@ -1,19 +1,9 @@
 import datetime
-import json
-import subprocess
+import re
 from pathlib import Path
 
 from . import kit
 from .errors import UvdropError
-
-
-def _commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        raise UvdropError("cannot read the commit with git") from None
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def _arc_rows(listing):
@@ -42,7 +32,19 @@ def _arc_rows(listing):
     return rows
 
 
-def sample_report(listing, signoff_report, command, ci_seconds=None, out=None):
+def ci_steps(log):
+    """Each step of a .ci/run log with its measured seconds, from its '== STEP (N s)' markers."""
+    marks = []
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^== (.+) \((\d+) s\)$", line)
+        if match:
+            marks.append((match.group(1), int(match.group(2))))
+    if len(marks) < 2 or marks[-1][0] != "done":
+        raise UvdropError(f"{log} is not the log of a finished .ci/run")
+    return [(name, marks[number + 1][1] - start) for number, (name, start) in enumerate(marks[:-1])], marks[-1][1]
+
+
+def sample_report(listing, signoff_report, command, commit, ci_log=None, ci_commit=None, out=None):
     rows = _arc_rows(listing)
     if not rows:
         raise UvdropError(f"{listing} lists no arc result")
@@ -56,23 +58,26 @@ def sample_report(listing, signoff_report, command, ci_seconds=None, out=None):
         "",
         "# Sample characterisation",
         "",
-        f"This report was made by `{command}` at commit {_commit()} on {datetime.date.today().isoformat()}.",
+        f"The runs below were made by `{command}` at commit {commit}, and this report was written from them "
+        f"on {datetime.date.today().isoformat()}.",
         "The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.",
         "",
         "## Arcs",
         "",
         "Points count every simulated slew and load, grid points and refinement points together. Each point is",
         "two transients, one per input edge, and the time per point is the ngspice CPU time of both.",
-        "The residual is the largest miss of bilinear interpolation at a grid-cell centre in the last pass.",
+        "The residual columns give the largest miss of bilinear interpolation at a grid-cell centre in the last",
+        "pass, in ps and in percent, each over every centre and table of the arc. A centre holds when it misses",
+        "by at most 2.5% or 1 ps, whichever is larger.",
         "",
-        "| Corner | Cell | Arc | Grid | Points | Passes | ngspice s per point | ngspice share | Largest residual |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Corner | Cell | Arc | Grid | Points | Passes | ngspice s per point | ngspice share | Residual (ps) | Residual (%) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for row in sorted(rows, key=lambda row: (row["corner"], row["cell"], row["arc"])):
         share = 100 * row["ngspice"] / row["cpu"] if row["cpu"] else 0.0
         lines.append(
             f"| {row['corner']} | {row['cell']} | {row['arc']} | {row['grid']} | {row['points']} | {row['passes']} | "
-            f"{row['per_point']:.3f} | {share:.1f}% | {row['worst_ps']:.2f} ps, {row['worst_pct']:.2f}% |"
+            f"{row['per_point']:.3f} | {share:.1f}% | {row['worst_ps']:.2f} | {row['worst_pct']:.2f} |"
         )
     total_cpu = sum(row["cpu"] for row in rows)
     total_ngspice = sum(row["ngspice"] for row in rows)
@@ -102,8 +107,20 @@ def sample_report(listing, signoff_report, command, ci_seconds=None, out=None):
         items = check.get("items", [])
         passed = sum(1 for item in items if item.get("status") == "pass")
         lines.append(f"- {name}: {check.get('status')}, {passed} of {len(items)} items passed")
-    if ci_seconds is not None:
-        lines += ["", "## CI", "", f"`.ci/run` took {ci_seconds / 60:.1f} minutes (budget: 45 minutes on 2 cores)."]
+    if ci_log is not None:
+        steps, total = ci_steps(ci_log)
+        lines += [
+            "",
+            "## CI",
+            "",
+            f"`taskset -c 0,1 .ci/run` on a clean clone of commit {ci_commit}, limited to 2 cores, took "
+            f"{total / 60:.1f} minutes against the budget of 45 minutes.",
+            "",
+            "| CI step | Measured on 2 cores (min) |",
+            "| --- | --- |",
+        ]
+        lines += [f"| {name} | {seconds / 60:.1f} |" for name, seconds in steps]
+        lines.append(f"| total | {total / 60:.1f} |")
     text = "\n".join(lines) + "\n"
     if out:
         kit.write_atomic(out, text)

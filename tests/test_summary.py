@@ -1,0 +1,103 @@
+import json
+
+import pytest
+
+from uvdrop.errors import UvdropError
+from uvdrop.summary import ci_steps, sample_report
+
+LOG = """
+== debian packages (0 s)
+== python environment (4 s)
+collected
+== unit tests (64 s)
+== sample characterisation (120 s)
+== signoff sample.toml (400 s)
+== pending (410 s)
+== done (411 s)
+"""
+
+
+def test_ci_steps_take_the_time_to_the_next_marker(tmp_path):
+    log = tmp_path / "ci.txt"
+    log.write_text(LOG)
+    steps, total = ci_steps(log)
+    assert steps == [
+        ("debian packages", 4),
+        ("python environment", 60),
+        ("unit tests", 56),
+        ("sample characterisation", 280),
+        ("signoff sample.toml", 10),
+        ("pending", 1),
+    ]
+    assert total == 411
+
+
+@pytest.mark.parametrize("text", ["", "== unit tests (3 s)\n", LOG.replace("== done (411 s)", "ci: failed")])
+def test_unfinished_ci_log_fails(tmp_path, text):
+    log = tmp_path / "ci.txt"
+    log.write_text(text)
+    with pytest.raises(UvdropError, match="not the log of a finished"):
+        ci_steps(log)
+
+
+def arc_result(folder, corner, arc, cpu, ngspice, worst):
+    path = folder / "arcs" / corner / f"{arc}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    residual = {"worst_ps": worst, "worst_pct": 1.0, "centres": 4}
+    data = {
+        "corner": corner,
+        "cell": "INVx1",
+        "arc": arc,
+        "index_1": [5, 10, 20],
+        "index_2": [1, 2],
+        "points": 12,
+        "simulated_points": 24,
+        "passes": 2,
+        "cpu_seconds": cpu,
+        "ngspice_cpu_seconds": ngspice,
+        "residuals": {"cell_rise": residual, "cell_fall": {**residual, "worst_ps": worst / 2}},
+    }
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_sample_report_sums_and_names_the_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    first = arc_result(tmp_path, "tt_700mv_25c", "A-Y", 10.0, 9.0, 0.8)
+    second = arc_result(tmp_path, "ff_770mv_0c", "A-Y", 30.0, 29.0, 0.4)
+    listing = tmp_path / "sample.txt"
+    listing.write_text(f"{first}\n{second}\n")
+    for corner in ("tt_700mv_25c", "ff_770mv_0c"):
+        fragment = tmp_path / "build/cells/R" / corner / "INVx1.lib"
+        fragment.parent.mkdir(parents=True)
+        fragment.write_text("x" * 2000)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "pass", "checks": {"arcs": {"status": "pass", "items": [{"status": "pass"}]}}}))
+    log = tmp_path / "ci.txt"
+    log.write_text(LOG)
+    text = sample_report(listing, report, "make sample", "0123456789ab", log, "0123456789ab")
+    assert "`make sample` at commit 0123456789ab" in text
+    assert "| tt_700mv_25c | INVx1 | A-Y | 3 x 2 | 12 | 2 | 0.750 | 90.0% | 0.80 | 1.00 |" in text
+    assert "All 2 arc jobs took 0.7 CPU minutes, of which ngspice took 95.0%" in text
+    assert "| ff_770mv_0c | INVx1 | 2 |" in text
+    assert "SIGNOFF PASS" in text
+    assert "| total | 6.8 |" in text
+
+
+def test_sample_report_without_a_verdict_fails(tmp_path):
+    listing = tmp_path / "sample.txt"
+    listing.write_text(f"{arc_result(tmp_path, 'tt_700mv_25c', 'A-Y', 1.0, 1.0, 0.1)}\n")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {}}))
+    with pytest.raises(UvdropError, match="has no verdict"):
+        sample_report(listing, report, "make sample", "0123456789ab")
+
+
+def test_sample_report_with_a_missing_fragment_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    listing = tmp_path / "sample.txt"
+    listing.write_text(f"{arc_result(tmp_path, 'tt_700mv_25c', 'A-Y', 1.0, 1.0, 0.1)}\n")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
+    with pytest.raises(UvdropError, match="missing fragment"):
+        sample_report(listing, report, "make sample", "0123456789ab")

@@ -113,4 +113,4 @@ signoff/pending is the one list of what is not met. A row's key is signoff's `NA
 
 ## Continuous integration
 
-.ci/run installs what is missing, creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row.
+.ci/run installs what is missing, creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
