@@ -15,7 +15,7 @@ Release 1 covers the R flavour at nine corners: the three process corners of the
 | `signoff` | the project's sign-off of the written libraries |
 | Python 3.11, GNU make | the package and its job control |
 
-The Python packages are numpy, scipy, liberty-parser, spicelib, matplotlib and pytest, installed from PyPI into build/venv by `make venv`.
+The Python packages are numpy, liberty-parser and pytest, installed from PyPI into build/venv by `make venv`. The design also names scipy, spicelib and matplotlib. No code imports them yet, so they are not installed, and each is added with the first code that imports it.
 
 `signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
