@@ -16,6 +16,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `jobs` | cells.toml | the make rules of a set of cells and corners, build/make/SET.mk |
 | `arcs` | cells.toml | a listing of each cell's arcs and timing groups |
 | `progress` | the arc result just written | one line of progress for make's log |
+| `summary` | the arc results of a run, signoff's report.json and a .ci/run log | a short report such as reports/sample.md |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
 
@@ -25,7 +26,7 @@ The kit is the ASAP7 installation on the machine. Devices are BSIM-CMG, loaded f
 
 `uvdrop kit` copies each catalogue cell's subcircuit and its parasitic subcircuits, renames the transistors from M to N (an OSDI instance in ngspice must start with N) and drops W, which BSIM-CMG does not take. It compares the pins and area in cells.toml with the kit's subcircuit line and LEF and stops on a difference.
 
-Thresholds, units and the process value are read with liberty-parser from the header of the kit's INVBUF library of the process corner. Each cell's slew and load vectors are read from the index_1 and index_2 of its own timing tables in the kit library that holds it, because the kit declares one load template and overrides index_2 in every cell. Only header attributes and index vectors are read.
+Thresholds, units and the process value are read with liberty-parser from the header of the kit's INVBUF library of the process corner. Each cell's slew and load vectors are read from the index_1 and index_2 of its own timing tables in the kit library that holds it, because the kit declares one load template and overrides index_2 in every cell. Only header attributes and index vectors are read. Where the platform holds two libraries of one family and process (SIMPLE at FF, dated 211120 and 250407), the first by name is read.
 
 | Corner | Process | VDD (V) | Temperature (C) | Operating conditions | Kit ships tables |
 | --- | --- | --- | --- | --- | --- |
