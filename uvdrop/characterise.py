@@ -263,8 +263,6 @@ def characterise_arc(
     except UvdropError as error:
         raise UvdropError(f"{cell.name} arc {arc.name} at {corner_name}: {error}") from None
 
-    slews, loads = refinement.slews, refinement.loads
-    output_rises = {"ecsm_rise": True, "ecsm_fall": False}
     data = {
         "cell": cell.name,
         "full_name": cell.full_name,
@@ -277,12 +275,10 @@ def characterise_arc(
         "sense": arc.sense,
         "when": arc.when,
         "sdf_cond": arc.sdf_cond,
-        "index_1": slews,
-        "index_2": loads,
+        "index_1": refinement.slews,
+        "index_2": refinement.loads,
         "tables": {name: refinement.table(name) for name in TABLES},
-        "ecsm": {
-            name: refinement.table(name) for name in output_rises
-        },
+        "ecsm": {name: refinement.table(name) for name in ("ecsm_rise", "ecsm_fall")},
         "residuals": {
             name: {
                 "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),

@@ -82,6 +82,13 @@ def command_summary(args):
     sample_report(args.listing, args.signoff, args.command, args.commit, args.ci_log, args.ci_commit, args.out)
 
 
+def command_pending(args):
+    from .pending import check
+
+    for key, reason in check(args.path):
+        print(f"{key}  {reason}")
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -144,6 +151,10 @@ def main(argv=None):
     step.add_argument("--ci-commit", help="the commit that .ci/run ran on")
     step.add_argument("--out", required=True)
     step.set_defaults(handler=command_summary)
+
+    step = steps.add_parser("pending", help="print the pending list and fail on a row of an accuracy check")
+    step.add_argument("path", nargs="?", default="signoff/pending")
+    step.set_defaults(handler=command_pending)
 
     args = parser.parse_args(argv)
     try:

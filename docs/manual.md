@@ -16,6 +16,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `jobs` | cells.toml | the make rules of a set of cells and corners, build/make/SET.mk |
 | `arcs` | cells.toml | a listing of each cell's arcs and timing groups |
 | `progress` | the arc result just written | one line of progress for make's log |
+| `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
 | `summary` | the arc results of a run, signoff's report.json and a .ci/run log | a short report such as reports/sample.md |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
@@ -110,7 +111,7 @@ The merge takes the header once and the cell groups of the fragments of one corn
 
 `signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
 
-signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, or `uvdrop:unbuilt:ITEM` for a part of the specification that is not built. CI prints the list and fails on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
+signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, or `uvdrop:unbuilt:ITEM` for a part of the specification that is not built. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
 
 ## Continuous integration
 
