@@ -1,9 +1,16 @@
+import copy
 import json
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from uvdrop import characterise, kit, spice
+from uvdrop.arcs import find_arc
 from uvdrop.cells import Catalogue
+from uvdrop.corners import corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -11,8 +18,17 @@ CORNER = "tt_630mv_25c"
 SLEWS = [5.0, 10.0, 20.0]
 LOADS = [0.72, 1.44, 2.88]
 
+# the corner of the tests that run ngspice
+FLAVOUR = "R"
+KIT_CORNER = "tt_700mv_25c"
+POINT = (20.0, 5.76)
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+WAVEFORMS = ("ecsm_rise", "ecsm_fall")
+ECSM_VOLTAGES = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
+MEASURED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE | re.MULTILINE)
 
-def description(corner=CORNER, vdd=0.63, temp=25):
+
+def made_up_description(corner=CORNER, vdd=0.63, temp=25):
     """A corner description with made-up values, in the shape that 'uvdrop kit' writes."""
     cells = {
         "INVx1": {"pins": ["VSS", "VDD", "A", "Y"], "index": {"Y": {"slew": SLEWS, "load": LOADS}}},
@@ -51,7 +67,7 @@ def description(corner=CORNER, vdd=0.63, temp=25):
 def write_description(kit_root, corner=CORNER):
     path = Path(kit_root) / "R" / f"{corner}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(description(corner), indent=1))
+    path.write_text(json.dumps(made_up_description(corner), indent=1))
     return path
 
 
@@ -68,3 +84,75 @@ def catalogue():
 @pytest.fixture(scope="session")
 def sample_catalogue():
     return Catalogue(CASES / "sample_cells.toml")
+
+
+@pytest.fixture(scope="session")
+def kit_root(catalogue, tmp_path_factory):
+    root = tmp_path_factory.mktemp("kit")
+    kit.build_kit(catalogue, FLAVOUR, [corner(KIT_CORNER)], out_root=root)
+    return root
+
+
+@pytest.fixture
+def description(kit_root):
+    return kit.corner_description(FLAVOUR, KIT_CORNER, kit_root)
+
+
+@pytest.fixture
+def fresh_source_digest():
+    spice.source_digest.cache_clear()
+    yield
+    spice.source_digest.cache_clear()
+
+
+def simulator(description, catalogue, cell_name, arc_name, folder, name="arc", kind=None, log=None):
+    cell = catalogue.cell(cell_name)
+    arc = find_arc(cell, arc_name)
+    run = spice.Run(name, root=Path(folder) / "run")
+    cache = spice.Cache(root=Path(folder) / "cache", log=log)
+    return (kind or characterise.ArcSimulator)(description, cell, arc, run, cache)
+
+
+def with_netlist(description, cell_name, netlist):
+    changed = copy.deepcopy(description)
+    changed["cells"][cell_name]["netlist"] = str(netlist)
+    return changed
+
+
+def measured_values(result):
+    """Every table value and ECSM time of a simulate() result, by point and name."""
+    values = {}
+    for point, entry in result.items():
+        for name in TABLES:
+            values[(point, name)] = entry[name]
+        for name in WAVEFORMS:
+            for level, time in zip(ECSM_VOLTAGES, entry[name], strict=True):
+                values[(point, f"{name} at {level:g} VDD")] = time
+    return values
+
+
+def run_reference(template, folder, **fields):
+    """Run a reference deck from tests/cases with ngspice and return its output and printed values."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / template
+    deck.write_text((CASES / template).read_text().format(**fields))
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    output = result.stdout + result.stderr
+    return output, {name.lower(): float(value) for name, value in MEASURED.findall(output)}
+
+
+def deck_fields(description, cell_name="INVx1"):
+    return {
+        "models": description["models"],
+        "netlist": description["cells"][cell_name]["netlist"],
+        "osdi": description["osdi"],
+        "temp": f"{description['temp']:g}",
+        "vdd": f"{description['vdd']:g}",
+    }

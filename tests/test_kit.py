@@ -182,20 +182,6 @@ def test_unknown_flavour_raises():
         kit.vt_name("nokit")
 
 
-def test_json_reading(tmp_path):
-    with pytest.raises(UvdropError, match="missing arc result"):
-        kit.read_json(tmp_path / "A-Y.json", "arc result")
-    (tmp_path / "A-Y.json").write_text('{"cell": "INVx1",')
-    with pytest.raises(UvdropError, match="garbled arc result"):
-        kit.read_json(tmp_path / "A-Y.json", "arc result")
-
-
-def test_write_atomic_leaves_only_the_named_file(tmp_path):
-    kit.write_atomic(tmp_path / "a" / "b.lib", "library (b) {\n}\n")
-    kit.write_atomic(tmp_path / "a" / "b.lib", "library (c) {\n}\n")
-    assert snapshot(tmp_path) == {"a/b.lib": b"library (c) {\n}\n"}
-
-
 def test_unknown_corner_raises():
     with pytest.raises(UvdropError, match="unknown corner 'nokit'"):
         corner("nokit")

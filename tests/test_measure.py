@@ -2,7 +2,11 @@ import math
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
+from conftest import ECSM_VOLTAGES, TABLES, WAVEFORMS, deck_fields, run_reference, simulator
+from uvdrop import liberty
+from uvdrop.arcs import timing_groups
 from uvdrop.errors import UvdropError
 from uvdrop.measure import ECSM_LEVELS, Unresolved, check_ecsm_identities, crossings, edge, read_waveform
 
@@ -205,3 +209,78 @@ def test_garbled_waveform_is_unresolved(tmp_path):
     path.write_text("0 0\n1e-12 0.1\nrun aborted\n3e-12 0.3\n")
     with pytest.raises(Unresolved):
         read_waveform(path)
+
+
+# ECSM against meas
+
+def written_waveforms(description, catalogue, point, measured):
+    """The INVx1 timing group of one point as the Liberty writer puts it, read back with index_3."""
+    cell = catalogue.cell("INVx1")
+    (group,) = timing_groups(cell)
+    data = {
+        "index_1": [point[0]],
+        "index_2": [point[1]],
+        "tables": {name: [[measured[name]]] for name in TABLES},
+        "ecsm": {name: [[measured[name]]] for name in WAVEFORMS},
+    }
+    lines = liberty.header_lines(description)
+    lines += [f"  cell ({cell.full_name}) {{", "    pin (Y) {"]
+    lines += liberty.timing_lines(group, {group.arcs[0].name: data}, 6)
+    lines += ["    }", "  }", "}"]
+    library = parse_liberty("\n".join(lines))
+
+    templates = library.get_groups("lu_table_template")
+    (template,) = [candidate for candidate in templates if str(candidate.args[0]) == liberty.ECSM_TEMPLATE]
+    levels = np.ravel(template.get_array("index_3"))
+    timing = library.get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+    waveforms = {}
+    for table, output_edge in (("rise_transition", "rise"), ("fall_transition", "fall")):
+        (waveform,) = timing.get_groups(table)[0].get_groups("ecsm_waveform")
+        waveforms[output_edge] = np.ravel(waveform.get_array("values"))
+    return levels, waveforms
+
+
+@pytest.mark.ngspice
+def test_ecsm_times_against_ngspice_meas(description, catalogue, tmp_path):
+    point = (40.0, 5.76)
+    arc = simulator(description, catalogue, "INVx1", "A-Y", tmp_path)
+    measured = arc.simulate([point])[point]
+    levels, waveforms = written_waveforms(description, catalogue, point, measured)
+    assert list(levels) == pytest.approx(ECSM_VOLTAGES)
+    assert len(waveforms["rise"]) == len(waveforms["fall"]) == len(levels)
+
+    vdd = description["vdd"]
+    ramp = point[0] / 0.8
+    rise_start = 50.0
+    settle = 500.0
+    fall_start = rise_start + ramp + settle
+    measurements = [
+        f"meas tran {output_edge}_{number} when v(y)={level * vdd:.6g} {output_edge}=1"
+        for output_edge in ("rise", "fall")
+        for number, level in enumerate(levels)
+    ]
+    output, values = run_reference(
+        "inverter_edges.sp",
+        tmp_path / "reference",
+        **deck_fields(description),
+        half=f"{vdd / 2:.6g}",
+        rise_start=f"{rise_start:g}",
+        rise_end=f"{rise_start + ramp:g}",
+        fall_start=f"{fall_start:g}",
+        fall_end=f"{fall_start + ramp:g}",
+        stop=f"{fall_start + ramp + settle:g}",
+        load=f"{point[1]:g}",
+        measurements="\n".join(measurements),
+    )
+
+    # INVx1 inverts, so its output rises after the input's falling edge.
+    starts = {"rise": "input_fall", "fall": "input_rise"}
+    worst = 0.0
+    for output_edge, written in waveforms.items():
+        for number, level in enumerate(levels):
+            name = f"{output_edge}_{number}"
+            assert name in values and starts[output_edge] in values, f"meas {name} missing:\n{output[-2000:]}"
+            expected = (values[name] - values[starts[output_edge]]) * 1e12
+            assert written[number] == pytest.approx(expected, abs=0.5), (output_edge, level)
+            worst = max(worst, abs(written[number] - expected))
+    print(f"ECSM against meas at slew {point[0]:g} ps, load {point[1]:g} fF: worst {worst:.3f} ps")

@@ -1,7 +1,12 @@
+import re
+
+import numpy as np
 import pytest
 
+from conftest import CASES, FLAVOUR, KIT_CORNER, deck_fields, run_reference, with_netlist
+from uvdrop import files
 from uvdrop.errors import UvdropError
-from uvdrop.pins import summarise
+from uvdrop.pins import characterise_pins, summarise
 
 VDD = 0.63
 
@@ -71,3 +76,75 @@ def test_pin_without_both_edges_fails(sample_catalogue):
     meaning, printed = meaning_and_printed(charges)
     with pytest.raises(UvdropError, match="pin A has no capacitance run for both edges"):
         summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
+
+
+@pytest.mark.ngspice
+def test_pins_command_fails_on_ngspice_error(description, catalogue, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    broken = with_netlist(description, "INVx1", CASES / "inverter_unknown_model.sp")
+    files.write_json(tmp_path / "kit" / FLAVOUR / f"{KIT_CORNER}.json", broken)
+    old = tmp_path / "arcs" / FLAVOUR / KIT_CORNER / "INVx1" / "pins.json"
+    old.parent.mkdir(parents=True)
+    old.write_text('{"old": true}\n')
+
+    with pytest.raises(UvdropError) as raised:
+        characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=tmp_path / "kit")
+
+    message = str(raised.value)
+    assert "INVx1" in message and KIT_CORNER in message and "ngspice" in message
+    assert old.read_text() == '{"old": true}\n'
+    assert sorted(path.name for path in old.parent.iterdir()) == ["pins.json"]
+
+
+# capacitance and leakage
+
+@pytest.mark.ngspice
+def test_input_capacitance_against_admittance(description, catalogue, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    found = data["capacitance_ff"]["A"]
+
+    vdd = description["vdd"]
+    levels = np.linspace(0.0, vdd, round(vdd / 0.005) + 1)
+    output, _ = run_reference(
+        "inverter_input_admittance.sp",
+        tmp_path / "reference",
+        **deck_fields(description),
+        load=f"{data['capacitance_load_ff']:g}",
+        levels=" ".join(f"{level:.6g}" for level in levels),
+    )
+    printed = re.findall(r"^capacitance (\S+) (\S+)", output, re.MULTILINE)
+    sweep = np.array([[float(level), float(value)] for level, value in printed])
+    assert sweep.shape == (len(levels), 2), output[-2000:]
+
+    # Charge drawn between two settled states is the quasi-static integral of the low-frequency input
+    # capacitance along the transfer curve, Miller charge included, whatever the ramp. The two methods
+    # differ only by integration error, so 2% is ample and a factor of 2 or a lost Miller term fails.
+    expected = np.trapezoid(sweep[:, 1], sweep[:, 0]) / vdd * 1e15
+    static = 0.5 * (sweep[0, 1] + sweep[-1, 1]) * 1e15
+    print(
+        f"input capacitance of INVx1 A: rise {found['rise']:.4f} fF, fall {found['fall']:.4f} fF, "
+        f"admittance integral {expected:.4f} fF, static-state mean {static:.4f} fF"
+    )
+    for name in ("rise", "fall", "capacitance"):
+        assert found[name] == pytest.approx(expected, rel=0.02), name
+
+
+@pytest.mark.ngspice
+def test_leakage_against_settled_supply_current(description, catalogue, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    found = {item["when"]: item["power_pw"] for item in data["leakage"]}
+
+    vdd = description["vdd"]
+    output, values = run_reference("inverter_settled_supply.sp", tmp_path / "reference", **deck_fields(description))
+    for name in ("high_early", "high_late", "low_early", "low_late"):
+        assert name in values, f"meas {name} missing:\n{output[-2000:]}"
+
+    for state, prefix in (("A", "high"), ("!A", "low")):
+        early = -values[f"{prefix}_early"] * vdd * 1e12
+        late = -values[f"{prefix}_late"] * vdd * 1e12
+        # reference settled first
+        assert early == pytest.approx(late, rel=0.005)
+        print(f"leakage of INVx1 when {state}: {found[state]:.3f} pW, settled transient {late:.3f} pW")
+        assert found[state] == pytest.approx(late, rel=0.02), state

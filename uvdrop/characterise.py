@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import files, kit, spice
 from .arcs import find_arc
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
@@ -16,10 +16,6 @@ MIN_STEP_PS = 0.05
 MAX_STEP_PS = 2.0
 RETRIES = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
-
-def spice_number(value, unit=""):
-    return f"{value:.6g}{unit}"
 
 
 def valid_point(value):
@@ -69,12 +65,12 @@ class ArcSimulator:
             corner=self.description["corner"],
             models=self.description["models"],
             netlist=str(Path(entry["netlist"]).resolve()),
-            temp=spice_number(self.description["temp"]),
+            temp=spice.number(self.description["temp"]),
             options=spice.options(vdd),
-            vdd=spice_number(vdd),
+            vdd=spice.number(vdd),
             related=arc.related,
-            start=spice_number(start),
-            end=spice_number(end),
+            start=spice.number(start),
+            end=spice.number(end),
             side_sources="\n".join(side) or "* no side inputs",
             ports=" ".join(cell.pins),
             full_name=cell.full_name,
@@ -89,13 +85,13 @@ class ArcSimulator:
         ramp = slew / 0.8
         return spice.render(
             "arc_point.sp",
-            start=spice_number(start),
-            end=spice_number(end),
-            ramp_start=spice_number(RAMP_START_PS, "p"),
-            ramp_end=spice_number(RAMP_START_PS + ramp, "p"),
-            load_alters="\n".join(f"alter cload_{pin.lower()} {spice_number(load, 'f')}" for pin in self.cell.outputs),
-            step=spice_number(step, "p"),
-            stop=spice_number(stop, "p"),
+            start=spice.number(start),
+            end=spice.number(end),
+            ramp_start=spice.number(RAMP_START_PS, "p"),
+            ramp_end=spice.number(RAMP_START_PS + ramp, "p"),
+            load_alters="\n".join(f"alter cload_{pin.lower()} {spice.number(load, 'f')}" for pin in self.cell.outputs),
+            step=spice.number(step, "p"),
+            stop=spice.number(stop, "p"),
             waveform=waveform,
             output=self.arc.output,
         )
@@ -297,6 +293,6 @@ def characterise_arc(
         "wall_seconds": spice.wall_clock() - started_wall,
     }
     path = Path(out_root) / flavour / corner_name / cell.name / f"{arc.name}.json"
-    kit.write_json(path, data)
+    files.write_json(path, data)
     run.clean()
     return path, data

@@ -1,6 +1,4 @@
 import gzip
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -8,6 +6,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .errors import UvdropError
+from .files import read_json, write_atomic, write_json
 
 VT_NAMES = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 
@@ -96,20 +95,6 @@ def kit_liberty(family, flavour, process):
     if not found:
         raise UvdropError(f"missing kit file: no Liberty {pattern} under {platform_root() / 'lib' / 'NLDM'}")
     return found[0]
-
-
-def file_digest(path):
-    status = os.stat(path)
-    return _file_digest(str(path), status.st_mtime_ns, status.st_size)
-
-
-@lru_cache(maxsize=None)
-def _file_digest(path, mtime_ns, size):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
 
 
 @lru_cache(maxsize=None)
@@ -291,27 +276,6 @@ def lef_sizes(path):
             sizes[macro] = (float(fields[1]), float(fields[3]))
             macro = None
     return sizes
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
-def write_json(path, data):
-    write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
-
-
-def read_json(path, what="file"):
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise UvdropError(f"missing {what} {path}") from None
-    except json.JSONDecodeError as error:
-        raise UvdropError(f"garbled {what} {path}: {error}") from None
 
 
 def build_kit(catalogue, flavour, corners, out_root="build/kit"):

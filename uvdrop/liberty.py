@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import files, kit
 from .arcs import cell_arcs, timing_groups
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, check_ecsm_identities
@@ -264,14 +264,14 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     digest = inputs_digest(paths)
     arcs_data = {}
     for path in paths[:-1]:
-        data = kit.read_json(path, "arc result")
+        data = files.read_json(path, "arc result")
         missing = [key for key in ARC_KEYS if key not in data]
         if missing:
             raise UvdropError(f"arc result {path} has no {', '.join(missing)}")
         if data["corner"] != corner or data["cell"] != cell.name:
             raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
         arcs_data[data["arc"]] = data
-    pins = kit.read_json(paths[-1], "pin result")
+    pins = files.read_json(paths[-1], "pin result")
     missing = [key for key in PIN_KEYS if key not in pins]
     if missing:
         raise UvdropError(f"pin result {paths[-1]} has no {', '.join(missing)}")
@@ -290,8 +290,8 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     text = "\n".join(lines) + "\n"
 
     path = Path(out_root) / flavour / corner / f"{cell.name}.lib"
-    kit.write_atomic(path, text)
-    kit.write_atomic(path.with_suffix(".inputs"), digest + "\n")
+    files.write_atomic(path, text)
+    files.write_atomic(path.with_suffix(".inputs"), digest + "\n")
     return path
 
 
@@ -333,5 +333,5 @@ def merge(catalogue, flavour, corner, names=None, out_root="build/lib", cells_ro
     ]
     lines += header_lines(description) + blocks + ["}"]
     path = Path(out_root) / flavour / corner / f"{library_name(flavour, corner)}.lib"
-    kit.write_atomic(path, "\n".join(lines) + "\n")
+    files.write_atomic(path, "\n".join(lines) + "\n")
     return path

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import kit
+from . import files
 from .arcs import cell_arcs
 from .corners import corner as find_corner
 
@@ -86,14 +86,14 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
     ]))
     lines.append("FRAGMENTS := " + " ".join(fragments))
     lines.append("LIBRARIES := " + " ".join(library_path(library_root, flavour, corner.name) for corner in corners))
-    kit.write_atomic(listing, "\n".join(results) + "\n")
-    kit.write_atomic(out, "\n".join(lines) + "\n")
+    files.write_atomic(listing, "\n".join(results) + "\n")
+    files.write_atomic(out, "\n".join(lines) + "\n")
 
 
 def progress(listing, flavour, corner, cell, arc):
     targets = [line for line in Path(listing).read_text().splitlines() if line.strip()]
     done = sum(1 for target in targets if Path(target).exists())
-    data = kit.read_json(arc_result(flavour, corner, cell, arc), "arc result")
+    data = files.read_json(arc_result(flavour, corner, cell, arc), "arc result")
     find_corner(corner)
     return (
         f"arc {done} of {len(targets)} done: {cell} {arc} at {corner}, {data['points']} points, "

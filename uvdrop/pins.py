@@ -2,8 +2,7 @@ import itertools
 import re
 from pathlib import Path
 
-from . import kit, spice
-from .characterise import spice_number
+from . import files, kit, spice
 from .errors import UvdropError
 
 CAPACITANCE_SLEW_PS = 20.0
@@ -13,7 +12,7 @@ PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE
 
 
 def _pwl(name, points):
-    values = " ".join(f"{spice_number(time, 'p')} {spice_number(value)}" for time, value in points)
+    values = " ".join(f"{spice.number(time, 'p')} {spice.number(value)}" for time, value in points)
     return f"alter @v{name.lower()}[pwl] = [ {values} ]"
 
 
@@ -45,9 +44,9 @@ def pins_deck(description, cell):
                 "pins_leakage.sp",
                 source_alters="\n".join(alters),
                 name=name,
-                vdd=spice_number(vdd),
-                leakage_abstol=spice_number(spice.LEAKAGE_ABSTOL),
-                abstol=spice_number(spice.abstol(vdd)),
+                vdd=spice.number(vdd),
+                leakage_abstol=spice.number(spice.LEAKAGE_ABSTOL),
+                abstol=spice.number(spice.abstol(vdd)),
             )
         )
 
@@ -67,24 +66,24 @@ def pins_deck(description, cell):
                     spice.render(
                         "pins_capacitance.sp",
                         source_alters="\n".join(alters),
-                        step=spice_number(min(ramp / 40, 0.5), "p"),
-                        stop=spice_number(stop, "p"),
+                        step=spice.number(min(ramp / 40, 0.5), "p"),
+                        stop=spice.number(stop, "p"),
                         name=name,
                         pin=pin.lower(),
                     )
                 )
 
     sources = [f"v{pin.lower()} {pin} 0 pwl(0 0 1n 0)" for pin in cell.inputs]
-    loads = [f"cload_{pin.lower()} {pin} 0 {spice_number(first_load, 'f')}" for pin in cell.outputs]
+    loads = [f"cload_{pin.lower()} {pin} 0 {spice.number(first_load, 'f')}" for pin in cell.outputs]
     deck = spice.render(
         "pins.sp",
         cell=cell.full_name,
         corner=description["corner"],
         models=description["models"],
         netlist=str(Path(entry["netlist"]).resolve()),
-        temp=spice_number(description["temp"]),
+        temp=spice.number(description["temp"]),
         options=spice.options(vdd),
-        vdd=spice_number(vdd),
+        vdd=spice.number(vdd),
         input_sources="\n".join(sources),
         ports=" ".join(cell.pins),
         full_name=cell.full_name,
@@ -164,5 +163,5 @@ def characterise_pins(
         "leakage_mean_pw": sum(item["power_pw"] for item in leakage) / len(leakage),
     }
     path = Path(out_root) / flavour / corner_name / cell.name / "pins.json"
-    kit.write_json(path, data)
+    files.write_json(path, data)
     return path, data

@@ -11,7 +11,7 @@ import time
 from functools import lru_cache
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .errors import UvdropError
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -25,6 +25,10 @@ ABSTOL_PER_VOLT = 1e-9 / 0.6
 
 # leakage currents are tens of pA, far below the arc decks' abstol, so each leakage op tightens it
 LEAKAGE_ABSTOL = 1e-14
+
+
+def number(value, unit=""):
+    return f"{value:.6g}{unit}"
 
 
 def abstol(vdd):
@@ -79,7 +83,7 @@ class Cache:
         digest = hashlib.sha256()
         digest.update(deck_text.encode())
         for path in files:
-            digest.update(kit.file_digest(path).encode())
+            digest.update(files.file_digest(path).encode())
         digest.update(kit.ngspice_version().encode())
         digest.update(source_digest().encode())
         return digest.hexdigest()
@@ -107,7 +111,7 @@ class Cache:
         return value
 
     def put(self, key, value):
-        kit.write_json(self._path(key), value)
+        files.write_json(self._path(key), value)
 
 
 class Run:

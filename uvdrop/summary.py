@@ -2,14 +2,14 @@ import datetime
 import re
 from pathlib import Path
 
-from . import kit
+from . import files
 from .errors import UvdropError
 
 
 def _arc_rows(listing):
     rows = []
     for line in Path(listing).read_text().split():
-        data = kit.read_json(line, "arc result")
+        data = files.read_json(line, "arc result")
         worst = max(data["residuals"].values(), key=lambda entry: entry["worst_ps"])
         worst_pct = max(entry["worst_pct"] for entry in data["residuals"].values())
         simulated = max(data["simulated_points"], 1)
@@ -48,7 +48,7 @@ def sample_report(listing, signoff_report, command, commit, ci_log=None, ci_comm
     rows = _arc_rows(listing)
     if not rows:
         raise UvdropError(f"{listing} lists no arc result")
-    report = kit.read_json(signoff_report, "signoff report")
+    report = files.read_json(signoff_report, "signoff report")
     verdict = report.get("verdict")
     if not verdict:
         raise UvdropError(f"{signoff_report} has no verdict")
@@ -123,5 +123,5 @@ def sample_report(listing, signoff_report, command, commit, ci_log=None, ci_comm
         lines.append(f"| total | {total / 60:.1f} |")
     text = "\n".join(lines) + "\n"
     if out:
-        kit.write_atomic(out, text)
+        files.write_atomic(out, text)
     return text

@@ -1,0 +1,197 @@
+import copy
+from pathlib import Path
+
+import pytest
+
+from conftest import (
+    CASES,
+    FLAVOUR,
+    KIT_CORNER,
+    POINT,
+    ROOT,
+    TABLES,
+    measured_values,
+    simulator,
+    with_netlist,
+)
+from uvdrop import characterise, cli, files
+from uvdrop.errors import UnresolvedPoint
+from uvdrop.measure import edge, read_waveform
+
+pytestmark = pytest.mark.ngspice
+
+# The step may take at most 1% or 0.5 ps, which leaves most of half the arc bound (2.5% or 1 ps) to
+# interpolation.
+STEP_PCT = 1.0
+STEP_PS = 0.5
+FINE_STEP_PS = 0.1
+SHORT_TAIL_PS = 25.0
+
+
+class ShortFirstWindow(characterise.ArcSimulator):
+    """Ends the first window shortly after the input's mid-point, before the output reaches 50%."""
+
+    def _window(self, slew, estimate):
+        stop, step = super()._window(slew, estimate)
+        if estimate is None:
+            stop = characterise.RAMP_START_PS + slew / 0.8 / 2 + SHORT_TAIL_PS
+        return stop, step
+
+
+class FineStep(characterise.ArcSimulator):
+    """The production window with the largest step fixed at 0.1 ps."""
+
+    def _window(self, slew, estimate):
+        stop, _ = super()._window(slew, estimate)
+        return stop, FINE_STEP_PS
+
+
+# windows and unresolved points
+
+def test_short_first_window_is_extended(description, catalogue, tmp_path):
+    normal = simulator(description, catalogue, "INVx1", "A-Y", tmp_path / "normal")
+    expected = normal.simulate([POINT])
+
+    short = simulator(description, catalogue, "INVx1", "A-Y", tmp_path / "short", kind=ShortFirstWindow)
+    found = short.simulate([POINT])
+
+    assert short.run.processes > normal.run.processes
+    first_stop = characterise.RAMP_START_PS + POINT[0] / 0.8 / 2 + SHORT_TAIL_PS
+    for output_edge in ("rise", "fall"):
+        assert short.known[output_edge][POINT]["stop"] > first_stop
+
+    # The longer window only moves the last breakpoint, so the edge itself must not change.
+    expected_values = measured_values(expected)
+    for key, value in measured_values(found).items():
+        assert value == pytest.approx(expected_values[key], abs=0.1), key
+
+
+def test_output_that_never_crosses_names_the_point(description, catalogue, tmp_path):
+    held = with_netlist(description, "INVx1", CASES / "inverter_output_held.sp")
+    arc = simulator(held, catalogue, "INVx1", "A-Y", tmp_path)
+
+    with pytest.raises(UnresolvedPoint) as raised:
+        arc.simulate([POINT])
+
+    message = str(raised.value)
+    for name in ("INVx1", "A-Y", KIT_CORNER, "slew 20 ps", "load 5.76 fF", "crossings"):
+        assert name in message
+    # the first window and three doublings
+    assert arc.run.processes == 4
+
+
+def test_ngspice_error_names_the_point(description, catalogue, tmp_path):
+    broken = with_netlist(description, "INVx1", CASES / "inverter_unknown_model.sp")
+    arc = simulator(broken, catalogue, "INVx1", "A-Y", tmp_path)
+
+    with pytest.raises(UnresolvedPoint) as raised:
+        arc.simulate([POINT])
+
+    message = str(raised.value)
+    for name in ("INVx1", "A-Y", KIT_CORNER, "slew 20 ps", "load 5.76 fF", "ngspice exit"):
+        assert name in message
+    assert "error" in message.lower()
+
+
+@pytest.mark.parametrize("netlist", ["inverter_output_held.sp", "inverter_unknown_model.sp"])
+def test_characterise_command_fails_and_keeps_old_result(description, tmp_path, monkeypatch, capsys, netlist):
+    monkeypatch.chdir(tmp_path)
+    failing = with_netlist(description, "INVx1", CASES / netlist)
+    files.write_json(Path("build/kit") / FLAVOUR / f"{KIT_CORNER}.json", failing)
+    folder = Path("build/arcs") / FLAVOUR / KIT_CORNER / "INVx1"
+    folder.mkdir(parents=True)
+    old = folder / "A-Y.json"
+    old.write_text('{"old": true}\n')
+
+    status = cli.main(
+        ["--catalogue", str(ROOT / "cells.toml"), "characterise", "--corner", KIT_CORNER, "--cell", "INVx1", "--arc", "A-Y"]
+    )
+
+    assert status != 0
+    error = capsys.readouterr().err
+    for name in ("INVx1", "A-Y", KIT_CORNER, "slew", "load"):
+        assert name in error
+    assert old.read_text() == '{"old": true}\n'
+    assert sorted(path.name for path in folder.iterdir()) == ["A-Y.json"]
+
+
+# the control loop
+
+def test_delays_rise_with_load_and_with_slew(description, catalogue, tmp_path):
+    index = description["cells"]["INVx1"]["index"]["Y"]
+    slew, load = POINT
+    by_load = [(slew, value) for value in index["load"]]
+    by_slew = [(value, load) for value in index["slew"]]
+    arc = simulator(description, catalogue, "INVx1", "A-Y", tmp_path)
+    result = arc.simulate(list(dict.fromkeys(by_load + by_slew)))
+
+    # Several points share one ngspice process, so each must have been altered in the loop.
+    assert arc.points_run > arc.run.processes
+    for name in TABLES:
+        values = [result[point][name] for point in by_load]
+        assert all(later > earlier for earlier, later in zip(values, values[1:])), (name, values)
+    for name in ("cell_rise", "cell_fall"):
+        values = [result[point][name] for point in by_slew]
+        assert all(later > earlier for earlier, later in zip(values, values[1:])), (name, values)
+
+
+# step confirmation
+
+@pytest.mark.parametrize(
+    "cell_name, arc_name, inner",
+    [
+        pytest.param("INVx1", "A-Y", ((1, 1), (2, 3), (3, 4), (4, 5), (5, 2)), id="INVx1"),
+        pytest.param("XNOR2xp5", "A-Y-nB", ((1, 1), (3, 3), (5, 5)), id="XNOR2xp5"),
+    ],
+)
+def test_production_step_against_fine_step(description, catalogue, tmp_path, cell_name, arc_name, inner):
+    index = description["cells"][cell_name]["index"]["Y"]
+    slews, loads = index["slew"], index["load"]
+    extremes = [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+    points = [(slews[i], loads[j]) for i, j in inner]
+
+    production = simulator(description, catalogue, cell_name, arc_name, tmp_path, name="production")
+    measured = production.simulate(extremes + points)
+
+    # The extremes run first at the first window's fixed step, so only the points sized from an estimate are
+    # confirmed. The reference starts from the production results, so its windows follow the same rule.
+    reference = simulator(description, catalogue, cell_name, arc_name, tmp_path, name="reference", kind=FineStep)
+    reference.known = copy.deepcopy(production.known)
+    fine = measured_values(reference.simulate(points))
+
+    ratios = {}
+    for key, value in measured_values({point: measured[point] for point in points}).items():
+        bound = max(STEP_PCT / 100 * abs(fine[key]), STEP_PS)
+        ratios[key] = (abs(value - fine[key]) / bound, value - fine[key], bound)
+    worst = max(ratios, key=lambda key: ratios[key][0])
+    ratio, difference, bound = ratios[worst]
+    (slew, load), name = worst
+    summary = (
+        f"{cell_name} {arc_name}: worst step difference {difference:+.3f} ps in {name} "
+        f"at slew {slew:g} ps, load {load:g} fF (bound {bound:.3f} ps)"
+    )
+    print(summary)
+    assert ratio <= 1.0, summary
+
+
+# carry load and the sum delay
+
+def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_path):
+    """A to SN with CON switching is far slower with the table's load on CON than with a light CON.
+
+    This is why a direct input-to-SN table measured with equal loads cannot time a light CON
+    under a heavy SN, and why such groups are to be left out where CON switches.
+    """
+    arc_simulator = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path)
+    header = arc_simulator.decks["rise"]
+    sum_load = 11.52
+    delays = {}
+    for carry_load in (1.44, sum_load):
+        block = arc_simulator._point_block(True, 20.0, sum_load, 800.0, 0.5, "sum.txt")
+        block = block.replace(f"alter cload_con {sum_load:g}f", f"alter cload_con {carry_load:g}f")
+        arc_simulator.run.simulate(header.replace("{points}", block), f"carry_{carry_load:g}")
+        time, voltage = read_waveform(arc_simulator.run.path("sum.txt"))
+        found = edge(time, voltage, description["vdd"], True, (characterise.RAMP_START_PS + 12.5) * 1e-12)
+        delays[carry_load] = found["delay"] * 1e12
+    print(f"A to SN at 11.52 fF on SN: {delays[1.44]:.1f} ps with 1.44 fF on CON, {delays[sum_load]:.1f} ps with 11.52 fF")
+    assert delays[sum_load] > 1.05 * delays[1.44]
