@@ -5,6 +5,7 @@ import pytest
 
 from conftest import (
     CASES,
+    ECSM_VOLTAGES,
     FLAVOUR,
     KIT_CORNER,
     POINT,
@@ -14,7 +15,7 @@ from conftest import (
     simulator,
     with_netlist,
 )
-from uvdrop import characterise, cli, files
+from uvdrop import characterise, cli, files, kit
 from uvdrop.errors import UnresolvedPoint
 from uvdrop.measure import edge, read_waveform
 
@@ -195,3 +196,22 @@ def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_pa
         delays[carry_load] = found["delay"] * 1e12
     print(f"A to SN at 11.52 fF on SN: {delays[1.44]:.1f} ps with 1.44 fF on CON, {delays[sum_load]:.1f} ps with 11.52 fF")
     assert delays[sum_load] > 1.05 * delays[1.44]
+
+
+# trip points of the header
+
+def test_slew_follows_the_headers_trip_points(description, catalogue, tmp_path):
+    narrow_header = kit.liberty_header((CASES / "header_slew_30_70.lib").read_text())
+    changed = copy.deepcopy(description)
+    changed["header"].update({name: value for name, value in narrow_header.items() if "threshold" in name})
+    arc = simulator(changed, catalogue, "INVx1", "A-Y", tmp_path)
+    measured = arc.simulate([POINT])[POINT]
+
+    for table, waveform, output_rises in (("rise_transition", "ecsm_rise", True), ("fall_transition", "ecsm_fall", False)):
+        at = dict(zip(ECSM_VOLTAGES, measured[waveform]))
+        spread = at[0.7] - at[0.3] if output_rises else at[0.3] - at[0.7]
+        assert measured[table] == pytest.approx(spread, abs=1e-9), table
+
+    # a 20 ps slew between 30% and 70% is a 50 ps ramp from rail to rail
+    block = arc._point_block(True, POINT[0], POINT[1], 500.0, 0.5, "waveform.txt")
+    assert f"[ 0 0 10p 0 60p {description['vdd']:g} ]" in block

@@ -200,3 +200,18 @@ def test_droop_corners_sit_below_their_nominal_supply():
         droop = round(entry.nominal_vdd - entry.vdd, 3)
         assert droop in (0.0, 0.035, 0.07)
         assert entry.kit_ships == (droop == 0.0)
+
+
+def test_kit_stops_on_trip_points_that_the_measurement_cannot_hold(catalogue, tmp_path, monkeypatch):
+    read = kit.liberty_header
+
+    def off_level(text, path="<text>"):
+        values = read(text, path)
+        values["slew_lower_threshold_pct_rise"] = 35.0
+        return values
+
+    monkeypatch.setattr(kit, "liberty_header", off_level)
+    out = tmp_path / "kit"
+    with pytest.raises(UvdropError, match="slew_lower_threshold_pct_rise is 35%, which is not one of the ECSM"):
+        kit.build_kit(catalogue, "R", [CORNERS["tt_630mv_25c"]], out)
+    assert not out.exists()

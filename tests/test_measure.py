@@ -1,18 +1,20 @@
 import math
+import re
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ECSM_VOLTAGES, TABLES, WAVEFORMS, deck_fields, run_reference, simulator
-from uvdrop import liberty
+from conftest import CASES, ECSM_VOLTAGES, TABLES, WAVEFORMS, deck_fields, run_reference, simulator
+from uvdrop import kit, liberty
 from uvdrop.arcs import timing_groups
 from uvdrop.errors import UvdropError
-from uvdrop.measure import ECSM_LEVELS, Unresolved, check_ecsm_identities, crossings, edge, read_waveform
+from uvdrop.measure import ECSM_LEVELS, Thresholds, Unresolved, check_ecsm_identities, crossings, edge, read_waveform
 
 VDD = 0.63
 PS = 1e-12
 INPUT_MID = 30 * PS
+TRIP_POINTS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9)
 
 
 def rising_ramp(start=50.0, width=40.0, stop=300.0, step=0.5):
@@ -54,16 +56,16 @@ def test_crossing_on_a_sample_is_found_once():
 
 def test_rising_edge():
     time, voltage = rising_ramp()
-    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS))
     assert delay == pytest.approx(40.0)
     assert slew == pytest.approx(32.0)
     assert ecsm == pytest.approx([20.0 + 40.0 * level for level in ECSM_LEVELS])
-    assert check_ecsm_identities(delay, slew, ecsm, True) == []
+    assert check_ecsm_identities(delay, slew, ecsm, True, TRIP_POINTS) == []
 
 
 def test_falling_edge_times_run_against_the_normalized_voltage():
     time, voltage = falling_exponential()
-    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, False, INPUT_MID))
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, False, INPUT_MID, TRIP_POINTS))
 
     assert delay == pytest.approx(30.0 + 20.0 * math.log(2.0), rel=1e-4)
     assert slew == pytest.approx(20.0 * math.log(9.0), rel=1e-4)
@@ -74,40 +76,40 @@ def test_falling_edge_times_run_against_the_normalized_voltage():
     assert all(later < earlier for earlier, later in zip(ecsm, ecsm[1:]))
     assert at[0.5] == delay
     assert at[0.1] - at[0.9] == pytest.approx(slew, abs=1e-12)
-    assert check_ecsm_identities(delay, slew, ecsm, False) == []
+    assert check_ecsm_identities(delay, slew, ecsm, False, TRIP_POINTS) == []
 
 
 def test_output_that_never_crosses_is_unresolved():
     time = np.arange(0.0, 300.0, 0.5) * PS
     with pytest.raises(Unresolved, match="0 crossings of 0.05 VDD"):
-        edge(time, np.zeros_like(time), VDD, True, INPUT_MID)
+        edge(time, np.zeros_like(time), VDD, True, INPUT_MID, TRIP_POINTS)
 
 
 def test_output_crossing_half_vdd_twice_is_unresolved():
     time, voltage = piecewise([(0, 0.0), (50, 0.0), (70, 0.55), (80, 0.45), (300, 0.45)])
     with pytest.raises(Unresolved, match="2 crossings of 0.5 VDD"):
-        edge(time, voltage, VDD, True, INPUT_MID)
+        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
 
 
 def test_output_that_does_not_start_settled_is_unresolved():
     time, voltage = piecewise([(0, 0.2), (50, 0.2), (90, 1.0), (300, 1.0)])
     with pytest.raises(Unresolved, match="not settled"):
-        edge(time, voltage, VDD, True, INPUT_MID)
+        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
 
 
 def test_start_just_past_the_settling_limit_is_unresolved():
     time, voltage = piecewise([(0, 0.1001), (50, 0.1001), (90, 1.0), (300, 1.0)])
     with pytest.raises(Unresolved, match="not settled"):
-        edge(time, voltage, VDD, True, INPUT_MID)
+        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
 
     time, voltage = piecewise([(0, 1 - 0.1001), (50, 1 - 0.1001), (90, 0.0), (300, 0.0)])
     with pytest.raises(Unresolved, match="not settled"):
-        edge(time, voltage, VDD, False, INPUT_MID)
+        edge(time, voltage, VDD, False, INPUT_MID, TRIP_POINTS)
 
 
 def test_start_a_little_off_the_rail_is_measured():
     time, voltage = piecewise([(0, 0.04), (50, 0.04), (90, 1.0), (300, 1.0)])
-    delay, slew, _ = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    delay, slew, _ = in_ps(edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS))
     assert slew == pytest.approx(0.8 * 40.0 / 0.96)
     assert delay == pytest.approx(20.0 + 40.0 * 0.46 / 0.96)
 
@@ -116,17 +118,17 @@ def test_early_kick_across_five_percent_takes_the_last_crossing():
     time, voltage = piecewise([(0, 0.0), (20, 0.07), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
     assert crossings(time, voltage, 0.05 * VDD).size == 3
 
-    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID))
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS))
     last = 50.0 + 40.0 * (0.05 - 0.02) / 0.98
     assert ecsm[0] == pytest.approx(last - 30.0)
     assert delay == pytest.approx(50.0 + 40.0 * 0.48 / 0.98 - 30.0)
-    assert check_ecsm_identities(delay, slew, ecsm, True) == []
+    assert check_ecsm_identities(delay, slew, ecsm, True, TRIP_POINTS) == []
 
 
 def test_kick_across_ten_percent_is_unresolved():
     time, voltage = piecewise([(0, 0.0), (20, 0.12), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
     with pytest.raises(Unresolved, match="3 crossings of 0.1 VDD"):
-        edge(time, voltage, VDD, True, INPUT_MID)
+        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
 
 
 def good_waveforms():
@@ -137,50 +139,50 @@ def good_waveforms():
 
 def test_identities_hold_for_both_edges():
     rising, falling = good_waveforms()
-    assert check_ecsm_identities(40.0, 32.0, rising, True) == []
-    assert check_ecsm_identities(40.0, 32.0, falling, False) == []
+    assert check_ecsm_identities(40.0, 32.0, rising, True, TRIP_POINTS) == []
+    assert check_ecsm_identities(40.0, 32.0, falling, False, TRIP_POINTS) == []
 
 
 def test_identities_catch_a_wrong_delay():
     rising, falling = good_waveforms()
-    (problem,) = check_ecsm_identities(40.5, 32.0, rising, True)
+    (problem,) = check_ecsm_identities(40.5, 32.0, rising, True, TRIP_POINTS)
     assert "time at 0.5" in problem
-    (problem,) = check_ecsm_identities(39.5, 32.0, falling, False)
+    (problem,) = check_ecsm_identities(39.5, 32.0, falling, False, TRIP_POINTS)
     assert "time at 0.5" in problem
 
 
 def test_identity_tolerance_just_past_and_just_inside():
     rising, _ = good_waveforms()
-    assert check_ecsm_identities(40.0 + 2e-9, 32.0, rising, True) != []
-    assert check_ecsm_identities(40.0 + 0.5e-9, 32.0, rising, True) == []
-    assert check_ecsm_identities(40.0, 32.0 + 2e-9, rising, True) != []
+    assert check_ecsm_identities(40.0 + 2e-9, 32.0, rising, True, TRIP_POINTS) != []
+    assert check_ecsm_identities(40.0 + 0.5e-9, 32.0, rising, True, TRIP_POINTS) == []
+    assert check_ecsm_identities(40.0, 32.0 + 2e-9, rising, True, TRIP_POINTS) != []
 
 
 def test_identities_catch_a_swapped_slew_sense():
     rising, falling = good_waveforms()
-    problems = check_ecsm_identities(40.0, 32.0, falling, True)
+    problems = check_ecsm_identities(40.0, 32.0, falling, True, TRIP_POINTS)
     assert any("time 0.1 to 0.9" in problem for problem in problems)
     assert any("not monotonic" in problem for problem in problems)
 
-    problems = check_ecsm_identities(40.0, 32.0, rising, False)
+    problems = check_ecsm_identities(40.0, 32.0, rising, False, TRIP_POINTS)
     assert any("time 0.1 to 0.9" in problem for problem in problems)
 
 
 def test_identities_catch_non_monotonic_times():
     rising, falling = good_waveforms()
     rising[2], rising[3] = rising[3], rising[2]
-    (problem,) = check_ecsm_identities(40.0, 32.0, rising, True)
+    (problem,) = check_ecsm_identities(40.0, 32.0, rising, True, TRIP_POINTS)
     assert "not monotonic" in problem
 
     falling[10] = falling[9]
-    (problem,) = check_ecsm_identities(40.0, 32.0, falling, False)
+    (problem,) = check_ecsm_identities(40.0, 32.0, falling, False, TRIP_POINTS)
     assert "not monotonic" in problem
 
 
 def test_identities_reject_a_short_waveform():
     rising, _ = good_waveforms()
     with pytest.raises(UvdropError, match="has 10 times, expected 11"):
-        check_ecsm_identities(40.0, 32.0, rising[:-1], True)
+        check_ecsm_identities(40.0, 32.0, rising[:-1], True, TRIP_POINTS)
 
 
 def test_read_waveform(tmp_path):
@@ -284,3 +286,68 @@ def test_ecsm_times_against_ngspice_meas(description, catalogue, tmp_path):
             assert written[number] == pytest.approx(expected, abs=0.5), (output_edge, level)
             worst = max(worst, abs(written[number] - expected))
     print(f"ECSM against meas at slew {point[0]:g} ps, load {point[1]:g} fF: worst {worst:.3f} ps")
+
+
+# trip points from the header
+
+def header(name="header_good.lib", **changes):
+    text = (CASES / name).read_text()
+    for attribute, value in changes.items():
+        text = re.sub(rf"(\n\s*{attribute} : )[^;]*;", rf"\g<1>{value};", text)
+    return kit.liberty_header(text)
+
+
+def test_trip_points_come_from_the_header():
+    trip_points = Thresholds.from_header(header("header_slew_30_70.lib"))
+    assert trip_points.slew(True) == pytest.approx((0.3, 0.7))
+    assert trip_points.slew(False) == pytest.approx((0.3, 0.7))
+    assert trip_points.delay(True) == pytest.approx(0.5)
+    assert trip_points.ramp(40.0, True) == pytest.approx(100.0)
+    assert Thresholds.from_header(header()).ramp(40.0, False) == pytest.approx(50.0)
+
+
+def test_input_trip_point_sits_on_the_ramp_by_edge():
+    trip_points = Thresholds.from_header(header(input_threshold_pct_rise=40, input_threshold_pct_fall=60))
+    assert trip_points.input_crossing(True) == pytest.approx(0.4)
+    assert trip_points.input_crossing(False) == pytest.approx(0.4)
+
+
+def test_slew_between_thirty_and_seventy_percent():
+    trip_points = Thresholds.from_header(header("header_slew_30_70.lib"))
+    time, voltage = rising_ramp(width=50.0)
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID, trip_points))
+    assert delay == pytest.approx(50.0 + 25.0 - 30.0, abs=1e-6)
+    assert slew == pytest.approx(0.4 * 50.0, abs=1e-6)
+    assert check_ecsm_identities(delay, slew, ecsm, True, trip_points) == []
+    assert check_ecsm_identities(delay, 0.8 * 50.0, ecsm, True, trip_points) != []
+
+
+def test_kick_across_twenty_percent_is_measured_with_thirty_percent_trip_points():
+    trip_points = Thresholds.from_header(header("header_slew_30_70.lib"))
+    time, voltage = piecewise([(0, 0.0), (10, 0.0), (15, 0.24), (20, 0.0), (40, 0.0), (80, 1.0), (400, 1.0)])
+    delay, _, _ = in_ps(edge(time, voltage, VDD, True, INPUT_MID, trip_points))
+    assert delay == pytest.approx(60.0 - 30.0, abs=1e-6)
+    with pytest.raises(Unresolved, match="3 crossings of 0.1 VDD"):
+        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
+
+
+@pytest.mark.parametrize(
+    "changes, problem",
+    [
+        pytest.param({"slew_lower_threshold_pct_rise": 35}, "not one of the ECSM normalized voltages", id="off-level"),
+        pytest.param({"output_threshold_pct_fall": 50.5}, "not one of the ECSM normalized voltages", id="just-off-level"),
+        pytest.param({"slew_derate_from_library": 0.5}, "slew_derate_from_library", id="derate"),
+        pytest.param({"slew_lower_threshold_pct_fall": 90, "slew_upper_threshold_pct_fall": 10}, "slew thresholds", id="swapped"),
+        pytest.param({"input_threshold_pct_rise": '"half"'}, "not a number", id="text"),
+    ],
+)
+def test_trip_points_that_the_measurement_cannot_hold_fail(changes, problem):
+    with pytest.raises(UvdropError, match=problem):
+        Thresholds.from_header(header(**changes), "case header")
+
+
+def test_missing_trip_point_fails():
+    values = header()
+    del values["slew_upper_threshold_pct_rise"]
+    with pytest.raises(UvdropError, match="slew_upper_threshold_pct_rise"):
+        Thresholds.from_header(values)

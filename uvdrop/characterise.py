@@ -6,7 +6,7 @@ from . import files, kit, spice
 from .arcs import find_arc
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
-from .measure import ECSM_LEVELS, Unresolved, edge, read_waveform
+from .measure import ECSM_LEVELS, Thresholds, Unresolved, edge, read_waveform
 
 RAMP_START_PS = 10.0
 FIRST_TAIL_PS = 500.0
@@ -39,6 +39,7 @@ class ArcSimulator:
         self.run = run
         self.cache = cache
         self.vdd = description["vdd"]
+        self.thresholds = Thresholds.from_header(description["header"], f"header of {description['corner']}")
         self.known = {"rise": {}, "fall": {}}
         self.decks = {edge_name: self._deck(edge_name == "rise") for edge_name in ("rise", "fall")}
         entry = description["cells"][cell.name]
@@ -80,9 +81,14 @@ class ArcSimulator:
             points="{points}",
         )
 
+    def input_timing(self, slew, input_rises):
+        """Full ramp time and the time of the input's trip point, in ps."""
+        ramp = self.thresholds.ramp(slew, input_rises)
+        return ramp, RAMP_START_PS + ramp * self.thresholds.input_crossing(input_rises)
+
     def _point_block(self, input_rises, slew, load, stop, step, waveform):
         start, end = self._levels(input_rises)
-        ramp = slew / 0.8
+        ramp, _ = self.input_timing(slew, input_rises)
         return spice.render(
             "arc_point.sp",
             start=spice.number(start),
@@ -215,8 +221,8 @@ class ArcSimulator:
                     said = " / ".join(spice.causes(output)) or "no error line"
                     raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said}; see {self.run.folder})")
                 time, voltage = read_waveform(self.run.path(waveform))
-                middle = (RAMP_START_PS + point[0] / 0.8 / 2) * 1e-12
-                found = edge(time, voltage, self.vdd, output_rises, middle)
+                _, trip = self.input_timing(point[0], input_rises)
+                found = edge(time, voltage, self.vdd, output_rises, trip * 1e-12, self.thresholds)
                 result = {
                     "delay": found["delay"] * 1e12,
                     "slew": found["slew"] * 1e12,

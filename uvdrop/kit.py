@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .errors import UvdropError
 from .files import read_json, write_atomic, write_json
+from .measure import Thresholds
 
 VT_NAMES = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 
@@ -309,6 +310,7 @@ def build_kit(catalogue, flavour, corners, out_root="build/kit"):
         if header_path not in liberty_texts:
             liberty_texts[header_path] = read_liberty_text(header_path)
         header = liberty_header(liberty_texts[header_path], header_path)
+        Thresholds.from_header(header, header_path)
         cells = {}
         for cell in catalogue.cells.values():
             path = kit_liberty(cell.kit_liberty, flavour, corner.process)

@@ -7,7 +7,7 @@ import numpy as np
 from . import files, kit
 from .arcs import cell_arcs, timing_groups
 from .errors import UvdropError
-from .measure import ECSM_LEVELS, check_ecsm_identities
+from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
@@ -125,7 +125,7 @@ def table_lines(name, slews, loads, values, indent, waveforms=None):
     return lines
 
 
-def check_arc_identities(data):
+def check_arc_identities(data, thresholds):
     """Every point's ECSM waveform against its delay and slew, exactly as measured."""
     problems = []
     for output_rises, delay_name, slew_name, ecsm_name in (
@@ -137,7 +137,7 @@ def check_arc_identities(data):
         waveforms = data["ecsm"][ecsm_name]
         for i, slew_index in enumerate(data["index_1"]):
             for j, load_index in enumerate(data["index_2"]):
-                for problem in check_ecsm_identities(delays[i][j], slews[i][j], waveforms[i][j], output_rises):
+                for problem in check_ecsm_identities(delays[i][j], slews[i][j], waveforms[i][j], output_rises, thresholds):
                     problems.append(f"{data['arc']} {ecsm_name} at slew {slew_index:g}, load {load_index:g}: {problem}")
     return problems
 
@@ -276,9 +276,10 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     if missing:
         raise UvdropError(f"pin result {paths[-1]} has no {', '.join(missing)}")
 
+    thresholds = Thresholds.from_header(description["header"], f"header of {corner}")
     problems = []
     for data in arcs_data.values():
-        problems += check_arc_identities(data)
+        problems += check_arc_identities(data, thresholds)
     if problems:
         raise UvdropError(f"{cell.name} at {corner}: ECSM identities fail:\n  " + "\n  ".join(problems[:10]))
 

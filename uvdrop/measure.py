@@ -1,12 +1,77 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from .errors import UvdropError
 
 ECSM_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
-DELAY_LEVEL = 0.5
-SLEW_LOW = 0.1
-SLEW_HIGH = 0.9
 START_TOLERANCE = 0.1
+THRESHOLD_ATTRIBUTES = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_fall",
+)
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Trip points of a library as fractions of VDD, by the direction of the edge."""
+
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+
+    @classmethod
+    def from_header(cls, header, source="the kit header"):
+        """The header's trip points; each must be an ECSM level, so that the waveform holds the table's times."""
+        fractions = []
+        for name in THRESHOLD_ATTRIBUTES:
+            value = header.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise UvdropError(f"{source}: {name} is {value!r}, not a number")
+            fraction = value / 100
+            if not any(abs(fraction - level) < 1e-9 for level in ECSM_LEVELS):
+                raise UvdropError(
+                    f"{source}: {name} is {value:g}%, which is not one of the ECSM normalized voltages "
+                    f"({', '.join(f'{100 * level:g}' for level in ECSM_LEVELS)}%)"
+                )
+            fractions.append(fraction)
+        derate = header.get("slew_derate_from_library")
+        if derate != 1:
+            raise UvdropError(f"{source}: slew_derate_from_library is {derate!r}; the measurement takes slews as measured, so it must be 1")
+        thresholds = cls(*fractions)
+        for rising in (True, False):
+            lower, upper = thresholds.slew(rising)
+            if not lower < upper:
+                edge_name = "rise" if rising else "fall"
+                raise UvdropError(f"{source}: slew thresholds of the {edge_name} edge are {100 * lower:g}% and {100 * upper:g}%")
+        return thresholds
+
+    def delay(self, rising):
+        return self.output_rise if rising else self.output_fall
+
+    def slew(self, rising):
+        return (self.slew_lower_rise, self.slew_upper_rise) if rising else (self.slew_lower_fall, self.slew_upper_fall)
+
+    def ramp(self, slew, rising):
+        """Full rail-to-rail time of a straight ramp whose slew between the trip points is slew."""
+        lower, upper = self.slew(rising)
+        return slew / (upper - lower)
+
+    def input_crossing(self, rising):
+        """Share of the ramp's time at which the input passes its delay trip point."""
+        level = self.input_rise if rising else self.input_fall
+        return level if rising else 1 - level
 
 
 class Unresolved(Exception):
@@ -36,47 +101,53 @@ def crossings(time, voltage, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def edge(time, voltage, vdd, output_rises, input_mid):
-    """Delay, slew and ECSM times of one output edge, in seconds from the input's mid-point.
+def _level(levels, fraction):
+    """The ECSM level equal to a trip point, so that both index one dictionary."""
+    return min(levels, key=lambda level: abs(level - fraction))
+
+
+def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
+    """Delay, slew and ECSM times of one output edge, in seconds from the input's trip point.
 
     The output must start settled within 10% of VDD of the rail opposite its
-    final value and cross the delay and slew levels exactly once, else the
-    point is unresolved. An ECSM level outside 10% to 90% takes its last
+    final value and cross every level between the slew trip points exactly
+    once, else the point is unresolved. A level outside them takes its last
     crossing: with a fast input and a small load, XNOR2xp5's output is kicked
     across 5% of VDD and back before it switches.
     """
     start_rail = 0.0 if output_rises else vdd
     if abs(voltage[0] - start_rail) > START_TOLERANCE * vdd:
         raise Unresolved(f"output starts at {voltage[0]:.4g} V, not settled at {start_rail:g} V")
+    lower, upper = (_level(ECSM_LEVELS, value) for value in thresholds.slew(output_rises))
+    delay_level = _level(ECSM_LEVELS, thresholds.delay(output_rises))
     times = {}
-    for level in sorted(set(ECSM_LEVELS) | {DELAY_LEVEL, SLEW_LOW, SLEW_HIGH}):
+    for level in ECSM_LEVELS:
         found = crossings(time, voltage, level * vdd)
-        strict = SLEW_LOW <= level <= SLEW_HIGH
+        strict = lower <= level <= upper
         if len(found) == 0 or (strict and len(found) != 1) or len(found) % 2 == 0:
             raise Unresolved(f"{len(found)} crossings of {level:g} VDD within {time[-1] * 1e12:.1f} ps")
         times[level] = found[-1] - input_mid
-    if output_rises:
-        slew = times[SLEW_HIGH] - times[SLEW_LOW]
-    else:
-        slew = times[SLEW_LOW] - times[SLEW_HIGH]
+    slew = times[upper] - times[lower] if output_rises else times[lower] - times[upper]
     return {
-        "delay": times[DELAY_LEVEL],
+        "delay": times[delay_level],
         "slew": slew,
         "ecsm": [times[level] for level in ECSM_LEVELS],
     }
 
 
-def check_ecsm_identities(delay, slew, waveform, output_rises, tolerance=1e-9):
+def check_ecsm_identities(delay, slew, waveform, output_rises, thresholds, tolerance=1e-9):
     """The writer's identities between an ECSM waveform and its table entries."""
     if len(waveform) != len(ECSM_LEVELS):
         raise UvdropError(f"ECSM waveform has {len(waveform)} times, expected {len(ECSM_LEVELS)}")
     at = dict(zip(ECSM_LEVELS, waveform))
-    spread = at[SLEW_HIGH] - at[SLEW_LOW] if output_rises else at[SLEW_LOW] - at[SLEW_HIGH]
+    lower, upper = (_level(ECSM_LEVELS, value) for value in thresholds.slew(output_rises))
+    delay_level = _level(ECSM_LEVELS, thresholds.delay(output_rises))
+    spread = at[upper] - at[lower] if output_rises else at[lower] - at[upper]
     problems = []
-    if abs(at[DELAY_LEVEL] - delay) > tolerance:
-        problems.append(f"time at 0.5 is {at[DELAY_LEVEL]:.6g}, delay is {delay:.6g}")
+    if abs(at[delay_level] - delay) > tolerance:
+        problems.append(f"time at {delay_level:g} is {at[delay_level]:.6g}, delay is {delay:.6g}")
     if abs(spread - slew) > tolerance:
-        problems.append(f"time 0.1 to 0.9 is {spread:.6g}, slew is {slew:.6g}")
+        problems.append(f"time {lower:g} to {upper:g} is {spread:.6g}, slew is {slew:.6g}")
     ordered = np.diff(waveform)
     if output_rises and not np.all(ordered > 0) or not output_rises and not np.all(ordered < 0):
         problems.append("times are not monotonic in the direction of the edge")
