@@ -192,7 +192,8 @@ def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_pa
         block = block.replace(f"alter cload_con {sum_load:g}f", f"alter cload_con {carry_load:g}f")
         arc_simulator.run.simulate(header.replace("{points}", block), f"carry_{carry_load:g}")
         time, voltage = read_waveform(arc_simulator.run.path("sum.txt"))
-        found = edge(time, voltage, description["vdd"], True, (characterise.RAMP_START_PS + 12.5) * 1e-12)
+        _, trip = arc_simulator.input_timing(20.0, True)
+        found = edge(time, voltage, description["vdd"], True, trip * 1e-12, arc_simulator.thresholds)
         delays[carry_load] = found["delay"] * 1e12
     print(f"A to SN at 11.52 fF on SN: {delays[1.44]:.1f} ps with 1.44 fF on CON, {delays[sum_load]:.1f} ps with 11.52 fF")
     assert delays[sum_load] > 1.05 * delays[1.44]
