@@ -3,14 +3,14 @@ from pathlib import Path
 
 from .errors import UvdropError
 
-# signoff's arcs and reference, and the project's ECSM playback, report_dcalc, timed paths and
-# jitter bound: a missed accuracy gate is never excused by a row
+# A missed accuracy gate is never excused by a row. The gates are signoff's arcs and reference
+# checks and the project's ECSM playback, report_dcalc, timed paths and jitter bound.
 ACCURACY_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^uvdrop:(ecsm|dcalc|paths|psij)(:|$)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
 def rows(text, path="signoff/pending"):
-    """Each row's key and reason; a line that is neither blank nor a keyed row with a reason fails."""
+    """Each row's key and reason. A line that is neither blank nor a keyed row with a reason fails."""
     found = []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
