@@ -79,10 +79,10 @@ class Cache:
         self.hits = 0
         self.misses = 0
 
-    def key(self, deck_text, files):
+    def key(self, deck_text, inputs):
         digest = hashlib.sha256()
         digest.update(deck_text.encode())
-        for path in files:
+        for path in inputs:
             digest.update(files.file_digest(path).encode())
         digest.update(kit.ngspice_version().encode())
         digest.update(source_digest().encode())
