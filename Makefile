@@ -42,9 +42,10 @@ all: sample
 
 venv: $(VENV)/stamp
 
+# setuptools 70.1 builds wheels without the wheel package, so the install test builds offline
 $(VENV)/stamp: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet --upgrade pip "setuptools>=70.1"
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 

@@ -9,12 +9,13 @@ import subprocess
 import sys
 import time
 from functools import lru_cache
+from importlib import resources
 from pathlib import Path
 
 from . import files, kit
 from .errors import UvdropError
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECK_PACKAGE = "uvdrop.decks"
 CACHE_ROOT = Path("build/cache")
 RUN_ROOT = Path("build/run")
 
@@ -44,9 +45,17 @@ CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too sma
 MEASUREMENT_SOURCES = ("measure.py", "spice.py", "characterise.py", "pins.py")
 
 
+def deck_folder():
+    """The deck templates installed with the package; setuptools maps them from decks/."""
+    try:
+        return Path(str(resources.files(DECK_PACKAGE)))
+    except ModuleNotFoundError:
+        raise UvdropError(f"the deck templates ({DECK_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
+
+
 def render(template, **fields):
     """Fill a deck template's {name} fields; every field must be given."""
-    path = DECKS / template
+    path = deck_folder() / template
     try:
         text = path.read_text()
     except FileNotFoundError:

@@ -1,0 +1,1 @@
+"""The SPICE deck templates, installed with uvdrop as the package uvdrop.decks."""
