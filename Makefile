@@ -18,7 +18,7 @@ SAMPLE_FRAGMENT := build/cells/R/tt_630mv_25c/INVx1.lib
 SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
-CHARACTERISE_SOURCES := $(wildcard uvdrop/*.py) $(wildcard decks/*.sp) cells.toml
+CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
 LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py
 
 # the set of jobs: the sample unless the goal is lib

@@ -60,4 +60,5 @@ def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_sou
         handle.write("* installed copy\n")
     changed = probe(site, work)
     assert changed["deck"].endswith("* installed copy\n")
+    assert changed["digest"] != installed["digest"]
     assert not list(work.iterdir())

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import POINT, simulator
 from uvdrop import spice
+from uvdrop.errors import UvdropError
 
 pytestmark = pytest.mark.ngspice
 
@@ -58,26 +59,103 @@ def test_corrupt_cache_entry_is_simulated_again(description, catalogue, tmp_path
     assert isinstance(json.loads(entries[0].read_text()), dict)
 
 
-def edited_sources(folder, name):
-    """A copy of the package sources with one line added to one file."""
-    folder.mkdir(parents=True)
-    for path in Path(spice.__file__).resolve().parent.glob("*.py"):
-        shutil.copy(path, folder / path.name)
-    with open(folder / name, "a") as handle:
-        handle.write("\n# edited\n")
+PACKAGE = Path(spice.__file__).resolve().parent
+MODULES = sorted(path.relative_to(PACKAGE).as_posix() for path in PACKAGE.rglob("*.py") if "__pycache__" not in path.parts)
+ARC_POINT_FIELDS = ("start", "end", "ramp_start", "ramp_end", "load_alters", "step", "stop", "waveform", "output")
+RECEIVER_MODULE = """from uvdrop import spice
+
+
+def receiver_deck(**fields):
+    return spice.render("arc.sp", **fields)
+"""
+
+
+def package_copy(folder):
+    """A copy of the package sources, found by spice through its __file__."""
+    shutil.copytree(PACKAGE, folder, ignore=shutil.ignore_patterns("__pycache__"))
     return folder / "spice.py"
 
 
-@pytest.mark.parametrize("name", ["measure.py", "pins.py", "characterise.py", "spice.py"])
+def edited_sources(folder, name):
+    """A copy of the package sources with one line added to one file."""
+    copy = package_copy(folder)
+    with open(folder / name, "a") as handle:
+        handle.write("\n# edited\n")
+    return copy
+
+
+def kit_inputs(description):
+    return [description["models"], description["osdi"], description["cells"]["INVx1"]["netlist"]]
+
+
+def keys(cache, description):
+    decks = ["* deck\n", "* another deck\n", spice.render("arc_point.sp", **{name: name for name in ARC_POINT_FIELDS})]
+    return [cache.key(deck, kit_inputs(description)) for deck in decks]
+
+
+@pytest.mark.parametrize("name", MODULES)
 def test_cache_key_follows_measurement_source(description, tmp_path, monkeypatch, fresh_source_digest, name):
     cache = spice.Cache(root=tmp_path / "cache")
-    files = [description["models"], description["osdi"], description["cells"]["INVx1"]["netlist"]]
-    before = cache.key("* deck\n", files)
+    before = cache.key("* deck\n", kit_inputs(description))
 
     monkeypatch.setattr(spice, "__file__", str(edited_sources(tmp_path / "uvdrop", name)))
     spice.source_digest.cache_clear()
 
-    assert cache.key("* deck\n", files) != before
+    assert cache.key("* deck\n", kit_inputs(description)) != before
+
+
+def test_added_module_changes_every_key(description, tmp_path, monkeypatch, fresh_source_digest):
+    cache = spice.Cache(root=tmp_path / "cache")
+    before = keys(cache, description)
+
+    copy = package_copy(tmp_path / "uvdrop")
+    (tmp_path / "uvdrop" / "checks").mkdir()
+    (tmp_path / "uvdrop" / "checks" / "__init__.py").write_text("")
+    (tmp_path / "uvdrop" / "checks" / "receiver.py").write_text(RECEIVER_MODULE)
+    monkeypatch.setattr(spice, "__file__", str(copy))
+    spice.source_digest.cache_clear()
+    after = keys(cache, description)
+
+    assert len(set(before)) == len(before)
+    assert not set(before) & set(after)
+
+
+def test_moved_module_changes_the_key(description, tmp_path, monkeypatch, fresh_source_digest):
+    cache = spice.Cache(root=tmp_path / "cache")
+    copy = package_copy(tmp_path / "uvdrop")
+    (tmp_path / "uvdrop" / "checks").mkdir()
+    (tmp_path / "uvdrop" / "checks" / "receiver.py").write_text(RECEIVER_MODULE)
+    monkeypatch.setattr(spice, "__file__", str(copy))
+    spice.source_digest.cache_clear()
+    before = cache.key("* deck\n", kit_inputs(description))
+
+    (tmp_path / "uvdrop" / "checks" / "receiver.py").rename(tmp_path / "uvdrop" / "receiver.py")
+    spice.source_digest.cache_clear()
+
+    assert cache.key("* deck\n", kit_inputs(description)) != before
+
+
+@pytest.mark.parametrize("template", ["arc.sp", "arc_point.sp", "pins.sp", "pins_capacitance.sp", "pins_leakage.sp"])
+def test_changed_deck_template_changes_the_key(description, tmp_path, monkeypatch, fresh_source_digest, template):
+    cache = spice.Cache(root=tmp_path / "cache")
+    before = cache.key("* deck\n", kit_inputs(description))
+
+    decks = tmp_path / "decks"
+    shutil.copytree(spice.deck_folder(), decks, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(decks / template, "a") as handle:
+        handle.write("* edited\n")
+    monkeypatch.setattr(spice, "deck_folder", lambda: decks)
+    spice.source_digest.cache_clear()
+
+    assert cache.key("* deck\n", kit_inputs(description)) != before
+
+
+def test_source_digest_without_templates_fails(tmp_path, monkeypatch, fresh_source_digest):
+    (tmp_path / "decks").mkdir()
+    (tmp_path / "decks" / "__init__.py").write_text("")
+    monkeypatch.setattr(spice, "deck_folder", lambda: tmp_path / "decks")
+    with pytest.raises(UvdropError, match="no deck template"):
+        spice.source_digest()
 
 
 def test_changed_measurement_source_simulates_again(

@@ -42,8 +42,6 @@ def options(vdd):
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too small|singular", re.IGNORECASE)
 
-MEASUREMENT_SOURCES = ("measure.py", "spice.py", "characterise.py", "pins.py")
-
 
 def deck_folder():
     """The deck templates installed with the package; setuptools maps them from decks/."""
@@ -69,13 +67,27 @@ def render(template, **fields):
 
 @lru_cache(maxsize=None)
 def source_digest():
-    """Digest of the code that renders decks and parses results, part of every cache key."""
+    """Digest of every module of the package and every deck template, part of every cache key.
+
+    Each file enters with its path and length, so that a moved or renamed file changes the digest too.
+    The templates are read where they are installed, which is inside the package only for a
+    non-editable install, so they are named apart from the modules.
+    """
+    package = Path(__file__).resolve().parent
+    templates = deck_folder().resolve()
+    modules = sorted(
+        path for path in package.rglob("*.py") if "__pycache__" not in path.parts and not path.is_relative_to(templates)
+    )
+    decks = sorted(path for path in templates.iterdir() if path.suffix in (".sp", ".py"))
+    if not modules or not any(path.suffix == ".sp" for path in decks):
+        raise UvdropError(f"cannot digest the sources: no module under {package} or no deck template in {templates}")
     digest = hashlib.sha256()
-    here = Path(__file__).resolve().parent
-    for name in MEASUREMENT_SOURCES:
-        path = here / name
-        if path.exists():
-            digest.update(path.read_bytes())
+    sources = [(f"uvdrop/{path.relative_to(package).as_posix()}", path) for path in modules]
+    sources += [(f"decks/{path.name}", path) for path in decks]
+    for name, path in sources:
+        data = path.read_bytes()
+        digest.update(f"{name}\0{len(data)}\0".encode())
+        digest.update(data)
     return digest.hexdigest()
 
 
