@@ -34,11 +34,11 @@ JOB_CORNERS := $(SAMPLE_CORNERS)
 LIB_ROOT := build/sample/lib
 endif
 JOBS_MK := build/make/$(JOB_SET).mk
+SET_LOCK := build/make/$(JOB_SET).lock
 
-.PHONY: all sample lib test venv samples clean-run
+.PHONY: all sample lib test venv samples clean-run locked
 .DELETE_ON_ERROR:
-
-all: sample
+.DEFAULT_GOAL := all
 
 venv: $(VENV)/stamp
 
@@ -56,18 +56,33 @@ $(KIT_STAMP): cells.toml uvdrop/kit.py uvdrop/cells.py uvdrop/corners.py | $(VEN
 $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 	$(UVDROP) jobs --flavour $(FLAVOUR) $(addprefix --cell ,$(JOB_CELLS)) $(addprefix --corner ,$(JOB_CORNERS)) --out $@ --library-root $(LIB_ROOT)
 
-ifeq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
-include $(JOBS_MK)
+# A build of a set holds the set's lock while an inner make reads its job rules and builds.
+# A second make of the same set stops here; one that passed this check in the same instant
+# waits in flock for the first and then finds its targets up to date.
+ifneq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
+else ifeq ($(SET_LOCKED),)
+ifneq ($(shell mkdir -p build/make && flock --nonblock $(SET_LOCK) true || echo held),)
+$(error the $(JOB_SET) set is being built by another make in this clone ($(SET_LOCK) is held); wait for it to finish)
 endif
+$(or $(MAKECMDGOALS),all): locked ; @:
+
+locked:
+	@flock $(SET_LOCK) $(MAKE) --no-print-directory SET_LOCKED=1 $(MAKECMDGOALS)
+else
+include $(JOBS_MK)
+
+all: sample
 
 # the job results first, longest first, so that -j starts the slow arcs early
 sample lib: $(JOB_RESULTS) $(LIBRARIES)
 
 samples: $(SAMPLE_FRAGMENT)
 	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)
+endif
 
 test: $(VENV)/stamp
 	$(PYTHON) -m pytest -q
 
-clean-run:
-	rm -rf build/run
+# only the run folders that no running job holds
+clean-run: | $(VENV)/stamp
+	$(UVDROP) clean-run

@@ -89,6 +89,13 @@ def command_pending(args):
         print(f"{key}  {reason}")
 
 
+def command_clean_run(args):
+    from .spice import clean_runs
+
+    removed, kept = clean_runs(args.root)
+    print(f"removed {len(removed)} run folders under {args.root}, kept {len(kept)} that running jobs hold")
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -155,6 +162,10 @@ def main(argv=None):
     step = steps.add_parser("pending", help="print the pending list and fail on a row of an accuracy check")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending)
+
+    step = steps.add_parser("clean-run", help="delete the run folders that no running job holds")
+    step.add_argument("--root", default="build/run")
+    step.set_defaults(handler=command_clean_run)
 
     args = parser.parse_args(argv)
     try:

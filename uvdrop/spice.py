@@ -1,3 +1,4 @@
+import fcntl
 import hashlib
 import json
 import os
@@ -7,7 +8,10 @@ import shutil
 import string
 import subprocess
 import sys
+import tempfile
 import time
+import weakref
+from contextlib import contextmanager
 from functools import lru_cache
 from importlib import resources
 from pathlib import Path
@@ -18,6 +22,7 @@ from .errors import UvdropError
 DECK_PACKAGE = "uvdrop.decks"
 CACHE_ROOT = Path("build/cache")
 RUN_ROOT = Path("build/run")
+LOCK_NAME = ".lock"
 
 # the options of signoff's own arc decks, read from its decks after a run; abstol follows the supply
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
@@ -136,24 +141,34 @@ class Cache:
 
 
 class Run:
-    """One worker's run folder and its ngspice processes."""
+    """One worker's run folder, new for every Run, with a subfolder for each ngspice process.
+
+    The folder holds an exclusive lock on its .lock file for the life of the Run, which tells
+    clean_runs() that it is in use. A failed run keeps its folder for the diagnosis.
+    """
 
     def __init__(self, name, root=RUN_ROOT):
-        self.folder = Path(root) / name
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
+        root = Path(root)
+        root.mkdir(parents=True, exist_ok=True)
+        with _root_lock(root, fcntl.LOCK_SH):
+            self.folder = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root))
+            descriptor = os.open(self.folder / LOCK_NAME, os.O_RDWR | os.O_CREAT, 0o644)
+            fcntl.flock(descriptor, fcntl.LOCK_EX)
+        self._release = weakref.finalize(self, os.close, descriptor)
+        self.current = self.folder
         self.ngspice_seconds = 0.0
         self.processes = 0
 
     def simulate(self, deck_text, name="deck"):
-        deck = self.folder / f"{name}.sp"
+        self.current = self.folder / f"{self.processes + 1}-{name}"
+        self.current.mkdir()
+        deck = self.current / f"{name}.sp"
         deck.write_text(deck_text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             result = subprocess.run(
                 ["ngspice", "-b", deck.name],
-                cwd=self.folder,
+                cwd=self.current,
                 capture_output=True,
                 text=True,
                 env={**os.environ, "OMP_NUM_THREADS": "1"},
@@ -164,15 +179,54 @@ class Run:
         self.ngspice_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.processes += 1
         output = result.stdout + result.stderr
-        (self.folder / f"{name}.out").write_text(output)
+        (self.current / f"{name}.out").write_text(output)
         errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
         return result.returncode, errors, output
 
     def path(self, name):
-        return self.folder / name
+        """A file in the folder of the latest ngspice process."""
+        return self.current / name
 
     def clean(self):
         shutil.rmtree(self.folder, ignore_errors=True)
+        self._release()
+
+
+@contextmanager
+def _root_lock(root, mode):
+    # a Run holds this shared while it makes and locks its folder, so that clean_runs never sees one half made
+    descriptor = os.open(Path(root) / LOCK_NAME, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        fcntl.flock(descriptor, mode)
+        yield
+    finally:
+        os.close(descriptor)
+
+
+def clean_runs(root=RUN_ROOT):
+    """Delete the run folders under root that no live Run holds; the folders kept are in use."""
+    root = Path(root)
+    removed, kept = [], []
+    if not root.is_dir():
+        return removed, kept
+    with _root_lock(root, fcntl.LOCK_EX):
+        for folder in sorted(path for path in root.iterdir() if path.is_dir()):
+            try:
+                descriptor = os.open(folder / LOCK_NAME, os.O_RDWR)
+            except FileNotFoundError:
+                shutil.rmtree(folder, ignore_errors=True)
+                removed.append(folder)
+                continue
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                kept.append(folder)
+            else:
+                shutil.rmtree(folder, ignore_errors=True)
+                removed.append(folder)
+            finally:
+                os.close(descriptor)
+    return removed, kept
 
 
 def causes(output, count=4):
