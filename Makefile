@@ -19,7 +19,7 @@ SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
 CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
-LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py
+LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
 
 # the set of jobs: the sample unless the goal is lib
 ifneq ($(filter lib,$(MAKECMDGOALS)),)

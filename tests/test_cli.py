@@ -123,3 +123,12 @@ def test_arcs_lists_the_groups(capsys):
     assert "XNOR2xp5 A-Y-B positive_unate when='B' sdf_cond='B'" in out
     assert "  group A to Y negative_unate when '!B'" in out
     assert "unconditional" not in out
+
+
+def test_progress_with_text_in_the_arc_result(capsys, workspace):
+    (workspace / "build/make/sample.txt").write_text(f"build/arcs/R/{CORNER}/INVx1/A-Y.json\n")
+    (workspace / f"build/arcs/R/{CORNER}/INVx1/A-Y.json").write_text(
+        '{"points": 49, "simulated_points": 98, "wall_seconds": "1.5"}\n'
+    )
+    argv = ["progress", "--jobs", "build/make/sample.txt", "--corner", CORNER, "--cell", "INVx1", "--arc", "A-Y"]
+    fails_cleanly(capsys, workspace, argv, "progress", f"A-Y.json: wall_seconds is '1.5', not a number")

@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, CORNER, LOADS, SLEWS, snapshot, write_description
-from uvdrop import kit
+from uvdrop import cli, kit
 from uvdrop.arcs import cell_arcs, timing_groups
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
@@ -440,3 +440,52 @@ def test_incomplete_arc_result_stops_the_writer_with_a_message(tree, key):
     with pytest.raises(UvdropError, match="A-Y"):
         tree.fragment("INVx1")
     assert not tree.cells.exists()
+
+
+# values that are not numbers
+
+def failing_command(capsys, workspace, argv):
+    """Run a command that must fail with one line and write nothing; return that line."""
+    before = snapshot(workspace)
+    assert cli.main(argv) == 1
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1, captured.err
+    assert captured.out == ""
+    assert snapshot(workspace) == before
+    return lines[0]
+
+
+@pytest.fixture
+def workspace(tmp_path, monkeypatch, sample_catalogue):
+    """A build tree at build/ under the working folder, as the commands find it."""
+    monkeypatch.chdir(tmp_path)
+    return Tree(tmp_path / "build", sample_catalogue)
+
+
+def command(step, *extra):
+    return ["--catalogue", str(CASES / "sample_cells.toml"), step, "--corner", CORNER, "--cell", "INVx1", *extra]
+
+
+def test_text_in_an_arc_result_stops_the_writer_with_one_line(workspace, capsys):
+    data = inverter_arc()
+    data["tables"]["cell_fall"][1][2] = "abc"
+    workspace.put("INVx1", "A-Y", data)
+    workspace.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    line = failing_command(capsys, workspace.root.parent, command("liberty"))
+    assert line == (
+        f"uvdrop liberty: error: arc result build/arcs/R/{CORNER}/INVx1/A-Y.json: "
+        "tables.cell_fall[1][2] is 'abc', not a number"
+    )
+
+
+def test_text_in_a_pin_result_stops_the_writer_with_one_line(workspace, capsys):
+    workspace.put("INVx1", "A-Y", inverter_arc())
+    data = pins_data("INVx1", ["A"])
+    data["leakage"][1]["power_pw"] = "abc"
+    workspace.put("INVx1", "pins", data)
+    line = failing_command(capsys, workspace.root.parent, command("liberty"))
+    assert line == (
+        f"uvdrop liberty: error: pin result build/arcs/R/{CORNER}/INVx1/pins.json: "
+        "leakage[1].power_pw is 'abc', not a number"
+    )

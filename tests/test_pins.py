@@ -1,10 +1,11 @@
+import json
 import re
 
 import numpy as np
 import pytest
 
 from conftest import CASES, FLAVOUR, KIT_CORNER, deck_fields, run_reference, with_netlist
-from uvdrop import files
+from uvdrop import files, spice
 from uvdrop.errors import UvdropError
 from uvdrop.pins import characterise_pins, summarise
 
@@ -148,3 +149,28 @@ def test_leakage_against_settled_supply_current(description, catalogue, kit_root
         assert early == pytest.approx(late, rel=0.005)
         print(f"leakage of INVx1 when {state}: {found[state]:.3f} pW, settled transient {late:.3f} pW")
         assert found[state] == pytest.approx(late, rel=0.02), state
+
+
+# the cache
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("value", ['"abc"', "NaN", "-Infinity", "null", "true"])
+def test_cached_pins_run_with_a_non_number_is_simulated_again(catalogue, kit_root, tmp_path, monkeypatch, capsys, value):
+    monkeypatch.chdir(tmp_path)
+    _, first = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    (entry,) = (tmp_path / "build" / "cache").rglob("*.json")
+    text = entry.read_text()
+    printed = re.search(r'"leak0": ([^,\n}]+)', text)
+    entry.write_text(text.replace(printed.group(0), f'"leak0": {value}'))
+    capsys.readouterr()
+
+    processes = []
+    simulate = spice.Run.simulate
+    monkeypatch.setattr(spice.Run, "simulate", lambda run, *args: processes.append(args) or simulate(run, *args))
+    _, again = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+
+    said = capsys.readouterr().err.strip().splitlines()
+    assert said == [f"cache entry {entry.relative_to(tmp_path)} does not parse as a result; deleted and simulated again"]
+    assert len(processes) == 1
+    assert again == first
+    assert isinstance(json.loads(entry.read_text())["leak0"], float)

@@ -40,6 +40,9 @@ def test_second_run_hits_the_cache(description, catalogue, tmp_path, monkeypatch
         pytest.param('"text"', id="string"),
         pytest.param("null", id="null"),
         pytest.param('{"delay": 1.0, "slew": 1.0, "stop": 1.0, "step": 1.0, "ecsm": []}', id="short-ecsm"),
+        pytest.param('{"delay": NaN, "slew": 1.0, "stop": 1.0, "step": 1.0, "ecsm": [0,1,2,3,4,5,6,7,8,9,10]}', id="nan-delay"),
+        pytest.param('{"delay": 1.0, "slew": 1.0, "stop": 1.0, "step": 1.0, "ecsm": [0,1,2,3,4,5,6,7,8,9,Infinity]}', id="infinite-ecsm"),
+        pytest.param('{"delay": 1.0, "slew": "abc", "stop": 1.0, "step": 1.0, "ecsm": [0,1,2,3,4,5,6,7,8,9,10]}', id="text-slew"),
     ],
 )
 def test_corrupt_cache_entry_is_simulated_again(description, catalogue, tmp_path, garbage):

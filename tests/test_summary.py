@@ -101,3 +101,19 @@ def test_sample_report_with_a_missing_fragment_fails(tmp_path, monkeypatch):
     report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
     with pytest.raises(UvdropError, match="missing fragment"):
         sample_report(listing, report, "make sample", "0123456789ab")
+
+
+def test_sample_report_with_text_in_an_arc_result_fails(tmp_path):
+    path = arc_result(tmp_path, "tt_700mv_25c", "A-Y", 1.0, 1.0, 0.1)
+    data = json.loads(path.read_text())
+    data["ngspice_cpu_seconds"] = "0.9"
+    path.write_text(json.dumps(data))
+    listing = tmp_path / "sample.txt"
+    listing.write_text(f"{path}\n")
+    with pytest.raises(UvdropError, match=f"arc result {path}: ngspice_cpu_seconds is '0.9', not a number"):
+        sample_report(listing, tmp_path / "report.json", "make sample", "0123456789ab")
+
+
+def test_sample_report_without_its_listing_fails(tmp_path):
+    with pytest.raises(UvdropError, match="missing job list .*sample.txt"):
+        sample_report(tmp_path / "sample.txt", tmp_path / "report.json", "make sample", "0123456789ab")

@@ -7,6 +7,7 @@ from .arcs import find_arc
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
 from .measure import ECSM_LEVELS, Unresolved, edge, read_waveform
+from .results import is_number
 
 RAMP_START_PS = 10.0
 FIRST_TAIL_PS = 500.0
@@ -19,14 +20,14 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def valid_point(value):
-    """A cached point holds a number for delay, slew, stop and step and every ECSM time."""
+    """A cached point holds a finite number for delay, slew, stop and step and every ECSM time."""
     if not isinstance(value, dict):
         return False
     numbers = [value.get(name) for name in ("delay", "slew", "stop", "step")]
     ecsm = value.get("ecsm")
     if not isinstance(ecsm, list) or len(ecsm) != len(ECSM_LEVELS):
         return False
-    return all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers + ecsm)
+    return all(is_number(number) for number in numbers + ecsm)
 
 
 class ArcSimulator:

@@ -33,10 +33,18 @@ def write_json(path, data):
     write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def read_json(path, what="file"):
+def read_text(path, what="file"):
     try:
-        return json.loads(Path(path).read_text())
+        return Path(path).read_text()
     except FileNotFoundError:
         raise UvdropError(f"missing {what} {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise UvdropError(f"cannot read {what} {path}: {getattr(error, 'strerror', None) or error}") from None
+
+
+def read_json(path, what="file"):
+    text = read_text(path, what)
+    try:
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise UvdropError(f"garbled {what} {path}: {error}") from None

@@ -8,12 +8,12 @@ from . import files, kit
 from .arcs import cell_arcs, timing_groups
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, check_ecsm_identities
+from .results import read_arc_result, read_pin_result
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
 ECSM_TEMPLATE = "ecsm_waveform_template"
-ARC_KEYS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
-PIN_KEYS = ("capacitance_ff", "leakage", "leakage_mean_pw")
+ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
@@ -264,17 +264,11 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     digest = inputs_digest(paths)
     arcs_data = {}
     for path in paths[:-1]:
-        data = files.read_json(path, "arc result")
-        missing = [key for key in ARC_KEYS if key not in data]
-        if missing:
-            raise UvdropError(f"arc result {path} has no {', '.join(missing)}")
+        data = read_arc_result(path, ARC_FIELDS)
         if data["corner"] != corner or data["cell"] != cell.name:
             raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
         arcs_data[data["arc"]] = data
-    pins = files.read_json(paths[-1], "pin result")
-    missing = [key for key in PIN_KEYS if key not in pins]
-    if missing:
-        raise UvdropError(f"pin result {paths[-1]} has no {', '.join(missing)}")
+    pins = read_pin_result(paths[-1], cell.inputs)
 
     problems = []
     for data in arcs_data.values():

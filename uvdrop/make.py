@@ -3,6 +3,7 @@ from pathlib import Path
 from . import files
 from .arcs import cell_arcs
 from .corners import corner as find_corner
+from .results import read_arc_result
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}
 
@@ -93,7 +94,7 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
 def progress(listing, flavour, corner, cell, arc):
     targets = [line for line in Path(listing).read_text().splitlines() if line.strip()]
     done = sum(1 for target in targets if Path(target).exists())
-    data = files.read_json(arc_result(flavour, corner, cell, arc), "arc result")
+    data = read_arc_result(arc_result(flavour, corner, cell, arc), ("points", "simulated_points", "wall_seconds"))
     find_corner(corner)
     return (
         f"arc {done} of {len(targets)} done: {cell} {arc} at {corner}, {data['points']} points, "

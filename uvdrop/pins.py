@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .errors import UvdropError
+from .results import is_number
 
 CAPACITANCE_SLEW_PS = 20.0
 CAPACITANCE_SETTLE_PS = 300.0
@@ -120,6 +121,11 @@ def summarise(cell, meaning, printed, vdd):
     return capacitance, leakage
 
 
+def valid_printed(value, meaning):
+    """A cached pins run holds a number for every printed name and nothing else."""
+    return isinstance(value, dict) and set(value) == set(meaning) and all(is_number(number) for number in value.values())
+
+
 def characterise_pins(
     catalogue,
     flavour,
@@ -136,7 +142,7 @@ def characterise_pins(
     entry = description["cells"][cell.name]
     cache = spice.Cache(cache_root)
     key = cache.key(deck, [description["models"], description["osdi"], entry["netlist"]])
-    printed = cache.get(key, valid=lambda value: isinstance(value, dict) and set(value) == set(meaning))
+    printed = cache.get(key, valid=lambda value: valid_printed(value, meaning))
     if printed is None:
         run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins", run_root)
         returncode, errors, output = run.simulate(deck, "pins")

@@ -4,12 +4,27 @@ from pathlib import Path
 
 from . import files
 from .errors import UvdropError
+from .results import read_arc_result
+
+SUMMARY_FIELDS = (
+    "corner",
+    "cell",
+    "arc",
+    "index_1",
+    "index_2",
+    "residuals",
+    "points",
+    "simulated_points",
+    "passes",
+    "cpu_seconds",
+    "ngspice_cpu_seconds",
+)
 
 
 def _arc_rows(listing):
     rows = []
-    for line in Path(listing).read_text().split():
-        data = files.read_json(line, "arc result")
+    for line in files.read_text(listing, "job list").split():
+        data = read_arc_result(line, SUMMARY_FIELDS)
         worst = max(data["residuals"].values(), key=lambda entry: entry["worst_ps"])
         worst_pct = max(entry["worst_pct"] for entry in data["residuals"].values())
         simulated = max(data["simulated_points"], 1)
@@ -35,7 +50,7 @@ def _arc_rows(listing):
 def ci_steps(log):
     """Each step of a .ci/run log with its measured seconds, from its '== STEP (N s)' markers."""
     marks = []
-    for line in Path(log).read_text().splitlines():
+    for line in files.read_text(log, "CI log").splitlines():
         match = re.match(r"^== (.+) \((\d+) s\)$", line)
         if match:
             marks.append((match.group(1), int(match.group(2))))
