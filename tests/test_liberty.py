@@ -1,3 +1,4 @@
+import hashlib
 import json
 from pathlib import Path
 
@@ -489,3 +490,81 @@ def test_text_in_a_pin_result_stops_the_writer_with_one_line(workspace, capsys):
         f"uvdrop liberty: error: pin result build/arcs/R/{CORNER}/INVx1/pins.json: "
         "leakage[1].power_pw is 'abc', not a number"
     )
+
+
+def first_table_value(path):
+    """The line number and text of the first value of the first table row in a fragment."""
+    lines = path.read_text().splitlines()
+    opening = next(number for number, line in enumerate(lines) if line.strip() == "values ( \\")
+    return opening + 1, lines[opening + 1].split('"')[1].split(",")[0]
+
+
+def edited(path, line_number, old, new, record=False):
+    """The fragment with one value changed; record=True also records the new text's digest, as a writer fault would."""
+    lines = path.read_text().splitlines(keepends=True)
+    assert old in lines[line_number]
+    lines[line_number] = lines[line_number].replace(old, new, 1)
+    path.write_text("".join(lines))
+    if record:
+        digests = json.loads(path.with_suffix(".inputs").read_text())
+        digests["fragment"] = hashlib.sha256(path.read_bytes()).hexdigest()
+        path.with_suffix(".inputs").write_text(json.dumps(digests))
+    return line_number + 1
+
+
+def test_edited_fragment_fails_the_merge_with_one_line(workspace, capsys):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    workspace.merge(["INVx1"])
+    line_number, value = first_table_value(path)
+    edited(path, line_number, value, "abc")
+
+    line = failing_command(capsys, workspace.root.parent, command("merge", "--out", "build/lib"))
+    assert line == (
+        f"uvdrop merge: error: fragment build/cells/R/{CORNER}/INVx1.lib differs from the text that the liberty step "
+        f"wrote; delete it and run 'make', or run 'uvdrop liberty --flavour R --corner {CORNER} --cell INVx1'"
+    )
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "NaN", "inf", "-inf", "1e999", "", "1_0", "0x1p3", "1.2.3", "1e"])
+def test_non_number_in_a_table_fails_the_merge_with_one_line(workspace, capsys, value):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    line_number, old = first_table_value(path)
+    written_line = edited(path, line_number, old, value, record=True)
+
+    line = failing_command(capsys, workspace.root.parent, command("merge", "--out", "build/lib"))
+    assert line.startswith(f"uvdrop merge: error: fragment build/cells/R/{CORNER}/INVx1.lib line {written_line}: ")
+    assert f"table value '{value}' is not a number; delete it and run 'make'" in line
+
+
+@pytest.mark.parametrize("value", ["-0", "+12.5", "1.25e-3", "1E+2", ".5", "5.", "1e308"])
+def test_numbers_in_every_decimal_form_pass_the_merge(workspace, value):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    line_number, old = first_table_value(path)
+    edited(path, line_number, old, value, record=True)
+    assert f'"{value}, ' in workspace.merge(["INVx1"]).read_text()
+
+
+@pytest.mark.parametrize(
+    "old, new, problem",
+    [
+        pytest.param("    area : 0.04374;", "    area : nan;", "area 'nan' is not a number", id="area"),
+        pytest.param("      capacitance : 0.53;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
+        pytest.param('      values ("', '      values (1, "', "table values is not a list of quoted numbers", id="unquoted"),
+        pytest.param('    index_1 ("5");', "    index_1 (5);", "table index_1 is not a list of quoted numbers", id="index"),
+    ],
+)
+def test_non_number_outside_a_table_row_fails_the_merge(workspace, old, new, problem):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    digests = json.loads(path.with_suffix(".inputs").read_text())
+    digests["fragment"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    path.with_suffix(".inputs").write_text(json.dumps(digests))
+    with pytest.raises(UvdropError, match="INVx1.lib line [0-9]+: ") as raised:
+        workspace.merge(["INVx1"])
+    assert problem in str(raised.value)
