@@ -125,6 +125,11 @@ def test_arcs_lists_the_groups(capsys):
     assert "unconditional" not in out
 
 
+def test_progress_without_its_job_list(capsys, workspace):
+    argv = ["progress", "--jobs", "build/make/sample.txt", "--corner", CORNER, "--cell", "INVx1", "--arc", "A-Y"]
+    fails_cleanly(capsys, workspace, argv, "progress", "missing job list build/make/sample.txt")
+
+
 def test_progress_with_text_in_the_arc_result(capsys, workspace):
     (workspace / "build/make/sample.txt").write_text(f"build/arcs/R/{CORNER}/INVx1/A-Y.json\n")
     (workspace / f"build/arcs/R/{CORNER}/INVx1/A-Y.json").write_text(
@@ -132,3 +137,23 @@ def test_progress_with_text_in_the_arc_result(capsys, workspace):
     )
     argv = ["progress", "--jobs", "build/make/sample.txt", "--corner", CORNER, "--cell", "INVx1", "--arc", "A-Y"]
     fails_cleanly(capsys, workspace, argv, "progress", f"A-Y.json: wall_seconds is '1.5', not a number")
+
+
+def test_kit_of_another_flavour_names_the_catalogue_suffix(capsys, workspace):
+    argv = ["--catalogue", CATALOGUE, "kit", "--flavour", "L", "--corner", CORNER]
+    fails_cleanly(capsys, workspace, argv, "kit", "carry the R suffix (_ASAP7_75t_R), not that of flavour L")
+
+
+def test_kit_suffix_must_end_in_the_whole_flavour(capsys, workspace):
+    # _SL ends in L, so the check must take the whole last part of the suffix
+    catalogue = workspace / "cells_sl.toml"
+    catalogue.write_text((ROOT / "cells.toml").read_text().replace('suffix = "_ASAP7_75t_R"', 'suffix = "_ASAP7_75t_SL"'))
+    argv = ["--catalogue", str(catalogue), "kit", "--flavour", "L", "--corner", CORNER]
+    fails_cleanly(capsys, workspace, argv, "kit", "carry the SL suffix (_ASAP7_75t_SL), not that of flavour L")
+
+
+def test_kit_catalogue_without_a_suffix(capsys, workspace):
+    catalogue = workspace / "cells_bare.toml"
+    catalogue.write_text((ROOT / "cells.toml").read_text().replace('suffix = "_ASAP7_75t_R"', ""))
+    argv = ["--catalogue", str(catalogue), "kit", "--flavour", "R", "--corner", CORNER]
+    fails_cleanly(capsys, workspace, argv, "kit", "carry no flavour suffix, not that of flavour R")

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -10,11 +11,54 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from uvdrop import spice
+from uvdrop.errors import UvdropError
+from uvdrop.make import progress
 
 CORNER = "tt_700mv_25c"
 LIBRARY = f"build/sample/lib/R/{CORNER}/asap7sc7p5t_R_{CORNER}.lib"
 POLLS = 1200
 POLL_SECONDS = 0.05
+
+
+# progress
+
+def finished_arc(folder, arc, written_ns):
+    path = folder / "build/arcs/R" / CORNER / "INVx1" / f"{arc}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"points": 49, "simulated_points": 98, "wall_seconds": 1.5}))
+    os.utime(path, ns=(written_ns, written_ns))
+    return path.relative_to(folder)
+
+
+@pytest.mark.parametrize("order", [("A-Y", "B-Y"), ("B-Y", "A-Y")])
+def test_jobs_that_end_together_print_different_numbers(tmp_path, monkeypatch, order):
+    monkeypatch.chdir(tmp_path)
+    start = 1_700_000_000_000_000_000
+    earlier, later = order
+    listing = tmp_path / "sample.txt"
+    results = [finished_arc(tmp_path, arc, start + number) for number, arc in enumerate(order)]
+    listing.write_text("\n".join(str(path) for path in results + [Path("build/arcs/R/tt_700mv_25c/INVx1/C-Y.json")]) + "\n")
+
+    # both jobs print after both results are written
+    assert progress(listing, "R", CORNER, "INVx1", earlier).startswith(f"arc 1 of 3 done: INVx1 {earlier}")
+    assert progress(listing, "R", CORNER, "INVx1", later).startswith(f"arc 2 of 3 done: INVx1 {later}")
+
+
+def test_results_written_in_the_same_nanosecond_take_the_order_of_their_paths(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    written = 1_700_000_000_000_000_000
+    results = [finished_arc(tmp_path, arc, written) for arc in ("B-Y", "A-Y")]
+    listing = tmp_path / "sample.txt"
+    listing.write_text("\n".join(str(path) for path in results) + "\n")
+    assert progress(listing, "R", CORNER, "INVx1", "A-Y").startswith("arc 1 of 2 done")
+    assert progress(listing, "R", CORNER, "INVx1", "B-Y").startswith("arc 2 of 2 done")
+
+
+def test_progress_without_its_job_list_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    finished_arc(tmp_path, "A-Y", 1_700_000_000_000_000_000)
+    with pytest.raises(UvdropError, match="missing job list build/make/sample.txt"):
+        progress("build/make/sample.txt", "R", CORNER, "INVx1", "A-Y")
 
 
 # two builds in one clone

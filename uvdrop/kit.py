@@ -282,6 +282,14 @@ def build_kit(catalogue, flavour, corners, out_root="build/kit"):
     """Convert the catalogue's cells for OSDI and describe each corner."""
     from .cells import SUPPLY_PINS
 
+    vt_name(flavour)
+    suffix = catalogue.suffix
+    if not suffix.endswith(f"_{flavour}"):
+        named = f"the {suffix.rsplit('_', 1)[-1]} suffix ({suffix})" if "_" in suffix else "no flavour suffix"
+        raise UvdropError(
+            f"the cell names of {catalogue.path} carry {named}, not that of flavour {flavour}; "
+            f"give a catalogue whose suffix ends in _{flavour}"
+        )
     out = Path(out_root) / flavour
     netlist_path = cell_netlist(flavour)
     blocks = subcircuits(netlist_path.read_text())

@@ -3,6 +3,7 @@ from pathlib import Path
 from . import files
 from .arcs import cell_arcs
 from .corners import corner as find_corner
+from .errors import UvdropError
 from .results import read_arc_result
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}
@@ -92,10 +93,27 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
 
 
 def progress(listing, flavour, corner, cell, arc):
-    targets = [line for line in Path(listing).read_text().splitlines() if line.strip()]
-    done = sum(1 for target in targets if Path(target).exists())
-    data = read_arc_result(arc_result(flavour, corner, cell, arc), ("points", "simulated_points", "wall_seconds"))
+    """One line after an arc job, numbered by the order in which the listed results were written.
+
+    A result counts when it was written no later than this one, so two jobs that end together
+    print different numbers; equal times fall back on the order of the paths.
+    """
     find_corner(corner)
+    try:
+        targets = files.read_text(listing, "job list").split()
+    except UvdropError as error:
+        raise UvdropError(f"{error}; 'uvdrop jobs' writes it beside the make rules") from None
+    result = arc_result(flavour, corner, cell, arc)
+    data = read_arc_result(result, ("points", "simulated_points", "wall_seconds"))
+    finished = (Path(result).stat().st_mtime_ns, result)
+    done = 0
+    for target in targets:
+        try:
+            written = Path(target).stat().st_mtime_ns
+        except FileNotFoundError:
+            continue
+        if (written, target) <= finished:
+            done += 1
     return (
         f"arc {done} of {len(targets)} done: {cell} {arc} at {corner}, {data['points']} points, "
         f"{data['simulated_points']} simulated, {data['wall_seconds']:.1f} s"
