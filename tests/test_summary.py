@@ -117,3 +117,12 @@ def test_sample_report_with_text_in_an_arc_result_fails(tmp_path):
 def test_sample_report_without_its_listing_fails(tmp_path):
     with pytest.raises(UvdropError, match="missing job list .*sample.txt"):
         sample_report(tmp_path / "sample.txt", tmp_path / "report.json", "make sample", "0123456789ab")
+
+
+def test_sample_report_without_cpu_time_fails(tmp_path):
+    listing = tmp_path / "sample.txt"
+    listing.write_text(f"{arc_result(tmp_path, 'tt_700mv_25c', 'A-Y', 0.0, 0.0, 0.1)}\n")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
+    with pytest.raises(UvdropError, match="record no CPU time"):
+        sample_report(listing, report, "make sample", "0123456789ab")

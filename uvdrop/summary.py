@@ -95,6 +95,8 @@ def sample_report(listing, signoff_report, command, commit, ci_log=None, ci_comm
             f"{row['per_point']:.3f} | {share:.1f}% | {row['worst_ps']:.2f} | {row['worst_pct']:.2f} |"
         )
     total_cpu = sum(row["cpu"] for row in rows)
+    if not total_cpu:
+        raise UvdropError(f"the arc results of {listing} record no CPU time, so the ngspice share has no base")
     total_ngspice = sum(row["ngspice"] for row in rows)
     lines += [
         "",
