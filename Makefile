@@ -18,8 +18,8 @@ SAMPLE_FRAGMENT := build/cells/R/tt_630mv_25c/INVx1.lib
 SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
-CHARACTERISE_SOURCES := $(wildcard uvdrop/*.py) $(wildcard decks/*.sp) cells.toml
-LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py
+CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
+LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
 
 # the set of jobs: the sample unless the goal is lib
 ifneq ($(filter lib,$(MAKECMDGOALS)),)
@@ -34,17 +34,18 @@ JOB_CORNERS := $(SAMPLE_CORNERS)
 LIB_ROOT := build/sample/lib
 endif
 JOBS_MK := build/make/$(JOB_SET).mk
+SET_LOCK := build/make/$(JOB_SET).lock
 
-.PHONY: all sample lib test venv samples clean-run
+.PHONY: all sample lib test venv samples clean-run locked
 .DELETE_ON_ERROR:
-
-all: sample
+.DEFAULT_GOAL := all
 
 venv: $(VENV)/stamp
 
+# setuptools 70.1 builds wheels without the wheel package, so the install test builds offline
 $(VENV)/stamp: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet --upgrade pip "setuptools>=70.1"
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
@@ -55,18 +56,33 @@ $(KIT_STAMP): cells.toml uvdrop/kit.py uvdrop/cells.py uvdrop/corners.py | $(VEN
 $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 	$(UVDROP) jobs --flavour $(FLAVOUR) $(addprefix --cell ,$(JOB_CELLS)) $(addprefix --corner ,$(JOB_CORNERS)) --out $@ --library-root $(LIB_ROOT)
 
-ifeq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
-include $(JOBS_MK)
+# A build of a set holds the set's lock while an inner make reads its job rules and builds.
+# A second make of the same set stops here; one that passed this check in the same instant
+# waits in flock for the first and then finds its targets up to date.
+ifneq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
+else ifeq ($(SET_LOCKED),)
+ifneq ($(shell mkdir -p build/make && flock --nonblock $(SET_LOCK) true || echo held),)
+$(error the $(JOB_SET) set is being built by another make in this clone ($(SET_LOCK) is held); wait for it to finish)
 endif
+$(or $(MAKECMDGOALS),all): locked ; @:
+
+locked:
+	@flock $(SET_LOCK) $(MAKE) --no-print-directory SET_LOCKED=1 $(MAKECMDGOALS)
+else
+include $(JOBS_MK)
+
+all: sample
 
 # the job results first, longest first, so that -j starts the slow arcs early
 sample lib: $(JOB_RESULTS) $(LIBRARIES)
 
 samples: $(SAMPLE_FRAGMENT)
 	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)
+endif
 
 test: $(VENV)/stamp
 	$(PYTHON) -m pytest -q
 
-clean-run:
-	rm -rf build/run
+# only the run folders that no running job holds
+clean-run: | $(VENV)/stamp
+	$(UVDROP) clean-run

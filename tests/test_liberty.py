@@ -1,3 +1,4 @@
+import hashlib
 import json
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, CORNER, LOADS, SLEWS, snapshot, write_description
-from uvdrop import kit
+from uvdrop import cli, kit
 from uvdrop.arcs import cell_arcs, timing_groups
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
@@ -440,3 +441,130 @@ def test_incomplete_arc_result_stops_the_writer_with_a_message(tree, key):
     with pytest.raises(UvdropError, match="A-Y"):
         tree.fragment("INVx1")
     assert not tree.cells.exists()
+
+
+# values that are not numbers
+
+def failing_command(capsys, workspace, argv):
+    """Run a command that must fail with one line and write nothing; return that line."""
+    before = snapshot(workspace)
+    assert cli.main(argv) == 1
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1, captured.err
+    assert captured.out == ""
+    assert snapshot(workspace) == before
+    return lines[0]
+
+
+@pytest.fixture
+def workspace(tmp_path, monkeypatch, sample_catalogue):
+    """A build tree at build/ under the working folder, as the commands find it."""
+    monkeypatch.chdir(tmp_path)
+    return Tree(tmp_path / "build", sample_catalogue)
+
+
+def command(step, *extra):
+    return ["--catalogue", str(CASES / "sample_cells.toml"), step, "--corner", CORNER, "--cell", "INVx1", *extra]
+
+
+def test_text_in_an_arc_result_stops_the_writer_with_one_line(workspace, capsys):
+    data = inverter_arc()
+    data["tables"]["cell_fall"][1][2] = "abc"
+    workspace.put("INVx1", "A-Y", data)
+    workspace.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    line = failing_command(capsys, workspace.root.parent, command("liberty"))
+    assert line == (
+        f"uvdrop liberty: error: arc result build/arcs/R/{CORNER}/INVx1/A-Y.json: "
+        "tables.cell_fall[1][2] is 'abc', not a number"
+    )
+
+
+def test_text_in_a_pin_result_stops_the_writer_with_one_line(workspace, capsys):
+    workspace.put("INVx1", "A-Y", inverter_arc())
+    data = pins_data("INVx1", ["A"])
+    data["leakage"][1]["power_pw"] = "abc"
+    workspace.put("INVx1", "pins", data)
+    line = failing_command(capsys, workspace.root.parent, command("liberty"))
+    assert line == (
+        f"uvdrop liberty: error: pin result build/arcs/R/{CORNER}/INVx1/pins.json: "
+        "leakage[1].power_pw is 'abc', not a number"
+    )
+
+
+def first_table_value(path):
+    """The line number and text of the first value of the first table row in a fragment."""
+    lines = path.read_text().splitlines()
+    opening = next(number for number, line in enumerate(lines) if line.strip() == "values ( \\")
+    return opening + 1, lines[opening + 1].split('"')[1].split(",")[0]
+
+
+def edited(path, line_number, old, new, record=False):
+    """The fragment with one value changed; record=True also records the new text's digest, as a writer fault would."""
+    lines = path.read_text().splitlines(keepends=True)
+    assert old in lines[line_number]
+    lines[line_number] = lines[line_number].replace(old, new, 1)
+    path.write_text("".join(lines))
+    if record:
+        digests = json.loads(path.with_suffix(".inputs").read_text())
+        digests["fragment"] = hashlib.sha256(path.read_bytes()).hexdigest()
+        path.with_suffix(".inputs").write_text(json.dumps(digests))
+    return line_number + 1
+
+
+def test_edited_fragment_fails_the_merge_with_one_line(workspace, capsys):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    workspace.merge(["INVx1"])
+    line_number, value = first_table_value(path)
+    edited(path, line_number, value, "abc")
+
+    line = failing_command(capsys, workspace.root.parent, command("merge", "--out", "build/lib"))
+    assert line == (
+        f"uvdrop merge: error: fragment build/cells/R/{CORNER}/INVx1.lib differs from the text that the liberty step "
+        f"wrote; delete it and run 'make', or run 'uvdrop liberty --flavour R --corner {CORNER} --cell INVx1'"
+    )
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "NaN", "inf", "-inf", "1e999", "", "1_0", "0x1p3", "1.2.3", "1e"])
+def test_non_number_in_a_table_fails_the_merge_with_one_line(workspace, capsys, value):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    line_number, old = first_table_value(path)
+    written_line = edited(path, line_number, old, value, record=True)
+
+    line = failing_command(capsys, workspace.root.parent, command("merge", "--out", "build/lib"))
+    assert line.startswith(f"uvdrop merge: error: fragment build/cells/R/{CORNER}/INVx1.lib line {written_line}: ")
+    assert f"table value '{value}' is not a number; delete it and run 'make'" in line
+
+
+@pytest.mark.parametrize("value", ["-0", "+12.5", "1.25e-3", "1E+2", ".5", "5.", "1e308"])
+def test_numbers_in_every_decimal_form_pass_the_merge(workspace, value):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    line_number, old = first_table_value(path)
+    edited(path, line_number, old, value, record=True)
+    assert f'"{value}, ' in workspace.merge(["INVx1"]).read_text()
+
+
+@pytest.mark.parametrize(
+    "old, new, problem",
+    [
+        pytest.param("    area : 0.04374;", "    area : nan;", "area 'nan' is not a number", id="area"),
+        pytest.param("      capacitance : 0.53;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
+        pytest.param('      values ("', '      values (1, "', "table values is not a list of quoted numbers", id="unquoted"),
+        pytest.param('    index_1 ("5");', "    index_1 (5);", "table index_1 is not a list of quoted numbers", id="index"),
+    ],
+)
+def test_non_number_outside_a_table_row_fails_the_merge(workspace, old, new, problem):
+    workspace.put_inverter()
+    path = workspace.fragment("INVx1")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    digests = json.loads(path.with_suffix(".inputs").read_text())
+    digests["fragment"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    path.with_suffix(".inputs").write_text(json.dumps(digests))
+    with pytest.raises(UvdropError, match="INVx1.lib line [0-9]+: ") as raised:
+        workspace.merge(["INVx1"])
+    assert problem in str(raised.value)

@@ -1,5 +1,7 @@
 import hashlib
 import json
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,12 +10,12 @@ from . import files, kit
 from .arcs import cell_arcs, timing_groups
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
+from .results import read_arc_result, read_pin_result
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
 ECSM_TEMPLATE = "ecsm_waveform_template"
-ARC_KEYS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
-PIN_KEYS = ("capacitance_ff", "leakage", "leakage_mean_pw")
+ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
@@ -264,17 +266,11 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     digest = inputs_digest(paths)
     arcs_data = {}
     for path in paths[:-1]:
-        data = files.read_json(path, "arc result")
-        missing = [key for key in ARC_KEYS if key not in data]
-        if missing:
-            raise UvdropError(f"arc result {path} has no {', '.join(missing)}")
+        data = read_arc_result(path, ARC_FIELDS)
         if data["corner"] != corner or data["cell"] != cell.name:
             raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
         arcs_data[data["arc"]] = data
-    pins = files.read_json(paths[-1], "pin result")
-    missing = [key for key in PIN_KEYS if key not in pins]
-    if missing:
-        raise UvdropError(f"pin result {paths[-1]} has no {', '.join(missing)}")
+    pins = read_pin_result(paths[-1], cell.inputs)
 
     thresholds = Thresholds.from_header(description["header"], f"header of {corner}")
     problems = []
@@ -292,8 +288,57 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
 
     path = Path(out_root) / flavour / corner / f"{cell.name}.lib"
     files.write_atomic(path, text)
-    files.write_atomic(path.with_suffix(".inputs"), digest + "\n")
+    record = {"inputs": digest, "fragment": hashlib.sha256(path.read_bytes()).hexdigest()}
+    files.write_json(path.with_suffix(".inputs"), record)
     return path
+
+
+def recorded_digests(path):
+    """The digests that the liberty step recorded beside a fragment, or None without a readable record."""
+    try:
+        record = json.loads(path.with_suffix(".inputs").read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict) or not all(isinstance(record.get(key), str) for key in ("inputs", "fragment")):
+        return None
+    return record
+
+
+TABLE_START = re.compile(r"^\s*(index_[0-9]+|values)\s*\(")
+TABLE = re.compile(r'(index_[0-9]+|values)\s*\(\s*"[^"]*"(\s*,\s*"[^"]*")*\s*\)\s*;')
+NUMERIC_ATTRIBUTE = re.compile(
+    r"^\s*(area|capacitance|rise_capacitance|fall_capacitance|max_capacitance|cell_leakage_power|value)\s*:\s*(.*?)\s*;\s*$"
+)
+DECIMAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def _decimal(text):
+    """A finite number in plain decimal form; float() alone would also take nan, inf and 1_0."""
+    return DECIMAL.fullmatch(text) is not None and math.isfinite(float(text))
+
+
+def non_number(lines):
+    """The first table or numeric attribute of a cell group that is not all numbers, as (line number, problem)."""
+    position = 0
+    while position < len(lines):
+        attribute = NUMERIC_ATTRIBUTE.match(lines[position])
+        if attribute and not _decimal(attribute.group(2)):
+            return position + 1, f"{attribute.group(1)} '{attribute.group(2)}' is not a number"
+        if TABLE_START.match(lines[position]):
+            start = position
+            while ");" not in lines[position] and position + 1 < len(lines):
+                position += 1
+            table = lines[start : position + 1]
+            joined = " ".join(line.rstrip().removesuffix("\\") for line in table).strip()
+            if not TABLE.fullmatch(joined):
+                return start + 1, f"table {TABLE_START.match(table[0]).group(1)} is not a list of quoted numbers"
+            for offset, line in enumerate(table):
+                for quoted in re.findall(r'"([^"]*)"', line):
+                    for field in quoted.split(","):
+                        if not _decimal(field.strip()):
+                            return start + offset + 1, f"table value '{field.strip()}' is not a number"
+        position += 1
+    return None
 
 
 def cell_block(text, path):
@@ -321,11 +366,21 @@ def merge(catalogue, flavour, corner, names=None, out_root="build/lib", cells_ro
         path = Path(cells_root) / flavour / corner / f"{cell.name}.lib"
         if not path.exists():
             raise UvdropError(f"missing fragment {path}; run 'make' to build it")
-        recorded = path.with_suffix(".inputs")
+        rewrite = f"delete it and run 'make', or run 'uvdrop liberty --flavour {flavour} --corner {corner} --cell {cell.name}'"
+        recorded = recorded_digests(path)
         current = inputs_digest(fragment_inputs(catalogue, flavour, corner, cell, arcs_root))
-        if not recorded.exists() or recorded.read_text().strip() != current:
-            raise UvdropError(f"fragment {path} is out of date with its arc results; run 'make' to rebuild it")
-        blocks += cell_block(path.read_text(), path)
+        if recorded is None or recorded["inputs"] != current:
+            raise UvdropError(f"fragment {path} is out of date with its arc results; {rewrite}")
+        data = path.read_bytes()
+        if hashlib.sha256(data).hexdigest() != recorded["fragment"]:
+            raise UvdropError(f"fragment {path} differs from the text that the liberty step wrote; {rewrite}")
+        text = data.decode()
+        block = cell_block(text, path)
+        found = non_number(block)
+        if found:
+            line = len(text.splitlines()) - 1 - len(block) + found[0]
+            raise UvdropError(f"fragment {path} line {line}: {found[1]}; {rewrite}")
+        blocks += block
     names = " ".join(cell.name for cell in cells)
     lines = [
         f"/* Generated by uvdrop merge from the fragments of {names}; do not edit. */",
