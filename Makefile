@@ -34,7 +34,7 @@ JOB_CORNERS := $(SAMPLE_CORNERS)
 LIB_ROOT := build/sample/lib
 endif
 JOBS_MK := build/make/$(JOB_SET).mk
-SET_LOCK := build/make/$(JOB_SET).lock
+BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib test venv samples clean-run locked
 .DELETE_ON_ERROR:
@@ -42,10 +42,9 @@ SET_LOCK := build/make/$(JOB_SET).lock
 
 venv: $(VENV)/stamp
 
-# setuptools 70.1 builds wheels without the wheel package, so the install test builds offline
 $(VENV)/stamp: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip "setuptools>=70.1"
+	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
@@ -56,18 +55,19 @@ $(KIT_STAMP): cells.toml uvdrop/kit.py uvdrop/cells.py uvdrop/corners.py | $(VEN
 $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 	$(UVDROP) jobs --flavour $(FLAVOUR) $(addprefix --cell ,$(JOB_CELLS)) $(addprefix --corner ,$(JOB_CORNERS)) --out $@ --library-root $(LIB_ROOT)
 
-# A build of a set holds the set's lock while an inner make reads its job rules and builds.
-# A second make of the same set stops here; one that passed this check in the same instant
-# waits in flock for the first and then finds its targets up to date.
+# A build holds one lock for the clone while an inner make reads its job rules and builds,
+# because the sample and the whole library share their arc results and fragments. A second
+# make stops here. One that passed this check in the same instant waits in flock for the first
+# and then finds its targets up to date.
 ifneq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
-else ifeq ($(SET_LOCKED),)
-ifneq ($(shell mkdir -p build/make && flock --nonblock $(SET_LOCK) true || echo held),)
-$(error the $(JOB_SET) set is being built by another make in this clone ($(SET_LOCK) is held); wait for it to finish)
+else ifeq ($(BUILD_LOCKED),)
+ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
+$(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
 endif
 $(or $(MAKECMDGOALS),all): locked ; @:
 
 locked:
-	@flock $(SET_LOCK) $(MAKE) --no-print-directory SET_LOCKED=1 $(MAKECMDGOALS)
+	@flock $(BUILD_LOCK) $(MAKE) --no-print-directory BUILD_LOCKED=1 $(MAKECMDGOALS)
 else
 include $(JOBS_MK)
 

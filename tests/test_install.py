@@ -34,15 +34,15 @@ def probe(site, folder):
 
 
 def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_source_digest):
-    # build from a copy, because setuptools builds in the source tree and would write into build/
+    # Build from a copy, because setuptools builds in the source tree and would write into build/.
+    # pip fetches the build backend that pyproject.toml names, as the editable install does.
     source = tmp_path / "source"
     for name in ("uvdrop", "decks"):
         shutil.copytree(ROOT / name, source / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", source)
     site = tmp_path / "site"
     install = subprocess.run(
-        [sys.executable, "-m", "pip", "install", "--quiet", "--no-deps", "--no-build-isolation", "--no-index",
-         "--target", str(site), str(source)],
+        [sys.executable, "-m", "pip", "install", "--quiet", "--no-deps", "--target", str(site), str(source)],
         cwd=tmp_path,
         capture_output=True,
         text=True,

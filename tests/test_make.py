@@ -114,15 +114,21 @@ def test_second_make_of_a_set_stops_and_the_first_build_is_intact(tmp_path):
     waiting = poll(lambda: Path(f"{gate}.waiting").exists())
     second = subprocess.Popen(held, cwd=tree, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     poll(lambda: second.poll() is not None)
+    library = subprocess.run(make_command("-j2", "lib"), cwd=tree, capture_output=True, text=True)
     gate.touch()
     first_out, first_err = first.communicate()
     second_out, second_err = second.communicate()
+
+    # the whole library shares the sample's arc results, so it waits for the same lock
+    assert library.returncode != 0, library.stdout + library.stderr
+    (line,) = library.stderr.strip().splitlines()
+    assert "another make is building in this clone" in line
 
     assert waiting, first_err
     assert second.returncode != 0, second_out + second_err
     lines = second_err.strip().splitlines()
     assert len(lines) == 1, second_err
-    assert "the sample set is being built by another make in this clone" in lines[0]
+    assert "another make is building in this clone" in lines[0]
     assert second_out == ""
 
     assert first.returncode == 0, first_out + first_err

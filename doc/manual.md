@@ -1,0 +1,118 @@
+# uvdrop reference manual
+
+## Design
+
+uvdrop characterises ASAP7 standard cells with ngspice at supply-droop corners and writes Liberty that OpenSTA and Yosys read. A library holds NLDM delay and slew tables, an ECSM voltage waveform at every point of each slew table, input pin capacitance and leakage. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. No table value is read from a shipped library, and a simulation that fails stops its job rather than leaving a gap or a default.
+
+The work is split into steps, each a Python module with a command `uvdrop STEP`. make strings them together and runs one characterisation job for each arc and corner.
+
+| Step | Reads | Writes |
+| --- | --- | --- |
+| `kit` | models, OSDI module and cell netlists under `$PDK_ROOT/asap7`; Liberty headers, index vectors and LEF under `$FLOW_HOME/platforms/asap7` | converted netlists build/kit/R/cells/CELL.sp and one corner description build/kit/R/CORNER.json |
+| `characterise` | the corner description, one arc, decks/arc.sp and decks/arc_point.sp | build/arcs/R/CORNER/CELL/ARC.json |
+| `pins` | the corner description, one cell, decks/pins*.sp | build/arcs/R/CORNER/CELL/pins.json |
+| `liberty` | the arc and pin results of one cell and corner | the fragment build/cells/R/CORNER/CELL.lib and its input digest CELL.inputs |
+| `merge` | the fragments of one corner | one library per corner |
+| `jobs` | cells.toml | the make rules of a set of cells and corners, build/make/SET.mk |
+| `arcs` | cells.toml | a listing of each cell's arcs and timing groups |
+| `progress` | the arc result just written | one line of progress for make's log |
+| `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
+| `summary` | the arc results of a run, signoff's report.json and a .ci/run log | a short report such as reports/sample.md |
+
+Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
+
+## Kit and corners
+
+The kit is the ASAP7 installation on the machine. Devices are BSIM-CMG, loaded from models/osdi/bsimcmg.osdi with the model cards models/ngspice/7nm_TT.pm, 7nm_SS.pm and 7nm_FF.pm. The cell netlists are netlist/asap7sc7p5t_28_R.sp with their PM_ parasitic subcircuits, which are also the netlists that signoff simulates.
+
+`uvdrop kit` copies each catalogue cell's subcircuit and its parasitic subcircuits, renames the transistors from M to N (an OSDI instance in ngspice must start with N) and drops W, which BSIM-CMG does not take. It compares the pins and area in cells.toml with the kit's subcircuit line and LEF and stops on a difference.
+
+Thresholds, units and the process value are read with liberty-parser from the header of the kit's INVBUF library of the process corner. Each cell's slew and load vectors are read from the index_1 and index_2 of its own timing tables in the kit library that holds it, because the kit declares one load template and overrides index_2 in every cell. Only header attributes and index vectors are read. Where the platform holds two libraries of one family and process (SIMPLE at FF, dated 211120 and 250407), the first by name is read.
+
+| Corner | Process | VDD (V) | Temperature (C) | Operating conditions | Kit ships tables |
+| --- | --- | --- | --- | --- | --- |
+| tt_700mv_25c | TT | 0.700 | 25 | PVT_0P7V_25C | yes |
+| tt_665mv_25c | TT | 0.665 | 25 | PVT_0P665V_25C | no |
+| tt_630mv_25c | TT | 0.630 | 25 | PVT_0P63V_25C | no |
+| ss_630mv_100c | SS | 0.630 | 100 | PVT_0P63V_100C | yes |
+| ss_595mv_100c | SS | 0.595 | 100 | PVT_0P595V_100C | no |
+| ss_560mv_100c | SS | 0.560 | 100 | PVT_0P56V_100C | no |
+| ff_770mv_0c | FF | 0.770 | 0 | PVT_0P77V_0C | yes |
+| ff_735mv_0c | FF | 0.735 | 0 | PVT_0P735V_0C | no |
+| ff_700mv_0c | FF | 0.700 | 0 | PVT_0P7V_0C | no |
+
+## Cell catalogue
+
+cells.toml names each cell with its kit Liberty family, its pins in the order of the kit's subcircuit line, its area from the LEF and the function of each output. Functions are written with `!`, `&`, `|` and `^` (Liberty's `*`, `+` and postfix `'` are read too). Precedence is Liberty's: negation, then `^`, then `&`, then `|`.
+
+The `omit` table leaves a cell, a corner or an arc out of the written libraries. Its key is `CELL/CORNER` or `CELL/CORNER/ARC`, with `*` for every cell or every corner, and each entry carries the measured `error` that makes the part miss and the `run` that measured it. The build never writes this table or signoff/pending. A matching row in signoff/pending goes with every entry.
+
+## Arcs
+
+Arcs are derived from the function. For an input X and an output Y, a side state is an assignment of the other inputs under which Y depends on X, and its sense is that of Y in X under that state. Each side state is one simulated arc, named `X-Y-STATE` with a leading `n` on each input held low (XNOR2xp5 has `A-Y-B` and `A-Y-nB`).
+
+| Pair | Timing groups written |
+| --- | --- |
+| no other input (INVx1) | one group with no `when` |
+| states that share one sense | one conditional group per state, and one unconditional group of that sense |
+| states that differ in sense (XNOR2xp5) | one conditional group per state only |
+
+A conditional group carries `when` in Liberty syntax (`A1 * !B2`) and `sdf_cond` in Verilog syntax (`A1 & ~B2`). An unconditional group holds, point by point, the largest delay over the states and, separately, the largest slew, so both tables stay continuous where the slowest state changes. It carries no ECSM groups, because no single simulated waveform has both its delay and its slew. The writer stops when the states of a pair were refined on different grids.
+
+## Characterisation
+
+### Stimulus and measurement
+
+The switching input is a straight ramp from rail to rail that starts at 10 ps. Its 10% to 90% time equals the slew index, so the full ramp lasts the index divided by 0.8. The side inputs are tied to the rails of their state, every output is loaded by an ideal capacitor equal to the load index, and `.nodeset` places each output at its logic value before the edge. Each arc runs as two ngspice processes per refinement pass, one for each input edge, and each process runs its points one after another in the control block with `alter` on the ramp and the load capacitors. The points are written out literally, one block per point.
+
+A point's waveform is written with `wrdata` and measured in Python. Delay runs from the input's 50% crossing, which is exact for the ramp, to the output's 50% crossing. Slew is the time between the output's 10% and 90% crossings. The ECSM times are the crossings of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of VDD, measured from the input's 50% crossing.
+
+A point resolves when the output starts within 10% of VDD of the rail opposite its final value and crosses each of the 10%, 50% and 90% levels exactly once. A level outside 10% to 90% takes its last crossing, of which there must be an odd number. With a 5 ps input and a small load, XNOR2xp5's output is kicked across 5% of VDD and back before it switches, so a strict single crossing at 5% would fail every corner.
+
+### Window, step and options
+
+The first four points of an arc, the corners of its grid, run with a window of 500 ps past the ramp and a largest step of 0.25 ps. Every later point takes its expected delay d and slew s from the four nearest points already run, weighted by inverse distance in log slew and log load, and runs to 1.5 d + 3 s + 30 ps past the input's mid-point with a largest step of one tenth of the smaller of the ramp and s, kept between 0.05 ps and 2 ps. A point that does not resolve runs again with its window doubled, at most three times. A point that still does not resolve fails the job with the cell, arc, corner, slew, load and input edge in the message.
+
+The simulator options are those of signoff's own arc decks, read from its decks after a run: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and `abstol` proportional to the supply (1.667 nA per volt). Every process runs with `set num_threads=1`.
+
+### Grid refinement
+
+A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads. The four tables of an arc share one grid. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
+
+### Cache
+
+Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version and the digest of the code that renders decks and parses results. A change of the measurement code therefore misses the cache. An entry is written atomically. An entry that does not parse, or that lacks a number for any delay, slew or ECSM time, is deleted, simulated again and logged.
+
+### Pin capacitance and leakage
+
+Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 fA, because the arc decks' abstol of about 1 nA is larger than the leakage current itself.
+
+## Liberty
+
+A fragment holds the library header of its corner and one cell. The header takes its units, thresholds and `slew_derate_from_library` from the kit header of the process corner, and sets `nom_voltage`, `voltage_map (VDD)`, the input and output voltage groups and the operating conditions to the corner's supply. Tables use `delay_template`, which declares the two variables only, and each table carries its own index_1 and index_2.
+
+Inside rise_transition and fall_transition there is one `ecsm_waveform` group for each point on `ecsm_waveform_template`, whose index_3 holds the normalized voltages V/VDD once. index_1 is the slew, index_2 the load and values the times in ps at which the output reaches each voltage. In a fall_transition group the times therefore decrease along the index. Before writing, the writer checks for every point that the time at 0.5 equals the delay and that the time at 0.9 minus the time at 0.1 (rising) or the time at 0.1 minus the time at 0.9 (falling) equals the slew. Tables are written to six significant digits and ECSM times to four.
+
+The merge takes the header once and the cell groups of the fragments of one corner in catalogue order. It fails on a missing fragment and on a fragment whose recorded input digest differs from the digest of its arc and pin results now.
+
+## Job control
+
+| Target | Builds |
+| --- | --- |
+| `make sample` | INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c, merged into build/sample/lib/R/CORNER/ |
+| `make lib` | the nine cells at the nine corners, merged into build/lib/R/CORNER/ |
+| `make samples` | copies the INVx1 fragment at tt_630mv_25c to libs/samples/ |
+| `make test` | the unit tests |
+| `make venv` | the Python environment in build/venv |
+
+`uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with the count of finished arcs of the set and the job's time.
+
+## Sign-off
+
+`signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
+
+signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, or `uvdrop:unbuilt:ITEM` for a part of the specification that is not built. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
+
+## Continuous integration
+
+.ci/run installs what is missing, creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
