@@ -237,7 +237,8 @@ def test_delays_rise_with_load_and_with_slew(description, catalogue, tmp_path):
 def test_second_run_hits_the_cache(description, catalogue, tmp_path, monkeypatch):
     index = description["cells"]["INVx1"]["index"]["Y"]
     points = [(slew, load) for slew in index["slew"][:4:3] for load in index["load"][:4:3]] + [POINT]
-    first = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first").simulate(points)
+    first_simulator = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first")
+    first = first_simulator.simulate(points)
 
     def no_ngspice(*args, **kwargs):
         raise AssertionError("ngspice ran although every point is cached")
@@ -248,7 +249,8 @@ def test_second_run_hits_the_cache(description, catalogue, tmp_path, monkeypatch
 
     assert again == first
     assert second.run.processes == 0
-    assert second.points_cached == 2 * len(points)
+    # every run of the first simulation, probes and step reruns included, is found again
+    assert second.points_cached == first_simulator.points_run
 
 
 @pytest.mark.parametrize(
@@ -264,9 +266,11 @@ def test_second_run_hits_the_cache(description, catalogue, tmp_path, monkeypatch
     ],
 )
 def test_corrupt_cache_entry_is_simulated_again(description, catalogue, tmp_path, garbage):
-    first = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first").simulate([POINT])
+    first_simulator = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first")
+    first = first_simulator.simulate([POINT])
     entries = sorted((tmp_path / "cache").rglob("*.json"))
-    assert len(entries) == 2
+    # one entry per run: a point with no estimate is probed, then run again at the step its probe gives
+    assert len(entries) == first_simulator.points_run
     entries[0].write_text(garbage)
 
     said = []
@@ -275,7 +279,7 @@ def test_corrupt_cache_entry_is_simulated_again(description, catalogue, tmp_path
 
     assert again == first
     assert second.run.processes == 1
-    assert second.points_cached == 1
+    assert second.points_cached == len(entries) - 1
     assert len(said) == 1 and str(entries[0]) in said[0] and "deleted" in said[0]
     assert isinstance(json.loads(entries[0].read_text()), dict)
 
@@ -305,7 +309,8 @@ def test_cache_key_follows_measurement_source(description, tmp_path, monkeypatch
 def test_changed_measurement_source_simulates_again(
     description, catalogue, tmp_path, monkeypatch, fresh_source_digest
 ):
-    first = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first").simulate([POINT])
+    first_simulator = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first")
+    first = first_simulator.simulate([POINT])
 
     monkeypatch.setattr(spice, "__file__", str(edited_sources(tmp_path / "uvdrop", "measure.py")))
     spice.source_digest.cache_clear()
@@ -313,7 +318,7 @@ def test_changed_measurement_source_simulates_again(
     again = second.simulate([POINT])
 
     assert second.points_cached == 0
-    assert second.run.processes == 2
+    assert second.run.processes == first_simulator.run.processes
     assert again == first
 
 

@@ -9,11 +9,24 @@ from .grid import Refinement
 from .measure import ECSM_LEVELS, Unresolved, edge, read_waveform
 
 RAMP_START_PS = 10.0
-FIRST_TAIL_PS = 500.0
-FIRST_STEP_PS = 0.25
-STEPS_PER_EDGE = 10.0
+# A point with no estimate is first probed over a long window at a coarse step, which only sizes its real run.
+PROBE_TAIL_PS = 500.0
+PROBE_STEPS = 200.0
+# The largest step of a run is sized from the error the step makes in a crossing time, measured at about
+# 4 h^2 / slew (h the largest step) on INVx1 at ss_560mv_100c: the step keeps that error within half of
+# max(0.2 ps, 0.2% of the smaller of delay and slew), so h = sqrt(max(0.2 ps, 0.2% min(delay, slew)) * slew / 8).
+# A run whose step proves coarser than the rule gives from its own measured delay and slew is run again.
+STEP_BOUND_PS = 0.2
+STEP_BOUND_FRACTION = 0.002
+STEP_ERROR_FACTOR = 8.0
+STEP_DIVISOR = 50.0
+ESTIMATE_MARGIN = 0.8
 MIN_STEP_PS = 0.05
-MAX_STEP_PS = 2.0
+MAX_STEP_PS = 50.0
+# the window ends this far after the input's mid-point: delay and slew multiples plus a fixed tail
+TAIL_DELAY = 1.5
+TAIL_SLEW = 3.0
+TAIL_PS = 30.0
 RETRIES = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -34,7 +47,31 @@ def valid_point(value):
 
 
 class ArcSimulator:
-    """Runs the points of one arc, both input edges, with windows scaled from known points."""
+    """Runs the points of one arc, both input edges, with windows and steps scaled from known points.
+
+    The policy: the largest step of a point is max(ramp, slew) / STEP_DIVISOR. The points of a first pass run
+    in three stages, the four corners of the grid (probed, with no estimate), then the border rows and columns
+    (estimated along their line from the corners), then the interior (estimated along its slew row from the
+    border); later passes run in one batch, each point estimated from its nearest simulated neighbours. After a
+    point is measured, its step is checked against the rule applied to its own measured slew, and the point is
+    run again at that step when it was coarser, so accuracy does not depend on the estimate.
+    """
+
+    probe_tail_ps = PROBE_TAIL_PS
+    probe_steps = PROBE_STEPS
+    step_divisor = STEP_DIVISOR
+    step_bound_ps = STEP_BOUND_PS
+    step_bound_fraction = STEP_BOUND_FRACTION
+    step_error_factor = STEP_ERROR_FACTOR
+    estimate_margin = ESTIMATE_MARGIN
+    min_step_ps = MIN_STEP_PS
+    max_step_ps = MAX_STEP_PS
+    tail_delay = TAIL_DELAY
+    tail_slew = TAIL_SLEW
+    tail_ps = TAIL_PS
+    check_step = True
+    rule = "bound"
+    staged = True
 
     def __init__(self, description, cell, arc, run, cache):
         self.description = description
@@ -49,6 +86,8 @@ class ArcSimulator:
         self.files = [description["models"], description["osdi"], entry["netlist"]]
         self.points_run = 0
         self.points_cached = 0
+        self.step_reruns = 0
+        self.window_reruns = 0
 
     def _levels(self, input_rises):
         return (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
@@ -100,87 +139,167 @@ class ArcSimulator:
             output=self.arc.output,
         )
 
-    def _estimate(self, output_edge, points):
-        """Expected delay and slew from the points already run, or None before any.
+    @staticmethod
+    def _interpolate(x, x0, x1, v0, v1):
+        u = (x - x0) / (x1 - x0)
+        return tuple((1 - u) * a + u * b for a, b in zip(v0, v1))
 
-        The estimate weights the four nearest known points by inverse distance in
-        log slew and log load; it only sizes the window, which doubles on a miss.
+    def _estimate_one(self, known, point):
+        """Expected (delay, slew) of one point from its nearest simulated neighbours, or None.
+
+        Candidates are linear interpolation along the point's slew row between the nearest known loads on
+        either side, along its load column between the nearest known slews, and bilinear interpolation in
+        the nearest known rectangle around it; the one spanning the shortest distance in log slew or log
+        load wins, the row on a tie. With no bracket it falls back on inverse-distance weights of the four
+        nearest known points.
         """
-        known = self.known[output_edge]
-        if len(known) < 4:
-            return {point: None for point in points}
+        if not known:
+            return None
+        if point in known:
+            return (known[point]["delay"], known[point]["slew"])
+        slew, load = point
+
+        def value(key):
+            return (known[key]["delay"], known[key]["slew"])
+
+        def bracket(values, x):
+            below = [v for v in values if v < x]
+            above = [v for v in values if v > x]
+            return (max(below), min(above)) if below and above else None
+
+        candidates = []
+        row = bracket([k[1] for k in known if k[0] == slew], load)
+        if row:
+            guess = self._interpolate(load, *row, value((slew, row[0])), value((slew, row[1])))
+            candidates.append((np.log(row[1] / row[0]), 0, guess))
+        column = bracket([k[0] for k in known if k[1] == load], slew)
+        if column:
+            guess = self._interpolate(slew, *column, value((column[0], load)), value((column[1], load)))
+            candidates.append((np.log(column[1] / column[0]), 1, guess))
+        slews = bracket({k[0] for k in known}, slew)
+        loads = bracket({k[1] for k in known}, load)
+        if slews and loads and all((s, l) in known for s in slews for l in loads):
+            low = self._interpolate(load, *loads, value((slews[0], loads[0])), value((slews[0], loads[1])))
+            high = self._interpolate(load, *loads, value((slews[1], loads[0])), value((slews[1], loads[1])))
+            guess = self._interpolate(slew, *slews, low, high)
+            candidates.append((max(np.log(slews[1] / slews[0]), np.log(loads[1] / loads[0])), 2, guess))
+        if candidates:
+            return tuple(float(v) for v in min(candidates, key=lambda c: (c[0], c[1]))[2])
         keys = list(known)
         coordinates = np.log(np.array(keys))
-        values = np.array([[known[key]["delay"], known[key]["slew"]] for key in keys])
-        estimates = {}
-        for point in points:
-            distance = np.hypot(*(coordinates - np.log(point)).T)
-            nearest = np.argsort(distance)[:4]
-            if distance[nearest[0]] < 1e-12:
-                guess = values[nearest[0]]
-            else:
-                weights = 1.0 / distance[nearest] ** 2
-                guess = weights @ values[nearest] / weights.sum()
-            estimates[point] = (float(guess[0]), float(guess[1]))
-        return estimates
+        values = np.array([value(key) for key in keys])
+        distance = np.hypot(*(coordinates - np.log(point)).T)
+        nearest = np.argsort(distance)[:4]
+        weights = 1.0 / distance[nearest] ** 2
+        guess = weights @ values[nearest] / weights.sum()
+        return (float(guess[0]), float(guess[1]))
 
-    def _window(self, slew, estimate):
-        """Stop time and largest step in ps for one point."""
+    def _estimate(self, output_edge, points):
+        known = self.known[output_edge]
+        return {point: self._estimate_one(known, point) for point in points}
+
+    def _rule_step(self, slew, delay, output_slew):
+        """The largest step that the rule gives for an input slew and an output edge's delay and slew.
+
+        rule "bound" (the policy): sqrt(max(0.2 ps, 0.2% of min(|delay|, slew)) * slew / 8); rule "slew":
+        slew / step_divisor; rule "ramp": max(ramp, slew) / step_divisor. Both of the last are kept for the study.
+        """
+        output_slew = max(output_slew, 0.0)
+        if self.rule == "bound":
+            allowed = max(self.step_bound_ps, self.step_bound_fraction * min(abs(delay), output_slew))
+            step = np.sqrt(allowed * output_slew / self.step_error_factor)
+        elif self.rule == "ramp":
+            step = max(slew / 0.8, output_slew) / self.step_divisor
+        else:
+            step = output_slew / self.step_divisor
+        return float(min(max(step, self.min_step_ps), self.max_step_ps))
+
+    def _stop(self, slew, delay, output_slew):
         ramp = slew / 0.8
         middle = RAMP_START_PS + ramp / 2
+        tail = self.tail_delay * max(delay, 0.0) + self.tail_slew * max(output_slew, 1.0) + self.tail_ps
+        return max(middle + tail, RAMP_START_PS + ramp + 20.0)
+
+    def _window(self, slew, estimate):
+        """Stop time and largest step in ps for one point; a probe when there is no estimate."""
+        ramp = slew / 0.8
         if estimate is None:
-            return middle + FIRST_TAIL_PS + ramp / 2, FIRST_STEP_PS
+            stop = RAMP_START_PS + ramp + self.probe_tail_ps
+            return stop, max(stop / self.probe_steps, self.min_step_ps)
         delay, expected_slew = estimate
-        tail = 1.5 * max(delay, 0.0) + 3 * max(expected_slew, 1.0) + 30.0
-        stop = max(middle + tail, RAMP_START_PS + ramp + 20.0)
-        step = min(max(min(ramp, expected_slew) / STEPS_PER_EDGE, MIN_STEP_PS), MAX_STEP_PS)
-        return stop, step
+        step = self._rule_step(slew, delay, expected_slew) * self.estimate_margin
+        return self._stop(slew, delay, expected_slew), max(step, self.min_step_ps)
+
+    def _too_coarse(self, point, outcome):
+        """The window and step to run a measured point again at, when its step was coarser than the rule."""
+        if not self.check_step:
+            return None
+        required = self._rule_step(point[0], outcome["delay"], outcome["slew"])
+        if outcome["step"] <= required * (1 + 1e-6):
+            return None
+        step = max(required * self.estimate_margin, self.min_step_ps)
+        return self._stop(point[0], outcome["delay"], outcome["slew"]), step
+
+    def _stages(self, output_edge, points):
+        """The batches of one edge, in order: corners, border, interior on a first pass; else one batch."""
+        if self.known[output_edge] or len(points) <= 4 or not self.staged:
+            return [list(points)]
+        slews = sorted({point[0] for point in points})
+        loads = sorted({point[1] for point in points})
+        edges_s, edges_l = (slews[0], slews[-1]), (loads[0], loads[-1])
+        corners = [point for point in points if point[0] in edges_s and point[1] in edges_l]
+        border = [point for point in points if (point[0] in edges_s or point[1] in edges_l) and point not in corners]
+        interior = [point for point in points if point[0] not in edges_s and point[1] not in edges_l]
+        return [stage for stage in (corners, border, interior) if stage]
+
+    def _resolve(self, input_rises, output_rises, output_edge, points):
+        """Run points until each resolves with a step no coarser than the rule; store them in known."""
+        estimates = self._estimate(output_edge, points)
+        windows = {point: self._window(point[0], estimates[point]) for point in points}
+        pending = list(points)
+        reasons = {}
+        doublings = {point: 0 for point in points}
+        checks = {point: 0 for point in points}
+        while pending:
+            measured = self._run_batch(input_rises, output_rises, pending, windows)
+            still = []
+            for point in pending:
+                outcome = measured[point]
+                if isinstance(outcome, str):
+                    reasons[point] = outcome
+                    doublings[point] += 1
+                    if doublings[point] > RETRIES:
+                        raise UnresolvedPoint(
+                            f"{self.cell.name} arc {self.arc.name} at {self.description['corner']}: point slew "
+                            f"{point[0]:g} ps, load {point[1]:g} fF, input {'rising' if input_rises else 'falling'} "
+                            f"did not resolve after {RETRIES} doublings of the window: {reasons[point]}"
+                        )
+                    self.window_reruns += 1
+                    stop, step = windows[point]
+                    middle = RAMP_START_PS + point[0] / 0.8 / 2
+                    windows[point] = (middle + 2 * (stop - middle), step)
+                    still.append(point)
+                    continue
+                again = self._too_coarse(point, outcome) if checks[point] <= RETRIES else None
+                if again is not None:
+                    checks[point] += 1
+                    self.step_reruns += 1
+                    windows[point] = again
+                    still.append(point)
+                    continue
+                self.known[output_edge][point] = outcome
+            pending = still
 
     def simulate(self, points):
         """Both edges of every point: {(slew, load): {table: ps, 'ecsm_rise': [...], ...}}."""
-        if len(self.known["rise"]) < 4 and len(points) > 4:
-            # the extreme points first, so that every other window is scaled from them
-            slews = [point[0] for point in points]
-            loads = [point[1] for point in points]
-            extremes = list(dict.fromkeys((slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))))
-            first = self.simulate(extremes)
-            rest = self.simulate([point for point in points if point not in first])
-            return {**first, **rest}
-        results = {point: {} for point in points}
         for input_rises in (True, False):
             output_rises = self.arc.output_rises(input_rises)
             output_edge = "rise" if output_rises else "fall"
-            estimates = self._estimate(output_edge, points)
-            windows = {point: self._window(point[0], estimates[point]) for point in points}
-            pending = list(points)
-            reasons = {}
-            for attempt in range(RETRIES + 1):
-                measured = self._run_batch(input_rises, output_rises, pending, windows)
-                still = []
-                for point in pending:
-                    outcome = measured[point]
-                    if isinstance(outcome, str):
-                        reasons[point] = outcome
-                        still.append(point)
-                        stop, step = windows[point]
-                        middle = RAMP_START_PS + point[0] / 0.8 / 2
-                        windows[point] = (middle + 2 * (stop - middle), step)
-                    else:
-                        self.known[output_edge][point] = outcome
-                        results[point][output_edge] = outcome
-                pending = still
-                if not pending:
-                    break
-            if pending:
-                point = pending[0]
-                raise UnresolvedPoint(
-                    f"{self.cell.name} arc {self.arc.name} at {self.description['corner']}: point slew "
-                    f"{point[0]:g} ps, load {point[1]:g} fF, input {'rising' if input_rises else 'falling'} "
-                    f"did not resolve after {RETRIES} doublings of the window: {reasons[point]}"
-                )
+            for stage in self._stages(output_edge, points):
+                self._resolve(input_rises, output_rises, output_edge, stage)
         tables = {}
-        for point, edges in results.items():
-            rise, fall = edges["rise"], edges["fall"]
+        for point in points:
+            rise, fall = self.known["rise"][point], self.known["fall"][point]
             tables[point] = {
                 "cell_rise": rise["delay"],
                 "rise_transition": rise["slew"],
