@@ -89,6 +89,39 @@ def command_pending(args):
         print(f"{key}  {reason}")
 
 
+def command_step_study(args):
+    from . import stepstudy
+
+    if args.action == "run":
+        path, data = stepstudy.study_run(
+            _catalogue(args), args.catalogue, args.policy, args.corner, args.cell, args.arc, args.jobs, args.flavour
+        )
+        print(
+            f"{args.policy} {args.cell} {args.arc} {args.corner}: {data['points']} points, "
+            f"{data['ngspice_cpu_seconds']:.1f} s ngspice CPU, worst {stepstudy.describe_worst(data['worst'])}, "
+            f"{'holds' if data['passed'] else 'FAILS'} ({path})"
+        )
+    elif args.action == "fine":
+        from .kit import corner_cell
+
+        description, cell = corner_cell(_catalogue(args), args.flavour, args.corner, args.cell)
+        index = description["cells"][cell.name]["index"][find_output(cell, args.arc)]
+        points = [(slew, load) for slew in index["slew"] for load in index["load"]]
+        _, seconds = stepstudy.fine_reference(args.catalogue, args.flavour, args.corner, args.cell, args.arc, points, args.jobs)
+        print(f"fine reference of {len(points)} grid points of {args.cell} {args.arc} {args.corner}: {seconds:.1f} s")
+    elif args.action == "startup":
+        for row in stepstudy.startup(_catalogue(args), args.flavour):
+            print(f"{row['corner']} {row['cell']}: load only {row['load_only']:.3f} s, one transient {row['one_transient']:.3f} s")
+    else:
+        print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
+
+
+def find_output(cell, arc_name):
+    from .arcs import find_arc
+
+    return find_arc(cell, arc_name).output
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -155,6 +188,27 @@ def main(argv=None):
     step = steps.add_parser("pending", help="print the pending list and fail on a row of an accuracy check")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending)
+
+    step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
+    actions = step.add_subparsers(dest="action", required=True)
+    for action, text in (("run", "one whole arc under a policy, compared with the fine run"),
+                         ("fine", "the fine reference at the kit grid of one arc, to fill its cache")):
+        sub = actions.add_parser(action, help=text)
+        sub.add_argument("--flavour", default="R")
+        sub.add_argument("--corner", required=True)
+        sub.add_argument("--cell", required=True)
+        sub.add_argument("--arc", required=True)
+        sub.add_argument("--jobs", type=int, default=1, help="worker processes of the fine reference")
+        if action == "run":
+            sub.add_argument("--policy", required=True)
+    sub = actions.add_parser("startup", help="measure the CPU of one ngspice process start")
+    sub.add_argument("--flavour", default="R")
+    sub = actions.add_parser("report", help="write the study's markdown section and summary JSON")
+    sub.add_argument("--policy", dest="policy_list", action="append", help="policies to report (default: all)")
+    sub.add_argument("--chosen", required=True, help="the policy that ArcSimulator now implements")
+    sub.add_argument("--out", default="reports/step_study.md")
+    sub.add_argument("--summary", default="reports/step_study.json")
+    step.set_defaults(handler=command_step_study)
 
     args = parser.parse_args(argv)
     try:
