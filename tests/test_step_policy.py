@@ -124,7 +124,7 @@ def test_report_fails_on_a_missing_run(tmp_path):
 
 # the policy on one whole arc against the fine run
 
-STUDY_CORNER = "ff_770mv_0c"
+STUDY_CORNER = "ss_560mv_100c"
 STUDY_CELL = "INVx1"
 STUDY_ARC = "A-Y"
 
@@ -133,9 +133,10 @@ STUDY_ARC = "A-Y"
 def test_policy_holds_a_whole_arc_against_the_fine_step(catalogue, tmp_path):
     """Every table entry of one whole arc within max(0.2 ps, 0.2%) of a run at a 0.1 ps largest step.
 
-    INVx1 at ff_770mv_0c runs its output edges from about 3 ps to 600 ps with inputs of 5 to 320 ps, so
-    both the fast-input-into-heavy-load and the slow-input-into-light-load ends of the rule are judged; the
-    policy at 31fd649 and the issue's trial both miss the bound on it. It costs about a minute of CPU.
+    INVx1 A-Y at ss_560mv_100c has output edges from about 10 ps to 800 ps under inputs of 5 to 320 ps, so
+    both a fast input into a heavy load and a slow input into a light one are judged. Of the six arcs of the
+    study it is where the chosen policy comes closest to the bound, and the policy at 31fd649, the issue's
+    trial and a step of slew/50 all miss on it. It costs under two CPU minutes, most of it the fine run.
     """
     kit_root = tmp_path / "kit"
     kit.build_kit(catalogue, "R", [corner(STUDY_CORNER)], out_root=kit_root)

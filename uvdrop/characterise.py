@@ -9,24 +9,32 @@ from .grid import Refinement
 from .measure import ECSM_LEVELS, Unresolved, edge, read_waveform
 
 RAMP_START_PS = 10.0
-# A point with no estimate is first probed over a long window at a coarse step, which only sizes its real run.
+# The policy was chosen by `uvdrop step-study` (reports/step_study.md) against a 0.1 ps largest step over whole
+# arcs of INVx1, XNOR2xp5 and FAx1 at ss_560mv_100c and ff_770mv_0c, holding every table entry within
+# max(0.2 ps, 0.2%) of it.
+#
+# A point with no estimate is first probed over a long window at about PROBE_STEPS steps; the probe only sizes
+# the point's real run, and a probe's window doubles with its step.
 PROBE_TAIL_PS = 500.0
 PROBE_STEPS = 200.0
-# The largest step of a run is sized from the error the step makes in a crossing time, measured at about
-# 4 h^2 / slew (h the largest step) on INVx1 at ss_560mv_100c: the step keeps that error within half of
-# max(0.2 ps, 0.2% of the smaller of delay and slew), so h = sqrt(max(0.2 ps, 0.2% min(delay, slew)) * slew / 8).
-# A run whose step proves coarser than the rule gives from its own measured delay and slew is run again.
+# The largest step h moves a crossing by up to about 4 h^2 / slew (measured on INVx1 at ss_560mv_100c, where the
+# error does not fall steadily with h). The rule keeps that within max(0.2 ps, 0.2% of the smaller of |delay|
+# and slew): h = sqrt(max(0.2 ps, 0.2% min(|delay|, slew)) * slew / STEP_ERROR_FACTOR), and a point runs at
+# ESTIMATE_MARGIN of the rule's step from its estimate. A run whose step proves coarser than the rule gives from
+# its own measured delay and slew is run again at the measured rule's step, so accuracy does not hang on the
+# estimate. STEP_DIVISOR serves the study's older rules only.
 STEP_BOUND_PS = 0.2
 STEP_BOUND_FRACTION = 0.002
-STEP_ERROR_FACTOR = 8.0
+STEP_ERROR_FACTOR = 4.0
 STEP_DIVISOR = 50.0
 ESTIMATE_MARGIN = 0.8
 MIN_STEP_PS = 0.05
 MAX_STEP_PS = 50.0
-# the window ends this far after the input's mid-point: delay and slew multiples plus a fixed tail
-TAIL_DELAY = 1.5
-TAIL_SLEW = 3.0
-TAIL_PS = 30.0
+# The window ends this far after the input's mid-point; the output passes 95% of its swing about delay +
+# 1.05 slew after it, and a window that proves short is doubled.
+TAIL_DELAY = 1.2
+TAIL_SLEW = 2.0
+TAIL_PS = 20.0
 RETRIES = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -49,16 +57,18 @@ def valid_point(value):
 class ArcSimulator:
     """Runs the points of one arc, both input edges, with windows and steps scaled from known points.
 
-    The policy: the largest step of a point is max(ramp, slew) / STEP_DIVISOR. The points of a first pass run
-    in three stages, the four corners of the grid (probed, with no estimate), then the border rows and columns
-    (estimated along their line from the corners), then the interior (estimated along its slew row from the
-    border); later passes run in one batch, each point estimated from its nearest simulated neighbours. After a
-    point is measured, its step is checked against the rule applied to its own measured slew, and the point is
-    run again at that step when it was coarser, so accuracy does not depend on the estimate.
+    The largest step of a point follows the rule above from its expected delay and slew. A first pass runs
+    in three stages, each one ngspice process an edge: the four corners of the grid (probed, having no
+    estimate), the border rows and columns (each estimated along its line between the corners), then the
+    interior (estimated between the border points of its row or its column). Later passes run as one batch,
+    each point estimated from its nearest simulated neighbours along its row, its column or the rectangle
+    around it, whichever spans least in log slew or log load. Every measured point is checked against the rule applied to its own measured delay and slew and run
+    again at that step when its step was coarser. The class attributes let the study vary the policy.
     """
 
     probe_tail_ps = PROBE_TAIL_PS
     probe_steps = PROBE_STEPS
+    probe_follows_window = True
     step_divisor = STEP_DIVISOR
     step_bound_ps = STEP_BOUND_PS
     step_bound_fraction = STEP_BOUND_FRACTION
@@ -277,6 +287,9 @@ class ArcSimulator:
                     self.window_reruns += 1
                     stop, step = windows[point]
                     middle = RAMP_START_PS + point[0] / 0.8 / 2
+                    if self.probe_follows_window and estimates[point] is None and not checks[point]:
+                        # a probe keeps its number of steps, so a slow corner's doublings stay cheap
+                        step = 2 * step
                     windows[point] = (middle + 2 * (stop - middle), step)
                     still.append(point)
                     continue

@@ -186,6 +186,7 @@ class CornerOrder(ArcSimulator):
 PINNED = {
     "probe_tail_ps": 500.0,
     "probe_steps": 200.0,
+    "probe_follows_window": False,
     "step_divisor": 50.0,
     "estimate_margin": 0.8,
     "min_step_ps": 0.05,
@@ -228,6 +229,15 @@ POLICIES = {
                "surrounding rectangle; window 1.5 delay + 3 slew + 30 ps after the input's mid-point"),
     "bound4": (pinned("Bound4", step_error_factor=4.0), "as bound8 with the factor 4 (steps 1.4 times longer)"),
     "bound16": (pinned("Bound16", step_error_factor=16.0), "as bound8 with the factor 16 (steps 1.4 times shorter)"),
+    "bound2": (pinned("Bound2", step_error_factor=2.0), "as bound8 with the factor 2 (steps twice as long)"),
+    "bound4-tight": (pinned("Bound4Tight", step_error_factor=4.0, tail_delay=1.2, tail_slew=2.0, tail_ps=20.0),
+                     "as bound4 with a window of 1.2 delay + 2 slew + 20 ps after the input's mid-point"),
+    "bound4-tight-probe": (pinned("Bound4TightProbe", step_error_factor=4.0, tail_delay=1.2, tail_slew=2.0,
+                                  tail_ps=20.0, probe_follows_window=True),
+                           "as bound4-tight, with a probe's step doubled with its window, so that each probe "
+                           "takes about 200 steps"),
+    "bound8-tight-probe": (pinned("Bound8TightProbe", tail_delay=1.2, tail_slew=2.0, tail_ps=20.0,
+                                  probe_follows_window=True), "as bound4-tight-probe with the factor 8"),
     "bound8-corners": (pinned("Bound8Corners", base=CornerOrder),
                        "as bound8, every first-pass point estimated from the four corners (the old order)"),
     "bound8-nocheck": (pinned("Bound8NoCheck", check_step=False), "as bound8 without the check of the step"),
