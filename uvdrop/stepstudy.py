@@ -211,24 +211,18 @@ WITH_RAMP = {"rule": "ramp"}
 SLEW = {"rule": "slew"}
 
 POLICIES = {
-    "current": (ArcSimulator, "ArcSimulator as it stands in this commit"),
+    "current": (ArcSimulator, "ArcSimulator as committed, run to confirm that it is the chosen policy"),
     "before": (BeforePolicy, "the policy at 31fd649: step min(ramp, slew)/10 within 0.05 to 2 ps from estimates of "
                "the four grid corners; corners first at 0.25 ps over 500 ps doubling"),
     "trial": (TrialPolicy, "the issue's trial: as before, with step max(ramp, slew)/50 and no upper cap"),
-    "ramp50": (pinned("Ramp50", **WITH_RAMP), "step max(ramp, slew)/50 (0.05 to 50 ps) with the check and "
-               "the staged order of slew50"),
-    "ramp25": (pinned("Ramp25", step_divisor=25.0, **WITH_RAMP), "as ramp50 with step max(ramp, slew)/25"),
-    "ramp50-corners": (pinned("Ramp50Corners", base=CornerOrder, **WITH_RAMP),
-                       "as ramp50, every first-pass point estimated from the four corners (the old order)"),
-    "ramp50-nocheck": (pinned("Ramp50NoCheck", check_step=False, **WITH_RAMP),
-                       "as ramp50 without the check of the step against the measured slew"),
+    "ramp50": (pinned("Ramp50", **WITH_RAMP), "the trial's rule, max(ramp, slew)/50 (0.05 to 50 ps), with "
+               "bound8's probes, order and check"),
     "bound8": (pinned("Bound8"), "step sqrt(max(0.2 ps, 0.2% of min(|delay|, slew)) x slew / 8) within 0.05 to 50 ps, "
                "from the estimate x 0.8, checked against the point's own measured delay and slew and rerun when "
                "coarser; corners probed at window/200 over a 500 ps tail; first pass in three stages (corners, "
                "border, interior), each estimate from the nearest simulated points along its row, column or "
                "surrounding rectangle; window 1.5 delay + 3 slew + 30 ps after the input's mid-point"),
     "bound4": (pinned("Bound4", step_error_factor=4.0), "as bound8 with the factor 4 (steps 1.4 times longer)"),
-    "bound16": (pinned("Bound16", step_error_factor=16.0), "as bound8 with the factor 16 (steps 1.4 times shorter)"),
     "bound2": (pinned("Bound2", step_error_factor=2.0), "as bound8 with the factor 2 (steps twice as long)"),
     "bound4-tight": (pinned("Bound4Tight", step_error_factor=4.0, tail_delay=1.2, tail_slew=2.0, tail_ps=20.0),
                      "as bound4 with a window of 1.2 delay + 2 slew + 20 ps after the input's mid-point"),
@@ -240,19 +234,13 @@ POLICIES = {
                                   probe_follows_window=True), "as bound4-tight-probe with the factor 8"),
     "bound8-corners": (pinned("Bound8Corners", base=CornerOrder),
                        "as bound8, every first-pass point estimated from the four corners (the old order)"),
-    "bound8-nocheck": (pinned("Bound8NoCheck", check_step=False), "as bound8 without the check of the step"),
+    "bound8-nocheck": (pinned("Bound8NoCheck", check_step=False), "as bound8 without the check of the step, so "
+                       "each point keeps the step of its estimate and the corners keep their probe's coarse step"),
     "bound8-tight": (pinned("Bound8Tight", tail_delay=1.2, tail_slew=2.0, tail_ps=20.0),
                      "as bound8 with a window of 1.2 delay + 2 slew + 20 ps after the input's mid-point"),
-    "slew50": (pinned("Slew50", **SLEW), "step slew/50 (0.05 to 50 ps) of the output slew alone; corners probed at "
-               "window/200 from a 500 ps tail; border then interior estimated from near neighbours; every point "
-               "rerun when its step is coarser than the rule gives from its own measured slew"),
+    "slew50": (pinned("Slew50", **SLEW), "step slew/50 (0.05 to 50 ps) of the output slew alone, with bound8's "
+               "probes, order and check"),
     "slew30": (pinned("Slew30", step_divisor=30.0, **SLEW), "as slew50 with step slew/30"),
-    "slew80": (pinned("Slew80", step_divisor=80.0, **SLEW), "as slew50 with step slew/80"),
-    "slew50-corners": (pinned("Slew50Corners", base=CornerOrder, **SLEW),
-                       "as slew50, every first-pass point estimated from the four corners (the old order)"),
-    "slew50-nocheck": (pinned("Slew50NoCheck", check_step=False, **SLEW), "as slew50 without the check"),
-    "slew50-tight": (pinned("Slew50Tight", tail_delay=1.2, tail_slew=2.0, tail_ps=20.0, **SLEW),
-                     "as slew50 with a window of 1.2 delay + 2 slew + 20 ps after the input's mid-point"),
 }
 
 
@@ -539,41 +527,56 @@ def load_result(path):
 
 COMMANDS = (
     "uvdrop step-study startup",
-    "uvdrop step-study run --policy POLICY --corner CORNER --cell CELL --arc ARC --jobs 3",
-    "uvdrop step-study report --chosen CHOSEN",
+    "uvdrop step-study fine --corner CORNER --cell CELL --arc ARC --jobs 3",
+    "uvdrop step-study run --policy POLICY --corner CORNER --cell CELL --arc ARC",
+    "uvdrop step-study report --chosen CHOSEN --policy POLICY ...",
 )
 
 
+def short_arc(arc):
+    corner_name, cell_name, _ = arc
+    return f"{cell_name} {corner_name.split('_')[0]}"
+
+
 def report(policies, chosen, out="reports/step_study.md", summary="reports/step_study.json", root=STUDY_ROOT):
-    results = {}
+    """The study's markdown section and summary JSON, from every run of the given policies on the six arcs."""
     for policy in policies:
         if policy not in POLICIES:
             raise UvdropError(f"unknown policy {policy}")
-        for corner_name, cell_name, arc_name in ARCS:
-            results[(policy, corner_name, cell_name, arc_name)] = load_result(
-                result_path(policy, corner_name, cell_name, arc_name, root)
-            )
     if chosen not in policies or "before" not in policies:
         raise UvdropError("the report needs the before policy and the chosen one among its policies")
+    results = {}
+    for policy in policies:
+        for arc in ARCS:
+            results[(policy, *arc)] = load_result(result_path(policy, *arc, root=root))
     startup_path = Path(root) / "startup.json"
-    startup = kit.read_json(startup_path, "start-up measurement") if startup_path.exists() else None
+    startup_rows = kit.read_json(startup_path, "start-up measurement") if startup_path.exists() else None
     commits = sorted({data["commit"] for data in results.values()})
+    dates = sorted({data.get("date", "") for data in results.values()})
+    totals = {policy: sum(results[(policy, *arc)]["ngspice_cpu_seconds"] for arc in ARCS) for policy in policies}
+    worst = {policy: max(results[(policy, *arc)]["worst"]["ratio"] for arc in ARCS) for policy in policies}
+    holds = {policy: all(results[(policy, *arc)]["passed"] for arc in ARCS) for policy in policies}
+    holding = [policy for policy in policies if holds[policy]]
+    fastest = min(holding, key=lambda policy: totals[policy]) if holding else None
     lines = [
         "<!-- Generated by `uvdrop step-study report` from the JSON of its runs; do not edit. -->",
         "",
         "## Step policy study",
         "",
-        f"Written on {datetime.date.today().isoformat()} at commit {git_commit()} from runs made at "
-        f"{', '.join(commits)} with:",
+        f"Written on {datetime.date.today().isoformat()} at commit {git_commit()} from runs made on "
+        f"{', '.join(dates)} at commits {', '.join(commits)}, with:",
         "",
         *[f"    {command}" for command in COMMANDS],
         "",
-        "Each run takes one whole arc through the grid refinement with an empty cache under one policy and "
-        "records the ngspice CPU of the arc (single-threaded, one process at a time, as a make job runs it). "
-        "It then simulates every point of the arc's final grid with a largest step of 0.1 ps over a window "
-        "set by a probe of that point alone, and compares every entry of cell_rise, rise_transition, "
-        f"cell_fall and fall_transition. An entry holds when |candidate - fine| <= max({BOUND_PS:g} ps, "
-        f"{BOUND_PCT:g}% of fine). ECSM differences are the worst over every time of both waveforms, not gated.",
+        "Each run takes one whole arc through the grid refinement under one policy with an empty cache, one "
+        "ngspice process at a time and each single-threaded, as a make job runs it, and records the ngspice "
+        "CPU of the arc. It then simulates every point of the arc's final grid at a largest step of 0.1 ps, "
+        "over a window set by a coarse probe of that point alone (so the fine results are shared by every "
+        "policy), and compares every entry of cell_rise, rise_transition, cell_fall and fall_transition. An "
+        f"entry holds when |candidate - fine| <= max({BOUND_PS:g} ps, {BOUND_PCT:g}% of fine); the ratio is "
+        "|candidate - fine| over that bound, so a ratio above 1 misses. ECSM times are compared too and "
+        "reported, but not gated. CPU times were taken on a machine shared with other jobs and vary by about "
+        "10% between repeats.",
         "",
         "### Policies",
         "",
@@ -582,67 +585,92 @@ def report(policies, chosen, out="reports/step_study.md", summary="reports/step_
         *[f"| {policy} | {POLICIES[policy][1]} |" for policy in policies],
         "",
     ]
-    if startup:
+    if startup_rows:
         lines += [
             "### ngspice process start",
             "",
-            "A process that loads the models, the OSDI module and the netlist and runs nothing, and one that "
-            "also runs one transient of 1 ps (set-up and operating point), median of five, CPU seconds:",
+            "CPU of one ngspice process that loads an arc's deck (models, OSDI module, netlist) and runs nothing, "
+            "and of one that also runs a 1 ps transient (device set-up and operating point), median of five. "
+            "A process start costs far less than one point, so a pass may use a batch per stage.",
             "",
-            "| Corner | Cell | load only (s) | load and one 1 ps transient (s) |",
+            "| Corner | Cell | load only (s) | load and a 1 ps transient (s) |",
             "| --- | --- | --- | --- |",
             *[
                 f"| {row['corner']} | {row['cell']} | {row['load_only']:.3f} | {row['one_transient']:.3f} |"
-                for row in startup
+                for row in startup_rows
             ],
             "",
         ]
+    header = " | ".join(short_arc(arc) for arc in ARCS)
     lines += [
-        "### Runs",
+        "### CPU and worst table difference",
         "",
-        "CPU is the ngspice CPU of the whole arc; share is ngspice's part of the job's CPU. Worst is the table "
-        "entry with the largest |difference| / bound; ratio at most 1 holds.",
+        "Each cell gives the ngspice CPU of the whole arc in seconds and the worst ratio over its table "
+        "entries; a ratio marked ! misses the bound. The arcs are INVx1 A-Y, XNOR2xp5 A-Y-nB and "
+        "FAx1 A-SN-B_nCI at ss_560mv_100c (ss) and ff_770mv_0c (ff).",
         "",
-        "| Policy | Corner | Cell | Arc | Grid | Points | Processes | Reruns (step, window) | ngspice CPU (s) "
-        "| share | Worst table difference (ps) | ratio | Worst ECSM (ps) | Holds |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        f"| Policy | {header} | six arcs (s) | worst ratio | holds |",
+        "| --- |" + " --- |" * (len(ARCS) + 3),
     ]
-    for (policy, corner_name, cell_name, arc_name), data in results.items():
-        worst = data["worst"]
-        share = data["ngspice_cpu_seconds"] / data["job_cpu_seconds"] if data["job_cpu_seconds"] else 0.0
+    for policy in policies:
+        cells = []
+        for arc in ARCS:
+            data = results[(policy, *arc)]
+            mark = "" if data["passed"] else " !"
+            cells.append(f"{data['ngspice_cpu_seconds']:.1f} s, {data['worst']['ratio']:.2f}{mark}")
         lines.append(
-            f"| {policy} | {corner_name} | {cell_name} | {arc_name} | {data['grid'][0]} x {data['grid'][1]} "
-            f"| {data['points']} | {data['processes']} | {data.get('step_reruns', 0)}, {data.get('window_reruns', 0)} "
-            f"| {data['ngspice_cpu_seconds']:.1f} | {100 * share:.1f}% | {worst['difference']:+.3f} "
-            f"({worst['table']} {worst['slew']:g} ps, {worst['load']:g} fF) | {worst['ratio']:.2f} "
-            f"| {data['worst_ecsm_ps']:.3f} | {'yes' if data['passed'] else 'no'} |"
+            f"| {policy} | {' | '.join(cells)} | {totals[policy]:.1f} | {worst[policy]:.2f} "
+            f"| {'yes' if holds[policy] else 'no'} |"
         )
-    totals = {policy: sum(results[(policy, *arc)]["ngspice_cpu_seconds"] for arc in ARCS) for policy in policies}
-    holds = {policy: all(results[(policy, *arc)]["passed"] for arc in ARCS) for policy in policies}
     lines += [
         "",
-        "### Totals",
+        f"The fastest policy that holds on all six arcs is {fastest or 'none'}"
+        + (f" ({totals[fastest]:.1f} s)." if fastest else "."),
         "",
-        "| Policy | ngspice CPU of the six arcs (s) | Holds on all six |",
-        "| --- | --- | --- |",
-        *[f"| {policy} | {totals[policy]:.1f} | {'yes' if holds[policy] else 'no'} |" for policy in policies],
+        "### Runs in detail",
         "",
-        f"### Before and after ({chosen}, now ArcSimulator's policy)",
+        "Reruns count runs repeated because the step proved coarser than the rule for the measured slew "
+        "(step) or because the window was short (window). Share is ngspice's part of the job's CPU.",
         "",
-        "| Corner | Cell | Arc | before (s) | after (s) | speed-up |",
+        "| Policy | Arc | Grid | Points | Processes | Reruns (step, window) | Steps (ps) | Share | Worst table entry "
+        "| Worst ECSM (ps) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for (policy, *arc), data in results.items():
+        share = data["ngspice_cpu_seconds"] / data["job_cpu_seconds"] if data["job_cpu_seconds"] else 0.0
+        entry = data["worst"]
+        lines.append(
+            f"| {policy} | {short_arc(arc)} | {data['grid'][0]} x {data['grid'][1]} | {data['points']} "
+            f"| {data['processes']} | {data.get('step_reruns', 0)}, {data.get('window_reruns', 0)} "
+            f"| {data.get('smallest_step_ps', 0):.2f} to {data.get('largest_step_ps', 0):.2f} | {100 * share:.1f}% "
+            f"| {entry['table']} at {entry['slew']:g} ps, {entry['load']:g} fF: {entry['difference']:+.3f} ps "
+            f"(bound {entry['bound']:.3f}) | {data['worst_ecsm_ps']:.2f} |"
+        )
+    lines += [
+        "",
+        f"### ngspice CPU per arc, before (the policy at 31fd649) and after ({chosen}, ArcSimulator's policy now)",
+        "",
+        "| Arc | before (s) | after (s) | speed-up | before worst ratio | after worst ratio |",
         "| --- | --- | --- | --- | --- | --- |",
     ]
     for arc in ARCS:
-        before = results[("before", *arc)]["ngspice_cpu_seconds"]
-        after = results[(chosen, *arc)]["ngspice_cpu_seconds"]
-        lines.append(f"| {arc[0]} | {arc[1]} | {arc[2]} | {before:.1f} | {after:.1f} | {before / after:.1f}x |")
+        before, after = results[("before", *arc)], results[(chosen, *arc)]
+        lines.append(
+            f"| {arc[1]} {arc[2]} {arc[0]} | {before['ngspice_cpu_seconds']:.1f} | {after['ngspice_cpu_seconds']:.1f} "
+            f"| {before['ngspice_cpu_seconds'] / after['ngspice_cpu_seconds']:.1f}x | {before['worst']['ratio']:.2f} "
+            f"| {after['worst']['ratio']:.2f} |"
+        )
+    lines.append(
+        f"| six arcs | {totals['before']:.1f} | {totals[chosen]:.1f} | {totals['before'] / totals[chosen]:.1f}x "
+        f"| {worst['before']:.2f} | {worst[chosen]:.2f} |"
+    )
     lines.append("")
     kit.write_atomic(Path(out), "\n".join(lines))
     slim = [
         {key: value for key, value in data.items() if key not in ("index_1", "index_2")}
         for data in results.values()
     ]
-    kit.write_json(Path(summary), {"chosen": chosen, "startup": startup, "runs": slim})
+    kit.write_json(Path(summary), {"chosen": chosen, "fastest_holding": fastest, "startup": startup_rows, "runs": slim})
     return out
 
 
