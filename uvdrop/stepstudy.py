@@ -667,11 +667,24 @@ def report(policies, chosen, out="reports/step_study.md", summary="reports/step_
     )
     lines.append("")
     kit.write_atomic(Path(out), "\n".join(lines))
-    slim = [
-        {key: value for key, value in data.items() if key not in ("index_1", "index_2")}
-        for data in results.values()
-    ]
-    kit.write_json(Path(summary), {"chosen": chosen, "fastest_holding": fastest, "startup": startup_rows, "runs": slim})
+    slim = []
+    for data in results.values():
+        run = {key: value for key, value in data.items() if key not in ("index_1", "index_2", "policy_text")}
+        run["worst_ratio_by_table"] = {
+            name: entry["ratio"] for name, entry in data.get("worst_by_table", {}).items()
+        }
+        run.pop("worst_by_table", None)
+        slim.append(run)
+    kit.write_json(
+        Path(summary),
+        {
+            "chosen": chosen,
+            "fastest_holding": fastest,
+            "policies": {policy: POLICIES[policy][1] for policy in policies},
+            "startup": startup_rows,
+            "runs": slim,
+        },
+    )
     return out
 
 
