@@ -576,8 +576,9 @@ def report(policies, chosen, out="reports/step_study.md", summary="reports/step_
         "policy), and compares every entry of cell_rise, rise_transition, cell_fall and fall_transition. An "
         f"entry holds when |candidate - fine| <= max({BOUND_PS:g} ps, {BOUND_PCT:g}% of fine); the ratio is "
         "|candidate - fine| over that bound, so a ratio above 1 misses. ECSM times are compared too and "
-        "reported, but not gated. CPU times were taken on a machine shared with other jobs and vary by about "
-        "10% between repeats.",
+        "reported, but not gated. CPU times were taken on a machine shared with other jobs, four study runs at "
+        "once, and the same run repeated under a different load differed by up to 30%, so differences of a "
+        "few percent between policies are noise.",
         "",
         "### Policies",
         "",
