@@ -32,8 +32,8 @@ SHORT_TAIL_PS = 25.0
 class ShortFirstWindow(characterise.ArcSimulator):
     """Ends the first window shortly after the input's mid-point, before the output reaches 50%."""
 
-    def _window(self, slew, estimate):
-        stop, step = super()._window(slew, estimate)
+    def _window(self, slew, input_rises, estimate):
+        stop, step = super()._window(slew, input_rises, estimate)
         if estimate is None:
             stop = characterise.RAMP_START_PS + slew / 0.8 / 2 + SHORT_TAIL_PS
         return stop, step
@@ -42,8 +42,8 @@ class ShortFirstWindow(characterise.ArcSimulator):
 class FineStep(characterise.ArcSimulator):
     """The production window with the largest step fixed at 0.1 ps."""
 
-    def _window(self, slew, estimate):
-        stop, _ = super()._window(slew, estimate)
+    def _window(self, slew, input_rises, estimate):
+        stop, _ = super()._window(slew, input_rises, estimate)
         return stop, FINE_STEP_PS
 
 
@@ -154,8 +154,8 @@ def test_production_step_against_fine_step(description, catalogue, tmp_path, cel
     production = simulator(description, catalogue, cell_name, arc_name, tmp_path, name="production")
     measured = production.simulate(extremes + points)
 
-    # The extremes run first at the first window's fixed step, so only the points sized from an estimate are
-    # confirmed. The reference starts from the production results, so its windows follow the same rule.
+    # The extremes run first, as in a first pass, so that the other points are sized from estimates. The
+    # reference starts from the production results, so its windows follow the same rule.
     reference = simulator(description, catalogue, cell_name, arc_name, tmp_path, name="reference", kind=FineStep)
     reference.known = copy.deepcopy(production.known)
     fine = measured_values(reference.simulate(points))

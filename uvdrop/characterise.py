@@ -10,13 +10,26 @@ from .measure import ECSM_LEVELS, Thresholds, Unresolved, edge, read_waveform
 from .results import is_number
 
 RAMP_START_PS = 10.0
-FIRST_TAIL_PS = 500.0
-FIRST_STEP_PS = 0.25
-STEPS_PER_EDGE = 10.0
-MIN_STEP_PS = 0.05
-MAX_STEP_PS = 2.0
 RETRIES = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# A point with no estimate is probed with about PROBE_STEPS steps, which only sizes its real run.
+PROBE_TAIL_PS = 500.0
+PROBE_STEPS = 200.0
+
+# A largest step h moved a crossing by up to about 4 h^2 / slew on INVx1 at ss_560mv_100c. The step is
+# sized to keep that within max(0.2 ps, 0.2%) of the smaller of delay and slew.
+STEP_BOUND_PS = 0.2
+STEP_BOUND_FRACTION = 0.002
+STEP_ERROR_FACTOR = 4.0
+ESTIMATE_MARGIN = 0.8
+MIN_STEP_PS = 0.05
+MAX_STEP_PS = 50.0
+
+# window past the input's trip point
+TAIL_DELAY = 1.2
+TAIL_SLEW = 2.0
+TAIL_PS = 20.0
 
 
 def valid_point(value):
@@ -31,7 +44,25 @@ def valid_point(value):
 
 
 class ArcSimulator:
-    """Runs the points of one arc, both input edges, with windows scaled from known points."""
+    """Runs the points of one arc, both input edges, with windows and steps sized from known points.
+
+    The largest step of a point follows from its expected delay and slew. Each measured point is checked
+    against the step that its own delay and slew give, and runs again at that step when it ran coarser,
+    so the accuracy does not rest on the estimate. The policy's numbers are class attributes, which the
+    step study varies.
+    """
+
+    probe_tail_ps = PROBE_TAIL_PS
+    probe_steps = PROBE_STEPS
+    step_bound_ps = STEP_BOUND_PS
+    step_bound_fraction = STEP_BOUND_FRACTION
+    step_error_factor = STEP_ERROR_FACTOR
+    estimate_margin = ESTIMATE_MARGIN
+    min_step_ps = MIN_STEP_PS
+    max_step_ps = MAX_STEP_PS
+    tail_delay = TAIL_DELAY
+    tail_slew = TAIL_SLEW
+    tail_ps = TAIL_PS
 
     def __init__(self, description, cell, arc, run, cache):
         self.description = description
@@ -47,6 +78,8 @@ class ArcSimulator:
         self.files = [description["models"], description["osdi"], entry["netlist"]]
         self.points_run = 0
         self.points_cached = 0
+        self.step_reruns = 0
+        self.window_reruns = 0
 
     def _levels(self, input_rises):
         return (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
@@ -103,87 +136,174 @@ class ArcSimulator:
             output=self.arc.output,
         )
 
-    def _estimate(self, output_edge, points):
-        """Expected delay and slew from the points already run, or None before any.
+    @staticmethod
+    def _interpolate(x, x0, x1, v0, v1):
+        u = (x - x0) / (x1 - x0)
+        return tuple((1 - u) * a + u * b for a, b in zip(v0, v1))
 
-        The estimate weights the four nearest known points by inverse distance in
-        log slew and log load; it only sizes the window, which doubles on a miss.
+    def _estimate_one(self, known, point):
+        """Expected (delay, slew) of one point from its nearest simulated neighbours, or None before any.
+
+        The candidates interpolate along the point's slew row, along its load column and in the smallest
+        known rectangle around it. The one spanning the shortest distance in log slew or log load is taken,
+        the row first on a tie. A point that no known points bracket takes inverse-distance weights of the
+        four nearest.
         """
-        known = self.known[output_edge]
-        if len(known) < 4:
-            return {point: None for point in points}
+        if not known:
+            return None
+        if point in known:
+            return (known[point]["delay"], known[point]["slew"])
+        slew, load = point
+
+        def value(key):
+            return (known[key]["delay"], known[key]["slew"])
+
+        def bracket(values, x):
+            below = [v for v in values if v < x]
+            above = [v for v in values if v > x]
+            return (max(below), min(above)) if below and above else None
+
+        candidates = []
+        row = bracket([key[1] for key in known if key[0] == slew], load)
+        if row:
+            guess = self._interpolate(load, *row, value((slew, row[0])), value((slew, row[1])))
+            candidates.append((np.log(row[1] / row[0]), 0, guess))
+        column = bracket([key[0] for key in known if key[1] == load], slew)
+        if column:
+            guess = self._interpolate(slew, *column, value((column[0], load)), value((column[1], load)))
+            candidates.append((np.log(column[1] / column[0]), 1, guess))
+        slews = bracket({key[0] for key in known}, slew)
+        loads = bracket({key[1] for key in known}, load)
+        if slews and loads and all((s, l) in known for s in slews for l in loads):
+            low = self._interpolate(load, *loads, value((slews[0], loads[0])), value((slews[0], loads[1])))
+            high = self._interpolate(load, *loads, value((slews[1], loads[0])), value((slews[1], loads[1])))
+            guess = self._interpolate(slew, *slews, low, high)
+            candidates.append((max(np.log(slews[1] / slews[0]), np.log(loads[1] / loads[0])), 2, guess))
+        if candidates:
+            return tuple(float(v) for v in min(candidates, key=lambda candidate: candidate[:2])[2])
+
         keys = list(known)
         coordinates = np.log(np.array(keys))
-        values = np.array([[known[key]["delay"], known[key]["slew"]] for key in keys])
-        estimates = {}
-        for point in points:
-            distance = np.hypot(*(coordinates - np.log(point)).T)
-            nearest = np.argsort(distance)[:4]
-            if distance[nearest[0]] < 1e-12:
-                guess = values[nearest[0]]
-            else:
-                weights = 1.0 / distance[nearest] ** 2
-                guess = weights @ values[nearest] / weights.sum()
-            estimates[point] = (float(guess[0]), float(guess[1]))
-        return estimates
+        values = np.array([value(key) for key in keys])
+        distance = np.hypot(*(coordinates - np.log(point)).T)
+        nearest = np.argsort(distance)[:4]
+        weights = 1.0 / distance[nearest] ** 2
+        guess = weights @ values[nearest] / weights.sum()
+        return (float(guess[0]), float(guess[1]))
 
-    def _window(self, slew, estimate):
-        """Stop time and largest step in ps for one point."""
-        ramp = slew / 0.8
-        middle = RAMP_START_PS + ramp / 2
+    def _estimate(self, output_edge, points):
+        known = self.known[output_edge]
+        return {point: self._estimate_one(known, point) for point in points}
+
+    def _rule_step(self, ramp, delay, output_slew):
+        """The largest step in ps for an output edge of this delay and slew, after a ramp of this length."""
+        output_slew = max(output_slew, 0.0)
+        allowed = max(self.step_bound_ps, self.step_bound_fraction * min(abs(delay), output_slew))
+        step = np.sqrt(allowed * output_slew / self.step_error_factor)
+        return float(min(max(step, self.min_step_ps), self.max_step_ps))
+
+    def _stop(self, slew, input_rises, delay, output_slew):
+        ramp, trip = self.input_timing(slew, input_rises)
+        tail = self.tail_delay * max(delay, 0.0) + self.tail_slew * max(output_slew, 1.0) + self.tail_ps
+        return max(trip + tail, RAMP_START_PS + ramp + 20.0)
+
+    def _window(self, slew, input_rises, estimate):
+        """Stop time and largest step in ps for one point, or a probe's when there is no estimate."""
+        ramp, _ = self.input_timing(slew, input_rises)
         if estimate is None:
-            return middle + FIRST_TAIL_PS + ramp / 2, FIRST_STEP_PS
+            stop = RAMP_START_PS + ramp + self.probe_tail_ps
+            return stop, max(stop / self.probe_steps, self.min_step_ps)
         delay, expected_slew = estimate
-        tail = 1.5 * max(delay, 0.0) + 3 * max(expected_slew, 1.0) + 30.0
-        stop = max(middle + tail, RAMP_START_PS + ramp + 20.0)
-        step = min(max(min(ramp, expected_slew) / STEPS_PER_EDGE, MIN_STEP_PS), MAX_STEP_PS)
-        return stop, step
+        step = self._rule_step(ramp, delay, expected_slew) * self.estimate_margin
+        return self._stop(slew, input_rises, delay, expected_slew), max(step, self.min_step_ps)
+
+    def _longer_window(self, slew, input_rises, window, probe):
+        """The window doubled past the input's trip point. A probe doubles its step too, to stay cheap."""
+        stop, step = window
+        _, trip = self.input_timing(slew, input_rises)
+        return trip + 2 * (stop - trip), 2 * step if probe else step
+
+    def _too_coarse(self, point, input_rises, outcome):
+        """The window and step to run a measured point again at, or None when its step was fine enough."""
+        ramp, _ = self.input_timing(point[0], input_rises)
+        required = self._rule_step(ramp, outcome["delay"], outcome["slew"])
+        if outcome["step"] <= required * (1 + 1e-6):
+            return None
+        step = max(required * self.estimate_margin, self.min_step_ps)
+        return self._stop(point[0], input_rises, outcome["delay"], outcome["slew"]), step
+
+    def _stages(self, output_edge, points):
+        """The batches of one edge: on a first pass the grid's corners, its border, then its interior."""
+        if self.known[output_edge] or len(points) <= 4:
+            return [list(points)]
+        slews = sorted({point[0] for point in points})
+        loads = sorted({point[1] for point in points})
+        outer_slews, outer_loads = (slews[0], slews[-1]), (loads[0], loads[-1])
+        corners = [point for point in points if point[0] in outer_slews and point[1] in outer_loads]
+        border = [
+            point for point in points if (point[0] in outer_slews or point[1] in outer_loads) and point not in corners
+        ]
+        interior = [point for point in points if point[0] not in outer_slews and point[1] not in outer_loads]
+        return [stage for stage in (corners, border, interior) if stage]
+
+    def _unresolved(self, point, input_rises, what):
+        edge_name = "rising" if input_rises else "falling"
+        return UnresolvedPoint(
+            f"{self.cell.name} arc {self.arc.name} at {self.description['corner']}: point slew {point[0]:g} ps, "
+            f"load {point[1]:g} fF, input {edge_name} {what}"
+        )
+
+    def _resolve(self, input_rises, output_rises, output_edge, points):
+        """Run points until each resolves at a step no coarser than its own delay and slew allow."""
+        estimates = self._estimate(output_edge, points)
+        windows = {point: self._window(point[0], input_rises, estimates[point]) for point in points}
+        pending = list(points)
+        doublings = {point: 0 for point in points}
+        checks = {point: 0 for point in points}
+        while pending:
+            measured = self._run_batch(input_rises, output_rises, pending, windows)
+            still = []
+            for point in pending:
+                outcome = measured[point]
+
+                # window too short
+                if isinstance(outcome, str):
+                    doublings[point] += 1
+                    if doublings[point] > RETRIES:
+                        raise self._unresolved(point, input_rises, f"did not resolve after {RETRIES} doublings of the window: {outcome}")
+                    self.window_reruns += 1
+                    probe = estimates[point] is None and not checks[point]
+                    windows[point] = self._longer_window(point[0], input_rises, windows[point], probe)
+                    still.append(point)
+                    continue
+
+                # step too coarse
+                again = self._too_coarse(point, input_rises, outcome)
+                if again is not None:
+                    checks[point] += 1
+                    if checks[point] > RETRIES:
+                        raise self._unresolved(
+                            point, input_rises, f"ran at a {outcome['step']:.4g} ps step after {RETRIES} reruns, coarser than its slew allows"
+                        )
+                    self.step_reruns += 1
+                    windows[point] = again
+                    still.append(point)
+                    continue
+
+                self.known[output_edge][point] = outcome
+            pending = still
 
     def simulate(self, points):
         """Both edges of every point: {(slew, load): {table: ps, 'ecsm_rise': [...], ...}}."""
-        if len(self.known["rise"]) < 4 and len(points) > 4:
-            # the extreme points first, so that every other window is scaled from them
-            slews = [point[0] for point in points]
-            loads = [point[1] for point in points]
-            extremes = list(dict.fromkeys((slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))))
-            first = self.simulate(extremes)
-            rest = self.simulate([point for point in points if point not in first])
-            return {**first, **rest}
-        results = {point: {} for point in points}
         for input_rises in (True, False):
             output_rises = self.arc.output_rises(input_rises)
             output_edge = "rise" if output_rises else "fall"
-            estimates = self._estimate(output_edge, points)
-            windows = {point: self._window(point[0], estimates[point]) for point in points}
-            pending = list(points)
-            reasons = {}
-            for attempt in range(RETRIES + 1):
-                measured = self._run_batch(input_rises, output_rises, pending, windows)
-                still = []
-                for point in pending:
-                    outcome = measured[point]
-                    if isinstance(outcome, str):
-                        reasons[point] = outcome
-                        still.append(point)
-                        stop, step = windows[point]
-                        middle = RAMP_START_PS + point[0] / 0.8 / 2
-                        windows[point] = (middle + 2 * (stop - middle), step)
-                    else:
-                        self.known[output_edge][point] = outcome
-                        results[point][output_edge] = outcome
-                pending = still
-                if not pending:
-                    break
-            if pending:
-                point = pending[0]
-                raise UnresolvedPoint(
-                    f"{self.cell.name} arc {self.arc.name} at {self.description['corner']}: point slew "
-                    f"{point[0]:g} ps, load {point[1]:g} fF, input {'rising' if input_rises else 'falling'} "
-                    f"did not resolve after {RETRIES} doublings of the window: {reasons[point]}"
-                )
+            for stage in self._stages(output_edge, points):
+                self._resolve(input_rises, output_rises, output_edge, stage)
+
         tables = {}
-        for point, edges in results.items():
-            rise, fall = edges["rise"], edges["fall"]
+        for point in points:
+            rise, fall = self.known["rise"][point], self.known["fall"][point]
             tables[point] = {
                 "cell_rise": rise["delay"],
                 "rise_transition": rise["slew"],
@@ -198,6 +318,8 @@ class ArcSimulator:
         header = self.decks["rise" if input_rises else "fall"]
         outcomes = {}
         blocks = []
+
+        # cached points
         for point in points:
             stop, step = windows[point]
             canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform")
@@ -211,17 +333,20 @@ class ArcSimulator:
             blocks.append((point, key, waveform, self._point_block(input_rises, point[0], point[1], stop, step, waveform)))
         if not blocks:
             return outcomes
-        for _, _, waveform, _ in blocks:
-            self.run.path(waveform).unlink(missing_ok=True)
+
+        # one ngspice process for the rest
         deck = header.replace("{points}", "\n".join(block for _, _, _, block in blocks))
         returncode, _, output = self.run.simulate(deck, "input_rise" if input_rises else "input_fall")
         self.points_run += len(blocks)
+
+        # measure each waveform
         for point, key, waveform, _ in blocks:
+            path = self.run.path(waveform)
             try:
-                if not self.run.path(waveform).exists():
+                if not path.exists():
                     said = " / ".join(spice.causes(output)) or "no error line"
-                    raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said}; see {self.run.folder})")
-                time, voltage = read_waveform(self.run.path(waveform))
+                    raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said}; see {self.run.current})")
+                time, voltage = read_waveform(path)
                 _, trip = self.input_timing(point[0], input_rises)
                 found = edge(time, voltage, self.vdd, output_rises, trip * 1e-12, self.thresholds)
                 result = {
@@ -235,7 +360,7 @@ class ArcSimulator:
                 outcomes[point] = result
             except Unresolved as problem:
                 outcomes[point] = str(problem)
-            self.run.path(waveform).unlink(missing_ok=True)
+            path.unlink(missing_ok=True)
         return outcomes
 
 
@@ -293,6 +418,8 @@ def characterise_arc(
         "passes": refinement.passes,
         "points": len(refinement.values),
         "simulated_points": simulator.points_run,
+        "step_reruns": simulator.step_reruns,
+        "window_reruns": simulator.window_reruns,
         "cached_points": simulator.points_cached,
         "ngspice_processes": run.processes,
         "cpu_seconds": spice.process_seconds(),
