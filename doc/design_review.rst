@@ -1,51 +1,169 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-The cases below came from a second reading of the plan and the specification. Each entry
-says what fails, what was run or reasoned to show it, and where it stands.
+The architecture was reviewed before any work was filed, and the built sample was reviewed
+again after it landed. Those reviews recorded eighteen findings, DR-1 to DR-18, each with the
+change made to the design. A second reading of the plan added four cases. The table below
+gives, for each finding and case, what failed, the test or run that shows the change in the
+code, and where it stands. Tests are named by file and function under tests/, and rows of
+signoff/pending by their key.
 
-FAx1 input-to-SN delay with unequal loads
------------------------------------------
+Findings
+--------
 
-SN switches only after CON, so a direct A, B or CI to SN table characterised with both
-outputs at the same load carries the delay of charging that load on CON too. The test
-test_fax1_sum_delay_depends_on_the_carry_load runs A rising with B high and CI low, a 20 ps
-input and 11.52 fF on SN at tt_700mv_25c. It gave an A to SN delay of 131.8 ps with 1.44 fF
-on CON and 235.0 ps with 11.52 fF on CON (``pytest tests/test_simulation.py -k fax1`` at
-commit 67ecf32, 2026-12-19). A table
-measured with equal loads is therefore about 100 ps late for a light CON under a heavy SN,
-and maximum-delay analysis takes it over the correct path through CON.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40 12
 
-Where CON switches (the other two inputs differ), the direct input-to-SN groups are to be
-left out and SN timed through the input-to-CON and CON-to-SN groups. Direct groups stay where
-CON is static. The timed-path design gets a path with a heavy SN and a light CON. FAx1 is
-not characterised yet, and the rule stands on the pending list.
+   * - Finding
+     - Case
+     - Shown by
+     - Status
+   * - DR-1
+     - XNOR2xp5 A to Y at 5 ps: state B is slower below about 1.7 fF and state !B above it.
+       Taking the slew of the slowest-delay state puts a step into the table that no
+       refinement removes.
+     - test_arcs.py::test_xnor_gets_conditional_groups_only,
+       test_liberty.py::test_unconditional_tables_stay_continuous_where_the_slowest_state_changes
+       and test_liberty.py::test_combine_states_takes_delay_and_slew_maxima_separately
+     - built
+   * - DR-2
+     - The timed-path design and the jitter paths use cells that CI does not build, and a
+       library of INVx1 and XNOR2xp5 maps no AND or OR.
+     - rows uvdrop:unbuilt:check/map, check/paths, check/dcalc and check/ecsm-playback
+     - not built yet
+   * - DR-3
+     - CON of FAx1 drives the gates of the SN stage, so SN tables hold only for a stated CON
+       load.
+     - every output of the arc deck carries the table's load (decks/arc.sp), and
+       test_characterise.py::test_fax1_sum_delay_depends_on_the_carry_load measures the
+       effect; rows uvdrop:unbuilt:fax1/con-sn and fax1/con-load-sweep
+     - partly built
+   * - DR-4
+     - The kit declares one load template and overrides index_2 in each cell, so the
+       template would put INVx8 on 0.72 to 46.08 fF.
+     - test_kit.py::test_index_vectors_come_from_the_cells_own_tables (INVx8 starts at
+       5.76 fF, XNOR2xp5 at 0.36 fF)
+     - built
+   * - DR-5
+     - index_3 declared as V/VDD held the completed share of the swing, which mirrors every
+       falling waveform for a reader that follows the template.
+     - test_measure.py::test_falling_edge_times_run_against_the_normalized_voltage,
+       test_liberty.py::test_swapped_falling_waveform_stops_the_writer and
+       test_measure.py::test_ecsm_times_against_ngspice_meas
+     - built
+   * - DR-6
+     - INVx8 at ss_560mv_100c, 320 ps and 368.64 fF needs well over 1.4 ns, past a fixed
+       window, and an unresolved point had two conflicting outcomes.
+     - test_characterise.py::test_short_first_window_is_extended,
+       test_characterise.py::test_output_that_never_crosses_names_the_point,
+       test_characterise.py::test_ngspice_error_names_the_point,
+       test_liberty.py::test_missing_fragment_fails_the_merge and
+       test_liberty.py::test_stale_fragment_fails_the_merge
+     - built
+   * - DR-7
+     - Signoff, the dcalc check and the jitter model could each put a different load on the
+       FAx1 output that is off the path.
+     - the arc deck loads every output with the table's load; the reduced stage of the
+       jitter model is not built (row uvdrop:unbuilt:psij/model)
+     - partly built
+   * - DR-8
+     - One serial job per cell and corner leaves FAx1's arcs on one core.
+     - `make -j sample` runs one job per arc and corner and prints one progress line per
+       job
+     - built
+   * - DR-9
+     - XNOR2xp5 at nine corners used up CI's time on 2 cores.
+     - the measured CI time in the report "Sample characterisation"
+     - built
+   * - DR-10
+     - The jitter benches repeat long transients for every amplitude, corner and fault.
+     - row uvdrop:unbuilt:psij/model
+     - not built yet
+   * - DR-11
+     - ECSM groups made AOI221xp5 fragments 11 MB at the 25-point cap.
+     - index_3 is declared once and values carry four digits
+       (test_liberty.py::test_ecsm_values_have_four_significant_digits); fragment sizes at
+       the cap are measured with the whole library (row uvdrop:unbuilt:budget/whole-library)
+     - partly built
+   * - DR-12
+     - A whole-library budget of 20 minutes on 8 cores was set before any point was timed.
+     - row uvdrop:unbuilt:budget/whole-library
+     - not measured yet
+   * - DR-13
+     - The paper's frozen linearisation misses the jitter bound on this kit.
+     - row uvdrop:unbuilt:psij/model
+     - not built yet
+   * - DR-14
+     - BSIM-CMG operating-point variables are not the whole device Jacobian.
+     - row uvdrop:unbuilt:psij/model
+     - not built yet
+   * - DR-15
+     - A table value of a fragment changed to ``abc`` reached the merged library, and make
+       exited 0.
+     - test_liberty.py::test_edited_fragment_fails_the_merge_with_one_line,
+       test_liberty.py::test_non_number_in_a_table_fails_the_merge_with_one_line and
+       test_liberty.py::test_non_number_outside_a_table_row_fails_the_merge
+     - built
+   * - DR-16
+     - Two ``make -j2 sample`` in one clone shared run folders, deleted each other's files,
+       and .DELETE_ON_ERROR removed the other's results.
+     - test_run.py::test_runs_of_one_name_get_their_own_folders,
+       test_run.py::test_each_ngspice_process_has_its_own_folder,
+       test_make.py::test_second_make_of_a_set_stops_and_the_first_build_is_intact and
+       test_make.py::test_clean_run_leaves_the_folders_of_running_jobs
+     - built
+   * - DR-17
+     - The cache key's digest named four modules by hand, so a new module that renders decks
+       or parses results would reuse stale entries.
+     - test_spice.py::test_added_module_changes_every_key,
+       test_spice.py::test_cache_key_follows_measurement_source (every module) and
+       test_spice.py::test_changed_deck_template_changes_the_key
+     - built
+   * - DR-18
+     - OpenSTA takes a non-unate output's slew from arcs that case analysis disables. INVx1
+       behind XNOR2xp5 with B held high, tt_630mv_25c, 20 ps input: report_dcalc gave
+       13.96 ps where ngspice gave 11.17 ps.
+     - row uvdrop:unbuilt:check/dcalc
+     - not built yet
 
-Unconditional groups over side states refined apart
----------------------------------------------------
+Second reading of the plan
+--------------------------
 
-Each side state of a unate pair is its own job with its own refined grid, so the states of
-one pair share no full set of points, and the point-by-point largest value is never tested
-between points. Two states crossing between grid points give a largest-value table that
-misses the bound midway. The states of a pair are to be refined together on one shared
-grid with the largest-value tables in the centre test. The Liberty writer stops with a
-message when the states of a pair were refined on different grids. The cells with such
-groups (AOI221xp5, MAJx2, FAx1 to CON) are not characterised yet, and the rule stands on the
-pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 28 12
 
-ECSM waveforms in unconditional groups
---------------------------------------
-
-A worst-of-states group takes its largest delay from one state and its largest slew from
-another, so no simulated waveform satisfies both identities. The writer puts ECSM groups
-only in timing groups whose tables come from one simulated state. Unconditional groups over
-several states carry NLDM tables only, and every state keeps its waveform in its
-conditional group.
-
-Cache entries after a change of the measurement code
-----------------------------------------------------
-
-The cache stored parsed results keyed by deck, models, netlist and ngspice version, so a
-corrected parser would have been bypassed by a warm cache. The key now also holds the
-digest of the code that renders decks and parses results, so any change to it misses the
-cache and simulates again.
+   * - Case
+     - What fails
+     - Shown by
+     - Status
+   * - FAx1 input-to-SN delay with unequal loads
+     - SN switches only after CON, so a direct A, B or CI to SN table measured with both
+       outputs at one load carries the delay of charging that load on CON. A rising with B
+       high and CI low, 20 ps input, 11.52 fF on SN at tt_700mv_25c gave 131.8 ps with
+       1.44 fF on CON and 235.0 ps with 11.52 fF (``pytest tests/test_characterise.py -k
+       fax1`` at commit 1360794, 2026-12-20). Where CON switches, the direct input-to-SN
+       groups are to be left out and SN timed through CON.
+     - test_characterise.py::test_fax1_sum_delay_depends_on_the_carry_load; row
+       uvdrop:unbuilt:fax1/con-sn
+     - not built yet
+   * - Unconditional groups over side states refined apart
+     - Each side state of a unate pair is refined on its own grid, so the point-by-point
+       largest value is never tested between points and two states crossing there miss the
+       bound midway. The states of a pair are to be refined together on one shared grid.
+     - the writer stops on states refined on different grids
+       (test_liberty.py::test_states_on_different_grids_raise); row
+       uvdrop:unbuilt:unconditional-groups
+     - not built yet
+   * - ECSM waveforms in unconditional groups
+     - A worst-of-states group takes its delay from one state and its slew from another, so
+       no simulated waveform satisfies both identities.
+     - test_liberty.py::test_timing_lines_write_ecsm_groups_only_in_single_state_groups
+     - built
+   * - Cache entries after a change of the measurement code
+     - A corrected parser would have been bypassed by a warm cache keyed by deck, models,
+       netlist and ngspice version alone.
+     - test_spice.py::test_changed_measurement_source_simulates_again and the tests of
+       DR-17
+     - built

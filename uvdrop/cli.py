@@ -79,7 +79,18 @@ def command_progress(args):
 def command_summary(args):
     from .summary import sample_report
 
-    sample_report(args.listing, args.signoff, args.command, args.commit, args.ci_log, args.ci_commit, args.out)
+    sample_report(
+        args.listing,
+        args.signoff,
+        args.command,
+        args.commit,
+        args.ci_log,
+        args.ci_commit,
+        args.out,
+        args.before,
+        args.before_run,
+        args.study,
+    )
 
 
 def command_pending(args):
@@ -189,6 +200,9 @@ def main(argv=None):
     step.add_argument("--commit", required=True, help="the commit that the run was made at")
     step.add_argument("--ci-log", help="the output of a finished .ci/run, with its step markers")
     step.add_argument("--ci-commit", help="the commit that .ci/run ran on")
+    step.add_argument("--before", help="the arc results of an earlier run, laid out as build/arcs")
+    step.add_argument("--before-run", help="words that name the earlier run: its command, commit and date")
+    step.add_argument("--study", help="the section written by 'uvdrop step-study report'")
     step.add_argument("--out", required=True)
     step.set_defaults(handler=command_summary)
 

@@ -159,7 +159,7 @@ def convert_cell(blocks, full_name):
     return "\n".join(lines), ports
 
 
-# Liberty reading: header attributes and index vectors only, never table values
+# Liberty reading, of header attributes and index vectors only
 
 def read_liberty_text(path):
     path = Path(path)

@@ -221,8 +221,8 @@ def cell_lines(cell, description, pins, arcs_data):
             "      input_voltage : default_VDD_VSS_input;",
             "    }",
         ]
-    # a group is written only when every state it covers was characterised; an omitted arc
-    # drops its conditional group and the worst-of-states group over it
+    # A group is written only when every state it covers was characterised. An omitted arc drops
+    # its conditional group and the worst-of-states group over it.
     groups = [group for group in timing_groups(cell) if all(arc.name in arcs_data for arc in group.arcs)]
     for output in cell.outputs:
         loads = [arcs_data[arc.name]["index_2"][-1] for group in groups if group.output == output for arc in group.arcs]
@@ -313,7 +313,7 @@ DECIMAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def _decimal(text):
-    """A finite number in plain decimal form; float() alone would also take nan, inf and 1_0."""
+    """A finite number in plain decimal form. float() alone would also take nan, inf and 1_0."""
     return DECIMAL.fullmatch(text) is not None and math.isfinite(float(text))
 
 

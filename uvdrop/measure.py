@@ -33,7 +33,7 @@ class Thresholds:
 
     @classmethod
     def from_header(cls, header, source="the kit header"):
-        """The header's trip points; each must be an ECSM level, so that the waveform holds the table's times."""
+        """The header's trip points. Each must be an ECSM level, so that the waveform holds the table's times."""
         fractions = []
         for name in THRESHOLD_ATTRIBUTES:
             value = header.get(name)

@@ -115,7 +115,7 @@ def _residuals(data, field):
     return residuals
 
 
-# in checking order: the tables need both index vectors first
+# in checking order, index vectors before the tables
 ARC_CHECKS = {
     "cell": lambda data, field: text(data[field], field),
     "arc": lambda data, field: text(data[field], field),

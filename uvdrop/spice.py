@@ -24,7 +24,8 @@ CACHE_ROOT = Path("build/cache")
 RUN_ROOT = Path("build/run")
 LOCK_NAME = ".lock"
 
-# the options of signoff's own arc decks, read from its decks after a run; abstol follows the supply
+# The options are those of signoff's own arc decks, read from its decks after a run. abstol follows
+# the supply.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
 ABSTOL_PER_VOLT = 1e-9 / 0.6
 
@@ -49,7 +50,7 @@ CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too sma
 
 
 def deck_folder():
-    """The deck templates installed with the package; setuptools maps them from decks/."""
+    """The deck templates installed with the package, which setuptools maps from decks/."""
     try:
         return Path(str(resources.files(DECK_PACKAGE)))
     except ModuleNotFoundError:
@@ -57,7 +58,7 @@ def deck_folder():
 
 
 def render(template, **fields):
-    """Fill a deck template's {name} fields; every field must be given."""
+    """Fill a deck template's {name} fields, every one of which must be given."""
     path = deck_folder() / template
     try:
         text = path.read_text()
@@ -118,7 +119,7 @@ class Cache:
         return self.root / key[:2] / f"{key}.json"
 
     def get(self, key, valid=None):
-        """The cached value, or None; an entry that does not parse or fails valid() is deleted."""
+        """The cached value, or None. An entry that does not parse or fails valid() is deleted."""
         path = self._path(key)
         if not path.exists():
             self.misses += 1
@@ -204,7 +205,7 @@ def _root_lock(root, mode):
 
 
 def clean_runs(root=RUN_ROOT):
-    """Delete the run folders under root that no live Run holds; the folders kept are in use."""
+    """Delete the run folders under root that no live Run holds, and name those removed and kept."""
     root = Path(root)
     removed, kept = [], []
     if not root.is_dir():

@@ -1,12 +1,3 @@
-"""Study of the step and window policy of ArcSimulator against a fine reference.
-
-A run takes one whole arc through the real refinement (Refinement with an ArcSimulator under a candidate
-policy), records the ngspice CPU of the arc, then simulates every point of that arc's final grid at a largest
-step of 0.1 ps and compares every entry of the four tables. The fine reference depends on the point alone: its
-window comes from a probe of that point at a fixed coarse step, so fine results are cached once and shared by
-every policy.
-"""
-
 import datetime
 import hashlib
 import json
@@ -268,7 +259,8 @@ POLICIES = {
 }
 
 
-# the fine reference
+# The fine reference takes its window from a probe of the point alone, so that its results are cached once
+# and shared by every policy.
 
 
 class FineCache(spice.Cache):
@@ -321,7 +313,7 @@ def _resolve_fixed(simulator, input_rises, output_rises, points, windows, retrie
 
 
 def _fine_task(task):
-    """Probe, then run at the fine step, the points of one chunk; returns {point: {edge: outcome}}."""
+    """Probe, then run at the fine step, the points of one chunk, as {point: {edge: outcome}}."""
     catalogue_path, kit_root, flavour, corner_name, cell_name, arc_name, points, name, root = task
     from .cells import Catalogue
 
@@ -532,7 +524,7 @@ def study_run(catalogue, catalogue_path, policy, corner_name, cell_name, arc_nam
 
 
 def load_result(path):
-    """A run's result JSON, checked field by field; a missing or garbled file is an error."""
+    """A run's result JSON, checked field by field. A missing or garbled file is an error."""
     data = files.read_json(path, "step-study result")
     if not isinstance(data, dict):
         raise UvdropError(f"garbled step-study result {path}: not an object")

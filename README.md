@@ -2,7 +2,7 @@
 
 uvdrop re-characterises ASAP7 standard cells with ngspice at supply-droop corners. It writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's extracted cell netlists.
 
-Release 1 covers the R flavour at nine corners: the three process corners of the kit at their nominal supply, and each 35 mV and 70 mV below it. The CI sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c. The reference manual is in docs/.
+Release 1 covers the R flavour at nine corners: the three process corners of the kit at their nominal supply, and each 35 mV and 70 mV below it. The CI sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c. The reference manual and the design review table are in doc/.
 
 ## Requirements
 

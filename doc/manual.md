@@ -11,15 +11,19 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `kit` | models, OSDI module and cell netlists under `$PDK_ROOT/asap7`; Liberty headers, index vectors and LEF under `$FLOW_HOME/platforms/asap7` | converted netlists build/kit/R/cells/CELL.sp and one corner description build/kit/R/CORNER.json |
 | `characterise` | the corner description, one arc, decks/arc.sp and decks/arc_point.sp | build/arcs/R/CORNER/CELL/ARC.json |
 | `pins` | the corner description, one cell, decks/pins*.sp | build/arcs/R/CORNER/CELL/pins.json |
-| `liberty` | the arc and pin results of one cell and corner | the fragment build/cells/R/CORNER/CELL.lib and its input digest CELL.inputs |
+| `liberty` | the arc and pin results of one cell and corner | the fragment build/cells/R/CORNER/CELL.lib and its digests CELL.inputs |
 | `merge` | the fragments of one corner | one library per corner |
 | `jobs` | cells.toml | the make rules of a set of cells and corners, build/make/SET.mk |
 | `arcs` | cells.toml | a listing of each cell's arcs and timing groups |
 | `progress` | the arc result just written | one line of progress for make's log |
+| `clean-run` | build/run/ | deletes the run folders that no running job holds |
 | `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
-| `summary` | the arc results of a run, signoff's report.json and a .ci/run log | a short report such as reports/sample.md |
+| `summary` | the arc results of a run and of an earlier one, signoff's report.json, a .ci/run log and the step study's section | a short report such as reports/sample.md |
+| `step-study` | whole arcs under candidate step policies, and a run of each at a 0.1 ps step | results under build/study/ and the study's report section |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
+
+The package installs with pip like any other. The deck templates live in decks/ at the top of the repository and are installed as the package data of `uvdrop.decks`, so an installed copy renders its decks from its own templates. `make venv` installs the repository in editable form into build/venv.
 
 ## Kit and corners
 
@@ -27,7 +31,7 @@ The kit is the ASAP7 installation on the machine. Devices are BSIM-CMG, loaded f
 
 `uvdrop kit` copies each catalogue cell's subcircuit and its parasitic subcircuits, renames the transistors from M to N (an OSDI instance in ngspice must start with N) and drops W, which BSIM-CMG does not take. It compares the pins and area in cells.toml with the kit's subcircuit line and LEF and stops on a difference.
 
-Thresholds, units and the process value are read with liberty-parser from the header of the kit's INVBUF library of the process corner. Each cell's slew and load vectors are read from the index_1 and index_2 of its own timing tables in the kit library that holds it, because the kit declares one load template and overrides index_2 in every cell. Only header attributes and index vectors are read. Where the platform holds two libraries of one family and process (SIMPLE at FF, dated 211120 and 250407), the first by name is read.
+Trip points, units and the process value are read with liberty-parser from the header of the kit's INVBUF library of the process corner. Each cell's slew and load vectors are read from the index_1 and index_2 of its own timing tables in the kit library that holds it, because the kit declares one load template and overrides index_2 in every cell. Only header attributes and index vectors are read. Where the platform holds two libraries of one family and process (SIMPLE at FF, dated 211120 and 250407), the first by name is read.
 
 | Corner | Process | VDD (V) | Temperature (C) | Operating conditions | Kit ships tables |
 | --- | --- | --- | --- | --- | --- |
@@ -63,15 +67,30 @@ A conditional group carries `when` in Liberty syntax (`A1 * !B2`) and `sdf_cond`
 
 ### Stimulus and measurement
 
-The switching input is a straight ramp from rail to rail that starts at 10 ps. Its 10% to 90% time equals the slew index, so the full ramp lasts the index divided by 0.8. The side inputs are tied to the rails of their state, every output is loaded by an ideal capacitor equal to the load index, and `.nodeset` places each output at its logic value before the edge. Each arc runs as two ngspice processes per refinement pass, one for each input edge, and each process runs its points one after another in the control block with `alter` on the ramp and the load capacitors. The points are written out literally, one block per point.
+The switching input is a straight ramp from rail to rail that starts at 10 ps. Its time between the slew trip points of the kit header equals the slew index, so with the kit's 10% and 90% the full ramp lasts the index divided by 0.8. The side inputs are tied to the rails of their state, every output is loaded by an ideal capacitor equal to the load index, and `.nodeset` places each output at its logic value before the edge. Each arc runs as two ngspice processes per refinement pass, one for each input edge, and each process runs its points one after another in the control block with `alter` on the ramp and the load capacitors. The points are written out literally, one block per point.
 
-A point's waveform is written with `wrdata` and measured in Python. Delay runs from the input's 50% crossing, which is exact for the ramp, to the output's 50% crossing. Slew is the time between the output's 10% and 90% crossings. The ECSM times are the crossings of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of VDD, measured from the input's 50% crossing.
+A point's waveform is written with `wrdata` and measured in Python at the trip points of the kit header, the same ones that the library declares.
 
-A point resolves when the output starts within 10% of VDD of the rail opposite its final value and crosses each of the 10%, 50% and 90% levels exactly once. A level outside 10% to 90% takes its last crossing, of which there must be an odd number. With a 5 ps input and a small load, XNOR2xp5's output is kicked across 5% of VDD and back before it switches, so a strict single crossing at 5% would fail every corner.
+| Header attribute | Use | ASAP7 value |
+| --- | --- | --- |
+| input_threshold_pct_rise, input_threshold_pct_fall | the input's crossing that starts the delay | 50 |
+| output_threshold_pct_rise, output_threshold_pct_fall | the output's crossing that ends the delay | 50 |
+| slew_lower_threshold_pct_rise, slew_upper_threshold_pct_rise | the slew of a rising edge, and the ramp of a rising input | 10, 90 |
+| slew_lower_threshold_pct_fall, slew_upper_threshold_pct_fall | the same for a falling edge | 10, 90 |
+
+The ECSM times are the crossings of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of VDD, measured from the input's trip point. `uvdrop kit` stops with one line when a trip point is not one of these normalized voltages, because the waveform must hold the delay and slew times, and when slew_derate_from_library is not 1, because slews are written as measured.
+
+A point resolves when the output starts within 10% of VDD of the rail opposite its final value and crosses every level between the slew trip points exactly once. A level outside them takes its last crossing, of which there must be an odd number. With a 5 ps input and a small load, XNOR2xp5's output is kicked across 5% of VDD and back before it switches, so a strict single crossing at 5% would fail every corner.
 
 ### Window, step and options
 
-The first four points of an arc, the corners of its grid, run with a window of 500 ps past the ramp and a largest step of 0.25 ps. Every later point takes its expected delay d and slew s from the four nearest points already run, weighted by inverse distance in log slew and log load, and runs to 1.5 d + 3 s + 30 ps past the input's mid-point with a largest step of one tenth of the smaller of the ramp and s, kept between 0.05 ps and 2 ps. A point that does not resolve runs again with its window doubled, at most three times. A point that still does not resolve fails the job with the cell, arc, corner, slew, load and input edge in the message.
+Each point runs to 1.2 d + 2 s + 20 ps past the input's trip point, and at least 20 ps past the end of the ramp, where d and s are the point's expected delay and slew. Its largest step h keeps the error that the step makes in a crossing time within 0.2 ps or 0.2% of the smaller of d and s, whichever is larger. On INVx1 at ss_560mv_100c that error was up to about 4 h²/s, so h is the square root of that allowance times s / 4, kept between 0.05 ps and 50 ps, and a point runs at 0.8 of it.
+
+The expected delay and slew come from points already run. A first pass over a grid runs in three batches for each input edge: the four corners of the grid, the rest of its border, then its interior. A corner has no estimate, so it is probed over 500 ps past the ramp with about 200 steps, and the probe only sizes the corner's own run. Every other point is estimated by interpolation between the nearest simulated points of its row or its column, or in the smallest simulated rectangle around it, whichever spans the least. A later pass runs as one batch.
+
+After a point is measured, its step is checked against the step that its own measured delay and slew give. A point that ran coarser runs again at that step, so the accuracy rests on the measurement and only the cost rests on the estimate. A point that does not resolve runs again with its window doubled past the input's trip point, and a probe doubles its step with it. A point fails the job, with the cell, arc, corner, slew, load and input edge in the message, when it has not resolved after three doublings or still ran too coarse after three reruns.
+
+The policy was chosen by the step study in the report "Sample characterisation". Of fifteen policies run over whole arcs of INVx1, XNOR2xp5 and FAx1 at ss_560mv_100c and ff_770mv_0c, it is the fastest that kept every table entry within 0.2 ps or 0.2% of a run at a 0.1 ps largest step. `uvdrop step-study` repeats the study, and a test keeps the comparison on one whole arc, INVx1 A-Y at ss_560mv_100c.
 
 The simulator options are those of signoff's own arc decks, read from its decks after a run: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and `abstol` proportional to the supply (1.667 nA per volt). Every process runs with `set num_threads=1`.
 
@@ -81,7 +100,7 @@ A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven
 
 ### Cache
 
-Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version and the digest of the code that renders decks and parses results. A change of the measurement code therefore misses the cache. An entry is written atomically. An entry that does not parse, or that lacks a number for any delay, slew or ECSM time, is deleted, simulated again and logged.
+Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version, and one digest of every module of the package and every deck template, each taken with its path. Any change of the package's code or templates therefore misses the whole cache. An entry is written atomically. An entry that does not parse, or that holds anything but a finite number where a delay, slew, ECSM time, charge or leakage belongs, is deleted, simulated again and logged.
 
 ### Pin capacitance and leakage
 
@@ -89,11 +108,22 @@ Input capacitance is the charge drawn from the ramp source over the swing divide
 
 ## Liberty
 
-A fragment holds the library header of its corner and one cell. The header takes its units, thresholds and `slew_derate_from_library` from the kit header of the process corner, and sets `nom_voltage`, `voltage_map (VDD)`, the input and output voltage groups and the operating conditions to the corner's supply. Tables use `delay_template`, which declares the two variables only, and each table carries its own index_1 and index_2.
+A fragment holds the library header of its corner and one cell. The header takes its units, trip points and `slew_derate_from_library` from the kit header of the process corner, and sets `nom_voltage`, `voltage_map (VDD)`, the input and output voltage groups and the operating conditions to the corner's supply. Tables use `delay_template`, which declares the two variables only, and each table carries its own index_1 and index_2.
 
-Inside rise_transition and fall_transition there is one `ecsm_waveform` group for each point on `ecsm_waveform_template`, whose index_3 holds the normalized voltages V/VDD once. index_1 is the slew, index_2 the load and values the times in ps at which the output reaches each voltage. In a fall_transition group the times therefore decrease along the index. Before writing, the writer checks for every point that the time at 0.5 equals the delay and that the time at 0.9 minus the time at 0.1 (rising) or the time at 0.1 minus the time at 0.9 (falling) equals the slew. Tables are written to six significant digits and ECSM times to four.
+Inside rise_transition and fall_transition there is one `ecsm_waveform` group for each point on `ecsm_waveform_template`, whose index_3 holds the normalized voltages V/VDD once. index_1 is the slew, index_2 the load and values the times in ps at which the output reaches each voltage. In a fall_transition group the times therefore decrease along the index. Before writing, the writer checks for every point that the time at the output trip point equals the delay, and that the time at the upper slew trip point minus the time at the lower one (rising) or the reverse (falling) equals the slew. With the kit's trip points these are the times at 0.5, 0.9 and 0.1. Tables are written to six significant digits and ECSM times to four.
 
-The merge takes the header once and the cell groups of the fragments of one corner in catalogue order. It fails on a missing fragment and on a fragment whose recorded input digest differs from the digest of its arc and pin results now.
+The liberty step records two digests beside each fragment, in CELL.inputs: that of the arc and pin results it read and that of the fragment text it wrote. The merge takes the header once and the cell groups of the fragments of one corner in catalogue order. It fails with one line naming the fragment in each of these cases:
+
+- the fragment is missing;
+- its arc or pin results changed after it was written, so it is out of date;
+- its own text differs from what the liberty step wrote, for example after an edit by hand;
+- a table value, index or numeric attribute is not a finite number.
+
+The line says to delete the fragment and run make again. The library in place is left as it was.
+
+### Corrupt results
+
+Every reader of an arc or pin result (the liberty step, `progress` and `summary`) checks each value and the shape of each table against what `characterise` and `pins` write. A text, NaN or infinite value, or a table whose size differs from its index vectors, stops the step with one line that names the file and the field, such as `tables.cell_rise[2][3] is 'abc', not a number`. The result is not repaired. Delete it and run make again, which simulates it again or takes it from the cache.
 
 ## Job control
 
@@ -104,8 +134,15 @@ The merge takes the header once and the cell groups of the fragments of one corn
 | `make samples` | copies the INVx1 fragment at tt_630mv_25c to libs/samples/ |
 | `make test` | the unit tests |
 | `make venv` | the Python environment in build/venv |
+| `make clean-run` | deletes the run folders of finished or failed jobs |
 
-`uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with the count of finished arcs of the set and the job's time.
+`uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
+
+### Two builds at once
+
+A build holds one lock for the clone, build/make/build.lock, from before it writes its job rules until its last job ends. The lock covers the sample and the whole library together, because they share arc results and fragments. A second make started in the same clone while the lock is held stops at once with the line `another make is building in this clone (build/make/build.lock is held); wait for it to finish`, and touches no file. A make that reaches the lock in the same instant as another waits for it and then finds its targets up to date. `make test` and `make venv` take no lock. Separate clones have separate locks and never share files.
+
+Each job makes a run folder of its own under build/run/, named after its arc with a unique suffix, and each ngspice process of the job runs in a subfolder of it. A job deletes its folder when it succeeds and keeps it when it fails, so that the decks and logs can be read. `make clean-run` deletes only the run folders that no running job holds.
 
 ## Sign-off
 
@@ -115,4 +152,4 @@ signoff/pending is the one list of what is not met. A row's key is signoff's `NA
 
 ## Continuous integration
 
-.ci/run installs what is missing, creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
+.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
