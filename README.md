@@ -38,6 +38,8 @@ Each characterisation job is one arc at one corner. `RUN` prefixes every job, so
 
     make -j200 lib RUN="srun -n1 -c1"
 
+One build runs in a clone at a time. A second `make` started while it runs stops with one line and leaves the first one's results alone.
+
 ## Unmet figures
 
 signoff/pending lists every cell, corner, check and fault of the specification that is not built yet. No release is cut while it holds a row.
