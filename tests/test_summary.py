@@ -61,8 +61,8 @@ def arc_result(folder, corner, arc, cpu, ngspice, worst):
     return path
 
 
-def test_sample_report_sums_and_names_the_run(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+def sample_run(tmp_path):
+    """Arc results, fragments and a signoff report of a made-up sample run, inside tmp_path."""
     first = arc_result(tmp_path, "tt_700mv_25c", "A-Y", 10.0, 9.0, 0.8)
     second = arc_result(tmp_path, "ff_770mv_0c", "A-Y", 30.0, 29.0, 0.4)
     listing = tmp_path / "sample.txt"
@@ -72,6 +72,13 @@ def test_sample_report_sums_and_names_the_run(tmp_path, monkeypatch):
         fragment.parent.mkdir(parents=True)
         fragment.write_text("x" * 2000)
     report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
+    return listing, report
+
+
+def test_sample_report_sums_and_names_the_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    listing, report = sample_run(tmp_path)
     report.write_text(json.dumps({"verdict": "pass", "checks": {"arcs": {"status": "pass", "items": [{"status": "pass"}]}}}))
     log = tmp_path / "ci.txt"
     log.write_text(LOG)
@@ -126,21 +133,6 @@ def test_sample_report_without_cpu_time_fails(tmp_path):
     report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
     with pytest.raises(UvdropError, match="record no CPU time"):
         sample_report(listing, report, "make sample", "0123456789ab")
-
-
-def sample_run(tmp_path):
-    """Arc results, fragments and a signoff report of a made-up sample run, inside tmp_path."""
-    first = arc_result(tmp_path, "tt_700mv_25c", "A-Y", 10.0, 9.0, 0.8)
-    second = arc_result(tmp_path, "ff_770mv_0c", "A-Y", 30.0, 29.0, 0.4)
-    listing = tmp_path / "sample.txt"
-    listing.write_text(f"{first}\n{second}\n")
-    for corner in ("tt_700mv_25c", "ff_770mv_0c"):
-        fragment = tmp_path / "build/cells/R" / corner / "INVx1.lib"
-        fragment.parent.mkdir(parents=True)
-        fragment.write_text("x" * 2000)
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"verdict": "pass", "checks": {}}))
-    return listing, report
 
 
 def earlier_run(tmp_path, seconds):

@@ -43,6 +43,18 @@ def valid_point(value):
     return all(is_number(number) for number in numbers + ecsm)
 
 
+def point_tables(rise, fall):
+    """The table entries and ECSM waveforms of one point, from its rising and falling output edges."""
+    return {
+        "cell_rise": rise["delay"],
+        "rise_transition": rise["slew"],
+        "cell_fall": fall["delay"],
+        "fall_transition": fall["slew"],
+        "ecsm_rise": rise["ecsm"],
+        "ecsm_fall": fall["ecsm"],
+    }
+
+
 class ArcSimulator:
     """Runs the points of one arc, both input edges, with windows and steps sized from known points.
 
@@ -301,18 +313,7 @@ class ArcSimulator:
             for stage in self._stages(output_edge, points):
                 self._resolve(input_rises, output_rises, output_edge, stage)
 
-        tables = {}
-        for point in points:
-            rise, fall = self.known["rise"][point], self.known["fall"][point]
-            tables[point] = {
-                "cell_rise": rise["delay"],
-                "rise_transition": rise["slew"],
-                "cell_fall": fall["delay"],
-                "fall_transition": fall["slew"],
-                "ecsm_rise": rise["ecsm"],
-                "ecsm_fall": fall["ecsm"],
-            }
-        return tables
+        return {point: point_tables(self.known["rise"][point], self.known["fall"][point]) for point in points}
 
     def _run_batch(self, input_rises, output_rises, points, windows):
         header = self.decks["rise" if input_rises else "fall"]

@@ -106,13 +106,16 @@ class Cache:
         self.hits = 0
         self.misses = 0
 
+    def code_digest(self):
+        return source_digest()
+
     def key(self, deck_text, inputs):
         digest = hashlib.sha256()
         digest.update(deck_text.encode())
         for path in inputs:
             digest.update(files.file_digest(path).encode())
         digest.update(kit.ngspice_version().encode())
-        digest.update(source_digest().encode())
+        digest.update(self.code_digest().encode())
         return digest.hexdigest()
 
     def _path(self, key):

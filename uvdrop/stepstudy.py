@@ -11,7 +11,7 @@ import numpy as np
 
 from . import characterise, files, kit, spice
 from .arcs import find_arc
-from .characterise import RAMP_START_PS, TABLES, ArcSimulator
+from .characterise import RAMP_START_PS, TABLES, ArcSimulator, point_tables
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
 
@@ -134,18 +134,7 @@ class BeforePolicy(ArcSimulator):
             if pending:
                 point = pending[0]
                 raise UnresolvedPoint(f"{self.cell.name} {self.arc.name}: point {point} did not resolve: {reasons[point]}")
-        tables = {}
-        for point, edges in results.items():
-            rise, fall = edges["rise"], edges["fall"]
-            tables[point] = {
-                "cell_rise": rise["delay"],
-                "rise_transition": rise["slew"],
-                "cell_fall": fall["delay"],
-                "fall_transition": fall["slew"],
-                "ecsm_rise": rise["ecsm"],
-                "ecsm_fall": fall["ecsm"],
-            }
-        return tables
+        return {point: point_tables(edges["rise"], edges["fall"]) for point, edges in results.items()}
 
 
 class TrialPolicy(BeforePolicy):
@@ -264,17 +253,11 @@ POLICIES = {
 
 
 class FineCache(spice.Cache):
-    """The fine reference's cache: keyed by deck, inputs, ngspice and the parser, not by the policy code."""
+    """The fine reference's cache, keyed by the measurement code and not by the policy's."""
 
-    def key(self, deck_text, inputs):
-        digest = hashlib.sha256()
-        digest.update(deck_text.encode())
-        for path in inputs:
-            digest.update(files.file_digest(path).encode())
-        digest.update(kit.ngspice_version().encode())
-        digest.update((Path(__file__).resolve().parent / "measure.py").read_bytes())
-        digest.update(f"fine {FINE_VERSION}".encode())
-        return digest.hexdigest()
+    def code_digest(self):
+        measure = (Path(__file__).resolve().parent / "measure.py").read_bytes()
+        return hashlib.sha256(measure + f"fine {FINE_VERSION}".encode()).hexdigest()
 
 
 def fine_windows(point, probe):
@@ -362,18 +345,7 @@ def fine_reference(
         seconds += spent
     if jobs > 1:
         pool.shutdown()
-    tables = {}
-    for point, edges in results.items():
-        rise, fall = edges["rise"], edges["fall"]
-        tables[point] = {
-            "cell_rise": rise["delay"],
-            "rise_transition": rise["slew"],
-            "cell_fall": fall["delay"],
-            "fall_transition": fall["slew"],
-            "ecsm_rise": rise["ecsm"],
-            "ecsm_fall": fall["ecsm"],
-        }
-    return tables, seconds
+    return {point: point_tables(edges["rise"], edges["fall"]) for point, edges in results.items()}, seconds
 
 
 # the comparison
