@@ -49,6 +49,7 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too small|singular", re.IGNORECASE)
 
 
+@lru_cache(maxsize=None)
 def deck_folder():
     """The deck templates installed with the package, which setuptools maps from decks/."""
     try:
@@ -57,14 +58,20 @@ def deck_folder():
         raise UvdropError(f"the deck templates ({DECK_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
 
 
+@lru_cache(maxsize=None)
+def _template(path, mtime_ns, size):
+    text = Path(path).read_text()
+    return text, frozenset(name for _, name, _, _ in string.Formatter().parse(text) if name)
+
+
 def render(template, **fields):
     """Fill a deck template's {name} fields, every one of which must be given."""
     path = deck_folder() / template
     try:
-        text = path.read_text()
+        status = os.stat(path)
     except FileNotFoundError:
         raise UvdropError(f"missing deck template {path}") from None
-    names = {name for _, name, _, _ in string.Formatter().parse(text) if name}
+    text, names = _template(str(path), status.st_mtime_ns, status.st_size)
     missing = sorted(names - fields.keys())
     if missing:
         raise UvdropError(f"deck template {template} needs {', '.join(missing)}")
