@@ -1,12 +1,14 @@
 Design review table
 ===================
 
-The architecture was reviewed before any work was filed, and the built sample was reviewed
-again after it landed. Those reviews recorded eighteen findings, DR-1 to DR-18, each with the
-change made to the design. A second reading of the plan added four cases. The table below
+The document "Design review of the architecture" records eighteen findings, DR-1 to DR-18,
+each with the change made to the design. DR-1 to DR-14 concern the plan, and DR-15 to DR-18 were
+found by running the built sample. A second reading of the plan added four cases. The table below
 gives, for each finding and case, what failed, the test or run that shows the change in the
 code, and where it stands. Tests are named by file and function under tests/, and rows of
-signoff/pending by their key.
+signoff/pending by their key. The figures in the Case column are those that the design review
+records from its own runs. The project has repeated one only where the Shown by column names
+a test or run.
 
 Findings
 --------

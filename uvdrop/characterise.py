@@ -17,8 +17,8 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PROBE_TAIL_PS = 500.0
 PROBE_STEPS = 200.0
 
-# A largest step h moved a crossing by up to about 4 h^2 / slew on INVx1 at ss_560mv_100c. The step is
-# sized to keep that within max(0.2 ps, 0.2%) of the smaller of delay and slew.
+# The largest step is sqrt(max(0.2 ps, 0.2% of the smaller of delay and slew) * slew / 4). The step
+# study tried the divisors 8, 4 and 2, and 2 missed its bound.
 STEP_BOUND_PS = 0.2
 STEP_BOUND_FRACTION = 0.002
 STEP_ERROR_FACTOR = 4.0

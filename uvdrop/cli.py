@@ -120,10 +120,11 @@ def command_step_study(args):
             f"{'holds' if data['passed'] else 'FAILS'} ({path})"
         )
     elif args.action == "fine":
+        from .arcs import find_arc
         from .kit import corner_cell
 
         description, cell = corner_cell(_catalogue(args), args.flavour, args.corner, args.cell)
-        index = description["cells"][cell.name]["index"][find_output(cell, args.arc)]
+        index = description["cells"][cell.name]["index"][find_arc(cell, args.arc).output]
         points = [(slew, load) for slew in index["slew"] for load in index["load"]]
         _, seconds = stepstudy.fine_reference(args.catalogue, args.flavour, args.corner, args.cell, args.arc, points, args.jobs)
         print(f"fine reference of {len(points)} grid points of {args.cell} {args.arc} {args.corner}: {seconds:.1f} s")
@@ -132,12 +133,6 @@ def command_step_study(args):
             print(f"{row['corner']} {row['cell']}: load only {row['load_only']:.3f} s, one transient {row['one_transient']:.3f} s")
     else:
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
-
-
-def find_output(cell, arc_name):
-    from .arcs import find_arc
-
-    return find_arc(cell, arc_name).output
 
 
 def cell_step(steps, name, help, handler):

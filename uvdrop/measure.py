@@ -63,6 +63,11 @@ class Thresholds:
     def slew(self, rising):
         return (self.slew_lower_rise, self.slew_upper_rise) if rising else (self.slew_lower_fall, self.slew_upper_fall)
 
+    def levels(self, rising):
+        """The ECSM levels at the output's delay point and at its lower and upper slew points."""
+        points = (self.delay(rising), *self.slew(rising))
+        return tuple(min(ECSM_LEVELS, key=lambda level: abs(level - point)) for point in points)
+
     def ramp(self, slew, rising):
         """Full rail-to-rail time of a straight ramp whose slew between the trip points is slew."""
         lower, upper = self.slew(rising)
@@ -101,11 +106,6 @@ def crossings(time, voltage, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def _level(levels, fraction):
-    """The ECSM level equal to a trip point, so that both index one dictionary."""
-    return min(levels, key=lambda level: abs(level - fraction))
-
-
 def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
     """Delay, slew and ECSM times of one output edge, in seconds from the input's trip point.
 
@@ -118,8 +118,7 @@ def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
     start_rail = 0.0 if output_rises else vdd
     if abs(voltage[0] - start_rail) > START_TOLERANCE * vdd:
         raise Unresolved(f"output starts at {voltage[0]:.4g} V, not settled at {start_rail:g} V")
-    lower, upper = (_level(ECSM_LEVELS, value) for value in thresholds.slew(output_rises))
-    delay_level = _level(ECSM_LEVELS, thresholds.delay(output_rises))
+    delay_level, lower, upper = thresholds.levels(output_rises)
     times = {}
     for level in ECSM_LEVELS:
         found = crossings(time, voltage, level * vdd)
@@ -140,8 +139,7 @@ def check_ecsm_identities(delay, slew, waveform, output_rises, thresholds, toler
     if len(waveform) != len(ECSM_LEVELS):
         raise UvdropError(f"ECSM waveform has {len(waveform)} times, expected {len(ECSM_LEVELS)}")
     at = dict(zip(ECSM_LEVELS, waveform))
-    lower, upper = (_level(ECSM_LEVELS, value) for value in thresholds.slew(output_rises))
-    delay_level = _level(ECSM_LEVELS, thresholds.delay(output_rises))
+    delay_level, lower, upper = thresholds.levels(output_rises)
     spread = at[upper] - at[lower] if output_rises else at[lower] - at[upper]
     problems = []
     if abs(at[delay_level] - delay) > tolerance:

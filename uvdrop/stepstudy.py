@@ -1,6 +1,5 @@
 import datetime
 import hashlib
-import json
 import os
 import shutil
 import subprocess
@@ -105,36 +104,14 @@ class BeforePolicy(ArcSimulator):
             first = self.simulate(extremes)
             rest = self.simulate([point for point in points if point not in first])
             return {**first, **rest}
-        results = {point: {} for point in points}
         for input_rises in (True, False):
             output_rises = self.arc.output_rises(input_rises)
             output_edge = "rise" if output_rises else "fall"
             estimates = self._estimate(output_edge, points)
             windows = {point: self._old_window(point[0], estimates[point]) for point in points}
-            pending = list(points)
-            reasons = {}
-            for _ in range(characterise.RETRIES + 1):
-                measured = self._run_batch(input_rises, output_rises, pending, windows)
-                still = []
-                for point in pending:
-                    outcome = measured[point]
-                    if isinstance(outcome, str):
-                        reasons[point] = outcome
-                        still.append(point)
-                        stop, step = windows[point]
-                        middle = RAMP_START_PS + point[0] / 0.8 / 2
-                        windows[point] = (middle + 2 * (stop - middle), step)
-                        self.window_reruns += 1
-                    else:
-                        self.known[output_edge][point] = outcome
-                        results[point][output_edge] = outcome
-                pending = still
-                if not pending:
-                    break
-            if pending:
-                point = pending[0]
-                raise UnresolvedPoint(f"{self.cell.name} {self.arc.name}: point {point} did not resolve: {reasons[point]}")
-        return {point: point_tables(edges["rise"], edges["fall"]) for point, edges in results.items()}
+            found = _resolve_fixed(self, input_rises, output_rises, points, windows, characterise.RETRIES, "run")
+            self.known[output_edge].update(found)
+        return {point: point_tables(self.known["rise"][point], self.known["fall"][point]) for point in points}
 
 
 class TrialPolicy(BeforePolicy):
@@ -282,6 +259,7 @@ def _resolve_fixed(simulator, input_rises, output_rises, points, windows, retrie
                 stop, step = windows[point]
                 middle = RAMP_START_PS + point[0] / 0.8 / 2
                 windows[point] = (middle + 2 * (stop - middle), step)
+                simulator.window_reruns += 1
                 still.append(point)
             else:
                 done[point] = outcome

@@ -84,7 +84,7 @@ A point resolves when the output starts within 10% of VDD of the rail opposite i
 
 ### Window, step and options
 
-Each point runs to 1.2 d + 2 s + 20 ps past the input's trip point, and at least 20 ps past the end of the ramp, where d and s are the point's expected delay and slew. Its largest step h keeps the error that the step makes in a crossing time within 0.2 ps or 0.2% of the smaller of d and s, whichever is larger. On INVx1 at ss_560mv_100c that error was up to about 4 h²/s, so h is the square root of that allowance times s / 4, kept between 0.05 ps and 50 ps, and a point runs at 0.8 of it.
+Each point runs to 1.2 d + 2 s + 20 ps past the input's trip point, and at least 20 ps past the end of the ramp, where d and s are the point's expected delay and slew. Its largest step h keeps the error that the step makes in a crossing time within 0.2 ps or 0.2% of the smaller of d and s, whichever is larger. h is the square root of that allowance times s / 4, kept between 0.05 ps and 50 ps, and a point runs at 0.8 of it. The divisor 4 is the smallest that held in the step study, which also ran 8 and 2.
 
 The expected delay and slew come from points already run. A first pass over a grid runs in three batches for each input edge: the four corners of the grid, the rest of its border, then its interior. A corner has no estimate, so it is probed over 500 ps past the ramp with about 200 steps, and the probe only sizes the corner's own run. Every other point is estimated by interpolation between the nearest simulated points of its row or its column, or in the smallest simulated rectangle around it, whichever spans the least. A later pass runs as one batch.
 
