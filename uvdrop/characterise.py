@@ -413,6 +413,7 @@ def characterise_arc(
                 "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),
                 "worst_pct": max((abs(100 * entry["error"] / entry["simulated"]) for entry in entries if entry["simulated"]), default=0.0),
                 "centres": len(entries),
+                "centres_pct": [100 * entry["error"] / entry["simulated"] for entry in entries if entry["simulated"]],
             }
             for name, entries in refinement.residuals.items()
         },

@@ -177,3 +177,21 @@ def read_pin_result(path, inputs):
     except BadField as problem:
         raise UvdropError(f"pin result {path}: {problem}") from None
     return data
+
+
+def arc_records(path):
+    """The per-arc records of one job result: the arc itself, or each side state of a pair job.
+
+    A pair job's record of a state carries the job's shared index vectors.
+    """
+    data = files.read_json(path, "arc result")
+    if not isinstance(data, dict):
+        raise UvdropError(f"arc result {path}: the file is {_shown(data)}, not an object")
+    if "states" not in data:
+        return [data]
+    records = []
+    for state in data["states"]:
+        record = {key: value for key, value in data.items() if key not in ("states", "arc")}
+        record.update(state)
+        records.append(record)
+    return records
