@@ -33,6 +33,10 @@ def made_up_description(corner=CORNER, vdd=0.63, temp=25):
     cells = {
         "INVx1": {"pins": ["VSS", "VDD", "A", "Y"], "index": {"Y": {"slew": SLEWS, "load": LOADS}}},
         "XNOR2xp5": {"pins": ["VSS", "VDD", "A", "B", "Y"], "index": {"Y": {"slew": SLEWS, "load": LOADS}}},
+        "FAx1": {
+            "pins": ["VSS", "VDD", "A", "B", "CI", "CON", "SN"],
+            "index": {"CON": {"slew": SLEWS, "load": LOADS}, "SN": {"slew": SLEWS, "load": LOADS}},
+        },
     }
     return {
         "corner": corner,

@@ -1,6 +1,6 @@
 import pytest
 
-from uvdrop.arcs import NEGATIVE, POSITIVE, Arc, cell_arcs, find_arc, side_states, timing_groups
+from uvdrop.arcs import NEGATIVE, POSITIVE, Arc, cell_arcs, cell_jobs, find_arc, find_job, side_states, timing_groups
 from uvdrop.errors import UvdropError
 
 
@@ -19,7 +19,7 @@ def groups_of(cell, related, output):
         ("XNOR2xp5", 4),
         ("AOI221xp5", 21),
         ("MAJx2", 6),
-        ("FAx1", 18),
+        ("FAx1", 24),
     ],
 )
 def test_arc_count_per_cell(catalogue, name, count):
@@ -28,7 +28,7 @@ def test_arc_count_per_cell(catalogue, name, count):
 
 def test_arc_count_over_the_nine_cells(catalogue):
     assert len(catalogue.cells) == 9
-    assert sum(len(cell_arcs(cell)) for cell in catalogue.cells.values()) == 54
+    assert sum(len(cell_arcs(cell)) for cell in catalogue.cells.values()) == 60
 
 
 def test_arc_names_are_unique_within_each_cell(catalogue):
@@ -118,13 +118,49 @@ def test_full_adder_sum_is_conditional_only_and_carry_has_an_unconditional_group
         assert {group.sense for group in total} == {POSITIVE, NEGATIVE}
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="FAx1 has no CON to SN timing group: arcs come from input pins only, so the kit's "
-    "combinational_rise and combinational_fall groups from CON are never built",
-)
-def test_full_adder_has_carry_to_sum_groups(catalogue):
-    assert groups_of(catalogue.cell("FAx1"), "CON", "SN")
+def test_full_adder_carry_to_sum_groups_follow_the_kit(catalogue):
+    cell = catalogue.cell("FAx1")
+    groups = groups_of(cell, "CON", "SN")
+    conditional = {group.when: group.timing_type for group in groups if group.conditional}
+    assert conditional == {
+        "A * B * !CI": "combinational_fall",
+        "A * !B * CI": "combinational_fall",
+        "!A * B * CI": "combinational_fall",
+        "A * !B * !CI": "combinational_rise",
+        "!A * B * !CI": "combinational_rise",
+        "!A * !B * CI": "combinational_rise",
+    }
+    assert all(group.sense == NEGATIVE for group in groups)
+    (unconditional,) = [group for group in groups if not group.conditional]
+    assert unconditional.timing_type == "combinational"
+    assert len(unconditional.arcs) == 6
+    assert {group.sdf_cond for group in groups if group.conditional} >= {"A & B & ~CI", "~A & ~B & CI"}
+
+
+def test_carry_to_sum_arcs_drive_carry_away_from_its_own_value(catalogue):
+    cell = catalogue.cell("FAx1")
+    for arc in cell_arcs(cell):
+        if arc.related != "CON":
+            continue
+        (input_rises,) = arc.input_edges
+        state = dict(arc.state)
+        assert cell.functions["CON"].evaluate(state) == (0 if input_rises else 1)
+        assert arc.output_edges == (("fall",) if input_rises else ("rise",))
+        assert arc.tables == (("cell_fall", "fall_transition") if input_rises else ("cell_rise", "rise_transition"))
+
+
+def test_jobs_join_the_states_of_unate_pairs_only(catalogue):
+    jobs = {job.name: len(job.arcs) for job in cell_jobs(catalogue.cell("FAx1"))}
+    assert jobs["A-CON"] == 2 and jobs["CON-SN"] == 6
+    assert jobs["A-SN-B_nCI"] == 1 and "A-SN" not in jobs
+    assert {job.name: len(job.arcs) for job in cell_jobs(catalogue.cell("AOI221xp5"))} == {
+        "A1-Y": 3, "A2-Y": 3, "B1-Y": 3, "B2-Y": 3, "C-Y": 9,
+    }
+    assert [job.name for job in cell_jobs(catalogue.cell("XNOR2xp5"))] == ["A-Y-nB", "A-Y-B", "B-Y-nA", "B-Y-A"]
+    assert [job.name for job in cell_jobs(catalogue.cell("INVx1"))] == ["A-Y"]
+    assert find_job(catalogue.cell("MAJx2"), "B-Y").arcs[0].related == "B"
+    with pytest.raises(UvdropError, match="no job 'A-Y-B_C'"):
+        find_job(catalogue.cell("MAJx2"), "A-Y-B_C")
 
 
 def test_side_states_sense_follows_the_function(catalogue):

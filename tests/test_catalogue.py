@@ -76,6 +76,27 @@ def test_function_naming_a_pin_not_on_the_cell_raises(tmp_path):
         Catalogue(path)
 
 
+STAGE = 'stages = { SN = "!((A & B & CI) | ((A | B | CI) & CON))" }'
+
+
+@pytest.mark.parametrize(
+    "stage, problem",
+    [
+        pytest.param('stages = { SN = "!((A & B & CI) | ((A | B | CI) & !CON))" }', "differs from its function at A=0 B=0 CI=1", id="inverted-carry"),
+        pytest.param('stages = { SN = "!((A & B & CI) | ((A | B | X) & CON))" }', "names pins that are not other pins", id="unknown-pin"),
+        pytest.param('stages = { SN = "!((A & B & CI) | ((A | B | CI) & SN))" }', "names pins that are not other pins", id="reads-itself"),
+        pytest.param('stages = { A = "CON" }', "A is not an output", id="input"),
+    ],
+)
+def test_stage_that_is_not_the_cells_function_raises(tmp_path, stage, problem):
+    text = (ROOT / "cells.toml").read_text()
+    assert STAGE in text
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(STAGE, stage))
+    with pytest.raises(UvdropError, match=f"cell FAx1: stage of .*{problem}"):
+        Catalogue(path)
+
+
 def test_omitted_cell_is_not_written_at_that_corner(tmp_path):
     catalogue = Catalogue(catalogue_with(tmp_path, OMIT_XNOR))
     assert [cell.name for cell in catalogue.written_cells("ss_560mv_100c")] == ["INVx1"]

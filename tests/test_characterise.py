@@ -17,7 +17,7 @@ from conftest import (
 )
 from uvdrop import characterise, cli, files, kit
 from uvdrop.errors import UnresolvedPoint
-from uvdrop.measure import edge, read_waveform
+from uvdrop.measure import crossings, edge, read_waveform
 
 pytestmark = pytest.mark.ngspice
 
@@ -180,8 +180,8 @@ def test_production_step_against_fine_step(description, catalogue, tmp_path, cel
 def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_path):
     """A to SN with CON switching is far slower with the table's load on CON than with a light CON.
 
-    This is why a direct input-to-SN table measured with equal loads cannot time a light CON
-    under a heavy SN, and why such groups are to be left out where CON switches.
+    The tables hold for the table's load on both outputs, so the report gives the sum delays
+    against the CON load.
     """
     arc_simulator = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path)
     header = arc_simulator.decks["rise"]
@@ -216,3 +216,60 @@ def test_slew_follows_the_headers_trip_points(description, catalogue, tmp_path):
     # a 20 ps slew between 30% and 70% is a 50 ps ramp from rail to rail
     block = arc._point_block(True, POINT[0], POINT[1], 500.0, 0.5, "waveform.txt")
     assert f"[ 0 0 10p 0 60p {description['vdd']:g} ]" in block
+
+
+# carry to sum
+
+def test_carry_driven_away_from_its_value_switches_the_sum(description, catalogue, tmp_path):
+    arc_simulator = simulator(description, catalogue, "FAx1", "CON-SN-A_B_nCI", tmp_path)
+    assert list(arc_simulator.decks) == ["rise"]
+    assert ".nodeset v(CON)" not in arc_simulator.decks["rise"]
+    assert "vin CON 0" in arc_simulator.decks["rise"]
+    result = arc_simulator.simulate([POINT])[POINT]
+    assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall"}
+    assert 0 < result["cell_fall"] < 100 and 0 < result["fall_transition"] < 100
+
+
+class FakeSimulator:
+    def __init__(self, name, values):
+        self.arc = type("FakeArc", (), {"name": name, "tables": tuple(key for key in values if not key.startswith("ecsm"))})()
+        self.values = values
+        self.points_run = 3
+        self.points_cached = 1
+        self.step_reruns = 0
+        self.window_reruns = 1
+
+    def simulate(self, points):
+        return {point: dict(self.values) for point in points}
+
+
+def test_joint_simulator_takes_each_worst_table_over_the_states_that_have_it():
+    first = FakeSimulator("X-Y-nA", {"cell_rise": 10.0, "rise_transition": 30.0, "cell_fall": 7.0, "fall_transition": 9.0, "ecsm_rise": [1.0], "ecsm_fall": [2.0]})
+    second = FakeSimulator("X-Y-A", {"cell_rise": 12.0, "rise_transition": 20.0, "ecsm_rise": [3.0]})
+    third = FakeSimulator("X-Y-B", {"cell_fall": 5.0, "fall_transition": 11.0, "ecsm_fall": [4.0]})
+    for order in ((first, second, third), (third, second, first)):
+        joint = characterise.JointSimulator(list(order))
+        assert set(joint.tables()) >= {"worst/cell_rise", "worst/rise_transition", "worst/cell_fall", "worst/fall_transition", "X-Y-A/cell_rise"}
+        assert "X-Y-A/cell_fall" not in joint.tables()
+        values = joint.simulate([POINT])[POINT]
+        assert values["worst/cell_rise"] == 12.0 and values["worst/rise_transition"] == 30.0
+        assert values["worst/cell_fall"] == 7.0 and values["worst/fall_transition"] == 11.0
+        assert values["X-Y-B/ecsm_fall"] == [4.0] and "worst/ecsm_fall" not in values
+        assert joint.points_run == 9 and joint.window_reruns == 3
+
+
+def test_sum_kicked_past_the_lower_trip_point_is_measured_from_its_edge(description, catalogue, tmp_path):
+    arc_simulator = simulator(description, catalogue, "FAx1", "CI-SN-nA_B", tmp_path)
+    point = (5.0, 0.72)
+    block = arc_simulator._point_block(True, *point, 400.0, 0.2, "kick.txt")
+    arc_simulator.run.simulate(arc_simulator.decks["rise"].replace("{points}", block), "kick")
+    time, voltage = read_waveform(arc_simulator.run.path("kick.txt"))
+    vdd = description["vdd"]
+    assert len(crossings(time, voltage, 0.1 * vdd)) == 3
+    assert len(crossings(time, voltage, 0.5 * vdd)) == 1
+
+    _, trip = arc_simulator.input_timing(point[0], True)
+    found = edge(time, voltage, vdd, True, trip * 1e-12, arc_simulator.thresholds)
+    last_lower = crossings(time, voltage, 0.1 * vdd)[-1]
+    assert found["slew"] == pytest.approx(crossings(time, voltage, 0.9 * vdd)[-1] - last_lower)
+    assert arc_simulator.simulate([point])[point]["rise_transition"] == pytest.approx(found["slew"] * 1e12, rel=0.02)

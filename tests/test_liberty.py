@@ -1,5 +1,8 @@
 import hashlib
+import itertools
 import json
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +11,7 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, CORNER, LOADS, SLEWS, snapshot, write_description
 from uvdrop import cli, kit
-from uvdrop.arcs import cell_arcs, timing_groups
+from uvdrop.arcs import cell_arcs, cell_jobs, timing_groups
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.grid import allowed_miss, bilinear
@@ -34,8 +37,10 @@ def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER):
     return {
         "cell": cell,
         "arc": arc,
+        "job": arc,
         "corner": corner,
         "flavour": "R",
+        "output_edges": ["rise", "fall"],
         "index_1": list(slews),
         "index_2": list(loads),
         "tables": {
@@ -568,3 +573,154 @@ def test_non_number_outside_a_table_row_fails_the_merge(workspace, old, new, pro
     with pytest.raises(UvdropError, match="INVx1.lib line [0-9]+: ") as raised:
         workspace.merge(["INVx1"])
     assert problem in str(raised.value)
+
+
+def three_states():
+    # each state is the slowest somewhere, and the state with the largest slew is another one
+    delays = {
+        "A1-Y-nB1_nB2": [[30.0, 12.0, 11.0], [14.0, 40.0, 16.0]],
+        "A1-Y-nB1_B2": [[20.0, 31.0, 12.0], [13.0, 15.0, 41.0]],
+        "A1-Y-B1_nB2": [[10.0, 11.0, 32.0], [42.0, 14.0, 17.0]],
+    }
+    slews = {
+        "A1-Y-nB1_nB2": [[5.0, 52.0, 6.0], [7.0, 8.0, 60.0]],
+        "A1-Y-nB1_B2": [[6.0, 7.0, 53.0], [61.0, 9.0, 8.0]],
+        "A1-Y-B1_nB2": [[51.0, 8.0, 7.0], [8.0, 62.0, 9.0]],
+    }
+    states = []
+    for name in delays:
+        states.append(
+            {
+                "cell": "AOI221xp5",
+                "arc": name,
+                "index_1": [5.0, 10.0],
+                "index_2": [0.72, 1.44, 2.88],
+                "tables": {
+                    "cell_fall": delays[name],
+                    "fall_transition": slews[name],
+                    "cell_rise": [[value + 1.0 for value in row] for row in delays[name]],
+                    "rise_transition": [[value + 2.0 for value in row] for row in slews[name]],
+                },
+            }
+        )
+    return states
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_three_state_unconditional_group_takes_each_largest_value_separately(order):
+    states = three_states()
+    _, _, tables = combine_states([states[number] for number in order])
+    assert tables["cell_fall"] == [[30.0, 31.0, 32.0], [42.0, 40.0, 41.0]]
+    assert tables["fall_transition"] == [[51.0, 52.0, 53.0], [61.0, 62.0, 60.0]]
+    assert tables["cell_rise"] == [[31.0, 32.0, 33.0], [43.0, 41.0, 42.0]]
+    assert tables["rise_transition"] == [[53.0, 54.0, 55.0], [63.0, 64.0, 62.0]]
+
+
+def test_single_edge_states_combine_into_their_own_edge():
+    first, second, third = three_states()
+    rising = {**first, "tables": {name: first["tables"][name] for name in ("cell_rise", "rise_transition")}}
+    falling = {**second, "tables": {name: second["tables"][name] for name in ("cell_fall", "fall_transition")}}
+    other = {**third, "tables": {name: third["tables"][name] for name in ("cell_fall", "fall_transition")}}
+    for order in ((rising, falling, other), (other, falling, rising)):
+        _, _, tables = combine_states(list(order))
+        assert tables["cell_rise"] == rising["tables"]["cell_rise"]
+        assert tables["rise_transition"] == rising["tables"]["rise_transition"]
+        assert tables["cell_fall"] == np.maximum(falling["tables"]["cell_fall"], other["tables"]["cell_fall"]).tolist()
+        assert tables["fall_transition"] == np.maximum(falling["tables"]["fall_transition"], other["tables"]["fall_transition"]).tolist()
+
+
+def single_edge(data, output_edge):
+    tables = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}[output_edge]
+    waveform = {"rise": "ecsm_rise", "fall": "ecsm_fall"}[output_edge]
+    return {
+        **data,
+        "output_edges": [output_edge],
+        "tables": {name: data["tables"][name] for name in tables},
+        "ecsm": {waveform: data["ecsm"][waveform]},
+    }
+
+
+def put_full_adder(tree, catalogue):
+    cell = catalogue.cell("FAx1")
+    for number, job in enumerate(cell_jobs(cell)):
+        records = []
+        for offset, arc in enumerate(job.arcs):
+            data = arc_data("FAx1", arc.name, lambda s, l, k=number + offset: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=offset: 9.0 + k + 0.5 * s + 8.0 * l)
+            if len(arc.output_edges) == 1:
+                data = single_edge(data, arc.output_edges[0])
+            records.append(data)
+        if not job.joint:
+            tree.put("FAx1", job.name, records[0])
+            continue
+        shared = {key: records[0][key] for key in ("cell", "corner", "flavour", "index_1", "index_2")}
+        states = [{key: record[key] for key in ("arc", "output_edges", "tables", "ecsm")} for record in records]
+        tree.put("FAx1", job.name, {**shared, "job": job.name, "states": states})
+    pins = pins_data("FAx1", cell.inputs)
+    for state, values in zip(pins["leakage"], itertools.product((0, 1), repeat=3)):
+        state["when"] = " * ".join(pin if value else f"!{pin}" for pin, value in zip(cell.inputs, values))
+    tree.put("FAx1", "pins", pins)
+
+
+def test_carry_to_sum_groups_are_written_with_when_and_sdf_cond(tmp_path, catalogue):
+    tree = Tree(tmp_path, catalogue)
+    put_full_adder(tree, catalogue)
+    path = tree.fragment("FAx1")
+    library = parse_liberty(path.read_text())
+    (cell,) = library.get_groups("cell")
+    (sum_pin,) = [pin for pin in cell.get_groups("pin") if pin.args[0] == "SN"]
+    from_carry = [timing for timing in sum_pin.get_groups("timing") if timing["related_pin"] == "CON"]
+    assert len(from_carry) == 7
+    written = {}
+    for timing in from_carry:
+        tables = sorted(group.group_name for group in timing.groups if group.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+        when, sdf_cond = (str(timing[name] or "").strip('"') for name in ("when", "sdf_cond"))
+        written[when] = (str(timing["timing_type"]), sdf_cond, tables)
+    assert written["A * B * !CI"] == ("combinational_fall", "A & B & ~CI", ["cell_fall", "fall_transition"])
+    assert written["!A * !B * CI"] == ("combinational_rise", "~A & ~B & CI", ["cell_rise", "rise_transition"])
+    assert written[""] == ("combinational", "", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"])
+
+
+
+def read_with_opensta(tmp_path, library, commands=""):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n{commands}puts done\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    said = result.stdout + result.stderr
+    assert result.returncode == 0 and "done" in said, said
+    return said
+
+
+@pytest.fixture
+def full_adder_fragment(tmp_path, catalogue):
+    tree = Tree(tmp_path, catalogue)
+    put_full_adder(tree, catalogue)
+    return tree.fragment("FAx1")
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="OpenSTA 3.1 warns 'timing group from output port' (1212) on every timing group whose related pin "
+    "is an output, the kit's own FAx1 groups from CON included, and builds the arcs all the same",
+)
+def test_opensta_reads_the_carry_to_sum_groups_without_a_warning(tmp_path, full_adder_fragment):
+    said = read_with_opensta(tmp_path, full_adder_fragment)
+    assert not re.search(r"warning|error", said, re.IGNORECASE), said
+
+
+def test_opensta_warns_only_on_the_carry_to_sum_groups_and_builds_their_arcs(tmp_path, full_adder_fragment):
+    netlist = tmp_path / "adder.v"
+    netlist.write_text(
+        "module adder (a, b, ci, con, sn);\n  input a, b, ci;\n  output con, sn;\n"
+        "  FAx1_ASAP7_75t_R u1 (.A(a), .B(b), .CI(ci), .CON(con), .SN(sn));\nendmodule\n"
+    )
+    said = read_with_opensta(
+        tmp_path, full_adder_fragment, f"read_verilog {netlist}\nlink_design adder\nreport_edges -from u1/CON -to u1/SN\n"
+    )
+    lines = full_adder_fragment.read_text().splitlines()
+    carry_groups = [number + 1 for number, line in enumerate(lines) if line.strip() == 'related_pin : "CON";']
+    warned = [int(line) for line in re.findall(r"Warning 1212: \S+ line (\d+), timing group from output port", said)]
+    assert len(carry_groups) == 7
+    assert sorted(warned) == [number - 1 for number in carry_groups]
+    others = [line for line in said.splitlines() if re.search(r"warning|error", line, re.IGNORECASE) and "Warning 1212" not in line]
+    assert others == []
+    assert re.search(r"^\s*CON -> SN combinational", said, re.MULTILINE), said

@@ -40,8 +40,8 @@ def test_jobs_that_end_together_print_different_numbers(tmp_path, monkeypatch, o
     listing.write_text("\n".join(str(path) for path in results + [Path("build/arcs/R/tt_700mv_25c/INVx1/C-Y.json")]) + "\n")
 
     # both jobs print after both results are written
-    assert progress(listing, "R", CORNER, "INVx1", earlier).startswith(f"arc 1 of 3 done: INVx1 {earlier}")
-    assert progress(listing, "R", CORNER, "INVx1", later).startswith(f"arc 2 of 3 done: INVx1 {later}")
+    assert progress(listing, "R", CORNER, "INVx1", earlier).startswith(f"job 1 of 3 done: INVx1 {earlier}")
+    assert progress(listing, "R", CORNER, "INVx1", later).startswith(f"job 2 of 3 done: INVx1 {later}")
 
 
 def test_results_written_in_the_same_nanosecond_take_the_order_of_their_paths(tmp_path, monkeypatch):
@@ -50,8 +50,8 @@ def test_results_written_in_the_same_nanosecond_take_the_order_of_their_paths(tm
     results = [finished_arc(tmp_path, arc, written) for arc in ("B-Y", "A-Y")]
     listing = tmp_path / "sample.txt"
     listing.write_text("\n".join(str(path) for path in results) + "\n")
-    assert progress(listing, "R", CORNER, "INVx1", "A-Y").startswith("arc 1 of 2 done")
-    assert progress(listing, "R", CORNER, "INVx1", "B-Y").startswith("arc 2 of 2 done")
+    assert progress(listing, "R", CORNER, "INVx1", "A-Y").startswith("job 1 of 2 done")
+    assert progress(listing, "R", CORNER, "INVx1", "B-Y").startswith("job 2 of 2 done")
 
 
 def test_progress_without_its_job_list_fails(tmp_path, monkeypatch):

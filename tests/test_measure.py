@@ -125,10 +125,43 @@ def test_early_kick_across_five_percent_takes_the_last_crossing():
     assert check_ecsm_identities(delay, slew, ecsm, True, TRIP_POINTS) == []
 
 
-def test_kick_across_ten_percent_is_unresolved():
+def test_kick_across_ten_percent_is_measured_from_the_final_edge():
     time, voltage = piecewise([(0, 0.0), (20, 0.12), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
-    with pytest.raises(Unresolved, match="3 crossings of 0.1 VDD"):
+    assert crossings(time, voltage, 0.1 * VDD).size == 3
+
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS))
+    assert delay == pytest.approx(50.0 + 40.0 * 0.48 / 0.98 - 30.0)
+    assert slew == pytest.approx(40.0 * 0.8 / 0.98)
+    assert check_ecsm_identities(delay, slew, ecsm, True, TRIP_POINTS) == []
+
+
+def test_falling_kick_is_measured_from_the_final_edge():
+    time, voltage = piecewise([(0, 1.0), (20, 0.7), (30, 0.98), (50, 0.98), (90, 0.0), (300, 0.0)])
+    delay, slew, ecsm = in_ps(edge(time, voltage, VDD, False, INPUT_MID, TRIP_POINTS))
+    assert delay == pytest.approx(50.0 + 40.0 * 0.48 / 0.98 - 30.0)
+    assert slew == pytest.approx(40.0 * 0.8 / 0.98)
+    assert check_ecsm_identities(delay, slew, ecsm, False, TRIP_POINTS) == []
+
+
+def test_kick_just_below_the_delay_point_is_measured_and_one_past_it_is_unresolved():
+    below = piecewise([(0, 0.0), (20, 0.499), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
+    delay, _, _ = in_ps(edge(*below, VDD, True, INPUT_MID, TRIP_POINTS))
+    assert delay == pytest.approx(50.0 + 40.0 * 0.48 / 0.98 - 30.0)
+
+    past = piecewise([(0, 0.0), (20, 0.501), (30, 0.02), (50, 0.02), (90, 1.0), (300, 1.0)])
+    with pytest.raises(Unresolved, match="3 crossings of 0.5 VDD"):
+        edge(*past, VDD, True, INPUT_MID, TRIP_POINTS)
+
+
+def test_ripple_within_the_edge_below_the_delay_point_is_unresolved():
+    time, voltage = piecewise([(0, 0.0), (50, 0.0), (60, 0.35), (62, 0.25), (90, 1.0), (300, 1.0)])
+    assert crossings(time, voltage, 0.3 * VDD).size == 3
+    with pytest.raises(Unresolved, match="3 crossings of 0.3 VDD, some of them within the edge"):
         edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
+
+    time, voltage = piecewise([(0, 1.0), (50, 1.0), (60, 0.65), (62, 0.75), (90, 0.0), (300, 0.0)])
+    with pytest.raises(Unresolved, match="3 crossings of 0.7 VDD, some of them within the edge"):
+        edge(time, voltage, VDD, False, INPUT_MID, TRIP_POINTS)
 
 
 def good_waveforms():
@@ -327,8 +360,7 @@ def test_kick_across_twenty_percent_is_measured_with_thirty_percent_trip_points(
     time, voltage = piecewise([(0, 0.0), (10, 0.0), (15, 0.24), (20, 0.0), (40, 0.0), (80, 1.0), (400, 1.0)])
     delay, _, _ = in_ps(edge(time, voltage, VDD, True, INPUT_MID, trip_points))
     assert delay == pytest.approx(60.0 - 30.0, abs=1e-6)
-    with pytest.raises(Unresolved, match="3 crossings of 0.1 VDD"):
-        edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS)
+    assert in_ps(edge(time, voltage, VDD, True, INPUT_MID, TRIP_POINTS))[0] == pytest.approx(delay)
 
 
 @pytest.mark.parametrize(

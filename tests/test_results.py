@@ -1,11 +1,12 @@
 import copy
 import json
+import re
 
 import pytest
 
 from uvdrop import characterise, pins
 from uvdrop.errors import UvdropError
-from uvdrop.results import is_number, read_arc_result, read_pin_result
+from uvdrop.results import is_number, read_arc_result, read_job_result, read_pin_result
 
 ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
 RUN_FIELDS = ("residuals", "points", "simulated_points", "passes", "cpu_seconds", "ngspice_cpu_seconds", "wall_seconds")
@@ -18,7 +19,9 @@ def arc():
     return {
         "cell": "INVx1",
         "arc": "A-Y",
+        "job": "A-Y",
         "corner": "tt_630mv_25c",
+        "output_edges": ["rise", "fall"],
         "index_1": [5.0, 10.0],
         "index_2": [0.72, 1.44, 2.88],
         "tables": {name: copy.deepcopy(rows) for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
@@ -213,3 +216,49 @@ def test_cached_pins_run_with_a_non_number_is_not_valid():
         assert not pins.valid_printed({"leak0": value, "leak1": 5e-11}, meaning)
     assert not pins.valid_printed({"leak0": 3e-11}, meaning)
     assert not pins.valid_printed({"leak0": 3e-11, "leak1": 5e-11, "leak2": 1e-11}, meaning)
+
+
+def pair():
+    """A made-up pair job of two side states on one grid, one of them with a falling output only."""
+    first = {key: arc()[key] for key in ("tables", "ecsm", "residuals")}
+    second = {
+        "tables": {name: arc()["tables"][name] for name in ("cell_fall", "fall_transition")},
+        "ecsm": {"ecsm_fall": arc()["ecsm"]["ecsm_fall"]},
+        "residuals": {"cell_fall": {"worst_ps": 0.1, "worst_pct": 0.5, "centres": 2}},
+    }
+    shared = {key: value for key, value in arc().items() if key not in ("arc", "tables", "ecsm", "residuals", "output_edges")}
+    return {
+        **shared,
+        "job": "CON-SN",
+        "states": [
+            {"arc": "CON-SN-A_nB_nCI", "output_edges": ["rise", "fall"], **first},
+            {"arc": "CON-SN-A_B_nCI", "output_edges": ["fall"], **second},
+        ],
+    }
+
+
+def test_a_pair_job_reads_as_one_record_a_state(tmp_path):
+    records = read_job_result(written(tmp_path, pair()), ARC_FIELDS + RUN_FIELDS)
+    assert [record["arc"] for record in records] == ["CON-SN-A_nB_nCI", "CON-SN-A_B_nCI"]
+    assert all(record["index_2"] == [0.72, 1.44, 2.88] and record["job"] == "CON-SN" for record in records)
+    assert set(records[1]["tables"]) == {"cell_fall", "fall_transition"}
+    assert read_arc_result(written(tmp_path, pair()), ("points", "cpu_seconds"))["points"] == 6
+
+
+@pytest.mark.parametrize(
+    "change, problem",
+    [
+        pytest.param(lambda data: data["states"][1]["tables"].pop("fall_transition"), "states[1].tables.fall_transition is missing", id="state-table"),
+        pytest.param(lambda data: data["states"][0]["ecsm"].pop("ecsm_rise"), "states[0].ecsm.ecsm_rise is missing", id="state-ecsm"),
+        pytest.param(lambda data: data["states"][1].update(output_edges=["fall", "fall"]), "states[1].output_edges is", id="edges-twice"),
+        pytest.param(lambda data: data["states"][0].update(output_edges=[]), "states[0].output_edges is", id="no-edge"),
+        pytest.param(lambda data: data.update(states=[]), "states is empty", id="no-state"),
+        pytest.param(lambda data: data.update(index_2=[0.72, 1.44]), "states[0].tables.cell_rise[0] has 3 values", id="shared-grid"),
+        pytest.param(lambda data: data["states"][1]["tables"]["cell_fall"][1].__setitem__(2, "x"), "states[1].tables.cell_fall[1][2] is 'x'", id="text"),
+    ],
+)
+def test_bad_pair_job_names_the_state_and_field(tmp_path, change, problem):
+    data = pair()
+    change(data)
+    with pytest.raises(UvdropError, match=re.escape(problem)):
+        read_job_result(written(tmp_path, data), ARC_FIELDS + RUN_FIELDS)

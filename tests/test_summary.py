@@ -3,7 +3,7 @@ import json
 import pytest
 
 from uvdrop.errors import UvdropError
-from uvdrop.summary import ci_steps, sample_report
+from uvdrop.summary import budget_section, ci_steps, sample_report
 
 LOG = """
 == debian packages (0 s)
@@ -48,6 +48,7 @@ def arc_result(folder, corner, arc, cpu, ngspice, worst):
         "corner": corner,
         "cell": "INVx1",
         "arc": arc,
+        "job": arc,
         "index_1": [5, 10, 20],
         "index_2": [1, 2],
         "points": 12,
@@ -197,3 +198,78 @@ def test_study_section_that_is_not_the_studys_fails(tmp_path, monkeypatch, conte
         study.write_text(content)
     with pytest.raises(UvdropError, match=problem):
         sample_report(listing, report, "make sample", "abc", study=study)
+
+
+def budget_tree(tmp_path, walls=(30.0, 90.0), cold_wall=4499.0, warm_wall=119.0):
+    paths = []
+    for number, (cell, wall) in enumerate(zip(("INVx1", "FAx1"), walls)):
+        path = tmp_path / "arcs" / "tt_700mv_25c" / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        data = {
+            "cell": cell,
+            "corner": "tt_700mv_25c",
+            "job": "A-Y",
+            "index_1": [5, 10, 20][: 2 + number],
+            "index_2": [1, 2],
+            "cpu_seconds": 100.0,
+            "ngspice_cpu_seconds": 95.0 - 10 * number,
+            "wall_seconds": wall,
+        }
+        path.write_text(json.dumps(data))
+        paths.append(str(path))
+        fragment = tmp_path / "cells" / "tt_700mv_25c" / f"{cell}.lib"
+        fragment.parent.mkdir(parents=True, exist_ok=True)
+        fragment.write_text("x" * (1000 * (number + 1)))
+    listing = tmp_path / "lib.txt"
+    listing.write_text("\n".join(paths) + "\n")
+    cold = tmp_path / "cold.time"
+    cold.write_text(f"wall_seconds {cold_wall}\nuser_seconds 2000.5\nsystem_seconds 100\n")
+    warm = tmp_path / "warm.time"
+    warm.write_text(f"wall_seconds {warm_wall}\nuser_seconds 50\nsystem_seconds 5\n")
+    return listing, cold, warm
+
+
+def budget_text(tmp_path, **changes):
+    listing, cold, warm = budget_tree(tmp_path, **changes)
+    return "\n".join(budget_section(listing, cold, warm, cells_root=tmp_path / "cells"))
+
+
+def test_budget_section_gives_the_figures_and_the_longest_job(tmp_path):
+    text = budget_text(tmp_path)
+    assert "| wall time, empty cache, 8 cores | 75.0 min | under 75 min | yes |" in text
+    assert "| wall time, warm cache | 1.98 min | under 2 min | yes |" in text
+    assert "| ngspice share of the jobs' CPU | 90.0% | at least 90% | yes |" in text
+    assert "| longest job | 1.5 min (FAx1 A-Y at tt_700mv_25c) | | |" in text
+    assert "| FAx1 | 0.00 | tt_700mv_25c | 3 x 2 | yes |" in text
+
+
+def test_budget_longest_job_in_the_other_order(tmp_path):
+    assert "| longest job | 1.5 min (INVx1 A-Y at tt_700mv_25c) | | |" in budget_text(tmp_path, walls=(90.0, 30.0))
+
+
+def test_budget_just_past_each_limit_is_not_met(tmp_path):
+    text = budget_text(tmp_path, cold_wall=4500.0, warm_wall=120.0)
+    assert "| wall time, empty cache, 8 cores | 75.0 min | under 75 min | no |" in text
+    assert "| wall time, warm cache | 2.00 min | under 2 min | no |" in text
+
+
+@pytest.mark.parametrize(
+    "text, problem",
+    [
+        pytest.param("wall_seconds 10\nuser_seconds 5\n", "has no system_seconds", id="missing"),
+        pytest.param("wall_seconds ten\nuser_seconds 5\nsystem_seconds 1\n", "'ten' is not a number", id="garbled"),
+        pytest.param("Command exited with non-zero status 2\nwall_seconds 10\n", "is not one of", id="failed-make"),
+    ],
+)
+def test_bad_build_time_fails(tmp_path, text, problem):
+    listing, cold, warm = budget_tree(tmp_path)
+    cold.write_text(text)
+    with pytest.raises(UvdropError, match=problem):
+        budget_section(listing, cold, warm, cells_root=tmp_path / "cells")
+
+
+def test_budget_without_a_fragment_fails(tmp_path):
+    listing, cold, warm = budget_tree(tmp_path)
+    (tmp_path / "cells" / "tt_700mv_25c" / "FAx1.lib").unlink()
+    with pytest.raises(UvdropError, match="missing fragment"):
+        budget_section(listing, cold, warm, cells_root=tmp_path / "cells")

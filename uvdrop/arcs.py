@@ -5,6 +5,8 @@ from .errors import UvdropError
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+EDGE_WAVEFORMS = {"rise": "ecsm_rise", "fall": "ecsm_fall"}
 
 
 @dataclass(frozen=True)
@@ -16,6 +18,7 @@ class Arc:
     output: str
     state: tuple
     sense: str
+    input_edges: tuple = (True, False)
 
     @property
     def name(self):
@@ -40,6 +43,15 @@ class Arc:
     def output_rises(self, input_rises):
         return input_rises == (self.sense == POSITIVE)
 
+    @property
+    def output_edges(self):
+        """'rise' and 'fall' in the order of input_edges, for the output edges this arc has."""
+        return tuple("rise" if self.output_rises(input_rises) else "fall" for input_rises in self.input_edges)
+
+    @property
+    def tables(self):
+        return tuple(table for edge in ("rise", "fall") if edge in self.output_edges for table in EDGE_TABLES[edge])
+
 
 @dataclass(frozen=True)
 class TimingGroup:
@@ -63,6 +75,28 @@ class TimingGroup:
     def single_state(self):
         return len(self.arcs) == 1
 
+    @property
+    def output_edges(self):
+        return tuple(edge for edge in ("rise", "fall") if any(edge in arc.output_edges for arc in self.arcs))
+
+    @property
+    def timing_type(self):
+        edges = self.output_edges
+        return "combinational" if len(edges) == 2 else f"combinational_{edges[0]}"
+
+
+@dataclass(frozen=True)
+class Job:
+    """One characterisation job: a single arc, or every side state of a unate pair on one shared grid."""
+
+    cell: str
+    name: str
+    arcs: tuple
+
+    @property
+    def joint(self):
+        return len(self.arcs) > 1
+
 
 def side_states(cell, related, output):
     """Every assignment of the other inputs under which output depends on related."""
@@ -79,31 +113,69 @@ def side_states(cell, related, output):
     return states
 
 
+def stage_states(cell, related, output):
+    """The input states under which output's stage follows related, another output that it reads.
+
+    The related output is driven against its own stage from its value in that state to the other
+    value, which gives one input edge per state.
+    """
+    stage = cell.stages[output]
+    states = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        assignment = dict(zip(cell.inputs, values))
+        natural = cell.functions[related].evaluate(assignment)
+        low = stage.evaluate({**assignment, related: 0})
+        high = stage.evaluate({**assignment, related: 1})
+        if low != high:
+            sense = POSITIVE if high else NEGATIVE
+            states.append((tuple(zip(cell.inputs, values)), sense, (not natural,)))
+    return states
+
+
 def cell_arcs(cell):
     arcs = []
     for output in cell.outputs:
         for related in cell.inputs:
             for state, sense in side_states(cell, related, output):
                 arcs.append(Arc(cell.name, related, output, state, sense))
+        for related in cell.stage_outputs(output):
+            for state, sense, input_edges in stage_states(cell, related, output):
+                arcs.append(Arc(cell.name, related, output, state, sense, input_edges))
     return arcs
+
+
+def pairs(arcs):
+    """The arcs of each (related, output) pair, in the order of the arc list."""
+    grouped = {}
+    for arc in arcs:
+        grouped.setdefault((arc.related, arc.output), []).append(arc)
+    return grouped
+
+
+def cell_jobs(cell, arcs=None):
+    """A joint job for each pair whose side states share one sense, and one job for every other arc."""
+    arcs = cell_arcs(cell) if arcs is None else arcs
+    jobs = []
+    for (related, output), pair in pairs(arcs).items():
+        if len(pair) > 1 and len({arc.sense for arc in pair}) == 1:
+            jobs.append(Job(cell.name, f"{related}-{output}", tuple(pair)))
+        else:
+            jobs.extend(Job(cell.name, arc.name, (arc,)) for arc in pair)
+    return jobs
 
 
 def timing_groups(cell, arcs=None):
     arcs = cell_arcs(cell) if arcs is None else arcs
     groups = []
-    for output in cell.outputs:
-        for related in cell.inputs:
-            pair = [arc for arc in arcs if arc.output == output and arc.related == related]
-            if not pair:
-                continue
-            if len(pair) == 1 and not pair[0].state:
-                groups.append(TimingGroup(related, output, pair[0].sense, tuple(pair), False))
-                continue
-            for arc in pair:
-                groups.append(TimingGroup(related, output, arc.sense, (arc,), True))
-            senses = {arc.sense for arc in pair}
-            if len(senses) == 1:
-                groups.append(TimingGroup(related, output, senses.pop(), tuple(pair), False))
+    for (related, output), pair in pairs(arcs).items():
+        if len(pair) == 1 and not pair[0].state:
+            groups.append(TimingGroup(related, output, pair[0].sense, tuple(pair), False))
+            continue
+        for arc in pair:
+            groups.append(TimingGroup(related, output, arc.sense, (arc,), True))
+        senses = {arc.sense for arc in pair}
+        if len(senses) == 1:
+            groups.append(TimingGroup(related, output, senses.pop(), tuple(pair), False))
     return groups
 
 
@@ -113,3 +185,11 @@ def find_arc(cell, name):
             return arc
     known = ", ".join(arc.name for arc in cell_arcs(cell))
     raise UvdropError(f"cell {cell.name} has no arc '{name}' (arcs: {known})")
+
+
+def find_job(cell, name):
+    for job in cell_jobs(cell):
+        if job.name == name:
+            return job
+    known = ", ".join(job.name for job in cell_jobs(cell))
+    raise UvdropError(f"cell {cell.name} has no job '{name}' (jobs: {known})")

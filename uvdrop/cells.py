@@ -1,3 +1,4 @@
+import itertools
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +18,12 @@ class Cell:
     pins: list
     area: float
     functions: dict = field(default_factory=dict)
+    stages: dict = field(default_factory=dict)
+
+    def stage_outputs(self, output):
+        """The other outputs that output's stage reads, in pin order."""
+        stage = self.stages.get(output)
+        return [pin for pin in self.outputs if stage is not None and pin != output and pin in stage.inputs]
 
     @property
     def outputs(self):
@@ -64,6 +71,7 @@ class Catalogue:
     def _cell(self, name, entry):
         try:
             functions = {pin: Expression(text) for pin, text in entry["functions"].items()}
+            stages = {pin: Expression(text) for pin, text in entry.get("stages", {}).items()}
             cell = Cell(
                 name=name,
                 full_name=name + self.suffix,
@@ -71,6 +79,7 @@ class Catalogue:
                 pins=list(entry["pins"]),
                 area=float(entry["area"]),
                 functions=functions,
+                stages=stages,
             )
         except KeyError as missing:
             raise UvdropError(f"{self.path}: cell {name} has no {missing}") from None
@@ -81,7 +90,24 @@ class Catalogue:
             unknown = [name for name in expression.inputs if name not in known]
             if pin not in known or unknown:
                 raise UvdropError(f"{self.path}: cell {name}: function of {pin} names pins not on the cell")
+        for pin, stage in stages.items():
+            self._check_stage(cell, pin, stage)
         return cell
+
+    def _check_stage(self, cell, pin, stage):
+        """A stage reads inputs and other outputs, and with those outputs at their values gives pin's function."""
+        where = f"{self.path}: cell {cell.name}: stage of {pin}"
+        if pin not in cell.functions:
+            raise UvdropError(f"{where}: {pin} is not an output")
+        unknown = [name for name in stage.inputs if name not in cell.inputs and name not in cell.outputs]
+        if unknown or pin in stage.inputs:
+            raise UvdropError(f"{where} names pins that are not other pins of the cell")
+        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+            assignment = dict(zip(cell.inputs, values))
+            outputs = cell.output_values(assignment)
+            if stage.evaluate({**assignment, **outputs}) != outputs[pin]:
+                state = " ".join(f"{name}={value}" for name, value in assignment.items())
+                raise UvdropError(f"{where} differs from its function at {state}")
 
     def _omission(self, key, entry):
         parts = key.split("/")

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit, spice
-from .arcs import find_arc
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, find_job
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
 from .measure import ECSM_LEVELS, Thresholds, Unresolved, edge, read_waveform
@@ -11,7 +11,7 @@ from .results import is_number
 
 RAMP_START_PS = 10.0
 RETRIES = 3
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+WORST = "worst"
 
 # A point with no estimate is probed with about PROBE_STEPS steps, which only sizes its real run.
 PROBE_TAIL_PS = 500.0
@@ -43,16 +43,15 @@ def valid_point(value):
     return all(is_number(number) for number in numbers + ecsm)
 
 
-def point_tables(rise, fall):
-    """The table entries and ECSM waveforms of one point, from its rising and falling output edges."""
-    return {
-        "cell_rise": rise["delay"],
-        "rise_transition": rise["slew"],
-        "cell_fall": fall["delay"],
-        "fall_transition": fall["slew"],
-        "ecsm_rise": rise["ecsm"],
-        "ecsm_fall": fall["ecsm"],
-    }
+def point_tables(edges):
+    """The table entries and ECSM waveforms of one point, from each of its measured output edges."""
+    entries = {}
+    for output_edge, outcome in edges.items():
+        delay_table, slew_table = EDGE_TABLES[output_edge]
+        entries[delay_table] = outcome["delay"]
+        entries[slew_table] = outcome["slew"]
+        entries[EDGE_WAVEFORMS[output_edge]] = outcome["ecsm"]
+    return entries
 
 
 class ArcSimulator:
@@ -85,7 +84,7 @@ class ArcSimulator:
         self.vdd = description["vdd"]
         self.thresholds = Thresholds.from_header(description["header"], f"header of {description['corner']}")
         self.known = {"rise": {}, "fall": {}}
-        self.decks = {edge_name: self._deck(edge_name == "rise") for edge_name in ("rise", "fall")}
+        self.decks = {"rise" if input_rises else "fall": self._deck(input_rises) for input_rises in arc.input_edges}
         entry = description["cells"][cell.name]
         self.files = [description["models"], description["osdi"], entry["netlist"]]
         self.points_run = 0
@@ -103,7 +102,7 @@ class ArcSimulator:
         side = [f"v{pin.lower()} {pin} 0 {vdd if value else 0}" for pin, value in arc.state]
         loads = [f"cload_{pin.lower()} {pin} 0 1f" for pin in cell.outputs]
         initial = cell.output_values(arc.inputs(0 if input_rises else 1))
-        nodesets = [f".nodeset v({pin})={vdd if initial[pin] else 0}" for pin in cell.outputs]
+        nodesets = [f".nodeset v({pin})={vdd if initial[pin] else 0}" for pin in cell.outputs if pin != arc.related]
         return spice.render(
             "arc.sp",
             cell=cell.full_name,
@@ -306,14 +305,14 @@ class ArcSimulator:
             pending = still
 
     def simulate(self, points):
-        """Both edges of every point: {(slew, load): {table: ps, 'ecsm_rise': [...], ...}}."""
-        for input_rises in (True, False):
+        """Every edge of every point: {(slew, load): {table: ps, 'ecsm_rise': [...], ...}}."""
+        for input_rises in self.arc.input_edges:
             output_rises = self.arc.output_rises(input_rises)
             output_edge = "rise" if output_rises else "fall"
             for stage in self._stages(output_edge, points):
                 self._resolve(input_rises, output_rises, output_edge, stage)
 
-        return {point: point_tables(self.known["rise"][point], self.known["fall"][point]) for point in points}
+        return {point: point_tables({name: self.known[name][point] for name in self.arc.output_edges}) for point in points}
 
     def _run_batch(self, input_rises, output_rises, points, windows):
         header = self.decks["rise" if input_rises else "fall"]
@@ -365,70 +364,153 @@ class ArcSimulator:
         return outcomes
 
 
-def characterise_arc(
-    catalogue,
-    flavour,
-    corner_name,
-    cell_name,
-    arc_name,
-    out_root="build/arcs",
-    kit_root="build/kit",
-    cache_root=spice.CACHE_ROOT,
-    run_root=spice.RUN_ROOT,
-):
-    description, cell = kit.corner_cell(catalogue, flavour, corner_name, cell_name, kit_root)
-    arc = find_arc(cell, arc_name)
-    index = description["cells"][cell.name]["index"][arc.output]
+class JointSimulator:
+    """The side states of one unate pair on one grid, with the worst-of-states tables beside each state's."""
 
-    started_wall = spice.wall_clock()
-    run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}", run_root)
-    cache = spice.Cache(cache_root)
-    simulator = ArcSimulator(description, cell, arc, run, cache)
-    refinement = Refinement(index["slew"], index["load"], simulator.simulate, TABLES)
-    try:
-        refinement.run()
-    except UnresolvedPoint:
-        raise
-    except UvdropError as error:
-        raise UvdropError(f"{cell.name} arc {arc.name} at {corner_name}: {error}") from None
+    def __init__(self, simulators):
+        self.simulators = simulators
 
-    data = {
-        "cell": cell.name,
-        "full_name": cell.full_name,
-        "arc": arc.name,
-        "corner": corner_name,
-        "flavour": flavour,
+    def tables(self):
+        names = [f"{simulator.arc.name}/{table}" for simulator in self.simulators for table in simulator.arc.tables]
+        worst = [table for table in EDGE_TABLES["rise"] + EDGE_TABLES["fall"] if any(table in simulator.arc.tables for simulator in self.simulators)]
+        return names + [f"{WORST}/{table}" for table in worst]
+
+    def simulate(self, points):
+        measured = {simulator.arc.name: simulator.simulate(points) for simulator in self.simulators}
+        values = {}
+        for point in points:
+            entries = {}
+            for name, by_point in measured.items():
+                entries.update({f"{name}/{key}": value for key, value in by_point[point].items()})
+            for key in list(entries):
+                state, table = key.split("/", 1)
+                if table.startswith("ecsm"):
+                    continue
+                worst = f"{WORST}/{table}"
+                entries[worst] = max(entries.get(worst, entries[key]), entries[key])
+            values[point] = entries
+        return values
+
+    @property
+    def points_run(self):
+        return sum(simulator.points_run for simulator in self.simulators)
+
+    @property
+    def points_cached(self):
+        return sum(simulator.points_cached for simulator in self.simulators)
+
+    @property
+    def step_reruns(self):
+        return sum(simulator.step_reruns for simulator in self.simulators)
+
+    @property
+    def window_reruns(self):
+        return sum(simulator.window_reruns for simulator in self.simulators)
+
+
+def summarise_residuals(entries):
+    return {
+        "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),
+        "worst_pct": max((abs(100 * entry["error"] / entry["simulated"]) for entry in entries if entry["simulated"]), default=0.0),
+        "centres": len(entries),
+        "centres_pct": [100 * entry["error"] / entry["simulated"] for entry in entries if entry["simulated"]],
+    }
+
+
+def arc_fields(arc):
+    return {
         "related": arc.related,
         "output": arc.output,
         "state": [[pin, value] for pin, value in arc.state],
         "sense": arc.sense,
         "when": arc.when,
         "sdf_cond": arc.sdf_cond,
+        "output_edges": list(arc.output_edges),
+    }
+
+
+def characterise_arc(
+    catalogue,
+    flavour,
+    corner_name,
+    cell_name,
+    job_name,
+    out_root="build/arcs",
+    kit_root="build/kit",
+    cache_root=spice.CACHE_ROOT,
+    run_root=spice.RUN_ROOT,
+):
+    """Characterise one job: a single arc, or the side states of a unate pair on one shared grid."""
+    description, cell = kit.corner_cell(catalogue, flavour, corner_name, cell_name, kit_root)
+    job = find_job(cell, job_name)
+    arcs = [arc for arc in job.arcs if not catalogue.omitted(cell.name, corner_name, arc.name)]
+    if not arcs:
+        raise UvdropError(f"every arc of {cell.name} job {job.name} is omitted at {corner_name}")
+    index = description["cells"][cell.name]["index"][arcs[0].output]
+
+    started_wall = spice.wall_clock()
+    run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{job.name}", run_root)
+    cache = spice.Cache(cache_root)
+    simulators = [ArcSimulator(description, cell, arc, run, cache) for arc in arcs]
+    if job.joint:
+        simulator = JointSimulator(simulators)
+        tables = simulator.tables()
+    else:
+        simulator = simulators[0]
+        tables = arcs[0].tables
+    refinement = Refinement(index["slew"], index["load"], simulator.simulate, tables)
+    try:
+        refinement.run()
+    except UnresolvedPoint:
+        raise
+    except UvdropError as error:
+        raise UvdropError(f"{cell.name} job {job.name} at {corner_name}: {error}") from None
+
+    def arc_data(arc, prefix):
+        return {
+            "arc": arc.name,
+            **arc_fields(arc),
+            "tables": {name: refinement.table(prefix + name) for name in arc.tables},
+            "ecsm": {EDGE_WAVEFORMS[edge]: refinement.table(prefix + EDGE_WAVEFORMS[edge]) for edge in arc.output_edges},
+            "residuals": {name: summarise_residuals(refinement.residuals[prefix + name]) for name in arc.tables},
+        }
+
+    data = {
+        "cell": cell.name,
+        "full_name": cell.full_name,
+        "corner": corner_name,
+        "flavour": flavour,
+        "job": job.name,
         "index_1": refinement.slews,
         "index_2": refinement.loads,
-        "tables": {name: refinement.table(name) for name in TABLES},
-        "ecsm": {name: refinement.table(name) for name in ("ecsm_rise", "ecsm_fall")},
-        "residuals": {
-            name: {
-                "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),
-                "worst_pct": max((abs(100 * entry["error"] / entry["simulated"]) for entry in entries if entry["simulated"]), default=0.0),
-                "centres": len(entries),
-                "centres_pct": [100 * entry["error"] / entry["simulated"] for entry in entries if entry["simulated"]],
-            }
-            for name, entries in refinement.residuals.items()
-        },
-        "passes": refinement.passes,
-        "points": len(refinement.values),
-        "simulated_points": simulator.points_run,
-        "step_reruns": simulator.step_reruns,
-        "window_reruns": simulator.window_reruns,
-        "cached_points": simulator.points_cached,
-        "ngspice_processes": run.processes,
-        "cpu_seconds": spice.process_seconds(),
-        "ngspice_cpu_seconds": run.ngspice_seconds,
-        "wall_seconds": spice.wall_clock() - started_wall,
     }
-    path = Path(out_root) / flavour / corner_name / cell.name / f"{arc.name}.json"
+    if job.joint:
+        data["related"] = arcs[0].related
+        data["output"] = arcs[0].output
+        data["sense"] = arcs[0].sense
+        data["states"] = [arc_data(arc, f"{arc.name}/") for arc in arcs]
+        data["worst_residuals"] = {
+            name.split("/", 1)[1]: summarise_residuals(entries)
+            for name, entries in refinement.residuals.items()
+            if name.startswith(f"{WORST}/")
+        }
+    else:
+        data.update(arc_data(arcs[0], ""))
+    data.update(
+        {
+            "passes": refinement.passes,
+            "points": len(refinement.values),
+            "simulated_points": simulator.points_run,
+            "step_reruns": simulator.step_reruns,
+            "window_reruns": simulator.window_reruns,
+            "cached_points": simulator.points_cached,
+            "ngspice_processes": run.processes,
+            "cpu_seconds": spice.process_seconds(),
+            "ngspice_cpu_seconds": run.ngspice_seconds,
+            "wall_seconds": spice.wall_clock() - started_wall,
+        }
+    )
+    path = Path(out_root) / flavour / corner_name / cell.name / f"{job.name}.json"
     files.write_json(path, data)
     run.clean()
     return path, data

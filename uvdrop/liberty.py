@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit
-from .arcs import cell_arcs, timing_groups
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, cell_jobs, timing_groups
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
-from .results import read_arc_result, read_pin_result
+from .results import read_job_result, read_pin_result
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
@@ -130,22 +130,24 @@ def table_lines(name, slews, loads, values, indent, waveforms=None):
 def check_arc_identities(data, thresholds):
     """Every point's ECSM waveform against its delay and slew, exactly as measured."""
     problems = []
-    for output_rises, delay_name, slew_name, ecsm_name in (
-        (True, "cell_rise", "rise_transition", "ecsm_rise"),
-        (False, "cell_fall", "fall_transition", "ecsm_fall"),
-    ):
+    for output_edge in data["output_edges"]:
+        delay_name, slew_name = EDGE_TABLES[output_edge]
+        ecsm_name = EDGE_WAVEFORMS[output_edge]
         delays = data["tables"][delay_name]
         slews = data["tables"][slew_name]
         waveforms = data["ecsm"][ecsm_name]
         for i, slew_index in enumerate(data["index_1"]):
             for j, load_index in enumerate(data["index_2"]):
-                for problem in check_ecsm_identities(delays[i][j], slews[i][j], waveforms[i][j], output_rises, thresholds):
+                for problem in check_ecsm_identities(delays[i][j], slews[i][j], waveforms[i][j], output_edge == "rise", thresholds):
                     problems.append(f"{data['arc']} {ecsm_name} at slew {slew_index:g}, load {load_index:g}: {problem}")
     return problems
 
 
 def combine_states(arcs_data):
-    """Per-point largest delay and, separately, largest slew over the side states of one pair."""
+    """Per-point largest delay and, separately, largest slew over the side states of one pair.
+
+    A state that has only one output edge takes part in that edge's tables only.
+    """
     first = arcs_data[0]
     for other in arcs_data[1:]:
         if other["index_1"] != first["index_1"] or other["index_2"] != first["index_2"]:
@@ -154,8 +156,10 @@ def combine_states(arcs_data):
                 "an unconditional group needs one shared grid"
             )
     tables = {}
-    for name in first["tables"]:
-        tables[name] = np.max([np.asarray(data["tables"][name]) for data in arcs_data], axis=0).tolist()
+    for name in EDGE_TABLES["rise"] + EDGE_TABLES["fall"]:
+        having = [np.asarray(data["tables"][name]) for data in arcs_data if name in data["tables"]]
+        if having:
+            tables[name] = np.max(having, axis=0).tolist()
     return first["index_1"], first["index_2"], tables
 
 
@@ -165,7 +169,7 @@ def timing_lines(group, arcs_data, indent):
         f"{pad}timing () {{",
         f'{pad}  related_pin : "{group.related}";',
         f"{pad}  timing_sense : {group.sense};",
-        f"{pad}  timing_type : combinational;",
+        f"{pad}  timing_type : {group.timing_type};",
     ]
     if group.conditional:
         lines += [f'{pad}  when : "{group.when}";', f'{pad}  sdf_cond : "{group.sdf_cond}";']
@@ -177,14 +181,11 @@ def timing_lines(group, arcs_data, indent):
         # a worst-of-states group has no simulated waveform that matches both its delay and its slew
         slews, loads, tables = combine_states(data)
         ecsm = None
-    for name, waveform_name in (
-        ("cell_rise", None),
-        ("rise_transition", "ecsm_rise"),
-        ("cell_fall", None),
-        ("fall_transition", "ecsm_fall"),
-    ):
-        waveforms = ecsm[waveform_name] if ecsm is not None and waveform_name else None
-        lines += table_lines(name, slews, loads, tables[name], indent + 2, waveforms)
+    for output_edge in group.output_edges:
+        delay_name, slew_name = EDGE_TABLES[output_edge]
+        waveforms = ecsm[EDGE_WAVEFORMS[output_edge]] if ecsm is not None else None
+        lines += table_lines(delay_name, slews, loads, tables[delay_name], indent + 2)
+        lines += table_lines(slew_name, slews, loads, tables[slew_name], indent + 2, waveforms)
     lines.append(f"{pad}}}")
     return lines
 
@@ -244,9 +245,20 @@ def cell_lines(cell, description, pins, arcs_data):
 
 
 def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
+    """The job results of one cell and corner, less the omitted ones, then its pin result."""
     folder = Path(arcs_root) / flavour / corner / cell.name
-    paths = [folder / f"{arc.name}.json" for arc in cell_arcs(cell) if not catalogue.omitted(cell.name, corner, arc.name)]
+    paths = [folder / f"{job.name}.json" for job in written_jobs(catalogue, corner, cell)]
     return paths + [folder / "pins.json"]
+
+
+def written_jobs(catalogue, corner, cell):
+    """The jobs of a cell that have an arc left at a corner once the omissions are taken out."""
+    return [
+        job
+        for job in cell_jobs(cell)
+        if not catalogue.omitted(cell.name, corner, job.name)
+        and any(not catalogue.omitted(cell.name, corner, arc.name) for arc in job.arcs)
+    ]
 
 
 def inputs_digest(paths):
@@ -266,10 +278,10 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
     digest = inputs_digest(paths)
     arcs_data = {}
     for path in paths[:-1]:
-        data = read_arc_result(path, ARC_FIELDS)
-        if data["corner"] != corner or data["cell"] != cell.name:
-            raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
-        arcs_data[data["arc"]] = data
+        for data in read_job_result(path, ARC_FIELDS):
+            if data["corner"] != corner or data["cell"] != cell.name:
+                raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
+            arcs_data[data["arc"]] = data
     pins = read_pin_result(paths[-1], cell.inputs)
 
     thresholds = Thresholds.from_header(description["header"], f"header of {corner}")

@@ -1,9 +1,9 @@
 from pathlib import Path
 
 from . import files
-from .arcs import cell_arcs
 from .corners import corner as find_corner
 from .errors import UvdropError
+from .liberty import written_jobs
 from .results import read_arc_result
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}
@@ -29,11 +29,9 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
     jobs = []
     for corner in corners:
         for cell in cells:
-            for arc in cell_arcs(cell):
-                if catalogue.omitted(cell.name, corner.name, arc.name):
-                    continue
-                jobs.append((corner, cell, arc))
-    jobs.sort(key=lambda job: (-weights[job[1].name], PROCESS_ORDER[job[0].process], job[0].name, job[2].name))
+            for job in written_jobs(catalogue, corner.name, cell):
+                jobs.append((corner, cell, job))
+    jobs.sort(key=lambda job: (-weights[job[1].name] * len(job[2].arcs), PROCESS_ORDER[job[0].process], job[0].name, job[2].name))
 
     out = Path(out)
     listing = out.with_suffix(".txt")
@@ -44,13 +42,13 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
         "",
     ]
     results = []
-    for corner, cell, arc in jobs:
-        target = arc_result(flavour, corner.name, cell.name, arc.name)
+    for corner, cell, job in jobs:
+        target = arc_result(flavour, corner.name, cell.name, job.name)
         results.append(target)
         lines += [
             f"{target}: $(KIT_STAMP) $(CHARACTERISE_SOURCES)",
-            f"\t$(RUN) $(UVDROP) characterise --flavour {flavour} --corner {corner.name} --cell {cell.name} --arc {arc.name}",
-            f"\t@$(UVDROP) progress --jobs {listing} --flavour {flavour} --corner {corner.name} --cell {cell.name} --arc {arc.name}",
+            f"\t$(RUN) $(UVDROP) characterise --flavour {flavour} --corner {corner.name} --cell {cell.name} --arc {job.name}",
+            f"\t@$(UVDROP) progress --jobs {listing} --flavour {flavour} --corner {corner.name} --cell {cell.name} --arc {job.name}",
             "",
         ]
     fragments = []
@@ -69,11 +67,7 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
             pins = f"build/arcs/{flavour}/{corner.name}/{cell.name}/pins.json"
             fragment = f"build/cells/{flavour}/{corner.name}/{cell.name}.lib"
             fragments.append(fragment)
-            arcs = [
-                arc_result(flavour, corner.name, cell.name, arc.name)
-                for arc in cell_arcs(cell)
-                if not catalogue.omitted(cell.name, corner.name, arc.name)
-            ]
+            arcs = [arc_result(flavour, corner.name, cell.name, job.name) for job in written_jobs(catalogue, corner.name, cell)]
             lines += [
                 f"{pins}: $(KIT_STAMP) $(CHARACTERISE_SOURCES)",
                 f"\t$(RUN) $(UVDROP) pins --flavour {flavour} --corner {corner.name} --cell {cell.name}",
@@ -115,6 +109,6 @@ def progress(listing, flavour, corner, cell, arc):
         if (written, target) <= finished:
             done += 1
     return (
-        f"arc {done} of {len(targets)} done: {cell} {arc} at {corner}, {data['points']} points, "
+        f"job {done} of {len(targets)} done: {cell} {arc} at {corner}, {data['points']} points, "
         f"{data['simulated_points']} simulated, {data['wall_seconds']:.1f} s"
     )

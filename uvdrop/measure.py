@@ -110,28 +110,40 @@ def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
     """Delay, slew and ECSM times of one output edge, in seconds from the input's trip point.
 
     The output must start settled within 10% of VDD of the rail opposite its
-    final value and cross every level between the slew trip points exactly
-    once, else the point is unresolved. A level outside them takes its last
-    crossing: with a fast input and a small load, XNOR2xp5's output is kicked
-    across 5% of VDD and back before it switches.
+    final value, and every level takes its last crossing, which lies on the
+    edge. A fast input can kick the output away from its rail and back before
+    the edge (FAx1's SN past 10% of VDD), so a level below the delay trip
+    point may be crossed more often, as long as the kick is over before the
+    edge passes its first slew trip point. The delay trip point and every
+    level from there to the upper slew trip point must be crossed exactly
+    once, so a ripple within the edge or a kick past the delay point is
+    unresolved.
     """
     start_rail = 0.0 if output_rises else vdd
     if abs(voltage[0] - start_rail) > START_TOLERANCE * vdd:
         raise Unresolved(f"output starts at {voltage[0]:.4g} V, not settled at {start_rail:g} V")
     delay_level, lower, upper = thresholds.levels(output_rises)
-    times = {}
+    first, last = (lower, upper) if output_rises else (upper, lower)
+    found = {level: crossings(time, voltage, level * vdd) for level in ECSM_LEVELS}
     for level in ECSM_LEVELS:
-        found = crossings(time, voltage, level * vdd)
-        strict = lower <= level <= upper
-        if len(found) == 0 or (strict and len(found) != 1) or len(found) % 2 == 0:
-            raise Unresolved(f"{len(found)} crossings of {level:g} VDD within {time[-1] * 1e12:.1f} ps")
-        times[level] = found[-1] - input_mid
+        count = len(found[level])
+        if count % 2 == 0 or (between(level, delay_level, last) and count != 1):
+            raise Unresolved(f"{count} crossings of {level:g} VDD within {time[-1] * 1e12:.1f} ps")
+    edge_start = found[first][-1]
+    for level in ECSM_LEVELS:
+        if between(level, first, delay_level) and np.any(found[level][:-1] >= edge_start):
+            raise Unresolved(f"{len(found[level])} crossings of {level:g} VDD, some of them within the edge")
+    times = {level: found[level][-1] - input_mid for level in ECSM_LEVELS}
     slew = times[upper] - times[lower] if output_rises else times[lower] - times[upper]
     return {
         "delay": times[delay_level],
         "slew": slew,
         "ecsm": [times[level] for level in ECSM_LEVELS],
     }
+
+
+def between(level, first, second):
+    return min(first, second) <= level <= max(first, second)
 
 
 def check_ecsm_identities(delay, slew, waveform, output_rises, thresholds, tolerance=1e-9):

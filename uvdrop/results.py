@@ -2,6 +2,7 @@ import math
 
 from . import files
 from .errors import UvdropError
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS
 from .measure import ECSM_LEVELS
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -96,6 +97,22 @@ def grid(value, field, rows, columns, depth=None):
     return value
 
 
+def output_edges(value, field):
+    """A list of the output edges 'rise' and 'fall' that an arc has, each once."""
+    if not _list(value, field) or len(set(value)) != len(value) or not set(value) <= {"rise", "fall"}:
+        raise BadField(field, f"is {_shown(value)}, not a list of the edges rise and fall")
+    return value
+
+
+def _edge_tables(data, field, kind):
+    """The tables or ECSM waveforms of the record's output edges."""
+    edges = output_edges(_member(data, "output_edges", "output_edges"), "output_edges")
+    if kind == "tables":
+        names = [name for edge in edges for name in EDGE_TABLES[edge]]
+        return _tables(data, field, names, None)
+    return _tables(data, field, [EDGE_WAVEFORMS[edge] for edge in edges], len(ECSM_LEVELS))
+
+
 def _tables(data, field, names, depth):
     tables = _object(data[field], field)
     rows, columns = len(data["index_1"]), len(data["index_2"])
@@ -122,8 +139,13 @@ ARC_CHECKS = {
     "corner": lambda data, field: text(data[field], field),
     "index_1": lambda data, field: index(data[field], field),
     "index_2": lambda data, field: index(data[field], field),
-    "tables": lambda data, field: _tables(data, field, TABLES, None),
-    "ecsm": lambda data, field: _tables(data, field, WAVEFORMS, len(ECSM_LEVELS)),
+    "job": lambda data, field: text(data[field], field),
+    "related": lambda data, field: text(data[field], field),
+    "output": lambda data, field: text(data[field], field),
+    "sense": lambda data, field: text(data[field], field),
+    "output_edges": lambda data, field: output_edges(data[field], field),
+    "tables": lambda data, field: _edge_tables(data, field, "tables"),
+    "ecsm": lambda data, field: _edge_tables(data, field, "ecsm"),
     "residuals": _residuals,
     "points": lambda data, field: count(data[field], field),
     "simulated_points": lambda data, field: count(data[field], field),
@@ -132,27 +154,75 @@ ARC_CHECKS = {
     "ngspice_cpu_seconds": lambda data, field: duration(data[field], field),
     "wall_seconds": lambda data, field: duration(data[field], field),
 }
-NEEDS = {"tables": ("index_1", "index_2"), "ecsm": ("index_1", "index_2")}
+NEEDS = {"tables": ("index_1", "index_2", "output_edges"), "ecsm": ("index_1", "index_2", "output_edges")}
+# fields that each side state of a pair job holds for itself
+STATE_FIELDS = {"arc", "related", "output", "sense", "output_edges", "tables", "ecsm", "residuals"}
 
 
-def read_arc_result(path, fields):
-    """The arc result at path, with every named field present and of the shape that characterise writes."""
-    data = files.read_json(path, "arc result")
+def _wanted(fields):
     wanted = set(fields)
     for field in fields:
         wanted.update(NEEDS.get(field, ()))
     unknown = wanted - ARC_CHECKS.keys()
     if unknown:
         raise ValueError(f"no check for arc result fields {sorted(unknown)}")
+    return wanted
+
+
+def _check(data, wanted):
+    for field, check in ARC_CHECKS.items():
+        if field in wanted:
+            _member(data, field, field)
+            check(data, field)
+
+
+def read_job_result(path, fields):
+    """The per-arc records of one job result, each with every named field present and well formed.
+
+    A single-arc job's record is the file itself. A pair job holds its side states under 'states',
+    and each state's record carries the job's other fields, its shared index vectors among them.
+    """
+    data = files.read_json(path, "arc result")
+    wanted = _wanted(fields)
     try:
         _object(data, "the file")
-        for field, check in ARC_CHECKS.items():
-            if field in wanted:
-                _member(data, field, field)
-                check(data, field)
+        if "states" not in data:
+            _check(data, wanted)
+            return [data]
+        states = _list(data["states"], "states")
+        if not states:
+            raise BadField("states", "is empty")
+        _check(data, wanted - STATE_FIELDS)
+        records = []
+        for position, state in enumerate(states):
+            _object(state, f"states[{position}]")
+            record = {key: value for key, value in data.items() if key != "states"}
+            record.update(state)
+            try:
+                _check(record, wanted & (STATE_FIELDS | {"index_1", "index_2"}))
+            except BadField as problem:
+                raise BadField(f"states[{position}].{problem}", "") from None
+            records.append(record)
+        return records
+    except BadField as problem:
+        raise UvdropError(f"arc result {path}: {str(problem).strip()}") from None
+
+
+def read_arc_result(path, fields):
+    """The job-level fields of one job result, as for a single arc."""
+    data = files.read_json(path, "arc result")
+    wanted = _wanted(fields)
+    try:
+        _object(data, "the file")
+        _check(data, wanted if "states" not in data else wanted - STATE_FIELDS)
     except BadField as problem:
         raise UvdropError(f"arc result {path}: {problem}") from None
     return data
+
+
+def arc_records(path):
+    """The per-arc records of one job result, with the fields that reports read."""
+    return read_job_result(path, ("cell", "corner", "arc", "related", "output", "sense", "residuals", "index_1", "index_2"))
 
 
 def read_pin_result(path, inputs):
@@ -178,20 +248,3 @@ def read_pin_result(path, inputs):
         raise UvdropError(f"pin result {path}: {problem}") from None
     return data
 
-
-def arc_records(path):
-    """The per-arc records of one job result: the arc itself, or each side state of a pair job.
-
-    A pair job's record of a state carries the job's shared index vectors.
-    """
-    data = files.read_json(path, "arc result")
-    if not isinstance(data, dict):
-        raise UvdropError(f"arc result {path}: the file is {_shown(data)}, not an object")
-    if "states" not in data:
-        return [data]
-    records = []
-    for state in data["states"]:
-        record = {key: value for key, value in data.items() if key not in ("states", "arc")}
-        record.update(state)
-        records.append(record)
-    return records

@@ -10,7 +10,8 @@ import numpy as np
 
 from . import characterise, files, kit, spice
 from .arcs import find_arc
-from .characterise import RAMP_START_PS, TABLES, ArcSimulator, point_tables
+from .characterise import RAMP_START_PS, ArcSimulator, point_tables
+from .results import TABLES
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
 
@@ -111,7 +112,7 @@ class BeforePolicy(ArcSimulator):
             windows = {point: self._old_window(point[0], estimates[point]) for point in points}
             found = _resolve_fixed(self, input_rises, output_rises, points, windows, characterise.RETRIES, "run")
             self.known[output_edge].update(found)
-        return {point: point_tables(self.known["rise"][point], self.known["fall"][point]) for point in points}
+        return {point: point_tables({"rise": self.known["rise"][point], "fall": self.known["fall"][point]}) for point in points}
 
 
 class TrialPolicy(BeforePolicy):
@@ -323,7 +324,7 @@ def fine_reference(
         seconds += spent
     if jobs > 1:
         pool.shutdown()
-    return {point: point_tables(edges["rise"], edges["fall"]) for point, edges in results.items()}, seconds
+    return {point: point_tables({"rise": edges["rise"], "fall": edges["fall"]}) for point, edges in results.items()}, seconds
 
 
 # the comparison

@@ -4,15 +4,14 @@ from pathlib import Path
 
 from . import files
 from .errors import UvdropError
-from .results import read_arc_result
+from .results import read_arc_result, read_job_result
 
 SUMMARY_FIELDS = (
     "corner",
     "cell",
-    "arc",
+    "job",
     "index_1",
     "index_2",
-    "residuals",
     "points",
     "simulated_points",
     "passes",
@@ -25,13 +24,14 @@ def _arc_rows(listing):
     rows = []
     for line in files.read_text(listing, "job list").split():
         data = read_arc_result(line, SUMMARY_FIELDS)
-        worst = max(data["residuals"].values(), key=lambda entry: entry["worst_ps"])
-        worst_pct = max(entry["worst_pct"] for entry in data["residuals"].values())
+        residuals = [entry for record in read_job_result(line, ("residuals",)) for entry in record["residuals"].values()]
+        worst = max(residuals, key=lambda entry: entry["worst_ps"])
+        worst_pct = max(entry["worst_pct"] for entry in residuals)
         rows.append(
             {
                 "corner": data["corner"],
                 "cell": data["cell"],
-                "arc": data["arc"],
+                "arc": data["job"],
                 "grid": f"{len(data['index_1'])} x {len(data['index_2'])}",
                 "points": data["points"],
                 "simulated": data["simulated_points"],
@@ -178,3 +178,92 @@ def sample_report(
     if out:
         files.write_atomic(out, text)
     return text
+
+
+TIME_FIELDS = ("wall_seconds", "user_seconds", "system_seconds")
+COLD_BUDGET_MINUTES = 75.0
+WARM_BUDGET_MINUTES = 2.0
+NGSPICE_SHARE_TARGET = 90.0
+FRAGMENT_BUDGET_MB = 8.0
+
+
+def read_build_time(path):
+    """Wall, user and system seconds of one make, as '/usr/bin/time -f' wrote them, one 'name value' a line."""
+    values = {}
+    for line in files.read_text(path, "build time").splitlines():
+        parts = line.split()
+        if len(parts) != 2 or parts[0] not in TIME_FIELDS:
+            raise UvdropError(f"{path}: line '{line}' is not one of {', '.join(TIME_FIELDS)} with its seconds")
+        try:
+            values[parts[0]] = float(parts[1])
+        except ValueError:
+            raise UvdropError(f"{path}: {parts[0]} '{parts[1]}' is not a number of seconds") from None
+    missing = [name for name in TIME_FIELDS if name not in values]
+    if missing:
+        raise UvdropError(f"{path} has no {', '.join(missing)}")
+    return values
+
+
+def job_figures(listing):
+    """CPU, ngspice CPU and wall seconds of every job result in a job list, by its path."""
+    figures = {}
+    for line in files.read_text(listing, "job list").split():
+        data = read_arc_result(line, ("cell", "corner", "job", "cpu_seconds", "ngspice_cpu_seconds", "wall_seconds", "index_1", "index_2"))
+        figures[line] = data
+    if not figures:
+        raise UvdropError(f"{listing} lists no job result")
+    return figures
+
+
+def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", cores=8):
+    """The whole-library build against its budgets, and the size of every cell's largest fragment."""
+    jobs = job_figures(listing)
+    cold = read_build_time(cold_time)
+    warm = read_build_time(warm_time)
+    cpu = sum(data["cpu_seconds"] for data in jobs.values())
+    ngspice = sum(data["ngspice_cpu_seconds"] for data in jobs.values())
+    if not cpu:
+        raise UvdropError(f"the job results of {listing} record no CPU time, so the ngspice share has no base")
+    longest = max(jobs.values(), key=lambda data: data["wall_seconds"])
+    share = 100 * ngspice / cpu
+    lines = [
+        "## Build budgets",
+        "",
+        f"The figures below come from {len(jobs)} characterisation jobs. CPU time is the sum over those jobs,",
+        "and the ngspice share is their ngspice CPU over it. Wall and make CPU times were taken by /usr/bin/time",
+        "around the whole make.",
+        "",
+        "| Figure | Measured | Budget | Met |",
+        "| --- | --- | --- | --- |",
+        f"| wall time, empty cache, {cores} cores | {cold['wall_seconds'] / 60:.1f} min | under {COLD_BUDGET_MINUTES:g} min | "
+        f"{'yes' if cold['wall_seconds'] / 60 < COLD_BUDGET_MINUTES else 'no'} |",
+        f"| wall time, warm cache | {warm['wall_seconds'] / 60:.2f} min | under {WARM_BUDGET_MINUTES:g} min | "
+        f"{'yes' if warm['wall_seconds'] / 60 < WARM_BUDGET_MINUTES else 'no'} |",
+        f"| CPU time of make, empty cache | {(cold['user_seconds'] + cold['system_seconds']) / 60:.1f} min | | |",
+        f"| CPU time of the characterisation jobs | {cpu / 60:.1f} min | | |",
+        f"| ngspice share of the jobs' CPU | {share:.1f}% | at least {NGSPICE_SHARE_TARGET:g}% | {'yes' if share >= NGSPICE_SHARE_TARGET else 'no'} |",
+        f"| longest job | {longest['wall_seconds'] / 60:.1f} min ({longest['cell']} {longest['job']} at {longest['corner']}) | | |",
+        "",
+        "## Fragment sizes",
+        "",
+        "Each row gives the largest fragment of the cell over the corners, with that corner's final grid.",
+        "",
+        "| Cell | Largest fragment (MB) | Corner | Largest grid | Within 8 MB |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    sizes = {}
+    grids = {}
+    for data in jobs.values():
+        key = (data["cell"], data["corner"])
+        path = Path(cells_root) / data["corner"] / f"{data['cell']}.lib"
+        if not path.exists():
+            raise UvdropError(f"missing fragment {path}")
+        sizes[key] = path.stat().st_size / 1e6
+        grids[key] = max(grids.get(key, (0, 0)), (len(data["index_1"]), len(data["index_2"])), key=lambda grid: grid[0] * grid[1])
+    cells = {}
+    for (cell, corner), size in sizes.items():
+        if cell not in cells or size > cells[cell][0]:
+            cells[cell] = (size, corner, grids[(cell, corner)])
+    for cell, (size, corner, grid) in sorted(cells.items(), key=lambda item: -item[1][0]):
+        lines.append(f"| {cell} | {size:.2f} | {corner} | {grid[0]} x {grid[1]} | {'yes' if size < FRAGMENT_BUDGET_MB else 'no'} |")
+    return lines

@@ -61,7 +61,18 @@ Arcs are derived from the function. For an input X and an output Y, a side state
 | states that share one sense | one conditional group per state, and one unconditional group of that sense |
 | states that differ in sense (XNOR2xp5) | one conditional group per state only |
 
-A conditional group carries `when` in Liberty syntax (`A1 * !B2`) and `sdf_cond` in Verilog syntax (`A1 & ~B2`). An unconditional group holds, point by point, the largest delay over the states and, separately, the largest slew, so both tables stay continuous where the slowest state changes. It carries no ECSM groups, because no single simulated waveform has both its delay and its slew. The writer stops when the states of a pair were refined on different grids.
+A conditional group carries `when` in Liberty syntax (`A1 * !B2`) and `sdf_cond` in Verilog syntax (`A1 & ~B2`). An unconditional group holds, point by point, the largest delay over the states and, separately, the largest slew, so both tables stay continuous where the slowest state changes. It carries no ECSM groups, because no single simulated waveform has both its delay and its slew. The states of such a pair are characterised in one job on one shared grid (see Grid refinement), and the writer stops when they were refined on different grids.
+
+### Arcs from another output
+
+FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does. cells.toml gives the function of SN's stage in terms of the inputs and CON, `!((A & B & CI) | ((A | B | CI) & CON))`, and the catalogue stops when that stage, with CON at its own value, differs from SN's function in any input state. For every input state in which SN's stage follows CON, the arc drives CON from its own value in that state to the other value, with A, B and CI held, so each state has one edge. Driving CON with an ideal ramp sets the table's input slew, and the carry stage works against the source.
+
+| Input state (`when`) | CON | SN | Group |
+| --- | --- | --- | --- |
+| `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
+| `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
+
+All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge. OpenSTA 3.1 reads these groups and builds the CON to SN arcs, but it warns `timing group from output port` (1212) on every timing group whose related pin is an output, on the kit's own FAx1 as well. The warning is listed in signoff/pending.
 
 ## Characterisation
 
@@ -80,7 +91,7 @@ A point's waveform is written with `wrdata` and measured in Python at the trip p
 
 The ECSM times are the crossings of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of VDD, measured from the input's trip point. `uvdrop kit` stops with one line when a trip point is not one of these normalized voltages, because the waveform must hold the delay and slew times, and when slew_derate_from_library is not 1, because slews are written as measured.
 
-A point resolves when the output starts within 10% of VDD of the rail opposite its final value and crosses every level between the slew trip points exactly once. A level outside them takes its last crossing, of which there must be an odd number. With a 5 ps input and a small load, XNOR2xp5's output is kicked across 5% of VDD and back before it switches, so a strict single crossing at 5% would fail every corner.
+A point resolves when the output starts within 10% of VDD of the rail opposite its final value and every level is crossed an odd number of times. Each level takes its last crossing, which lies on the edge. A fast input can kick the output away from its rail and back before it switches. With a 5 ps input and 0.72 fF at tt_700mv_25c, FAx1's SN rises past 10% of VDD and falls back before CI to SN switches it (test_characterise.py::test_sum_kicked_past_the_lower_trip_point_is_measured_from_its_edge), and XNOR2xp5's output is kicked across 5% of VDD. Such a kick is allowed below the output's delay trip point, as long as it is over before the edge passes its first slew trip point. The delay trip point and every level from there to the last slew trip point must be crossed exactly once, so a kick past the delay point or a ripple within the edge leaves the point unresolved.
 
 ### Window, step and options
 
@@ -96,7 +107,7 @@ The simulator options are those of signoff's own arc decks, read from its decks 
 
 ### Grid refinement
 
-A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads. The four tables of an arc share one grid. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
+A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads. The tables of an arc share one grid. A job is one arc, or all side states of a pair that share one sense (AOI221xp5, MAJx2, FAx1 to CON and CON to SN), which are refined together: each centre is tested on every table of every state and on the largest delay and largest slew over the states, which are the unconditional group's tables. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
 
 ### Cache
 
@@ -136,7 +147,7 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 | `make venv` | the Python environment in build/venv |
 | `make clean-run` | deletes the run folders of finished or failed jobs |
 
-`uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
+`uvdrop jobs` writes the rules of a set, one job for each arc, or each pair refined on one grid, at each corner. Jobs are ordered by the cell's transistor count times the states of the job, so that the longest jobs start first. A job's result is build/arcs/R/CORNER/CELL/JOB.json, named after the arc (`A-Y-nB`) or the pair (`A1-Y`, `CON-SN`), and a pair's result holds each state under `states`. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
 
 ### Two builds at once
 
