@@ -17,3 +17,8 @@ def test_write_atomic_leaves_only_the_named_file(tmp_path):
     files.write_atomic(tmp_path / "a" / "b.lib", "library (b) {\n}\n")
     files.write_atomic(tmp_path / "a" / "b.lib", "library (c) {\n}\n")
     assert snapshot(tmp_path) == {"a/b.lib": b"library (c) {\n}\n"}
+
+
+def test_write_atomic_takes_bytes(tmp_path):
+    files.write_atomic(tmp_path / "a.png", b"\x89PNG\r\n\x1a\n")
+    assert snapshot(tmp_path) == {"a.png": b"\x89PNG\r\n\x1a\n"}
