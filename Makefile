@@ -1,6 +1,7 @@
 # make sample   the CI sample: INVx1 and XNOR2xp5 at four corners
 # make lib      the whole R library at nine corners
 # make test     the unit tests
+# make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -36,7 +37,7 @@ endif
 JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
-.PHONY: all sample lib test venv samples clean-run locked
+.PHONY: all sample lib test venv samples clean-run locked report sample-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -59,7 +60,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -82,6 +83,18 @@ endif
 
 test: $(VENV)/stamp
 	$(PYTHON) -m pytest -q
+
+# The words that name a sign-off run in its report. The commit is the one checked out when the
+# report is written, so write it at the commit that the libraries were built and signed off at.
+report_run = `signoff run signoff/$(1).toml`, report.json of $(shell date -u -r build/signoff/$(1)/report.json '+%Y-%m-%d %H:%M UTC' 2>/dev/null), commit $(shell git rev-parse --short HEAD)
+
+report: $(VENV)/stamp
+	$(UVDROP) report --signoff build/signoff/droop_r --jobs build/make/lib.txt --run '$(call report_run,droop_r)' \
+		--figures build/reports/droop_r --out reports/droop_r.md
+
+sample-report: $(VENV)/stamp
+	$(UVDROP) report --signoff build/signoff/sample --jobs build/make/sample.txt --run '$(call report_run,sample)' \
+		--figures build/reports/sample --out build/reports/sample.md
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

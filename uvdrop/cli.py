@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 from .errors import UvdropError
 
@@ -91,6 +92,14 @@ def command_summary(args):
         args.before_run,
         args.study,
     )
+
+
+def command_report(args):
+    from .report import write_report
+
+    command = "uvdrop " + shlex.join(args.argv)
+    write_report(_catalogue(args), args.signoff, args.jobs, args.run, args.section, args.figures, args.out, command)
+    print(f"wrote {args.out} and its figures under {args.figures}")
 
 
 def command_pending(args):
@@ -201,6 +210,15 @@ def main(argv=None):
     step.add_argument("--out", required=True)
     step.set_defaults(handler=command_summary)
 
+    step = steps.add_parser("report", help="write error histograms by arc class for one signoff run")
+    step.add_argument("--signoff", required=True, help="signoff's folder of the run, holding report.json and models/")
+    step.add_argument("--jobs", required=True, help="file listing the arc results of the run")
+    step.add_argument("--run", required=True, help="words that name the run: its command, commit and date")
+    step.add_argument("--section", action="append", default=[], help="markdown appended as it is (repeatable)")
+    step.add_argument("--figures", default="build/reports", help="folder of the PNG figures (default build/reports)")
+    step.add_argument("--out", default="reports/droop_r.md")
+    step.set_defaults(handler=command_report)
+
     step = steps.add_parser("pending", help="print the pending list and fail on a row of an accuracy check")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending)
@@ -230,7 +248,9 @@ def main(argv=None):
     sub.add_argument("--summary", default="build/study/summary.json")
     step.set_defaults(handler=command_step_study)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    args.argv = argv
     try:
         if isinstance(getattr(args, "corner", None), str):
             from .corners import corner

@@ -15,7 +15,7 @@ Release 1 covers the R flavour at nine corners: the three process corners of the
 | `signoff` | the project's sign-off of the written libraries |
 | Python 3.11, GNU make | the package and its job control |
 
-The Python packages are numpy, liberty-parser and pytest, installed from PyPI into build/venv by `make venv`. The design also names scipy, spicelib and matplotlib. No code imports them yet, so they are not installed, and each is added with the first code that imports it.
+The Python packages are numpy, liberty-parser, matplotlib and pytest, installed from PyPI into build/venv by `make venv`. matplotlib draws the figures of `uvdrop report`. The design also names scipy and spicelib. No code imports them yet, so they are not installed, and each is added with the first code that imports it.
 
 `signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -33,6 +33,8 @@ The sample libraries are written to build/sample/lib/R/CORNER/. `make lib` build
 
     signoff run signoff/sample.toml
     signoff run signoff/droop_r.toml
+
+`make report` then writes the error histograms by arc class of the droop_r run to reports/droop_r.md.
 
 Each characterisation job is one arc at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 

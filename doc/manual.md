@@ -20,6 +20,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
 | `summary` | the arc results of a run and of an earlier one, signoff's report.json, a .ci/run log and the step study's section | a short report such as reports/sample.md |
 | `step-study` | whole arcs under candidate step policies, and a run of each at a 0.1 ps step | results under build/study/ and the study's report section |
+| `report` | signoff's report.json and reference tables of one run, and the arc results of its job list | error histograms by arc class under build/reports/ and a report such as reports/droop_r.md |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
 
@@ -135,6 +136,8 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 | `make test` | the unit tests |
 | `make venv` | the Python environment in build/venv |
 | `make clean-run` | deletes the run folders of finished or failed jobs |
+| `make report` | the error report of the last droop_r sign-off, reports/droop_r.md, with its figures in build/reports/droop_r/ |
+| `make sample-report` | the same for the sample sign-off, build/reports/sample.md with its figures in build/reports/sample/ |
 
 `uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
 
@@ -149,6 +152,40 @@ Each job makes a run folder of its own under build/run/, named after its arc wit
 `signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
 
 signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
+
+## Error report
+
+`uvdrop report` collects the relative error of the written tables from three sources of one sign-off run and draws a histogram for each arc class. Every error is in percent of its reference.
+
+| Source | Read from | Error | Corners |
+| --- | --- | --- | --- |
+| the kit's tables | own_ps and kit_ps of every row of models/reference.CORNER.csv in signoff's run folder | (own_ps - kit_ps) / kit_ps | the nominal corners of the run |
+| direct runs | table_ps and ngspice_ps of the arcs items in the run's report.json, one grid point and one point between grid points of every table | (table_ps - ngspice_ps) / ngspice_ps | every corner of the run |
+| refinement residuals | centres_pct of each table in the arc results of the job list, the residual at every grid-cell centre of the last pass | (interpolated - simulated) / simulated | every corner of the job list |
+
+The corners of the run are those that the arcs items name. Its nominal corners are those among them at which the kit ships tables (tt_700mv_25c, ss_630mv_100c and ff_770mv_0c), and reference tables of other corners are not read. Where ngspice_ps holds several values, the largest is the reference, because signoff requires a table to hold the slowest side state that its condition allows.
+
+### Classes
+
+Each of cell_rise, cell_fall, rise_transition and fall_transition is split into unate and non-unate arcs, which gives eight classes. A pair of related pin and output is non-unate when its side states differ in sense (XNOR2xp5, and FAx1 from its inputs to SN), as the arcs derived from the catalogue say. Every timing group and side state of a pair falls in the pair's class. The related pin is taken from the derived arcs, so a group whose related pin is an output of the cell is classed in the same way.
+
+A signoff item is named CELL/CORNER/QUANTITY/ARC/EDGE, with an optional last part for a point between grid points. The quantity delay gives cell_rise or cell_fall and slew gives rise_transition or fall_transition, by the output edge. ARC is RELATED-OUTPUT, followed by @ and the condition for a conditional group (`A-Y@!B`). A reference row names the cell, the arc in the same form and the table. Items of the arcs check that hold no table value (capacitance and leakage) are not read.
+
+### Output
+
+The report writes one PNG per source, with a panel per class, into the folder given by `--figures` (default build/reports/), and the markdown file given by `--out` (default reports/droop_r.md). Its first line names `uvdrop report` and the command that was run, and the words given by `--run` (the run's command, commit and date) follow the title. For each source a table gives the count, the median and the worst error of each class, the worst being the error of largest magnitude with its sign and its place. The direct runs also get a table per corner. Each file given by `--section` is appended as it is, so that other sections of a review can share the report.
+
+### Faults
+
+The command stops with one line and writes nothing in these cases:
+
+- report.json has no arcs check, or the check holds no item with table_ps and ngspice_ps;
+- an item or reference row names an unknown cell, corner, pin pair, condition or table, or holds a value that is not a number or a reference of zero;
+- the reference table of a nominal corner of the run is missing, has another header or holds no row;
+- an arc result of the job list is missing or garbled, or holds a number of residuals other than its count of centres;
+- the job list and the signoff run hold different cells or corners;
+- a class of a cell that the run holds has no error in one of the sources;
+- a section file is missing.
 
 ## Continuous integration
 
