@@ -151,6 +151,14 @@ def test_leakage_against_settled_supply_current(description, catalogue, kit_root
         assert found[state] == pytest.approx(late, rel=0.02), state
 
 
+@pytest.mark.ngspice
+def test_full_adder_leakage_resolves_in_every_state(catalogue, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "FAx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    assert len(data["leakage"]) == 8
+    assert all(item["power_pw"] > 0 for item in data["leakage"])
+
+
 # the cache
 
 @pytest.mark.ngspice

@@ -30,8 +30,9 @@ OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={ab
 ABSTOL_PER_VOLT = 1e-9 / 0.6
 
 
-# leakage currents are tens of pA, far below the arc decks' abstol, so each leakage op tightens it
-LEAKAGE_ABSTOL = 1e-14
+# Leakage currents are tens of pA, below the arc decks' abstol, so each leakage op tightens it to
+# 10 pA. At 1 pA and tighter FAx1's operating point with only CI high fails gmin and source stepping.
+LEAKAGE_ABSTOL = 1e-11
 
 
 def number(value, unit=""):

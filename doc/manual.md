@@ -116,7 +116,7 @@ Each point's result is cached under build/cache/ by the SHA-256 of the rendered 
 
 ### Pin capacitance and leakage
 
-Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 fA, because the arc decks' abstol of about 1 nA is larger than the leakage current itself.
+Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
 
 ## Liberty
 
