@@ -222,7 +222,7 @@ def read_arc_result(path, fields):
 
 def arc_records(path):
     """The per-arc records of one job result, with the fields that reports read."""
-    return read_job_result(path, ("cell", "corner", "arc", "related", "output", "sense", "residuals", "index_1", "index_2"))
+    return read_job_result(path, ("cell", "corner", "arc", "related", "output", "sense", "residuals"))
 
 
 def read_pin_result(path, inputs):
