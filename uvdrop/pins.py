@@ -83,7 +83,9 @@ def pins_deck(description, cell):
         models=description["models"],
         netlist=str(Path(entry["netlist"]).resolve()),
         temp=spice.number(description["temp"]),
-        options=spice.options(vdd),
+        # With KLU, FAx1 with A, B and CI high at ff_700mv_0c reached no operating point for its leakage
+        # and for the charge runs that start or end there. The default sparse solver converges.
+        options=spice.options(vdd, klu=False),
         vdd=spice.number(vdd),
         input_sources="\n".join(sources),
         ports=" ".join(cell.pins),

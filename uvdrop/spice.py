@@ -24,9 +24,11 @@ CACHE_ROOT = Path("build/cache")
 RUN_ROOT = Path("build/run")
 LOCK_NAME = ".lock"
 
-# The options are those of signoff's own arc decks, read from its decks after a run. abstol follows
-# the supply.
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
+# The options are those of signoff's own arc decks, read from its decks after a run, and abstol follows
+# the supply. itl1 raises the limit on Newton iterations of an operating point from 100 to 500, which
+# changes no converged value: at ff_700mv_0c FAx1 with A, B and CI high reached no operating point
+# within 100, and gmin and source stepping failed after it.
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=500 abstol={abstol:.3g}"
 ABSTOL_PER_VOLT = 1e-9 / 0.6
 
 
@@ -43,8 +45,9 @@ def abstol(vdd):
     return ABSTOL_PER_VOLT * vdd
 
 
-def options(vdd):
-    return OPTIONS.format(abstol=abstol(vdd))
+def options(vdd, klu=True):
+    text = OPTIONS.format(abstol=abstol(vdd))
+    return text if klu else text.replace(" klu ", " ")
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CAUSE_LINE = re.compile(r"^\s*(error|fatal)\b|unable to|could not|cannot|too small|singular", re.IGNORECASE)
