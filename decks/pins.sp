@@ -1,4 +1,4 @@
-* uvdrop pin capacitance and leakage: {cell} at {corner}
+* uvdrop pin capacitance and leakage: {cell} at {corner}, runs starting from {state}
 .include {models}
 .include {netlist}
 .temp {temp}
@@ -8,6 +8,7 @@ vss VSS 0 0
 {input_sources}
 xdut {ports} {full_name}
 {loads}
+{nodesets}
 .control
 pre_osdi {osdi}
 set num_threads=1

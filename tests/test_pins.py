@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, FLAVOUR, KIT_CORNER, deck_fields, run_reference, with_netlist
-from uvdrop import files, spice
+from uvdrop import files, pins, spice
 from uvdrop.errors import UvdropError
 from uvdrop.pins import characterise_pins, summarise
 
@@ -157,6 +157,44 @@ def test_full_adder_leakage_resolves_in_every_state(catalogue, kit_root, tmp_pat
     _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "FAx1", out_root=tmp_path / "arcs", kit_root=kit_root)
     assert len(data["leakage"]) == 8
     assert all(item["power_pw"] > 0 for item in data["leakage"])
+    assert set(data["routes"]) == {item["when"] for item in data["leakage"]}
+
+
+def test_runs_are_grouped_by_their_starting_state_with_its_nodesets(catalogue, description):
+    cell = catalogue.cell("XNOR2xp5")
+    decks, meaning, _ = pins.pins_decks(description, cell)
+    assert [state for state, _, _ in decks] == ["!A * !B", "!A * B", "A * !B", "A * B"]
+    assert sorted(name for _, _, part in decks for name in part) == sorted(meaning)
+    state, deck, part = decks[3]
+    assert ".nodeset v(Y)=0.7" in deck and "runs starting from A * B" in deck
+    for name, what in part.items():
+        if what[0] == "capacitance":
+            _, pin, rising, others = what
+            assert not rising and all(value == 1 for value in others.values()), name
+    assert "nodeset" not in pins.pins_decks(description, cell, nodesets=False)[0][3][1].replace("* no nodesets", "")
+
+
+@pytest.mark.ngspice
+def test_a_state_that_fails_one_route_takes_the_next(catalogue, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    simulate = spice.Run.simulate
+
+    def first_route_fails(run, deck, label):
+        if ".nodeset" in deck and "runs starting from A" in deck.splitlines()[0]:
+            deck = deck.replace("print leak1", "print nothing")
+        return simulate(run, deck, label)
+
+    monkeypatch.setattr(spice.Run, "simulate", first_route_fails)
+    _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    assert data["routes"] == {"!A": "sparse with output nodesets", "A": "sparse"}
+
+
+def test_a_state_that_fails_every_route_fails_the_pins(catalogue, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice.Run, "simulate", lambda run, deck, label: (0, [], "no values printed"))
+    with pytest.raises(UvdropError, match="ngspice run failed from !A by every route; last 2 of 2 measurements missing under KLU"):
+        characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
+    assert not (tmp_path / "arcs" / FLAVOUR / KIT_CORNER / "INVx1" / "pins.json").exists()
 
 
 # the cache
@@ -166,7 +204,7 @@ def test_full_adder_leakage_resolves_in_every_state(catalogue, kit_root, tmp_pat
 def test_cached_pins_run_with_a_non_number_is_simulated_again(catalogue, kit_root, tmp_path, monkeypatch, capsys, value):
     monkeypatch.chdir(tmp_path)
     _, first = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
-    (entry,) = (tmp_path / "build" / "cache").rglob("*.json")
+    (entry,) = [path for path in (tmp_path / "build" / "cache").rglob("*.json") if '"leak0"' in path.read_text()]
     text = entry.read_text()
     printed = re.search(r'"leak0": ([^,\n}]+)', text)
     entry.write_text(text.replace(printed.group(0), f'"leak0": {value}'))

@@ -26,28 +26,51 @@ def state_label(state):
     return " * ".join(pin if value else "!" + pin for pin, value in state.items())
 
 
-def pins_deck(description, cell):
-    """The pins deck and, for each printed name, what it measures."""
+# Ways to reach the operating points of one starting state, tried in this order until every run of
+# the state measures. They change how ngspice converges, not what it converges to. With KLU, FAx1
+# with A, B and CI high found no operating point at ff_700mv_0c; without the outputs' .nodeset its
+# charge runs found none at ff_735mv_0c; with .nodeset AOI221xp5's leakage with A1 and A2 high
+# found none at ff_770mv_0c.
+ROUTES = (
+    {"klu": False, "nodesets": True},
+    {"klu": False, "nodesets": False},
+    {"klu": True, "nodesets": True},
+)
+
+
+def route_name(route):
+    return ("KLU" if route["klu"] else "sparse") + (" with output nodesets" if route["nodesets"] else "")
+
+
+def pins_decks(description, cell, klu=False, nodesets=True):
+    """One pins deck for each starting input state, with the state and what each printed name measures.
+
+    Every run in a deck starts from the same input state, so the deck can set the outputs to that
+    state's values with .nodeset.
+    """
     vdd = description["vdd"]
     entry = description["cells"][cell.name]
     first_load = min(min(index["load"]) for index in entry["index"].values())
     ramp = CAPACITANCE_SLEW_PS / 0.8
     stop = RAMP_START_PS + ramp + CAPACITANCE_SETTLE_PS
-    runs = []
+    runs = {tuple(state.items()): [] for state in input_states(cell)}
     meaning = {}
 
     for number, state in enumerate(input_states(cell)):
         alters = [_pwl(pin, [(0, vdd * value), (1000, vdd * value)]) for pin, value in state.items()]
         name = f"leak{number}"
         meaning[name] = ("leakage", state)
-        runs.append(
-            spice.render(
-                "pins_leakage.sp",
-                source_alters="\n".join(alters),
-                name=name,
-                vdd=spice.number(vdd),
-                leakage_abstol=spice.number(spice.LEAKAGE_ABSTOL),
-                abstol=spice.number(spice.abstol(vdd)),
+        runs[tuple(state.items())].append(
+            (
+                name,
+                spice.render(
+                    "pins_leakage.sp",
+                    source_alters="\n".join(alters),
+                    name=name,
+                    vdd=spice.number(vdd),
+                    leakage_abstol=spice.number(spice.LEAKAGE_ABSTOL),
+                    abstol=spice.number(spice.abstol(vdd)),
+                ),
             )
         )
 
@@ -63,38 +86,47 @@ def pins_deck(description, cell):
                 name = f"charge{count}"
                 count += 1
                 meaning[name] = ("capacitance", pin, rising, state)
-                runs.append(
-                    spice.render(
-                        "pins_capacitance.sp",
-                        source_alters="\n".join(alters),
-                        step=spice.number(min(ramp / 40, 0.5), "p"),
-                        stop=spice.number(stop, "p"),
-                        name=name,
-                        pin=pin.lower(),
+                starting = {input_pin: (0 if rising else 1) if input_pin == pin else state[input_pin] for input_pin in cell.inputs}
+                runs[tuple(starting.items())].append(
+                    (
+                        name,
+                        spice.render(
+                            "pins_capacitance.sp",
+                            source_alters="\n".join(alters),
+                            step=spice.number(min(ramp / 40, 0.5), "p"),
+                            stop=spice.number(stop, "p"),
+                            name=name,
+                            pin=pin.lower(),
+                        ),
                     )
                 )
 
     sources = [f"v{pin.lower()} {pin} 0 pwl(0 0 1n 0)" for pin in cell.inputs]
     loads = [f"cload_{pin.lower()} {pin} 0 {spice.number(first_load, 'f')}" for pin in cell.outputs]
-    deck = spice.render(
-        "pins.sp",
-        cell=cell.full_name,
-        corner=description["corner"],
-        models=description["models"],
-        netlist=str(Path(entry["netlist"]).resolve()),
-        temp=spice.number(description["temp"]),
-        # With KLU, FAx1 with A, B and CI high at ff_700mv_0c reached no operating point for its leakage
-        # and for the charge runs that start or end there. The default sparse solver converges.
-        options=spice.options(vdd, klu=False),
-        vdd=spice.number(vdd),
-        input_sources="\n".join(sources),
-        ports=" ".join(cell.pins),
-        full_name=cell.full_name,
-        loads="\n".join(loads),
-        osdi=description["osdi"],
-        runs="\n".join(runs),
-    )
-    return deck, meaning, first_load
+    decks = []
+    for starting, state_runs in runs.items():
+        outputs = cell.output_values(dict(starting))
+        lines = [f".nodeset v({pin})={spice.number(vdd if outputs[pin] else 0)}" for pin in cell.outputs] if nodesets else []
+        deck = spice.render(
+            "pins.sp",
+            cell=cell.full_name,
+            corner=description["corner"],
+            state=state_label(dict(starting)),
+            models=description["models"],
+            netlist=str(Path(entry["netlist"]).resolve()),
+            temp=spice.number(description["temp"]),
+            options=spice.options(vdd, klu=klu),
+            vdd=spice.number(vdd),
+            input_sources="\n".join(sources),
+            ports=" ".join(cell.pins),
+            full_name=cell.full_name,
+            loads="\n".join(loads),
+            nodesets="\n".join(lines) or "* no nodesets",
+            osdi=description["osdi"],
+            runs="\n".join(text for _, text in state_runs),
+        )
+        decks.append((state_label(dict(starting)), deck, {name: meaning[name] for name, _ in state_runs}))
+    return decks, meaning, first_load
 
 
 def summarise(cell, meaning, printed, vdd):
@@ -140,23 +172,40 @@ def characterise_pins(
 ):
     description, cell = kit.corner_cell(catalogue, flavour, corner_name, cell_name, kit_root)
     vdd = description["vdd"]
-    deck, meaning, first_load = pins_deck(description, cell)
     entry = description["cells"][cell.name]
+    files_read = [description["models"], description["osdi"], entry["netlist"]]
     cache = spice.Cache(cache_root)
-    key = cache.key(deck, [description["models"], description["osdi"], entry["netlist"]])
-    printed = cache.get(key, valid=lambda value: valid_printed(value, meaning))
-    if printed is None:
-        run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins", run_root)
-        returncode, errors, output = run.simulate(deck, "pins")
-        printed = {name.lower(): float(value) for name, value in PRINTED.findall(output)}
-        missing = [name for name in meaning if name not in printed]
-        if errors or missing:
-            said = " / ".join(spice.causes(output)) or f"exit {returncode}"
-            raise UvdropError(
-                f"{cell.name} pins at {corner_name}: ngspice run failed ({said}); "
-                f"{len(missing)} of {len(meaning)} measurements missing, see {run.folder}"
-            )
-        cache.put(key, {name: printed[name] for name in meaning})
+    run = None
+    printed = {}
+    routes = {}
+    failures = {}
+    for route in ROUTES:
+        decks, meaning, first_load = pins_decks(description, cell, **route)
+        for number, (state, deck, deck_meaning) in enumerate(decks):
+            if state in routes:
+                continue
+            key = cache.key(deck, files_read)
+            found = cache.get(key, valid=lambda value: valid_printed(value, deck_meaning))
+            if found is None:
+                run = run or spice.Run(f"{flavour}-{corner_name}-{cell.name}-pins", run_root)
+                returncode, errors, output = run.simulate(deck, f"pins{number}")
+                found = {name.lower(): float(value) for name, value in PRINTED.findall(output)}
+                missing = [name for name in deck_meaning if name not in found]
+                if errors or missing:
+                    said = " / ".join(spice.causes(output)) or f"exit {returncode}"
+                    failures[state] = f"{len(missing)} of {len(deck_meaning)} measurements missing under {route_name(route)} ({said})"
+                    continue
+                found = {name: found[name] for name in deck_meaning}
+                cache.put(key, found)
+            printed.update(found)
+            routes[state] = route_name(route)
+    unresolved = [state for state, _, _ in decks if state not in routes]
+    if unresolved:
+        raise UvdropError(
+            f"{cell.name} pins at {corner_name}: ngspice run failed from {unresolved[0]} by every route; "
+            f"last {failures[unresolved[0]]}, see {run.folder}"
+        )
+    if run is not None:
         run.clean()
 
     capacitance, leakage = summarise(cell, meaning, printed, vdd)
@@ -169,6 +218,7 @@ def characterise_pins(
         "capacitance_load_ff": first_load,
         "leakage": leakage,
         "leakage_mean_pw": sum(item["power_pw"] for item in leakage) / len(leakage),
+        "routes": routes,
     }
     path = Path(out_root) / flavour / corner_name / cell.name / "pins.json"
     files.write_json(path, data)

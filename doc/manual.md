@@ -104,7 +104,7 @@ After a point is measured, its step is checked against the step that its own mea
 
 The policy was chosen by the step study in the report "Sample characterisation". Of fifteen policies run over whole arcs of INVx1, XNOR2xp5 and FAx1 at ss_560mv_100c and ff_770mv_0c, it is the fastest that kept every table entry within 0.2 ps or 0.2% of a run at a 0.1 ps largest step. `uvdrop step-study` repeats the study, and a test keeps the comparison on one whole arc, INVx1 A-Y at ss_560mv_100c.
 
-The simulator options are those of signoff's own arc decks, read from its decks after a run: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and `abstol` proportional to the supply (1.667 nA per volt). `itl1=500` is added, which allows an operating point 500 Newton iterations instead of 100 and changes no converged value. Without it FAx1 with A, B and CI high reached no operating point at ff_700mv_0c, and gmin and source stepping failed after it. The pins deck leaves out `klu` and uses ngspice's default sparse solver, because with KLU the same state at the same corner had no operating point for its leakage run and for the charge runs that start or end in it. Every process runs with `set num_threads=1`.
+The simulator options are those of signoff's own arc decks, read from its decks after a run: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and `abstol` proportional to the supply (1.667 nA per volt). `itl1=500` is added, which allows an operating point 500 Newton iterations instead of 100 and changes no converged value. Without it FAx1 with A, B and CI high reached no operating point at ff_700mv_0c, and gmin and source stepping failed after it. The pins runs are grouped by the input state they start from, one ngspice process a state, and each state is run by the first of three routes under which every run measures: the sparse solver with the outputs set by `.nodeset` to the state's values, the sparse solver alone, then KLU with the nodesets. The routes change how ngspice converges and not what it converges to. Each was needed by one case: with KLU, FAx1 with every input high had no operating point at ff_700mv_0c; without the nodesets its charge runs had none at ff_735mv_0c; with them AOI221xp5 with every input high had none at ff_770mv_0c. The pin result records the route of each state. Every process runs with `set num_threads=1`.
 
 ### Grid refinement
 
