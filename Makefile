@@ -1,5 +1,6 @@
 # make sample   the CI sample: INVx1 and XNOR2xp5 at four corners
 # make lib      the whole R library at nine corners
+# make con-sweep  FAx1's delays to SN against the CON load at the nine corners
 # make test     the unit tests
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
@@ -20,9 +21,15 @@ SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
 CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
 LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
+CON_SWEEP_JOBS ?= 3
+CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),build/arcs/$(FLAVOUR)/$(corner)/INVx1/pins.json)
 
-# the set of jobs: the sample unless the goal is lib
-ifneq ($(filter lib,$(MAKECMDGOALS)),)
+# the set of jobs: the sample unless the goal is lib or con-sweep, whose INVx1 pin results come from
+# the rules of the whole library
+ifneq ($(filter lib con-sweep,$(MAKECMDGOALS)),)
+ifneq ($(and $(filter con-sweep,$(MAKECMDGOALS)),$(filter all sample samples,$(MAKECMDGOALS))),)
+$(error make con-sweep uses the job rules of the whole library; run make sample on its own)
+endif
 JOB_SET := lib
 JOB_CELLS := $(LIB_CELLS)
 JOB_CORNERS := $(LIB_CORNERS)
@@ -36,7 +43,7 @@ endif
 JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
-.PHONY: all sample lib test venv samples clean-run locked
+.PHONY: all sample lib con-sweep test venv samples clean-run locked
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -78,6 +85,10 @@ sample lib: $(JOB_RESULTS) $(LIBRARIES)
 
 samples: $(SAMPLE_FRAGMENT)
 	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)
+
+# CON_SWEEP_JOBS worker processes, each running one ngspice at a time
+con-sweep: $(CON_SWEEP_PINS)
+	$(UVDROP) con-sweep --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --jobs $(CON_SWEEP_JOBS)
 endif
 
 test: $(VENV)/stamp

@@ -107,6 +107,19 @@ def command_clean_run(args):
     print(f"removed {len(removed)} run folders under {args.root}, kept {len(kept)} that running jobs hold")
 
 
+def command_con_sweep(args):
+    from .conload import con_sweep
+
+    command = f"uvdrop con-sweep --flavour {args.flavour} " + " ".join(f"--corner {name}" for name in args.corner)
+    if args.jobs != 1:
+        command += f" --jobs {args.jobs}"
+    for result in con_sweep(_catalogue(args), args.flavour, args.corner, args.jobs, command):
+        print(
+            f"{result['corner']}: {len(result['rows'])} rows, CON loads {', '.join(f'{load:.3g}' for load in result['con_loads_ff'])} fF, "
+            f"{result['points_run']} points simulated, {result['points_cached']} from cache"
+        )
+
+
 def command_step_study(args):
     from . import stepstudy
 
@@ -208,6 +221,12 @@ def main(argv=None):
     step = steps.add_parser("clean-run", help="delete the run folders that no running job holds")
     step.add_argument("--root", default="build/run")
     step.set_defaults(handler=command_clean_run)
+
+    step = steps.add_parser("con-sweep", help="sweep the CON load of FAx1's arcs to SN against the table's condition")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", action="append", required=True)
+    step.add_argument("--jobs", type=int, default=1, help="worker processes, each running one ngspice at a time")
+    step.set_defaults(handler=command_con_sweep)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)

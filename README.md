@@ -38,6 +38,8 @@ Each characterisation job is one arc at one corner. `RUN` prefixes every job, so
 
     make -j200 lib RUN="srun -n1 -c1"
 
+`make -j3 con-sweep` measures how far FAx1's delays from A, B and CI to SN move with the load on CON, at the nine corners, as the section "CON load sweep" of the reference manual describes.
+
 One build runs in a clone at a time. A second `make` started while it runs stops with one line and leaves the first one's results alone.
 
 ## Unmet figures

@@ -20,6 +20,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
 | `summary` | the arc results of a run and of an earlier one, signoff's report.json, a .ci/run log and the step study's section | a short report such as reports/sample.md |
 | `step-study` | whole arcs under candidate step policies, and a run of each at a 0.1 ps step | results under build/study/ and the study's report section |
+| `con-sweep` | the corner description, INVx1's pin result, decks/arc.sp and decks/arc_point.sp | build/reports/con_sweep/CORNER.json and the section build/reports/con_sweep.md |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
 
@@ -135,6 +136,7 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 | `make test` | the unit tests |
 | `make venv` | the Python environment in build/venv |
 | `make clean-run` | deletes the run folders of finished or failed jobs |
+| `make con-sweep` | INVx1's pin results at the nine corners, then the CON load sweep of FAx1 at those corners |
 
 `uvdrop jobs` writes the rules of a set, one job for each arc and corner, ordered by the cell's transistor count so that the longest jobs start first. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
 
@@ -143,6 +145,23 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 A build holds one lock for the clone, build/make/build.lock, from before it writes its job rules until its last job ends. The lock covers the sample and the whole library together, because they share arc results and fragments. A second make started in the same clone while the lock is held stops at once with the line `another make is building in this clone (build/make/build.lock is held); wait for it to finish`, and touches no file. A make that reaches the lock in the same instant as another waits for it and then finds its targets up to date. `make test` and `make venv` take no lock. Separate clones have separate locks and never share files.
 
 Each job makes a run folder of its own under build/run/, named after its arc with a unique suffix, and each ngspice process of the job runs in a subfolder of it. A job deletes its folder when it succeeds and keeps it when it fails, so that the decks and logs can be read. `make clean-run` deletes only the run folders that no running job holds.
+
+## CON load sweep
+
+Every FAx1 arc is characterised with CON and SN both loaded by the table's load, which is also the condition of signoff's arc decks. CON drives the gates of the SN stage, so the delays from A, B and CI to SN hold for that CON load only. `uvdrop con-sweep --flavour R --corner CORNER` measures how far they move when CON carries another load.
+
+For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A in build/arcs/R/CORNER/INVx1/pins.json. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
+
+| Output | Holds |
+| --- | --- |
+| build/reports/con_sweep/CORNER.json | the INVx1 capacitance and the CON loads; for each arc, output edge and SN load the delay under the table's condition, the delay at each CON load, each change in ps and percent, whether each change holds and the largest change; the CON loads at which every delay holds, for each SN load; points run, points from the cache and ngspice CPU |
+| build/reports/con_sweep.md | a report section that begins with the command that wrote it, with one table per corner and one sentence per corner that names the CON loads at which every delay holds |
+
+The arc column of the section names the side state, and a second column says whether CON switches with the input, which it does where the other two inputs differ. `--jobs N` runs the arcs in N worker processes, each with one single-threaded ngspice at a time. One corner is 288 points and about 90 s of ngspice CPU at tt_700mv_25c.
+
+`make con-sweep` builds INVx1's pin results at the nine corners through the job rules of the whole library, then runs the sweep at those corners with `CON_SWEEP_JOBS` workers (3 unless set). It holds the build lock like any build and stops at once when combined with `make sample`.
+
+The command stops with one line and writes nothing when a corner is unknown, a corner description is missing, or INVx1's pin result is missing, garbled or written for another corner. The line for a missing pin result gives the `uvdrop pins` command that writes it. A point that does not resolve stops the sweep as it stops a characterisation job, and its message names the CON load.
 
 ## Sign-off
 
