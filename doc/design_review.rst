@@ -39,7 +39,8 @@ Findings
        load.
      - every output of the arc deck carries the table's load (decks/arc.sp), and
        test_characterise.py::test_fax1_sum_delay_depends_on_the_carry_load measures the
-       effect; rows uvdrop:unbuilt:fax1/con-sn and fax1/con-load-sweep
+       effect; `uvdrop con-sweep` reports SN delay against CON load (test_conload.py); rows
+       uvdrop:unbuilt:fax1/con-sn and fax1/con-load-sweep
      - partly built
    * - DR-4
      - The kit declares one load template and overrides index_2 in each cell, so the

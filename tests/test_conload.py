@@ -5,9 +5,10 @@ from pathlib import Path
 import pytest
 
 from conftest import FLAVOUR, KIT_CORNER, ROOT, deck_fields, run_reference, simulator, snapshot
-from uvdrop import characterise, cli, conload, files, spice
+from uvdrop import cli, conload, files, kit, spice
 from uvdrop.arcs import find_arc
-from uvdrop.errors import UvdropError
+from uvdrop.corners import corner
+from uvdrop.errors import UnresolvedPoint, UvdropError
 from uvdrop.pins import characterise_pins
 
 CATALOGUE = str(ROOT / "cells.toml")
@@ -94,6 +95,22 @@ def test_sum_delay_follows_the_con_load_only_where_con_switches(description, cat
         static_spread = max(static["delays_ps"]) - min(static["delays_ps"])
         print(f"input {switching['input_edge']}: {switching_spread:.2f} ps where CON switches, {static_spread:.2f} ps where it does not")
         assert static_spread < 0.1 * switching_spread
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(
+    strict=True,
+    raises=UnresolvedPoint,
+    reason="at ff_700mv_0c the operating point of FAx1 with A, B and CI high fails under the arc decks' options "
+    "(it converges with ngspice's default sparse solver instead of KLU), so the table's condition of A-SN-B_CI "
+    "with a falling input does not resolve",
+)
+def test_table_condition_resolves_at_ff_700mv_0c(catalogue, tmp_path):
+    kit.build_kit(catalogue, FLAVOUR, [corner("ff_700mv_0c")], out_root=tmp_path / "kit")
+    description = kit.corner_description(FLAVOUR, "ff_700mv_0c", tmp_path / "kit")
+    arc = simulator(description, catalogue, "FAx1", "A-SN-B_CI", tmp_path, kind=swept(None))
+    measured = arc.simulate([POINT])[POINT]
+    assert measured["cell_rise"] > 0
 
 
 def test_con_switches_where_the_other_inputs_differ(catalogue):
