@@ -8,7 +8,7 @@ from conftest import FLAVOUR, KIT_CORNER, ROOT, deck_fields, run_reference, simu
 from uvdrop import cli, conload, files, kit, spice
 from uvdrop.arcs import find_arc
 from uvdrop.corners import corner
-from uvdrop.errors import UnresolvedPoint, UvdropError
+from uvdrop.errors import UvdropError
 from uvdrop.pins import characterise_pins
 
 CATALOGUE = str(ROOT / "cells.toml")
@@ -98,14 +98,8 @@ def test_sum_delay_follows_the_con_load_only_where_con_switches(description, cat
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(
-    strict=True,
-    raises=UnresolvedPoint,
-    reason="at ff_700mv_0c the operating point of FAx1 with A, B and CI high fails under the arc decks' options "
-    "(it converges with ngspice's default sparse solver instead of KLU), so the table's condition of A-SN-B_CI "
-    "with a falling input does not resolve",
-)
 def test_table_condition_resolves_at_ff_700mv_0c(catalogue, tmp_path):
+    """FAx1 with A, B and CI high reached no operating point here within ngspice's default 100 iterations."""
     kit.build_kit(catalogue, FLAVOUR, [corner("ff_700mv_0c")], out_root=tmp_path / "kit")
     description = kit.corner_description(FLAVOUR, "ff_700mv_0c", tmp_path / "kit")
     arc = simulator(description, catalogue, "FAx1", "A-SN-B_CI", tmp_path, kind=swept(None))
