@@ -2,6 +2,7 @@
 # make lib      the whole R library at nine corners
 # make test     the unit tests
 # make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
+# make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -37,7 +38,7 @@ endif
 JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
-.PHONY: all sample lib test venv samples clean-run locked report sample-report
+.PHONY: all sample lib test venv samples clean-run locked report sample-report check-carry
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -60,7 +61,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -95,6 +96,10 @@ report: $(VENV)/stamp
 sample-report: $(VENV)/stamp
 	$(UVDROP) report --signoff build/signoff/sample --jobs build/make/sample.txt --run '$(call report_run,sample)' \
 		--figures build/reports/sample --out build/reports/sample.md
+
+# reads the libraries that make lib merged, and takes no build lock
+check-carry: $(VENV)/stamp
+	$(UVDROP) check carry --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --library-root build/lib
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

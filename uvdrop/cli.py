@@ -154,6 +154,27 @@ def command_step_study(args):
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
 
 
+def command_check_carry(args):
+    from . import carry
+    from .corners import corner
+
+    names = list(dict.fromkeys(args.corner))
+    for name in names:
+        corner(name)
+    catalogue = _catalogue(args)
+    missed = []
+    for name in names:
+        out, data = carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out)
+        print(carry.describe(out, data), flush=True)
+        if not data["passed"]:
+            missed.append(f"{data['misses']} at {name}")
+    if missed:
+        raise UvdropError(
+            f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables miss {carry.BOUND_PCT:g}% or {carry.BOUND_PS:g} ps "
+            f"of fresh ngspice runs: {', '.join(missed)}"
+        )
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -245,6 +266,15 @@ def main(argv=None):
     step.add_argument("--root", default="build/run")
     step.set_defaults(handler=command_clean_run)
 
+    step = steps.add_parser("check", help="the project's own checks of written libraries against fresh runs")
+    checks = step.add_subparsers(dest="check", required=True)
+    sub = checks.add_parser("carry", help="FAx1's CON to SN tables against fresh ngspice runs of the check's own deck")
+    sub.add_argument("--flavour", default="R")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
+    sub.set_defaults(handler=command_check_carry)
+
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)
     for action, text in (("run", "one whole arc under a policy, compared with the fine run"),
@@ -276,7 +306,8 @@ def main(argv=None):
             corner(args.corner)
         args.handler(args)
     except UvdropError as error:
-        print(f"uvdrop {args.step}: error: {error}", file=sys.stderr)
+        command = " ".join(part for part in (args.step, getattr(args, "check", None)) if part)
+        print(f"uvdrop {command}: error: {error}", file=sys.stderr)
         return 1
     return 0
 

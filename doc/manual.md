@@ -21,6 +21,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `summary` | the arc results of a run and of an earlier one, signoff's report.json, a .ci/run log and the step study's section | a short report such as reports/sample.md |
 | `step-study` | whole arcs under candidate step policies, and a run of each at a 0.1 ps step | results under build/study/ and the study's report section |
 | `report` | signoff's report.json and reference tables of one run, and the arc results of its job list | error histograms by arc class under build/reports/ and a report such as reports/droop_r.md |
+| `check carry` | the merged library and corner description of each corner, decks/carry_check.sp | FAx1's CON to SN tables against fresh ngspice runs, build/checks/carry/CORNER.json |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
 
@@ -73,7 +74,7 @@ FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does.
 | `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
 | `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
 
-All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge. OpenSTA 3.1 reads these groups and builds the CON to SN arcs, but it warns `timing group from output port` (1212) on every timing group whose related pin is an output, on the kit's own FAx1 as well. The warning is listed in signoff/pending.
+All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge. Signoff does not simulate these groups, so `uvdrop check carry` compares them with fresh ngspice runs (see Checks). OpenSTA 3.1 reads these groups and builds the CON to SN arcs, but it warns `timing group from output port` (1212) on every timing group whose related pin is an output, on the kit's own FAx1 as well. The warning is listed in signoff/pending.
 
 ## Characterisation
 
@@ -149,6 +150,7 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 | `make clean-run` | deletes the run folders of finished or failed jobs |
 | `make report` | the error report of the last droop_r sign-off, reports/droop_r.md, with its figures in build/reports/droop_r/ |
 | `make sample-report` | the same for the sample sign-off, build/reports/sample.md with its figures in build/reports/sample/ |
+| `make check-carry` | `uvdrop check carry` over the nine corners of the whole library, after `make lib` |
 
 `uvdrop jobs` writes the rules of a set, one job for each arc, or each pair refined on one grid, at each corner. Jobs are ordered by the cell's transistor count times the states of the job, so that the longest jobs start first. A job's result is build/arcs/R/CORNER/CELL/JOB.json, named after the arc (`A-Y-nB`) or the pair (`A1-Y`, `CON-SN`), and a pair's result holds each state under `states`. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
 
@@ -163,6 +165,49 @@ Each job makes a run folder of its own under build/run/, named after its arc wit
 `signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
 
 signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
+
+## Checks
+
+`uvdrop check NAME` runs one of the project's own checks on the written libraries and writes its results under build/checks/NAME/. A check exits with status 1 when a figure misses its bound. A check that cannot run stops with one line and status 1, never with a pass or a skip, and leaves earlier results in place.
+
+### CON to SN tables
+
+Signoff's arcs check does not simulate FAx1's groups from CON to SN, because no allowed sequence of input values shows those arcs, and its report lists them as not simulated. `uvdrop check carry --flavour R --corner CORNER [--corner ...] [--library-root build/lib]` judges them instead against fresh ngspice runs of a deck of its own, decks/carry_check.sp. The bound is that of the arcs: each delay and slew lies within 5% of the ngspice value or 2 ps, whichever is larger.
+
+The check reads each corner's merged library with liberty-parser and takes the timing groups of FAx1's pin SN whose related pin is CON. They must be exactly the groups that the catalogue gives (see Arcs from another output), with the same `when` and timing_type, less the groups of omitted arcs. Each table of a group is judged at two points, where its value is the bilinear interpolation of the table:
+
+| Point | Slew | Load |
+| --- | --- | --- |
+| grid | the middle entry of index_1 | the middle entry of index_2 |
+| between | the mean of the last two entries of index_1 | the mean of the last two entries of index_2 |
+
+A conditional group is compared with the run of its own state. The unconditional group is compared with the largest value over the states that have its table's edge, which is the writer's rule.
+
+The deck holds A, B and CI at the rails of the state and drives CON with a straight ramp from its value in that state to the other value. The ramp's time between the header's slew trip points equals the point's slew, and SN and CON are both loaded by the point's load. `.meas tran` measures the delay from CON's crossing of its input trip point to SN's last crossing of its output trip point, and the slew between SN's last crossings of its two slew trip points. The deck also reads SN at the start of the ramp and at the end of the window. The edges of CON and SN come from the catalogue's functions and SN's stage, apart from the arc list.
+
+The largest step is fixed at 0.2 ps. Against a 0.1 ps step it moved no delay or slew by more than 0.004 ps, in runs of CON-SN-A_B_nCI and CON-SN-nA_nB_CI at three points (5 ps and 0.72 fF, 40 ps and 5.76 fF, 240 ps and 34.56 fF) at tt_700mv_25c and ss_560mv_100c. The first window ends 50 ps plus twice the library's delay and slew after CON's trip point, and no more than 2000 ps after it. A run whose measure fails, or whose SN ends more than 10% of VDD from its final rail, runs again with its window doubled past CON's trip point, at most three times. Each point is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+
+The result of a corner is build/checks/carry/CORNER.json, which holds the bound, the step and one record for each point:
+
+| Field | Holds |
+| --- | --- |
+| group | the group's `when`, or `unconditional` |
+| timing_type, table, kind | the group's timing type, the table and the point (grid or between) |
+| slew, load | the point in ps and fF |
+| table_ps | the library's interpolated value |
+| ngspice_ps | the fresh value, for the unconditional group the largest over its states |
+| states_ps | the fresh value of each state that the point used |
+| error_ps, error_pct | the table value less the ngspice value, in ps and in percent of the ngspice value |
+| share | the error's share of the bound, where more than 1 is a miss |
+
+The command prints one line for each corner with its verdict, its number of points and its worst share, and exits with status 1 when any point misses. It stops with one line and writes no result for the corner in these cases, and a failed ngspice run keeps its run folder for the diagnosis:
+
+- the library is missing, or holds no FAx1 or no group from CON to SN;
+- the groups differ from those that the catalogue gives, or a table is missing, is not a list of numbers or does not match its index vectors;
+- SN does not start within 10% of VDD of its starting rail;
+- an ngspice run errors, or a measure has not resolved after three doublings of the window.
+
+A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI and CON-SN-nA_nB_CI at 20 ps and 1.44 fF at tt_700mv_25c and requires delay and slew to agree within 1%. `make check-carry` runs the check over the nine corners after `make lib`. It takes no build lock, like `make report`, and CI does not run it, because CI builds only INVx1 and XNOR2xp5.
 
 ## Error report
 
