@@ -1,7 +1,9 @@
 # make sample   the CI sample: INVx1 and XNOR2xp5 at four corners
 # make lib      the whole R library at nine corners
+# make con-sweep  FAx1's delays to SN against the CON load at the nine corners
 # make test     the unit tests
 # make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
+# make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -21,9 +23,15 @@ SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
 CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
 LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
+CON_SWEEP_JOBS ?= 3
+CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),build/arcs/$(FLAVOUR)/$(corner)/INVx1/pins.json)
 
-# the set of jobs: the sample unless the goal is lib
-ifneq ($(filter lib,$(MAKECMDGOALS)),)
+# the set of jobs: the sample unless the goal is lib or con-sweep, whose INVx1 pin results come from
+# the rules of the whole library
+ifneq ($(filter lib con-sweep,$(MAKECMDGOALS)),)
+ifneq ($(and $(filter con-sweep,$(MAKECMDGOALS)),$(filter all sample samples,$(MAKECMDGOALS))),)
+$(error make con-sweep uses the job rules of the whole library; run make sample on its own)
+endif
 JOB_SET := lib
 JOB_CELLS := $(LIB_CELLS)
 JOB_CORNERS := $(LIB_CORNERS)
@@ -37,7 +45,7 @@ endif
 JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
-.PHONY: all sample lib test venv samples clean-run locked report sample-report
+.PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -60,7 +68,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -79,6 +87,10 @@ sample lib: $(JOB_RESULTS) $(LIBRARIES)
 
 samples: $(SAMPLE_FRAGMENT)
 	cp $(SAMPLE_FRAGMENT) $(SAMPLE_COMMITTED)
+
+# CON_SWEEP_JOBS worker processes, each running one ngspice at a time
+con-sweep: $(CON_SWEEP_PINS)
+	$(UVDROP) con-sweep --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --jobs $(CON_SWEEP_JOBS)
 endif
 
 test: $(VENV)/stamp
@@ -95,6 +107,10 @@ report: $(VENV)/stamp
 sample-report: $(VENV)/stamp
 	$(UVDROP) report --signoff build/signoff/sample --jobs build/make/sample.txt --run '$(call report_run,sample)' \
 		--figures build/reports/sample --out build/reports/sample.md
+
+# reads the libraries that make lib merged, and takes no build lock
+check-carry: $(VENV)/stamp
+	$(UVDROP) check carry --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --library-root build/lib
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

@@ -126,6 +126,19 @@ def command_clean_run(args):
     print(f"removed {len(removed)} run folders under {args.root}, kept {len(kept)} that running jobs hold")
 
 
+def command_con_sweep(args):
+    from .conload import con_sweep
+
+    command = f"uvdrop con-sweep --flavour {args.flavour} " + " ".join(f"--corner {name}" for name in args.corner)
+    if args.jobs != 1:
+        command += f" --jobs {args.jobs}"
+    for result in con_sweep(_catalogue(args), args.flavour, args.corner, args.jobs, command):
+        print(
+            f"{result['corner']}: {len(result['rows'])} rows, CON loads {', '.join(f'{load:.3g}' for load in result['con_loads_ff'])} fF, "
+            f"{result['points_run']} points simulated, {result['points_cached']} from cache"
+        )
+
+
 def command_step_study(args):
     from . import stepstudy
 
@@ -152,6 +165,27 @@ def command_step_study(args):
             print(f"{row['corner']} {row['cell']}: load only {row['load_only']:.3f} s, one transient {row['one_transient']:.3f} s")
     else:
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
+
+
+def command_check_carry(args):
+    from . import carry
+    from .corners import corner
+
+    names = list(dict.fromkeys(args.corner))
+    for name in names:
+        corner(name)
+    catalogue = _catalogue(args)
+    missed = []
+    for name in names:
+        out, data = carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out)
+        print(carry.describe(out, data), flush=True)
+        if not data["passed"]:
+            missed.append(f"{data['misses']} at {name}")
+    if missed:
+        raise UvdropError(
+            f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables miss {carry.BOUND_PCT:g}% or {carry.BOUND_PS:g} ps "
+            f"of fresh ngspice runs: {', '.join(missed)}"
+        )
 
 
 def cell_step(steps, name, help, handler):
@@ -245,6 +279,21 @@ def main(argv=None):
     step.add_argument("--root", default="build/run")
     step.set_defaults(handler=command_clean_run)
 
+    step = steps.add_parser("con-sweep", help="sweep the CON load of FAx1's arcs to SN against the table's condition")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", action="append", required=True)
+    step.add_argument("--jobs", type=int, default=1, help="worker processes, each running one ngspice at a time")
+    step.set_defaults(handler=command_con_sweep)
+
+    step = steps.add_parser("check", help="the project's own checks of written libraries against fresh runs")
+    checks = step.add_subparsers(dest="check", required=True)
+    sub = checks.add_parser("carry", help="FAx1's CON to SN tables against fresh ngspice runs of the check's own deck")
+    sub.add_argument("--flavour", default="R")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
+    sub.set_defaults(handler=command_check_carry)
+
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)
     for action, text in (("run", "one whole arc under a policy, compared with the fine run"),
@@ -276,7 +325,8 @@ def main(argv=None):
             corner(args.corner)
         args.handler(args)
     except UvdropError as error:
-        print(f"uvdrop {args.step}: error: {error}", file=sys.stderr)
+        command = " ".join(part for part in (args.step, getattr(args, "check", None)) if part)
+        print(f"uvdrop {command}: error: {error}", file=sys.stderr)
         return 1
     return 0
 
