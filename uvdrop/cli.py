@@ -176,11 +176,18 @@ def command_check_carry(args):
         corner(name)
     catalogue = _catalogue(args)
     missed = []
+    results = []
     for name in names:
         out, data = carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out)
         print(carry.describe(out, data), flush=True)
+        results.append((name, data))
         if not data["passed"]:
             missed.append(f"{data['misses']} at {name}")
+    if args.section:
+        from . import files
+
+        command = "uvdrop " + shlex.join(args.argv)
+        files.write_atomic(args.section, "\n".join(carry.section(results, command)) + "\n")
     if missed:
         raise UvdropError(
             f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables miss {carry.BOUND_PCT:g}% or {carry.BOUND_PS:g} ps "
@@ -292,6 +299,7 @@ def main(argv=None):
     sub.add_argument("--corner", action="append", required=True)
     sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
     sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
+    sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
     sub.set_defaults(handler=command_check_carry)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
