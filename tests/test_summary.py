@@ -240,7 +240,9 @@ def test_budget_section_gives_the_figures_and_the_longest_job(tmp_path):
     assert "| wall time, warm cache | 1.98 min | under 2 min | yes |" in text
     assert "| ngspice share of the jobs' CPU | 90.0% | at least 90% | yes |" in text
     assert "| longest job | 1.5 min (FAx1 A-Y at tt_700mv_25c) | | |" in text
-    assert "| FAx1 | 0.00 | tt_700mv_25c | 3 x 2 | yes |" in text
+    # 2000 bytes on a smallest grid of 3 x 2 points gives at most 2000 * 625 / 6 bytes at the cap
+    assert "| FAx1 | tt_700mv_25c | 0.00 | 3 x 2 | 3 x 2 | 0.2 | yes |" in text
+    assert text.index("| FAx1 |") < text.index("| INVx1 |")
 
 
 def test_budget_longest_job_in_the_other_order(tmp_path):
@@ -266,6 +268,18 @@ def test_bad_build_time_fails(tmp_path, text, problem):
     cold.write_text(text)
     with pytest.raises(UvdropError, match=problem):
         budget_section(listing, cold, warm, cells_root=tmp_path / "cells")
+
+
+def test_fragment_whose_bound_at_the_cap_passes_8_mb_is_not_met(tmp_path):
+    listing, cold, warm = budget_tree(tmp_path)
+    # INVx1's smallest grid is 2 x 2, so 51.3 kB gives 51,300 * 625 / 4 = 8.02 MB at the cap and 51.1 kB 7.98 MB
+    fragment = tmp_path / "cells" / "tt_700mv_25c" / "INVx1.lib"
+    fragment.write_text("x" * 51300)
+    text = "\n".join(budget_section(listing, cold, warm, cells_root=tmp_path / "cells"))
+    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 8.0 | no |" in text
+    fragment.write_text("x" * 51100)
+    text = "\n".join(budget_section(listing, cold, warm, cells_root=tmp_path / "cells"))
+    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 8.0 | yes |" in text
 
 
 def test_budget_without_a_fragment_fails(tmp_path):

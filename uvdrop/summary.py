@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import files
 from .errors import UvdropError
+from .grid import AXIS_CAP
 from .results import read_arc_result, read_job_result
 
 SUMMARY_FIELDS = (
@@ -246,10 +247,13 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         "",
         "## Fragment sizes",
         "",
-        "Each row gives the largest fragment of the cell over the corners, with that corner's final grid.",
+        "Each row gives the largest fragment of the cell over the corners, with the largest and smallest grid of",
+        "its jobs at that corner. A fragment grows with the points of its grids, so its size at the cap of 25",
+        "points an axis is at most its size times 625 over the points of its smallest grid. That bound is what",
+        "the budget is judged on.",
         "",
-        "| Cell | Largest fragment (MB) | Corner | Largest grid | Within 8 MB |",
-        "| --- | --- | --- | --- | --- |",
+        "| Cell | Corner | Fragment (MB) | Largest grid | Smallest grid | At the cap, at most (MB) | Under 8 MB |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     sizes = {}
     grids = {}
@@ -259,11 +263,18 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         if not path.exists():
             raise UvdropError(f"missing fragment {path}")
         sizes[key] = path.stat().st_size / 1e6
-        grids[key] = max(grids.get(key, (0, 0)), (len(data["index_1"]), len(data["index_2"])), key=lambda grid: grid[0] * grid[1])
+        grids.setdefault(key, []).append((len(data["index_1"]), len(data["index_2"])))
     cells = {}
     for (cell, corner), size in sizes.items():
-        if cell not in cells or size > cells[cell][0]:
-            cells[cell] = (size, corner, grids[(cell, corner)])
-    for cell, (size, corner, grid) in sorted(cells.items(), key=lambda item: -item[1][0]):
-        lines.append(f"| {cell} | {size:.2f} | {corner} | {grid[0]} x {grid[1]} | {'yes' if size < FRAGMENT_BUDGET_MB else 'no'} |")
+        if cell not in cells or size > sizes[(cell, cells[cell])]:
+            cells[cell] = corner
+    for cell, corner in sorted(cells.items(), key=lambda item: -sizes[item]):
+        size = sizes[(cell, corner)]
+        largest = max(grids[(cell, corner)], key=lambda grid: grid[0] * grid[1])
+        smallest = min(grids[(cell, corner)], key=lambda grid: grid[0] * grid[1])
+        at_cap = size * AXIS_CAP**2 / (smallest[0] * smallest[1])
+        lines.append(
+            f"| {cell} | {corner} | {size:.2f} | {largest[0]} x {largest[1]} | {smallest[0]} x {smallest[1]} | "
+            f"{at_cap:.1f} | {'yes' if at_cap < FRAGMENT_BUDGET_MB else 'no'} |"
+        )
     return lines
