@@ -179,17 +179,17 @@ def timing_groups(cell, arcs=None):
     return groups
 
 
+def _named(cell, items, name, kind):
+    for item in items:
+        if item.name == name:
+            return item
+    known = ", ".join(item.name for item in items)
+    raise UvdropError(f"cell {cell.name} has no {kind} '{name}' ({kind}s: {known})")
+
+
 def find_arc(cell, name):
-    for arc in cell_arcs(cell):
-        if arc.name == name:
-            return arc
-    known = ", ".join(arc.name for arc in cell_arcs(cell))
-    raise UvdropError(f"cell {cell.name} has no arc '{name}' (arcs: {known})")
+    return _named(cell, cell_arcs(cell), name, "arc")
 
 
 def find_job(cell, name):
-    for job in cell_jobs(cell):
-        if job.name == name:
-            return job
-    known = ", ".join(job.name for job in cell_jobs(cell))
-    raise UvdropError(f"cell {cell.name} has no job '{name}' (jobs: {known})")
+    return _named(cell, cell_jobs(cell), name, "job")
