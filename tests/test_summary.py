@@ -200,7 +200,7 @@ def test_study_section_that_is_not_the_studys_fails(tmp_path, monkeypatch, conte
         sample_report(listing, report, "make sample", "abc", study=study)
 
 
-def budget_tree(tmp_path, walls=(30.0, 90.0), cold_wall=4499.0, warm_wall=119.0):
+def budget_tree(tmp_path, walls=(30.0, 90.0), cold_wall=4499.0, warm_wall=119.0, ngspice=(95.0, 85.0)):
     paths = []
     for number, (cell, wall) in enumerate(zip(("INVx1", "FAx1"), walls)):
         path = tmp_path / "arcs" / "tt_700mv_25c" / f"{cell}.json"
@@ -212,7 +212,7 @@ def budget_tree(tmp_path, walls=(30.0, 90.0), cold_wall=4499.0, warm_wall=119.0)
             "index_1": [5, 10, 20][: 2 + number],
             "index_2": [1, 2],
             "cpu_seconds": 100.0,
-            "ngspice_cpu_seconds": 95.0 - 10 * number,
+            "ngspice_cpu_seconds": ngspice[number],
             "wall_seconds": wall,
         }
         path.write_text(json.dumps(data))
@@ -238,15 +238,23 @@ def test_budget_section_gives_the_figures_and_the_longest_job(tmp_path):
     text = budget_text(tmp_path)
     assert "| wall time, empty cache, 8 cores | 75.0 min | under 75 min | yes |" in text
     assert "| wall time, warm cache | 1.98 min | under 2 min | yes |" in text
-    assert "| ngspice share of the jobs' CPU | 90.0% | at least 90% | yes |" in text
+    assert "| ngspice share of all the jobs' CPU | 90.0% | | |" in text
+    assert "| least ngspice share of one job | 85.0% (FAx1 A-Y at tt_700mv_25c; 1 of 2 jobs below 90%) | at least 90% | no |" in text
     assert "| longest job | 1.5 min (FAx1 A-Y at tt_700mv_25c) | | |" in text
     # 2000 bytes on a smallest grid of 3 x 2 points gives at most 2000 * 625 / 6 bytes at the cap
-    assert "| FAx1 | tt_700mv_25c | 0.00 | 3 x 2 | 3 x 2 | 0.2 | yes |" in text
+    assert "| FAx1 | tt_700mv_25c | 0.00 | 3 x 2 | 3 x 2 | 0.21 | yes |" in text
     assert text.index("| FAx1 |") < text.index("| INVx1 |")
 
 
-def test_budget_longest_job_in_the_other_order(tmp_path):
-    assert "| longest job | 1.5 min (INVx1 A-Y at tt_700mv_25c) | | |" in budget_text(tmp_path, walls=(90.0, 30.0))
+def test_budget_longest_job_and_least_share_in_the_other_order(tmp_path):
+    text = budget_text(tmp_path, walls=(90.0, 30.0), ngspice=(85.0, 95.0))
+    assert "| longest job | 1.5 min (INVx1 A-Y at tt_700mv_25c) | | |" in text
+    assert "| least ngspice share of one job | 85.0% (INVx1 A-Y at tt_700mv_25c; 1 of 2 jobs below 90%) |" in text
+
+
+def test_every_job_at_the_share_target_meets_it(tmp_path):
+    text = budget_text(tmp_path, ngspice=(90.0, 91.0))
+    assert "| least ngspice share of one job | 90.0% (INVx1 A-Y at tt_700mv_25c; 0 of 2 jobs below 90%) | at least 90% | yes |" in text
 
 
 def test_budget_just_past_each_limit_is_not_met(tmp_path):
@@ -276,10 +284,10 @@ def test_fragment_whose_bound_at_the_cap_passes_8_mb_is_not_met(tmp_path):
     fragment = tmp_path / "cells" / "tt_700mv_25c" / "INVx1.lib"
     fragment.write_text("x" * 51300)
     text = "\n".join(budget_section(listing, cold, warm, cells_root=tmp_path / "cells"))
-    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 8.0 | no |" in text
+    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 8.02 | no |" in text
     fragment.write_text("x" * 51100)
     text = "\n".join(budget_section(listing, cold, warm, cells_root=tmp_path / "cells"))
-    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 8.0 | yes |" in text
+    assert "| INVx1 | tt_700mv_25c | 0.05 | 2 x 2 | 2 x 2 | 7.98 | yes |" in text
 
 
 def test_budget_without_a_fragment_fails(tmp_path):

@@ -227,6 +227,11 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         raise UvdropError(f"the job results of {listing} record no CPU time, so the ngspice share has no base")
     longest = max(jobs.values(), key=lambda data: data["wall_seconds"])
     share = 100 * ngspice / cpu
+    job_shares = {path: 100 * data["ngspice_cpu_seconds"] / data["cpu_seconds"] for path, data in jobs.items() if data["cpu_seconds"]}
+    if len(job_shares) != len(jobs):
+        raise UvdropError(f"a job result of {listing} records no CPU time, so its ngspice share has no base")
+    least = min(job_shares, key=job_shares.get)
+    below = sum(1 for value in job_shares.values() if value < NGSPICE_SHARE_TARGET)
     lines = [
         "## Build budgets",
         "",
@@ -242,7 +247,10 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         f"{'yes' if warm['wall_seconds'] / 60 < WARM_BUDGET_MINUTES else 'no'} |",
         f"| CPU time of make, empty cache | {(cold['user_seconds'] + cold['system_seconds']) / 60:.1f} min | | |",
         f"| CPU time of the characterisation jobs | {cpu / 60:.1f} min | | |",
-        f"| ngspice share of the jobs' CPU | {share:.1f}% | at least {NGSPICE_SHARE_TARGET:g}% | {'yes' if share >= NGSPICE_SHARE_TARGET else 'no'} |",
+        f"| ngspice share of all the jobs' CPU | {share:.1f}% | | |",
+        f"| least ngspice share of one job | {job_shares[least]:.1f}% ({jobs[least]['cell']} {jobs[least]['job']} at "
+        f"{jobs[least]['corner']}; {below} of {len(jobs)} jobs below {NGSPICE_SHARE_TARGET:g}%) | at least {NGSPICE_SHARE_TARGET:g}% "
+        f"| {'yes' if not below else 'no'} |",
         f"| longest job | {longest['wall_seconds'] / 60:.1f} min ({longest['cell']} {longest['job']} at {longest['corner']}) | | |",
         "",
         "## Fragment sizes",
@@ -275,6 +283,6 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         at_cap = size * AXIS_CAP**2 / (smallest[0] * smallest[1])
         lines.append(
             f"| {cell} | {corner} | {size:.2f} | {largest[0]} x {largest[1]} | {smallest[0]} x {smallest[1]} | "
-            f"{at_cap:.1f} | {'yes' if at_cap < FRAGMENT_BUDGET_MB else 'no'} |"
+            f"{at_cap:.2f} | {'yes' if at_cap < FRAGMENT_BUDGET_MB else 'no'} |"
         )
     return lines

@@ -34,13 +34,19 @@ The sample libraries are written to build/sample/lib/R/CORNER/. `make lib` build
     signoff run signoff/sample.toml
     signoff run signoff/droop_r.toml
 
-`make report` then writes the error histograms by arc class of the droop_r run to reports/droop_r.md.
+After `make lib`, three more targets cover what signoff does not:
 
-Each characterisation job is one arc at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
+| Target | Does |
+| --- | --- |
+| `make check-carry` | compares FAx1's CON to SN tables, which signoff does not simulate, with fresh ngspice runs |
+| `make -j3 con-sweep` | measures how far FAx1's delays from A, B and CI to SN move with the load on CON |
+| `make report` | writes the error histograms by arc class of the droop_r sign-off and reports/droop_r.md |
+
+The reference manual in doc/ describes each of them.
+
+Each characterisation job is one arc, or the side states of one unate pair, at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 
     make -j200 lib RUN="srun -n1 -c1"
-
-`make -j3 con-sweep` measures how far FAx1's delays from A, B and CI to SN move with the load on CON, at the nine corners, as the section "CON load sweep" of the reference manual describes.
 
 One build runs in a clone at a time. A second `make` started while it runs stops with one line and leaves the first one's results alone.
 
