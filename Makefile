@@ -102,7 +102,7 @@ report_run = `signoff run signoff/$(1).toml`, report.json of $(shell date -u -r 
 
 report: $(VENV)/stamp
 	$(UVDROP) report --signoff build/signoff/droop_r --jobs build/make/lib.txt --run '$(call report_run,droop_r)' \
-		--figures build/reports/droop_r --out reports/droop_r.md
+		--figures build/reports/droop_r --out reports/droop_r.md --title "Whole R library"
 
 sample-report: $(VENV)/stamp
 	$(UVDROP) report --signoff build/signoff/sample --jobs build/make/sample.txt --run '$(call report_run,sample)' \

@@ -17,7 +17,7 @@ cload_sn SN 0 {load}f
 .meas tran delay trig v(CON) val={con_trip} {con_edge}=1 targ v(SN) val={sn_trip} {sn_edge}=last
 .meas tran slew trig v(SN) val={slew_first} {sn_edge}=last targ v(SN) val={slew_second} {sn_edge}=last
 .meas tran initial find v(SN) at={ramp_start}
-.meas tran final find v(SN) at={stop}
+.meas tran final find v(SN) at={final_at}
 .control
 pre_osdi {osdi}
 set num_threads=1

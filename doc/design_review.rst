@@ -86,13 +86,14 @@ Findings
    * - DR-11
      - ECSM groups made AOI221xp5 fragments 11 MB at the 25-point cap.
      - index_3 is declared once and values carry four digits
-       (test_liberty.py::test_ecsm_values_have_four_significant_digits); fragment sizes at
-       the cap are measured with the whole library (row uvdrop:unbuilt:budget/whole-library)
-     - partly built
+       (test_liberty.py::test_ecsm_values_have_four_significant_digits); the fragment sizes of
+       the whole library and their bound at the cap are in the report "Whole R library"
+     - built
    * - DR-12
      - A whole-library budget of 20 minutes on 8 cores was set before any point was timed.
-     - row uvdrop:unbuilt:budget/whole-library
-     - not measured yet
+     - the build times against 75 minutes cold and 2 minutes warm in the report "Whole R
+       library"; the warm build misses (row uvdrop:unmet:budget/warm-build)
+     - measured, warm build unmet
    * - DR-13
      - The paper's frozen linearisation misses the jitter bound on this kit.
      - row uvdrop:unbuilt:psij/model

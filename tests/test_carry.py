@@ -487,3 +487,12 @@ if __name__ == "__main__":
     with tempfile.TemporaryDirectory() as folder:
         CASE_LIBRARY.write_text(write_case_library(folder))
     print(f"wrote {CASE_LIBRARY}", file=sys.stderr)
+
+
+def test_settled_output_is_read_one_step_before_the_stop(description, catalogue, tmp_path):
+    # At tt_665mv_25c a find at the stop time itself fell outside the last timepoint and failed the check.
+    cell = catalogue.cell("FAx1")
+    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    deck = fresh.deck({"A": 0, "B": 1, "CI": 1}, 280.0, 34.56, 1529.64)
+    assert ".tran 0.2p 1529.64p 0 0.2p" in deck
+    assert ".meas tran final find v(SN) at=1529.44p" in deck

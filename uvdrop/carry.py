@@ -301,6 +301,9 @@ class CarrySimulator:
             sn_start=volts(not sum_rises),
             step=spice.number(STEP_PS, "p"),
             stop=spice.number(stop, "p"),
+            # one step before the end: a find at the stop time itself falls outside the last timepoint
+            # when rounding puts that point just short of it
+            final_at=spice.number(stop - STEP_PS, "p"),
             con_trip=spice.number(carry_level * vdd),
             con_edge="rise" if carry_rises else "fall",
             sn_trip=spice.number(self.thresholds.delay(sum_rises) * vdd),

@@ -108,7 +108,7 @@ def command_report(args):
     from .report import write_report
 
     command = "uvdrop " + shlex.join(args.argv)
-    write_report(_catalogue(args), args.signoff, args.jobs, args.run, args.section, args.figures, args.out, command)
+    write_report(_catalogue(args), args.signoff, args.jobs, args.run, args.section, args.figures, args.out, command, args.title)
     print(f"wrote {args.out} and its figures under {args.figures}")
 
 
@@ -276,6 +276,7 @@ def main(argv=None):
     step.add_argument("--section", action="append", default=[], help="markdown appended as it is (repeatable)")
     step.add_argument("--figures", default="build/reports", help="folder of the PNG figures (default build/reports)")
     step.add_argument("--out", default="reports/droop_r.md")
+    step.add_argument("--title", default="Table error by arc class", help="the report's heading")
     step.set_defaults(handler=command_report)
 
     step = steps.add_parser("pending", help="print the pending list and fail on a row of an accuracy check")
