@@ -132,7 +132,9 @@ def command_con_sweep(args):
     command = f"uvdrop con-sweep --flavour {args.flavour} " + " ".join(f"--corner {name}" for name in args.corner)
     if args.jobs != 1:
         command += f" --jobs {args.jobs}"
-    for result in con_sweep(_catalogue(args), args.flavour, args.corner, args.jobs, command):
+    if args.summary:
+        command += f" --summary {args.summary}"
+    for result in con_sweep(_catalogue(args), args.flavour, args.corner, args.jobs, command, summary_path=args.summary):
         print(
             f"{result['corner']}: {len(result['rows'])} rows, CON loads {', '.join(f'{load:.3g}' for load in result['con_loads_ff'])} fF, "
             f"{result['points_run']} points simulated, {result['points_cached']} from cache"
@@ -291,6 +293,7 @@ def main(argv=None):
     step.add_argument("--flavour", default="R")
     step.add_argument("--corner", action="append", required=True)
     step.add_argument("--jobs", type=int, default=1, help="worker processes, each running one ngspice at a time")
+    step.add_argument("--summary", help="also write the short form of the section, one row a class of arcs")
     step.set_defaults(handler=command_con_sweep)
 
     step = steps.add_parser("check", help="the project's own checks of written libraries against fresh runs")

@@ -183,6 +183,10 @@ The command stops with one line and writes nothing when a corner is unknown, a c
 
 `signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
 
+On the whole library, signoff's arcs check simulates every side state of a timing group that has no `when`, and its item gives the least and the largest value over the states in `ngspice_ps`, as in `ngspice 40.96 to 44.29 ps`. The comparison of the slew table takes in the slews of all the states, not the slew of the state with the largest delay. In the run of the report "Whole R library", FAx1's A to CON fall_transition at tt_700mv_25c passed with 44.04 ps in the table, the largest slew over the two states, while the state with the largest delay (A-CON-nB_CI) has a slew of 40.79 ps in its own table, 7.4% lower. Four more such items passed at ss_630mv_100c, ss_595mv_100c and ff_700mv_0c. The report does not say how the check places the table within the range of the states.
+
+Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool.
+
 signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
 
 ## Checks
