@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from conftest import CASES, snapshot
+from uvdrop import report
 from uvdrop.cells import Catalogue
 from uvdrop.cli import main
 from uvdrop.report import Error, class_summaries, collect, corner_summaries, worst
@@ -306,3 +307,13 @@ def test_residual_class_without_data_fails(run, tmp_path, capsys):
 
 def test_missing_section_fails(run, tmp_path, capsys):
     fails_cleanly(capsys, tmp_path, "missing section nosection.md", "--section", "nosection.md")
+
+
+@pytest.mark.parametrize("simulated", [[49.9, 88.59], [88.59, 49.9]])
+def test_reference_is_the_signoff_value_nearer_the_table_in_either_order(catalogue, simulated):
+    pairs = report.Pairs(catalogue)
+    parts = "FAx1_ASAP7_75t_R/ss_560mv_100c/slew/CI-SN@!A&B/rise".split("/")
+    error = report._direct_error(parts, {"table_ps": 49.62, "ngspice_ps": simulated}, pairs)
+    assert error.percent == pytest.approx(100 * (49.62 - 49.9) / 49.9)
+    top = report._direct_error(parts, {"table_ps": 88.0, "ngspice_ps": simulated}, pairs)
+    assert top.percent == pytest.approx(100 * (88.0 - 88.59) / 88.59)

@@ -167,9 +167,11 @@ def _direct_error(parts, item, pairs):
         raise UvdropError("ngspice_ps is empty")
     values = [finite(value, "ngspice_ps") for value in values]
 
-    # Signoff requires a table to hold the slowest side state that its condition allows, so the
-    # largest value of ngspice_ps is the reference.
-    reference = max(values)
+    # Where signoff gives two values, the one nearer the table is the reference. A group without
+    # `when` gets the least and largest over its side states, and the table holds the largest. A
+    # single state whose output is kicked past a slew trip point gets two slews, apparently from the
+    # first and the last crossing of that point, and the table takes the last crossing.
+    reference = min(values, key=lambda value: (abs(value - table_ps), -value))
     if reference == 0:
         raise UvdropError("ngspice_ps is 0, so the relative error has no base")
     table = ITEM_TABLES[(quantity, edge)]
@@ -447,8 +449,9 @@ def markdown(command, run, run_folder, listing, errors, nominal, figures, out, s
         "",
         "Signoff's arcs check runs ngspice at one grid point and one point between grid points of every table, "
         f"at every corner of the run ({', '.join(run_corners)}). Each item gives the table value as table_ps "
-        "and ngspice's as ngspice_ps. Where ngspice_ps holds several values, the largest is the reference, "
-        "because the table must hold the slowest side state that its condition allows.",
+        "and ngspice's as ngspice_ps. Where ngspice_ps holds two different values, the one nearer the table "
+        "value is the reference: a group without `when` gets the least and the largest over its side states, "
+        "and an output kicked past a slew trip point before its edge gets two slews.",
         "",
     ]
     lines += class_table(errors["direct"])

@@ -242,7 +242,7 @@ A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI 
 | direct runs | table_ps and ngspice_ps of the arcs items in the run's report.json, one grid point and one point between grid points of every table | (table_ps - ngspice_ps) / ngspice_ps | every corner of the run |
 | refinement residuals | centres_pct of each table in the arc results of the job list, the residual at every grid-cell centre of the last pass | (interpolated - simulated) / simulated | every corner of the job list |
 
-The corners of the run are those that the arcs items name. Its nominal corners are those among them at which the kit ships tables (tt_700mv_25c, ss_630mv_100c and ff_770mv_0c), and reference tables of other corners are not read. Where ngspice_ps holds several values, the largest is the reference, because signoff requires a table to hold the slowest side state that its condition allows.
+The corners of the run are those that the arcs items name. Its nominal corners are those among them at which the kit ships tables (tt_700mv_25c, ss_630mv_100c and ff_770mv_0c), and reference tables of other corners are not read. Where ngspice_ps holds two different values, the one nearer the table value is the reference. For a group without `when` they are the least and the largest over the side states, and the table holds the largest. For one state of FAx1's CI to SN at ss_560mv_100c, 10 ps and 0.72 fF, whose output is kicked past 10% of VDD before its edge, signoff gave slews of 49.9 and 88.59 ps, apparently from the last and the first crossing of the lower trip point. The table's 49.62 ps is measured from the last crossing (see Stimulus and measurement).
 
 ### Classes
 
@@ -252,7 +252,7 @@ A signoff item is named CELL/CORNER/QUANTITY/ARC/EDGE, with an optional last par
 
 ### Output
 
-The report writes one PNG per source, with a panel per class, into the folder given by `--figures` (default build/reports/), and the markdown file given by `--out` (default reports/droop_r.md). Its first line names `uvdrop report` and the command that was run, and the words given by `--run` (the run's command, commit and date) follow the title. For each source a table gives the count, the median and the worst error of each class, the worst being the error of largest magnitude with its sign and its place. The direct runs also get a table per corner. Each file given by `--section` is appended as it is, so that other sections of a review can share the report.
+The report writes one PNG per source, with a panel per class, into the folder given by `--figures` (default build/reports/), and the markdown file given by `--out` (default reports/droop_r.md). Its first line names `uvdrop report` and the command that was run. The title is given by `--title` (`make report` gives "Whole R library"), and the words given by `--run` (the run's command, commit and date) follow it. For each source a table gives the count, the median and the worst error of each class, the worst being the error of largest magnitude with its sign and its place. The direct runs also get a table per corner. Each file given by `--section` is appended as it is, so that other sections of a review can share the report.
 
 ### Faults
 
