@@ -26,8 +26,11 @@ Findings
        Taking the slew of the slowest-delay state puts a step into the table that no
        refinement removes.
      - test_arcs.py::test_xnor_gets_conditional_groups_only,
-       test_liberty.py::test_unconditional_tables_stay_continuous_where_the_slowest_state_changes
-       and test_liberty.py::test_combine_states_takes_delay_and_slew_maxima_separately
+       test_liberty.py::test_unconditional_tables_stay_continuous_where_the_slowest_state_changes,
+       test_liberty.py::test_three_state_unconditional_group_takes_each_largest_value_separately
+       and test_characterise.py::test_joint_simulator_takes_each_worst_table_over_the_states_that_have_it;
+       the states of a unate pair are refined on one grid with the largest-value tables in the
+       centre test, and the whole library is signed off in the report "Whole R library"
      - built
    * - DR-2
      - The timed-path design and the jitter paths use cells that CI does not build, and a
@@ -37,10 +40,11 @@ Findings
    * - DR-3
      - CON of FAx1 drives the gates of the SN stage, so SN tables hold only for a stated CON
        load.
-     - every output of the arc deck carries the table's load (decks/arc.sp), and
-       test_characterise.py::test_fax1_sum_delay_depends_on_the_carry_load measures the
-       effect; `uvdrop con-sweep` reports SN delay against CON load (test_conload.py); rows
-       uvdrop:unbuilt:fax1/con-sn and fax1/con-load-sweep
+     - every output of the arc deck carries the table's load (decks/arc.sp); the CON to SN
+       groups follow the kit (test_arcs.py::test_full_adder_carry_to_sum_groups_follow_the_kit)
+       and `uvdrop check carry` compares them with fresh runs; `uvdrop con-sweep` reports SN
+       delay against CON load in the report "Whole R library" (test_conload.py); the
+       timed-path design with a loaded CON is not built (row uvdrop:unbuilt:check/paths)
      - partly built
    * - DR-4
      - The kit declares one load template and overrides index_2 in each cell, so the
@@ -72,8 +76,8 @@ Findings
      - partly built
    * - DR-8
      - One serial job per cell and corner leaves FAx1's arcs on one core.
-     - `make -j sample` runs one job per arc and corner and prints one progress line per
-       job
+     - `make -j lib` runs one job per arc, or per unate pair on one grid, and corner, and
+       prints one progress line per job; job times are in the report "Whole R library"
      - built
    * - DR-9
      - XNOR2xp5 at nine corners used up CI's time on 2 cores.
@@ -148,18 +152,22 @@ Second reading of the plan
        high and CI low, 20 ps input, 11.52 fF on SN at tt_700mv_25c gave 131.8 ps with
        1.44 fF on CON and 235.0 ps with 11.52 fF (``pytest tests/test_characterise.py -k
        fax1`` at commit 1360794, 2026-12-20). Where CON switches, the direct input-to-SN
-       groups are to be left out and SN timed through CON.
-     - test_characterise.py::test_fax1_sum_delay_depends_on_the_carry_load; row
-       uvdrop:unbuilt:fax1/con-sn
-     - not built yet
+       groups were to be left out and SN timed through CON.
+     - the direct groups stay as the kit writes them, beside the kit's CON to SN groups
+       (test_arcs.py::test_full_adder_carry_to_sum_groups_follow_the_kit), and the sum
+       delays against the CON load are in the report "Whole R library", where a light CON
+       under 5.76 fF on SN moves them by 38% to 51%
+       (test_conload.py::test_sum_delay_follows_the_con_load_only_where_con_switches)
+     - reported
    * - Unconditional groups over side states refined apart
      - Each side state of a unate pair is refined on its own grid, so the point-by-point
        largest value is never tested between points and two states crossing there miss the
        bound midway. The states of a pair are to be refined together on one shared grid.
-     - the writer stops on states refined on different grids
-       (test_liberty.py::test_states_on_different_grids_raise); row
-       uvdrop:unbuilt:unconditional-groups
-     - not built yet
+     - one job refines all states of a pair, with the largest-value tables in the centre
+       test (test_characterise.py::test_joint_simulator_takes_each_worst_table_over_the_states_that_have_it),
+       and the writer stops on states refined on different grids
+       (test_liberty.py::test_states_on_different_grids_raise)
+     - built
    * - ECSM waveforms in unconditional groups
      - A worst-of-states group takes its delay from one state and its slew from another, so
        no simulated waveform satisfies both identities.
