@@ -135,10 +135,9 @@ def test_only_the_con_load_is_swept(description, catalogue, tmp_path):
     assert changed == [("alter cload_con 5.76f", "alter cload_con 2.46f")]
 
 
-def test_block_without_a_con_load_fails(description, catalogue, tmp_path):
-    inverter = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, kind=swept(1.0))
-    with pytest.raises(UvdropError, match="holds 0 lines 'alter cload_con 1.44f'"):
-        inverter._point_block(True, *POINT, 300.0, 0.5, "waveform.txt")
+def test_cell_without_a_con_load_fails(description, catalogue, tmp_path):
+    with pytest.raises(UvdropError, match="INVx1 has no output CON whose load could be swept"):
+        simulator(description, catalogue, "INVx1", "A-Y", tmp_path, kind=swept(1.0))
 
 
 # loads, bound and worst change

@@ -164,6 +164,16 @@ def cell_jobs(cell, arcs=None):
     return jobs
 
 
+def written_jobs(catalogue, corner, cell):
+    """The jobs of a cell that have an arc left at a corner once the omissions are taken out."""
+    return [
+        job
+        for job in cell_jobs(cell)
+        if not catalogue.omitted(cell.name, corner, job.name)
+        and any(not catalogue.omitted(cell.name, corner, arc.name) for arc in job.arcs)
+    ]
+
+
 def timing_groups(cell, arcs=None):
     arcs = cell_arcs(cell) if arcs is None else arcs
     groups = []

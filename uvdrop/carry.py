@@ -6,10 +6,14 @@ from pathlib import Path
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, timing_groups
 from .errors import UvdropError
-from .grid import bilinear
-from .liberty import DECIMAL
+from .grid import ARC_BOUND_PCT as BOUND_PCT
+from .grid import ARC_BOUND_PS as BOUND_PS
+from .grid import arc_bound, bilinear
+from .liberty import is_decimal
 from .make import library_path
 from .measure import Thresholds
+from .pins import state_label
+from .results import is_number
 
 CELL = "FAx1"
 RELATED = "CON"
@@ -17,9 +21,6 @@ OUTPUT = "SN"
 UNCONDITIONAL = "unconditional"
 OUT_ROOT = Path("build/checks/carry")
 
-# the arc bound, taken on the ngspice value
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
 
 # The largest step is fixed, so that the check does not share the characteriser's step policy. Against
 # a 0.1 ps step it moved no delay or slew by more than 0.004 ps, over CON-SN-A_B_nCI and CON-SN-nA_nB_CI
@@ -71,7 +72,8 @@ class MeasureFailed(Exception):
 
 
 def bound(reference):
-    return max(BOUND_PCT / 100 * abs(reference), BOUND_PS)
+    """The arc bound, taken on the ngspice value."""
+    return arc_bound(reference)
 
 
 def judge(table_ps, ngspice_ps):
@@ -127,7 +129,7 @@ def numbers(strings, what):
     rows = []
     for text in strings:
         fields = [field.strip() for field in unquoted(text).split(",")]
-        if not all(DECIMAL.fullmatch(field) and math.isfinite(float(field)) for field in fields):
+        if not all(is_decimal(field) for field in fields):
             raise UvdropError(f"{what} holds '{unquoted(text)}', not a list of numbers")
         rows.append(tuple(float(field) for field in fields))
     return rows
@@ -243,10 +245,6 @@ def edges(cell, state):
     if end == start:
         raise UvdropError(f"{cell.name}: SN's stage does not follow CON driven away from its value under {state_label(state)}")
     return not carry, not start
-
-
-def state_label(state):
-    return " * ".join(pin if value else "!" + pin for pin, value in state.items())
 
 
 class CarrySimulator:
@@ -379,10 +377,7 @@ class CarrySimulator:
 
 
 def valid_result(value):
-    return isinstance(value, dict) and all(
-        isinstance(value.get(name), (int, float)) and not isinstance(value.get(name), bool) and math.isfinite(value[name])
-        for name in ("delay", "slew", "stop")
-    )
+    return isinstance(value, dict) and all(is_number(value.get(name)) for name in ("delay", "slew", "stop"))
 
 
 def arc_state(arc):

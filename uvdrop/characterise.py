@@ -131,6 +131,10 @@ class ArcSimulator:
         ramp = self.thresholds.ramp(slew, input_rises)
         return ramp, RAMP_START_PS + ramp * self.thresholds.input_crossing(input_rises)
 
+    def output_load(self, pin, load):
+        """The load on an output at a point of the given load: every output takes the table's load."""
+        return load
+
     def _point_block(self, input_rises, slew, load, stop, step, waveform):
         start, end = self._levels(input_rises)
         ramp, _ = self.input_timing(slew, input_rises)
@@ -140,7 +144,9 @@ class ArcSimulator:
             end=spice.number(end),
             ramp_start=spice.number(RAMP_START_PS, "p"),
             ramp_end=spice.number(RAMP_START_PS + ramp, "p"),
-            load_alters="\n".join(f"alter cload_{pin.lower()} {spice.number(load, 'f')}" for pin in self.cell.outputs),
+            load_alters="\n".join(
+                f"alter cload_{pin.lower()} {spice.number(self.output_load(pin, load), 'f')}" for pin in self.cell.outputs
+            ),
             step=spice.number(step, "p"),
             stop=spice.number(stop, "p"),
             waveform=waveform,

@@ -9,6 +9,9 @@ from .cells import Catalogue
 from .characterise import ArcSimulator
 from .corners import corner as find_corner
 from .errors import UvdropError
+from .grid import ARC_BOUND_PCT as BOUND_PCT
+from .grid import ARC_BOUND_PS as BOUND_PS
+from .grid import arc_bound
 from .results import read_pin_result
 from .stepstudy import git_commit
 
@@ -22,8 +25,6 @@ SLEW_PS = 20.0
 SUM_LOADS_FF = (1.44, 5.76)
 LIGHTEST_CARRY_FF = 0.72
 CARRY_STEPS = 5
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
 
 ARCS_ROOT = Path("build/arcs")
 OUT_ROOT = Path("build/reports/con_sweep")
@@ -37,23 +38,15 @@ class CarryLoadSimulator(ArcSimulator):
     """
 
     def __init__(self, description, cell, arc, run, cache, carry_load=None):
+        if carry_load is not None and CARRY not in cell.outputs:
+            raise UvdropError(f"{cell.name} has no output {CARRY} whose load could be swept")
         self.carry_load = carry_load
         super().__init__(description, cell, arc, run, cache)
 
-    def _point_block(self, input_rises, slew, load, stop, step, waveform):
-        block = super()._point_block(input_rises, slew, load, stop, step, waveform)
-        if self.carry_load is None:
-            return block
-
-        # swap the CON alter line only, so that the rest of the block stays ArcSimulator's
-        table_line = f"alter cload_{CARRY.lower()} {spice.number(load, 'f')}"
-        swept_line = f"alter cload_{CARRY.lower()} {spice.number(self.carry_load, 'f')}"
-        lines = block.splitlines(keepends=True)
-        found = [index for index, line in enumerate(lines) if line.rstrip("\n") == table_line]
-        if len(found) != 1:
-            raise UvdropError(f"the point block of {self.cell.name} {self.arc.name} holds {len(found)} lines '{table_line}', not one")
-        lines[found[0]] = lines[found[0]].replace(table_line, swept_line)
-        return "".join(lines)
+    def output_load(self, pin, load):
+        if pin == CARRY and self.carry_load is not None:
+            return self.carry_load
+        return load
 
 
 def sum_arcs(cell):
@@ -91,7 +84,7 @@ def receiver_capacitance(flavour, corner_name, arcs_root=ARCS_ROOT):
 
 
 def within_bound(change_ps, table_delay_ps):
-    return bool(abs(change_ps) <= max(BOUND_PCT / 100 * abs(table_delay_ps), BOUND_PS))
+    return bool(abs(change_ps) <= arc_bound(table_delay_ps))
 
 
 def largest_change(changes):

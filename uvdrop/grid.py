@@ -4,8 +4,11 @@ import numpy as np
 
 from .errors import UvdropError
 
-BOUND_PCT = 2.5
-BOUND_PS = 1.0
+# the arc bound of signoff's arcs check, and the half of it that refinement holds between points
+ARC_BOUND_PCT = 5.0
+ARC_BOUND_PS = 2.0
+BOUND_PCT = ARC_BOUND_PCT / 2
+BOUND_PS = ARC_BOUND_PS / 2
 AXIS_CAP = 25
 
 
@@ -33,6 +36,11 @@ def bilinear(xs, ys, table, x, y):
 def allowed_miss(value):
     """Half the arc bound: 2.5% of the value or 1 ps, whichever is larger."""
     return max(BOUND_PCT / 100 * abs(value), BOUND_PS)
+
+
+def arc_bound(value):
+    """The arc bound: 5% of the value or 2 ps, whichever is larger."""
+    return max(ARC_BOUND_PCT / 100 * abs(value), ARC_BOUND_PS)
 
 
 def midpoint(values, index):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit
-from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, cell_jobs, timing_groups
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, timing_groups, written_jobs
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
 from .results import read_job_result, read_pin_result
@@ -251,16 +251,6 @@ def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
     return paths + [folder / "pins.json"]
 
 
-def written_jobs(catalogue, corner, cell):
-    """The jobs of a cell that have an arc left at a corner once the omissions are taken out."""
-    return [
-        job
-        for job in cell_jobs(cell)
-        if not catalogue.omitted(cell.name, corner, job.name)
-        and any(not catalogue.omitted(cell.name, corner, arc.name) for arc in job.arcs)
-    ]
-
-
 def inputs_digest(paths):
     digest = hashlib.sha256()
     for path in paths:
@@ -324,7 +314,7 @@ NUMERIC_ATTRIBUTE = re.compile(
 DECIMAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-def _decimal(text):
+def is_decimal(text):
     """A finite number in plain decimal form. float() alone would also take nan, inf and 1_0."""
     return DECIMAL.fullmatch(text) is not None and math.isfinite(float(text))
 
@@ -334,7 +324,7 @@ def non_number(lines):
     position = 0
     while position < len(lines):
         attribute = NUMERIC_ATTRIBUTE.match(lines[position])
-        if attribute and not _decimal(attribute.group(2)):
+        if attribute and not is_decimal(attribute.group(2)):
             return position + 1, f"{attribute.group(1)} '{attribute.group(2)}' is not a number"
         if TABLE_START.match(lines[position]):
             start = position
@@ -347,7 +337,7 @@ def non_number(lines):
             for offset, line in enumerate(table):
                 for quoted in re.findall(r'"([^"]*)"', line):
                     for field in quoted.split(","):
-                        if not _decimal(field.strip()):
+                        if not is_decimal(field.strip()):
                             return start + offset + 1, f"table value '{field.strip()}' is not a number"
         position += 1
     return None

@@ -1,9 +1,9 @@
 from pathlib import Path
 
 from . import files
+from .arcs import written_jobs
 from .corners import corner as find_corner
 from .errors import UvdropError
-from .liberty import written_jobs
 from .results import read_arc_result
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}

@@ -115,8 +115,8 @@ def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
     the edge (FAx1's SN past 10% of VDD), so a level below the delay trip
     point may be crossed more often, as long as the kick is over before the
     edge passes its first slew trip point. The delay trip point and every
-    level from there to the upper slew trip point must be crossed exactly
-    once, so a ripple within the edge or a kick past the delay point is
+    level from there to the edge's last slew trip point must be crossed
+    exactly once, so a ripple within the edge or a kick past the delay point is
     unresolved.
     """
     start_rail = 0.0 if output_rises else vdd

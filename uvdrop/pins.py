@@ -181,6 +181,8 @@ def characterise_pins(
     failures = {}
     for route in ROUTES:
         decks, meaning, first_load = pins_decks(description, cell, **route)
+        if len(routes) == len(decks):
+            break
         for number, (state, deck, deck_meaning) in enumerate(decks):
             if state in routes:
                 continue

@@ -1,8 +1,8 @@
 import math
 
 from . import files
-from .errors import UvdropError
 from .arcs import EDGE_TABLES, EDGE_WAVEFORMS
+from .errors import UvdropError
 from .measure import ECSM_LEVELS
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -18,6 +18,8 @@ def is_number(value):
 class BadField(Exception):
     def __init__(self, field, problem):
         super().__init__(f"{field} {problem}")
+        self.field = field
+        self.problem = problem
 
 
 def _shown(value):
@@ -201,11 +203,11 @@ def read_job_result(path, fields):
             try:
                 _check(record, wanted & (STATE_FIELDS | {"index_1", "index_2"}))
             except BadField as problem:
-                raise BadField(f"states[{position}].{problem}", "") from None
+                raise BadField(f"states[{position}].{problem.field}", problem.problem) from None
             records.append(record)
         return records
     except BadField as problem:
-        raise UvdropError(f"arc result {path}: {str(problem).strip()}") from None
+        raise UvdropError(f"arc result {path}: {problem}") from None
 
 
 def read_arc_result(path, fields):
@@ -247,4 +249,3 @@ def read_pin_result(path, inputs):
     except BadField as problem:
         raise UvdropError(f"pin result {path}: {problem}") from None
     return data
-

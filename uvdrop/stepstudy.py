@@ -11,9 +11,9 @@ import numpy as np
 from . import characterise, files, kit, spice
 from .arcs import find_arc
 from .characterise import RAMP_START_PS, ArcSimulator, point_tables
-from .results import TABLES
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
+from .results import TABLES
 
 STUDY_ROOT = Path("build/study")
 FINE_STEP_PS = 0.1

@@ -221,15 +221,13 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
     jobs = job_figures(listing)
     cold = read_build_time(cold_time)
     warm = read_build_time(warm_time)
+    idle = [path for path, data in jobs.items() if not data["cpu_seconds"]]
+    if idle:
+        raise UvdropError(f"job result {idle[0]} records no CPU time, so its ngspice share has no base")
     cpu = sum(data["cpu_seconds"] for data in jobs.values())
-    ngspice = sum(data["ngspice_cpu_seconds"] for data in jobs.values())
-    if not cpu:
-        raise UvdropError(f"the job results of {listing} record no CPU time, so the ngspice share has no base")
+    share = 100 * sum(data["ngspice_cpu_seconds"] for data in jobs.values()) / cpu
+    job_shares = {path: 100 * data["ngspice_cpu_seconds"] / data["cpu_seconds"] for path, data in jobs.items()}
     longest = max(jobs.values(), key=lambda data: data["wall_seconds"])
-    share = 100 * ngspice / cpu
-    job_shares = {path: 100 * data["ngspice_cpu_seconds"] / data["cpu_seconds"] for path, data in jobs.items() if data["cpu_seconds"]}
-    if len(job_shares) != len(jobs):
-        raise UvdropError(f"a job result of {listing} records no CPU time, so its ngspice share has no base")
     least = min(job_shares, key=job_shares.get)
     below = sum(1 for value in job_shares.values() if value < NGSPICE_SHARE_TARGET)
     lines = [
@@ -256,11 +254,11 @@ def budget_section(listing, cold_time, warm_time, cells_root="build/cells/R", co
         "## Fragment sizes",
         "",
         "Each row gives the largest fragment of the cell over the corners, with the largest and smallest grid of",
-        "its jobs at that corner. A fragment grows with the points of its grids, so its size at the cap of 25",
-        "points an axis is at most its size times 625 over the points of its smallest grid. That bound is what",
+        f"its jobs at that corner. A fragment grows with the points of its grids, so its size at the cap of {AXIS_CAP}",
+        f"points an axis is at most its size times {AXIS_CAP**2} over the points of its smallest grid. That bound is what",
         "the budget is judged on.",
         "",
-        "| Cell | Corner | Fragment (MB) | Largest grid | Smallest grid | At the cap, at most (MB) | Under 8 MB |",
+        f"| Cell | Corner | Fragment (MB) | Largest grid | Smallest grid | At the cap, at most (MB) | Under {FRAGMENT_BUDGET_MB:g} MB |",
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     sizes = {}
