@@ -208,7 +208,7 @@ A conditional group is compared with the run of its own state. The unconditional
 
 The deck holds A, B and CI at the rails of the state and drives CON with a straight ramp from its value in that state to the other value. The ramp's time between the header's slew trip points equals the point's slew, and SN and CON are both loaded by the point's load. `.meas tran` measures the delay from CON's crossing of its input trip point to SN's last crossing of its output trip point, and the slew between SN's last crossings of its two slew trip points. The deck also reads SN at the start of the ramp and at the end of the window. The edges of CON and SN come from the catalogue's functions and SN's stage, apart from the arc list.
 
-The largest step is fixed at 0.2 ps. Against a 0.1 ps step it moved no delay or slew by more than 0.004 ps, in runs of CON-SN-A_B_nCI and CON-SN-nA_nB_CI at three points (5 ps and 0.72 fF, 40 ps and 5.76 fF, 240 ps and 34.56 fF) at tt_700mv_25c and ss_560mv_100c. The first window ends 50 ps plus twice the library's delay and slew after CON's trip point, and no more than 2000 ps after it. A run whose measure fails, or whose SN ends more than 10% of VDD from its final rail, runs again with its window doubled past CON's trip point, at most three times. Each point is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+The largest step is fixed at 0.2 ps. Against a 0.1 ps step it moved no delay or slew by more than 0.004 ps, in runs made on 2026-12-20 while the check was written, before commit 8a85e9a, of which no command is kept. Those runs covered CON-SN-A_B_nCI and CON-SN-nA_nB_CI at three points (5 ps and 0.72 fF, 40 ps and 5.76 fF, 240 ps and 34.56 fF) at tt_700mv_25c and ss_560mv_100c. The first window ends 50 ps plus twice the library's delay and slew after CON's trip point, and no more than 2000 ps after it. A run whose measure fails, or whose SN ends more than 10% of VDD from its final rail, runs again with its window doubled past CON's trip point, at most three times. Each point is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
 The result of a corner is build/checks/carry/CORNER.json, which holds the bound, the step and one record for each point:
 
@@ -242,7 +242,7 @@ A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI 
 | direct runs | table_ps and ngspice_ps of the arcs items in the run's report.json, one grid point and one point between grid points of every table | (table_ps - ngspice_ps) / ngspice_ps | every corner of the run |
 | refinement residuals | centres_pct of each table in the arc results of the job list, the residual at every grid-cell centre of the last pass | (interpolated - simulated) / simulated | every corner of the job list |
 
-The corners of the run are those that the arcs items name. Its nominal corners are those among them at which the kit ships tables (tt_700mv_25c, ss_630mv_100c and ff_770mv_0c), and reference tables of other corners are not read. Where ngspice_ps holds two different values, the one nearer the table value is the reference. For a group without `when` they are the least and the largest over the side states, and the table holds the largest. For one state of FAx1's CI to SN at ss_560mv_100c, 10 ps and 0.72 fF, whose output is kicked past 10% of VDD before its edge, signoff gave slews of 49.9 and 88.59 ps, apparently from the last and the first crossing of the lower trip point. The table's 49.62 ps is measured from the last crossing (see Stimulus and measurement).
+The corners of the run are those that the arcs items name. Its nominal corners are those among them at which the kit ships tables (tt_700mv_25c, ss_630mv_100c and ff_770mv_0c), and reference tables of other corners are not read. Where ngspice_ps holds two different values, the one nearer the table value is the reference. For a group without `when` they are the least and the largest over the side states, and the table holds the largest. In the run of the report "Whole R library", for one state of FAx1's CI to SN at ss_560mv_100c, 10 ps and 0.72 fF, whose output is kicked past 10% of VDD before its edge, signoff gave slews of 49.9 and 88.59 ps, apparently from the last and the first crossing of the lower trip point. The table's 49.62 ps is measured from the last crossing (see Stimulus and measurement).
 
 ### Classes
 
