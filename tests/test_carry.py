@@ -13,6 +13,7 @@ from uvdrop.arcs import cell_jobs
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.liberty import merge, write_fragment
+from uvdrop.library import Table
 from uvdrop.make import library_path
 from uvdrop.measure import ECSM_LEVELS
 
@@ -167,7 +168,7 @@ def test_points_interpolate_off_the_grid_in_the_last_interval(case_groups):
 
 
 def test_table_value_between_unequal_intervals_is_weighted_by_distance():
-    table = carry.Table((5.0, 10.0, 30.0), (1.0, 2.0, 6.0), ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (7.0, 11.0, 19.0)))
+    table = Table((5.0, 10.0, 30.0), (1.0, 2.0, 6.0), ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (7.0, 11.0, 19.0)))
     # a quarter of the way along slew and three quarters along load, in the last cell
     slew, load = 15.0, 5.0
     u, v = 0.25, 0.75

@@ -8,8 +8,8 @@ from .arcs import EDGE_TABLES, timing_groups
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
-from .grid import arc_bound, bilinear
-from .liberty import is_decimal
+from .grid import arc_bound
+from .library import parse_cell, pin_group, read_table, unquoted
 from .make import library_path
 from .measure import Thresholds
 from .pins import state_label
@@ -33,7 +33,6 @@ WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
 FIRST_TAIL_CAP_PS = 2000.0
 MEASURED = re.compile(r"^\s*(delay|slew|initial|final)\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-BRACE = re.compile(r"[{}]")
 MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 TABLE_QUANTITY = {
@@ -41,19 +40,6 @@ TABLE_QUANTITY = {
     for edge, names in EDGE_TABLES.items()
     for table, quantity in zip(names, ("delay", "slew"))
 }
-
-
-@dataclass(frozen=True)
-class Table:
-    index_1: tuple
-    index_2: tuple
-    values: tuple
-
-    def at(self, slew, load):
-        return float(bilinear(self.index_1, self.index_2, self.values, slew, load))
-
-    def covers(self, slew, load):
-        return self.index_1[0] <= slew <= self.index_1[-1] and self.index_2[0] <= load <= self.index_2[-1]
 
 
 @dataclass(frozen=True)
@@ -108,80 +94,13 @@ def checked_groups(catalogue, cell, corner):
     ]
 
 
-def cell_text(text, full_name, path):
-    """The cell group of full_name in a library's text, found by its braces."""
-    match = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full_name) + r"\"?\s*\)\s*\{", text, re.MULTILINE)
-    if not match:
-        raise UvdropError(f"library {path} holds no cell {full_name}")
-    depth = 0
-    for brace in BRACE.finditer(text, match.end() - 1):
-        depth += 1 if brace.group() == "{" else -1
-        if depth == 0:
-            return text[match.start() : brace.end()]
-    raise UvdropError(f"garbled library {path}: cell {full_name} is not closed")
-
-
-def unquoted(value):
-    return "" if value is None else str(value).strip().strip('"').strip()
-
-
-def numbers(strings, what):
-    rows = []
-    for text in strings:
-        fields = [field.strip() for field in unquoted(text).split(",")]
-        if not all(is_decimal(field) for field in fields):
-            raise UvdropError(f"{what} holds '{unquoted(text)}', not a list of numbers")
-        rows.append(tuple(float(field) for field in fields))
-    return rows
-
-
-def read_table(group, name, where):
-    what = f"{where} {name}"
-    found = group.get_groups(name)
-    if len(found) != 1:
-        raise UvdropError(f"{where} holds {len(found)} {name} tables, not one")
-    table = found[0]
-    axes = []
-    for index in ("index_1", "index_2"):
-        strings = table.get(index)
-        if strings is None:
-            raise UvdropError(f"{what} has no {index}")
-        rows = numbers(strings if isinstance(strings, list) else [strings], f"{what} {index}")
-        if len(rows) != 1 or len(rows[0]) < 2 or any(b <= a for a, b in zip(rows[0], rows[0][1:])):
-            raise UvdropError(f"{what} {index} is not a rising vector of two or more numbers")
-        axes.append(rows[0])
-    strings = table.get("values")
-    if strings is None:
-        raise UvdropError(f"{what} has no values")
-    values = numbers(strings if isinstance(strings, list) else [strings], f"{what} values")
-    if len(values) != len(axes[0]) or any(len(row) != len(axes[1]) for row in values):
-        shape = f"{len(values)} rows of {', '.join(sorted({str(len(row)) for row in values}))}"
-        raise UvdropError(f"{what} values hold {shape}, not {len(axes[0])} rows of {len(axes[1])}")
-    return Table(axes[0], axes[1], tuple(values))
-
-
-def parse_cell(text, full_name, path):
-    from liberty.parser import parse_liberty
-
-    block = cell_text(text, full_name, path)
-    try:
-        library = parse_liberty("library (carry) {\n" + block + "\n}\n")
-    except Exception as error:
-        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise UvdropError(f"garbled library {path}: cell {full_name} does not parse: {first}") from None
-    return library.get_groups("cell")[0]
-
-
 def read_groups(path, catalogue, corner):
     """The tables of every CON to SN group in the library, keyed by the derived timing group."""
     cell = catalogue.cell(CELL)
     text = files.read_text(path, "library")
     parsed = parse_cell(text, cell.full_name, path)
-    pins = [pin for pin in parsed.get_groups("pin") if unquoted(pin.args[0] if pin.args else "") == OUTPUT]
-    if len(pins) != 1:
-        raise UvdropError(f"library {path}: cell {cell.full_name} has {len(pins)} pin ({OUTPUT}) groups, not one")
     found = {}
-    for timing in pins[0].get_groups("timing"):
+    for timing in pin_group(parsed, OUTPUT, path).get_groups("timing"):
         if unquoted(timing.get("related_pin")) != RELATED:
             continue
         key = (unquoted(timing.get("when")).replace(" ", ""), unquoted(timing.get("timing_type")))
