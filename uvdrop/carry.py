@@ -5,13 +5,12 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, timing_groups
+from .checks import CheckSimulator, MeasureFailed, judge
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
-from .grid import arc_bound
 from .library import parse_cell, pin_group, read_table, unquoted
 from .make import library_path
-from .measure import Thresholds
 from .pins import state_label
 from .results import is_number
 
@@ -27,14 +26,12 @@ OUT_ROOT = Path("build/checks/carry")
 # at 5 ps and 0.72 fF, 40 ps and 5.76 fF, and 240 ps and 34.56 fF, at tt_700mv_25c and ss_560mv_100c.
 STEP_PS = 0.2
 RAMP_START_PS = 10.0
-RETRIES = 3
 SETTLED = 0.1
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
 FIRST_TAIL_CAP_PS = 2000.0
 MEASURED = re.compile(r"^\s*(delay|slew|initial|final)\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
-ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 TABLE_QUANTITY = {
     table: (edge, quantity)
     for edge, names in EDGE_TABLES.items()
@@ -51,25 +48,6 @@ class Point:
     slew: float
     load: float
     table_ps: float
-
-
-class MeasureFailed(Exception):
-    """A run whose measures did not resolve within its window."""
-
-
-def bound(reference):
-    """The arc bound, taken on the ngspice value."""
-    return arc_bound(reference)
-
-
-def judge(table_ps, ngspice_ps):
-    """Error in ps and in percent of the ngspice value, and its share of the bound."""
-    error = table_ps - ngspice_ps
-    return {
-        "error_ps": error,
-        "error_pct": 100 * error / ngspice_ps if ngspice_ps else None,
-        "share": abs(error) / bound(ngspice_ps),
-    }
 
 
 def largest(values):
@@ -166,21 +144,13 @@ def edges(cell, state):
     return not carry, not start
 
 
-class CarrySimulator:
+class CarrySimulator(CheckSimulator):
     """Fresh runs of the CON to SN arcs with the check's own deck, one ngspice process per point."""
 
     def __init__(self, description, cell, run, cache):
-        self.description = description
+        super().__init__(description, [cell], run, cache)
         self.cell = cell
-        self.run = run
-        self.cache = cache
-        self.vdd = description["vdd"]
-        self.thresholds = Thresholds.from_header(description["header"], f"header of {description['corner']}")
-        entry = description["cells"][cell.name]
-        self.netlist = str(Path(entry["netlist"]).resolve())
-        self.files = [description["models"], description["osdi"], entry["netlist"]]
-        self.runs = 0
-        self.cached = 0
+        self.netlist = self.netlists[0]
 
     def deck(self, state, slew, load, stop):
         carry_rises, sum_rises = edges(self.cell, state)
@@ -242,14 +212,9 @@ class CarrySimulator:
     def measure(self, deck, state, stop, where):
         """Delay and slew in ps of one run, or MeasureFailed when the window was too short."""
         _, sum_rises = edges(self.cell, state)
-        returncode, errors, output = self.run.simulate(deck, f"point{self.runs + 1}")
-        self.runs += 1
         # ngspice prints a failed measure as an error line, which only means that the window was
         # short; any other error line, or an aborted transient, is a fault of the run
-        other = [line for line in errors if not MEASURE_ERROR.match(line)]
-        if returncode or other or ABORTED.search(output):
-            said = " / ".join(spice.causes(output)) or f"exit {returncode}"
-            raise UvdropError(f"{where}: ngspice run failed ({said}); see {self.run.current}")
+        output = self.simulate(deck, where, tolerated=MEASURE_ERROR)
         printed = {name.lower(): value for name, value in MEASURED.findall(output)}
         values = {name: finite(printed.get(name)) for name in ("initial", "final", "delay", "slew")}
         if values["initial"] is None or values["final"] is None:
@@ -276,23 +241,14 @@ class CarrySimulator:
         stop = self.first_stop(state, slew, estimate)
         carry_rises, _ = edges(self.cell, state)
         trip = RAMP_START_PS + self.thresholds.ramp(slew, carry_rises) * self.thresholds.input_crossing(carry_rises)
-        problem = None
-        for _ in range(RETRIES + 1):
-            deck = self.deck(state, slew, load, stop)
-            key = self.cache.key(deck, self.files)
-            cached = self.cache.get(key, valid=valid_result)
-            if cached is not None:
-                self.cached += 1
-                return cached
-            try:
-                result = self.measure(deck, state, stop, where)
-            except MeasureFailed as failed:
-                problem = failed
-                stop = trip + 2 * (stop - trip)
-                continue
-            self.cache.put(key, result)
-            return result
-        raise UvdropError(f"{where}: did not resolve after {RETRIES} doublings of the window: {problem}; see {self.run.folder}")
+        return self.resolve(
+            lambda stop: self.deck(state, slew, load, stop),
+            lambda deck, stop: self.measure(deck, state, stop, where),
+            stop,
+            trip,
+            valid_result,
+            where,
+        )
 
 
 def valid_result(value):

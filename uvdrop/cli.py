@@ -194,6 +194,39 @@ def command_check_carry(args):
         )
 
 
+def command_check_ecsm(args):
+    from . import ecsm
+    from .corners import corner
+
+    names = list(dict.fromkeys(args.corner))
+    for name in names:
+        corner(name)
+    catalogue = _catalogue(args)
+    missed = []
+    results = []
+    for name in names:
+        out, data = ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out)
+        print(ecsm.describe(out, data), flush=True)
+        results.append((name, data))
+        if not data["passed"]:
+            missed.append(f"{data['misses']} at {name}")
+    if args.section:
+        from . import files
+
+        files.write_atomic(args.section, "\n".join(ecsm.section(results, _command(args))) + "\n")
+    if missed:
+        raise UvdropError(
+            f"ECSM playback misses {ecsm.BOUND_PCT:g}% or {ecsm.BOUND_PS:g} ps of the direct runs: {', '.join(missed)}"
+        )
+
+
+def command_check_ecsm_pairs(args):
+    from . import ecsm, files
+
+    files.write_atomic(args.out, ecsm.pairs_text(_catalogue(args)))
+    print(f"wrote {args.out}")
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -302,6 +335,17 @@ def main(argv=None):
     sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
     sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
     sub.set_defaults(handler=command_check_carry)
+    sub = checks.add_parser("ecsm", help="ECSM waveforms played back into receiving cells against direct ngspice runs")
+    sub.add_argument("--flavour", default="R")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    sub.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
+    sub.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
+    sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
+    sub.set_defaults(handler=command_check_ecsm)
+    sub = checks.add_parser("ecsm-pairs", help="write the pair list of the ECSM playback check from the catalogue")
+    sub.add_argument("--out", default="ecsm_pairs.toml")
+    sub.set_defaults(handler=command_check_ecsm_pairs)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)

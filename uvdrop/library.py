@@ -52,6 +52,17 @@ def numbers(strings, what):
 
 
 
+def vector(group, name, what):
+    """The one row of numbers of a group's attribute, such as an index."""
+    strings = group.get(name)
+    if strings is None:
+        raise UvdropError(f"{what} has no {name}")
+    rows = numbers(strings if isinstance(strings, list) else [strings], f"{what} {name}")
+    if len(rows) != 1:
+        raise UvdropError(f"{what} {name} holds {len(rows)} rows, not one")
+    return rows[0]
+
+
 def read_table(group, name, where):
     what = f"{where} {name}"
     found = group.get_groups(name)
@@ -60,13 +71,10 @@ def read_table(group, name, where):
     table = found[0]
     axes = []
     for index in ("index_1", "index_2"):
-        strings = table.get(index)
-        if strings is None:
-            raise UvdropError(f"{what} has no {index}")
-        rows = numbers(strings if isinstance(strings, list) else [strings], f"{what} {index}")
-        if len(rows) != 1 or len(rows[0]) < 2 or any(b <= a for a, b in zip(rows[0], rows[0][1:])):
+        row = vector(table, index, what)
+        if len(row) < 2 or any(b <= a for a, b in zip(row, row[1:])):
             raise UvdropError(f"{what} {index} is not a rising vector of two or more numbers")
-        axes.append(rows[0])
+        axes.append(row)
     strings = table.get("values")
     if strings is None:
         raise UvdropError(f"{what} has no values")
