@@ -1,5 +1,3 @@
-"""Pieces shared by the checks that judge a written library against fresh ngspice runs of their own decks."""
-
 import re
 from pathlib import Path
 

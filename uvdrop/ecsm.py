@@ -1,12 +1,3 @@
-"""ECSM playback: a driving cell's ECSM waveform as a PWL source into a receiving cell, against a direct run.
-
-For a fixed list of (driver arc, receiver arc) pairs and three slews of each driver arc's table, the
-driver's ECSM waveform is interpolated to the receiving pin's capacitance and applied to the receiver's
-netlist. The receiver's delay, from the driver input's trip point, and its slew are compared with a
-direct run in which the driver's netlist drives the receiver. A straight ramp with the driver's NLDM
-delay and transition drives a third copy of the receiver, as a baseline that is reported and not gated.
-"""
-
 import re
 import tomllib
 from dataclasses import dataclass
