@@ -11,7 +11,7 @@ from uvdrop.arcs import cell_arcs, find_arc
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
-from uvdrop.library import parse_cell
+from uvdrop.library import number_attribute, parse_cell, pin_group
 from uvdrop.make import library_path
 from uvdrop.measure import ECSM_LEVELS, Thresholds
 
@@ -226,7 +226,7 @@ def test_ramp_baseline_crosses_half_at_the_delay_with_the_slew():
     assert start + 0.5 * (end - start) == pytest.approx(30.0)
 
 
-def made_up_case(pair=ecsm.PROBE, input_rises=True, slew=PROBE_SLEW, load=0.92):
+def sample_case(pair=ecsm.PROBE, input_rises=True, slew=PROBE_SLEW, load=0.92):
     """A case from the committed INVx1 sample at its own tables."""
     cell = Catalogue(ROOT / "cells.toml").cell(pair.driver)
     group = parse_cell(SAMPLE.read_text(), cell.full_name, SAMPLE)
@@ -246,7 +246,7 @@ def simulator(description, catalogue, tmp_path):
 
 
 def test_playback_and_ramp_are_placed_on_the_driver_input_trip_point(simulator):
-    case = made_up_case(load=0.92)
+    case = sample_case(load=0.92)
     layout = simulator("INVx1", "XNOR2xp5").layout(case)
     trip = layout["trip"]
     start, end = layout["input"]
@@ -268,7 +268,7 @@ def deck_lines(deck, start):
 
 def test_deck_holds_the_three_circuits(simulator):
     fresh = simulator("INVx1", "XNOR2xp5")
-    case = made_up_case()
+    case = sample_case()
     layout = fresh.layout(case)
     deck = fresh.deck(case, layout, 300.0)
     assert deck.startswith("* uvdrop ecsm check: INVx1 A-Y into XNOR2xp5 A-Y-B")
@@ -309,7 +309,7 @@ def test_a_driver_with_two_outputs_loads_the_other_and_a_carry_arc_drives_con(si
 
 def test_an_edge_that_never_resolves_fails_after_three_doublings(simulator, monkeypatch):
     fresh = simulator("INVx1", "XNOR2xp5")
-    case = made_up_case()
+    case = sample_case()
     stops = []
 
     def never(case, deck, trip, where):
@@ -338,7 +338,7 @@ def test_an_aborted_transient_runs_again_with_the_sparse_solver(simulator, monke
 
     monkeypatch.setattr(fresh, "simulate", aborted_once)
     with pytest.raises(UvdropError, match="wrote no raw file"):
-        fresh.measure(made_up_case(), fresh.deck(made_up_case(), fresh.layout(made_up_case()), 300.0), 20.0, "here")
+        fresh.measure(sample_case(), fresh.deck(sample_case(), fresh.layout(sample_case()), 300.0), 20.0, "here")
     assert " klu " in deck_lines(decks[0], ".option")[0]
     assert " klu " not in deck_lines(decks[1], ".option")[0]
     assert decks[0].replace(" klu ", " ") == decks[1]
@@ -563,7 +563,7 @@ def probe_corner(tmp_path_factory):
 def test_probe_row_rise_at_10_ps_is_reproduced(probe_corner, catalogue):
     description, pins, root = probe_corner
     # INVx1's output falls, so the receiving pin presents its fall capacitance
-    case = made_up_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"]["fall"])
+    case = sample_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"]["fall"])
     fresh = ecsm.EcsmSimulator(
         description, catalogue.cell("INVx1"), catalogue.cell("XNOR2xp5"), spice.Run("ecsm", root / "run"), spice.Cache(root / "cache")
     )
@@ -591,3 +591,28 @@ def test_ngspice_error_fails_the_check(simulator, description, tmp_path):
         fresh(case)
     assert "FAx1 A-SN-B_nCI into FAx1 A-SN-B_nCI" in str(raised.value)
     assert fresh.runs == 1
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(
+    strict=True,
+    reason="INVx1 into INVx1 at slow slews misses the bound at every sample corner: at tt_630mv_25c with the driver "
+    "input falling at 240 ps the playback is 4.81 ps (7.8%) late, 1.55 of the bound, because INVx1's pin "
+    "capacitance (charge over the whole swing, 0.60 fF) is larger than the load that its input presents up to "
+    "the driver's trip point (`uvdrop check ecsm` on the sample, 2026-12-20)",
+)
+def test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound(probe_corner, catalogue, sample_tables):
+    description, _, root = probe_corner
+    pair = ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y")
+    cell = catalogue.cell("INVx1")
+    pin = pin_group(parse_cell(SAMPLE.read_text(), cell.full_name, SAMPLE), "A", SAMPLE)
+    load = number_attribute(pin, "rise_capacitance", f"{SAMPLE} pin A")
+    slew = ecsm.sample_slews(sample_tables["rise"].transition.index_1)[1]
+    case = sample_case(pair, False, slew, load)
+    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache"))
+
+    result = fresh(case)
+
+    judged = ecsm.row(case, result)
+    print(f"INVx1 into INVx1, driver input falling at {slew:g} ps, {load:.4g} fF: share {judged['share']:.2f}")
+    assert judged["share"] <= 1
