@@ -37,7 +37,7 @@ def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_sou
     # Build from a copy, because setuptools builds in the source tree and would write into build/.
     # pip fetches the build backend that pyproject.toml names, as the editable install does.
     source = tmp_path / "source"
-    for name in ("uvdrop", "decks"):
+    for name in ("uvdrop", "decks", "sta"):
         shutil.copytree(ROOT / name, source / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", source)
     site = tmp_path / "site"
@@ -55,6 +55,7 @@ def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_sou
     assert Path(installed["module"]).is_relative_to(site)
     assert installed["deck"] == spice.render("pins_leakage.sp", **LEAKAGE_FIELDS)
     assert installed["digest"] == spice.source_digest()
+    assert (site / "uvdrop" / "sta" / "dcalc.tcl").read_text() == (ROOT / "sta" / "dcalc.tcl").read_text()
 
     with open(site / "uvdrop" / "decks" / "pins_leakage.sp", "a") as handle:
         handle.write("* installed copy\n")

@@ -8,7 +8,7 @@ from .arcs import EDGE_TABLES, timing_groups
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
-from .grid import arc_bound
+from .grid import judge
 from .library import parse_cell, pin_group, read_table, unquoted
 from .make import library_path
 from .measure import Thresholds
@@ -55,21 +55,6 @@ class Point:
 
 class MeasureFailed(Exception):
     """A run whose measures did not resolve within its window."""
-
-
-def bound(reference):
-    """The arc bound, taken on the ngspice value."""
-    return arc_bound(reference)
-
-
-def judge(table_ps, ngspice_ps):
-    """Error in ps and in percent of the ngspice value, and its share of the bound."""
-    error = table_ps - ngspice_ps
-    return {
-        "error_ps": error,
-        "error_pct": 100 * error / ngspice_ps if ngspice_ps else None,
-        "share": abs(error) / bound(ngspice_ps),
-    }
 
 
 def largest(values):

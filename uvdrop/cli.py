@@ -194,6 +194,36 @@ def command_check_carry(args):
         )
 
 
+def command_check_dcalc(args):
+    from . import dcalc
+    from .corners import corner
+
+    names = list(dict.fromkeys(args.corner))
+    for name in names:
+        corner(name)
+    catalogue = _catalogue(args)
+    results = []
+    for name in names:
+        out, data = dcalc.check_corner(catalogue, args.flavour, name, args.netlist, args.library_root, args.out)
+        print(dcalc.describe(out, data), flush=True)
+        results.append((name, data))
+    if args.section:
+        from . import files
+
+        files.write_atomic(args.section, "\n".join(dcalc.section(results, _command(args))) + "\n")
+    missed = [f"{len(data['misses'])} at {name}" for name, data in results if not data["passed"]]
+    if missed:
+        raise UvdropError(
+            f"report_dcalc misses {dcalc.ARC_BOUND_PCT:g}% or {dcalc.ARC_BOUND_PS:g} ps of ngspice: {', '.join(missed)}"
+        )
+
+
+def command_check_dcalc_netlist(args):
+    from . import dcalc
+
+    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out))
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -302,6 +332,18 @@ def main(argv=None):
     sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
     sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
     sub.set_defaults(handler=command_check_carry)
+    sub = checks.add_parser("dcalc", help="report_dcalc of a netlist's arcs against one ngspice transient of it")
+    sub.add_argument("--flavour", default="R")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    sub.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
+    sub.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
+    sub.add_argument("--section", help="also write a report section over the corners run, even when an arc misses")
+    sub.set_defaults(handler=command_check_dcalc)
+    sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")
+    sub.add_argument("--cell", action="append", required=True)
+    sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
+    sub.set_defaults(handler=command_check_dcalc_netlist)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)

@@ -43,6 +43,16 @@ def arc_bound(value):
     return max(ARC_BOUND_PCT / 100 * abs(value), ARC_BOUND_PS)
 
 
+def judge(value, reference):
+    """Error of a value in ps and in percent of the ngspice reference, and its share of the arc bound on the reference."""
+    error = value - reference
+    return {
+        "error_ps": error,
+        "error_pct": 100 * error / reference if reference else None,
+        "share": abs(error) / arc_bound(reference),
+    }
+
+
 def midpoint(values, index):
     return 0.5 * (values[index] + values[index + 1])
 

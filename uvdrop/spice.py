@@ -88,12 +88,16 @@ def source_digest():
 
     Each file enters with its path and length, so that a moved or renamed file changes the digest too.
     The templates are read where they are installed, which is inside the package only for a
-    non-editable install, so they are named apart from the modules.
+    non-editable install, so they are named apart from the modules. The OpenSTA scripts, installed
+    there too, render no deck and are left out, so that both installs give one digest.
     """
     package = Path(__file__).resolve().parent
     templates = deck_folder().resolve()
+    scripts = package / "sta"
     modules = sorted(
-        path for path in package.rglob("*.py") if "__pycache__" not in path.parts and not path.is_relative_to(templates)
+        path
+        for path in package.rglob("*.py")
+        if "__pycache__" not in path.parts and not path.is_relative_to(templates) and not path.is_relative_to(scripts)
     )
     decks = sorted(path for path in templates.iterdir() if path.suffix in (".sp", ".py"))
     if not modules or not any(path.suffix == ".sp" for path in decks):

@@ -1,0 +1,1 @@
+"""The OpenSTA scripts, installed with uvdrop as the package uvdrop.sta."""

@@ -1,0 +1,1001 @@
+import os
+import re
+import subprocess
+import textwrap
+from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
+from pathlib import Path
+
+from . import files, kit, spice
+from .arcs import cell_arcs, cell_jobs, timing_groups
+from .carry import ABORTED
+from .errors import UvdropError
+from .function import Expression
+from .grid import ARC_BOUND_PCT, ARC_BOUND_PS, judge
+from .make import library_path
+from .measure import Thresholds, Unresolved, crossings, edge
+from .raw import read_vectors
+from .results import is_number
+
+DRIVER = "INVx1"
+RECEIVER = "INVx1"
+INPUT_SLEW_PS = 20.0
+# The receivers' load lies between the INVx1 grid's 1.44 and 2.88 fF, so report_dcalc interpolates it.
+RECEIVER_LOAD_FF = 2.0
+GENERATOR = "uvdrop check dcalc-netlist"
+OUT_ROOT = Path("build/checks/dcalc")
+STA_PACKAGE = "uvdrop.sta"
+STA_SCRIPT = "dcalc.tcl"
+SETTINGS_VARIABLE = "UVDROP_DCALC_SETTINGS"
+DIGITS = 4
+QUANTITIES = ("delay", "slew")
+RAW = "dcalc.raw"
+DRIVEN, UNDER_TEST, RECEIVING = "driver", "under test", "receiver"
+
+# The largest step is fixed. Halved to 0.1 ps it moved no delay, slew or input slew of the sample netlist
+# by more than 0.0062 ps at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c, where 0.4 ps
+# against 0.2 ps moved them by up to 0.023 ps.
+STEP_PS = 0.2
+RAMP_START_PS = 20.0
+WINDOW_FACTOR = 2.0
+WINDOW_PS = 50.0
+RETRIES = 3
+SAVES_PER_LINE = 8
+LINE_WIDTH = 100
+
+
+def edge_name(rises):
+    return "rise" if rises else "fall"
+
+
+# the netlist
+
+@dataclass(frozen=True)
+class Instance:
+    """One instance under test: a cell with one input switching under one state of its other inputs."""
+
+    name: str
+    cell: object
+    related: str
+    state: tuple
+    arcs: tuple
+
+    def net(self, pin):
+        return f"{self.name}_{pin.lower()}"
+
+    @property
+    def port(self):
+        return f"{self.name}_in"
+
+    @property
+    def driver(self):
+        return f"{self.name}_drive"
+
+    def receiver(self, output):
+        return f"{self.name}_receive_{output.lower()}"
+
+    def receiver_port(self, output):
+        return f"{self.name}_{output.lower()}_out"
+
+    @property
+    def side_ports(self):
+        return [(self.net(pin), value) for pin, value in self.state]
+
+    @property
+    def label(self):
+        held = ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in self.state)
+        return f"{self.cell.name} {self.related} switching" + (f", {held}" if held else "")
+
+    def start_values(self):
+        """Every output of the instance, its driver and its receivers with the port low, as 0 or 1."""
+        inputs = {**dict(self.state), self.related: 1}
+        outputs = self.cell.output_values(inputs)
+        values = {self.net(self.related): 1}
+        for output, value in outputs.items():
+            values[self.net(output)] = value
+            values[self.receiver_port(output)] = 1 - value
+        return values
+
+
+def plan(catalogue, cell_names):
+    """One instance for each input and side state of each cell under which some output follows that input.
+
+    FAx1's CON to SN arcs are driven by an output, not by a port, and have no instance.
+    """
+    instances = []
+    for cell_name in dict.fromkeys(cell_names):
+        cell = catalogue.cell(cell_name)
+        grouped = {}
+        for arc in cell_arcs(cell):
+            if arc.related in cell.inputs:
+                grouped.setdefault((cell.inputs.index(arc.related), tuple(value for _, value in arc.state)), []).append(arc)
+        for key in sorted(grouped):
+            arcs = tuple(grouped[key])
+            instances.append(Instance(f"u{len(instances) + 1}", cell, arcs[0].related, arcs[0].state, arcs))
+    return instances
+
+
+def verilog_pins(cell, connections):
+    return ", ".join(f".{pin}({connections[pin]})" for pin in cell.pins if pin in connections)
+
+
+def wrapped(start, names, end):
+    return textwrap.wrap(start + ", ".join(names) + end, LINE_WIDTH, subsequent_indent="    ", break_on_hyphens=False)
+
+
+def netlist_text(catalogue, cell_names, module, command):
+    """The structural Verilog of the check's netlist, first line included."""
+    driver = catalogue.cell(DRIVER)
+    receiver = catalogue.cell(RECEIVER)
+    instances = plan(catalogue, cell_names)
+    inputs, outputs, wires, body = [], [], [], []
+    for instance in instances:
+        cell = instance.cell
+        inputs.append(instance.port)
+        inputs += [port for port, _ in instance.side_ports]
+        outputs += [instance.receiver_port(output) for output in cell.outputs]
+        wires += [instance.net(instance.related)] + [instance.net(output) for output in cell.outputs]
+        connections = {pin: instance.net(pin) for pin in cell.inputs + cell.outputs}
+        body += [
+            "",
+            f"  // {instance.name}: {instance.label}",
+            f"  {driver.full_name} {instance.driver} ({verilog_pins(driver, {'A': instance.port, 'Y': instance.net(instance.related)})});",
+            f"  {cell.full_name} {instance.name} ({verilog_pins(cell, connections)});",
+        ]
+        for output in cell.outputs:
+            pins = {"A": instance.net(output), "Y": instance.receiver_port(output)}
+            body.append(f"  {receiver.full_name} {instance.receiver(output)} ({verilog_pins(receiver, pins)});")
+    lines = [
+        f"// Generated by `{command}`; do not edit.",
+        *wrapped(f"module {module} (", inputs + outputs, ");"),
+        *wrapped("  input ", inputs, ";"),
+        *wrapped("  output ", outputs, ";"),
+        *wrapped("  wire ", wires, ";"),
+        *body,
+        "endmodule",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_command(cell_names, out):
+    return f"{GENERATOR} " + " ".join(f"--cell {name}" for name in dict.fromkeys(cell_names)) + f" --out {out}"
+
+
+def write_netlist(catalogue, cell_names, out):
+    for name in cell_names:
+        catalogue.cell(name)
+    module = Path(out).stem
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", module):
+        raise UvdropError(f"netlist file name {out} does not give a Verilog module name")
+    files.write_atomic(out, netlist_text(catalogue, cell_names, module, netlist_command(cell_names, out)))
+    return out
+
+
+INSTANCE_LINE = re.compile(r"^\s*(\S+)\s+(u\d+)\s*\(")
+MODULE_LINE = re.compile(r"^module\s+(\w+)\s*\(", re.MULTILINE)
+
+
+def read_netlist(path, catalogue):
+    """The module and instances of a netlist, which must be what the generator writes for its cells."""
+    text = files.read_text(path, "dcalc netlist")
+    module = MODULE_LINE.search(text)
+    cells = [match.group(1) for match in map(INSTANCE_LINE.match, text.splitlines()) if match]
+    if not module or not cells:
+        raise UvdropError(f"dcalc netlist {path} holds no module with instances under test")
+    names = [catalogue.cell(name).name for name in cells]
+    expected = netlist_text(catalogue, names, module.group(1), "")
+    if text.splitlines()[1:] != expected.splitlines()[1:] or not text.startswith("// Generated by `"):
+        raise UvdropError(
+            f"dcalc netlist {path} is not what `{netlist_command(names, path)}` writes; write it again with that command"
+        )
+    return module.group(1), plan(catalogue, names)
+
+
+# the arcs
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell arc between two nets of the netlist for one input edge."""
+
+    instance: str
+    role: str
+    cell: object
+    name: str
+    from_pin: str
+    to_pin: str
+    input_net: str
+    output_net: str
+    input_rises: bool
+    output_rises: bool
+    port_rises: bool
+    arc: object = None
+
+    @property
+    def key(self):
+        return f"{self.name}/{self.from_pin} {edge_name(self.input_rises)}"
+
+    @property
+    def source(self):
+        return f"{self.name}/{self.from_pin}"
+
+    @property
+    def sink(self):
+        return f"{self.name}/{self.to_pin}"
+
+
+def stages(catalogue, instances):
+    """The driver, the arcs under test and the receivers of every instance, each for both port edges."""
+    driver = catalogue.cell(DRIVER)
+    receiver = catalogue.cell(RECEIVER)
+    found = []
+    for instance in instances:
+        for port_rises in (True, False):
+            related_rises = not port_rises
+            found.append(
+                Stage(instance.name, DRIVEN, driver, instance.driver, "A", "Y", instance.port,
+                      instance.net(instance.related), port_rises, related_rises, port_rises)
+            )
+            for arc in instance.arcs:
+                output_rises = arc.output_rises(related_rises)
+                found.append(
+                    Stage(instance.name, UNDER_TEST, instance.cell, instance.name, arc.related, arc.output,
+                          instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc)
+                )
+                found.append(
+                    Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), "A", "Y",
+                          instance.net(arc.output), instance.receiver_port(arc.output), output_rises, not output_rises,
+                          port_rises, arc)
+                )
+    return found
+
+
+def single_arc(cell, output):
+    """Whether the cell has one timing group to output, so that case analysis disables nothing ahead of it."""
+    return len([group for group in timing_groups(cell) if group.output == output]) == 1
+
+
+# OpenSTA
+
+@lru_cache(maxsize=None)
+def sta_script():
+    try:
+        path = Path(str(resources.files(STA_PACKAGE))) / STA_SCRIPT
+    except ModuleNotFoundError:
+        raise UvdropError(f"the OpenSTA scripts ({STA_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
+    if not path.is_file():
+        raise UvdropError(f"missing OpenSTA script {path}")
+    return path
+
+
+def tcl_list(items):
+    return "{" + " ".join(items) + "}"
+
+
+def sta_settings(library, netlist, module, instances):
+    ports = [instance.port for instance in instances]
+    case = [f"{port} {value}" for instance in instances for port, value in instance.side_ports]
+    loads = [instance.receiver_port(output) for instance in instances for output in instance.cell.outputs]
+    outputs, slews = [], []
+    for instance in instances:
+        outputs.append(f"{instance.driver}/Y")
+        outputs += [f"{instance.name}/{output}" for output in instance.cell.outputs]
+        outputs += [f"{instance.receiver(output)}/Y" for output in instance.cell.outputs]
+        slews += [f"{instance.receiver(output)}/A" for output in instance.cell.outputs]
+    lines = [
+        f"set library {{{Path(library).resolve()}}}",
+        f"set netlist {{{Path(netlist).resolve()}}}",
+        f"set top {module}",
+        f"set input_ports {tcl_list(ports)}",
+        f"set input_transition {INPUT_SLEW_PS:g}",
+        f"set case_values {tcl_list(case)}",
+        f"set load_ports {tcl_list(loads)}",
+        f"set load {RECEIVER_LOAD_FF:g}",
+        f"set output_pins {tcl_list(outputs)}",
+        f"set slew_pins {tcl_list(slews)}",
+        f"set digits {DIGITS}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(settings, folder):
+    """OpenSTA's output of sta/dcalc.tcl with the given settings, run in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "settings.tcl").write_text(settings)
+    environment = {**os.environ, SETTINGS_VARIABLE: str((folder / "settings.tcl").resolve())}
+    try:
+        result = subprocess.run(
+            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script())],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            env=environment,
+        )
+    except FileNotFoundError:
+        raise UvdropError("OpenSTA (sta) is not on PATH") from None
+    output = result.stdout
+    (folder / "sta.out").write_text(output)
+    if result.returncode < 0:
+        raise UvdropError(f"OpenSTA crashed with signal {-result.returncode}; see {folder / 'sta.out'}")
+    if result.returncode:
+        said = next((line for line in output.splitlines() if line.strip()), "no output")
+        raise UvdropError(f"OpenSTA exited with {result.returncode} ({said}); see {folder / 'sta.out'}")
+    return output
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RF = r"[\^v]"
+MARKER = re.compile(r"^dcalc (to (\S+)|slews|disabled|done)$")
+COMPLAINT = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
+EDGE_LINE = re.compile(r"^(\S+) -> (\S+) (\S+)$")
+DISABLED_BY = re.compile(r"^  Disabled by (\S+)$")
+CONDITION = re.compile(r"^  Condition: (.+)$")
+EDGE_ARC = re.compile(rf"^  ({RF}) -> ({RF}) ({NUMBER}):({NUMBER})( disabled)?$")
+SECTION = re.compile(r"^(Library|Cell|Arc sense|Arc type): (\S+)$")
+TRANSITION = re.compile(rf"^(\S+) ({RF}) -> (\S+) ({RF})$")
+CONDITIONS = re.compile(rf"^P = {NUMBER} V = ({NUMBER}) T = {NUMBER}$")
+INPUT_SLEW = re.compile(rf"^-+ input_net_transition = ({NUMBER})$")
+LOAD = re.compile(rf"^\|\s+total_output_net_capacitance = ({NUMBER})$")
+TABLE_LINE = re.compile(rf"^(?:\|(?:\s+{NUMBER})+|v\s+-+|{NUMBER} \|(?:\s+{NUMBER})+)$")
+VALUE = re.compile(rf"^(Table value|PVT scale factor|Delay|Slew|Driver waveform slew) = ({NUMBER})$")
+SEPARATOR = re.compile(r"^\.{10,}$")
+SLEWS = re.compile(rf"^(\S+) \^ ({NUMBER}):({NUMBER}) v ({NUMBER}):({NUMBER})$")
+DISABLED_WIRE = re.compile(r"^(\S+) (\S+) constant(?: \S+=[01])+$")
+DISABLED_ARC = re.compile(r"^(\S+) (\S+) (\S+)(?: when: (\S+))? constant(?: \w+_unate)?(?: \S+=[01])+$")
+RISE_FALL = {"^": "rise", "v": "fall"}
+
+
+@dataclass
+class Transition:
+    input_edge: str
+    output_edge: str
+    delay: float = None
+    slew: float = None
+    input_slew: float = None
+    load: float = None
+    edges_delay: float = None
+
+
+@dataclass
+class Edge:
+    """One timing arc set of an instance, as report_edges and report_dcalc give it."""
+
+    from_port: str
+    to_port: str
+    role: str
+    cond: str = ""
+    disabled_by: str = ""
+    library: str = ""
+    cell: str = ""
+    sense: str = ""
+    transitions: dict = field(default_factory=dict)
+
+
+@dataclass
+class StaReport:
+    edges: dict
+    slews: dict
+    disabled: list
+
+
+def sta_fault(number, line, problem):
+    return UvdropError(f"OpenSTA output line {number}: {problem}: '{line.strip()}'")
+
+
+def parse_sta(output, digits=DIGITS):
+    """The edges, slews and disabled arcs that sta/dcalc.tcl printed. Any line it does not know fails."""
+    report = StaReport({}, {}, [])
+    mode, pin, edges, section, transition, done = None, None, None, -1, None, False
+    for number, line in enumerate(output.splitlines(), 1):
+        if COMPLAINT.match(line):
+            raise sta_fault(number, line, "OpenSTA complained")
+        if done:
+            raise sta_fault(number, line, "output after the end of the script")
+        marker = MARKER.match(line)
+        if marker:
+            if pin is not None:
+                pair_sections(pin, edges, section, digits)
+            pin, mode = None, marker.group(1).split()[0]
+            if mode == "to":
+                pin, mode, section, transition = marker.group(2), "edges", -1, None
+                if pin in report.edges:
+                    raise sta_fault(number, line, "a pin reported twice")
+                edges = report.edges[pin] = []
+            done = mode == "done"
+            continue
+        known = False
+        if mode == "edges":
+            known = parse_edges_line(line, edges)
+            if not known and SECTION.match(line):
+                mode = "dcalc"
+        if mode == "dcalc":
+            known, section, transition = parse_dcalc_line(line, pin, edges, section, transition)
+        elif mode == "slews":
+            match = SLEWS.match(line)
+            if match:
+                report.slews[match.group(1)] = {"rise": float(match.group(3)), "fall": float(match.group(5))}
+                known = True
+        elif mode == "disabled":
+            match = DISABLED_ARC.match(line) or DISABLED_WIRE.match(line)
+            if match:
+                report.disabled.append(line.strip())
+                known = True
+        if not known:
+            raise sta_fault(number, line, "a line that the check does not know")
+    if not done:
+        raise UvdropError("OpenSTA's output ends before the script's end; it stopped part way")
+    return report
+
+
+def parse_edges_line(line, edges):
+    match = EDGE_LINE.match(line)
+    if match:
+        edges.append(Edge(*match.groups()))
+        return True
+    if not edges:
+        return False
+    match = DISABLED_BY.match(line)
+    if match:
+        edges[-1].disabled_by = match.group(1)
+        return True
+    match = CONDITION.match(line)
+    if match:
+        edges[-1].cond = match.group(1).strip()
+        return True
+    match = EDGE_ARC.match(line)
+    if match:
+        key = (RISE_FALL[match.group(1)], RISE_FALL[match.group(2)])
+        edges[-1].transitions[key] = Transition(*key, edges_delay=float(match.group(4)))
+        return True
+    return False
+
+
+def parse_dcalc_line(line, pin, edges, section, transition):
+    """One line of report_dcalc: whether it is known, and the section and transition it leaves current."""
+    match = SECTION.match(line)
+    if match:
+        field, value = match.groups()
+        if field == "Library":
+            section, transition = section + 1, None
+            if section >= len(edges):
+                raise UvdropError(f"OpenSTA: report_dcalc to {pin} gives more arcs than report_edges ({len(edges)})")
+            edges[section].library = value
+        elif section >= 0:
+            setattr(edges[section], {"Cell": "cell", "Arc sense": "sense", "Arc type": "role"}[field], value)
+        return section >= 0, section, transition
+    if section < 0:
+        return False, section, transition
+    edge = edges[section]
+    match = TRANSITION.match(line)
+    if match:
+        from_port, from_rf, to_port, to_rf = match.groups()
+        key = (RISE_FALL[from_rf], RISE_FALL[to_rf])
+        if (from_port, to_port) != (edge.from_port, edge.to_port) or key not in edge.transitions:
+            raise UvdropError(
+                f"OpenSTA: report_dcalc to {pin} gives {line.strip()} where report_edges gives "
+                f"{edge.from_port} -> {edge.to_port} with {', '.join(f'{a} to {b}' for a, b in edge.transitions)}"
+            )
+        return True, section, edge.transitions[key]
+    if transition is None:
+        return False, section, transition
+    if CONDITIONS.match(line) or TABLE_LINE.match(line) or SEPARATOR.match(line) or not line.strip():
+        return True, section, transition
+    match = INPUT_SLEW.match(line)
+    if match:
+        transition.input_slew = transition.input_slew if transition.delay is not None else float(match.group(1))
+        return True, section, transition
+    match = LOAD.match(line)
+    if match:
+        transition.load = transition.load if transition.delay is not None else float(match.group(1))
+        return True, section, transition
+    match = VALUE.match(line)
+    if match:
+        name, value = match.group(1), float(match.group(2))
+        if name == "Delay":
+            transition.delay = value
+        elif name == "Slew":
+            transition.slew = value
+        return True, section, transition
+    return False, section, transition
+
+
+def pair_sections(pin, edges, section, digits):
+    """Every arc that report_edges lists has report_dcalc's delay, slew, input slew and load, and the same delay."""
+    if section + 1 != len(edges):
+        raise UvdropError(f"OpenSTA: report_dcalc to {pin} gives {section + 1} arcs where report_edges gives {len(edges)}")
+    for edge in edges:
+        for transition in edge.transitions.values():
+            said = f"{edge.from_port} {transition.input_edge} to {edge.to_port} {transition.output_edge}"
+            values = (transition.delay, transition.slew, transition.input_slew, transition.load)
+            if any(value is None for value in values):
+                raise UvdropError(f"OpenSTA: report_dcalc to {pin} gives no delay, slew, input slew or load for {said}")
+            if abs(transition.delay - transition.edges_delay) > 0.6 * 10.0**-digits:
+                raise UvdropError(
+                    f"OpenSTA: report_dcalc to {pin} gives {transition.delay} ps for {said} where report_edges gives "
+                    f"{transition.edges_delay} ps"
+                )
+
+
+def holds_state(cond, state):
+    """Whether an arc's condition, as OpenSTA prints it, names exactly the side pins and holds in their state."""
+    if not cond:
+        return not state
+    try:
+        expression = Expression(cond)
+    except UvdropError as error:
+        raise UvdropError(f"OpenSTA prints a condition that does not parse: {error}") from None
+    pins = dict(state)
+    return set(expression.inputs) == set(pins) and bool(expression.evaluate(pins))
+
+
+def stage_edge(report, stage, full_name, state):
+    """The arc set of a stage in OpenSTA's report: the one from its input whose condition is its side state."""
+    edges = report.edges.get(stage.sink)
+    if edges is None:
+        raise UvdropError(f"OpenSTA's output has no report_dcalc to {stage.sink}")
+    found = [edge for edge in edges if edge.from_port == stage.from_pin and holds_state(edge.cond, state)]
+    when = f" when {stage.arc.when}" if stage.arc is not None and stage.arc.when else ""
+    if len(found) != 1:
+        raise UvdropError(
+            f"report_dcalc gives {len(found)} arcs from {stage.source} to {stage.sink}{when} ({full_name}), not one"
+        )
+    edge = found[0]
+    key = (edge_name(stage.input_rises), edge_name(stage.output_rises))
+    if key not in edge.transitions:
+        raise UvdropError(f"report_dcalc gives no {key[0]} to {key[1]} arc from {stage.source} to {stage.sink}{when}")
+    if edge.cell != full_name:
+        raise UvdropError(f"report_dcalc gives cell {edge.cell} for {stage.sink}, not {full_name}")
+    if edge.disabled_by:
+        raise UvdropError(f"OpenSTA disables the arc from {stage.source} to {stage.sink}{when} ({edge.disabled_by})")
+    return edge, edge.transitions[key]
+
+
+def slew_source(report, instance, stage, used):
+    """The arc into a receiver's input whose slew OpenSTA took, with report_disabled_edges' line for it."""
+    sink = f"{instance.name}/{stage.arc.output}"
+    edge_key = edge_name(stage.input_rises)
+    for edge in report.edges.get(sink, []):
+        for (input_edge, output_edge), transition in edge.transitions.items():
+            if output_edge == edge_key and abs(transition.slew - used) <= 0.6 * 10.0**-DIGITS:
+                listed = [
+                    line for line in report.disabled
+                    if line.split()[:3] == [instance.name, edge.from_port, edge.to_port]
+                    and (f"when: {edge.cond} " in line if edge.cond else "when:" not in line)
+                ]
+                return {
+                    "from": f"{instance.name}/{edge.from_port}",
+                    "to": sink,
+                    "when": edge.cond,
+                    "input_edge": input_edge,
+                    "slew": transition.slew,
+                    "disabled": bool(edge.disabled_by),
+                    "listed": listed[0] if listed else "",
+                }
+    raise UvdropError(f"OpenSTA's slew of {used} ps at {stage.source} matches no arc into {sink}")
+
+
+# ngspice
+
+def valid_measured(value):
+    if not isinstance(value, dict) or not is_number(value.get("stop")) or not isinstance(value.get("stages"), dict):
+        return False
+    return all(
+        isinstance(entry, dict) and all(is_number(entry.get(name)) for name in ("delay", "slew", "input_slew"))
+        for entry in value["stages"].values()
+    )
+
+
+class NetlistSimulator:
+    """One ngspice transient of the whole netlist, every port rising once and falling once."""
+
+    def __init__(self, description, thresholds, module, instances, catalogue, run, cache):
+        self.description = description
+        self.driver_cell = catalogue.cell(DRIVER)
+        self.receiver_cell = catalogue.cell(RECEIVER)
+        self.thresholds = thresholds
+        self.module = module
+        self.instances = instances
+        self.run = run
+        self.cache = cache
+        self.vdd = description["vdd"]
+        used = [DRIVER, RECEIVER] + [instance.cell.name for instance in instances]
+        self.netlists = [description["cells"][name]["netlist"] for name in dict.fromkeys(used)]
+        self.files = [description["models"], description["osdi"], *self.netlists]
+        self.runs = 0
+        self.cached = 0
+
+    def times(self, tail):
+        """The start of the rising ramp, of the falling one, and the end of the run, in ps."""
+        rise = RAMP_START_PS
+        fall = rise + self.thresholds.ramp(INPUT_SLEW_PS, True) + tail
+        return rise, fall, fall + self.thresholds.ramp(INPUT_SLEW_PS, False) + tail
+
+    def trip_points(self):
+        levels = self.thresholds
+        return (
+            f"input {100 * levels.input_rise:g}/{100 * levels.input_fall:g}%, output {100 * levels.output_rise:g}/"
+            f"{100 * levels.output_fall:g}%, slew {100 * levels.slew_lower_rise:g}-{100 * levels.slew_upper_rise:g}/"
+            f"{100 * levels.slew_lower_fall:g}-{100 * levels.slew_upper_fall:g}% rise/fall"
+        )
+
+    def deck(self, found, tail):
+        vdd = self.vdd
+        rise, fall, stop = self.times(tail)
+        high = spice.number(vdd)
+        sources, instances, loads, nodesets = [], [], [], []
+        entries = self.description["cells"]
+
+        def place(name, cell, connections):
+            nets = [connections.get(pin, pin) for pin in entries[cell.name]["pins"]]
+            instances.append(f"x{name} {' '.join(nets)} {cell.full_name}")
+
+        for instance in self.instances:
+            cell = instance.cell
+            ramp_up = rise + self.thresholds.ramp(INPUT_SLEW_PS, True)
+            ramp_down = fall + self.thresholds.ramp(INPUT_SLEW_PS, False)
+            points = f"0 0 {spice.number(rise, 'p')} 0 {spice.number(ramp_up, 'p')} {high} {spice.number(fall, 'p')} {high} {spice.number(ramp_down, 'p')} 0"
+            sources.append(f"v{instance.port} {instance.port} 0 pwl({points})")
+            sources += [f"v{port} {port} 0 {high if value else 0}" for port, value in instance.side_ports]
+            place(instance.driver, self.driver_cell, {"A": instance.port, "Y": instance.net(instance.related)})
+            place(instance.name, cell, {pin: instance.net(pin) for pin in cell.inputs + cell.outputs})
+            for output in cell.outputs:
+                place(instance.receiver(output), self.receiver_cell, {"A": instance.net(output), "Y": instance.receiver_port(output)})
+                loads.append(f"c{instance.receiver_port(output)} {instance.receiver_port(output)} 0 {spice.number(RECEIVER_LOAD_FF, 'f')}")
+            nodesets += [f".nodeset v({net})={high if value else 0}" for net, value in instance.start_values().items()]
+
+        nets = list(dict.fromkeys(net for stage in found for net in (stage.input_net, stage.output_net)))
+        saved = [f"v({net})" for net in nets]
+        saves = [
+            (".save " if start == 0 else "+ ") + " ".join(saved[start : start + SAVES_PER_LINE])
+            for start in range(0, len(saved), SAVES_PER_LINE)
+        ]
+        return spice.render(
+            "dcalc.sp",
+            module=self.module,
+            corner=self.description["corner"],
+            slew=spice.number(INPUT_SLEW_PS),
+            trip_points=self.trip_points(),
+            models=self.description["models"],
+            includes="\n".join(f".include {Path(path).resolve()}" for path in self.netlists),
+            temp=spice.number(self.description["temp"]),
+            options=spice.options(vdd),
+            vdd=high,
+            sources="\n".join(sources),
+            instances="\n".join(instances),
+            loads="\n".join(loads),
+            nodesets="\n".join(nodesets),
+            saves="\n".join(saves),
+            step=spice.number(STEP_PS, "p"),
+            stop=spice.number(stop, "p"),
+            osdi=self.description["osdi"],
+            raw=RAW,
+        )
+
+    def measure(self, found, tail):
+        """Delay, slew and input slew in ps of every stage, or Unresolved when the window was too short."""
+        deck = self.deck(found, tail)
+        returncode, errors, output = self.run.simulate(deck, f"{self.module}{self.runs + 1}")
+        self.runs += 1
+        if returncode or errors or ABORTED.search(output):
+            said = " / ".join(spice.causes(output)) or f"exit {returncode}"
+            raise UvdropError(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
+        nets = sorted({net for stage in found for net in (stage.input_net, stage.output_net)})
+        time, vectors = read_vectors(self.run.path(RAW), [f"v({net})" for net in nets])
+        _, fall, _ = self.times(tail)
+        halves = {True: time < fall * 1e-12, False: time >= fall * 1e-12}
+        measured = {}
+        for stage in found:
+            kept = halves[stage.port_rises]
+            measured[stage.key] = self.measure_stage(stage, time[kept], vectors[f"v({stage.input_net})"][kept],
+                                                     vectors[f"v({stage.output_net})"][kept])
+        return measured
+
+    def measure_stage(self, stage, time, input_voltage, output_voltage):
+        vdd, levels = self.vdd, self.thresholds
+        level = levels.input_rise if stage.input_rises else levels.input_fall
+        found = crossings(time, input_voltage, level * vdd)
+        if len(found) != 1:
+            raise Unresolved(f"{stage.input_net} crosses {level:g} VDD {len(found)} times")
+        try:
+            into = edge(time, input_voltage, vdd, stage.input_rises, found[0], levels)
+            out = edge(time, output_voltage, vdd, stage.output_rises, found[0], levels)
+        except Unresolved as unresolved:
+            raise Unresolved(f"{stage.key}: {unresolved}") from None
+        return {"delay": out["delay"] * 1e12, "slew": out["slew"] * 1e12, "input_slew": into["slew"] * 1e12}
+
+    def __call__(self, found, tail):
+        problem = None
+        for _ in range(RETRIES + 1):
+            deck = self.deck(found, tail)
+            key = self.cache.key(deck, self.files)
+            cached = self.cache.get(key, valid=valid_measured)
+            if cached is not None and set(cached["stages"]) == {stage.key for stage in found}:
+                self.cached += 1
+                return cached["stages"]
+            try:
+                measured = self.measure(found, tail)
+            except Unresolved as unresolved:
+                problem = unresolved
+                tail *= 2
+                continue
+            self.cache.put(key, {"stop": self.times(tail)[2], "stages": measured})
+            return measured
+        raise UvdropError(
+            f"{self.module} at {self.description['corner']}: did not resolve after {RETRIES} doublings of the window: "
+            f"{problem}; see {self.run.folder}"
+        )
+
+
+# the check
+
+def check_library(text, path, header, description, names, catalogue):
+    """The library's units and supply are those of the corner, and it holds every cell of the netlist."""
+    if header.get("time_unit") != "1ps" or header.get("capacitive_load_unit") != [1.0, "ff"]:
+        raise UvdropError(
+            f"library {path} gives time in {header.get('time_unit')} and capacitance in {header.get('capacitive_load_unit')}, "
+            "not 1ps and 1 ff"
+        )
+    voltage = header.get("condition_voltage")
+    if not is_number(voltage) or abs(voltage - description["vdd"]) > 1e-9:
+        raise UvdropError(f"library {path} is at {voltage} V, corner {description['corner']} at {description['vdd']:g} V")
+    for name in names:
+        full_name = catalogue.cell(name).full_name
+        if not re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full_name) + r"\"?\s*\)", text, re.MULTILINE):
+            raise UvdropError(f"library {path} holds no cell {full_name}, which the netlist uses")
+        if name not in description["cells"]:
+            raise UvdropError(f"cell {name} is not in the corner description; run 'uvdrop kit' again")
+
+
+def omitted_arc(catalogue, cell, corner, arc):
+    """Whether the catalogue leaves the arc out at the corner, by its own name or by its job's."""
+    jobs = [job.name for job in cell_jobs(cell) if arc in job.arcs]
+    return any(catalogue.omitted(cell.name, corner, name) for name in [arc.name, *jobs])
+
+
+def window_tail(timed):
+    """The time in ps that each port edge is given to pass through its driver, instance and receivers."""
+    spans = {}
+    for stage, values in timed:
+        key = (stage.instance, stage.port_rises)
+        delay, slew = spans.get(key, (0.0, 0.0))
+        spans[key] = (delay + max(values["delay"], 0.0), max(slew, values["slew"]))
+    return WINDOW_FACTOR * max(delay + slew for delay, slew in spans.values()) + WINDOW_PS
+
+
+def worst(rows):
+    """The gated point with the largest share of the bound, as (row, quantity); the first of equal shares."""
+    points = [(row, quantity) for row in rows if row["gated"] for quantity in QUANTITIES]
+    if not points:
+        raise UvdropError("the netlist gives no gated arc")
+    return max(points, key=lambda point: point[0][point[1]]["share"])
+
+
+def point(row, quantity):
+    return {
+        "from": row["from"],
+        "to": row["to"],
+        "edge": row["edge"],
+        "quantity": quantity,
+        "opensta_ps": row["opensta"][quantity],
+        "ngspice_ps": row["ngspice"][quantity],
+        **row[quantity],
+    }
+
+
+def check_corner(
+    catalogue,
+    flavour,
+    corner,
+    netlist,
+    library_root="build/lib",
+    out_root=OUT_ROOT,
+    kit_root="build/kit",
+    cache_root=spice.CACHE_ROOT,
+    run_root=spice.RUN_ROOT,
+    simulator=None,
+):
+    """report_dcalc of every arc of the netlist against one ngspice transient of it; write and return the result."""
+    path = library_path(library_root, flavour, corner)
+    text = files.read_text(path, "library")
+    header = kit.liberty_header(text, path)
+    thresholds = Thresholds.from_header(header, f"library {path}")
+    module, instances = read_netlist(netlist, catalogue)
+    description = kit.corner_description(flavour, corner, kit_root)
+    names = list(dict.fromkeys([DRIVER, RECEIVER] + [instance.cell.name for instance in instances]))
+    check_library(text, path, header, description, names, catalogue)
+
+    by_name = {instance.name: instance for instance in instances}
+    run = spice.Run(f"{flavour}-{corner}-dcalc", run_root)
+    report = parse_sta(run_sta(sta_settings(path, netlist, module, instances), run.folder / "sta"))
+    omitted = []
+    timed = []
+    for stage in stages(catalogue, instances):
+        if stage.arc is not None and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc):
+            omitted.append(stage.key)
+            continue
+        state = stage.arc.state if stage.role == UNDER_TEST else ()
+        _, transition = stage_edge(report, stage, stage.cell.full_name, state)
+        values = {"delay": transition.delay, "slew": transition.slew, "input_slew": transition.input_slew, "load": transition.load}
+        timed.append((stage, values))
+
+    if simulator is None:
+        simulator = NetlistSimulator(description, thresholds, module, instances, catalogue, run, spice.Cache(cache_root))
+    measured = simulator([stage for stage, _ in timed], window_tail(timed))
+
+    enabled = {
+        (stage.instance, stage.arc.name, stage.port_rises): values["slew"] for stage, values in timed if stage.role == UNDER_TEST
+    }
+    rows = []
+    for stage, values in timed:
+        fresh = measured.get(stage.key)
+        if fresh is None:
+            raise UvdropError(f"the ngspice run measured no {stage.key}")
+        gated = stage.role != RECEIVING or single_arc(by_name[stage.instance].cell, stage.arc.output)
+        row = {
+            "instance": stage.instance,
+            "role": stage.role,
+            "cell": stage.cell.name,
+            "arc": stage.arc.name if stage.role == UNDER_TEST else "A-Y",
+            "from": stage.source,
+            "to": stage.sink,
+            "when": stage.arc.when if stage.role == UNDER_TEST else "",
+            "input_edge": edge_name(stage.input_rises),
+            "edge": edge_name(stage.output_rises),
+            "gated": gated,
+            "opensta": values,
+            "ngspice": fresh,
+            **{quantity: judge(values[quantity], fresh[quantity]) for quantity in QUANTITIES},
+        }
+        row["share"] = max(row[quantity]["share"] for quantity in QUANTITIES)
+        if not gated:
+            used = report.slews.get(stage.source, {}).get(edge_name(stage.input_rises))
+            if used is None:
+                raise UvdropError(f"OpenSTA's output has no report_slews of {stage.source}")
+            row["slew_used"] = {
+                "opensta": used,
+                "enabled_arc": enabled[(stage.instance, stage.arc.name, stage.port_rises)],
+                "ngspice": fresh["input_slew"],
+                "source": slew_source(report, by_name[stage.instance], stage, used),
+            }
+        rows.append(row)
+
+    top, quantity = worst(rows)
+    misses = [point(row, name) for row in rows if row["gated"] for name in QUANTITIES if row[name]["share"] > 1]
+    data = {
+        "check": "dcalc",
+        "corner": corner,
+        "flavour": flavour,
+        "library": str(path),
+        "netlist": str(netlist),
+        "module": module,
+        "delay_calculator": "OpenSTA's default (dmp_ceff_elmore)",
+        "bound": {"pct": ARC_BOUND_PCT, "ps": ARC_BOUND_PS},
+        "input_slew_ps": INPUT_SLEW_PS,
+        "receiver_load_ff": RECEIVER_LOAD_FF,
+        "step_ps": STEP_PS,
+        "arcs": rows,
+        "gated": sum(row["gated"] for row in rows),
+        "reported": sum(not row["gated"] for row in rows),
+        "omitted": omitted,
+        "worst": point(top, quantity),
+        "misses": misses,
+        "passed": not misses,
+        "ngspice_runs": getattr(simulator, "runs", 0),
+        "cached_runs": getattr(simulator, "cached", 0),
+    }
+    out = Path(out_root) / f"{corner}.json"
+    files.write_json(out, data)
+    files.write_atomic(out.with_suffix(".md"), "\n".join(corner_report(data)) + "\n")
+    run.clean()
+    return out, data
+
+
+# reports
+
+def signed(value, digits=2):
+    return f"{value:+.{digits}f}"
+
+
+def describe(out, data):
+    worst_point = data["worst"]
+    verdict = "pass" if data["passed"] else f"{len(data['misses'])} MISS"
+    return (
+        f"report_dcalc of {data['module']} at {data['corner']}: {verdict}, {data['gated']} gated arcs, "
+        f"{data['reported']} reported, worst {worst_point['share']:.2f} of the bound ({worst_point['quantity']} of "
+        f"{worst_point['from']} to {worst_point['to']} {worst_point['edge']}: {worst_point['opensta_ps']:.3f} ps against "
+        f"{worst_point['ngspice_ps']:.3f} ps); {out}"
+    )
+
+
+def corner_report(data):
+    worst_point = data["worst"]
+    lines = [
+        f"# report_dcalc against ngspice, {data['module']} at {data['corner']}",
+        "",
+        f"OpenSTA read {data['library']} and timed {data['netlist']} with its default delay calculator. Every input "
+        f"port had a {data['input_slew_ps']:g} ps transition and every receiver output a {data['receiver_load_ff']:g} fF "
+        "load. One ngspice transient of the same netlist, each port rising once and falling once, measured the same "
+        f"arcs at the library's trip points with a largest step of {data['step_ps']:g} ps. An arc holds when its delay "
+        f"and slew lie within {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of ngspice, whichever is larger.",
+        "",
+        f"Result: {'pass' if data['passed'] else 'MISS'}, {data['gated']} gated arcs, {len(data['misses'])} misses, "
+        f"worst share {worst_point['share']:.2f} ({worst_point['quantity']} of {worst_point['from']} to "
+        f"{worst_point['to']}, {worst_point['edge']}).",
+        "",
+        "## Gated arcs",
+        "",
+        "| Arc | Cell | When | Edge | Delay OpenSTA (ps) | Delay ngspice (ps) | Error (ps) | Share | Slew OpenSTA (ps) | Slew ngspice (ps) | Error (ps) | Share |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for row in data["arcs"]:
+        if row["gated"]:
+            lines.append(
+                f"| {row['from']} to {row['to']} | {row['cell']} | {row['when'] or '-'} | {row['edge']} | "
+                f"{row['opensta']['delay']:.2f} | {row['ngspice']['delay']:.2f} | {signed(row['delay']['error_ps'])} | "
+                f"{row['delay']['share']:.2f} | {row['opensta']['slew']:.2f} | {row['ngspice']['slew']:.2f} | "
+                f"{signed(row['slew']['error_ps'])} | {row['slew']['share']:.2f} |"
+            )
+    reported = [row for row in data["arcs"] if not row["gated"]]
+    if reported:
+        lines += [
+            "",
+            "## Receivers behind cells with several arcs",
+            "",
+            "OpenSTA takes the slew at such an output from every arc into it, those that case analysis disables "
+            "included, so these receivers are reported and not gated.",
+            "",
+            "| Receiver | Edge | Slew used (ps) | Taken from | Enabled arc's slew (ps) | ngspice slew (ps) | Delay OpenSTA (ps) | Delay ngspice (ps) | Error |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        ]
+        for row in reported:
+            used = row["slew_used"]
+            source = used["source"]
+            taken = f"{source['from']} to {source['to']}" + (f" when {source['when']}" if source["when"] else "")
+            taken += " (disabled)" if source["disabled"] else ""
+            lines.append(
+                f"| {row['from']} | {row['input_edge']} in | {used['opensta']:.2f} | {taken} | {used['enabled_arc']:.2f} | "
+                f"{used['ngspice']:.2f} | {row['opensta']['delay']:.2f} | {row['ngspice']['delay']:.2f} | "
+                f"{signed(row['delay']['error_ps'])} ps ({signed(row['delay']['error_pct'], 1)}%) |"
+            )
+    if data["omitted"]:
+        lines += ["", f"Left out by the catalogue's omissions: {', '.join(data['omitted'])}."]
+    return lines
+
+
+def section(results, command):
+    """A report section over the results of several corners, as (corner, data) pairs in corner order."""
+    lines = [
+        f"<!-- Generated by `{command}`; do not edit. -->",
+        "",
+        "## report_dcalc against ngspice",
+        "",
+        "`uvdrop check dcalc` times a netlist with OpenSTA on the written library and compares report_dcalc's delay and",
+        "slew of every arc with one ngspice transient of the same netlist. Each cell under test is driven by an INVx1",
+        "from a port and loads an INVx1 receiver, with its side inputs held by set_case_analysis. An arc holds when it",
+        f"lies within {ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps of ngspice, whichever is larger, and the share is the error",
+        "over that bound. A receiver behind a cell with several arcs to its output is reported and not gated, because",
+        "OpenSTA takes the slew there from arcs that case analysis disables.",
+        "",
+        "| Corner | Netlist | Gated arcs | Misses | Worst share | Worst point | Receivers reported | Largest receiver delay error |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for corner, data in results:
+        top = data["worst"]
+        reported = [row for row in data["arcs"] if not row["gated"]]
+        largest = "-"
+        if reported:
+            row = max(reported, key=lambda row: abs(row["delay"]["error_ps"]))
+            used = row["slew_used"]
+            largest = (
+                f"{row['from']} {row['input_edge']}: {signed(row['delay']['error_ps'])} ps "
+                f"({signed(row['delay']['error_pct'], 1)}%), slew {used['opensta']:.2f} ps from {used['source']['from']} "
+                f"against {used['enabled_arc']:.2f} ps"
+            )
+        lines.append(
+            f"| {corner} | {data['module']} | {data['gated']} | {len(data['misses'])} | {top['share']:.2f} | "
+            f"{top['quantity']} of {top['from']} to {top['to']} {top['edge']}, {top['opensta_ps']:.2f} ps against "
+            f"{top['ngspice_ps']:.2f} ps | {data['reported']} | {largest} |"
+        )
+    return lines
