@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, CORNER, KIT_CORNER, ROOT, run_reference, snapshot
-from test_liberty import Tree
-from uvdrop import cli, dcalc, kit, spice
+from conftest import CASES, CORNER, LOADS, ROOT, SLEWS, run_reference, snapshot
+from test_liberty import Tree, arc_data
+from uvdrop import cli, dcalc, spice
+from uvdrop.arcs import cell_jobs
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.library import pin_group, read_cell, read_table, unquoted
@@ -65,13 +66,34 @@ def test_netlist_command_writes_the_file(tmp_path, capsys):
 
 # OpenSTA on a made-up library
 
+def put_complex(tree, cell):
+    """Made-up results of every job of a cell, each side state of a joint job a little slower than the one before."""
+    description = json.loads(tree.description.read_text())
+    description["cells"][cell.name] = {"pins": cell.pins, "index": {output: {"slew": SLEWS, "load": LOADS} for output in cell.outputs}}
+    tree.description.write_text(json.dumps(description))
+    for job in cell_jobs(cell):
+        records = [
+            arc_data(cell.name, arc.name, lambda s, l, k=k: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 11.0 + k + 0.5 * s + 8.0 * l)
+            for k, arc in enumerate(job.arcs)
+        ]
+        if job.joint:
+            shared = {key: records[0][key] for key in ("cell", "corner", "flavour", "index_1", "index_2")}
+            states = [{key: record[key] for key in ("arc", "output_edges", "tables", "ecsm")} for record in records]
+            tree.put(cell.name, job.name, {**shared, "job": job.name, "states": states})
+        else:
+            tree.put(cell.name, job.name, records[0])
+
+
 def made_up_tree(root, catalogue, scale=1.0, cells=("INVx1", "XNOR2xp5")):
     """A library that the writer makes from made-up tables, with its tree. INVx1's tables are scaled by scale."""
     tree = Tree(root, catalogue)
+    tree.description = tree.kit / "R" / f"{CORNER}.json"
     tree.put_inverter(scale)
     tree.put_xnor()
     for name in cells:
         cell = catalogue.cell(name)
+        if name not in ("INVx1", "XNOR2xp5"):
+            put_complex(tree, cell)
         states = [
             {"when": " * ".join(pin if value else f"!{pin}" for pin, value in zip(cell.inputs, values)), "power_pw": 10.0 + number}
             for number, values in enumerate(itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -114,6 +136,24 @@ def test_every_arc_of_the_netlist_is_found_in_opensta_output(made_up_output, sam
         assert not edge.disabled_by and transition.delay > 0 and transition.slew > 0
     assert len(report.slews) == 5
     assert "u3 A Y when: !B constant positive_unate B=1" in report.disabled
+
+
+def test_multi_literal_conditions_pick_the_one_enabled_arc_of_the_state(tmp_path, catalogue):
+    # OpenSTA prints AOI221xp5's conditions as ((B2*!C)*!A1)*!A2, and case analysis disables the
+    # unconditional group of each input beside the conditional groups of the other states
+    tree = made_up_tree(tmp_path / "tree", catalogue, cells=("INVx1", "AOI221xp5"))
+    netlist = tmp_path / "dcalc_complex.v"
+    netlist.write_text(dcalc.netlist_text(catalogue, ["AOI221xp5"], netlist.stem, "made up"))
+    module, instances = dcalc.read_netlist(netlist, catalogue)
+    report = dcalc.parse_sta(dcalc.run_sta(dcalc.sta_settings(tree.library(), netlist, module, instances), tmp_path / "sta"))
+    found = [stage for stage in dcalc.stages(catalogue, instances) if stage.role == dcalc.UNDER_TEST]
+    assert len(found) == 42
+    for stage in found:
+        edge, transition = dcalc.stage_edge(report, stage, stage.cell.full_name, stage.arc.state)
+        same_pin = [other for other in report.edges[stage.sink] if other.from_port == stage.from_pin]
+        assert "*" in edge.cond and [other for other in same_pin if not other.disabled_by] == [edge]
+        assert [other.disabled_by for other in same_pin if not other.cond] == ["constant"]
+        assert transition.delay > 0
 
 
 def test_report_dcalc_delay_is_the_library_table_interpolated_by_hand(made_up, made_up_output, sample_catalogue):
