@@ -135,6 +135,8 @@ def test_every_arc_of_the_netlist_is_found_in_opensta_output(made_up_output, sam
         edge, transition = dcalc.stage_edge(report, stage, stage.cell.full_name, state)
         assert not edge.disabled_by and transition.delay > 0 and transition.slew > 0
     assert len(report.slews) == 5
+    (inverter,) = report.edges["u1/Y"]
+    assert not inverter.transitions[("fall", "rise")].inside, "INVx1's 0.53 fF load lies below the made-up 0.72 fF"
     assert "u3 A Y when: !B constant positive_unate B=1" in report.disabled
 
 
@@ -169,7 +171,7 @@ def test_report_dcalc_delay_is_the_library_table_interpolated_by_hand(made_up, m
     i = max(index for index in range(len(slews) - 1) if slews[index] <= slew)
     j = max(index for index in range(len(loads) - 1) if loads[index] <= load)
     assert (i, j) == (len(slews) - 2, len(loads) - 2), "the point is meant to lie in the last interval of both axes"
-    assert slew not in slews and load not in loads
+    assert slew not in slews and load not in loads and transition.inside
     u = (slew - slews[i]) / (slews[i + 1] - slews[i])
     v = (load - loads[j]) / (loads[j + 1] - loads[j])
     by_hand = (

@@ -338,7 +338,9 @@ TRANSITION = re.compile(rf"^(\S+) ({RF}) -> (\S+) ({RF})$")
 CONDITIONS = re.compile(rf"^P = {NUMBER} V = ({NUMBER}) T = {NUMBER}$")
 INPUT_SLEW = re.compile(rf"^-+ input_net_transition = ({NUMBER})$")
 LOAD = re.compile(rf"^\|\s+total_output_net_capacitance = ({NUMBER})$")
-TABLE_LINE = re.compile(rf"^(?:\|(?:\s+{NUMBER})+|v\s+-+|{NUMBER} \|(?:\s+{NUMBER})+)$")
+LOAD_INDEX = re.compile(rf"^\|((?:\s+{NUMBER})+)$")
+TABLE_RULE = re.compile(r"^v\s+-+$")
+TABLE_ROW = re.compile(rf"^({NUMBER}) \|(?:\s+{NUMBER})+$")
 VALUE = re.compile(rf"^(Table value|PVT scale factor|Delay|Slew|Driver waveform slew) = ({NUMBER})$")
 SEPARATOR = re.compile(r"^\.{10,}$")
 SLEWS = re.compile(rf"^(\S+) \^ ({NUMBER}):({NUMBER}) v ({NUMBER}):({NUMBER})$")
@@ -356,6 +358,15 @@ class Transition:
     input_slew: float = None
     load: float = None
     edges_delay: float = None
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+
+    @property
+    def inside(self):
+        """Whether the delay table's slew and load lie between the index values that report_dcalc printed."""
+        return bool(self.slews and self.loads) and (
+            min(self.slews) <= self.input_slew <= max(self.slews) and min(self.loads) <= self.load <= max(self.loads)
+        )
 
 
 @dataclass
@@ -480,7 +491,14 @@ def parse_dcalc_line(line, pin, edges, section, transition):
         return True, section, edge.transitions[key]
     if transition is None:
         return False, section, transition
-    if CONDITIONS.match(line) or TABLE_LINE.match(line) or SEPARATOR.match(line) or not line.strip():
+    if CONDITIONS.match(line) or TABLE_RULE.match(line) or SEPARATOR.match(line) or not line.strip():
+        return True, section, transition
+    match = LOAD_INDEX.match(line) or TABLE_ROW.match(line)
+    if match:
+        if transition.delay is None and match.re is LOAD_INDEX:
+            transition.loads = [float(value) for value in match.group(1).split()]
+        elif transition.delay is None:
+            transition.slews.append(float(match.group(1)))
         return True, section, transition
     match = INPUT_SLEW.match(line)
     if match:
@@ -780,6 +798,7 @@ def point(row, quantity):
         "quantity": quantity,
         "opensta_ps": row["opensta"][quantity],
         "ngspice_ps": row["ngspice"][quantity],
+        "inside_table": row["opensta"]["inside_table"],
         **row[quantity],
     }
 
@@ -817,7 +836,13 @@ def check_corner(
             continue
         state = stage.arc.state if stage.role == UNDER_TEST else ()
         _, transition = stage_edge(report, stage, stage.cell.full_name, state)
-        values = {"delay": transition.delay, "slew": transition.slew, "input_slew": transition.input_slew, "load": transition.load}
+        values = {
+            "delay": transition.delay,
+            "slew": transition.slew,
+            "input_slew": transition.input_slew,
+            "load": transition.load,
+            "inside_table": transition.inside,
+        }
         timed.append((stage, values))
 
     if simulator is None:
@@ -926,8 +951,11 @@ def corner_report(data):
         "",
         "## Gated arcs",
         "",
-        "| Arc | Cell | When | Edge | Delay OpenSTA (ps) | Delay ngspice (ps) | Error (ps) | Share | Slew OpenSTA (ps) | Slew ngspice (ps) | Error (ps) | Share |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "An arc whose input slew or load lies outside its table's index, where OpenSTA extrapolates, is marked in the "
+        "last column.",
+        "",
+        "| Arc | Cell | When | Edge | Delay OpenSTA (ps) | Delay ngspice (ps) | Error (ps) | Share | Slew OpenSTA (ps) | Slew ngspice (ps) | Error (ps) | Share | Outside the table |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for row in data["arcs"]:
         if row["gated"]:
@@ -935,7 +963,8 @@ def corner_report(data):
                 f"| {row['from']} to {row['to']} | {row['cell']} | {row['when'] or '-'} | {row['edge']} | "
                 f"{row['opensta']['delay']:.2f} | {row['ngspice']['delay']:.2f} | {signed(row['delay']['error_ps'])} | "
                 f"{row['delay']['share']:.2f} | {row['opensta']['slew']:.2f} | {row['ngspice']['slew']:.2f} | "
-                f"{signed(row['slew']['error_ps'])} | {row['slew']['share']:.2f} |"
+                f"{signed(row['slew']['error_ps'])} | {row['slew']['share']:.2f} | "
+                f"{'-' if row['opensta']['inside_table'] else 'yes'} |"
             )
     reported = [row for row in data["arcs"] if not row["gated"]]
     if reported:
