@@ -44,6 +44,9 @@ def test_netlist_has_one_instance_for_each_input_and_side_state(catalogue):
     assert all(arc.related in ("A", "B", "CI") for instance in adders for arc in instance.arcs)
     carry_and_sum = [instance for instance in adders if {arc.output for arc in instance.arcs} == {"CON", "SN"}]
     assert len(carry_and_sum) == 6
+    keys = [stage.key for stage in dcalc.stages(catalogue, instances)]
+    assert len(set(keys)) == len(keys) == 2 * (48 + 2 * sum(len(instance.arcs) for instance in instances)) == 312
+    assert "u46/CI rise to u46/CON" in keys and "u46/CI rise to u46/SN" in keys
     high = next(instance for instance in instances if instance.cell.name == "XNOR2xp5" and instance.state == (("B", 1),))
     (arc,) = high.arcs
     assert arc.name == "A-Y-B" and arc.sense == "positive_unate"
@@ -227,7 +230,7 @@ def test_library_missing_the_arc_under_test_fails(tmp_path, made_up, sample_cata
     library.write_text(without_group(made_up.library().read_text(), "XNOR2xp5_ASAP7_75t_R", "A", "B"))
     report = dcalc.parse_sta(sta_output(library, tmp_path / "sta", sample_catalogue))
     _, instances = dcalc.read_netlist(SAMPLE, sample_catalogue)
-    stage = next(stage for stage in dcalc.stages(sample_catalogue, instances) if stage.key == "u3/A fall")
+    stage = next(stage for stage in dcalc.stages(sample_catalogue, instances) if stage.key == "u3/A fall to u3/Y")
     with pytest.raises(UvdropError, match=r"report_dcalc gives 0 arcs from u3/A to u3/Y when B \(XNOR2xp5_ASAP7_75t_R\)"):
         dcalc.stage_edge(report, stage, stage.cell.full_name, stage.arc.state)
 
@@ -307,10 +310,10 @@ def test_values_equal_to_opensta_pass_and_give_every_arc(tmp_path, made_up, samp
 @pytest.mark.parametrize(
     "library, key, quantity, offset, passes",
     [
-        ("scaled", "u1_drive/A rise", "delay", 1.0501, False),
-        ("scaled", "u1_drive/A rise", "delay", 1.0499, True),
-        ("made_up", "u3/A rise", "slew", 2.001, False),
-        ("made_up", "u3/A rise", "slew", 1.999, True),
+        ("scaled", "u1_drive/A rise to u1_drive/Y", "delay", 1.0501, False),
+        ("scaled", "u1_drive/A rise to u1_drive/Y", "delay", 1.0499, True),
+        ("made_up", "u3/A rise to u3/Y", "slew", 2.001, False),
+        ("made_up", "u3/A rise to u3/Y", "slew", 1.999, True),
     ],
 )
 def test_a_point_just_past_the_bound_fails(request, tmp_path, sample_catalogue, library, key, quantity, offset, passes):
@@ -319,7 +322,7 @@ def test_a_point_just_past_the_bound_fails(request, tmp_path, sample_catalogue, 
     else:
         change = lambda value: value - offset
     _, data = check(tmp_path, request.getfixturevalue(library), sample_catalogue, {key: {quantity: change}})
-    row = next(row for row in data["arcs"] if f"{row['from']} {row['input_edge']}" == key)
+    row = next(row for row in data["arcs"] if f"{row['from']} {row['input_edge']} to {row['to']}" == key)
     assert row["ngspice"][quantity] > 40 if quantity == "delay" else row["ngspice"][quantity] < 40
     assert data["passed"] == passes
     assert data["worst"]["from"] == row["from"] and data["worst"]["quantity"] == quantity
@@ -327,7 +330,7 @@ def test_a_point_just_past_the_bound_fails(request, tmp_path, sample_catalogue, 
 
 
 def test_a_miss_on_a_reported_receiver_does_not_fail(tmp_path, made_up, sample_catalogue):
-    _, data = check(tmp_path, made_up, sample_catalogue, {"u3_receive_y/A rise": {"delay": lambda value: value - 5.0}})
+    _, data = check(tmp_path, made_up, sample_catalogue, {"u3_receive_y/A rise to u3_receive_y/Y": {"delay": lambda value: value - 5.0}})
     assert data["passed"]
     row = next(row for row in data["arcs"] if row["from"] == "u3_receive_y/A" and row["input_edge"] == "rise")
     assert not row["gated"] and row["delay"]["share"] > 2
@@ -368,7 +371,7 @@ def test_command_writes_each_corner_and_exits_non_zero_on_a_miss(tmp_path, made_
     monkeypatch.chdir(tmp_path)
     shutil.copytree(made_up.kit, tmp_path / "build" / "kit")
     report = dcalc.parse_sta(sta_output(made_up.library(), tmp_path / "echo", sample_catalogue))
-    changes = {"u1/A fall": {"delay": lambda value: value - 2.5}}
+    changes = {"u1/A fall to u1/Y": {"delay": lambda value: value - 2.5}}
     monkeypatch.setattr(dcalc, "NetlistSimulator", lambda *args: Echo(report, changes))
     argv = ["--catalogue", str(CASES / "sample_cells.toml"), "check", "dcalc", "--corner", CORNER,
             "--library-root", str(made_up.lib), "--netlist", str(SAMPLE), "--section", "dcalc.md"]

@@ -213,7 +213,7 @@ class Stage:
 
     @property
     def key(self):
-        return f"{self.name}/{self.from_pin} {edge_name(self.input_rises)}"
+        return f"{self.source} {edge_name(self.input_rises)} to {self.sink}"
 
     @property
     def source(self):
