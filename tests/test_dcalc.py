@@ -10,7 +10,6 @@ from conftest import CASES, CORNER, LOADS, ROOT, SLEWS, run_reference, snapshot
 from test_liberty import Tree, arc_data
 from uvdrop import cli, dcalc, spice
 from uvdrop.arcs import cell_jobs
-from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.library import pin_group, read_cell, read_table, unquoted
 from uvdrop.measure import Thresholds, Unresolved
@@ -71,9 +70,10 @@ def test_netlist_command_writes_the_file(tmp_path, capsys):
 
 def put_complex(tree, cell):
     """Made-up results of every job of a cell, each side state of a joint job a little slower than the one before."""
-    description = json.loads(tree.description.read_text())
+    path = tree.kit / "R" / f"{CORNER}.json"
+    description = json.loads(path.read_text())
     description["cells"][cell.name] = {"pins": cell.pins, "index": {output: {"slew": SLEWS, "load": LOADS} for output in cell.outputs}}
-    tree.description.write_text(json.dumps(description))
+    path.write_text(json.dumps(description))
     for job in cell_jobs(cell):
         records = [
             arc_data(cell.name, arc.name, lambda s, l, k=k: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 11.0 + k + 0.5 * s + 8.0 * l)
@@ -90,7 +90,6 @@ def put_complex(tree, cell):
 def made_up_tree(root, catalogue, scale=1.0, cells=("INVx1", "XNOR2xp5")):
     """A library that the writer makes from made-up tables, with its tree. INVx1's tables are scaled by scale."""
     tree = Tree(root, catalogue)
-    tree.description = tree.kit / "R" / f"{CORNER}.json"
     tree.put_inverter(scale)
     tree.put_xnor()
     for name in cells:
