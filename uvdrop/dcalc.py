@@ -923,6 +923,11 @@ def signed(value, digits=2):
     return f"{value:+.{digits}f}"
 
 
+def taken_from(source):
+    said = f"{source['from']} to {source['to']}" + (f" when {source['when']}" if source["when"] else "")
+    return said + (" (disabled)" if source["disabled"] else "")
+
+
 def describe(out, data):
     worst_point = data["worst"]
     verdict = "pass" if data["passed"] else f"{len(data['misses'])} MISS"
@@ -980,11 +985,8 @@ def corner_report(data):
         ]
         for row in reported:
             used = row["slew_used"]
-            source = used["source"]
-            taken = f"{source['from']} to {source['to']}" + (f" when {source['when']}" if source["when"] else "")
-            taken += " (disabled)" if source["disabled"] else ""
             lines.append(
-                f"| {row['from']} | {row['input_edge']} in | {used['opensta']:.2f} | {taken} | {used['enabled_arc']:.2f} | "
+                f"| {row['from']} | {row['input_edge']} in | {used['opensta']:.2f} | {taken_from(used['source'])} | {used['enabled_arc']:.2f} | "
                 f"{used['ngspice']:.2f} | {row['opensta']['delay']:.2f} | {row['ngspice']['delay']:.2f} | "
                 f"{signed(row['delay']['error_ps'])} ps ({signed(row['delay']['error_pct'], 1)}%) |"
             )
@@ -1019,8 +1021,8 @@ def section(results, command):
             used = row["slew_used"]
             largest = (
                 f"{row['from']} {row['input_edge']}: {signed(row['delay']['error_ps'])} ps "
-                f"({signed(row['delay']['error_pct'], 1)}%), slew {used['opensta']:.2f} ps from {used['source']['from']} "
-                f"against {used['enabled_arc']:.2f} ps"
+                f"({signed(row['delay']['error_pct'], 1)}%) at a slew of {used['opensta']:.2f} ps from "
+                f"{taken_from(used['source'])}, where the enabled arc gives {used['enabled_arc']:.2f} ps"
             )
         lines.append(
             f"| {corner} | {data['module']} | {data['gated']} | {len(data['misses'])} | {top['share']:.2f} | "
