@@ -10,6 +10,7 @@ from conftest import CASES, CORNER, LOADS, ROOT, SLEWS, run_reference, snapshot
 from test_liberty import Tree, arc_data
 from uvdrop import cli, dcalc, spice
 from uvdrop.arcs import cell_jobs
+from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.library import pin_group, read_cell, read_table, unquoted
 from uvdrop.measure import Thresholds, Unresolved
@@ -478,3 +479,20 @@ def test_opensta_crash_fails_the_run(tmp_path, made_up, sample_catalogue, monkey
     monkeypatch.setattr(dcalc, "sta_script", lambda: script)
     with pytest.raises(UvdropError, match="OpenSTA crashed with signal"):
         sta_output(made_up.library(), tmp_path / "sta", sample_catalogue)
+
+
+def test_arc_that_the_catalogue_omits_is_left_out_with_its_receiver(tmp_path, made_up):
+    catalogue_path = tmp_path / "cells.toml"
+    catalogue_path.write_text(
+        (CASES / "sample_cells.toml").read_text()
+        + f'\n[omit."XNOR2xp5/{CORNER}/A-Y-B"]\nerror = "made-up miss"\nrun = "uvdrop check dcalc"\n'
+    )
+    catalogue = Catalogue(catalogue_path)
+    library = made_up.library()
+    library.write_text(without_group(library.read_text(), "XNOR2xp5_ASAP7_75t_R", "A", "B"))
+    _, data = check(tmp_path, made_up, catalogue)
+    assert data["passed"]
+    assert sorted(data["omitted"]) == [
+        "u3/A fall to u3/Y", "u3/A rise to u3/Y", "u3_receive_y/A fall to u3_receive_y/Y", "u3_receive_y/A rise to u3_receive_y/Y"
+    ]
+    assert {row["from"] for row in data["arcs"] if row["instance"] == "u3"} == {"u3_drive/A"}
