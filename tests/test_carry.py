@@ -12,6 +12,7 @@ from uvdrop import carry, cli, spice
 from uvdrop.arcs import cell_jobs
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
+from uvdrop.grid import judge
 from uvdrop.liberty import merge, write_fragment
 from uvdrop.library import Table
 from uvdrop.make import library_path
@@ -192,7 +193,7 @@ def test_table_value_between_unequal_intervals_is_weighted_by_distance():
     ],
 )
 def test_bound_is_five_percent_or_two_picoseconds(table_ps, ngspice_ps, passes):
-    judged = carry.judge(table_ps, ngspice_ps)
+    judged = judge(table_ps, ngspice_ps)
     assert (judged["share"] <= 1) == passes
     assert judged["error_ps"] == pytest.approx(table_ps - ngspice_ps)
     assert judged["error_pct"] == pytest.approx(100 * (table_ps - ngspice_ps) / ngspice_ps)
@@ -419,7 +420,7 @@ def test_command_exits_non_zero_on_a_miss(capsys, workspace, monkeypatch):
     assert status == 1
     assert "1 MISS" in out
     assert err.strip() == (
-        f"uvdrop check carry: error: FAx1 CON to SN tables miss 5% or 2 ps of fresh ngspice runs: 1 at {CORNER}"
+        f"uvdrop check carry: error: FAx1 CON to SN tables miss 5% or 2 ps of ngspice: 1 at {CORNER}"
     )
     assert json.loads((workspace / "build" / "checks" / "carry" / f"{CORNER}.json").read_text())["misses"] == 1
 

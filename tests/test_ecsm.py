@@ -531,7 +531,7 @@ def test_command_exits_non_zero_on_a_miss(capsys, workspace, monkeypatch):
     status, out, err = run_command(capsys, CORNER)
     assert status == 1
     assert "2 MISS" in out
-    assert err.strip() == f"uvdrop check ecsm: error: ECSM playback misses 5% or 2 ps of the direct runs: 2 at {CORNER}"
+    assert err.strip() == f"uvdrop check ecsm: error: ECSM playback points miss 5% or 2 ps of ngspice: 2 at {CORNER}"
 
 
 @pytest.mark.parametrize("name, problem", [("nokit", "unknown corner 'nokit'"), ("tt_700mv_25c", "missing library")])

@@ -5,10 +5,11 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, timing_groups
-from .checks import CheckSimulator, MeasureFailed, judge
+from .checks import CheckSimulator, MeasureFailed
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
+from .grid import judge
 from .library import parse_cell, pin_group, read_table, unquoted
 from .make import library_path
 from .pins import state_label

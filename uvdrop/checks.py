@@ -3,7 +3,6 @@ from pathlib import Path
 
 from . import spice
 from .errors import UvdropError
-from .grid import arc_bound
 from .measure import Thresholds
 
 RETRIES = 3
@@ -16,21 +15,6 @@ class MeasureFailed(Exception):
 
 class Aborted(UvdropError):
     """An ngspice transient that stopped short, such as on a timestep too small."""
-
-
-def bound(reference):
-    """The arc bound, taken on the ngspice value."""
-    return arc_bound(reference)
-
-
-def judge(value_ps, ngspice_ps):
-    """Error in ps and in percent of the ngspice value, and its share of the bound."""
-    error = value_ps - ngspice_ps
-    return {
-        "error_ps": error,
-        "error_pct": 100 * error / ngspice_ps if ngspice_ps else None,
-        "share": abs(error) / bound(ngspice_ps),
-    }
 
 
 class CheckSimulator:

@@ -167,57 +167,49 @@ def command_step_study(args):
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
 
 
-def command_check_carry(args):
-    from . import carry
+def _check_corners(args, module, run_corner, count, what):
+    """Run a check at each corner given, print a line each, write the section if asked, and fail on a miss."""
+    from . import files
     from .corners import corner
 
     names = list(dict.fromkeys(args.corner))
     for name in names:
         corner(name)
     catalogue = _catalogue(args)
-    missed = []
     results = []
     for name in names:
-        out, data = carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out)
-        print(carry.describe(out, data), flush=True)
+        out, data = run_corner(catalogue, name)
+        print(module.describe(out, data), flush=True)
         results.append((name, data))
-        if not data["passed"]:
-            missed.append(f"{data['misses']} at {name}")
     if args.section:
-        from . import files
-
-        files.write_atomic(args.section, "\n".join(carry.section(results, _command(args))) + "\n")
+        files.write_atomic(args.section, "\n".join(module.section(results, _command(args))) + "\n")
+    missed = [f"{count(data)} at {name}" for name, data in results if not data["passed"]]
     if missed:
-        raise UvdropError(
-            f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables miss {carry.BOUND_PCT:g}% or {carry.BOUND_PS:g} ps "
-            f"of fresh ngspice runs: {', '.join(missed)}"
-        )
+        raise UvdropError(f"{what} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
+
+
+def command_check_carry(args):
+    from . import carry
+
+    _check_corners(
+        args,
+        carry,
+        lambda catalogue, name: carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out),
+        lambda data: data["misses"],
+        f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables",
+    )
 
 
 def command_check_ecsm(args):
     from . import ecsm
-    from .corners import corner
 
-    names = list(dict.fromkeys(args.corner))
-    for name in names:
-        corner(name)
-    catalogue = _catalogue(args)
-    missed = []
-    results = []
-    for name in names:
-        out, data = ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out)
-        print(ecsm.describe(out, data), flush=True)
-        results.append((name, data))
-        if not data["passed"]:
-            missed.append(f"{data['misses']} at {name}")
-    if args.section:
-        from . import files
-
-        files.write_atomic(args.section, "\n".join(ecsm.section(results, _command(args))) + "\n")
-    if missed:
-        raise UvdropError(
-            f"ECSM playback misses {ecsm.BOUND_PCT:g}% or {ecsm.BOUND_PS:g} ps of the direct runs: {', '.join(missed)}"
-        )
+    _check_corners(
+        args,
+        ecsm,
+        lambda catalogue, name: ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out),
+        lambda data: data["misses"],
+        "ECSM playback points",
+    )
 
 
 def command_check_ecsm_pairs(args):
@@ -225,6 +217,24 @@ def command_check_ecsm_pairs(args):
 
     files.write_atomic(args.out, ecsm.pairs_text(_catalogue(args)))
     print(f"wrote {args.out}")
+
+
+def command_check_dcalc(args):
+    from . import dcalc
+
+    _check_corners(
+        args,
+        dcalc,
+        lambda catalogue, name: dcalc.check_corner(catalogue, args.flavour, name, args.netlist, args.library_root, args.out),
+        lambda data: len(data["misses"]),
+        "report_dcalc arcs",
+    )
+
+
+def command_check_dcalc_netlist(args):
+    from . import dcalc
+
+    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out))
 
 
 def cell_step(steps, name, help, handler):
@@ -346,6 +356,18 @@ def main(argv=None):
     sub = checks.add_parser("ecsm-pairs", help="write the pair list of the ECSM playback check from the catalogue")
     sub.add_argument("--out", default="ecsm_pairs.toml")
     sub.set_defaults(handler=command_check_ecsm_pairs)
+    sub = checks.add_parser("dcalc", help="report_dcalc of a netlist's arcs against one ngspice transient of it")
+    sub.add_argument("--flavour", default="R")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    sub.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
+    sub.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
+    sub.add_argument("--section", help="also write a report section over the corners run, even when an arc misses")
+    sub.set_defaults(handler=command_check_dcalc)
+    sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")
+    sub.add_argument("--cell", action="append", required=True)
+    sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
+    sub.set_defaults(handler=command_check_dcalc_netlist)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)

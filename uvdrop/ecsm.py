@@ -8,10 +8,11 @@ import numpy as np
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, cell_arcs, find_arc
 from .cells import SUPPLY_PINS
-from .checks import Aborted, CheckSimulator, MeasureFailed, judge
+from .checks import Aborted, CheckSimulator, MeasureFailed
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
+from .grid import judge
 from .library import Table, number_attribute, numbers, parse_cell, pin_group, read_table, unquoted, vector
 from .liberty import ECSM_TEMPLATE
 from .make import library_path
