@@ -14,6 +14,7 @@ from uvdrop.errors import UvdropError
 from uvdrop.library import number_attribute, parse_cell, pin_group
 from uvdrop.make import library_path
 from uvdrop.measure import ECSM_LEVELS, Thresholds
+from uvdrop.pins import route_name
 
 SAMPLE = ROOT / "libs" / "samples" / "INVx1_ASAP7_75t_R_tt_630mv_25c.lib"
 CORNER = "tt_630mv_25c"
@@ -326,23 +327,37 @@ def test_an_edge_that_never_resolves_fails_after_three_doublings(simulator, monk
     assert len(stops) == 4
 
 
-def test_an_aborted_transient_runs_again_with_the_sparse_solver(simulator, monkeypatch):
+def test_a_stopped_run_goes_on_along_the_solver_routes(simulator, monkeypatch):
     fresh = simulator("INVx1", "XNOR2xp5")
     decks = []
 
-    def aborted_once(deck, where, tolerated=None):
+    def stopped_twice(deck, where, tolerated=None):
         decks.append(deck)
-        if len(decks) == 1:
+        if len(decks) < 3:
             raise ecsm.Aborted(f"{where}: ngspice run failed (Timestep too small)")
         return ""
 
-    monkeypatch.setattr(fresh, "simulate", aborted_once)
+    monkeypatch.setattr(fresh, "simulate", stopped_twice)
     with pytest.raises(UvdropError, match="wrote no raw file"):
         fresh.measure(sample_case(), fresh.deck(sample_case(), fresh.layout(sample_case()), 300.0), 20.0, "here")
-    assert " klu " in deck_lines(decks[0], ".option")[0]
-    assert " klu " not in deck_lines(decks[1], ".option")[0]
+    assert [" klu " in deck_lines(deck, ".option")[0] for deck in decks] == [True, False, False]
+    assert [bool(deck_lines(deck, ".nodeset")) for deck in decks] == [True, True, False]
     assert decks[0].replace(" klu ", " ") == decks[1]
-    assert fresh.sparse_runs == 1
+    assert fresh.rerouted_runs == 1
+
+
+def test_a_run_that_stops_on_every_route_fails(simulator, monkeypatch):
+    fresh = simulator("INVx1", "XNOR2xp5")
+    calls = []
+
+    def stopped(deck, where, tolerated=None):
+        calls.append(deck)
+        raise ecsm.Aborted(f"{where}: ngspice run failed (Timestep too small)")
+
+    monkeypatch.setattr(fresh, "simulate", stopped)
+    with pytest.raises(ecsm.Aborted, match="Timestep too small"):
+        fresh.measure(sample_case(), fresh.deck(sample_case(), fresh.layout(sample_case()), 300.0), 20.0, "here")
+    assert len(calls) == len(ecsm.ROUTES)
 
 
 # the check, with made-up results in place of ngspice
@@ -369,7 +384,7 @@ class Fake:
             "playback": {name: self.playback(case, name, value) for name, value in direct.items()},
             "ramp": {name: self.ramp(case, name, value) for name, value in direct.items()},
             "stop": 300.0,
-            "solver": "klu",
+            "solver": route_name(ecsm.ROUTES[0]),
         }
 
 

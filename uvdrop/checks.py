@@ -6,7 +6,7 @@ from .errors import UvdropError
 from .measure import Thresholds
 
 RETRIES = 3
-ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small|operating point could not be simulated", re.IGNORECASE)
 
 
 class MeasureFailed(Exception):

@@ -17,6 +17,8 @@ from .library import Table, number_attribute, numbers, parse_cell, pin_group, re
 from .liberty import ECSM_TEMPLATE
 from .make import library_path
 from .measure import ECSM_LEVELS, Unresolved, edge
+from .pins import ROUTES as PINS_ROUTES
+from .pins import route_name
 from .raw import read_vectors
 from .results import is_number
 
@@ -33,6 +35,14 @@ RAW = "ecsm.raw"
 # and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps, 14 ps), both driver input edges.
 STEP_PS = 0.2
 RAMP_START_PS = 10.0
+
+# The deck runs first with KLU and the nodesets of every output, and on a transient or operating point that
+# stops it runs again on the routes of the pins step. KLU stopped on a timestep too small at the ramp's first
+# corner for XNOR2xp5 B-Y-nA into itself at ff_770mv_0c, driver input falling at 280 ps, and the sparse solver
+# ran it; at the four decks of the step study the two solvers agreed within 0.0001 ps. FAx1 CI-SN-A_B into
+# itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
+# nodesets were set.
+ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
 
@@ -312,7 +322,7 @@ class Case:
 
 
 def valid_result(value):
-    if not isinstance(value, dict) or not is_number(value.get("stop")) or value.get("solver") not in ("klu", "sparse"):
+    if not isinstance(value, dict) or not is_number(value.get("stop")) or value.get("solver") not in {route_name(route) for route in ROUTES}:
         return False
     return all(
         isinstance(value.get(name), dict) and all(is_number(value[name].get(quantity)) for quantity in ("delay", "slew"))
@@ -327,7 +337,7 @@ class EcsmSimulator(CheckSimulator):
         super().__init__(description, [driver, receiver], run, cache)
         self.driver = driver
         self.receiver = receiver
-        self.sparse_runs = 0
+        self.rerouted_runs = 0
 
     def arcs(self, case):
         return find_arc(self.driver, case.pair.driver_arc), find_arc(self.receiver, case.pair.receiver_arc)
@@ -433,22 +443,27 @@ class EcsmSimulator(CheckSimulator):
             **fields,
         )
 
+    def route_deck(self, deck, route):
+        """The deck as rendered, with KLU or the sparse solver and with or without the output nodesets."""
+        if not route["klu"]:
+            deck = deck.replace(f".option {spice.options(self.vdd)}\n", f".option {spice.options(self.vdd, klu=False)}\n")
+        if not route["nodesets"]:
+            deck = "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
+        return deck
+
     def measure(self, case, deck, trip, where):
         driver_arc, receiver_arc = self.arcs(case)
         driver_rises = driver_arc.output_rises(case.input_rises)
         receiver_rises = receiver_arc.output_rises(driver_rises)
-        solver = "klu"
-        try:
-            self.simulate(deck, where)
-        except Aborted:
-            # With KLU, XNOR2xp5 B-Y-nA into itself at ff_770mv_0c, driver input falling at 280 ps, stopped on
-            # a timestep too small at the ramp source's first corner, and ran with the sparse solver or with
-            # that corner 0.1 ps later. The solver changes how ngspice converges, not what it converges to:
-            # at the four decks of the step study the two solvers agreed within 0.0001 ps.
-            self.sparse_runs += 1
-            solver = "sparse"
-            options = f".option {spice.options(self.vdd)}\n"
-            self.simulate(deck.replace(options, f".option {spice.options(self.vdd, klu=False)}\n"), where)
+        for number, route in enumerate(ROUTES):
+            try:
+                self.simulate(self.route_deck(deck, route), where)
+                break
+            except Aborted:
+                if number == len(ROUTES) - 1:
+                    raise
+        if number:
+            self.rerouted_runs += 1
         outputs = {tag: f"v({tag}_{receiver_arc.output.lower()})" for tag in CIRCUITS}
         time, vectors = read_vectors(self.run.path(RAW), ["v(dout)", *outputs.values()])
         result = {}
@@ -458,7 +473,7 @@ class EcsmSimulator(CheckSimulator):
                 result[name] = {"delay": float(found["delay"]) * 1e12, "slew": float(found["slew"]) * 1e12}
         except Unresolved as problem:
             raise MeasureFailed(f"{name}: {problem}") from None
-        return {**result, "solver": solver}
+        return {**result, "solver": route_name(route)}
 
     def __call__(self, case):
         where = f"ecsm check of {case.where} at {self.description['corner']}"
@@ -602,7 +617,7 @@ def check_corner(
         "passed": not misses,
         "ngspice_runs": sum(getattr(each, "runs", 0) for each in simulators.values()),
         "cached_runs": sum(getattr(each, "cached", 0) for each in simulators.values()),
-        "sparse_points": sum(entry["solver"] == "sparse" for entry in rows),
+        "rerouted_points": sum(entry["solver"] != route_name(ROUTES[0]) for entry in rows),
     }
     out = Path(out_root) / f"{corner}.json"
     files.write_json(out, data)
@@ -638,8 +653,8 @@ def corner_report(data):
         f"# ECSM playback at {data['corner']}",
         "",
         f"Library {data['library']}, pairs {data['pairs']}, {len(data['points'])} points, {data['misses']} misses, "
-        f"{data['ngspice_runs']} ngspice runs and {data['cached_runs']} from the cache, {data['sparse_points']} points run "
-        "again with the sparse solver after KLU stopped on a timestep too small. Delays run from the driver input's "
+        f"{data['ngspice_runs']} ngspice runs and {data['cached_runs']} from the cache, {data['rerouted_points']} points run "
+        f"again on a later solver route after {route_name(ROUTES[0])} stopped. Delays run from the driver input's "
         f"trip point to the receiver output's, with {data['receiver_load_ff']:g} fF on every receiver output. Errors are "
         f"playback or ramp less direct; a share is the error over {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of "
         "the direct value, whichever is larger. The playback is gated, the ramp only reported. Loads marked * lie below the "
