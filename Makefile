@@ -4,6 +4,8 @@
 # make test     the unit tests
 # make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
 # make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
+# make check-sample  ECSM playback and report_dcalc on the sample, after make sample
+# make check-lib     ECSM playback and report_dcalc on the whole library, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -45,7 +47,8 @@ endif
 JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
-.PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry
+.PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
+	check-sample check-lib $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set))
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -68,7 +71,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report check-carry,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib check-ecsm-% check-dcalc-%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -111,6 +114,43 @@ sample-report: $(VENV)/stamp
 # reads the libraries that make lib merged, and takes no build lock
 check-carry: $(VENV)/stamp
 	$(UVDROP) check carry --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --library-root build/lib
+
+# The own checks read the libraries that make sample or make lib merged, and take no build lock. One
+# job a corner fills the cache and writes that corner's result, and a miss there does not stop make. The
+# last step runs every corner again from the cache, writes the section and fails on any miss.
+SAMPLE_LIBRARIES := build/sample/lib
+LIB_LIBRARIES := build/lib
+SAMPLE_NETLIST := tests/cases/dcalc_sample.v
+LIB_NETLIST := tests/cases/dcalc_cells.v
+ecsm_options = --flavour $(FLAVOUR) --library-root $($(1)_LIBRARIES) --out build/checks/$(2)/ecsm
+dcalc_options = --flavour $(FLAVOUR) --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST) --out build/checks/$(2)/dcalc
+
+check-sample: check-ecsm-sample check-dcalc-sample
+check-lib: check-ecsm-lib check-dcalc-lib
+
+check-ecsm-sample: $(addprefix check-ecsm-sample/,$(SAMPLE_CORNERS))
+	$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/ecsm.md
+
+check-ecsm-sample/%: | $(VENV)/stamp
+	-$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) --corner $*
+
+check-dcalc-sample: $(addprefix check-dcalc-sample/,$(SAMPLE_CORNERS))
+	$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/dcalc.md
+
+check-dcalc-sample/%: | $(VENV)/stamp
+	-$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) --corner $*
+
+check-ecsm-lib: $(addprefix check-ecsm-lib/,$(LIB_CORNERS))
+	$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/ecsm.md
+
+check-ecsm-lib/%: | $(VENV)/stamp
+	-$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) --corner $*
+
+check-dcalc-lib: $(addprefix check-dcalc-lib/,$(LIB_CORNERS))
+	$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/dcalc.md
+
+check-dcalc-lib/%: | $(VENV)/stamp
+	-$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) --corner $*
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

@@ -496,3 +496,30 @@ def test_arc_that_the_catalogue_omits_is_left_out_with_its_receiver(tmp_path, ma
         "u3/A fall to u3/Y", "u3/A rise to u3/Y", "u3_receive_y/A fall to u3_receive_y/Y", "u3_receive_y/A rise to u3_receive_y/Y"
     ]
     assert {row["from"] for row in data["arcs"] if row["instance"] == "u3"} == {"u3_drive/A"}
+
+
+CARRY_LIBRARY = """library (carry) {
+  cell (FAx1_ASAP7_75t_R) {
+    pin (SN) {
+      timing () {
+        related_pin : "CON";
+      }
+      timing () {
+        related_pin : "A";
+      }
+    }
+  }
+}
+"""
+
+
+def test_warning_1212_on_a_carry_to_sum_group_is_dropped_and_any_other_stays(tmp_path):
+    library = tmp_path / "carry.lib"
+    library.write_text(CARRY_LIBRARY)
+    on_carry = f"Warning 1212: {library} line 4, timing group from output port."
+    on_input = f"Warning 1212: {library} line 7, timing group from output port."
+    other_file = f"Warning 1212: {tmp_path / 'other.lib'} line 4, timing group from output port."
+    kept = dcalc.without_carry_warnings("\n".join([on_carry, on_input, other_file, "dcalc done"]), library, CARRY_LIBRARY)
+    assert kept.splitlines() == [on_input, other_file, "dcalc done"]
+    with pytest.raises(UvdropError, match="OpenSTA complained"):
+        dcalc.parse_sta(kept)

@@ -300,6 +300,29 @@ def sta_settings(library, netlist, module, instances):
     return "\n".join(lines) + "\n"
 
 
+CARRY_WARNING = re.compile(r"^Warning 1212: (\S+) line (\d+), timing group from output port\.?$")
+
+
+def carry_group_lines(text):
+    """The line numbers of the timing groups whose related pin is CON, the line before each related_pin."""
+    lines = text.splitlines()
+    return {number for number, line in enumerate(lines, 1) if line.strip() == "timing () {" and number < len(lines)
+            and lines[number].strip() == 'related_pin : "CON";'}
+
+
+def without_carry_warnings(output, library, text):
+    """OpenSTA's output less its warning 1212 on each of FAx1's CON to SN groups, which it gives for the
+    kit's own FAx1 too and which leaves the arcs built. A 1212 on any other line stays, and fails the parse."""
+    carry = carry_group_lines(text)
+    kept = []
+    for line in output.splitlines():
+        found = CARRY_WARNING.match(line.strip())
+        if found and Path(found.group(1)).resolve() == Path(library).resolve() and int(found.group(2)) in carry:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def run_sta(settings, folder):
     """OpenSTA's output of sta/dcalc.tcl with the given settings, run in folder."""
     folder = Path(folder)
@@ -829,7 +852,8 @@ def check_corner(
 
     by_name = {instance.name: instance for instance in instances}
     run = spice.Run(f"{flavour}-{corner}-dcalc", run_root)
-    report = parse_sta(run_sta(sta_settings(path, netlist, module, instances), run.folder / "sta"))
+    output = run_sta(sta_settings(path, netlist, module, instances), run.folder / "sta")
+    report = parse_sta(without_carry_warnings(output, path, text))
     omitted = []
     timed = []
     for stage in stages(catalogue, instances):
