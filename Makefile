@@ -6,6 +6,7 @@
 # make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
 # make check-lib     ECSM playback and report_dcalc on the whole library, after make lib
+# make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -48,7 +49,7 @@ JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
-	check-sample check-lib $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set))
+	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set))
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -71,7 +72,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib check-ecsm-% check-dcalc-%,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib checks-report check-ecsm-% check-dcalc-%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -129,28 +130,38 @@ check-sample: check-ecsm-sample check-dcalc-sample
 check-lib: check-ecsm-lib check-dcalc-lib
 
 check-ecsm-sample: $(addprefix check-ecsm-sample/,$(SAMPLE_CORNERS))
-	$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/ecsm.md
+	$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/ecsm.md \
+		--heading "ECSM playback on the sample"
 
 check-ecsm-sample/%: | $(VENV)/stamp
 	-$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) --corner $*
 
 check-dcalc-sample: $(addprefix check-dcalc-sample/,$(SAMPLE_CORNERS))
-	$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/dcalc.md
+	$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/dcalc.md \
+		--heading "report_dcalc on the sample"
 
 check-dcalc-sample/%: | $(VENV)/stamp
 	-$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) --corner $*
 
 check-ecsm-lib: $(addprefix check-ecsm-lib/,$(LIB_CORNERS))
-	$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/ecsm.md
+	$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/ecsm.md \
+		--heading "ECSM playback on the whole library"
 
 check-ecsm-lib/%: | $(VENV)/stamp
 	-$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) --corner $*
 
 check-dcalc-lib: $(addprefix check-dcalc-lib/,$(LIB_CORNERS))
-	$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/dcalc.md
+	$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/dcalc.md \
+		--heading "report_dcalc on the whole library"
 
 check-dcalc-lib/%: | $(VENV)/stamp
 	-$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) --corner $*
+
+# CHECKS_RUN names the runs of the sections: their commands, the commits of the checks and of the
+# libraries, and the dates
+checks-report: $(VENV)/stamp
+	$(UVDROP) check report --title "Checks of the whole R library" --run '$(CHECKS_RUN)' \
+		$(foreach set,sample lib,$(foreach check,ecsm dcalc,--section build/checks/$(set)/$(check).md)) --out reports/checks_r.md
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

@@ -182,7 +182,8 @@ def _check_corners(args, module, run_corner, count, what):
         print(module.describe(out, data), flush=True)
         results.append((name, data))
     if args.section:
-        files.write_atomic(args.section, "\n".join(module.section(results, _command(args))) + "\n")
+        heading = {"heading": args.heading} if args.heading else {}
+        files.write_atomic(args.section, "\n".join(module.section(results, _command(args), **heading)) + "\n")
     missed = [f"{count(data)} at {name}" for name, data in results if not data["passed"]]
     if missed:
         raise UvdropError(f"{what} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
@@ -229,6 +230,12 @@ def command_check_dcalc(args):
         lambda data: len(data["misses"]),
         "report_dcalc arcs",
     )
+
+
+def command_check_report(args):
+    from .report import sections_report
+
+    sections_report(args.title, args.run, args.section, args.out, _command(args))
 
 
 def command_check_dcalc_netlist(args):
@@ -344,6 +351,7 @@ def main(argv=None):
     sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
     sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
     sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
+    sub.add_argument("--heading", help="the section's heading")
     sub.set_defaults(handler=command_check_carry)
     sub = checks.add_parser("ecsm", help="ECSM waveforms played back into receiving cells against direct ngspice runs")
     sub.add_argument("--flavour", default="R")
@@ -352,6 +360,7 @@ def main(argv=None):
     sub.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
     sub.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
     sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
+    sub.add_argument("--heading", help="the section's heading")
     sub.set_defaults(handler=command_check_ecsm)
     sub = checks.add_parser("ecsm-pairs", help="write the pair list of the ECSM playback check from the catalogue")
     sub.add_argument("--out", default="ecsm_pairs.toml")
@@ -363,7 +372,14 @@ def main(argv=None):
     sub.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
     sub.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
     sub.add_argument("--section", help="also write a report section over the corners run, even when an arc misses")
+    sub.add_argument("--heading", help="the section's heading")
     sub.set_defaults(handler=command_check_dcalc)
+    sub = checks.add_parser("report", help="write a report of the sections that the checks wrote")
+    sub.add_argument("--title", required=True)
+    sub.add_argument("--run", required=True, help="words that name the runs: commands, commits and dates")
+    sub.add_argument("--section", action="append", required=True)
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_check_report)
     sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")
     sub.add_argument("--cell", action="append", required=True)
     sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")

@@ -232,6 +232,81 @@ The command prints one line for each corner with its verdict, its number of poin
 
 A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI and CON-SN-nA_nB_CI at 20 ps and 1.44 fF at tt_700mv_25c and requires delay and slew to agree within 1%. `make check-carry` runs the check over the nine corners after `make lib`. It takes no build lock, like `make report`, and CI does not run it, because CI builds only INVx1 and XNOR2xp5.
 
+### ECSM playback
+
+`uvdrop check ecsm --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--pairs ecsm_pairs.toml] [--out build/checks/ecsm] [--section FILE]` plays the ECSM waveform of a driving cell into a receiving cell and compares the receiver's output with a direct run of the two cells.
+
+The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from cells.toml. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written. It stops unless they cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
+
+Each pair is run for each input edge of the driver arc at three slews of the driver's table:
+
+| Slew | Place in index_1 |
+| --- | --- |
+| second | the second entry |
+| last but one | the last entry but one |
+| last interval | the mean of the last two entries |
+
+The load is the receiving pin's rise_capacitance for a rising waveform and its fall_capacitance for a falling one, read from the same library. The ECSM times of each normalized voltage of index_3, and the NLDM delay and transition, are bilinear in slew and load over the table's grid. A load below the first entry of index_2 is extrapolated along the first interval and the point is marked extrapolated. A load past the last entry stops the check.
+
+The deck, decks/ecsm_check.sp, holds three copies of the receiver in one transient:
+
+| Circuit | The receiver's input |
+| --- | --- |
+| direct | the driver cell's netlist, its related pin driven by a straight ramp whose time between the header's slew trip points is the slew, its side inputs on the rails and any other output loaded by the receiving pin's capacitance |
+| playback | a PWL source through the interpolated ECSM times, with its first and last segments extended to the rails |
+| ramp | a straight ramp that crosses the output trip point at the driver's NLDM delay and takes the NLDM transition between the slew trip points |
+
+The playback and ramp sources are placed so that the driver input's trip point falls at the same time in all three circuits. A CON to SN driver arc drives CON with the ramp, as the characteriser does. Every output of each receiver carries 2 fF. The deck writes the driver's output and the three receiver outputs to an ngspice binary raw file, which the check reads with spicelib's RawRead. The receiver's delay runs from the driver input's trip point to the output's trip point, and its slew is taken between the slew trip points, both as the characteriser measures an edge (see Stimulus and measurement).
+
+A point holds when the playback's delay and slew each lie within 5% or 2 ps of the direct run's, whichever is larger. The share is the larger error over that bound. The ramp is reported beside the playback with its own share and is never judged.
+
+The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. The route is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+
+The result of a corner is build/checks/ecsm/CORNER.json, with a table of every point in CORNER.md beside it. Each point records:
+
+| Field | Holds |
+| --- | --- |
+| driver, driver_arc, receiver, receiver_arc | the pair |
+| driver_input, slew, load, extrapolated | the driver input's edge, the slew in ps, the load in fF and whether the load lay below the table |
+| driver_nldm, driver_direct | the driver's interpolated table delay and slew, and those of the direct run at its output |
+| direct, playback, ramp | the receiver's delay and slew in each circuit |
+| playback_delay, playback_slew, ramp_delay, ramp_slew | error in ps and percent, and share of the bound |
+| share, ramp_share | the larger share of the playback and of the ramp |
+| stop, solver | the window's end and the solver route |
+
+The command prints one line for each corner and exits with status 1 when any point misses. It stops with one line and writes no result for the corner when the library is missing, has no ECSM template or waveforms where a driver arc needs them, holds a table that does not parse, lacks a pin capacitance, or leaves a written arc out of the pairs, and when an ngspice run fails on every route or an edge does not resolve after three doublings.
+
+A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A with B high, 2 fF, tt_630mv_25c, driver input rising at 10 ps, from the committed INVx1 sample and XNOR2xp5's pin capacitance measured by the pins step in the test. It requires the direct delay within 1% of 45.88 ps and the playback error within 0.3 ps of +0.35 ps.
+
+### report_dcalc
+
+`uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
+
+`uvdrop check dcalc-netlist --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5, and tests/cases/dcalc_cells.v the nine cells of the catalogue. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance, because CON is an output and no port drives it.
+
+sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. For every output pin of the netlist it prints report_edges and report_dcalc, and then report_slews of each receiver input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
+
+The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver output carries 2 fF. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
+
+The check judges the arcs behind a single-arc driver:
+
+| Arc | Judged |
+| --- | --- |
+| each driver INVx1 | delay and slew of both edges |
+| each instance under test | delay and slew of both edges of the arc that case analysis leaves enabled |
+| each receiver behind an INVx1, INVx2, INVx4, INVx8 or BUFx4f under test | delay and slew of both edges |
+| each receiver behind a cell with several arcs to its output | reported, never judged |
+
+An arc holds when its delay and its slew each lie within 5% or 2 ps of ngspice's, whichever is larger. OpenSTA takes the slew at an output with several arcs from every arc into it, including the arcs that case analysis disables (DR-18 in the design review table). For each such receiver the report gives the slew that OpenSTA used, the arc it came from and whether case analysis disables that arc, the enabled arc's slew, ngspice's slew and the receiver's delay error.
+
+The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, and for each quantity the error and share. The command prints one line for each corner and exits with status 1 when a judged arc misses. It stops with one line and writes nothing for the corner when the library, a cell of the netlist or an arc of report_dcalc is missing, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
+
+Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
+
+### State of the two checks
+
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job. The last step of each check runs all corners again from the cache, writes build/checks/SET/ecsm.md or dcalc.md and fails on any miss. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs and the measured causes.
+
 ## Error report
 
 `uvdrop report` collects the relative error of the written tables from three sources of one sign-off run and draws a histogram for each arc class. Every error is in percent of its reference.
