@@ -15,7 +15,7 @@ Release 1 covers the R flavour at nine corners: the three process corners of the
 | `signoff` | the project's sign-off of the written libraries |
 | Python 3.11, GNU make | the package and its job control |
 
-The Python packages are numpy, liberty-parser, matplotlib and pytest, installed from PyPI into build/venv by `make venv`. matplotlib draws the figures of `uvdrop report`. The design also names scipy and spicelib. No code imports them yet, so they are not installed, and each is added with the first code that imports it.
+The Python packages are numpy, liberty-parser, matplotlib, spicelib and pytest, installed from PyPI into build/venv by `make venv`. matplotlib draws the figures of `uvdrop report`, and spicelib reads the binary raw files of ngspice that the checks write. The design also names scipy. No code imports it yet, so it is not installed, and it is added with the first code that imports it.
 
 `signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -34,15 +34,16 @@ The sample libraries are written to build/sample/lib/R/CORNER/. `make lib` build
     signoff run signoff/sample.toml
     signoff run signoff/droop_r.toml
 
-After `make lib`, three more targets cover what signoff does not:
+After `make lib`, four more targets cover what signoff does not:
 
 | Target | Does |
 | --- | --- |
 | `make check-carry` | compares FAx1's CON to SN tables, which signoff does not simulate, with fresh ngspice runs |
 | `make -j3 con-sweep` | measures how far FAx1's delays from A, B and CI to SN move with the load on CON |
 | `make report` | writes the error histograms by arc class of the droop_r sign-off and reports/droop_r.md |
+| `make check-lib` | plays the ECSM waveforms back into receiving cells and compares report_dcalc with ngspice, on the whole library |
 
-The reference manual in doc/ describes each of them.
+`make check-sample` runs the same two checks on the sample after `make sample`, and `make checks-report` writes the sections of both into reports/checks_r.md. The reference manual in doc/ describes each of them.
 
 Each characterisation job is one arc, or the side states of one unate pair, at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 
