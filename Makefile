@@ -117,45 +117,37 @@ check-carry: $(VENV)/stamp
 	$(UVDROP) check carry --flavour $(FLAVOUR) $(addprefix --corner ,$(LIB_CORNERS)) --library-root build/lib
 
 # The own checks read the libraries that make sample or make lib merged, and take no build lock. One
-# job a corner fills the cache and writes that corner's result, and a miss there does not stop make. The
-# last step runs every corner again from the cache, writes the section and fails on any miss.
+# job a corner removes that corner's result and writes it again, and a miss there does not stop make.
+# The last step reads the result of every corner, writes the section and fails on a missing result
+# or a miss.
 SAMPLE_LIBRARIES := build/sample/lib
 LIB_LIBRARIES := build/lib
 SAMPLE_NETLIST := tests/cases/dcalc_sample.v
 LIB_NETLIST := tests/cases/dcalc_cells.v
-ecsm_options = --flavour $(FLAVOUR) --library-root $($(1)_LIBRARIES) --out build/checks/$(2)/ecsm
-dcalc_options = --flavour $(FLAVOUR) --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST) --out build/checks/$(2)/dcalc
+SAMPLE_WORDS := the sample
+LIB_WORDS := the whole library
+ECSM_HEADING := ECSM playback
+DCALC_HEADING := report_dcalc
+ecsm_options = --library-root $($(1)_LIBRARIES)
+dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
 
 check-sample: check-ecsm-sample check-dcalc-sample
 check-lib: check-ecsm-lib check-dcalc-lib
 
-check-ecsm-sample: $(addprefix check-ecsm-sample/,$(SAMPLE_CORNERS))
-	$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/ecsm.md \
-		--heading "ECSM playback on the sample"
+define check_rules
+check-$(1)-$(2): $$(addprefix check-$(1)-$(2)/,$$($(3)_CORNERS))
+	$$(UVDROP) check section $(1) $$(addprefix --corner ,$$($(3)_CORNERS)) --results build/checks/$(2)/$(1) \
+		--section build/checks/$(2)/$(1).md --heading "$$($(4)_HEADING) on $$($(3)_WORDS)"
 
-check-ecsm-sample/%: | $(VENV)/stamp
-	-$(UVDROP) check ecsm $(call ecsm_options,SAMPLE,sample) --corner $*
+check-$(1)-$(2)/%: | $$(VENV)/stamp
+	rm -f build/checks/$(2)/$(1)/$$*.json
+	-$$(UVDROP) check $(1) --flavour $$(FLAVOUR) $$(call $(1)_options,$(3)) --corner $$* --out build/checks/$(2)/$(1)
+endef
 
-check-dcalc-sample: $(addprefix check-dcalc-sample/,$(SAMPLE_CORNERS))
-	$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) $(addprefix --corner ,$(SAMPLE_CORNERS)) --section build/checks/sample/dcalc.md \
-		--heading "report_dcalc on the sample"
-
-check-dcalc-sample/%: | $(VENV)/stamp
-	-$(UVDROP) check dcalc $(call dcalc_options,SAMPLE,sample) --corner $*
-
-check-ecsm-lib: $(addprefix check-ecsm-lib/,$(LIB_CORNERS))
-	$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/ecsm.md \
-		--heading "ECSM playback on the whole library"
-
-check-ecsm-lib/%: | $(VENV)/stamp
-	-$(UVDROP) check ecsm $(call ecsm_options,LIB,lib) --corner $*
-
-check-dcalc-lib: $(addprefix check-dcalc-lib/,$(LIB_CORNERS))
-	$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) $(addprefix --corner ,$(LIB_CORNERS)) --section build/checks/lib/dcalc.md \
-		--heading "report_dcalc on the whole library"
-
-check-dcalc-lib/%: | $(VENV)/stamp
-	-$(UVDROP) check dcalc $(call dcalc_options,LIB,lib) --corner $*
+$(eval $(call check_rules,ecsm,sample,SAMPLE,ECSM))
+$(eval $(call check_rules,dcalc,sample,SAMPLE,DCALC))
+$(eval $(call check_rules,ecsm,lib,LIB,ECSM))
+$(eval $(call check_rules,dcalc,lib,LIB,DCALC))
 
 # CHECKS_RUN names the runs of the sections: their commands, the commits of the checks and of the
 # libraries, and the dates

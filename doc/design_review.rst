@@ -3,7 +3,8 @@ Design review table
 
 The document "Design review of the architecture" records eighteen findings, DR-1 to DR-18,
 each with the change made to the design. DR-1 to DR-14 concern the plan, and DR-15 to DR-18 were
-found by running the built sample. A second reading of the plan added four cases. The table below
+found by running the built sample. A second reading of the plan added four cases, and running
+the project's own checks added three more. The table below
 gives, for each finding and case, what failed, the test or run that shows the change in the
 code, and where it stands. Tests are named by file and function under tests/, and rows of
 signoff/pending by their key. The figures in the Case column are those that the design review
@@ -131,9 +132,13 @@ Findings
    * - DR-18
      - OpenSTA takes a non-unate output's slew from arcs that case analysis disables. INVx1
        behind XNOR2xp5 with B held high, tt_630mv_25c, 20 ps input: report_dcalc gave
-       13.96 ps where ngspice gave 11.17 ps.
-     - row uvdrop:unbuilt:check/dcalc
-     - not built yet
+       13.96 ps where ngspice gave 11.17 ps. The dcalc check shows the same receiver, with
+       2 fF on its output, timed at an input slew of 23.64 ps taken from the disabled arc B to
+       Y when !A, where the enabled arc gives 13.16 ps and ngspice saw 12.02 ps, and its delay
+       2.83 ps (18.4%) above ngspice (report "Checks of the whole R library", sample section).
+     - test_dcalc.py::test_reported_receiver_shows_the_slew_used_and_the_disabled_arc_it_came_from;
+       the check reports such receivers beside the judged arcs
+     - reported
 
 Second reading of the plan
 --------------------------
@@ -179,3 +184,49 @@ Second reading of the plan
      - test_spice.py::test_changed_measurement_source_simulates_again and the tests of
        DR-17
      - built
+
+Running the own checks
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 28 12
+
+   * - Case
+     - What fails
+     - Shown by
+     - Status
+   * - A receiving pin's capacitance in ECSM playback
+     - The ECSM waveform is played at the receiving pin's capacitance, the charge over the
+       whole swing, which is larger than the load that the pin presents up to its driver's
+       trip point. INVx1's pin A takes 0.60 fF over the whole swing at tt_630mv_25c and
+       0.44 fF up to the trip point, so INVx1 into INVx1 at the two slow slews of the table
+       misses at every sample corner, at worst 1.67 of the bound at ss_560mv_100c (playback
+       delay 6.54 ps or 8.4% late). On the whole library the inverters into themselves miss
+       the same way (ECSM_LIB_FIGURES). Leaving INVx1 A-Y out would take away the driver of
+       every other check's netlist, so the gate is not in CI.
+     - test_ecsm.py::test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound (strict
+       xfail) and the report "Checks of the whole R library"
+     - open, row uvdrop:unbuilt:check/ecsm-playback
+   * - report_dcalc of arcs in a netlist
+     - report_dcalc lumps the receiving pin into its full-swing capacitance and times each
+       arc with a ramp, where the real input is the driver's output. On the sample, five arcs
+       miss at ss_560mv_100c, at worst the fall slew of XNOR2xp5 A-Y-B, 27.26 ps against
+       24.67 ps (1.29 of the bound). The tables agree within 0.05 ps with the project's arc
+       deck at the slew that ngspice saw, so the difference lies in the two approximations.
+       On the whole library DCALC_LIB_FIGURES.
+     - the report "Checks of the whole R library"
+     - open, row uvdrop:unbuilt:check/dcalc
+   * - Pin capacitance up to the trip point
+     - A probe rewrote the pin capacitances of the four sample libraries with the charge up to
+       the input's trip point over half the swing (INVx1 0.40 to 0.52 fF, XNOR2xp5 0.65 to
+       0.96 fF) and ran both checks on them with the code of commit 1399bd2 on 2026-12-20.
+       ECSM playback then passed at tt_700mv_25c, tt_630mv_25c and ff_770mv_0c and missed
+       twice at ss_560mv_100c (INVx1 into INVx1 at 280 ps, slew 3.1 ps short), and
+       report_dcalc missed 2, 2, 12 and 1 arcs at the four corners, on slews that came out
+       short. One capacitance cannot hold both the delay and the slew of a driver within the
+       bound, and the probe row of ECSM playback, which the check reproduces, was taken at
+       the full-swing capacitance. The probe's script is not kept.
+     - not committed
+     - open, a decision on the receiver model
+

@@ -357,7 +357,39 @@ def test_a_run_that_stops_on_every_route_fails(simulator, monkeypatch):
     monkeypatch.setattr(fresh, "simulate", stopped)
     with pytest.raises(ecsm.Aborted, match="Timestep too small"):
         fresh.measure(sample_case(), fresh.deck(sample_case(), fresh.layout(sample_case()), 300.0), 20.0, "here")
-    assert len(calls) == len(ecsm.ROUTES)
+    assert len(calls) == 2 * len(ecsm.ROUTES)
+    assert all("xplay" not in deck and "xramp" not in deck for deck in calls[len(ecsm.ROUTES):])
+
+
+def test_each_circuit_deck_holds_its_own_lines_and_vectors_alone(simulator):
+    deck = simulator("INVx1", "XNOR2xp5").deck(sample_case(), simulator("INVx1", "XNOR2xp5").layout(sample_case()), 300.0)
+    parts = {circuit: ecsm.circuit_deck(deck, circuit) for circuit in ecsm.CIRCUITS}
+    assert deck_lines(parts["direct"], "write")[0].split()[2:] == ["v(din)", "v(dout)", "v(direct_y)"]
+    assert deck_lines(parts["playback"], "write")[0].split()[2:] == ["v(play)", "v(playback_y)"]
+    assert deck_lines(parts["ramp"], "write")[0].split()[2:] == ["v(ramp)", "v(ramp_y)"]
+    for circuit, names in (("direct", ("vin", "xdriver", "xdirect")), ("playback", ("vplay", "xplay")), ("ramp", ("vramp", "xramp"))):
+        for other, text in parts.items():
+            assert all(bool(deck_lines(text, name)) == (other == circuit) for name in names), (circuit, other)
+    body = [line for line in deck.splitlines() if not line.startswith("write")]
+    kept = [line for text in parts.values() for line in text.splitlines() if not line.startswith("write")]
+    assert set(body) == set(kept)
+
+
+def test_a_deck_that_stops_with_all_three_circuits_runs_them_apart(simulator, monkeypatch):
+    fresh = simulator("INVx1", "XNOR2xp5")
+    calls = []
+
+    def stopped_together(deck, where, tolerated=None):
+        calls.append(deck)
+        if "xplay" in deck and "xramp" in deck:
+            raise ecsm.Aborted(f"{where}: ngspice run failed (Timestep too small)")
+        return ""
+
+    monkeypatch.setattr(fresh, "simulate", stopped_together)
+    with pytest.raises(UvdropError, match="wrote no raw file"):
+        fresh.measure(sample_case(), fresh.deck(sample_case(), fresh.layout(sample_case()), 300.0), 20.0, "here")
+    assert len(calls) == len(ecsm.ROUTES) + 1
+    assert "xdirect" in calls[-1] and "xplay" not in calls[-1]
 
 
 # the check, with made-up results in place of ngspice
@@ -541,6 +573,46 @@ def test_command_writes_the_corner_and_its_section(capsys, workspace, monkeypatc
     assert row.startswith(f"| {CORNER} | 6 | 0 | 0.00 | INVx1 A-Y into INVx1 A-Y")
 
 
+def section_command(capsys, *extra):
+    argv = ["check", "section", "ecsm", "--corner", CORNER, "--results", "build/checks/ecsm", *extra]
+    status = cli.main(argv)
+    return status, capsys.readouterr().err
+
+
+def test_section_from_the_results_of_each_corner_matches_the_one_of_the_run(capsys, workspace, monkeypatch):
+    monkeypatch.setattr(ecsm, "EcsmSimulator", Fake())
+    run_command(capsys, CORNER, section=workspace / "run.md")
+    status, err = section_command(capsys, "--section", str(workspace / "results.md"), "--heading", "ECSM playback")
+    assert status == 0, err
+    run, results = ((workspace / name).read_text().splitlines() for name in ("run.md", "results.md"))
+    assert run[1:] == results[1:]
+
+
+def test_section_of_results_that_miss_fails(capsys, workspace, monkeypatch):
+    monkeypatch.setattr(ecsm, "EcsmSimulator", Fake(playback=lambda case, quantity, value: value + 2.5 if case.slew == 240.0 else value))
+    run_command(capsys, CORNER)
+    status, err = section_command(capsys)
+    assert status == 1
+    assert err.strip() == f"uvdrop check section: error: ECSM playback points miss 5% or 2 ps of ngspice: 2 at {CORNER}"
+
+
+@pytest.mark.parametrize("change", ["missing", "other check", "other corner"])
+def test_section_of_a_missing_or_foreign_result_fails(capsys, workspace, monkeypatch, change):
+    monkeypatch.setattr(ecsm, "EcsmSimulator", Fake())
+    run_command(capsys, CORNER)
+    path = workspace / "build" / "checks" / "ecsm" / f"{CORNER}.json"
+    data = json.loads(path.read_text())
+    if change == "missing":
+        path.unlink()
+    else:
+        data["check" if change == "other check" else "corner"] = "dcalc" if change == "other check" else "tt_700mv_25c"
+        path.write_text(json.dumps(data))
+    status, err = section_command(capsys, "--section", str(workspace / "results.md"))
+    assert status == 1
+    assert str(path.name) in err
+    assert not (workspace / "results.md").exists()
+
+
 def test_command_exits_non_zero_on_a_miss(capsys, workspace, monkeypatch):
     monkeypatch.setattr(ecsm, "EcsmSimulator", Fake(playback=lambda case, quantity, value: value + 2.5 if case.slew == 240.0 else value))
     status, out, err = run_command(capsys, CORNER)
@@ -631,3 +703,26 @@ def test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound(probe_corner,
     judged = ecsm.row(case, result)
     print(f"INVx1 into INVx1, driver input falling at {slew:g} ps, {load:.4g} fF: share {judged['share']:.2f}")
     assert judged["share"] <= 1
+
+
+@pytest.fixture(scope="module")
+def fast_corner(tmp_path_factory):
+    root = tmp_path_factory.mktemp("fast")
+    kit.build_kit(Catalogue(ROOT / "cells.toml"), "R", [corner("ff_770mv_0c")], out_root=root / "kit")
+    return kit.corner_description("R", "ff_770mv_0c", root / "kit"), root
+
+
+@pytest.mark.ngspice
+def test_full_adder_into_itself_that_finds_no_operating_point_together_runs_apart(fast_corner, catalogue):
+    description, root = fast_corner
+    cell = catalogue.cell("FAx1")
+    pair = ecsm.Pair("FAx1", "A-SN-B_CI", "FAx1", "A-SN-B_CI")
+    # made-up falling waveform and tables: the operating point does not depend on them
+    case = ecsm.Case(pair, True, 10.0, 2.019, False, tuple(20.0 + 2 * (10 - k) for k in range(11)), (20.0, 16.0), (30.0, 30.0))
+    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache"))
+
+    result = fresh(case)
+
+    assert result["solver"] == "split"
+    assert fresh.runs == len(ecsm.ROUTES) + len(ecsm.CIRCUITS)
+    assert result["direct"]["delay"] > result["driver_direct"]["delay"] > 0

@@ -1,6 +1,8 @@
 import argparse
 import shlex
 import sys
+from pathlib import Path
+
 from .errors import UvdropError
 
 
@@ -167,49 +169,75 @@ def command_step_study(args):
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
 
 
-def _check_corners(args, module, run_corner, count, what):
-    """Run a check at each corner given, print a line each, write the section if asked, and fail on a miss."""
-    from . import files
+CHECK_MISSES = {"carry": lambda data: data["misses"], "ecsm": lambda data: data["misses"], "dcalc": lambda data: len(data["misses"])}
+CHECK_WORDS = {"carry": "FAx1 CON to SN tables", "ecsm": "ECSM playback points", "dcalc": "report_dcalc arcs"}
+
+
+def _check_module(name):
+    from importlib import import_module
+
+    return import_module(f".{name}", __package__)
+
+
+def _check_names(args):
     from .corners import corner
 
     names = list(dict.fromkeys(args.corner))
     for name in names:
         corner(name)
-    catalogue = _catalogue(args)
-    results = []
-    for name in names:
-        out, data = run_corner(catalogue, name)
-        print(module.describe(out, data), flush=True)
-        results.append((name, data))
+    return names
+
+
+def _finish_check(args, name, results):
+    """Write the section if asked, and fail on a corner that misses."""
+    from . import files
+
+    module = _check_module(name)
     if args.section:
         heading = {"heading": args.heading} if args.heading else {}
         files.write_atomic(args.section, "\n".join(module.section(results, _command(args), **heading)) + "\n")
-    missed = [f"{count(data)} at {name}" for name, data in results if not data["passed"]]
+    missed = [f"{CHECK_MISSES[name](data)} at {corner}" for corner, data in results if not data["passed"]]
     if missed:
-        raise UvdropError(f"{what} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
+        raise UvdropError(f"{CHECK_WORDS[name]} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
+
+
+def _check_corners(args, name, run_corner):
+    """Run a check at each corner given, print a line each, write the section if asked, and fail on a miss."""
+    module = _check_module(name)
+    names = _check_names(args)
+    catalogue = _catalogue(args)
+    results = []
+    for corner in names:
+        out, data = run_corner(catalogue, corner)
+        print(module.describe(out, data), flush=True)
+        results.append((corner, data))
+    _finish_check(args, name, results)
+
+
+def command_check_section(args):
+    from . import files
+
+    results = []
+    for corner in _check_names(args):
+        path = Path(args.results) / f"{corner}.json"
+        data = files.read_json(path, f"{args.name} result")
+        if not isinstance(data, dict) or data.get("check") != args.name or data.get("corner") != corner or "passed" not in data:
+            raise UvdropError(f"{path} is not the {args.name} result of {corner}")
+        results.append((corner, data))
+    _finish_check(args, args.name, results)
 
 
 def command_check_carry(args):
     from . import carry
 
-    _check_corners(
-        args,
-        carry,
-        lambda catalogue, name: carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out),
-        lambda data: data["misses"],
-        f"{carry.CELL} {carry.RELATED} to {carry.OUTPUT} tables",
-    )
+    _check_corners(args, "carry", lambda catalogue, name: carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out))
 
 
 def command_check_ecsm(args):
     from . import ecsm
 
     _check_corners(
-        args,
-        ecsm,
-        lambda catalogue, name: ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out),
-        lambda data: data["misses"],
-        "ECSM playback points",
+        args, "ecsm", lambda catalogue, name: ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out)
     )
 
 
@@ -224,11 +252,7 @@ def command_check_dcalc(args):
     from . import dcalc
 
     _check_corners(
-        args,
-        dcalc,
-        lambda catalogue, name: dcalc.check_corner(catalogue, args.flavour, name, args.netlist, args.library_root, args.out),
-        lambda data: len(data["misses"]),
-        "report_dcalc arcs",
+        args, "dcalc", lambda catalogue, name: dcalc.check_corner(catalogue, args.flavour, name, args.netlist, args.library_root, args.out)
     )
 
 
@@ -374,6 +398,13 @@ def main(argv=None):
     sub.add_argument("--section", help="also write a report section over the corners run, even when an arc misses")
     sub.add_argument("--heading", help="the section's heading")
     sub.set_defaults(handler=command_check_dcalc)
+    sub = checks.add_parser("section", help="judge the results that a check wrote for each corner, and write its section")
+    sub.add_argument("name", choices=sorted(CHECK_MISSES))
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--results", required=True, help="the folder of the check's CORNER.json results")
+    sub.add_argument("--section", help="the section to write")
+    sub.add_argument("--heading", help="the section's heading")
+    sub.set_defaults(handler=command_check_section)
     sub = checks.add_parser("report", help="write a report of the sections that the checks wrote")
     sub.add_argument("--title", required=True)
     sub.add_argument("--run", required=True, help="words that name the runs: commands, commits and dates")

@@ -43,6 +43,17 @@ RAMP_START_PS = 10.0
 # itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
 # nodesets were set.
 ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
+# the lines and saved vectors of each circuit, by the names that decks/ecsm_check.sp gives them
+CIRCUIT_LINES = {
+    "direct": re.compile(r"^(vin|xdriver|cdriver_|xdirect|cdirect_)|^\.nodeset v\((driver_|dout|direct_)"),
+    "playback": re.compile(r"^(vplay|xplay|cplayback_)|^\.nodeset v\(playback_"),
+    "ramp": re.compile(r"^(vramp|xramp|cramp_)|^\.nodeset v\(ramp_"),
+}
+CIRCUIT_VECTORS = {
+    "direct": re.compile(r"^v\((din|dout|direct_\w+)\)$"),
+    "playback": re.compile(r"^v\((play|playback_\w+)\)$"),
+    "ramp": re.compile(r"^v\((ramp|ramp_\w+)\)$"),
+}
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
 
@@ -322,7 +333,7 @@ class Case:
 
 
 def valid_result(value):
-    if not isinstance(value, dict) or not is_number(value.get("stop")) or value.get("solver") not in {route_name(route) for route in ROUTES}:
+    if not isinstance(value, dict) or not is_number(value.get("stop")) or value.get("solver") not in {route_name(route) for route in ROUTES} | {"split"}:
         return False
     return all(
         isinstance(value.get(name), dict) and all(is_number(value[name].get(quantity)) for quantity in ("delay", "slew"))
@@ -451,29 +462,50 @@ class EcsmSimulator(CheckSimulator):
             deck = "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
         return deck
 
+    def along_routes(self, deck, where):
+        """Run the deck along the solver routes until one finishes, and give that route's number."""
+        for number, route in enumerate(ROUTES):
+            try:
+                self.simulate(self.route_deck(deck, route), where)
+                return number
+            except Aborted:
+                if number == len(ROUTES) - 1:
+                    raise
+
     def measure(self, case, deck, trip, where):
         driver_arc, receiver_arc = self.arcs(case)
         driver_rises = driver_arc.output_rises(case.input_rises)
         receiver_rises = receiver_arc.output_rises(driver_rises)
-        for number, route in enumerate(ROUTES):
-            try:
-                self.simulate(self.route_deck(deck, route), where)
-                break
-            except Aborted:
-                if number == len(ROUTES) - 1:
-                    raise
-        if number:
+        wanted = {"driver_direct": ("v(dout)", driver_rises)}
+        wanted.update({tag: (f"v({tag}_{receiver_arc.output.lower()})", receiver_rises) for tag in CIRCUITS})
+        waveforms = {}
+        try:
+            number = self.along_routes(deck, where)
+            self.rerouted_runs += number > 0
+            solver = route_name(ROUTES[number])
+            time, vectors = read_vectors(self.run.path(RAW), [vector for vector, _ in wanted.values()])
+            waveforms = {name: (time, vectors[vector]) for name, (vector, _) in wanted.items()}
+        except Aborted:
+            # With three or more FAx1 in one deck, as FAx1 A-SN-B_CI into itself at ff_770mv_0c at 10 ps,
+            # no route found an operating point, while each circuit alone did. ngspice's transient
+            # operating point (optran) finished, but it left the driver 1 ps faster than Newton's point, so
+            # the circuits run one deck each instead.
             self.rerouted_runs += 1
-        outputs = {tag: f"v({tag}_{receiver_arc.output.lower()})" for tag in CIRCUITS}
-        time, vectors = read_vectors(self.run.path(RAW), ["v(dout)", *outputs.values()])
+            solver = "split"
+            for circuit in CIRCUITS:
+                self.along_routes(circuit_deck(deck, circuit), where)
+                names = [name for name in wanted if name == circuit or (circuit == "direct" and name == "driver_direct")]
+                time, vectors = read_vectors(self.run.path(RAW), [wanted[name][0] for name in names])
+                waveforms.update({name: (time, vectors[wanted[name][0]]) for name in names})
         result = {}
         try:
-            for name, vector, rises in [("driver_direct", "v(dout)", driver_rises)] + [(tag, outputs[tag], receiver_rises) for tag in CIRCUITS]:
-                found = edge(time, vectors[vector], self.vdd, rises, trip * 1e-12, self.thresholds)
+            for name, (_, rises) in wanted.items():
+                time, voltage = waveforms[name]
+                found = edge(time, voltage, self.vdd, rises, trip * 1e-12, self.thresholds)
                 result[name] = {"delay": float(found["delay"]) * 1e12, "slew": float(found["slew"]) * 1e12}
         except Unresolved as problem:
             raise MeasureFailed(f"{name}: {problem}") from None
-        return {**result, "solver": route_name(route)}
+        return {**result, "solver": solver}
 
     def __call__(self, case):
         where = f"ecsm check of {case.where} at {self.description['corner']}"
@@ -485,6 +517,20 @@ class EcsmSimulator(CheckSimulator):
         return self.resolve(
             lambda stop: self.deck(case, layout, stop), measured, self.first_stop(case, layout), layout["trip"], valid_result, where
         )
+
+
+def circuit_deck(deck, circuit):
+    """The deck with the other two circuits taken out, writing the vectors of this one alone."""
+    others = [pattern for name, pattern in CIRCUIT_LINES.items() if name != circuit]
+    lines = []
+    for line in deck.splitlines(keepends=True):
+        if any(pattern.match(line) for pattern in others):
+            continue
+        if line.startswith("write "):
+            command, raw, *vectors = line.split()
+            line = " ".join([command, raw, *(vector for vector in vectors if CIRCUIT_VECTORS[circuit].match(vector))]) + "\n"
+        lines.append(line)
+    return "".join(lines)
 
 
 # the check

@@ -260,7 +260,7 @@ The playback and ramp sources are placed so that the driver input's trip point f
 
 A point holds when the playback's delay and slew each lie within 5% or 2 ps of the direct run's, whichever is larger. The share is the larger error over that bound. The ramp is reported beside the playback with its own share and is never judged.
 
-The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. The route is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. Where every route stops, the three circuits run as three decks, each along the same routes. Three or more FAx1 in one deck found no operating point on any route for FAx1 A-SN-B_CI into itself at ff_770mv_0c and ff_735mv_0c, driver input rising at 10 ps, while each circuit alone did. ngspice's transient operating point (optran) finished there, but its starting point left the driver 1 ps faster than the one that Newton's method found for the direct circuit alone, so the check does not use it. The route, or `split`, is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
 The result of a corner is build/checks/ecsm/CORNER.json, with a table of every point in CORNER.md beside it. Each point records:
 
@@ -305,7 +305,7 @@ Two tests stand in for a hand calculation and a second simulation. One interpola
 
 ### State of the two checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job. The last step of each check runs all corners again from the cache, writes build/checks/SET/ecsm.md or dcalc.md and fails on any miss. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs and the measured causes.
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs and the measured causes.
 
 ## Error report
 
