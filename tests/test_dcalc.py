@@ -523,3 +523,41 @@ def test_warning_1212_on_a_carry_to_sum_group_is_dropped_and_any_other_stays(tmp
     assert kept.splitlines() == [on_input, other_file, "dcalc done"]
     with pytest.raises(UvdropError, match="OpenSTA complained"):
         dcalc.parse_sta(kept)
+
+
+class StageStub:
+    def __init__(self, instance, key):
+        self.instance, self.key, self.port_rises = instance, key, True
+
+
+def test_netlist_that_stops_is_measured_one_instance_at_a_time():
+    timed = [(StageStub(name, f"{name} {number}"), {"delay": 10.0, "slew": 5.0}) for name in ("u1", "u2") for number in range(2)]
+    calls = []
+
+    def whole(found, tail):
+        calls.append(("whole", [stage.key for stage in found]))
+        raise dcalc.Aborted("ngspice run failed (Timestep too small)")
+
+    def apart(name):
+        def run(found, tail):
+            calls.append((name, [stage.key for stage in found]))
+            return {stage.key: {"delay": 1.0} for stage in found}
+
+        return run
+
+    measured = dcalc.measure_netlist(whole, timed, apart)
+    assert set(measured) == {stage.key for stage, _ in timed}
+    assert calls == [("whole", ["u1 0", "u1 1", "u2 0", "u2 1"]), ("u1", ["u1 0", "u1 1"]), ("u2", ["u2 0", "u2 1"])]
+
+
+def test_netlist_that_fails_otherwise_is_not_split():
+    timed = [(StageStub("u1", "u1 0"), {"delay": 10.0, "slew": 5.0})]
+
+    def whole(found, tail):
+        raise UvdropError("ngspice run failed (unknown model)")
+
+    def apart(name):
+        raise AssertionError("split")
+
+    with pytest.raises(UvdropError, match="unknown model"):
+        dcalc.measure_netlist(whole, timed, apart)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .arcs import cell_arcs, cell_jobs, timing_groups
-from .checks import ABORTED, section_head
+from .checks import ABORTED, Aborted, section_head
 from .errors import UvdropError
 from .function import Expression
 from .grid import ARC_BOUND_PCT as BOUND_PCT
@@ -723,7 +723,8 @@ class NetlistSimulator:
         self.runs += 1
         if returncode or errors or ABORTED.search(output):
             said = " / ".join(spice.causes(output)) or f"exit {returncode}"
-            raise UvdropError(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
+            kind = Aborted if ABORTED.search(output) else UvdropError
+            raise kind(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
         nets = sorted({net for stage in found for net in (stage.input_net, stage.output_net)})
         time, vectors = read_vectors(self.run.path(RAW), [f"v({net})" for net in nets])
         _, fall, _ = self.times(tail)
@@ -795,6 +796,25 @@ def omitted_arc(catalogue, cell, corner, arc):
     """Whether the catalogue leaves the arc out at the corner, by its own name or by its job's."""
     jobs = [job.name for job in cell_jobs(cell) if arc in job.arcs]
     return any(catalogue.omitted(cell.name, corner, name) for name in [arc.name, *jobs])
+
+
+def measure_netlist(simulator, timed, apart=None):
+    """Every stage measured in one transient of the netlist, or in one transient for each instance under test
+    where that stops.
+
+    The nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c with KLU or
+    the sparse solver, with or without the nodesets, while its instances are independent circuits.
+    """
+    try:
+        return simulator([stage for stage, _ in timed], window_tail(timed))
+    except Aborted:
+        if apart is None:
+            raise
+    measured = {}
+    for name in dict.fromkeys(stage.instance for stage, _ in timed):
+        group = [(stage, values) for stage, values in timed if stage.instance == name]
+        measured.update(apart(name)([stage for stage, _ in group], window_tail(group)))
+    return measured
 
 
 def window_tail(timed):
@@ -871,9 +891,15 @@ def check_corner(
         }
         timed.append((stage, values))
 
+    apart = None
     if simulator is None:
-        simulator = NetlistSimulator(description, thresholds, module, instances, catalogue, run, spice.Cache(cache_root))
-    measured = simulator([stage for stage, _ in timed], window_tail(timed))
+        cache = spice.Cache(cache_root)
+        simulator = NetlistSimulator(description, thresholds, module, instances, catalogue, run, cache)
+
+        def apart(name):
+            return NetlistSimulator(description, thresholds, module, [by_name[name]], catalogue, run, cache)
+
+    measured = measure_netlist(simulator, timed, apart)
 
     enabled = {
         (stage.instance, stage.arc.name, stage.port_rises): values["slew"] for stage, values in timed if stage.role == UNDER_TEST
