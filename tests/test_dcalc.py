@@ -561,3 +561,33 @@ def test_netlist_that_fails_otherwise_is_not_split():
 
     with pytest.raises(UvdropError, match="unknown model"):
         dcalc.measure_netlist(whole, timed, apart)
+
+
+def test_a_netlist_run_that_stops_goes_on_along_the_solver_routes(netlist_simulator, catalogue, monkeypatch):
+    simulator, instances = netlist_simulator()
+    decks = []
+
+    def stopped_twice(deck, name):
+        decks.append(deck)
+        return (1, ["Error: Transient op failed, timestep too small"], "Error: Transient op failed, timestep too small") if len(decks) < 3 else (0, [], "")
+
+    monkeypatch.setattr(simulator.run, "simulate", stopped_twice)
+    with pytest.raises(UvdropError, match="wrote no raw file"):
+        simulator.measure(dcalc.stages(catalogue, instances), 300.0)
+    options = [next(line for line in deck.splitlines() if line.startswith(".option")) for deck in decks]
+    assert [" klu " in line for line in options] == [True, False, False]
+    assert [any(line.startswith(".nodeset") for line in deck.splitlines()) for deck in decks] == [True, True, False]
+
+
+def test_a_netlist_run_that_stops_on_every_route_is_aborted(netlist_simulator, catalogue, monkeypatch):
+    simulator, instances = netlist_simulator()
+    calls = []
+
+    def stopped(deck, name):
+        calls.append(deck)
+        return 1, ["Error: Transient op failed, timestep too small"], "Error: Transient op failed, timestep too small"
+
+    monkeypatch.setattr(simulator.run, "simulate", stopped)
+    with pytest.raises(dcalc.Aborted, match="ngspice run failed"):
+        simulator.measure(dcalc.stages(catalogue, instances), 300.0)
+    assert len(calls) == len(dcalc.ROUTES)

@@ -4,9 +4,28 @@ from pathlib import Path
 from . import spice
 from .errors import UvdropError
 from .measure import Thresholds
+from .pins import ROUTES as PINS_ROUTES
 
 RETRIES = 3
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small|operating point could not be simulated", re.IGNORECASE)
+
+
+# The deck runs first with KLU and the nodesets of every output, and on a transient or operating point that
+# stops it runs again on the routes of the pins step. KLU stopped on a timestep too small at the ramp's first
+# corner for XNOR2xp5 B-Y-nA into itself at ff_770mv_0c, driver input falling at 280 ps, and the sparse solver
+# ran it; at the four decks of the step study the two solvers agreed within 0.0001 ps. FAx1 CI-SN-A_B into
+# itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
+# nodesets were set.
+ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
+
+
+def route_deck(deck, route, vdd):
+    """The deck as rendered, with KLU or the sparse solver and with or without its nodesets."""
+    if not route["klu"]:
+        deck = deck.replace(f".option {spice.options(vdd)}\n", f".option {spice.options(vdd, klu=False)}\n")
+    if not route["nodesets"]:
+        deck = "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
+    return deck
 
 
 class MeasureFailed(Exception):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .arcs import cell_arcs, cell_jobs, timing_groups
-from .checks import ABORTED, Aborted, section_head
+from .checks import ABORTED, ROUTES, Aborted, route_deck, section_head
 from .errors import UvdropError
 from .function import Expression
 from .grid import ARC_BOUND_PCT as BOUND_PCT
@@ -719,12 +719,15 @@ class NetlistSimulator:
     def measure(self, found, tail):
         """Delay, slew and input slew in ps of every stage, or Unresolved when the window was too short."""
         deck = self.deck(found, tail)
-        returncode, errors, output = self.run.simulate(deck, f"{self.module}{self.runs + 1}")
-        self.runs += 1
-        if returncode or errors or ABORTED.search(output):
-            said = " / ".join(spice.causes(output)) or f"exit {returncode}"
-            kind = Aborted if ABORTED.search(output) else UvdropError
-            raise kind(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
+        for number, route in enumerate(ROUTES):
+            returncode, errors, output = self.run.simulate(route_deck(deck, route, self.vdd), f"{self.module}{self.runs + 1}")
+            self.runs += 1
+            if not (returncode or errors or ABORTED.search(output)):
+                break
+            if not ABORTED.search(output) or number == len(ROUTES) - 1:
+                said = " / ".join(spice.causes(output)) or f"exit {returncode}"
+                kind = Aborted if ABORTED.search(output) else UvdropError
+                raise kind(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
         nets = sorted({net for stage in found for net in (stage.input_net, stage.output_net)})
         time, vectors = read_vectors(self.run.path(RAW), [f"v({net})" for net in nets])
         _, fall, _ = self.times(tail)

@@ -8,7 +8,7 @@ import numpy as np
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, cell_arcs, find_arc
 from .cells import SUPPLY_PINS
-from .checks import Aborted, CheckSimulator, MeasureFailed, section_head
+from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, route_deck, section_head
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
@@ -17,7 +17,6 @@ from .library import Table, number_attribute, numbers, parse_cell, pin_group, re
 from .liberty import ECSM_TEMPLATE
 from .make import library_path
 from .measure import ECSM_LEVELS, Unresolved, edge
-from .pins import ROUTES as PINS_ROUTES
 from .pins import route_name
 from .raw import read_vectors
 from .results import is_number
@@ -36,13 +35,6 @@ RAW = "ecsm.raw"
 STEP_PS = 0.2
 RAMP_START_PS = 10.0
 
-# The deck runs first with KLU and the nodesets of every output, and on a transient or operating point that
-# stops it runs again on the routes of the pins step. KLU stopped on a timestep too small at the ramp's first
-# corner for XNOR2xp5 B-Y-nA into itself at ff_770mv_0c, driver input falling at 280 ps, and the sparse solver
-# ran it; at the four decks of the step study the two solvers agreed within 0.0001 ps. FAx1 CI-SN-A_B into
-# itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
-# nodesets were set.
-ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
 # the lines and saved vectors of each circuit, by the names that decks/ecsm_check.sp gives them
 CIRCUIT_LINES = {
     "direct": re.compile(r"^(vin|xdriver|cdriver_|xdirect|cdirect_)|^\.nodeset v\((driver_|dout|direct_)"),
@@ -454,19 +446,11 @@ class EcsmSimulator(CheckSimulator):
             **fields,
         )
 
-    def route_deck(self, deck, route):
-        """The deck as rendered, with KLU or the sparse solver and with or without the output nodesets."""
-        if not route["klu"]:
-            deck = deck.replace(f".option {spice.options(self.vdd)}\n", f".option {spice.options(self.vdd, klu=False)}\n")
-        if not route["nodesets"]:
-            deck = "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
-        return deck
-
     def along_routes(self, deck, where):
         """Run the deck along the solver routes until one finishes, and give that route's number."""
         for number, route in enumerate(ROUTES):
             try:
-                self.simulate(self.route_deck(deck, route), where)
+                self.simulate(route_deck(deck, route, self.vdd), where)
                 return number
             except Aborted:
                 if number == len(ROUTES) - 1:

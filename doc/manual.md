@@ -286,7 +286,7 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. For every output pin of the netlist it prints report_edges and report_dcalc, and then report_slews of each receiver input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
 
-The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver output carries 2 fF. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
+The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver output carries 2 fF. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. A deck that stops runs again along the solver routes of the ECSM check. Where the whole netlist stops on every route, each instance under test runs with its driver and receivers in a transient of its own, along the same routes, which is the same circuit, because the instances share no net but the rails. The nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c, with KLU or the sparse solver and with or without the nodesets, and at ff_735mv_0c one FAx1 instance alone needed the sparse solver. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
 
 The check judges the arcs behind a single-arc driver:
 
