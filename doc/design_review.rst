@@ -202,9 +202,12 @@ Running the own checks
        trip point. INVx1's pin A takes 0.60 fF over the whole swing at tt_630mv_25c and
        0.44 fF up to the trip point, so INVx1 into INVx1 at the two slow slews of the table
        misses at every sample corner, at worst 1.67 of the bound at ss_560mv_100c (playback
-       delay 6.54 ps or 8.4% late). On the whole library the inverters into themselves miss
-       the same way (ECSM_LIB_FIGURES). Leaving INVx1 A-Y out would take away the driver of
-       every other check's netlist, so the gate is not in CI.
+       delay 6.54 ps or 8.4% late). On the whole library 22 to 33 of 348 points miss at each
+       corner, 246 in all: the four inverters and AOI221xp5 into themselves at the slow slews
+       and FAx1 into itself at the fast one, each with the driver's table delay at the
+       receiving pin's capacitance 2.0 to 7.8 ps above its delay into the real pin. Leaving INVx1
+       A-Y out would take away the driver of every other check's netlist, so the gate is not
+       in CI.
      - test_ecsm.py::test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound (strict
        xfail) and the report "Checks of the whole R library"
      - open, row uvdrop:unbuilt:check/ecsm-playback
@@ -214,7 +217,10 @@ Running the own checks
        miss at ss_560mv_100c, at worst the fall slew of XNOR2xp5 A-Y-B, 27.26 ps against
        24.67 ps (1.29 of the bound). The tables agree within 0.05 ps with the project's arc
        deck at the slew that ngspice saw, so the difference lies in the two approximations.
-       On the whole library DCALC_LIB_FIGURES.
+       On the nine-cell netlist 23 to 146 of 214 arcs miss at each corner, most at the ss
+       corners. The worst are FAx1's slews to CON, up to 17% short (34.68 ps against 41.87 ps
+       at tt_630mv_25c), and the delay of an INVx1 that drives INVx8, up to 26% long
+       (45.03 ps against 35.63 ps at ss_560mv_100c).
      - the report "Checks of the whole R library"
      - open, row uvdrop:unbuilt:check/dcalc
    * - Pin capacitance up to the trip point

@@ -686,7 +686,7 @@ def corner_report(data):
         f"{data['ngspice_runs']} ngspice runs and {data['cached_runs']} from the cache, {data['rerouted_points']} points run "
         f"again on a later solver route after {route_name(ROUTES[0])} stopped. Delays run from the driver input's "
         f"trip point to the receiver output's, with {data['receiver_load_ff']:g} fF on every receiver output. Errors are "
-        f"playback or ramp less direct; a share is the error over {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of "
+        f"playback or ramp less direct, and a share is the error over {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of "
         "the direct value, whichever is larger. The playback is gated, the ramp only reported. Loads marked * lie below the "
         "driver's first load and were extrapolated.",
         "",
@@ -713,7 +713,7 @@ def section(results, command, heading="ECSM playback"):
         "PWL source into the receiving cell, and compares the receiver's delay from the driver input's trip point and its",
         "slew with a direct run of the driver cell into the receiver, at three slews of the driver's table and both",
         f"input edges. A point holds when both lie within {BOUND_PCT:g}% or {BOUND_PS:g} ps of the direct run, whichever is",
-        "larger; the share is the larger error over that bound. A straight ramp with the driver's NLDM delay and",
+        "larger, and the share is the larger error over that bound. A straight ramp with the driver's NLDM delay and",
         "transition is reported beside it and not gated.",
         "",
         "| Corner | Points | Misses | Worst share | Worst point | Worst ramp share |",

@@ -305,7 +305,7 @@ Two tests stand in for a hand calculation and a second simulation. One interpola
 
 ### State of the two checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs and the measured causes.
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
 
 ## Error report
 
