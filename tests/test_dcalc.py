@@ -11,6 +11,7 @@ from test_liberty import Tree, arc_data
 from uvdrop import cli, dcalc, spice
 from uvdrop.arcs import cell_jobs
 from uvdrop.cells import Catalogue
+from uvdrop.checks import ROUTES
 from uvdrop.errors import UvdropError
 from uvdrop.library import pin_group, read_cell, read_table, unquoted
 from uvdrop.measure import Thresholds, Unresolved
@@ -590,4 +591,4 @@ def test_a_netlist_run_that_stops_on_every_route_is_aborted(netlist_simulator, c
     monkeypatch.setattr(simulator.run, "simulate", stopped)
     with pytest.raises(dcalc.Aborted, match="ngspice run failed"):
         simulator.measure(dcalc.stages(catalogue, instances), 300.0)
-    assert len(calls) == len(dcalc.ROUTES)
+    assert len(calls) == len(ROUTES)

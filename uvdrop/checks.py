@@ -15,7 +15,7 @@ ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small|operating poin
 # corner for XNOR2xp5 B-Y-nA into itself at ff_770mv_0c, driver input falling at 280 ps, and the sparse solver
 # ran it; at the four decks of the step study the two solvers agreed within 0.0001 ps. FAx1 CI-SN-A_B into
 # itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
-# nodesets were set.
+# nodesets were set, and at ff_735mv_0c one FAx1 instance of the dcalc netlist needed the sparse solver.
 ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
 
 
@@ -62,6 +62,16 @@ class CheckSimulator:
             kind = Aborted if ABORTED.search(output) else UvdropError
             raise kind(f"{where}: ngspice run failed ({said}); see {self.run.current}")
         return output
+
+    def along_routes(self, deck, where):
+        """Run the deck along the solver routes until one finishes, and give that route's number."""
+        for number, route in enumerate(ROUTES):
+            try:
+                self.simulate(route_deck(deck, route, self.vdd), where)
+                return number
+            except Aborted:
+                if number == len(ROUTES) - 1:
+                    raise
 
     def resolve(self, render, measure, stop, trip, valid, where):
         """The cached or measured result of the deck that render(stop) writes.

@@ -277,6 +277,18 @@ def cell_step(steps, name, help, handler):
     return step
 
 
+def check_step(checks, name, help, handler):
+    """A check that runs at each corner given on the merged libraries, with its section."""
+    step = checks.add_parser(name, help=help)
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", action="append", required=True)
+    step.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
+    step.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
+    step.add_argument("--heading", help="the section's heading")
+    step.set_defaults(handler=handler)
+    return step
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvdrop", description="ASAP7 characterisation at supply-droop corners")
     parser.add_argument("--catalogue", default="cells.toml", help="cell catalogue (default cells.toml)")
@@ -369,35 +381,17 @@ def main(argv=None):
 
     step = steps.add_parser("check", help="the project's own checks of written libraries against fresh runs")
     checks = step.add_subparsers(dest="check", required=True)
-    sub = checks.add_parser("carry", help="FAx1's CON to SN tables against fresh ngspice runs of the check's own deck")
-    sub.add_argument("--flavour", default="R")
-    sub.add_argument("--corner", action="append", required=True)
-    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
-    sub.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
-    sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
-    sub.add_argument("--heading", help="the section's heading")
-    sub.set_defaults(handler=command_check_carry)
-    sub = checks.add_parser("ecsm", help="ECSM waveforms played back into receiving cells against direct ngspice runs")
-    sub.add_argument("--flavour", default="R")
-    sub.add_argument("--corner", action="append", required=True)
-    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
-    sub.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
-    sub.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
-    sub.add_argument("--section", help="also write a report section over the corners run, even when a point misses")
-    sub.add_argument("--heading", help="the section's heading")
-    sub.set_defaults(handler=command_check_ecsm)
+    carry = check_step(checks, "carry", "FAx1's CON to SN tables against fresh ngspice runs of the check's own deck", command_check_carry)
+    carry.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
+    ecsm = check_step(checks, "ecsm", "ECSM waveforms played back into receiving cells against direct ngspice runs", command_check_ecsm)
+    ecsm.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
+    ecsm.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
     sub = checks.add_parser("ecsm-pairs", help="write the pair list of the ECSM playback check from the catalogue")
     sub.add_argument("--out", default="ecsm_pairs.toml")
     sub.set_defaults(handler=command_check_ecsm_pairs)
-    sub = checks.add_parser("dcalc", help="report_dcalc of a netlist's arcs against one ngspice transient of it")
-    sub.add_argument("--flavour", default="R")
-    sub.add_argument("--corner", action="append", required=True)
-    sub.add_argument("--library-root", default="build/lib", help="root of the merged libraries (default build/lib)")
-    sub.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
-    sub.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
-    sub.add_argument("--section", help="also write a report section over the corners run, even when an arc misses")
-    sub.add_argument("--heading", help="the section's heading")
-    sub.set_defaults(handler=command_check_dcalc)
+    dcalc = check_step(checks, "dcalc", "report_dcalc of a netlist's arcs against one ngspice transient of it", command_check_dcalc)
+    dcalc.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
+    dcalc.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
     sub = checks.add_parser("section", help="judge the results that a check wrote for each corner, and write its section")
     sub.add_argument("name", choices=sorted(CHECK_MISSES))
     sub.add_argument("--corner", action="append", required=True)

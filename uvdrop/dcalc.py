@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .arcs import cell_arcs, cell_jobs, timing_groups
-from .checks import ABORTED, ROUTES, Aborted, route_deck, section_head
+from .checks import Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .function import Expression
 from .grid import ARC_BOUND_PCT as BOUND_PCT
@@ -42,7 +42,6 @@ STEP_PS = 0.2
 RAMP_START_PS = 20.0
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
-RETRIES = 3
 SAVES_PER_LINE = 8
 LINE_WIDTH = 100
 
@@ -548,9 +547,9 @@ def pair_sections(pin, edges, section, digits):
     """Every arc that report_edges lists has report_dcalc's delay, slew, input slew and load, and the same delay."""
     if section + 1 != len(edges):
         raise UvdropError(f"OpenSTA: report_dcalc to {pin} gives {section + 1} arcs where report_edges gives {len(edges)}")
-    for edge in edges:
-        for transition in edge.transitions.values():
-            said = f"{edge.from_port} {transition.input_edge} to {edge.to_port} {transition.output_edge}"
+    for arc_set in edges:
+        for transition in arc_set.transitions.values():
+            said = f"{arc_set.from_port} {transition.input_edge} to {arc_set.to_port} {transition.output_edge}"
             values = (transition.delay, transition.slew, transition.input_slew, transition.load)
             if any(value is None for value in values):
                 raise UvdropError(f"OpenSTA: report_dcalc to {pin} gives no delay, slew, input slew or load for {said}")
@@ -599,21 +598,21 @@ def slew_source(report, instance, stage, used):
     """The arc into a receiver's input whose slew OpenSTA took, with report_disabled_edges' line for it."""
     sink = f"{instance.name}/{stage.arc.output}"
     edge_key = edge_name(stage.input_rises)
-    for edge in report.edges.get(sink, []):
-        for (input_edge, output_edge), transition in edge.transitions.items():
+    for arc_set in report.edges.get(sink, []):
+        for (input_edge, output_edge), transition in arc_set.transitions.items():
             if output_edge == edge_key and abs(transition.slew - used) <= 0.6 * 10.0**-DIGITS:
                 listed = [
                     line for line in report.disabled
-                    if line.split()[:3] == [instance.name, edge.from_port, edge.to_port]
-                    and (f"when: {edge.cond} " in line if edge.cond else "when:" not in line)
+                    if line.split()[:3] == [instance.name, arc_set.from_port, arc_set.to_port]
+                    and (f"when: {arc_set.cond} " in line if arc_set.cond else "when:" not in line)
                 ]
                 return {
-                    "from": f"{instance.name}/{edge.from_port}",
+                    "from": f"{instance.name}/{arc_set.from_port}",
                     "to": sink,
-                    "when": edge.cond,
+                    "when": arc_set.cond,
                     "input_edge": input_edge,
                     "slew": transition.slew,
-                    "disabled": bool(edge.disabled_by),
+                    "disabled": bool(arc_set.disabled_by),
                     "listed": listed[0] if listed else "",
                 }
     raise UvdropError(f"OpenSTA's slew of {used} ps at {stage.source} matches no arc into {sink}")
@@ -630,24 +629,17 @@ def valid_measured(value):
     )
 
 
-class NetlistSimulator:
+class NetlistSimulator(CheckSimulator):
     """One ngspice transient of the whole netlist, every port rising once and falling once."""
 
     def __init__(self, description, thresholds, module, instances, catalogue, run, cache):
-        self.description = description
         self.driver_cell = catalogue.cell(DRIVER)
         self.receiver_cell = catalogue.cell(RECEIVER)
+        used = [self.driver_cell, self.receiver_cell] + [instance.cell for instance in instances]
+        super().__init__(description, used, run, cache)
         self.thresholds = thresholds
         self.module = module
         self.instances = instances
-        self.run = run
-        self.cache = cache
-        self.vdd = description["vdd"]
-        used = [DRIVER, RECEIVER] + [instance.cell.name for instance in instances]
-        self.netlists = [description["cells"][name]["netlist"] for name in dict.fromkeys(used)]
-        self.files = [description["models"], description["osdi"], *self.netlists]
-        self.runs = 0
-        self.cached = 0
 
     def times(self, tail):
         """The start of the rising ramp, of the falling one, and the end of the run, in ps."""
@@ -701,7 +693,7 @@ class NetlistSimulator:
             slew=spice.number(INPUT_SLEW_PS),
             trip_points=self.trip_points(),
             models=self.description["models"],
-            includes="\n".join(f".include {Path(path).resolve()}" for path in self.netlists),
+            includes="\n".join(f".include {path}" for path in self.netlists),
             temp=spice.number(self.description["temp"]),
             options=spice.options(vdd),
             vdd=high,
@@ -718,16 +710,7 @@ class NetlistSimulator:
 
     def measure(self, found, tail):
         """Delay, slew and input slew in ps of every stage, or Unresolved when the window was too short."""
-        deck = self.deck(found, tail)
-        for number, route in enumerate(ROUTES):
-            returncode, errors, output = self.run.simulate(route_deck(deck, route, self.vdd), f"{self.module}{self.runs + 1}")
-            self.runs += 1
-            if not (returncode or errors or ABORTED.search(output)):
-                break
-            if not ABORTED.search(output) or number == len(ROUTES) - 1:
-                said = " / ".join(spice.causes(output)) or f"exit {returncode}"
-                kind = Aborted if ABORTED.search(output) else UvdropError
-                raise kind(f"{self.module} at {self.description['corner']}: ngspice run failed ({said}); see {self.run.current}")
+        self.along_routes(self.deck(found, tail), f"{self.module} at {self.description['corner']}")
         nets = sorted({net for stage in found for net in (stage.input_net, stage.output_net)})
         time, vectors = read_vectors(self.run.path(RAW), [f"v({net})" for net in nets])
         _, fall, _ = self.times(tail)
@@ -753,26 +736,23 @@ class NetlistSimulator:
         return {"delay": out["delay"] * 1e12, "slew": out["slew"] * 1e12, "input_slew": into["slew"] * 1e12}
 
     def __call__(self, found, tail):
-        problem = None
-        for _ in range(RETRIES + 1):
-            deck = self.deck(found, tail)
-            key = self.cache.key(deck, self.files)
-            cached = self.cache.get(key, valid=valid_measured)
-            if cached is not None and set(cached["stages"]) == {stage.key for stage in found}:
-                self.cached += 1
-                return cached["stages"]
+        keys = {stage.key for stage in found}
+
+        def measured(deck, doubled):
             try:
-                measured = self.measure(found, tail)
+                return {"stop": self.times(doubled)[2], "stages": self.measure(found, doubled)}
             except Unresolved as unresolved:
-                problem = unresolved
-                tail *= 2
-                continue
-            self.cache.put(key, {"stop": self.times(tail)[2], "stages": measured})
-            return measured
-        raise UvdropError(
-            f"{self.module} at {self.description['corner']}: did not resolve after {RETRIES} doublings of the window: "
-            f"{problem}; see {self.run.folder}"
+                raise MeasureFailed(str(unresolved)) from None
+
+        result = self.resolve(
+            lambda doubled: self.deck(found, doubled),
+            measured,
+            tail,
+            0.0,
+            lambda value: valid_measured(value) and set(value["stages"]) == keys,
+            f"{self.module} at {self.description['corner']}",
         )
+        return result["stages"]
 
 
 # the check

@@ -8,7 +8,7 @@ import numpy as np
 from . import files, kit, spice
 from .arcs import EDGE_TABLES, cell_arcs, find_arc
 from .cells import SUPPLY_PINS
-from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, route_deck, section_head
+from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
@@ -445,16 +445,6 @@ class EcsmSimulator(CheckSimulator):
             vectors=" ".join(vectors),
             **fields,
         )
-
-    def along_routes(self, deck, where):
-        """Run the deck along the solver routes until one finishes, and give that route's number."""
-        for number, route in enumerate(ROUTES):
-            try:
-                self.simulate(route_deck(deck, route, self.vdd), where)
-                return number
-            except Aborted:
-                if number == len(ROUTES) - 1:
-                    raise
 
     def measure(self, case, deck, trip, where):
         driver_arc, receiver_arc = self.arcs(case)

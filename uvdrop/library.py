@@ -35,10 +35,8 @@ def cell_text(text, full_name, path):
     raise UvdropError(f"garbled library {path}: cell {full_name} is not closed")
 
 
-
 def unquoted(value):
     return "" if value is None else str(value).strip().strip('"').strip()
-
 
 
 def numbers(strings, what):
@@ -49,7 +47,6 @@ def numbers(strings, what):
             raise UvdropError(f"{what} holds '{unquoted(text)}', not a list of numbers")
         rows.append(tuple(float(field) for field in fields))
     return rows
-
 
 
 def vector(group, name, what):
@@ -83,7 +80,6 @@ def read_table(group, name, where):
         shape = f"{len(values)} rows of {', '.join(sorted({str(len(row)) for row in values}))}"
         raise UvdropError(f"{what} values hold {shape}, not {len(axes[0])} rows of {len(axes[1])}")
     return Table(axes[0], axes[1], tuple(values))
-
 
 
 def parse_cell(text, full_name, path):
