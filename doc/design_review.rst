@@ -199,8 +199,9 @@ Running the own checks
    * - A receiving pin's capacitance in ECSM playback
      - The ECSM waveform is played at the receiving pin's capacitance, the charge over the
        whole swing, which is larger than the load that the pin presents up to its driver's
-       trip point. INVx1's pin A takes 0.60 fF over the whole swing at tt_630mv_25c and
-       0.44 fF up to the trip point, so INVx1 into INVx1 at the two slow slews of the table
+       trip point. INVx1's pin A takes 0.60 fF over the whole swing at tt_630mv_25c (the
+       sample library) and 0.44 fF up to the trip point (the probe of the last case below),
+       so INVx1 into INVx1 at the two slow slews of the table
        misses at every sample corner, at worst 1.67 of the bound at ss_560mv_100c (playback
        delay 6.54 ps or 8.4% late). On the whole library 22 to 33 of 348 points miss at each
        corner, 246 in all: the four inverters and AOI221xp5 into themselves at the slow slews
