@@ -4,7 +4,10 @@ import pytest
 
 from uvdrop import cli
 from uvdrop.errors import UvdropError
-from uvdrop.pending import accuracy_rows, check, rows
+from uvdrop.pending import accuracy_rows, case_parts, check, rows
+
+CASE = "uvdrop:dcalc:tt_700mv_25c/INVx1/A-Y/XNOR2xp5/A-Y-B"
+MEASURED = "delay 12.4% (3.1 ps) late: OpenSTA loads INVx1 with the pin's capacitance over the whole swing"
 
 
 @pytest.mark.parametrize(
@@ -14,23 +17,64 @@ from uvdrop.pending import accuracy_rows, check, rows
         "sample:arcs:INVx1_ASAP7_75t_R/tt_700mv_25c/delay/A-Y/rise",
         "droop_r:reference:tt_700mv_25c",
         "uvdrop:ecsm:INVx1",
+        "uvdrop:ecsm:tt_700mv_25c/INVx1/A-Y/INVx8/A-Y",
         "uvdrop:dcalc",
+        "uvdrop:dcalc:*",
+        "uvdrop:dcalc:tt_700mv_25c",
+        "uvdrop:dcalc:tt_700mv_25c/INVx1/A-Y/XNOR2xp5",
+        "uvdrop:dcalc:tt_700mv_25c/INVx1/A-Y/XNOR2xp5/*",
+        "uvdrop:dcalc:tt_700mv_25c/*/A-Y/XNOR2xp5/A-Y-B",
+        "uvdrop:dcalc:nokit/INVx1/A-Y/XNOR2xp5/A-Y-B",
+        "uvdrop:dcalc:tt_700mv_25c/INVx1/A-Y/XNOR2xp5/A-Y-B/INVx1/INVx2",
+        "uvdrop:dcalc:tt_700mv_25c//A-Y/XNOR2xp5/A-Y-B",
         "uvdrop:paths:parity",
         "uvdrop:psij:bound",
+        "uvdrop:unbuilt:check/dcalc",
+        "uvdrop:unbuilt:check/ecsm-playback",
+        "uvdrop:unmet:dcalc",
+        "droop_r:unbuilt:check/report_dcalc",
     ],
 )
-def test_accuracy_rows_are_found(key):
-    assert accuracy_rows(rows(f"{key}  missed by 6%\n")) == [(key, "missed by 6%")]
+def test_rows_that_excuse_an_accuracy_check_are_found(key):
+    assert accuracy_rows(rows(f"{key}  {MEASURED}\n")) == [(key, MEASURED)]
+
+
+@pytest.mark.parametrize(
+    "key",
+    [CASE, CASE + "/INVx2", "uvdrop:dcalc:ss_560mv_100c/FAx1/CON-SN-nA_nB_CI/INVx1/A-Y", "uvdrop:dcalc:ff_700mv_0c/INVx1/A-Y/port/load/INVx8"],
+)
+def test_a_named_report_dcalc_case_with_its_error_stands(key):
+    assert accuracy_rows(rows(f"{key}  {MEASURED}\n")) == []
+    assert len(case_parts(key)) == len(key.split(":")[2].split("/"))
+
+
+@pytest.mark.parametrize(
+    "reason",
+    [
+        "the delay is late: OpenSTA loads INVx1 with one capacitance",
+        "12.4% late, not a CI gate yet",
+        "late by 3.1 ps and not yet a gate",
+    ],
+)
+def test_a_case_without_its_measured_error_or_standing_for_the_gate_fails(reason):
+    assert accuracy_rows(rows(f"{CASE}  {reason}\n")) == [(CASE, reason)]
+
+
+@pytest.mark.parametrize("reason", ["not a CI gate yet: the check is built", "Not yet a gate, see the report"])
+def test_a_row_that_stands_for_a_gate_in_its_reason_fails(reason):
+    key = "uvdrop:unbuilt:check/views"
+    assert accuracy_rows(rows(f"{key}  {reason}\n")) == [(key, reason)]
 
 
 @pytest.mark.parametrize(
     "key",
     [
         "droop_r:liberty:FAx1_ASAP7_75t_R/*/present",
-        "uvdrop:unbuilt:check/ecsm-playback",
+        "uvdrop:unbuilt:check/paths",
         "uvdrop:unbuilt:psij/model",
         "sample:arcsx",
         "uvdrop:ecsmx:INVx1",
+        "uvdrop:dcalcx:tt_700mv_25c",
         "sample:logic",
     ],
 )
@@ -46,8 +90,8 @@ def test_garbled_row_fails(line):
 
 def test_check_fails_on_an_accuracy_row_and_on_a_missing_list(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("uvdrop:unbuilt:internal-power  not built yet\nsample:arcs:X  6% off\n")
-    with pytest.raises(UvdropError, match="sample:arcs:X"):
+    path.write_text(f"uvdrop:unbuilt:internal-power  not built yet\n{CASE}  {MEASURED}\nsample:arcs:X  6% off\n")
+    with pytest.raises(UvdropError, match=r"may stand: sample:arcs:X$"):
         check(path)
     with pytest.raises(UvdropError, match="missing pending list"):
         check(tmp_path / "absent")
@@ -59,9 +103,10 @@ def test_project_pending_list_has_no_accuracy_row():
 
 def test_pending_command_exit_status(tmp_path, capsys):
     good = tmp_path / "good"
-    good.write_text("uvdrop:unbuilt:internal-power  not built yet\n")
+    good.write_text(f"uvdrop:unbuilt:internal-power  not built yet\n{CASE}  {MEASURED}\n")
     assert cli.main(["pending", str(good)]) == 0
-    assert "uvdrop:unbuilt:internal-power" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "uvdrop:unbuilt:internal-power" in printed and CASE in printed
     bad = tmp_path / "bad"
     bad.write_text("uvdrop:dcalc  3% off\n")
     assert cli.main(["pending", str(bad)]) == 1
