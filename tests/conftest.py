@@ -103,18 +103,27 @@ def description(kit_root):
 
 
 @pytest.fixture
-def fresh_source_digest():
-    spice.source_digest.cache_clear()
+def fresh_code_digest():
+    spice.import_closure.cache_clear()
+    spice.closure_digest.cache_clear()
     yield
-    spice.source_digest.cache_clear()
+    spice.import_closure.cache_clear()
+    spice.closure_digest.cache_clear()
+
+
+def measurer(kind):
+    """The package module that a simulator class measures with, its own or its nearest base's in the package."""
+    kind = getattr(kind, "func", kind)
+    return next(base.__module__ for base in kind.__mro__ if base.__module__.startswith("uvdrop."))
 
 
 def simulator(description, catalogue, cell_name, arc_name, folder, name="arc", kind=None, log=None):
     cell = catalogue.cell(cell_name)
     arc = find_arc(cell, arc_name)
     run = spice.Run(name, root=Path(folder) / "run")
-    cache = spice.Cache(root=Path(folder) / "cache", log=log)
-    return (kind or characterise.ArcSimulator)(description, cell, arc, run, cache)
+    kind = kind or characterise.ArcSimulator
+    cache = spice.Cache(root=Path(folder) / "cache", measurer=measurer(kind), log=log)
+    return kind(description, cell, arc, run, cache)
 
 
 def with_netlist(description, cell_name, netlist):

@@ -359,7 +359,7 @@ def test_measure_that_never_resolves_fails_after_three_doublings(tmp_path, catal
     for name in ("models", "osdi"):
         (tmp_path / name).write_text("* not run\n")
         description[name] = str(tmp_path / name)
-    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
     stops = []
 
     def never(deck, state, stop, where):
@@ -458,7 +458,7 @@ def test_check_deck_agrees_with_the_characteriser(description, catalogue, tmp_pa
     characterised = arc_simulator.simulate([SECOND_POINT])[SECOND_POINT]
 
     cell = catalogue.cell("FAx1")
-    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
     state = carry.arc_state(arc_simulator.arc)
     assert carry.edges(cell, state)[1] == (edge == "rise")
     checked_values = fresh(state, *SECOND_POINT, (characterised[f"cell_{edge}"], characterised[f"{edge}_transition"]))
@@ -476,7 +476,7 @@ def test_check_deck_agrees_with_the_characteriser(description, catalogue, tmp_pa
 @pytest.mark.ngspice
 def test_ngspice_error_fails_the_check(description, catalogue, tmp_path):
     broken = with_netlist(description, "FAx1", CASES / "full_adder_unknown_model.sp")
-    fresh = carry.CarrySimulator(broken, catalogue.cell("FAx1"), spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    fresh = carry.CarrySimulator(broken, catalogue.cell("FAx1"), spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
     with pytest.raises(UvdropError, match="ngspice run failed") as raised:
         fresh({"A": 1, "B": 1, "CI": 0}, *SECOND_POINT, (20.0, 20.0))
     assert "CON to SN under A * B * !CI" in str(raised.value)
@@ -494,7 +494,7 @@ if __name__ == "__main__":
 def test_settled_output_is_read_one_step_before_the_stop(description, catalogue, tmp_path):
     # At tt_665mv_25c a find at the stop time itself fell outside the last timepoint and failed the check.
     cell = catalogue.cell("FAx1")
-    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
     deck = fresh.deck({"A": 0, "B": 1, "CI": 1}, 280.0, 34.56, 1529.64)
     assert ".tran 0.2p 1529.64p 0 0.2p" in deck
     assert ".meas tran final find v(SN) at=1529.44p" in deck

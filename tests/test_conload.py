@@ -82,7 +82,7 @@ def test_sum_delay_follows_the_con_load_only_where_con_switches(description, cat
         cell = catalogue.cell("FAx1")
         arc = find_arc(cell, arc_name)
         run = spice.Run(arc_name, tmp_path / "run")
-        cache = spice.Cache(tmp_path / "cache")
+        cache = spice.Cache(tmp_path / "cache", measurer=conload.__name__)
         found, _ = conload.sweep_arc(description, cell, arc, chosen, run, cache)
         rows[arc_name] = [row for row in found if row["sn_load_ff"] == POINT[1]]
 

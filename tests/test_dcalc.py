@@ -410,7 +410,7 @@ def netlist_simulator(description, catalogue, tmp_path):
         module, instances = dcalc.read_netlist(SAMPLE, catalogue)
         thresholds = Thresholds.from_header(used["header"])
         run = spice.Run("dcalc", tmp_path / "run")
-        return dcalc.NetlistSimulator(used, thresholds, module, instances, catalogue, run, spice.Cache(tmp_path / "cache")), instances
+        return dcalc.NetlistSimulator(used, thresholds, module, instances, catalogue, run, spice.Cache(tmp_path / "cache", measurer=dcalc.__name__)), instances
 
     return make
 

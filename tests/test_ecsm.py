@@ -240,7 +240,7 @@ def sample_case(pair=ecsm.PROBE, input_rises=True, slew=PROBE_SLEW, load=0.92):
 def simulator(description, catalogue, tmp_path):
     def make(driver, receiver):
         return ecsm.EcsmSimulator(
-            description, catalogue.cell(driver), catalogue.cell(receiver), spice.Run("ecsm", tmp_path / "run"), spice.Cache(tmp_path / "cache")
+            description, catalogue.cell(driver), catalogue.cell(receiver), spice.Run("ecsm", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=ecsm.__name__)
         )
 
     return make
@@ -652,7 +652,7 @@ def test_probe_row_rise_at_10_ps_is_reproduced(probe_corner, catalogue):
     # INVx1's output falls, so the receiving pin presents its fall capacitance
     case = sample_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"]["fall"])
     fresh = ecsm.EcsmSimulator(
-        description, catalogue.cell("INVx1"), catalogue.cell("XNOR2xp5"), spice.Run("ecsm", root / "run"), spice.Cache(root / "cache")
+        description, catalogue.cell("INVx1"), catalogue.cell("XNOR2xp5"), spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__)
     )
     result = fresh(case)
     error = result["playback"]["delay"] - result["direct"]["delay"]
@@ -671,7 +671,7 @@ def test_ngspice_error_fails_the_check(simulator, description, tmp_path):
 
     broken = with_netlist(description, "FAx1", CASES / "full_adder_unknown_model.sp")
     catalogue = Catalogue(ROOT / "cells.toml")
-    fresh = ecsm.EcsmSimulator(broken, catalogue.cell("FAx1"), catalogue.cell("FAx1"), spice.Run("ecsm", tmp_path / "run"), spice.Cache(tmp_path / "cache"))
+    fresh = ecsm.EcsmSimulator(broken, catalogue.cell("FAx1"), catalogue.cell("FAx1"), spice.Run("ecsm", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=ecsm.__name__))
     pair = ecsm.Pair("FAx1", "A-SN-B_nCI", "FAx1", "A-SN-B_nCI")
     case = ecsm.Case(pair, True, 10.0, 0.55, True, tuple(10.0 + 2 * k for k in range(11)), (20.0, 16.0), (20.0, 16.0))
     with pytest.raises(UvdropError, match="ngspice run failed") as raised:
@@ -696,7 +696,7 @@ def test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound(probe_corner,
     load = number_attribute(pin, "rise_capacitance", f"{SAMPLE} pin A")
     slew = ecsm.sample_slews(sample_tables["rise"].transition.index_1)[1]
     case = sample_case(pair, False, slew, load)
-    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache"))
+    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__))
 
     result = fresh(case)
 
@@ -719,7 +719,7 @@ def test_full_adder_into_itself_that_finds_no_operating_point_together_runs_apar
     pair = ecsm.Pair("FAx1", "A-SN-B_CI", "FAx1", "A-SN-B_CI")
     # made-up falling waveform and tables: the operating point does not depend on them
     case = ecsm.Case(pair, True, 10.0, 2.019, False, tuple(20.0 + 2 * (10 - k) for k in range(11)), (20.0, 16.0), (30.0, 30.0))
-    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache"))
+    fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__))
 
     result = fresh(case)
 

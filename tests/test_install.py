@@ -15,13 +15,13 @@ from uvdrop import spice
 print(json.dumps({
     "module": spice.__file__,
     "deck": spice.render("pins_leakage.sp", **json.loads(sys.argv[1])),
-    "digest": spice.source_digest(),
+    "digest": spice.closure_digest("uvdrop.characterise"),
 }))
 """
 
 
 def probe(site, folder):
-    """Render a deck and digest the sources with the installed copy, from a folder outside the repository."""
+    """Render a deck and digest the characteriser's code with the installed copy, outside the repository."""
     result = subprocess.run(
         [sys.executable, "-c", PROBE, json.dumps(LEAKAGE_FIELDS)],
         cwd=folder,
@@ -33,7 +33,7 @@ def probe(site, folder):
     return json.loads(result.stdout)
 
 
-def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_source_digest):
+def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_code_digest):
     # Build from a copy, because setuptools builds in the source tree and would write into build/.
     # pip fetches the build backend that pyproject.toml names, as the editable install does.
     source = tmp_path / "source"
@@ -54,12 +54,13 @@ def test_installed_copy_renders_decks_from_its_own_templates(tmp_path, fresh_sou
     installed = probe(site, work)
     assert Path(installed["module"]).is_relative_to(site)
     assert installed["deck"] == spice.render("pins_leakage.sp", **LEAKAGE_FIELDS)
-    assert installed["digest"] == spice.source_digest()
+    assert installed["digest"] == spice.closure_digest("uvdrop.characterise")
     assert (site / "uvdrop" / "sta" / "dcalc.tcl").read_text() == (ROOT / "sta" / "dcalc.tcl").read_text()
 
     with open(site / "uvdrop" / "decks" / "pins_leakage.sp", "a") as handle:
         handle.write("* installed copy\n")
     changed = probe(site, work)
+    # a template reaches the cache key through its rendered decks alone
     assert changed["deck"].endswith("* installed copy\n")
-    assert changed["digest"] != installed["digest"]
+    assert changed["digest"] == installed["digest"]
     assert not list(work.iterdir())

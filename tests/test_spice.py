@@ -1,5 +1,6 @@
 import json
 import shutil
+import string
 from pathlib import Path
 
 import pytest
@@ -67,9 +68,9 @@ def test_corrupt_cache_entry_is_simulated_again(description, catalogue, tmp_path
 
 
 PACKAGE = Path(spice.__file__).resolve().parent
-MODULES = sorted(path.relative_to(PACKAGE).as_posix() for path in PACKAGE.rglob("*.py") if "__pycache__" not in path.parts)
-ARC_POINT_FIELDS = ("start", "end", "ramp_start", "ramp_end", "load_alters", "step", "stop", "waveform", "output")
-RECEIVER_MODULE = """from uvdrop import spice
+CHARACTERISERS = ("uvdrop.characterise", "uvdrop.pins")
+TEMPLATES = ("arc.sp", "arc_point.sp", "pins.sp", "pins_capacitance.sp", "pins_leakage.sp")
+UNUSED_MODULE = """from uvdrop import spice
 
 
 def receiver_deck(**fields):
@@ -77,105 +78,150 @@ def receiver_deck(**fields):
 """
 
 
-def package_copy(folder):
-    """A copy of the package sources, found by spice through its __file__."""
-    shutil.copytree(PACKAGE, folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return folder / "spice.py"
+@pytest.fixture
+def package(tmp_path, monkeypatch, fresh_code_digest):
+    """A copy of the package sources, which spice finds through its __file__."""
+    root = tmp_path / "uvdrop"
+    shutil.copytree(PACKAGE, root, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(spice, "__file__", str(root / "spice.py"))
+    return root
 
 
-def edited_sources(folder, name):
-    """A copy of the package sources with one line added to one file."""
-    copy = package_copy(folder)
-    with open(folder / name, "a") as handle:
-        handle.write("\n# edited\n")
-    return copy
+@pytest.fixture
+def templates(tmp_path, monkeypatch):
+    folder = tmp_path / "decks"
+    shutil.copytree(spice.deck_folder(), folder, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(spice, "deck_folder", lambda: folder)
+    return folder
 
 
-def kit_inputs(description):
-    return [description["models"], description["osdi"], description["cells"]["INVx1"]["netlist"]]
+def append(path, text):
+    with open(path, "a") as handle:
+        handle.write(text)
+    spice.import_closure.cache_clear()
+    spice.closure_digest.cache_clear()
 
 
-def keys(cache, description):
-    decks = ["* deck\n", "* another deck\n", spice.render("arc_point.sp", **{name: name for name in ARC_POINT_FIELDS})]
-    return [cache.key(deck, kit_inputs(description)) for deck in decks]
+def rendered(template):
+    """A template rendered with each field filled by its own name."""
+    text = (spice.deck_folder() / template).read_text()
+    return spice.render(template, **{name: name for _, name, _, _ in string.Formatter().parse(text) if name})
 
 
-@pytest.mark.parametrize("name", MODULES)
-def test_cache_key_follows_measurement_source(description, tmp_path, monkeypatch, fresh_source_digest, name):
-    cache = spice.Cache(root=tmp_path / "cache")
-    before = cache.key("* deck\n", kit_inputs(description))
-
-    monkeypatch.setattr(spice, "__file__", str(edited_sources(tmp_path / "uvdrop", name)))
-    spice.source_digest.cache_clear()
-
-    assert cache.key("* deck\n", kit_inputs(description)) != before
-
-
-def test_added_module_changes_every_key(description, tmp_path, monkeypatch, fresh_source_digest):
-    cache = spice.Cache(root=tmp_path / "cache")
-    before = keys(cache, description)
-
-    copy = package_copy(tmp_path / "uvdrop")
-    (tmp_path / "uvdrop" / "checks").mkdir()
-    (tmp_path / "uvdrop" / "checks" / "__init__.py").write_text("")
-    (tmp_path / "uvdrop" / "checks" / "receiver.py").write_text(RECEIVER_MODULE)
-    monkeypatch.setattr(spice, "__file__", str(copy))
-    spice.source_digest.cache_clear()
-    after = keys(cache, description)
-
-    assert len(set(before)) == len(before)
-    assert not set(before) & set(after)
+def characterisation_keys(tmp_path):
+    model = tmp_path / "model.sp"
+    model.write_text("* model\n")
+    return {
+        (measurer, template): spice.Cache(tmp_path / "cache", measurer=measurer).key(rendered(template), [model])
+        for measurer in CHARACTERISERS
+        for template in TEMPLATES
+    }
 
 
-def test_moved_module_changes_the_key(description, tmp_path, monkeypatch, fresh_source_digest):
-    cache = spice.Cache(root=tmp_path / "cache")
-    copy = package_copy(tmp_path / "uvdrop")
-    (tmp_path / "uvdrop" / "checks").mkdir()
-    (tmp_path / "uvdrop" / "checks" / "receiver.py").write_text(RECEIVER_MODULE)
-    monkeypatch.setattr(spice, "__file__", str(copy))
-    spice.source_digest.cache_clear()
-    before = cache.key("* deck\n", kit_inputs(description))
+def test_closure_follows_every_form_of_import(tmp_path, monkeypatch, fresh_code_digest):
+    sources = {
+        "__init__.py": "VERSION = '1'\n",
+        "top.py": "import os\nfrom . import alpha, decks, VERSION\nfrom .beta import name\nimport uvdrop.gamma\n\n\n"
+        "def later():\n    from uvdrop.sub.inner import thing\n",
+        "alpha.py": "from numpy import array\n",
+        "beta.py": "",
+        "gamma.py": "",
+        "delta.py": "",
+        "sub/__init__.py": "",
+        "sub/inner.py": "from .. import delta\nfrom . import deeper\n",
+        "sub/deeper.py": "",
+        "unused.py": "from . import top\n",
+        "decks/__init__.py": "",
+        "sta/__init__.py": "",
+    }
+    root = tmp_path / "uvdrop"
+    for name, text in sources.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    monkeypatch.setattr(spice, "__file__", str(root / "spice.py"))
 
-    (tmp_path / "uvdrop" / "checks" / "receiver.py").rename(tmp_path / "uvdrop" / "receiver.py")
-    spice.source_digest.cache_clear()
+    closure = [path.relative_to(root).as_posix() for path in spice.import_closure("uvdrop.top")]
 
-    assert cache.key("* deck\n", kit_inputs(description)) != before
-
-
-@pytest.mark.parametrize("template", ["arc.sp", "arc_point.sp", "pins.sp", "pins_capacitance.sp", "pins_leakage.sp"])
-def test_changed_deck_template_changes_the_key(description, tmp_path, monkeypatch, fresh_source_digest, template):
-    cache = spice.Cache(root=tmp_path / "cache")
-    before = cache.key("* deck\n", kit_inputs(description))
-
-    decks = tmp_path / "decks"
-    shutil.copytree(spice.deck_folder(), decks, ignore=shutil.ignore_patterns("__pycache__"))
-    with open(decks / template, "a") as handle:
-        handle.write("* edited\n")
-    monkeypatch.setattr(spice, "deck_folder", lambda: decks)
-    spice.source_digest.cache_clear()
-
-    assert cache.key("* deck\n", kit_inputs(description)) != before
-
-
-def test_source_digest_without_templates_fails(tmp_path, monkeypatch, fresh_source_digest):
-    (tmp_path / "decks").mkdir()
-    (tmp_path / "decks" / "__init__.py").write_text("")
-    monkeypatch.setattr(spice, "deck_folder", lambda: tmp_path / "decks")
-    with pytest.raises(UvdropError, match="no deck template"):
-        spice.source_digest()
+    assert closure == [
+        "__init__.py", "alpha.py", "beta.py", "delta.py", "gamma.py", "sub/__init__.py", "sub/deeper.py",
+        "sub/inner.py", "top.py",
+    ]
 
 
-def test_changed_measurement_source_simulates_again(
-    description, catalogue, tmp_path, monkeypatch, fresh_source_digest
-):
+@pytest.mark.parametrize("edited", ["uvdrop/dcalc.py", "uvdrop/ecsm.py", "uvdrop/checks.py", "decks/dcalc.sp"])
+def test_check_edit_keeps_characterisation_keys(package, templates, tmp_path, edited):
+    before = characterisation_keys(tmp_path)
+    append(tmp_path / edited, "\n* edited\n" if edited.endswith(".sp") else "\n# edited\n")
+    assert characterisation_keys(tmp_path) == before
+
+
+def test_added_module_keeps_characterisation_keys(package, tmp_path):
+    before = characterisation_keys(tmp_path)
+    (package / "receiver.py").write_text(UNUSED_MODULE)
+    spice.import_closure.cache_clear()
+    spice.closure_digest.cache_clear()
+    assert characterisation_keys(tmp_path) == before
+
+
+@pytest.mark.parametrize("module", ["function", "corners"])
+def test_module_imported_through_another_changes_characterisation_keys(package, tmp_path, module):
+    for measurer in CHARACTERISERS:
+        measuring_file = package / f"{measurer.partition('.')[2]}.py"
+        assert f"uvdrop.{module}" not in spice._imports(package, measurer, measuring_file)
+        assert package / f"{module}.py" in spice.import_closure(measurer)
+    before = characterisation_keys(tmp_path)
+
+    append(package / f"{module}.py", "\n# edited\n")
+    after = characterisation_keys(tmp_path)
+
+    assert len(set(before.values())) == len(before)
+    assert not set(before.values()) & set(after.values())
+
+
+def test_template_edit_misses_only_its_decks(templates, tmp_path):
+    before = characterisation_keys(tmp_path)
+    append(templates / "arc_point.sp", "* edited\n")
+    after = characterisation_keys(tmp_path)
+    changed = [key for key in before if before[key] != after[key]]
+    assert changed == [(measurer, "arc_point.sp") for measurer in CHARACTERISERS]
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("from . import nowhere", r"uvdrop\.nowhere, imported by uvdrop\.results,"),
+        ("from .nowhere import name", r"uvdrop\.nowhere, imported by uvdrop\.results,"),
+        ("from uvdrop import nowhere", r"uvdrop\.nowhere, imported by uvdrop\.results,"),
+        ("from uvdrop.nowhere import name", r"uvdrop\.nowhere, imported by uvdrop\.results,"),
+        ("import uvdrop.nowhere", r"uvdrop\.nowhere, imported by uvdrop\.results,"),
+        ("from .. import nowhere", r"results\.py: relative import of level 2 reaches above the package"),
+    ],
+)
+def test_import_of_a_missing_module_fails(package, tmp_path, line, message):
+    append(package / "results.py", f"\n\ndef broken():\n    {line}\n")
+    with pytest.raises(UvdropError, match=message):
+        spice.Cache(tmp_path / "cache", measurer="uvdrop.characterise")
+
+
+@pytest.mark.parametrize("measurer", ["__main__", "nokit.measure", "uvdrop.nowhere"])
+def test_measurer_outside_the_package_fails(tmp_path, fresh_code_digest, measurer):
+    with pytest.raises(UvdropError, match=f"module {measurer}, named as a measuring module, is not in the package"):
+        spice.Cache(tmp_path / "cache", measurer=measurer)
+
+
+@pytest.mark.parametrize("edited, simulated", [("measure.py", True), ("dcalc.py", False)])
+def test_measurement_source_edit_simulates_again(description, catalogue, package, tmp_path, edited, simulated):
     first_simulator = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="first")
     first = first_simulator.simulate([POINT])
 
-    monkeypatch.setattr(spice, "__file__", str(edited_sources(tmp_path / "uvdrop", "measure.py")))
-    spice.source_digest.cache_clear()
+    append(package / edited, "\n# edited\n")
     second = simulator(description, catalogue, "INVx1", "A-Y", tmp_path, name="second")
     again = second.simulate([POINT])
 
-    assert second.points_cached == 0
-    assert second.run.processes == first_simulator.run.processes
     assert again == first
+    if simulated:
+        assert second.points_cached == 0
+        assert second.run.processes == first_simulator.run.processes
+    else:
+        assert second.points_cached == first_simulator.points_run
+        assert second.run.processes == 0

@@ -291,7 +291,7 @@ def check_corner(
     if simulator is None:
         description, cell = kit.corner_cell(catalogue, flavour, corner, CELL, kit_root)
         run = spice.Run(f"{flavour}-{corner}-{CELL}-carry-check", run_root)
-        simulator = CarrySimulator(description, cell, run, spice.Cache(cache_root))
+        simulator = CarrySimulator(description, cell, run, spice.Cache(cache_root, measurer=__name__))
 
     fresh = {}
     rows = []

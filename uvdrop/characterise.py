@@ -456,7 +456,7 @@ def characterise_arc(
 
     started_wall = spice.wall_clock()
     run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{job.name}", run_root)
-    cache = spice.Cache(cache_root)
+    cache = spice.Cache(cache_root, measurer=__name__)
     simulators = [ArcSimulator(description, cell, arc, run, cache) for arc in arcs]
     if job.joint:
         simulator = JointSimulator(simulators)

@@ -169,7 +169,7 @@ def _sweep_task(task):
     description, cell = kit.corner_cell(Catalogue(catalogue_path), flavour, corner_name, CELL, kit_root)
     arc = next(arc for arc in sum_arcs(cell) if arc.name == arc_name)
     run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{arc.name}-con", run_root)
-    cache = spice.Cache(cache_root)
+    cache = spice.Cache(cache_root, measurer=__name__)
     rows, counts = sweep_arc(description, cell, arc, loads, run, cache)
     counts["ngspice_processes"] = run.processes
     counts["ngspice_cpu_seconds"] = run.ngspice_seconds

@@ -876,7 +876,7 @@ def check_corner(
 
     apart = None
     if simulator is None:
-        cache = spice.Cache(cache_root)
+        cache = spice.Cache(cache_root, measurer=__name__)
         simulator = NetlistSimulator(description, thresholds, module, instances, catalogue, run, cache)
 
         def apart(name):

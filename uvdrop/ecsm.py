@@ -611,7 +611,7 @@ def check_corner(
     cases = library_cases(text, path, catalogue, pairs)
 
     run = spice.Run(f"{flavour}-{corner}-ecsm-check", run_root)
-    cache = spice.Cache(cache_root)
+    cache = spice.Cache(cache_root, measurer=__name__)
     simulators = {}
     rows = []
     for case in cases:

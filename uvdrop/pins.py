@@ -174,7 +174,7 @@ def characterise_pins(
     vdd = description["vdd"]
     entry = description["cells"][cell.name]
     files_read = [description["models"], description["osdi"], entry["netlist"]]
-    cache = spice.Cache(cache_root)
+    cache = spice.Cache(cache_root, measurer=__name__)
     run = None
     printed = {}
     routes = {}

@@ -1,3 +1,4 @@
+import ast
 import fcntl
 import hashlib
 import json
@@ -19,6 +20,8 @@ from pathlib import Path
 from . import files, kit
 from .errors import UvdropError
 
+PACKAGE = __name__.partition(".")[0]
+DATA_FOLDERS = ("decks", "sta")
 DECK_PACKAGE = "uvdrop.decks"
 CACHE_ROOT = Path("build/cache")
 RUN_ROOT = Path("build/run")
@@ -82,47 +85,116 @@ def render(template, **fields):
     return text.format(**fields)
 
 
-@lru_cache(maxsize=None)
-def source_digest():
-    """Digest of every module of the package and every deck template, part of every cache key.
+def _module_file(root, name):
+    """The source file of a module of the package by dotted name, or None."""
+    parts = name.split(".")
+    if parts[0] != PACKAGE:
+        return None
+    base = root.joinpath(*parts[1:])
+    candidates = [base.with_suffix(".py"), base / "__init__.py"] if len(parts) > 1 else [root / "__init__.py"]
+    return next((path for path in candidates if path.is_file()), None)
 
-    Each file enters with its path and length, so that a moved or renamed file changes the digest too.
-    The templates are read where they are installed, which is inside the package only for a
-    non-editable install, so they are named apart from the modules. The OpenSTA scripts, installed
-    there too, render no deck and are left out, so that both installs give one digest.
+
+def _bound_names(tree):
+    names = set()
+    for node in tree.body:
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+            names.add(node.name)
+        elif isinstance(node, (ast.Import, ast.ImportFrom)):
+            names.update((alias.asname or alias.name).split(".")[0] for alias in node.names)
+        elif isinstance(node, (ast.Assign, ast.AnnAssign, ast.AugAssign)):
+            targets = node.targets if isinstance(node, ast.Assign) else [node.target]
+            names.update(child.id for target in targets for child in ast.walk(target) if isinstance(child, ast.Name))
+    return names
+
+
+def _imports(root, name, path):
+    """The modules of the package that one module imports, anywhere in its source, by dotted name."""
+    tree = ast.parse(path.read_bytes(), filename=str(path))
+    package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names if alias.name.split(".")[0] == PACKAGE)
+            continue
+        if not isinstance(node, ast.ImportFrom):
+            continue
+        if node.level:
+            parts = package.split(".")
+            if node.level > len(parts):
+                raise UvdropError(f"{path}: relative import of level {node.level} reaches above the package")
+            source = ".".join(parts[: len(parts) - node.level + 1] + ([node.module] if node.module else []))
+        elif node.module.split(".")[0] == PACKAGE:
+            source = node.module
+        else:
+            continue
+        found.add(source)
+
+        # a name imported from a package is its submodule unless the package's __init__.py binds it
+        source_file = _module_file(root, source)
+        if source_file is None or source_file.name != "__init__.py":
+            continue
+        bound = _bound_names(ast.parse(source_file.read_bytes(), filename=str(source_file)))
+        found.update(f"{source}.{alias.name}" for alias in node.names if alias.name != "*" and alias.name not in bound)
+    return found
+
+
+@lru_cache(maxsize=None)
+def import_closure(module):
+    """The sorted source files of a module of the package and of every module of the package that it
+    imports, directly or through others.
+
+    The imports are read from the code, those inside functions too, and a module brings the __init__.py of
+    each package above it. The decks and sta folders hold data, inside the package only in a non-editable
+    install, and are never followed.
     """
-    package = Path(__file__).resolve().parent
-    templates = deck_folder().resolve()
-    scripts = package / "sta"
-    modules = sorted(
-        path
-        for path in package.rglob("*.py")
-        if "__pycache__" not in path.parts and not path.is_relative_to(templates) and not path.is_relative_to(scripts)
-    )
-    decks = sorted(path for path in templates.iterdir() if path.suffix in (".sp", ".py"))
-    if not modules or not any(path.suffix == ".sp" for path in decks):
-        raise UvdropError(f"cannot digest the sources: no module under {package} or no deck template in {templates}")
+    root = Path(__file__).resolve().parent
+    files_found = {}
+    pending = [(module, None)]
+    while pending:
+        name, importer = pending.pop()
+        parts = name.split(".")
+        if name in files_found or (len(parts) > 1 and parts[1] in DATA_FOLDERS):
+            continue
+        path = _module_file(root, name)
+        if path is None:
+            where = f"imported by {importer}" if importer else "named as a measuring module"
+            raise UvdropError(f"module {name}, {where}, is not in the package at {root}")
+        files_found[name] = path
+        pending += [(".".join(parts[:count]), name) for count in range(1, len(parts))]
+        pending += [(imported, name) for imported in sorted(_imports(root, name, path))]
+    return tuple(sorted(set(files_found.values())))
+
+
+@lru_cache(maxsize=None)
+def closure_digest(module):
+    """Digest of the import closure of a module, each file taken with its path in the package and its length,
+    so that a moved or renamed module changes it too."""
+    root = Path(__file__).resolve().parent
     digest = hashlib.sha256()
-    sources = [(f"uvdrop/{path.relative_to(package).as_posix()}", path) for path in modules]
-    sources += [(f"decks/{path.name}", path) for path in decks]
-    for name, path in sources:
+    for path in import_closure(module):
         data = path.read_bytes()
-        digest.update(f"{name}\0{len(data)}\0".encode())
+        digest.update(f"{PACKAGE}/{path.relative_to(root).as_posix()}\0{len(data)}\0".encode())
         digest.update(data)
     return digest.hexdigest()
 
 
 class Cache:
-    """Parsed results keyed by the SHA-256 of a rendered deck and its inputs."""
+    """Parsed results keyed by the SHA-256 of a rendered deck, its inputs and the code of the module that
+    measures them, named by its dotted name."""
 
-    def __init__(self, root=CACHE_ROOT, log=None):
+    def __init__(self, root=CACHE_ROOT, *, measurer, log=None):
         self.root = Path(root)
+        self.measurer = measurer
         self.log = log or (lambda message: print(message, file=sys.stderr))
         self.hits = 0
         self.misses = 0
 
+        # a measurer whose import closure cannot be read fails here, before any deck runs
+        self.code_digest()
+
     def code_digest(self):
-        return source_digest()
+        return closure_digest(self.measurer)
 
     def key(self, deck_text, inputs):
         digest = hashlib.sha256()

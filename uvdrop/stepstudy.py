@@ -282,7 +282,7 @@ def _fine_task(task):
     description, cell = kit.corner_cell(Catalogue(catalogue_path), flavour, corner_name, cell_name, kit_root)
     arc = find_arc(cell, arc_name)
     run = spice.Run(name, Path(root) / "fine" / "run")
-    cache = FineCache(Path(root) / "fine" / "cache")
+    cache = FineCache(Path(root) / "fine" / "cache", measurer=ArcSimulator.__module__)
     simulator = ArcSimulator(description, cell, arc, run, cache)
     points = [tuple(point) for point in points]
     found = {point: {} for point in points}
@@ -409,7 +409,7 @@ def run_candidate(catalogue, policy, corner_name, cell_name, arc_name, flavour="
     cache_root = Path(root) / policy / "cache" / label
     shutil.rmtree(cache_root, ignore_errors=True)
     run = spice.Run(label, Path(root) / policy / "run")
-    simulator = kind(description, cell, arc, run, spice.Cache(cache_root))
+    simulator = kind(description, cell, arc, run, spice.Cache(cache_root, measurer=kind.__module__))
     started = spice.process_seconds()
     refinement = Refinement(index["slew"], index["load"], simulator.simulate, TABLES)
     refinement.run()
@@ -666,7 +666,7 @@ def startup(catalogue, flavour="R", kit_root="build/kit", repeats=5):
         description, cell = kit.corner_cell(catalogue, flavour, corner_name, cell_name, kit_root)
         arc = find_arc(cell, arc_name)
         run = spice.Run(f"startup-{corner_name}-{cell_name}", STUDY_ROOT / "startup")
-        simulator = ArcSimulator(description, cell, arc, run, spice.Cache(STUDY_ROOT / "startup" / "cache"))
+        simulator = ArcSimulator(description, cell, arc, run, spice.Cache(STUDY_ROOT / "startup" / "cache", measurer=ArcSimulator.__module__))
         header = simulator.decks["rise"]
         measured = {}
         for name, points in (("load_only", "echo loaded"), ("one_transient", "tran 0.1p 1p")):

@@ -114,7 +114,7 @@ A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven
 
 ### Cache
 
-Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version, and one digest of every module of the package and every deck template, each taken with its path. Any change of the package's code or templates therefore misses the whole cache. An entry is written atomically. An entry that does not parse, or that holds anything but a finite number where a delay, slew, ECSM time, charge or leakage belongs, is deleted, simulated again and logged.
+Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version, and one digest of the code that measures the deck. That code is the module that parses the deck's results, which is uvdrop.characterise for arc decks, uvdrop.pins for pin decks and each check's own module for its decks, together with every module of the package that it imports directly or through others, as its import statements name them. Each file enters the digest with its path in the package. No template enters the key apart from the rendered deck, which already holds its template's text. An edit to a check's module or template therefore keeps every characterisation result, an edit to one template misses only the decks made from it, and an edit to a module that the characteriser imports misses every result measured with it. A run whose measuring module imports a module that is not in the package fails. An entry is written atomically. An entry that does not parse, or that holds anything but a finite number where a delay, slew, ECSM time, charge or leakage belongs, is deleted, simulated again and logged.
 
 ### Pin capacitance and leakage
 
