@@ -4,3 +4,4 @@ alter @vin[pwl] = [ 0 {start} {ramp_start} {start} {ramp_end} {end} ]
 {load_alters}
 tran {step} {stop} 0 {step}
 wrdata {waveform} v({output})
+wrdata {current} i(vin)

@@ -26,7 +26,17 @@ def waveform(delay, slew, output_rises):
     return [delay + sign * (level - 0.5) * slew / 0.8 for level in ECSM_LEVELS]
 
 
-def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER):
+def receiver_tables(slews, loads, offset=0.0):
+    """Made-up receiver capacitances in fF, each table with corners that all differ."""
+    tables = {}
+    for number, edge in enumerate(("rise", "fall")):
+        for order in (1, 2):
+            base = offset + 0.4 * order + 0.05 * number
+            tables[f"receiver_capacitance{order}_{edge}"] = [[base + 0.001 * s + 0.01 * order * l for l in loads] for s in slews]
+    return tables
+
+
+def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER, sense="negative_unate"):
     """Arc JSON in the shape characterise writes, from delay and slew functions of (slew, load)."""
 
     def grid(function, shift):
@@ -40,6 +50,7 @@ def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER):
         "job": arc,
         "corner": corner,
         "flavour": "R",
+        "sense": sense,
         "output_edges": ["rise", "fall"],
         "index_1": list(slews),
         "index_2": list(loads),
@@ -53,6 +64,15 @@ def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER):
             "ecsm_rise": [[waveform(d, s, True) for d, s in zip(*row)] for row in zip(rise_delay, rise_slew)],
             "ecsm_fall": [[waveform(d, s, False) for d, s in zip(*row)] for row in zip(fall_delay, fall_slew)],
         },
+        "receiver": receiver_tables(slews, loads, 0.1 * delay(slews[0], loads[0])),
+    }
+
+
+def capacitances(rise=0.51, fall=0.53):
+    """A pin's capacitances in the shape the pins step writes, each definition with its own values."""
+    return {
+        definition: {"rise": rise * scale, "fall": fall * scale, "capacitance": max(rise, fall) * scale}
+        for definition, scale in (("swing", 1.0), ("trip", 0.75), ("mean", 0.875))
     }
 
 
@@ -61,7 +81,9 @@ def pins_data(cell, inputs):
     return {
         "cell": cell,
         "corner": CORNER,
-        "capacitance_ff": {pin: {"rise": 0.51, "fall": 0.53, "capacitance": 0.53} for pin in inputs},
+        "vdd": 0.63,
+        "capacitance_ff": {pin: capacitances() for pin in inputs},
+        "charges": [],
         "leakage": states,
         "leakage_mean_pw": sum(state["power_pw"] for state in states) / len(states),
     }
@@ -285,7 +307,7 @@ def test_changed_pin_result_makes_the_fragment_stale(tree):
     tree.put_inverter()
     tree.fragment("INVx1")
     data = pins_data("INVx1", ["A"])
-    data["capacitance_ff"]["A"]["capacitance"] = 0.6
+    data["capacitance_ff"]["A"]["swing"]["capacitance"] = 0.6
     tree.put("INVx1", "pins", data)
     with pytest.raises(UvdropError, match="out of date"):
         tree.merge(["INVx1"])
@@ -645,7 +667,10 @@ def put_full_adder(tree, catalogue):
     for number, job in enumerate(cell_jobs(cell)):
         records = []
         for offset, arc in enumerate(job.arcs):
-            data = arc_data("FAx1", arc.name, lambda s, l, k=number + offset: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=offset: 9.0 + k + 0.5 * s + 8.0 * l)
+            data = arc_data(
+                "FAx1", arc.name, lambda s, l, k=number + offset: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=offset: 9.0 + k + 0.5 * s + 8.0 * l,
+                sense=arc.sense,
+            )
             if len(arc.output_edges) == 1:
                 data = single_edge(data, arc.output_edges[0])
             records.append(data)
@@ -653,7 +678,7 @@ def put_full_adder(tree, catalogue):
             tree.put("FAx1", job.name, records[0])
             continue
         shared = {key: records[0][key] for key in ("cell", "corner", "flavour", "index_1", "index_2")}
-        states = [{key: record[key] for key in ("arc", "output_edges", "tables", "ecsm")} for record in records]
+        states = [{key: record[key] for key in ("arc", "sense", "output_edges", "tables", "ecsm", "receiver")} for record in records]
         tree.put("FAx1", job.name, {**shared, "job": job.name, "states": states})
     pins = pins_data("FAx1", cell.inputs)
     for state, values in zip(pins["leakage"], itertools.product((0, 1), repeat=3)):

@@ -7,6 +7,11 @@ POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 EDGE_WAVEFORMS = {"rise": "ecsm_rise", "fall": "ecsm_fall"}
+# by the edge of the related input, not of the output
+RECEIVER_TABLES = {
+    "rise": ("receiver_capacitance1_rise", "receiver_capacitance2_rise"),
+    "fall": ("receiver_capacitance1_fall", "receiver_capacitance2_fall"),
+}
 
 
 @dataclass(frozen=True)
@@ -51,6 +56,11 @@ class Arc:
     @property
     def tables(self):
         return tuple(table for edge in ("rise", "fall") if edge in self.output_edges for table in EDGE_TABLES[edge])
+
+    @property
+    def receiver_tables(self):
+        edges = ["rise" if input_rises else "fall" for input_rises in self.input_edges]
+        return tuple(table for edge in ("rise", "fall") if edge in edges for table in RECEIVER_TABLES[edge])
 
 
 @dataclass(frozen=True)

@@ -3,10 +3,10 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit, spice
-from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, find_job
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, RECEIVER_TABLES, find_job
 from .errors import UnresolvedPoint, UvdropError
 from .grid import Refinement
-from .measure import ECSM_LEVELS, Thresholds, Unresolved, edge, read_waveform
+from .measure import ECSM_LEVELS, Thresholds, Unresolved, edge, read_waveform, receiver_capacitances
 from .results import is_number
 
 RAMP_START_PS = 10.0
@@ -33,24 +33,30 @@ TAIL_PS = 20.0
 
 
 def valid_point(value):
-    """A cached point holds a finite number for delay, slew, stop and step and every ECSM time."""
+    """A cached point holds a finite number for delay, slew, stop and step, every ECSM time and both
+    receiver capacitances of its input edge."""
     if not isinstance(value, dict):
         return False
     numbers = [value.get(name) for name in ("delay", "slew", "stop", "step")]
     ecsm = value.get("ecsm")
     if not isinstance(ecsm, list) or len(ecsm) != len(ECSM_LEVELS):
         return False
-    return all(is_number(number) for number in numbers + ecsm)
+    receiver = value.get("receiver")
+    if not isinstance(receiver, dict) or tuple(receiver) not in RECEIVER_TABLES.values():
+        return False
+    return all(is_number(number) for number in numbers + ecsm + list(receiver.values()))
 
 
 def point_tables(edges):
-    """The table entries and ECSM waveforms of one point, from each of its measured output edges."""
+    """The table entries, ECSM waveforms and receiver capacitances of one point, from each of its measured
+    output edges."""
     entries = {}
     for output_edge, outcome in edges.items():
         delay_table, slew_table = EDGE_TABLES[output_edge]
         entries[delay_table] = outcome["delay"]
         entries[slew_table] = outcome["slew"]
         entries[EDGE_WAVEFORMS[output_edge]] = outcome["ecsm"]
+        entries.update(outcome["receiver"])
     return entries
 
 
@@ -135,7 +141,7 @@ class ArcSimulator:
         """The load on an output at a point of the given load: every output takes the table's load."""
         return load
 
-    def _point_block(self, input_rises, slew, load, stop, step, waveform):
+    def _point_block(self, input_rises, slew, load, stop, step, waveform, current):
         start, end = self._levels(input_rises)
         ramp, _ = self.input_timing(slew, input_rises)
         return spice.render(
@@ -150,6 +156,7 @@ class ArcSimulator:
             step=spice.number(step, "p"),
             stop=spice.number(stop, "p"),
             waveform=waveform,
+            current=current,
             output=self.arc.output,
         )
 
@@ -328,15 +335,16 @@ class ArcSimulator:
         # cached points
         for point in points:
             stop, step = windows[point]
-            canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform")
+            canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform", "current")
             key = self.cache.key(header.replace("{points}", canonical), self.files)
             cached = self.cache.get(key, valid=valid_point)
             if cached is not None:
                 self.points_cached += 1
                 outcomes[point] = cached
                 continue
-            waveform = f"p{len(blocks)}.txt"
-            blocks.append((point, key, waveform, self._point_block(input_rises, point[0], point[1], stop, step, waveform)))
+            waveform, current = f"p{len(blocks)}.txt", f"p{len(blocks)}_current.txt"
+            block = self._point_block(input_rises, point[0], point[1], stop, step, waveform, current)
+            blocks.append((point, key, (waveform, current), block))
         if not blocks:
             return outcomes
 
@@ -345,20 +353,26 @@ class ArcSimulator:
         returncode, _, output = self.run.simulate(deck, "input_rise" if input_rises else "input_fall")
         self.points_run += len(blocks)
 
-        # measure each waveform
-        for point, key, waveform, _ in blocks:
-            path = self.run.path(waveform)
+        # measure each waveform and input current
+        for point, key, (waveform, current), _ in blocks:
+            paths = [self.run.path(waveform), self.run.path(current)]
             try:
-                if not path.exists():
+                if not all(path.exists() for path in paths):
                     said = " / ".join(spice.causes(output)) or "no error line"
                     raise Unresolved(f"no waveform written (ngspice exit {returncode}: {said}; see {self.run.current})")
-                time, voltage = read_waveform(path)
-                _, trip = self.input_timing(point[0], input_rises)
+                time, voltage = read_waveform(paths[0])
+                ramp, trip = self.input_timing(point[0], input_rises)
                 found = edge(time, voltage, self.vdd, output_rises, trip * 1e-12, self.thresholds)
+                time, source_current = read_waveform(paths[1])
+                receiver = receiver_capacitances(
+                    time, source_current, self.vdd, input_rises, RAMP_START_PS * 1e-12, ramp * 1e-12, self.thresholds
+                )
+                names = RECEIVER_TABLES["rise" if input_rises else "fall"]
                 result = {
                     "delay": found["delay"] * 1e12,
                     "slew": found["slew"] * 1e12,
                     "ecsm": [value * 1e12 for value in found["ecsm"]],
+                    "receiver": {name: value * 1e15 for name, value in zip(names, receiver)},
                     "stop": windows[point][0],
                     "step": windows[point][1],
                 }
@@ -366,7 +380,8 @@ class ArcSimulator:
                 outcomes[point] = result
             except Unresolved as problem:
                 outcomes[point] = str(problem)
-            path.unlink(missing_ok=True)
+            for path in paths:
+                path.unlink(missing_ok=True)
         return outcomes
 
 
@@ -478,6 +493,7 @@ def characterise_arc(
             **arc_fields(arc),
             "tables": {name: refinement.table(prefix + name) for name in arc.tables},
             "ecsm": {EDGE_WAVEFORMS[edge]: refinement.table(prefix + EDGE_WAVEFORMS[edge]) for edge in arc.output_edges},
+            "receiver": {name: refinement.table(prefix + name) for name in arc.receiver_tables},
             "residuals": {name: summarise_residuals(refinement.residuals[prefix + name]) for name in arc.tables},
         }
 

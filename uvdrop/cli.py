@@ -69,13 +69,13 @@ def command_pins(args):
 def command_liberty(args):
     from .liberty import write_fragment
 
-    write_fragment(_catalogue(args), args.flavour, args.corner, args.cell)
+    write_fragment(_catalogue(args), args.flavour, args.corner, args.cell, out_root=args.out, definition=args.capacitance)
 
 
 def command_merge(args):
     from .liberty import merge
 
-    print(merge(_catalogue(args), args.flavour, args.corner, args.cell, args.out))
+    print(merge(_catalogue(args), args.flavour, args.corner, args.cell, args.out, cells_root=args.cells))
 
 
 def command_progress(args):
@@ -316,13 +316,16 @@ def main(argv=None):
     step = cell_step(steps, "characterise", "simulate and refine the tables of one job: an arc, or the side states of a unate pair", command_characterise)
     step.add_argument("--arc", required=True, help="the job's name: an arc such as A-Y-nB, or a unate pair such as A1-Y")
     cell_step(steps, "pins", "measure pin capacitance and leakage of one cell", command_pins)
-    cell_step(steps, "liberty", "write the Liberty fragment of one cell and corner", command_liberty)
+    step = cell_step(steps, "liberty", "write the Liberty fragment of one cell and corner", command_liberty)
+    step.add_argument("--out", default="build/cells", help="root of the fragments")
+    step.add_argument("--capacitance", help="definition of the single pin capacitance written: swing, trip or mean")
 
     step = steps.add_parser("merge", help="merge the fragments of one corner into its library")
     step.add_argument("--flavour", default="R")
     step.add_argument("--corner", required=True)
     step.add_argument("--cell", action="append", help="cells to merge (default: the catalogue less its omissions)")
     step.add_argument("--out", default="build/lib")
+    step.add_argument("--cells", default="build/cells", help="root of the fragments")
     step.set_defaults(handler=command_merge)
 
     step = steps.add_parser("progress", help="print one line of progress after an arc job")

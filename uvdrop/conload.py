@@ -12,6 +12,7 @@ from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
 from .grid import arc_bound
+from .liberty import PIN_CAPACITANCE
 from .results import read_pin_result
 from .stepstudy import git_commit
 
@@ -80,7 +81,7 @@ def receiver_capacitance(flavour, corner_name, arcs_root=ARCS_ROOT):
     data = read_pin_result(path, [RECEIVER_PIN])
     if data.get("corner") != corner_name or data.get("flavour") != flavour:
         raise UvdropError(f"pin result {path} is for {data.get('flavour')!r} at {data.get('corner')!r}, not {flavour} at {corner_name}")
-    return data["capacitance_ff"][RECEIVER_PIN]["capacitance"]
+    return data["capacitance_ff"][RECEIVER_PIN][PIN_CAPACITANCE]["capacitance"]
 
 
 def within_bound(change_ps, table_delay_ps):

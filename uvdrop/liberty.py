@@ -7,15 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit
-from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, timing_groups, written_jobs
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, POSITIVE, RECEIVER_TABLES, timing_groups, written_jobs
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
-from .results import read_job_result, read_pin_result
+from .results import DEFINITIONS, read_job_result, read_pin_result
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
 ECSM_TEMPLATE = "ecsm_waveform_template"
-ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm")
+ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm", "receiver")
+# the definition of the single pin capacitance that the library carries (see the pins step)
+PIN_CAPACITANCE = "swing"
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
@@ -143,8 +145,9 @@ def check_arc_identities(data, thresholds):
     return problems
 
 
-def combine_states(arcs_data):
-    """Per-point largest delay and, separately, largest slew over the side states of one pair.
+def combine_states(arcs_data, names=EDGE_TABLES["rise"] + EDGE_TABLES["fall"], field="tables"):
+    """Per-point largest value of each named table over the side states of one pair, each table apart, so
+    that the largest delay and the largest slew may come from different states.
 
     A state that has only one output edge takes part in that edge's tables only.
     """
@@ -156,14 +159,20 @@ def combine_states(arcs_data):
                 "an unconditional group needs one shared grid"
             )
     tables = {}
-    for name in EDGE_TABLES["rise"] + EDGE_TABLES["fall"]:
-        having = [np.asarray(data["tables"][name]) for data in arcs_data if name in data["tables"]]
+    for name in names:
+        having = [np.asarray(data[field][name]) for data in arcs_data if name in data[field]]
         if having:
             tables[name] = np.max(having, axis=0).tolist()
     return first["index_1"], first["index_2"], tables
 
 
-def timing_lines(group, arcs_data, indent):
+def input_edges(group):
+    """The edges of the related pin, in the order rise then fall, that give the group's output edges."""
+    edges = {edge if group.sense == POSITIVE else {"rise": "fall", "fall": "rise"}[edge] for edge in group.output_edges}
+    return [edge for edge in ("rise", "fall") if edge in edges]
+
+
+def timing_lines(group, arcs_data, indent, receiving=True):
     pad = " " * indent
     lines = [
         f"{pad}timing () {{",
@@ -174,23 +183,30 @@ def timing_lines(group, arcs_data, indent):
     if group.conditional:
         lines += [f'{pad}  when : "{group.when}";', f'{pad}  sdf_cond : "{group.sdf_cond}";']
     data = [arcs_data[arc.name] for arc in group.arcs]
+    receiver_names = [name for edge in input_edges(group) for name in RECEIVER_TABLES[edge]]
     if group.single_state:
         slews, loads, tables = data[0]["index_1"], data[0]["index_2"], data[0]["tables"]
-        ecsm = data[0]["ecsm"]
+        ecsm, receiver = data[0]["ecsm"], data[0]["receiver"]
     else:
         # a worst-of-states group has no simulated waveform that matches both its delay and its slew
         slews, loads, tables = combine_states(data)
         ecsm = None
+        receiver = combine_states(data, receiver_names, "receiver")[2]
     for output_edge in group.output_edges:
         delay_name, slew_name = EDGE_TABLES[output_edge]
         waveforms = ecsm[EDGE_WAVEFORMS[output_edge]] if ecsm is not None else None
         lines += table_lines(delay_name, slews, loads, tables[delay_name], indent + 2)
         lines += table_lines(slew_name, slews, loads, tables[slew_name], indent + 2, waveforms)
+
+    # the receiver model of an input pin; an output such as FAx1's CON has none
+    if receiving:
+        for name in sorted(receiver_names):
+            lines += table_lines(name, slews, loads, receiver[name], indent + 2)
     lines.append(f"{pad}}}")
     return lines
 
 
-def cell_lines(cell, description, pins, arcs_data):
+def cell_lines(cell, description, pins, arcs_data, definition=PIN_CAPACITANCE):
     entry = description["cells"][cell.name]
     lines = [f"  cell ({cell.full_name}) {{", f"    area : {number(cell.area)};"]
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -210,7 +226,7 @@ def cell_lines(cell, description, pins, arcs_data):
             "    }",
         ]
     for pin in cell.inputs:
-        capacitance = pins["capacitance_ff"][pin]
+        capacitance = pins["capacitance_ff"][pin][definition]
         lines += [
             f"    pin ({pin}) {{",
             "      direction : input;",
@@ -238,7 +254,7 @@ def cell_lines(cell, description, pins, arcs_data):
         ]
         for group in groups:
             if group.output == output:
-                lines += timing_lines(group, arcs_data, 6)
+                lines += timing_lines(group, arcs_data, 6, receiving=group.related in cell.inputs)
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -261,7 +277,12 @@ def inputs_digest(paths):
     return digest.hexdigest()
 
 
-def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells", arcs_root="build/arcs", kit_root="build/kit"):
+def write_fragment(
+    catalogue, flavour, corner, cell_name, out_root="build/cells", arcs_root="build/arcs", kit_root="build/kit", definition=None
+):
+    definition = definition or PIN_CAPACITANCE
+    if definition not in DEFINITIONS:
+        raise UvdropError(f"unknown pin capacitance definition '{definition}'; the pins step measures {', '.join(DEFINITIONS)}")
     description = kit.corner_description(flavour, corner, kit_root)
     cell = catalogue.cell(cell_name)
     paths = fragment_inputs(catalogue, flavour, corner, cell, arcs_root)
@@ -282,9 +303,11 @@ def write_fragment(catalogue, flavour, corner, cell_name, out_root="build/cells"
         raise UvdropError(f"{cell.name} at {corner}: ECSM identities fail:\n  " + "\n  ".join(problems[:10]))
 
     command = f"uvdrop liberty --flavour {flavour} --corner {corner} --cell {cell.name}"
+    if definition != PIN_CAPACITANCE:
+        command += f" --capacitance {definition}"
     lines = [f"/* Generated by {GENERATOR} from ngspice runs of the kit netlist; do not edit. */", f"/* {command} */"]
     lines += header_lines(description)
-    lines += cell_lines(cell, description, pins, arcs_data)
+    lines += cell_lines(cell, description, pins, arcs_data, definition)
     lines.append("}")
     text = "\n".join(lines) + "\n"
 

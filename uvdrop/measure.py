@@ -78,6 +78,13 @@ class Thresholds:
         level = self.input_rise if rising else self.input_fall
         return level if rising else 1 - level
 
+    def input_levels(self, rising):
+        """The input's first slew trip point, its delay trip point and its last slew trip point, in the order passed."""
+        lower, upper = self.slew(rising)
+        if rising:
+            return lower, self.input_rise, upper
+        return upper, self.input_fall, lower
+
 
 class Unresolved(Exception):
     """A waveform that does not give one clean crossing of every level."""
@@ -140,6 +147,34 @@ def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
         "slew": slew,
         "ecsm": [times[level] for level in ECSM_LEVELS],
     }
+
+
+def integral(time, values, start, end):
+    """Trapezoidal integral of sampled values from start to end, with the ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise Unresolved(f"samples from {time[0] * 1e12:.4g} to {time[-1] * 1e12:.4g} ps do not span {start * 1e12:.4g} to {end * 1e12:.4g} ps")
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    return float(np.trapezoid(np.interp(times, time, values), times))
+
+
+def receiver_capacitances(time, current, vdd, input_rises, ramp_start, ramp, thresholds):
+    """Charge drawn by a ramped input before and after its trip point, each over its swing, in farads.
+
+    current is that of the ramp's source, positive into its positive terminal, as ngspice gives it. The
+    first value spans the first slew trip point to the delay trip point and the second the delay trip point
+    to the last slew trip point.
+    """
+    levels = thresholds.input_levels(input_rises)
+    times = [ramp_start + ramp * (level if input_rises else 1 - level) for level in levels]
+    values = []
+    for (start, first), (end, second) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        charge = -integral(time, current, start, end)
+        capacitance = charge / ((second - first) * vdd)
+        if not capacitance > 0:
+            raise Unresolved(f"input draws {charge:.4g} C from {first:g} to {second:g} VDD, which is no capacitance")
+        values.append(capacitance)
+    return tuple(values)
 
 
 def between(level, first, second):

@@ -4,11 +4,13 @@ from pathlib import Path
 
 from . import files, kit, spice
 from .errors import UvdropError
-from .results import is_number
+from .measure import Thresholds
+from .results import DEFINITIONS, is_number
 
 CAPACITANCE_SLEW_PS = 20.0
 CAPACITANCE_SETTLE_PS = 300.0
 RAMP_START_PS = 10.0
+TRIP_SUFFIX = "_trip"
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -50,9 +52,8 @@ def pins_decks(description, cell, klu=False, nodesets=True):
     """
     vdd = description["vdd"]
     entry = description["cells"][cell.name]
+    thresholds = Thresholds.from_header(description["header"], f"header of {description['corner']}")
     first_load = min(min(index["load"]) for index in entry["index"].values())
-    ramp = CAPACITANCE_SLEW_PS / 0.8
-    stop = RAMP_START_PS + ramp + CAPACITANCE_SETTLE_PS
     runs = {tuple(state.items()): [] for state in input_states(cell)}
     meaning = {}
 
@@ -81,11 +82,15 @@ def pins_decks(description, cell, klu=False, nodesets=True):
             state = dict(zip(others, values))
             for rising in (True, False):
                 start, end = (0.0, vdd) if rising else (vdd, 0.0)
+                ramp = thresholds.ramp(CAPACITANCE_SLEW_PS, rising)
+                stop = RAMP_START_PS + ramp + CAPACITANCE_SETTLE_PS
+                trip = RAMP_START_PS + ramp * thresholds.input_crossing(rising)
                 alters = [_pwl(other, [(0, vdd * value), (1000, vdd * value)]) for other, value in state.items()]
                 alters.append(_pwl(pin, [(0, start), (RAMP_START_PS, start), (RAMP_START_PS + ramp, end), (stop, end)]))
                 name = f"charge{count}"
                 count += 1
                 meaning[name] = ("capacitance", pin, rising, state)
+                meaning[name + TRIP_SUFFIX] = ("trip", pin, rising, state)
                 starting = {input_pin: (0 if rising else 1) if input_pin == pin else state[input_pin] for input_pin in cell.inputs}
                 runs[tuple(starting.items())].append(
                     (
@@ -95,6 +100,7 @@ def pins_decks(description, cell, klu=False, nodesets=True):
                             source_alters="\n".join(alters),
                             step=spice.number(min(ramp / 40, 0.5), "p"),
                             stop=spice.number(stop, "p"),
+                            trip=spice.number(trip, "p"),
                             name=name,
                             pin=pin.lower(),
                         ),
@@ -125,34 +131,57 @@ def pins_decks(description, cell, klu=False, nodesets=True):
             osdi=description["osdi"],
             runs="\n".join(text for _, text in state_runs),
         )
-        decks.append((state_label(dict(starting)), deck, {name: meaning[name] for name, _ in state_runs}))
+        names = [each for name, _ in state_runs for each in (name, name + TRIP_SUFFIX) if each in meaning]
+        decks.append((state_label(dict(starting)), deck, {name: meaning[name] for name in names}))
     return decks, meaning, first_load
 
 
-def summarise(cell, meaning, printed, vdd):
-    """Capacitance per pin, the largest over side states for each edge, and leakage per state."""
-    leakage = []
-    capacitance = {pin: {"rise": None, "fall": None, "rise_state": "", "fall_state": ""} for pin in cell.inputs}
+def definitions(swing_charge, trip_charge, vdd, trip_swing):
+    """The three single capacitances of one run in fF, from the charges drawn in C."""
+    swing = abs(swing_charge) / vdd * 1e15
+    trip = abs(trip_charge) / trip_swing * 1e15
+    return {"swing": swing, "trip": trip, "mean": 0.5 * (swing + trip)}
+
+
+def summarise(cell, meaning, printed, vdd, thresholds):
+    """Capacitance per pin by each definition, the largest over side states for each edge, the charge of
+    every run, and leakage per state."""
+    leakage, charges = [], []
+    capacitance = {
+        pin: {definition: {"rise": None, "fall": None, "rise_state": "", "fall_state": ""} for definition in DEFINITIONS}
+        for pin in cell.inputs
+    }
     for name, what in meaning.items():
         if name not in printed:
             raise UvdropError(f"{cell.name}: no value printed for {name}")
+        if what[0] == "trip":
+            continue
         value = printed[name]
         if what[0] == "leakage":
             leakage.append({"when": state_label(what[1]), "power_pw": value * 1e12})
             continue
         _, pin, rising, state = what
-        femtofarads = abs(value) / vdd * 1e15
+        trip_name = name + TRIP_SUFFIX
+        if trip_name not in printed:
+            raise UvdropError(f"{cell.name}: no value printed for {trip_name}")
+        level = thresholds.input_rise if rising else 1 - thresholds.input_fall
         edge = "rise" if rising else "fall"
-        if capacitance[pin][edge] is None or femtofarads > capacitance[pin][edge]:
-            capacitance[pin][edge] = femtofarads
-            capacitance[pin][f"{edge}_state"] = state_label(state)
-    for pin, values in capacitance.items():
-        if values["rise"] is None or values["fall"] is None:
-            raise UvdropError(f"{cell.name}: pin {pin} has no capacitance run for both edges")
-        values["capacitance"] = max(values["rise"], values["fall"])
+        charges.append(
+            {"pin": pin, "edge": edge, "when": state_label(state), "swing_fc": -value * 1e15, "trip_fc": -printed[trip_name] * 1e15}
+        )
+        for definition, femtofarads in definitions(value, printed[trip_name], vdd, level * vdd).items():
+            values = capacitance[pin][definition]
+            if values[edge] is None or femtofarads > values[edge]:
+                values[edge] = femtofarads
+                values[f"{edge}_state"] = state_label(state)
+    for pin, by_definition in capacitance.items():
+        for values in by_definition.values():
+            if values["rise"] is None or values["fall"] is None:
+                raise UvdropError(f"{cell.name}: pin {pin} has no capacitance run for both edges")
+            values["capacitance"] = max(values["rise"], values["fall"])
     if not leakage:
         raise UvdropError(f"{cell.name}: no leakage state was measured")
-    return capacitance, leakage
+    return capacitance, charges, leakage
 
 
 def valid_printed(value, meaning):
@@ -210,12 +239,15 @@ def characterise_pins(
     if run is not None:
         run.clean()
 
-    capacitance, leakage = summarise(cell, meaning, printed, vdd)
+    thresholds = Thresholds.from_header(description["header"], f"header of {corner_name}")
+    capacitance, charges, leakage = summarise(cell, meaning, printed, vdd, thresholds)
     data = {
         "cell": cell.name,
         "corner": corner_name,
         "flavour": flavour,
+        "vdd": vdd,
         "capacitance_ff": capacitance,
+        "charges": charges,
         "capacitance_slew_ps": CAPACITANCE_SLEW_PS,
         "capacitance_load_ff": first_load,
         "leakage": leakage,

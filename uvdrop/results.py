@@ -1,10 +1,13 @@
 import math
 
 from . import files
-from .arcs import EDGE_TABLES, EDGE_WAVEFORMS
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, POSITIVE, RECEIVER_TABLES
 from .errors import UvdropError
 from .measure import ECSM_LEVELS
 
+# The single pin capacitance by three definitions: the charge over the whole swing over VDD, the charge up
+# to the input's trip point over that swing, and the mean of the two.
+DEFINITIONS = ("swing", "trip", "mean")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 WAVEFORMS = ("ecsm_rise", "ecsm_fall")
 SHOWN_CHARACTERS = 40
@@ -107,11 +110,15 @@ def output_edges(value, field):
 
 
 def _edge_tables(data, field, kind):
-    """The tables or ECSM waveforms of the record's output edges."""
+    """The tables, ECSM waveforms or receiver capacitances of the record's output edges."""
     edges = output_edges(_member(data, "output_edges", "output_edges"), "output_edges")
     if kind == "tables":
         names = [name for edge in edges for name in EDGE_TABLES[edge]]
         return _tables(data, field, names, None)
+    if kind == "receiver":
+        positive = text(_member(data, "sense", "sense"), "sense") == POSITIVE
+        inputs = [edge if positive else {"rise": "fall", "fall": "rise"}[edge] for edge in edges]
+        return _tables(data, field, [name for edge in inputs for name in RECEIVER_TABLES[edge]], None)
     return _tables(data, field, [EDGE_WAVEFORMS[edge] for edge in edges], len(ECSM_LEVELS))
 
 
@@ -148,6 +155,7 @@ ARC_CHECKS = {
     "output_edges": lambda data, field: output_edges(data[field], field),
     "tables": lambda data, field: _edge_tables(data, field, "tables"),
     "ecsm": lambda data, field: _edge_tables(data, field, "ecsm"),
+    "receiver": lambda data, field: _edge_tables(data, field, "receiver"),
     "residuals": _residuals,
     "points": lambda data, field: count(data[field], field),
     "simulated_points": lambda data, field: count(data[field], field),
@@ -156,9 +164,13 @@ ARC_CHECKS = {
     "ngspice_cpu_seconds": lambda data, field: duration(data[field], field),
     "wall_seconds": lambda data, field: duration(data[field], field),
 }
-NEEDS = {"tables": ("index_1", "index_2", "output_edges"), "ecsm": ("index_1", "index_2", "output_edges")}
+NEEDS = {
+    "tables": ("index_1", "index_2", "output_edges"),
+    "ecsm": ("index_1", "index_2", "output_edges"),
+    "receiver": ("index_1", "index_2", "output_edges", "sense"),
+}
 # fields that each side state of a pair job holds for itself
-STATE_FIELDS = {"arc", "related", "output", "sense", "output_edges", "tables", "ecsm", "residuals"}
+STATE_FIELDS = {"arc", "related", "output", "sense", "output_edges", "tables", "ecsm", "receiver", "residuals"}
 
 
 def _wanted(fields):
@@ -235,8 +247,21 @@ def read_pin_result(path, inputs):
         capacitance = _object(_member(data, "capacitance_ff", "capacitance_ff"), "capacitance_ff")
         for pin in inputs:
             entry = _object(_member(capacitance, pin, f"capacitance_ff.{pin}"), f"capacitance_ff.{pin}")
-            for key in ("rise", "fall", "capacitance"):
-                number(_member(entry, key, f"capacitance_ff.{pin}.{key}"), f"capacitance_ff.{pin}.{key}")
+            for definition in DEFINITIONS:
+                field = f"capacitance_ff.{pin}.{definition}"
+                values = _object(_member(entry, definition, field), field)
+                for key in ("rise", "fall", "capacitance"):
+                    number(_member(values, key, f"{field}.{key}"), f"{field}.{key}")
+        charges = _list(_member(data, "charges", "charges"), "charges")
+        for position, run in enumerate(charges):
+            field = f"charges[{position}]"
+            _object(run, field)
+            for key in ("pin", "edge", "when"):
+                if not isinstance(_member(run, key, f"{field}.{key}"), str):
+                    raise BadField(f"{field}.{key}", f"is {_shown(run[key])}, not a name")
+            for key in ("swing_fc", "trip_fc"):
+                number(_member(run, key, f"{field}.{key}"), f"{field}.{key}")
+        number(_member(data, "vdd", "vdd"), "vdd")
         leakage = _list(_member(data, "leakage", "leakage"), "leakage")
         if not leakage:
             raise BadField("leakage", "is empty")
