@@ -116,9 +116,28 @@ A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven
 
 Each point's result is cached under build/cache/ by the SHA-256 of the rendered deck with that point, the digests of the model card, OSDI module and converted netlist, the ngspice version, and one digest of the code that measures the deck. That code is the module that parses the deck's results, which is uvdrop.characterise for arc decks, uvdrop.pins for pin decks and each check's own module for its decks, together with every module of the package that it imports directly or through others, as its import statements name them. Each file enters the digest with its path in the package. No template enters the key apart from the rendered deck, which already holds its template's text. An edit to a check's module or template therefore keeps every characterisation result, an edit to one template misses only the decks made from it, and an edit to a module that the characteriser imports misses every result measured with it. A run whose measuring module imports a module that is not in the package fails. An entry is written atomically. An entry that does not parse, or that holds anything but a finite number where a delay, slew, ECSM time, charge or leakage belongs, is deleted, simulated again and logged.
 
+### Receiver capacitances
+
+Each arc run also records the current of the ramp source that drives the related input, so the receiver model of the input costs no simulation of its own. For each point and input edge, the charge that the source delivers is integrated over two windows of the ramp, each bounded by the header's trip points of the input edge:
+
+| Table | Window of a rising input | Window of a falling input | Divided by |
+| --- | --- | --- | --- |
+| receiver_capacitance1_EDGE | 10% to 50% of VDD | 90% to 50% of VDD | 0.4 VDD |
+| receiver_capacitance2_EDGE | 50% to 90% of VDD | 50% to 10% of VDD | 0.4 VDD |
+
+EDGE is the edge of the input, not of the output. The windows start and end at the ramp's crossing times, between simulated time points, and the current is interpolated there. A point whose charge in a window is not positive does not resolve. The values are kept in fF beside the delay, slew and ECSM times of the point, and every table of an arc shares its grid. Grid refinement tests the delay and slew tables only.
+
 ### Pin capacitance and leakage
 
-Input capacitance is the charge drawn from the ramp source over the swing divided by VDD, with a 20 ps slew and the outputs loaded by the cell's first load index. It is measured for a rising and a falling input in every state of the other inputs. rise_capacitance and fall_capacitance are the largest over states, and capacitance is the larger of the two. Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
+The pins step drives each input with a 20 ps ramp, with the outputs loaded by the cell's first load index, for a rising and a falling input in every state of the other inputs. It measures the charge drawn from the ramp source over the whole swing and up to the input's trip point, and gives three single capacitances for each run:
+
+| Definition | Capacitance |
+| --- | --- |
+| swing | the charge over the whole swing divided by VDD, which is signoff's definition |
+| trip | the charge up to the input's trip point divided by the swing up to it, 0.5 VDD with the kit's trip point |
+| mean | the mean of the two |
+
+For each definition apart, rise and fall are the largest over states and capacitance is the larger of the two. The pin result keeps the charges of every run with VDD, so each definition can be computed again from them. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
 
 ## Liberty
 
@@ -134,6 +153,12 @@ The liberty step records two digests beside each fragment, in CELL.inputs: that 
 - a table value, index or numeric attribute is not a finite number.
 
 The line says to delete the fragment and run make again. The library in place is left as it was.
+
+### Receiver model
+
+Every timing group whose related pin is an input carries receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise and receiver_capacitance2_fall on `delay_template`, with the index vectors of the group's delay tables. A conditional group takes the tables of its side state. A group without `when` takes, at each point, the largest value over the states that it covers. FAx1's groups from CON to SN carry none, because CON is an output. OpenSTA 3.1 and Yosys read these groups without a warning, and no delay calculator of OpenSTA uses them (design review, DR-20), so the project's ECSM playback is their reader.
+
+The pin groups carry one single value, which is all that OpenSTA's delay calculation uses. A rise_capacitance_range or fall_capacitance_range would replace that value in OpenSTA's max and min analysis, so none is written. Which of the three definitions is written was chosen by the report_dcalc check (see Choosing the pin capacitance), and `uvdrop liberty --capacitance DEFINITION` writes another one for that comparison.
 
 ### Corrupt results
 
