@@ -1,4 +1,4 @@
-* uvdrop ecsm check: {driver} {driver_arc} into {receiver} {receiver_arc}, driver input {input_edge}, slew {slew} ps, receiving pin {load} fF, at {corner}
+* uvdrop ecsm check: {driver} {driver_arc} into {receiver} {receiver_arc}, driver input {input_edge}, slew {slew} ps, receiver model {first} and {second} fF, receiving pin {load} fF, at {corner}
 .include {models}
 {netlists}
 .temp {temp}
@@ -11,11 +11,11 @@ xdriver {driver_ports} {driver_full_name}
 {driver_loads}
 xdirect {direct_ports} {receiver_full_name}
 {direct_loads}
-* playback: the driver's ECSM waveform at the receiving pin's capacitance
+* playback: the driver's ECSM waveform through the receiving arc's receiver model
 vplay play 0 pwl({playback})
 xplay {playback_ports} {receiver_full_name}
 {playback_loads}
-* ramp: a straight ramp with the driver's NLDM delay and transition
+* ramp: a straight ramp with the driver's NLDM delay and transition at the receiving pin's capacitance
 vramp ramp 0 pwl({ramp})
 xramp {ramp_ports} {receiver_full_name}
 {ramp_loads}

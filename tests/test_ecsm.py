@@ -6,12 +6,13 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, snapshot, write_description
-from uvdrop import cli, ecsm, kit, spice
-from uvdrop.arcs import cell_arcs, find_arc
+from uvdrop import characterise, cli, ecsm, kit, spice
+from uvdrop.arcs import RECEIVER_TABLES, cell_arcs, find_arc
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
-from uvdrop.library import number_attribute, parse_cell, pin_group
+from uvdrop.liberty import PIN_CAPACITANCE
+from uvdrop.library import Table, number_attribute, parse_cell, pin_group
 from uvdrop.make import library_path
 from uvdrop.measure import ECSM_LEVELS, Thresholds
 from uvdrop.pins import route_name
@@ -21,12 +22,19 @@ CORNER = "tt_630mv_25c"
 SAMPLE_CELLS = ("INVx1", "XNOR2xp5")
 
 # the probe at review: INVx1 into XNOR2xp5 pin A with B high, 2 fF on Y, tt_630mv_25c, driver input
-# rising at 10 ps
+# rising at 10 ps; the playback error through the receiver model is that of this test's own run on
+# 2026-12-20 (build/venv/bin/python -m pytest -q -s tests/test_ecsm.py -k probe_row)
 PROBE_SLEW = 10.0
 PROBE_DIRECT_PS = 45.88
-PROBE_PLAYBACK_ERROR_PS = 0.35
+PROBE_PLAYBACK_ERROR_PS = -0.54
 PROBE_DIRECT_PCT = 1.0
 PROBE_ERROR_PS = 0.3
+
+# the kit's grid points around both passes of the receiver model, where the tests measure it
+PROBE_RECEIVER_SLEWS = (5.0, 10.0, 20.0)
+PROBE_RECEIVER_LOADS = (1.44, 2.88)
+INVX1_RECEIVER_SLEWS = (40.0, 80.0)
+INVX1_RECEIVER_LOADS = (1.44, 2.88)
 
 
 # the pair list
@@ -97,28 +105,38 @@ def test_pairs_command_writes_the_committed_list(tmp_path, capsys):
 # interpolation
 
 # a made-up table: every corner of every grid cell differs, and the times are not bilinear in
-# (slew, load), so that a wrong cell or a swapped axis gives another value
+# (slew, load), so that a wrong cell or a swapped axis gives another value; the swing's time grows with
+# the load, so that pieces of one waveform at two loads differ in shape
 SLEWS = (5.0, 20.0, 80.0)
 LOADS = (0.5, 1.0, 4.0)
 
 
 def made_up_time(slew, load, level):
-    return 3.0 + 0.1 * slew + 2.0 * load + 0.01 * slew * load + 0.02 * slew**1.5 + load**2 + 40.0 * level
+    return 3.0 + 0.1 * slew + 2.0 * load + 0.01 * slew * load + 0.02 * slew**1.5 + load**2 + level * (40.0 + 6.0 * load + 0.05 * slew)
+
+
+def made_up_levels(rising=True):
+    """ECSM tables of made_up_time, rising, or falling with the times decreasing along the levels."""
+    times = [[[made_up_time(s, l, level if rising else 1 - level) for level in ECSM_LEVELS] for l in LOADS] for s in SLEWS]
+    return ecsm.level_tables(SLEWS, LOADS, times)
 
 
 def made_up_at(slew, load):
-    times = [[[made_up_time(s, l, level) for level in ECSM_LEVELS] for l in LOADS] for s in SLEWS]
-    return ecsm.waveform_at(ecsm.level_tables(SLEWS, LOADS, times), slew, load)
+    return ecsm.waveform_at(made_up_levels(), slew, load)
 
 
-def by_hand(slew, load, level):
-    """Bilinear on the grid cell around (slew, load), or along the first load interval below it."""
-    i = 1 if slew > SLEWS[1] else 0
-    j = 1 if load > LOADS[1] else 0
-    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
-    corners = [[made_up_time(SLEWS[i + a], LOADS[j + b], level) for b in (0, 1)] for a in (0, 1)]
+def bilinear_by_hand(xs, ys, value, x, y):
+    """Bilinear on the grid cell around (x, y), extended along the end intervals outside the grid."""
+    i = min(max(sum(1 for each in xs if each <= x) - 1, 0), len(xs) - 2)
+    j = min(max(sum(1 for each in ys if each <= y) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    corners = [[value(xs[i + a], ys[j + b]) for b in (0, 1)] for a in (0, 1)]
     return (1 - u) * (1 - v) * corners[0][0] + u * (1 - v) * corners[1][0] + (1 - u) * v * corners[0][1] + u * v * corners[1][1]
+
+
+def by_hand(slew, load, level, rising=True):
+    return bilinear_by_hand(SLEWS, LOADS, lambda s, l: made_up_time(s, l, level if rising else 1 - level), slew, load)
 
 
 @pytest.mark.parametrize("slew, load", [(50.0, 2.5), (12.0, 0.7), (80.0, 4.0), (20.0, 1.0), (61.0, 3.1)])
@@ -150,6 +168,125 @@ def test_ecsm_times_below_the_first_load_are_extrapolated_from_the_first_interva
 def test_ecsm_times_past_the_table_fail(slew, load):
     with pytest.raises(UvdropError, match="outside the table"):
         made_up_at(slew, load)
+
+
+# the receiver model
+
+# made-up receiver tables around the receiving cell's own load of 2 fF, every corner different
+RECEIVER_SLEWS = (5.0, 30.0, 90.0)
+RECEIVER_LOADS = (1.0, 3.0)
+
+
+def made_up_first(slew, load):
+    return 0.6 + 0.004 * slew + 0.05 * load + 0.001 * slew * load
+
+
+def made_up_second(slew, load):
+    return 1.2 + 0.01 * slew + 0.1 * load + 0.0005 * slew**1.5
+
+
+def made_up_table(value, slews=RECEIVER_SLEWS, loads=RECEIVER_LOADS):
+    return Table(slews, loads, tuple(tuple(value(s, l) for l in loads) for s in slews))
+
+
+def made_up_model(first=made_up_first, second=made_up_second):
+    return ecsm.ReceiverModel(made_up_table(first), made_up_table(second))
+
+
+@pytest.mark.parametrize("slew, load, outside", [(60.0, 2.0, False), (30.0, 1.0, False), (12.0, 2.5, False), (2.0, 2.0, True), (100.0, 0.5, True), (40.0, 3.5, True)])
+def test_receiver_capacitance_is_bilinear_and_extended_outside_the_grid(slew, load, outside):
+    value, found_outside = ecsm.extended_at(made_up_table(made_up_second), slew, load)
+    assert found_outside == outside
+    assert value == pytest.approx(bilinear_by_hand(RECEIVER_SLEWS, RECEIVER_LOADS, made_up_second, slew, load), rel=1e-12)
+
+
+def test_receiver_capacitance_in_the_last_slew_interval_by_hand():
+    # slew 60 ps lies halfway in the last slew interval and 2 fF halfway between the loads
+    corners = [made_up_second(s, l) for s in (30.0, 90.0) for l in (1.0, 3.0)]
+    assert len(set(corners)) == 4
+    assert made_up_model().at(60.0)[1] == pytest.approx(sum(corners) / 4, rel=1e-12)
+    assert made_up_model().at(60.0)[0] == pytest.approx(sum(made_up_first(s, l) for s in (30.0, 90.0) for l in (1.0, 3.0)) / 4, rel=1e-12)
+
+
+def joined_by_hand(slew, first, second, rising):
+    """The waveform at first up to the trip level of 0.5 and at second from it on, shifted to meet at 0.5."""
+    shift = by_hand(slew, first, 0.5, rising) - by_hand(slew, second, 0.5, rising)
+    return [
+        by_hand(slew, first, level, rising) if (level <= 0.5 if rising else level >= 0.5) else by_hand(slew, second, level, rising) + shift
+        for level in ECSM_LEVELS
+    ]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("slew, first, second", [(50.0, 0.7, 2.5), (12.0, 2.5, 0.7), (80.0, 1.0, 4.0)])
+def test_joined_waveform_by_hand(rising, slew, first, second):
+    times, extrapolated = ecsm.joined_waveform(made_up_levels(rising), slew, first, second, rising, THRESHOLDS)
+    assert not extrapolated
+    assert times == pytest.approx(joined_by_hand(slew, first, second, rising), rel=1e-12)
+    trip = ECSM_LEVELS.index(0.5)
+    assert times[trip] == pytest.approx(by_hand(slew, first, 0.5, rising), rel=1e-12)
+    # the second piece keeps the shape of the waveform at the second load, not the first
+    late = ECSM_LEVELS.index(0.9 if rising else 0.1)
+    assert times[late] - times[trip] == pytest.approx(by_hand(slew, second, ECSM_LEVELS[late], rising) - by_hand(slew, second, 0.5, rising), rel=1e-12)
+    assert times[late] != pytest.approx(by_hand(slew, first, ECSM_LEVELS[late], rising), rel=1e-3)
+
+
+def test_joined_waveform_slew_runs_between_the_slew_trip_points():
+    rising = [1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 19.0, 21.0]
+    assert ecsm.waveform_slew(rising, True, THRESHOLDS) == pytest.approx(17.0)
+    falling = [21.0, 19.0, 16.0, 14.0, 12.0, 10.0, 8.0, 6.0, 4.0, 2.0, 1.0]
+    assert ecsm.waveform_slew(falling, False, THRESHOLDS) == pytest.approx(17.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_second_pass_looks_the_model_up_at_the_first_pass_waveforms_slew(rising):
+    levels = made_up_levels(rising)
+    times, passes = ecsm.receiver_passes(levels, 50.0, made_up_model(), 25.0, rising, THRESHOLDS, "here")
+
+    def pass_by_hand(lookup):
+        first = bilinear_by_hand(RECEIVER_SLEWS, RECEIVER_LOADS, made_up_first, lookup, ecsm.RECEIVER_LOAD_FF)
+        second = bilinear_by_hand(RECEIVER_SLEWS, RECEIVER_LOADS, made_up_second, lookup, ecsm.RECEIVER_LOAD_FF)
+        joined = joined_by_hand(50.0, first, second, rising)
+        at = dict(zip(ECSM_LEVELS, joined))
+        return first, second, joined, at[0.9] - at[0.1] if rising else at[0.1] - at[0.9]
+
+    first, second, _, slew = pass_by_hand(25.0)
+    assert (passes[0]["slew"], passes[0]["c1"], passes[0]["c2"]) == pytest.approx((25.0, first, second), rel=1e-12)
+    assert passes[0]["waveform_slew"] == pytest.approx(slew, rel=1e-12)
+    assert slew != pytest.approx(25.0, rel=0.05)
+    first, second, joined, played = pass_by_hand(slew)
+    assert (passes[1]["slew"], passes[1]["c1"], passes[1]["c2"]) == pytest.approx((slew, first, second), rel=1e-12)
+    assert passes[1]["waveform_slew"] == pytest.approx(played, rel=1e-12)
+    assert times == pytest.approx(joined, rel=1e-12)
+    assert not any(each["outside"] or each["extrapolated"] for each in passes)
+
+
+def constant(value):
+    return lambda slew, load: value
+
+
+def test_receiver_capacitance_below_the_drivers_first_load_is_extrapolated_and_marked():
+    _, passes = ecsm.receiver_passes(made_up_levels(), 50.0, made_up_model(first=constant(0.3)), 25.0, True, THRESHOLDS, "here")
+    assert [each["extrapolated"] for each in passes] == [True, True]
+    _, passes = ecsm.receiver_passes(made_up_levels(), 50.0, made_up_model(first=constant(0.5)), 25.0, True, THRESHOLDS, "here")
+    assert [each["extrapolated"] for each in passes] == [False, False]
+
+
+@pytest.mark.parametrize("number, value, fails", [(1, 4.0, False), (1, 4.01, True), (2, 4.0, False), (2, 4.01, True)])
+def test_receiver_capacitance_past_the_drivers_last_load_fails(number, value, fails):
+    model = made_up_model(**{"first" if number == 1 else "second": constant(value)})
+    if not fails:
+        ecsm.receiver_passes(made_up_levels(), 50.0, model, 25.0, True, THRESHOLDS, "here")
+        return
+    with pytest.raises(UvdropError, match=f"^here: receiver_capacitance{number} at 25 ps is 4.01 fF, past the driver's last load 4 fF$"):
+        ecsm.receiver_passes(made_up_levels(), 50.0, model, 25.0, True, THRESHOLDS, "here")
+
+
+def test_receiver_capacitance_extrapolated_to_nothing_fails():
+    # positive on the grid, and below zero past its last slew
+    falling = made_up_model(first=lambda slew, load: 2.0 - 0.02 * slew)
+    with pytest.raises(UvdropError, match="receiver_capacitance1 at 110 ps is -0.2 fF, which is no capacitance"):
+        ecsm.receiver_passes(made_up_levels(), 50.0, falling, 110.0, True, THRESHOLDS, "here")
 
 
 def test_sample_slews_are_the_second_the_last_but_one_and_the_middle_of_the_last_interval():
@@ -227,13 +364,23 @@ def test_ramp_baseline_crosses_half_at_the_delay_with_the_slew():
     assert start + 0.5 * (end - start) == pytest.approx(30.0)
 
 
-def sample_case(pair=ecsm.PROBE, input_rises=True, slew=PROBE_SLEW, load=0.92):
-    """A case from the committed INVx1 sample at its own tables."""
+def sample_case(pair=ecsm.PROBE, input_rises=True, slew=PROBE_SLEW, load=0.92, model=None):
+    """A case from the committed INVx1 sample at its own tables, whose tables also size the window.
+
+    Without a receiver model, a made-up one takes C1 at the pin's load and C2 a quarter above it.
+    """
     cell = Catalogue(ROOT / "cells.toml").cell(pair.driver)
     group = parse_cell(SAMPLE.read_text(), cell.full_name, SAMPLE)
     tables = ecsm.read_arc(group, find_arc(cell, pair.driver_arc), SAMPLE)
     edge = "fall" if input_rises else "rise"
-    return ecsm.library_case(pair, input_rises, slew, load, tables[edge])
+    model = model or made_up_model(constant(load), constant(1.25 * load))
+    return ecsm.library_case(pair, input_rises, slew, load, tables[edge], model, THRESHOLDS, tables[edge])
+
+
+def made_up_case(pair, input_rises, waveform, nldm, estimate, load):
+    """A case with made-up values in place of a library's."""
+    passes = tuple({"slew": nldm[1], "c1": load, "c2": 1.25 * load, "outside": False, "extrapolated": True, "waveform_slew": nldm[1]} for _ in range(2))
+    return ecsm.Case(pair, input_rises, 10.0, tuple(waveform), passes, True, load, nldm, True, estimate)
 
 
 @pytest.fixture
@@ -255,8 +402,9 @@ def test_playback_and_ramp_are_placed_on_the_driver_input_trip_point(simulator):
     assert end - start == pytest.approx(PROBE_SLEW / 0.8)
     middle = layout["playback"][1 + ECSM_LEVELS.index(0.5)]
     assert middle[0] == pytest.approx(trip + case.waveform[ECSM_LEVELS.index(0.5)])
-    # the waveform's four digits against the table's six
+    # C1 is the pin's load here, and the waveform's four digits stand against the table's six
     assert middle[0] == pytest.approx(trip + case.nldm[0], abs=0.01)
+    assert [time - trip for time, _ in layout["playback"][1:-1]] == pytest.approx(sorted(case.waveform))
     (ramp_start, _), (ramp_end, _) = layout["ramp"]
     assert ramp_start + 0.5 * (ramp_end - ramp_start) == pytest.approx(trip + case.nldm[0])
     assert ramp_end - ramp_start == pytest.approx(case.nldm[1] / 0.8)
@@ -290,7 +438,7 @@ def test_deck_holds_the_three_circuits(simulator):
 def test_a_driver_with_two_outputs_loads_the_other_and_a_carry_arc_drives_con(simulator, catalogue):
     fresh = simulator("FAx1", "FAx1")
     pair = ecsm.Pair("FAx1", "A-SN-B_nCI", "FAx1", "A-SN-B_nCI")
-    case = ecsm.Case(pair, True, 10.0, 0.55, True, tuple(10.0 + 2 * k for k in range(11)), (20.0, 16.0), (20.0, 16.0))
+    case = made_up_case(pair, True, [10.0 + 2 * k for k in range(11)], (20.0, 16.0), (20.0, 16.0), 0.55)
     deck = fresh.deck(case, fresh.layout(case), 300.0)
     assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD din VDD VSS driver_con dout FAx1_ASAP7_75t_R"]
     assert deck_lines(deck, "cdriver") == ["cdriver_con driver_con 0 0.55f"]
@@ -299,7 +447,7 @@ def test_a_driver_with_two_outputs_loads_the_other_and_a_carry_arc_drives_con(si
     carry = find_arc(catalogue.cell("FAx1"), "CON-SN-A_B_nCI")
     (input_rises,) = carry.input_edges
     pair = ecsm.Pair("FAx1", carry.name, "FAx1", "A-SN-B_nCI")
-    case = ecsm.Case(pair, input_rises, 10.0, 0.55, True, tuple(10.0 - 0.5 * k for k in range(11)), (5.0, 8.0), (20.0, 16.0))
+    case = made_up_case(pair, input_rises, [10.0 - 0.5 * k for k in range(11)], (5.0, 8.0), (20.0, 16.0), 0.55)
     deck = fresh.deck(case, fresh.layout(case), 300.0)
     assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD VDD VDD VSS din dout FAx1_ASAP7_75t_R"]
     assert deck_lines(deck, "cdriver") == []
@@ -420,10 +568,77 @@ class Fake:
         }
 
 
-def library_root(root, text=None):
+RECEIVER_NAMES = tuple(name for names in RECEIVER_TABLES.values() for name in names)
+RECEIVER_BASE = dict(zip(RECEIVER_NAMES, (0.41, 0.62, 0.43, 0.66)))
+STATE_SCALE = {"": 1.0, "B": 1.1, "!B": 0.9, "A": 1.05, "!A": 0.95}
+TIMING_START = re.compile(r"^( *)timing \(\) \{\n", re.MULTILINE)
+WRITTEN_RECEIVER = re.compile(r"\n *receiver_capacitance[12]_(?:rise|fall) \([^)]*\) \{[^}]*\}")
+DELAY_INDEX = re.compile(r'cell_(?:rise|fall) \(delay_template\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);')
+
+
+def made_up_capacitance(name, when, slew, load):
+    """Made-up receiver capacitances in fF: every corner, table and group differs, and C2 lies above C1."""
+    return STATE_SCALE[when] * (RECEIVER_BASE[name] + 0.0004 * slew + 0.003 * load + 0.00001 * slew * load)
+
+
+def closing(text, start):
+    """The position of the brace that closes the one at start."""
+    depth = 0
+    for brace in re.finditer(r"[{}]", text[start:]):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return start + brace.start()
+    raise AssertionError("unclosed group")
+
+
+def with_receiver_tables(text, value=made_up_capacitance):
+    """The library with made-up receiver tables after the other tables of each timing group, in place of any it held."""
+    text = WRITTEN_RECEIVER.sub("", text)
+    pieces, position = [], 0
+    for start in TIMING_START.finditer(text):
+        end = closing(text, start.end() - 2)
+        body = text[start.end() : end]
+        index_1, index_2 = DELAY_INDEX.search(body).groups()
+        found = re.search(r'when : "([^"]*)";', body)
+        when = found.group(1) if found else ""
+        slews, loads = ([float(each) for each in index.split(",")] for index in (index_1, index_2))
+        pad = start.group(1) + "  "
+        line_start = text.rindex("\n", 0, end) + 1
+        pieces.append(text[position:line_start])
+        for name in RECEIVER_NAMES:
+            rows = ", \\\n".join(f'{pad}    "' + ", ".join(f"{value(name, when, s, l):.6g}" for l in loads) + '"' for s in slews)
+            pieces.append(
+                f'{pad}{name} (delay_template) {{\n{pad}  index_1 ("{index_1}");\n{pad}  index_2 ("{index_2}");\n'
+                f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n{pad}}}\n"
+            )
+        position = line_start
+    return "".join(pieces + [text[position:]])
+
+
+def with_made_up_xnor(text):
+    """The library with a made-up XNOR2xp5 after INVx1, whose four conditional groups carry INVx1's tables."""
+    start = TIMING_START.search(text)
+    timing = text[start.start() : closing(text, start.end() - 2) + 1] + "\n"
+    groups = "".join(
+        timing.replace('related_pin : "A";', f'related_pin : "{related}";\n        when : "{when}";')
+        for related, when in (("A", "B"), ("A", "!B"), ("B", "A"), ("B", "!A"))
+    )
+    pins = "".join(
+        f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {rise:g};\n      rise_capacitance : {rise:g};\n"
+        f"      fall_capacitance : {fall:g};\n    }}\n"
+        for pin, rise, fall in (("A", 0.52, 0.51), ("B", 0.55, 0.54))
+    )
+    cell = f'  cell (XNOR2xp5_ASAP7_75t_R) {{\n    area : 0.08748;\n{pins}    pin (Y) {{\n      direction : output;\n      function : "!(A ^ B)";\n{groups}    }}\n  }}\n'
+    last = text.rindex("}")
+    return text[:last] + cell + text[last:]
+
+
+def library_root(root, text=None, receiver=True):
+    """A library folder holding the sample, or text, with made-up receiver tables unless told not to."""
+    text = SAMPLE.read_text() if text is None else text
     path = Path(library_path(root / "lib", "R", CORNER))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(SAMPLE.read_text() if text is None else text)
+    path.write_text(with_receiver_tables(text) if receiver else text)
     return root / "lib"
 
 
@@ -450,13 +665,52 @@ def test_check_of_the_sample_runs_its_pairs_at_three_slews_and_both_edges(tmp_pa
     assert [(case.pair, case.input_rises, case.slew) for case in fake.cases] == [
         (ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y"), rises, slew) for rises in (True, False) for slew in (10.0, 240.0, 280.0)
     ]
-    # INVx1's pin A in the sample: rise_capacitance 0.600179 fF, fall_capacitance 0.60013 fF
+    # INVx1's pin A in the sample: rise_capacitance 0.600179 fF, fall_capacitance 0.60013 fF, the ramp's loads
     assert [case.load for case in fake.cases] == [0.60013] * 3 + [0.600179] * 3
-    assert all(case.extrapolated for case in fake.cases)
-    assert json.loads(out.read_text())["points"][0]["extrapolated"] is True
+    # the made-up C1 and C2 and the pin's capacitance lie below INVx1's first load of 0.72 fF
+    assert all(case.extrapolated and case.ramp_extrapolated for case in fake.cases)
+    points = json.loads(out.read_text())["points"]
+    assert points[0]["extrapolated"] is True and points[0]["ramp_extrapolated"] is True
+    assert [len(entry["receiver_model"]) for entry in points] == [2] * 6
     report = out.with_suffix(".md").read_text()
     assert report.startswith(f"# ECSM playback at {CORNER}")
     assert len([line for line in report.splitlines() if line.startswith("| INVx1 A-Y | INVx1 A-Y |")]) == 6
+
+
+def test_receiver_model_is_looked_up_for_the_drivers_output_edge_in_two_passes(tmp_path, catalogue):
+    fake = Fake()
+    checked(tmp_path, catalogue, fake)
+    group = parse_cell(SAMPLE.read_text(), "INVx1_ASAP7_75t_R", SAMPLE)
+    delay = ecsm.read_arc(group, find_arc(catalogue.cell("INVx1"), "A-Y"), SAMPLE)["rise"].delay
+    for case in fake.cases:
+        # INVx1 inverts, so a rising driver input sends a falling edge into the receiving pin
+        edge = "fall" if case.input_rises else "rise"
+        first, second = (
+            lambda slew, load, name=name: made_up_capacitance(name, "", slew, load) for name in RECEIVER_TABLES[edge]
+        )
+        assert case.passes[0]["slew"] == pytest.approx(case.nldm[1], rel=1e-12)
+        assert case.passes[1]["slew"] == pytest.approx(case.passes[0]["waveform_slew"], rel=1e-12)
+        for each in case.passes:
+            at = (delay.index_1, delay.index_2, each["slew"], ecsm.RECEIVER_LOAD_FF)
+            assert each["c1"] == pytest.approx(bilinear_by_hand(at[0], at[1], first, *at[2:]), rel=1e-5)
+            assert each["c2"] == pytest.approx(bilinear_by_hand(at[0], at[1], second, *at[2:]), rel=1e-5)
+        assert case.passes[0]["c1"] != case.passes[1]["c1"]
+
+
+def test_receiver_model_comes_from_the_conditional_group_of_the_receiving_arc(tmp_path, catalogue):
+    fake = Fake()
+    checked(tmp_path, catalogue, fake, library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())))
+    assert len(fake.cases) == 36
+    for case in fake.cases:
+        if case.pair.receiver != "XNOR2xp5":
+            continue
+        arc = find_arc(catalogue.cell("XNOR2xp5"), case.pair.receiver_arc)
+        driver = find_arc(catalogue.cell(case.pair.driver), case.pair.driver_arc)
+        edge = "rise" if driver.output_rises(case.input_rises) else "fall"
+        name = RECEIVER_TABLES[edge][0]
+        # made_up_capacitance is bilinear in slew and load, so the table gives it exactly
+        expected = made_up_capacitance(name, arc.when, case.passes[-1]["slew"], ecsm.RECEIVER_LOAD_FF)
+        assert case.passes[-1]["c1"] == pytest.approx(expected, rel=1e-5), case.where
 
 
 @pytest.mark.parametrize(
@@ -534,6 +788,121 @@ def test_garbled_library_fails(tmp_path, catalogue, old, new, problem):
     with pytest.raises(UvdropError, match=problem):
         checked(tmp_path, catalogue, fake, library_root(tmp_path, text.replace(old, new, 1)))
     assert fake.cases == []
+
+
+def receiver_group(text, name):
+    """The first receiver table group of that name in a library's text."""
+    start = text.index(f"{name} (delay_template) {{")
+    return text[start : closing(text, text.index("{", start)) + 1]
+
+
+@pytest.mark.parametrize(
+    "change, problem",
+    [
+        ("no table", "arc A-Y holds 0 receiver_capacitance2_fall tables, not one"),
+        ("two tables", "arc A-Y holds 2 receiver_capacitance1_rise tables, not one"),
+        ("text", "receiver_capacitance1_fall values holds '[0-9.]+, abc, .*', not a list of numbers"),
+        ("other load index", "receiver_capacitance2_rise is not on the index of its cell_fall"),
+        ("other slew index", "receiver_capacitance1_rise is not on the index of its cell_fall"),
+        ("short row", "receiver_capacitance2_fall values hold 9 rows of 6, 7, not 9 rows of 7"),
+        ("zero", "receiver_capacitance1_rise holds 0 fF, which is no capacitance"),
+    ],
+)
+def test_missing_or_garbled_receiver_tables_fail(tmp_path, catalogue, change, problem):
+    text = with_receiver_tables(SAMPLE.read_text())
+    if change == "no table":
+        text = text.replace(receiver_group(text, "receiver_capacitance2_fall"), "", 1)
+    elif change == "two tables":
+        group = receiver_group(text, "receiver_capacitance1_rise")
+        text = text.replace(group, group + "\n" + group, 1)
+    elif change == "text":
+        group = receiver_group(text, "receiver_capacitance1_fall")
+        text = text.replace(group, re.sub(r'(\n +"[0-9.]+, )[0-9.]+,', r"\1abc,", group, count=1), 1)
+    elif change == "other load index":
+        group = receiver_group(text, "receiver_capacitance2_rise")
+        text = text.replace(group, group.replace("0.72, 1.44,", "0.72, 1.45,", 1), 1)
+    elif change == "other slew index":
+        group = receiver_group(text, "receiver_capacitance1_rise")
+        text = text.replace(group, group.replace('index_1 ("5, 10,', 'index_1 ("5, 11,', 1), 1)
+    elif change == "short row":
+        group = receiver_group(text, "receiver_capacitance2_fall")
+        text = text.replace(group, re.sub(r', [0-9.]+" \\\n', '" \\\n', group, count=1), 1)
+    else:
+        group = receiver_group(text, "receiver_capacitance1_rise")
+        text = text.replace(group, re.sub(r'(\n +")[0-9.]+,', r"\g<1>0,", group, count=1), 1)
+    assert text != with_receiver_tables(SAMPLE.read_text())
+    fake = Fake()
+    with pytest.raises(UvdropError, match=problem) as raised:
+        checked(tmp_path, catalogue, fake, library_root(tmp_path, text, receiver=False))
+    assert len(str(raised.value).splitlines()) == 1
+    assert fake.cases == []
+
+
+def test_library_without_receiver_tables_fails(tmp_path, catalogue):
+    fake = Fake()
+    text = WRITTEN_RECEIVER.sub("", SAMPLE.read_text())
+    with pytest.raises(UvdropError, match="INVx1_ASAP7_75t_R arc A-Y holds 0 receiver_capacitance1_rise tables, not one"):
+        checked(tmp_path, catalogue, fake, library_root(tmp_path, text, receiver=False))
+    assert fake.cases == []
+
+
+@pytest.mark.parametrize(
+    "old, new, problem",
+    [
+        ("input_threshold_pct_rise : 50;", "", "has no input_threshold_pct_rise"),
+        ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : abc;", "input_threshold_pct_rise is 'abc', not a number"),
+        ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 50;\n  input_threshold_pct_rise : 50;", "sets input_threshold_pct_rise twice"),
+        ("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 12;", "12%, which is not one of the ECSM normalized voltages"),
+    ],
+)
+def test_library_without_its_trip_points_fails(tmp_path, catalogue, old, new, problem):
+    text = SAMPLE.read_text()
+    assert old in text, old
+    fake = Fake()
+    with pytest.raises(UvdropError, match=problem):
+        checked(tmp_path, catalogue, fake, library_root(tmp_path, text.replace(old, new, 1)))
+    assert fake.cases == []
+
+
+# a miss
+
+def miss_on(pairs, errors):
+    """A playback whose delay is late by the given error on each pair's first slew."""
+    return Fake(playback=lambda case, quantity, value: value + errors[pairs.index(case.pair)] if case.pair in pairs and quantity == "delay" and case.slew == 10.0 else value)
+
+
+def test_a_playback_miss_names_the_receiving_cell_in_its_omit_entry(tmp_path, catalogue):
+    _, data = checked(tmp_path, catalogue, miss_on([ecsm.PROBE], [3.0]), library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())))
+    assert not data["passed"] and data["misses"] == 2
+    (omission,) = data["omit"]
+    assert omission["key"] == f"XNOR2xp5/{CORNER}"
+    assert omission["error"].startswith("ECSM playback of INVx1 A-Y into XNOR2xp5 A-Y-B, driver input ")
+    assert "receiver delay +3.00 ps" in omission["error"] and "1.50 of the bound" in omission["error"]
+    assert omission["run"] == f"uvdrop check ecsm --flavour R --corner {CORNER} --library-root {tmp_path / 'lib'} --pairs {ROOT / 'ecsm_pairs.toml'}"
+    lines = ecsm.describe(Path("out.json"), data).splitlines()
+    assert len(lines) == 2 and "INVx1/" not in lines[1]
+    assert lines[1].startswith(f'to leave XNOR2xp5 out, [omit] of cells.toml: "XNOR2xp5/{CORNER}" = {{ error = "ECSM playback of INVx1 A-Y')
+    report = (tmp_path / "out" / f"{CORNER}.md").read_text()
+    assert f'    "XNOR2xp5/{CORNER}" = {{ error = ' in report
+
+
+@pytest.mark.parametrize("errors", [(2.5, 3.5), (3.5, 2.5)])
+def test_each_receiving_cell_missed_gets_one_omit_entry_with_its_worst_miss(tmp_path, catalogue, errors):
+    pairs = [ecsm.PROBE, ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y")]
+    xnor = [pair for pair in ecsm.read_pairs(ROOT / "ecsm_pairs.toml", catalogue) if pair.receiver == "XNOR2xp5" and pair != ecsm.PROBE][0]
+    fake = miss_on([ecsm.PROBE, xnor, pairs[1]], [errors[0], errors[1], 2.2])
+    _, data = checked(tmp_path, catalogue, fake, library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())))
+    assert [omission["key"] for omission in data["omit"]] == [f"INVx1/{CORNER}", f"XNOR2xp5/{CORNER}"]
+    worst = data["omit"][1]["error"]
+    label = "INVx1 A-Y into XNOR2xp5 A-Y-B" if errors[0] > errors[1] else f"XNOR2xp5 {xnor.driver_arc} into XNOR2xp5 {xnor.receiver_arc}"
+    assert label in worst and "receiver delay +3.50 ps" in worst
+    assert "receiver delay +2.20 ps" in data["omit"][0]["error"]
+
+
+def test_a_check_without_a_miss_proposes_no_omit_entry(tmp_path, catalogue):
+    _, data = checked(tmp_path, catalogue, Fake())
+    assert data["omit"] == []
+    assert len(ecsm.describe(Path("out.json"), data).splitlines()) == 1
 
 
 # the command
@@ -636,29 +1005,44 @@ def test_command_that_cannot_run_fails_with_one_line_and_writes_nothing(capsys, 
 
 @pytest.fixture(scope="module")
 def probe_corner(tmp_path_factory):
-    """The kit at the probe's corner and XNOR2xp5's pin capacitances from the project's pins step there."""
+    """The kit at the probe's corner, XNOR2xp5's pin capacitances from the project's pins step there, and a
+    function that measures the receiver model of an arc with the characteriser at a few points."""
     from uvdrop.pins import characterise_pins
 
     root = tmp_path_factory.mktemp("probe")
     catalogue = Catalogue(ROOT / "cells.toml")
     kit.build_kit(catalogue, "R", [corner(CORNER)], out_root=root / "kit")
+    description = kit.corner_description("R", CORNER, root / "kit")
     _, pins = characterise_pins(catalogue, "R", CORNER, "XNOR2xp5", root / "arcs", root / "kit", root / "cache", root / "run")
-    return kit.corner_description("R", CORNER, root / "kit"), pins, root
+
+    def receiver_models(cell_name, arc_name, slews, loads):
+        cell = catalogue.cell(cell_name)
+        run, cache = spice.Run(f"{cell_name}-{arc_name}", root / "run"), spice.Cache(root / "cache", measurer=characterise.__name__)
+        measured = characterise.ArcSimulator(description, cell, find_arc(cell, arc_name), run, cache).simulate([(s, l) for s in slews for l in loads])
+        return {
+            edge: ecsm.ReceiverModel(*(Table(slews, loads, tuple(tuple(measured[(s, l)][name] for l in loads) for s in slews)) for name in names))
+            for edge, names in RECEIVER_TABLES.items()
+        }
+
+    return description, pins, receiver_models, root
 
 
 @pytest.mark.ngspice
 def test_probe_row_rise_at_10_ps_is_reproduced(probe_corner, catalogue):
-    description, pins, root = probe_corner
-    # INVx1's output falls, so the receiving pin presents its fall capacitance
-    case = sample_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"]["fall"])
+    description, pins, receiver_models, root = probe_corner
+    # INVx1's output falls, so the receiving pin presents its fall capacitance and its falling receiver model
+    models = receiver_models("XNOR2xp5", "A-Y-B", PROBE_RECEIVER_SLEWS, PROBE_RECEIVER_LOADS)
+    case = sample_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"][PIN_CAPACITANCE]["fall"], models["fall"])
+    assert not any(each["outside"] for each in case.passes)
     fresh = ecsm.EcsmSimulator(
         description, catalogue.cell("INVx1"), catalogue.cell("XNOR2xp5"), spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__)
     )
     result = fresh(case)
     error = result["playback"]["delay"] - result["direct"]["delay"]
     print(
-        f"probe rise at {PROBE_SLEW:g} ps, {case.load:.4g} fF: direct {result['direct']['delay']:.3f} ps, playback error "
-        f"{error:+.3f} ps, ramp error {result['ramp']['delay'] - result['direct']['delay']:+.3f} ps"
+        f"probe rise at {PROBE_SLEW:g} ps: C1 and C2 {case.passes[-1]['c1']:.4g} and {case.passes[-1]['c2']:.4g} fF, direct "
+        f"{result['direct']['delay']:.3f} ps, playback error {error:+.3f} ps, slew error "
+        f"{result['playback']['slew'] - result['direct']['slew']:+.3f} ps, ramp error {result['ramp']['delay'] - result['direct']['delay']:+.3f} ps"
     )
     assert result["direct"]["delay"] == pytest.approx(PROBE_DIRECT_PS, rel=PROBE_DIRECT_PCT / 100)
     assert abs(error - PROBE_PLAYBACK_ERROR_PS) <= PROBE_ERROR_PS
@@ -673,7 +1057,7 @@ def test_ngspice_error_fails_the_check(simulator, description, tmp_path):
     catalogue = Catalogue(ROOT / "cells.toml")
     fresh = ecsm.EcsmSimulator(broken, catalogue.cell("FAx1"), catalogue.cell("FAx1"), spice.Run("ecsm", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=ecsm.__name__))
     pair = ecsm.Pair("FAx1", "A-SN-B_nCI", "FAx1", "A-SN-B_nCI")
-    case = ecsm.Case(pair, True, 10.0, 0.55, True, tuple(10.0 + 2 * k for k in range(11)), (20.0, 16.0), (20.0, 16.0))
+    case = made_up_case(pair, True, [10.0 + 2 * k for k in range(11)], (20.0, 16.0), (20.0, 16.0), 0.55)
     with pytest.raises(UvdropError, match="ngspice run failed") as raised:
         fresh(case)
     assert "FAx1 A-SN-B_nCI into FAx1 A-SN-B_nCI" in str(raised.value)
@@ -681,27 +1065,26 @@ def test_ngspice_error_fails_the_check(simulator, description, tmp_path):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(
-    strict=True,
-    reason="INVx1 into INVx1 at slow slews misses the bound at every sample corner: at tt_630mv_25c with the driver "
-    "input falling at 240 ps the playback is 4.81 ps (7.8%) late, 1.55 of the bound, because INVx1's pin "
-    "capacitance (charge over the whole swing, 0.60 fF) is larger than the load that its input presents up to "
-    "the driver's trip point (`uvdrop check ecsm` on the sample, 2026-12-20)",
-)
 def test_invx1_into_invx1_at_the_last_but_one_slew_meets_the_bound(probe_corner, catalogue, sample_tables):
-    description, _, root = probe_corner
+    description, _, receiver_models, root = probe_corner
     pair = ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y")
     cell = catalogue.cell("INVx1")
     pin = pin_group(parse_cell(SAMPLE.read_text(), cell.full_name, SAMPLE), "A", SAMPLE)
     load = number_attribute(pin, "rise_capacitance", f"{SAMPLE} pin A")
     slew = ecsm.sample_slews(sample_tables["rise"].transition.index_1)[1]
-    case = sample_case(pair, False, slew, load)
+    # the driver's output rises into INVx1's rising receiver model
+    case = sample_case(pair, False, slew, load, receiver_models("INVx1", "A-Y", INVX1_RECEIVER_SLEWS, INVX1_RECEIVER_LOADS)["rise"])
+    assert not any(each["outside"] for each in case.passes)
     fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__))
 
     result = fresh(case)
 
     judged = ecsm.row(case, result)
-    print(f"INVx1 into INVx1, driver input falling at {slew:g} ps, {load:.4g} fF: share {judged['share']:.2f}")
+    print(
+        f"INVx1 into INVx1, driver input falling at {slew:g} ps: C1 and C2 {case.passes[-1]['c1']:.4g} and "
+        f"{case.passes[-1]['c2']:.4g} fF, delay error {judged['playback_delay']['error_ps']:+.3f} ps, slew error "
+        f"{judged['playback_slew']['error_ps']:+.3f} ps, share {judged['share']:.2f}"
+    )
     assert judged["share"] <= 1
 
 
@@ -718,7 +1101,7 @@ def test_full_adder_into_itself_that_finds_no_operating_point_together_runs_apar
     cell = catalogue.cell("FAx1")
     pair = ecsm.Pair("FAx1", "A-SN-B_CI", "FAx1", "A-SN-B_CI")
     # made-up falling waveform and tables: the operating point does not depend on them
-    case = ecsm.Case(pair, True, 10.0, 2.019, False, tuple(20.0 + 2 * (10 - k) for k in range(11)), (20.0, 16.0), (30.0, 30.0))
+    case = made_up_case(pair, True, [20.0 + 2 * (10 - k) for k in range(11)], (20.0, 16.0), (30.0, 30.0), 2.019)
     fresh = ecsm.EcsmSimulator(description, cell, cell, spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__))
 
     result = fresh(case)

@@ -1,3 +1,4 @@
+import bisect
 import re
 import tomllib
 from dataclasses import dataclass
@@ -6,17 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit, spice
-from .arcs import EDGE_TABLES, cell_arcs, find_arc
+from .arcs import EDGE_TABLES, RECEIVER_TABLES, cell_arcs, find_arc
 from .cells import SUPPLY_PINS
 from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
 from .grid import ARC_BOUND_PS as BOUND_PS
 from .grid import judge
-from .library import Table, number_attribute, numbers, parse_cell, pin_group, read_table, unquoted, vector
+from .library import Table, library_numbers, number_attribute, numbers, parse_cell, pin_group, read_table, unquoted, vector
 from .liberty import ECSM_TEMPLATE
 from .make import library_path
-from .measure import ECSM_LEVELS, Unresolved, edge
+from .measure import ECSM_LEVELS, THRESHOLD_ATTRIBUTES, Thresholds, Unresolved, edge
 from .pins import route_name
 from .raw import read_vectors
 from .results import is_number
@@ -184,6 +185,12 @@ def check_template(text, path):
         raise UvdropError(f"library {path}: {ECSM_TEMPLATE} index_3 is {levels}, not the normalized voltages {ECSM_LEVELS}")
 
 
+def library_thresholds(text, path):
+    """The trip points of the library's own header, which give its waveforms and receiver tables their meaning."""
+    names = (*THRESHOLD_ATTRIBUTES, "slew_derate_from_library")
+    return Thresholds.from_header(library_numbers(text, names, path), f"library {path}")
+
+
 def interpolate(table, slew, load):
     """A table's bilinear value at (slew, load), and whether load lay below the first load.
 
@@ -194,6 +201,21 @@ def interpolate(table, slew, load):
         return table.at(slew, load), False
     first, second = table.at(slew, loads[0]), table.at(slew, loads[1])
     return first + (load - loads[0]) / (loads[1] - loads[0]) * (second - first), True
+
+
+def extended_at(table, slew, load):
+    """A table's value at (slew, load), and whether the point lay outside its grid.
+
+    Outside the grid the value is extrapolated linearly along the end intervals of each axis.
+    """
+    place = []
+    for axis, value in ((table.index_1, slew), (table.index_2, load)):
+        start = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        place.append((start, (value - axis[start]) / (axis[start + 1] - axis[start])))
+    (i, u), (j, v) = place
+    values = table.values
+    found = (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1]
+    return float(found), not table.covers(slew, load)
 
 
 def level_tables(index_1, index_2, times):
@@ -238,6 +260,7 @@ class EdgeTables:
     delay: object
     transition: object
     waveforms: object
+    rising: bool
 
 
 def arc_timing(cell_group, arc, path):
@@ -266,8 +289,42 @@ def read_arc(cell_group, arc, path, waveforms=True):
             read_table(timing, delay_name, where),
             transition,
             read_waveforms(timing, transition_name, transition, where) if waveforms else None,
+            output_edge == "rise",
         )
     return tables
+
+
+@dataclass(frozen=True)
+class ReceiverModel:
+    """receiver_capacitance1 and receiver_capacitance2 of one edge of the related input, in a receiving arc's group."""
+
+    first: Table
+    second: Table
+
+    def at(self, slew):
+        """C1 and C2 at slew and the receiving cell's own load, and whether the point lay outside the group's grid."""
+        (first, outside), (second, _) = (extended_at(table, slew, RECEIVER_LOAD_FF) for table in (self.first, self.second))
+        return first, second, outside
+
+
+def read_receiver(cell_group, arc, path):
+    """The receiver model of each edge of an arc's related input, from the arc's group and on its delay tables' grid."""
+    timing, where = arc_timing(cell_group, arc, path)
+    delays = {name: read_table(timing, name, where) for name in (EDGE_TABLES[output_edge][0] for output_edge in arc.output_edges)}
+    models = {}
+    for input_edge, names in RECEIVER_TABLES.items():
+        tables = []
+        for name in names:
+            table = read_table(timing, name, where)
+            for delay_name, delay in delays.items():
+                if (table.index_1, table.index_2) != (delay.index_1, delay.index_2):
+                    raise UvdropError(f"{where} {name} is not on the index of its {delay_name}")
+            least = min(min(row) for row in table.values)
+            if not least > 0:
+                raise UvdropError(f"{where} {name} holds {least:g} fF, which is no capacitance")
+            tables.append(table)
+        models[input_edge] = ReceiverModel(*tables)
+    return models
 
 
 def sample_slews(index_1):
@@ -292,6 +349,67 @@ def playback_points(times, rising, vdd):
     return [(t0 + (start - v0) * (t1 - t0) / (v1 - v0), start), *points, (t10 + (end - v10) * (t10 - t9) / (v10 - v9), end)]
 
 
+def trip_level(thresholds, rising):
+    """The ECSM level at the input trip point of an edge."""
+    level = thresholds.input_rise if rising else thresholds.input_fall
+    return min(ECSM_LEVELS, key=lambda each: abs(each - level))
+
+
+def waveform_slew(times, rising, thresholds):
+    """The time of ECSM times between the slew trip points of their edge."""
+    _, lower, upper = thresholds.levels(rising)
+    at = dict(zip(ECSM_LEVELS, times))
+    return at[upper] - at[lower] if rising else at[lower] - at[upper]
+
+
+def joined_waveform(levels, slew, first, second, rising, thresholds):
+    """The driver's ECSM times at load first up to the receiving pin's trip level and at load second from it on,
+    and whether either load lay below the driver's first load.
+
+    The second piece is shifted so that its time at the trip level equals the first piece's.
+    """
+    before, early = waveform_at(levels, slew, first)
+    after, late = waveform_at(levels, slew, second)
+    trip = trip_level(thresholds, rising)
+    shift = before[ECSM_LEVELS.index(trip)] - after[ECSM_LEVELS.index(trip)]
+    times = [
+        time if (level <= trip if rising else level >= trip) else later + shift
+        for level, time, later in zip(ECSM_LEVELS, before, after)
+    ]
+    return times, early or late
+
+
+def receiver_passes(levels, slew, model, start, rising, thresholds, where):
+    """The played ECSM times through the receiver model, and a record of each of its two passes.
+
+    The first pass takes C1 and C2 at start, the driver's NLDM slew, and the second at the slew of the first
+    pass's joined waveform. The second pass's waveform is the one played.
+    """
+    last = levels[0].index_2[-1]
+    passes = []
+    lookup = start
+    for _ in range(2):
+        first, second, outside = model.at(lookup)
+        for number, value in ((1, first), (2, second)):
+            if not value > 0:
+                raise UvdropError(f"{where}: receiver_capacitance{number} at {lookup:.4g} ps is {value:.4g} fF, which is no capacitance")
+            if value > last:
+                raise UvdropError(f"{where}: receiver_capacitance{number} at {lookup:.4g} ps is {value:.4g} fF, past the driver's last load {last:g} fF")
+        times, extrapolated = joined_waveform(levels, slew, first, second, rising, thresholds)
+        passes.append(
+            {
+                "slew": lookup,
+                "c1": first,
+                "c2": second,
+                "outside": outside,
+                "extrapolated": extrapolated,
+                "waveform_slew": waveform_slew(times, rising, thresholds),
+            }
+        )
+        lookup = passes[-1]["waveform_slew"]
+    return tuple(times), tuple(passes)
+
+
 def ramp_points(delay, slew, rising, vdd, thresholds):
     """(time, volts) of a straight ramp whose trip point lies at delay and whose slew is slew."""
     full = thresholds.ramp(slew, rising)
@@ -307,21 +425,32 @@ def pwl(points):
 
 @dataclass(frozen=True)
 class Case:
-    """One deck: a pair, a driver input edge and slew, the receiving pin's load and the library's values there."""
+    """One deck: a pair, a driver input edge and slew, and the library's values there.
+
+    waveform is played through the receiver model, whose two passes record C1 and C2, and extrapolated says
+    that the played waveform's C1 or C2 lay below the driver's first load. load is the receiving pin's single
+    capacitance, at which nldm gives the ramp's delay and slew, and ramp_extrapolated says that it lay below
+    the driver's first load.
+    """
 
     pair: Pair
     input_rises: bool
     slew: float
-    load: float
-    extrapolated: bool
     waveform: tuple
+    passes: tuple
+    extrapolated: bool
+    load: float
     nldm: tuple
+    ramp_extrapolated: bool
     receiver_estimate: tuple
 
     @property
     def where(self):
-        edge_name = "rising" if self.input_rises else "falling"
-        return f"{self.pair.label}, driver input {edge_name} at {self.slew:g} ps, load {self.load:.4g} fF"
+        return point_where(self.pair, self.input_rises, self.slew)
+
+
+def point_where(pair, input_rises, slew):
+    return f"{pair.label}, driver input {'rising' if input_rises else 'falling'} at {slew:g} ps"
 
 
 def valid_result(value):
@@ -419,6 +548,8 @@ class EcsmSimulator(CheckSimulator):
             receiver_arc=receiver_arc.name,
             input_edge="rising" if case.input_rises else "falling",
             slew=spice.number(case.slew),
+            first=spice.number(case.passes[-1]["c1"]),
+            second=spice.number(case.passes[-1]["c2"]),
             load=spice.number(case.load),
             corner=self.description["corner"],
             models=self.description["models"],
@@ -511,6 +642,7 @@ def circuit_deck(deck, circuit):
 
 def library_cases(text, path, catalogue, pairs):
     """Every deck of the pairs at this corner, with the library's waveforms and tables at its point."""
+    thresholds = library_thresholds(text, path)
     parsed = {}
 
     def cell_group(name):
@@ -524,8 +656,11 @@ def library_cases(text, path, catalogue, pairs):
         driver_arc, receiver_arc = find_arc(driver, pair.driver_arc), find_arc(receiver, pair.receiver_arc)
         tables = read_arc(cell_group(pair.driver), driver_arc, path)
         receiving = read_arc(cell_group(pair.receiver), receiver_arc, path, waveforms=False)
+        models = read_receiver(cell_group(pair.receiver), receiver_arc, path)
         pin = pin_group(cell_group(pair.receiver), receiver_arc.related, path)
         for input_rises in driver_arc.input_edges:
+
+            # the receiving pin's input edge is the driver's output edge
             output_edge = "rise" if driver_arc.output_rises(input_rises) else "fall"
             own = tables[output_edge]
             name = "rise_capacitance" if output_edge == "rise" else "fall_capacitance"
@@ -534,24 +669,24 @@ def library_cases(text, path, catalogue, pairs):
                 raise UvdropError(f"{pair.label}: the receiving pin's {load:g} fF lies past the driver's last load {own.transition.index_2[-1]:g} fF")
             further = receiving["rise" if receiver_arc.output_rises(output_edge == "rise") else "fall"]
             for slew in sample_slews(own.transition.index_1):
-                cases.append(library_case(pair, input_rises, slew, load, own, further))
+                cases.append(library_case(pair, input_rises, slew, load, own, models[output_edge], thresholds, further))
     return cases
 
 
-def library_case(pair, input_rises, slew, load, driver_tables, receiver_tables=None):
-    """One deck's case from the driver's tables of its output edge at (slew, load).
+def library_case(pair, input_rises, slew, load, driver_tables, model, thresholds, receiver_tables):
+    """One deck's case from the driver's tables of its output edge at slew, played through the receiver model.
 
-    The receiver's tables of its output edge, at the driver's transition and the receiver's own load,
-    size the first window; without them the driver's delay and transition stand in.
+    The ramp takes the driver's NLDM delay and slew at load, the receiving pin's single capacitance, and that
+    slew starts the receiver model's first pass. The receiver's tables of its output edge, at that slew and
+    the receiver's own load, size the first window.
     """
-    waveform, extrapolated = waveform_at(driver_tables.waveforms, slew, load)
-    nldm = tuple(interpolate(table, slew, load)[0] for table in (driver_tables.delay, driver_tables.transition))
-    estimate = nldm
-    if receiver_tables is not None:
-        inside = min(max(nldm[1], receiver_tables.delay.index_1[0]), receiver_tables.delay.index_1[-1])
-        tables = (receiver_tables.delay, receiver_tables.transition)
-        estimate = tuple(interpolate(table, inside, RECEIVER_LOAD_FF)[0] for table in tables)
-    return Case(pair, input_rises, slew, load, extrapolated, tuple(waveform), nldm, estimate)
+    nldm, ramp_extrapolated = zip(*(interpolate(table, slew, load) for table in (driver_tables.delay, driver_tables.transition)))
+    where = point_where(pair, input_rises, slew)
+    waveform, passes = receiver_passes(driver_tables.waveforms, slew, model, nldm[1], driver_tables.rising, thresholds, where)
+    extrapolated = passes[-1]["extrapolated"]
+    inside = min(max(nldm[1], receiver_tables.delay.index_1[0]), receiver_tables.delay.index_1[-1])
+    estimate = tuple(interpolate(table, inside, RECEIVER_LOAD_FF)[0] for table in (receiver_tables.delay, receiver_tables.transition))
+    return Case(pair, input_rises, slew, waveform, passes, extrapolated, load, tuple(nldm), ramp_extrapolated[0], estimate)
 
 
 def pin_capacitance(pin, name, where):
@@ -574,8 +709,10 @@ def row(case, result):
         "receiver_arc": case.pair.receiver_arc,
         "driver_input": "rise" if case.input_rises else "fall",
         "slew": case.slew,
-        "load": case.load,
+        "receiver_model": [dict(each) for each in case.passes],
         "extrapolated": case.extrapolated,
+        "load": case.load,
+        "ramp_extrapolated": case.ramp_extrapolated,
         "driver_nldm": {"delay": case.nldm[0], "slew": case.nldm[1]},
         **{name: result[name] for name in ("driver_direct", *CIRCUITS)},
         **judged,
@@ -621,6 +758,7 @@ def check_corner(
         rows.append(row(case, simulators[key](case)))
 
     misses = [entry for entry in rows if entry["share"] > 1]
+    command = f"uvdrop check ecsm --flavour {flavour} --corner {corner} --library-root {library_root} --pairs {pairs_path}"
     data = {
         "check": "ecsm",
         "corner": corner,
@@ -635,6 +773,7 @@ def check_corner(
         "worst": worst(rows, "share"),
         "worst_ramp": worst(rows, "ramp_share"),
         "passed": not misses,
+        "omit": omissions(misses, corner, command),
         "ngspice_runs": sum(getattr(each, "runs", 0) for each in simulators.values()),
         "cached_runs": sum(getattr(each, "cached", 0) for each in simulators.values()),
         "rerouted_points": sum(entry["solver"] != route_name(ROUTES[0]) for entry in rows),
@@ -650,22 +789,58 @@ def worst(rows, key):
     return max(rows, key=lambda entry: entry[key])
 
 
+def omissions(misses, corner, command):
+    """The omit entry that would leave each receiving cell with a missed point out at the corner, with its worst miss.
+
+    A playback miss is a miss of the receiving pin's model, so the entry names the receiving cell, never the driver.
+    """
+    worst_of = {}
+    for entry in misses:
+        if entry["receiver"] not in worst_of or entry["share"] > worst_of[entry["receiver"]]["share"]:
+            worst_of[entry["receiver"]] = entry
+    return [
+        {"key": f"{receiver}/{corner}", "error": miss_text(entry), "run": command}
+        for receiver, entry in sorted(worst_of.items())
+    ]
+
+
+def miss_text(entry):
+    return (
+        f"ECSM playback of {point_label(entry)}: receiver delay {entry['playback_delay']['error_ps']:+.2f} ps "
+        f"({entry['playback_delay']['error_pct']:+.1f}%), slew {entry['playback_slew']['error_ps']:+.2f} ps "
+        f"({entry['playback_slew']['error_pct']:+.1f}%), {entry['share']:.2f} of the bound"
+    )
+
+
+def omit_line(omission):
+    return f'"{omission["key"]}" = {{ error = "{omission["error"]}", run = "{omission["run"]}" }}'
+
+
 def point_label(entry):
     return (
         f"{entry['driver']} {entry['driver_arc']} into {entry['receiver']} {entry['receiver_arc']}, driver input "
-        f"{entry['driver_input']} at {entry['slew']:g} ps, {entry['load']:.3g} fF"
+        f"{entry['driver_input']} at {entry['slew']:g} ps"
     )
 
 
 def describe(out, data):
+    """One line for the corner, and on a miss one more for each omit entry that would leave a receiving cell out."""
     entry = data["worst"]
     verdict = "pass" if data["passed"] else f"{data['misses']} MISS"
-    return (
+    lines = [
         f"ECSM playback at {data['corner']}: {verdict}, {len(data['points'])} points, worst {entry['share']:.2f} of the bound "
         f"({point_label(entry)}: delay {entry['playback']['delay']:.3f} ps against {entry['direct']['delay']:.3f} ps, "
         f"slew {entry['playback']['slew']:.3f} ps against {entry['direct']['slew']:.3f} ps); "
         f"ramp baseline worst {data['worst_ramp']['ramp_share']:.2f}; {data['ngspice_runs']} runs, {data['cached_runs']} cached; {out}"
-    )
+    ]
+    lines += [f"to leave {omission['key'].split('/')[0]} out, [omit] of cells.toml: {omit_line(omission)}" for omission in data["omit"]]
+    return "\n".join(lines)
+
+
+def model_text(entry):
+    played = entry["receiver_model"][-1]
+    marks = ("*" if entry["extrapolated"] else "") + ("+" if played["outside"] else "")
+    return f"{played['c1']:.4g}, {played['c2']:.4g}{marks}"
 
 
 def corner_report(data):
@@ -675,36 +850,43 @@ def corner_report(data):
         f"Library {data['library']}, pairs {data['pairs']}, {len(data['points'])} points, {data['misses']} misses, "
         f"{data['ngspice_runs']} ngspice runs and {data['cached_runs']} from the cache, {data['rerouted_points']} points run "
         f"again on a later solver route after {route_name(ROUTES[0])} stopped. Delays run from the driver input's "
-        f"trip point to the receiver output's, with {data['receiver_load_ff']:g} fF on every receiver output. Errors are "
+        f"trip point to the receiver output's, with {data['receiver_load_ff']:g} fF on every receiver output. The playback "
+        "takes the driver's waveform at receiver_capacitance1 (C1) up to the receiving pin's trip point and at "
+        "receiver_capacitance2 (C2) after it, from the receiving arc's group at the slew of the first pass's waveform. "
+        "The ramp takes the driver's NLDM delay and slew at the receiving pin's capacitance. Errors are "
         f"playback or ramp less direct, and a share is the error over {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of "
         "the direct value, whichever is larger. The playback is gated, the ramp only reported. Loads marked * lie below the "
-        "driver's first load and were extrapolated.",
+        "driver's first load and were extrapolated, and C1 and C2 marked + were extrapolated outside the receiving group's grid.",
         "",
-        "| Driver | Receiver | Input | Slew (ps) | Load (fF) | Direct delay (ps) | Playback delay error (ps) | Direct slew (ps) "
-        "| Playback slew error (ps) | Share | Ramp delay error (ps) | Ramp slew error (ps) | Ramp share |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Driver | Receiver | Input | Slew (ps) | C1, C2 (fF) | Direct delay (ps) | Playback delay error (ps) | Direct slew (ps) "
+        "| Playback slew error (ps) | Share | Pin (fF) | Ramp delay error (ps) | Ramp slew error (ps) | Ramp share |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for entry in data["points"]:
-        load = f"{entry['load']:.4g}{'*' if entry['extrapolated'] else ''}"
+        load = f"{entry['load']:.4g}{'*' if entry['ramp_extrapolated'] else ''}"
         lines.append(
             f"| {entry['driver']} {entry['driver_arc']} | {entry['receiver']} {entry['receiver_arc']} | {entry['driver_input']} "
-            f"| {entry['slew']:g} | {load} | {entry['direct']['delay']:.2f} | {entry['playback_delay']['error_ps']:+.2f} "
+            f"| {entry['slew']:g} | {model_text(entry)} | {entry['direct']['delay']:.2f} | {entry['playback_delay']['error_ps']:+.2f} "
             f"| {entry['direct']['slew']:.2f} | {entry['playback_slew']['error_ps']:+.2f} | {entry['share']:.2f}"
-            f"{' MISS' if entry['share'] > 1 else ''} | {entry['ramp_delay']['error_ps']:+.2f} "
+            f"{' MISS' if entry['share'] > 1 else ''} | {load} | {entry['ramp_delay']['error_ps']:+.2f} "
             f"| {entry['ramp_slew']['error_ps']:+.2f} | {entry['ramp_share']:.2f} |"
         )
+    if data["omit"]:
+        lines += ["", "A miss is a miss of the receiving pin's model. These omit entries would leave each receiving cell out:", ""]
+        lines += [f"    {omit_line(omission)}" for omission in data["omit"]]
     return lines
 
 
 def section(results, command, heading="ECSM playback"):
     """A report section over the results of several corners, as (corner, data) pairs in corner order."""
     lines = section_head(command, heading) + [
-        "`uvdrop check ecsm` plays each driver arc's ECSM waveform, interpolated to the receiving pin's capacitance, as a",
-        "PWL source into the receiving cell, and compares the receiver's delay from the driver input's trip point and its",
-        "slew with a direct run of the driver cell into the receiver, at three slews of the driver's table and both",
-        f"input edges. A point holds when both lie within {BOUND_PCT:g}% or {BOUND_PS:g} ps of the direct run, whichever is",
-        "larger, and the share is the larger error over that bound. A straight ramp with the driver's NLDM delay and",
-        "transition is reported beside it and not gated.",
+        "`uvdrop check ecsm` plays each driver arc's ECSM waveform through the receiving arc's receiver model as a PWL",
+        "source into the receiving cell: the waveform at receiver_capacitance1 up to the receiving pin's trip point and at",
+        "receiver_capacitance2 after it, joined at the trip point. It compares the receiver's delay from the driver input's",
+        "trip point and its slew with a direct run of the driver cell into the receiver, at three slews of the driver's",
+        f"table and both input edges. A point holds when both lie within {BOUND_PCT:g}% or {BOUND_PS:g} ps of the direct",
+        "run, whichever is larger, and the share is the larger error over that bound. A straight ramp with the driver's",
+        "NLDM delay and transition at the receiving pin's capacitance is reported beside it and not gated.",
         "",
         "| Corner | Points | Misses | Worst share | Worst point | Worst ramp share |",
         "| --- | --- | --- | --- | --- | --- |",
@@ -716,4 +898,12 @@ def section(results, command, heading="ECSM playback"):
             f"{entry['playback_delay']['error_ps']:+.2f} ps, slew {entry['playback_slew']['error_ps']:+.2f} ps against the "
             f"direct run | {data['worst_ramp']['ramp_share']:.2f} |"
         )
+    omitted = []
+    for corner, data in results:
+        if not isinstance(data.get("omit"), list):
+            raise UvdropError(f"ECSM playback result of {corner} holds no omit list; run the check again")
+        omitted += data["omit"]
+    if omitted:
+        lines += ["", "A miss is a miss of the receiving pin's model. These omit entries would leave each receiving cell out:", ""]
+        lines += [f"    {omit_line(omission)}" for omission in omitted]
     return lines

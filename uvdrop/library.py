@@ -118,3 +118,27 @@ def number_attribute(group, name, where):
     if not is_decimal(text):
         raise UvdropError(f"{where} {name} is '{text}', not a number")
     return float(text)
+
+
+COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
+SIMPLE_ATTRIBUTE = re.compile(r"^\s*(\w+)\s*:\s*(.*?)\s*;\s*$")
+
+
+def library_numbers(text, names, path):
+    """Numeric simple attributes of the library group itself, each written there once as a plain number."""
+    found = {}
+    depth = 0
+    for line in COMMENT.sub("", text).splitlines():
+        attribute = SIMPLE_ATTRIBUTE.match(line) if depth == 1 else None
+        if attribute and attribute.group(1) in names:
+            name, value = attribute.group(1), unquoted(attribute.group(2))
+            if name in found:
+                raise UvdropError(f"library {path} sets {name} twice")
+            if not is_decimal(value):
+                raise UvdropError(f"library {path} {name} is '{value}', not a number")
+            found[name] = float(value)
+        depth += line.count("{") - line.count("}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise UvdropError(f"library {path} has no {', '.join(missing)}")
+    return found
