@@ -7,6 +7,7 @@
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
 # make check-lib     ECSM playback and report_dcalc on the whole library, after make lib
 # make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
+# make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -49,7 +50,7 @@ JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
-	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set))
+	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set)) capacitance-study
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -72,7 +73,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib checks-report check-ecsm-% check-dcalc-%,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib checks-report check-ecsm-% check-dcalc-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -158,3 +159,29 @@ checks-report: $(VENV)/stamp
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp
 	$(UVDROP) clean-run
+
+# The written libraries of the whole build again, with each definition of the single pin capacitance, under
+# build/study/capacitance/DEFINITION/, and the report_dcalc check of the nine-cell netlist on each. One job a
+# definition and corner; the last step compares them and writes the section.
+CAPACITANCE_ROOT := build/study/capacitance
+CAPACITANCE_DEFINITIONS := swing trip mean
+CAPACITANCE_CORNERS := tt_700mv_25c ss_560mv_100c ff_770mv_0c
+
+capacitance-study: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(addprefix capacitance-study/$(definition)/,$(CAPACITANCE_CORNERS)))
+	$(UVDROP) check capacitance --results $(CAPACITANCE_ROOT) $(addprefix --corner ,$(CAPACITANCE_CORNERS)) \
+		--section $(CAPACITANCE_ROOT)/capacitance.md
+
+# the first definition's run of a corner fills the cache with the netlist's transient, which is the same for all
+$(foreach corner,$(CAPACITANCE_CORNERS),$(foreach definition,$(wordlist 2,3,$(CAPACITANCE_DEFINITIONS)),\
+	$(eval capacitance-study/$(definition)/$(corner): capacitance-study/$(firstword $(CAPACITANCE_DEFINITIONS))/$(corner))))
+
+capacitance-study/%: | $(VENV)/stamp
+	$(eval study_definition := $(firstword $(subst /, ,$*)))
+	$(eval study_corner := $(lastword $(subst /, ,$*)))
+	$(foreach cell,$(LIB_CELLS),$(UVDROP) liberty --flavour $(FLAVOUR) --corner $(study_corner) --cell $(cell) \
+		--capacitance $(study_definition) --out $(CAPACITANCE_ROOT)/$(study_definition)/cells &&) true
+	$(UVDROP) merge --flavour $(FLAVOUR) --corner $(study_corner) --cells $(CAPACITANCE_ROOT)/$(study_definition)/cells \
+		--out $(CAPACITANCE_ROOT)/$(study_definition)/lib
+	rm -f $(CAPACITANCE_ROOT)/$(study_definition)/dcalc/$(study_corner).json
+	-$(UVDROP) check dcalc --flavour $(FLAVOUR) --library-root $(CAPACITANCE_ROOT)/$(study_definition)/lib \
+		--netlist $(LIB_NETLIST) --corner $(study_corner) --out $(CAPACITANCE_ROOT)/$(study_definition)/dcalc

@@ -227,6 +227,16 @@ def command_check_section(args):
     _finish_check(args, args.name, results)
 
 
+def command_check_capacitance(args):
+    from . import files
+    from .capacitance import section, study
+
+    found = study(args.results, args.corner, tuple(args.definition)) if args.definition else study(args.results, args.corner)
+    lines = section(found, args.corner, _command(args))
+    files.write_atomic(args.section, "\n".join(lines) + "\n")
+    print(f"pin capacitance: {found['chosen']} has the smallest worst share, {found['worst'][found['chosen']]:.2f}; {args.section}")
+
+
 def command_check_carry(args):
     from . import carry
 
@@ -408,7 +418,14 @@ def main(argv=None):
     sub.add_argument("--section", action="append", required=True)
     sub.add_argument("--out", required=True)
     sub.set_defaults(handler=command_check_report)
+    sub = checks.add_parser("capacitance", help="compare the report_dcalc results of the pin capacitance definitions")
+    sub.add_argument("--results", default="build/study/capacitance", help="the folder of DEFINITION/dcalc/CORNER.json")
+    sub.add_argument("--corner", action="append", required=True)
+    sub.add_argument("--definition", action="append", help="the definitions compared (default: all three)")
+    sub.add_argument("--section", required=True, help="the section to write")
+    sub.set_defaults(handler=command_check_capacitance)
     sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")
+    sub.add_argument("--library", required=True, help="a written library, whose pin capacitances choose the second drivers")
     sub.add_argument("--cell", action="append", required=True)
     sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
     sub.set_defaults(handler=command_check_dcalc_netlist)
