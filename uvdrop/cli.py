@@ -169,7 +169,11 @@ def command_step_study(args):
         print(stepstudy.report(args.policy_list or list(stepstudy.POLICIES), args.chosen, args.out, args.summary))
 
 
-CHECK_MISSES = {"carry": lambda data: data["misses"], "ecsm": lambda data: data["misses"], "dcalc": lambda data: len(data["misses"])}
+CHECK_MISSES = {
+    "carry": lambda data: data["misses"],
+    "ecsm": lambda data: data["misses"],
+    "dcalc": lambda data: _check_module("dcalc").failures(data),
+}
 CHECK_WORDS = {"carry": "FAx1 CON to SN tables", "ecsm": "ECSM playback points", "dcalc": "report_dcalc arcs"}
 
 
@@ -262,7 +266,11 @@ def command_check_dcalc(args):
     from . import dcalc
 
     _check_corners(
-        args, "dcalc", lambda catalogue, name: dcalc.check_corner(catalogue, args.flavour, name, args.netlist, args.library_root, args.out)
+        args,
+        "dcalc",
+        lambda catalogue, name: dcalc.check_corner(
+            catalogue, args.flavour, name, args.netlist, args.library_root, args.out, pending_list=args.pending
+        ),
     )
 
 
@@ -275,7 +283,7 @@ def command_check_report(args):
 def command_check_dcalc_netlist(args):
     from . import dcalc
 
-    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out))
+    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library))
 
 
 def cell_step(steps, name, help, handler):
@@ -405,6 +413,7 @@ def main(argv=None):
     dcalc = check_step(checks, "dcalc", "report_dcalc of a netlist's arcs against one ngspice transient of it", command_check_dcalc)
     dcalc.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
     dcalc.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
+    dcalc.add_argument("--pending", default="signoff/pending", help="the pending list, whose named cases miss without failing")
     sub = checks.add_parser("section", help="judge the results that a check wrote for each corner, and write its section")
     sub.add_argument("name", choices=sorted(CHECK_MISSES))
     sub.add_argument("--corner", action="append", required=True)

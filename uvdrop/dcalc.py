@@ -1,5 +1,6 @@
 import os
 import re
+import shlex
 import subprocess
 import textwrap
 from dataclasses import dataclass, field
@@ -7,26 +8,28 @@ from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 
-from . import files, kit, spice
+from . import files, kit, pending, spice
 from .arcs import cell_arcs, cell_jobs, timing_groups
 from .checks import Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .function import Expression
-from .grid import ARC_BOUND_PCT as BOUND_PCT
-from .grid import ARC_BOUND_PS as BOUND_PS
-from .grid import judge
+from .library import number_attribute, parse_cell, pin_group
 from .make import library_path
 from .measure import Thresholds, Unresolved, crossings, edge
+from .pending import CASE_PREFIX
 from .raw import read_vectors
 from .results import is_number
 
 DRIVER = "INVx1"
 RECEIVER = "INVx1"
+# a second driver is placed where INVx1's input capacitance is less than a quarter of the receiving pin's
+FANOUT = 4
 INPUT_SLEW_PS = 20.0
 # The receivers' load lies between the INVx1 grid's 1.44 and 2.88 fF, so report_dcalc interpolates it.
 RECEIVER_LOAD_FF = 2.0
 GENERATOR = "uvdrop check dcalc-netlist"
 OUT_ROOT = Path("build/checks/dcalc")
+PENDING = Path("signoff/pending")
 STA_PACKAGE = "uvdrop.sta"
 STA_SCRIPT = "dcalc.tcl"
 SETTINGS_VARIABLE = "UVDROP_DCALC_SETTINGS"
@@ -34,6 +37,13 @@ DIGITS = 4
 QUANTITIES = ("delay", "slew")
 RAW = "dcalc.raw"
 DRIVEN, UNDER_TEST, RECEIVING = "driver", "under test", "receiver"
+# the receiving part of a last receiver's case, whose load is its output port
+PORT_CELL, PORT_ARC = "port", "load"
+
+# OpenSTA loads a driver with one pin capacitance and no receiver model, so the arcs of this check form
+# one class with the wider bound, not the arc bound of the tables.
+BOUND_PCT = 10.0
+BOUND_PS = 4.0
 
 # The largest step is fixed. Halved to 0.1 ps it moved no delay, slew or input slew of the sample netlist
 # by more than 0.0062 ps at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c, where 0.4 ps
@@ -50,17 +60,32 @@ def edge_name(rises):
     return "rise" if rises else "fall"
 
 
+def bound(reference):
+    return max(BOUND_PCT / 100 * abs(reference), BOUND_PS)
+
+
+def judge(value, reference):
+    """Error of OpenSTA's value in ps and in percent of ngspice's, and its share of the check's bound."""
+    error = value - reference
+    return {
+        "error_ps": error,
+        "error_pct": 100 * error / reference if reference else None,
+        "share": abs(error) / bound(reference),
+    }
+
+
 # the netlist
 
 @dataclass(frozen=True)
 class Instance:
-    """One instance under test: a cell with one input switching under one state of its other inputs."""
+    """One instance under test: a cell with one input switching under one state of its other inputs, behind a driver."""
 
     name: str
     cell: object
     related: str
     state: tuple
     arcs: tuple
+    driver_cell: object
 
     def net(self, pin):
         return f"{self.name}_{pin.lower()}"
@@ -72,6 +97,11 @@ class Instance:
     @property
     def driver(self):
         return f"{self.name}_drive"
+
+    @property
+    def driver_arc(self):
+        (arc,) = cell_arcs(self.driver_cell)
+        return arc
 
     def receiver(self, output):
         return f"{self.name}_receive_{output.lower()}"
@@ -86,25 +116,30 @@ class Instance:
     @property
     def label(self):
         held = ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in self.state)
-        return f"{self.cell.name} {self.related} switching" + (f", {held}" if held else "")
+        label = f"{self.cell.name} {self.related} switching" + (f", {held}" if held else "")
+        return label + (f", behind {self.driver_cell.name}" if self.driver_cell.name != DRIVER else "")
 
     def start_values(self):
         """Every output of the instance, its driver and its receivers with the port low, as 0 or 1."""
-        inputs = {**dict(self.state), self.related: 1}
+        related = self.driver_cell.output_values({self.driver_arc.related: 0})[self.driver_arc.output]
+        inputs = {**dict(self.state), self.related: related}
         outputs = self.cell.output_values(inputs)
-        values = {self.net(self.related): 1}
+        values = {self.net(self.related): related}
         for output, value in outputs.items():
             values[self.net(output)] = value
             values[self.receiver_port(output)] = 1 - value
         return values
 
 
-def plan(catalogue, cell_names):
-    """One instance for each input and side state of each cell under which some output follows that input.
+def plan(catalogue, cell_names, drivers=None):
+    """One instance for each input and side state of each cell under which some output follows that input,
+    behind INVx1, then a second instance of each behind the driver that drivers gives for its pin.
 
-    FAx1's CON to SN arcs are driven by an output, not by a port, and have no instance.
+    drivers maps (cell name, pin) to a driver's name. FAx1's CON to SN arcs are driven by an output, not by
+    a port, and have no instance.
     """
-    instances = []
+    drivers = drivers or {}
+    first = []
     for cell_name in dict.fromkeys(cell_names):
         cell = catalogue.cell(cell_name)
         grouped = {}
@@ -113,8 +148,57 @@ def plan(catalogue, cell_names):
                 grouped.setdefault((cell.inputs.index(arc.related), tuple(value for _, value in arc.state)), []).append(arc)
         for key in sorted(grouped):
             arcs = tuple(grouped[key])
-            instances.append(Instance(f"u{len(instances) + 1}", cell, arcs[0].related, arcs[0].state, arcs))
-    return instances
+            first.append((cell, arcs[0].related, arcs[0].state, arcs))
+    second = [(cell, related, state, arcs, drivers[(cell.name, related)]) for cell, related, state, arcs in first
+              if (cell.name, related) in drivers]
+    placed = [(*entry, DRIVER) for entry in first] + second
+    return [
+        Instance(f"u{number}", cell, related, state, arcs, catalogue.cell(driver))
+        for number, (cell, related, state, arcs, driver) in enumerate(placed, 1)
+    ]
+
+
+def single_arc_cell(cell):
+    """Whether the cell has one timing group in all, so that case analysis disables nothing ahead of it."""
+    return len(timing_groups(cell)) == 1
+
+
+def holds_cell(text, full_name):
+    return bool(re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full_name) + r"\"?\s*\)", text, re.MULTILINE))
+
+
+def pin_capacitance(text, library, cell, pin):
+    group = pin_group(parse_cell(text, cell.full_name, library), pin, library)
+    return number_attribute(group, "capacitance", f"library {library} cell {cell.full_name} pin {pin}")
+
+
+def choose_driver(receiving, drivers):
+    """The driver with the least input capacitance that is at least a quarter of receiving, from a map of
+    driver names to input capacitances in fF. Of equal capacitances INVx1 comes first, then the names in order."""
+    fitting = [(capacitance, name != DRIVER, name) for name, capacitance in drivers.items() if FANOUT * capacitance >= receiving]
+    if not fitting:
+        largest = ", ".join(f"{name} {capacitance:g} fF" for name, capacitance in sorted(drivers.items()))
+        raise UvdropError(f"no single-arc driver ({largest}) has a quarter of {receiving:g} fF")
+    return min(fitting)[2]
+
+
+def second_drivers(catalogue, cell_names, library):
+    """The driver of the second instances of each receiving pin, by the quarter rule on the library's pin
+    capacitances, for the pins where that driver is not INVx1."""
+    text = files.read_text(library, "library")
+    if not holds_cell(text, catalogue.cell(DRIVER).full_name):
+        raise UvdropError(f"library {library} holds no {catalogue.cell(DRIVER).full_name}, the first driver")
+    candidates = [cell for cell in catalogue.cells.values() if single_arc_cell(cell) and holds_cell(text, cell.full_name)]
+    inputs = {}
+    for cell in candidates:
+        (arc,) = cell_arcs(cell)
+        inputs[cell.name] = pin_capacitance(text, library, cell, arc.related)
+    chosen = {}
+    for instance in plan(catalogue, cell_names):
+        key = (instance.cell.name, instance.related)
+        if key not in chosen:
+            chosen[key] = choose_driver(pin_capacitance(text, library, instance.cell, instance.related), inputs)
+    return {key: driver for key, driver in chosen.items() if driver != DRIVER}
 
 
 def verilog_pins(cell, connections):
@@ -125,23 +209,23 @@ def wrapped(start, names, end):
     return textwrap.wrap(start + ", ".join(names) + end, LINE_WIDTH, subsequent_indent="    ", break_on_hyphens=False)
 
 
-def netlist_text(catalogue, cell_names, module, command):
+def netlist_text(catalogue, cell_names, module, command, drivers=None):
     """The structural Verilog of the check's netlist, first line included."""
-    driver = catalogue.cell(DRIVER)
     receiver = catalogue.cell(RECEIVER)
-    instances = plan(catalogue, cell_names)
+    instances = plan(catalogue, cell_names, drivers)
     inputs, outputs, wires, body = [], [], [], []
     for instance in instances:
-        cell = instance.cell
+        cell, driver, arc = instance.cell, instance.driver_cell, instance.driver_arc
         inputs.append(instance.port)
         inputs += [port for port, _ in instance.side_ports]
         outputs += [instance.receiver_port(output) for output in cell.outputs]
         wires += [instance.net(instance.related)] + [instance.net(output) for output in cell.outputs]
         connections = {pin: instance.net(pin) for pin in cell.inputs + cell.outputs}
+        driven = {arc.related: instance.port, arc.output: instance.net(instance.related)}
         body += [
             "",
             f"  // {instance.name}: {instance.label}",
-            f"  {driver.full_name} {instance.driver} ({verilog_pins(driver, {'A': instance.port, 'Y': instance.net(instance.related)})});",
+            f"  {driver.full_name} {instance.driver} ({verilog_pins(driver, driven)});",
             f"  {cell.full_name} {instance.name} ({verilog_pins(cell, connections)});",
         ]
         for output in cell.outputs:
@@ -159,45 +243,119 @@ def netlist_text(catalogue, cell_names, module, command):
     return "\n".join(lines) + "\n"
 
 
-def netlist_command(cell_names, out):
-    return f"{GENERATOR} " + " ".join(f"--cell {name}" for name in dict.fromkeys(cell_names)) + f" --out {out}"
+def netlist_command(cell_names, out, library):
+    cells = " ".join(f"--cell {shlex.quote(name)}" for name in dict.fromkeys(cell_names))
+    return f"{GENERATOR} --library {shlex.quote(str(library))} {cells} --out {shlex.quote(str(out))}"
 
 
-def write_netlist(catalogue, cell_names, out):
+def write_netlist(catalogue, cell_names, out, library):
     for name in cell_names:
         catalogue.cell(name)
     module = Path(out).stem
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", module):
         raise UvdropError(f"netlist file name {out} does not give a Verilog module name")
-    files.write_atomic(out, netlist_text(catalogue, cell_names, module, netlist_command(cell_names, out)))
+    drivers = second_drivers(catalogue, cell_names, library)
+    files.write_atomic(out, netlist_text(catalogue, cell_names, module, netlist_command(cell_names, out, library), drivers))
     return out
 
 
-INSTANCE_LINE = re.compile(r"^\s*(\S+)\s+(u\d+)\s*\(")
+@dataclass(frozen=True)
+class Netlist:
+    path: Path
+    module: str
+    instances: list
+    library: str
+    drivers: dict
+
+    @property
+    def cell_names(self):
+        return list(dict.fromkeys(instance.cell.name for instance in self.instances))
+
+    @property
+    def command(self):
+        return netlist_command(self.cell_names, self.path, self.library)
+
+
+FIRST_LINE = re.compile(r"^// Generated by `(.*)`; do not edit\.$")
+INSTANCE_LINE = re.compile(r"^\s*(\S+)\s+(u\d+)(_drive)?\s*\((.*)\);$")
+CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
 MODULE_LINE = re.compile(r"^module\s+(\w+)\s*\(", re.MULTILINE)
 
 
+def generated_options(line):
+    """The library and out of the generator's command in a netlist's first line, or None where it has none."""
+    found = FIRST_LINE.match(line)
+    try:
+        words = shlex.split(found.group(1)) if found else []
+    except ValueError:
+        return None
+    if words[:3] != GENERATOR.split() or len(words) % 2 == 0:
+        return None
+    options = list(zip(words[3::2], words[4::2]))
+    named = dict(options)
+    if set(named) - {"--library", "--cell", "--out"} or [key for key, _ in options].count("--library") != 1:
+        return None
+    return named["--library"], named.get("--out")
+
+
 def read_netlist(path, catalogue):
-    """The module and instances of a netlist, which must be what the generator writes for its cells."""
+    """The module, instances and drivers of a netlist, which must be what the generator writes for its cells
+    and drivers. The drivers come from the file and are compared with its library by confirm_drivers."""
     text = files.read_text(path, "dcalc netlist")
     module = MODULE_LINE.search(text)
-    cells = [match.group(1) for match in map(INSTANCE_LINE.match, text.splitlines()) if match]
+    by_full_name = {cell.full_name: cell for cell in catalogue.cells.values()}
+    cells, drivers, driven = [], {}, {}
+    for line in text.splitlines():
+        found = INSTANCE_LINE.match(line)
+        if not found:
+            continue
+        full_name, name, is_driver, connections = found.groups()
+        if full_name not in by_full_name:
+            raise UvdropError(f"dcalc netlist {path} places {full_name}, which the catalogue does not hold")
+        nets = dict(CONNECTION.findall(connections))
+        if is_driver:
+            driven[name] = (by_full_name[full_name].name, set(nets.values()))
+        elif name in driven:
+            driver, driver_nets = driven[name]
+            cell = by_full_name[full_name]
+            cells.append(cell.name)
+            if driver != DRIVER:
+                for pin in cell.inputs:
+                    if nets.get(pin) in driver_nets:
+                        drivers[(cell.name, pin)] = driver
     if not module or not cells:
         raise UvdropError(f"dcalc netlist {path} holds no module with instances under test")
-    names = [catalogue.cell(name).name for name in cells]
-    expected = netlist_text(catalogue, names, module.group(1), "")
-    if text.splitlines()[1:] != expected.splitlines()[1:] or not text.startswith("// Generated by `"):
+    names = list(dict.fromkeys(cells))
+    options = generated_options(text.splitlines()[0])
+    library, out = options if options else ("LIBRARY", path)
+    command = netlist_command(names, out, library)
+    if options is None or text != netlist_text(catalogue, names, module.group(1), command, drivers):
         raise UvdropError(
-            f"dcalc netlist {path} is not what `{netlist_command(names, path)}` writes; write it again with that command"
+            f"dcalc netlist {path} is not what `{netlist_command(names, path, library)}` writes; write it again with that command"
         )
-    return module.group(1), plan(catalogue, names)
+    return Netlist(Path(path), module.group(1), plan(catalogue, names, drivers), library, drivers)
+
+
+def confirm_drivers(catalogue, netlist):
+    """The netlist's second drivers are those that the quarter rule picks from the library in its first line."""
+    chosen = second_drivers(catalogue, netlist.cell_names, netlist.library)
+    for key in sorted(set(chosen) | set(netlist.drivers)):
+        placed, wanted = netlist.drivers.get(key, DRIVER), chosen.get(key, DRIVER)
+        if placed != wanted:
+            raise UvdropError(
+                f"dcalc netlist {netlist.path} drives {key[0]} pin {key[1]} from {placed} where the pin capacitances of "
+                f"{netlist.library} give {wanted}; write it again with `{netlist.command}`"
+            )
 
 
 # the arcs
 
 @dataclass(frozen=True)
 class Stage:
-    """One cell arc between two nets of the netlist for one input edge."""
+    """One cell arc between two nets of the netlist for one input edge.
+
+    case holds the driving cell and arc, the receiving cell and arc, and the cell or port upstream.
+    """
 
     instance: str
     role: str
@@ -211,6 +369,7 @@ class Stage:
     output_rises: bool
     port_rises: bool
     arc: object = None
+    case: tuple = ()
 
     @property
     def key(self):
@@ -227,28 +386,44 @@ class Stage:
 
 def stages(catalogue, instances):
     """The driver, the arcs under test and the receivers of every instance, each for both port edges."""
-    driver = catalogue.cell(DRIVER)
     receiver = catalogue.cell(RECEIVER)
+    (receiver_arc,) = cell_arcs(receiver)
     found = []
     for instance in instances:
+        cell, driver, driver_arc = instance.cell, instance.driver_cell, instance.driver_arc
         for port_rises in (True, False):
-            related_rises = not port_rises
+            related_rises = driver_arc.output_rises(port_rises)
             found.append(
-                Stage(instance.name, DRIVEN, driver, instance.driver, "A", "Y", instance.port,
-                      instance.net(instance.related), port_rises, related_rises, port_rises)
+                Stage(instance.name, DRIVEN, driver, instance.driver, driver_arc.related, driver_arc.output, instance.port,
+                      instance.net(instance.related), port_rises, related_rises, port_rises,
+                      case=(driver.name, driver_arc.name, cell.name, instance.arcs[0].name, PORT_CELL))
             )
             for arc in instance.arcs:
                 output_rises = arc.output_rises(related_rises)
                 found.append(
-                    Stage(instance.name, UNDER_TEST, instance.cell, instance.name, arc.related, arc.output,
-                          instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc)
+                    Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
+                          instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
+                          (cell.name, arc.name, receiver.name, receiver_arc.name, driver.name))
                 )
                 found.append(
-                    Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), "A", "Y",
-                          instance.net(arc.output), instance.receiver_port(arc.output), output_rises, not output_rises,
-                          port_rises, arc)
+                    Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), receiver_arc.related,
+                          receiver_arc.output, instance.net(arc.output), instance.receiver_port(arc.output), output_rises,
+                          receiver_arc.output_rises(output_rises), port_rises, arc,
+                          (receiver.name, receiver_arc.name, PORT_CELL, PORT_ARC, cell.name))
                 )
     return found
+
+
+def case_keys(corner, found):
+    """The case key of every stage, by the stage's key. A key of five parts that names more than one arc of
+    the netlist takes the upstream cell as a sixth part."""
+    arcs = {}
+    for stage in found:
+        arcs.setdefault(stage.case[:4], set()).add((stage.instance, stage.role, stage.arc.name if stage.arc else ""))
+    return {
+        stage.key: CASE_PREFIX + "/".join([corner, *(stage.case if len(arcs[stage.case[:4]]) > 1 else stage.case[:4])])
+        for stage in found
+    }
 
 
 def single_arc(cell, output):
@@ -279,7 +454,7 @@ def sta_settings(library, netlist, module, instances):
     loads = [instance.receiver_port(output) for instance in instances for output in instance.cell.outputs]
     outputs, slews = [], []
     for instance in instances:
-        outputs.append(f"{instance.driver}/Y")
+        outputs.append(f"{instance.driver}/{instance.driver_arc.output}")
         outputs += [f"{instance.name}/{output}" for output in instance.cell.outputs]
         outputs += [f"{instance.receiver(output)}/Y" for output in instance.cell.outputs]
         slews += [f"{instance.receiver(output)}/A" for output in instance.cell.outputs]
@@ -633,9 +808,8 @@ class NetlistSimulator(CheckSimulator):
     """One ngspice transient of the whole netlist, every port rising once and falling once."""
 
     def __init__(self, description, thresholds, module, instances, catalogue, run, cache):
-        self.driver_cell = catalogue.cell(DRIVER)
         self.receiver_cell = catalogue.cell(RECEIVER)
-        used = [self.driver_cell, self.receiver_cell] + [instance.cell for instance in instances]
+        used = [self.receiver_cell] + [cell for instance in instances for cell in (instance.driver_cell, instance.cell)]
         super().__init__(description, used, run, cache)
         self.thresholds = thresholds
         self.module = module
@@ -673,7 +847,8 @@ class NetlistSimulator(CheckSimulator):
             points = f"0 0 {spice.number(rise, 'p')} 0 {spice.number(ramp_up, 'p')} {high} {spice.number(fall, 'p')} {high} {spice.number(ramp_down, 'p')} 0"
             sources.append(f"v{instance.port} {instance.port} 0 pwl({points})")
             sources += [f"v{port} {port} 0 {high if value else 0}" for port, value in instance.side_ports]
-            place(instance.driver, self.driver_cell, {"A": instance.port, "Y": instance.net(instance.related)})
+            arc = instance.driver_arc
+            place(instance.driver, instance.driver_cell, {arc.related: instance.port, arc.output: instance.net(instance.related)})
             place(instance.name, cell, {pin: instance.net(pin) for pin in cell.inputs + cell.outputs})
             for output in cell.outputs:
                 place(instance.receiver(output), self.receiver_cell, {"A": instance.net(output), "Y": instance.receiver_port(output)})
@@ -769,7 +944,7 @@ def check_library(text, path, header, description, names, catalogue):
         raise UvdropError(f"library {path} is at {voltage} V, corner {description['corner']} at {description['vdd']:g} V")
     for name in names:
         full_name = catalogue.cell(name).full_name
-        if not re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full_name) + r"\"?\s*\)", text, re.MULTILINE):
+        if not holds_cell(text, full_name):
             raise UvdropError(f"library {path} holds no cell {full_name}, which the netlist uses")
         if name not in description["cells"]:
             raise UvdropError(f"cell {name} is not in the corner description; run 'uvdrop kit' again")
@@ -820,6 +995,7 @@ def worst(rows):
 
 def point(row, quantity):
     return {
+        "case": row["case"],
         "from": row["from"],
         "to": row["to"],
         "edge": row["edge"],
@@ -829,6 +1005,20 @@ def point(row, quantity):
         "inside_table": row["opensta"]["inside_table"],
         **row[quantity],
     }
+
+
+def listed_cases(path, corner):
+    """The report_dcalc cases that the pending list holds at the corner, with their reasons."""
+    listed = {}
+    for key, reason in pending.rows(files.read_text(path, "pending list"), path):
+        if key.startswith(CASE_PREFIX) and pending.case_parts(key)[0] == corner:
+            listed[key] = reason
+    return listed
+
+
+def is_gated(stage, instance):
+    """Whether a stage is judged: every stage but a receiver behind a cell with several arcs to its output."""
+    return stage.role != RECEIVING or single_arc(instance.cell, stage.arc.output)
 
 
 def check_corner(
@@ -842,26 +1032,37 @@ def check_corner(
     cache_root=spice.CACHE_ROOT,
     run_root=spice.RUN_ROOT,
     simulator=None,
+    pending_list=PENDING,
 ):
     """report_dcalc of every arc of the netlist against one ngspice transient of it; write and return the result."""
     path = library_path(library_root, flavour, corner)
     text = files.read_text(path, "library")
     header = kit.liberty_header(text, path)
     thresholds = Thresholds.from_header(header, f"library {path}")
-    module, instances = read_netlist(netlist, catalogue)
+    read = read_netlist(netlist, catalogue)
+    module, instances = read.module, read.instances
+    confirm_drivers(catalogue, read)
     description = kit.corner_description(flavour, corner, kit_root)
-    names = list(dict.fromkeys([DRIVER, RECEIVER] + [instance.cell.name for instance in instances]))
+    names = list(dict.fromkeys([RECEIVER] + [cell.name for instance in instances for cell in (instance.driver_cell, instance.cell)]))
     check_library(text, path, header, description, names, catalogue)
 
     by_name = {instance.name: instance for instance in instances}
+    found = stages(catalogue, instances)
+    keys = case_keys(corner, found)
+    omitted = [stage.key for stage in found if stage.arc is not None
+               and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc)]
+    judged = {keys[stage.key] for stage in found if stage.key not in omitted and is_gated(stage, by_name[stage.instance])}
+    listed = listed_cases(pending_list, corner)
+    for key in listed:
+        if key not in judged:
+            raise UvdropError(f"{pending_list} lists {key}, which names no judged arc of {netlist}")
+
     run = spice.Run(f"{flavour}-{corner}-dcalc", run_root)
     output = run_sta(sta_settings(path, netlist, module, instances), run.folder / "sta")
     report = parse_sta(without_carry_warnings(output, path, text))
-    omitted = []
     timed = []
-    for stage in stages(catalogue, instances):
-        if stage.arc is not None and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc):
-            omitted.append(stage.key)
+    for stage in found:
+        if stage.key in omitted:
             continue
         state = stage.arc.state if stage.role == UNDER_TEST else ()
         _, transition = stage_edge(report, stage, stage.cell.full_name, state)
@@ -892,18 +1093,20 @@ def check_corner(
         fresh = measured.get(stage.key)
         if fresh is None:
             raise UvdropError(f"the ngspice run measured no {stage.key}")
-        gated = stage.role != RECEIVING or single_arc(by_name[stage.instance].cell, stage.arc.output)
+        gated = is_gated(stage, by_name[stage.instance])
         row = {
             "instance": stage.instance,
             "role": stage.role,
             "cell": stage.cell.name,
-            "arc": stage.arc.name if stage.role == UNDER_TEST else "A-Y",
+            "arc": stage.case[1],
+            "case": keys[stage.key],
             "from": stage.source,
             "to": stage.sink,
             "when": stage.arc.when if stage.role == UNDER_TEST else "",
             "input_edge": edge_name(stage.input_rises),
             "edge": edge_name(stage.output_rises),
             "gated": gated,
+            "listed": keys[stage.key] in listed,
             "opensta": values,
             "ngspice": fresh,
             **{quantity: judge(values[quantity], fresh[quantity]) for quantity in QUANTITIES},
@@ -922,7 +1125,10 @@ def check_corner(
         rows.append(row)
 
     top, quantity = worst(rows)
-    misses = [point(row, name) for row in rows if row["gated"] for name in QUANTITIES if row[name]["share"] > 1]
+    missed = [point(row, name) for row in rows if row["gated"] for name in QUANTITIES if row[name]["share"] > 1]
+    misses = [miss for miss in missed if miss["case"] not in listed]
+    listed_misses = [{**miss, "reason": listed[miss["case"]]} for miss in missed if miss["case"] in listed]
+    stale = sorted(set(listed) - {miss["case"] for miss in listed_misses})
     data = {
         "check": "dcalc",
         "corner": corner,
@@ -941,7 +1147,10 @@ def check_corner(
         "omitted": omitted,
         "worst": point(top, quantity),
         "misses": misses,
-        "passed": not misses,
+        "pending": str(pending_list),
+        "listed_misses": listed_misses,
+        "listed_rows_missing_no_more": stale,
+        "passed": not misses and not stale,
         "ngspice_runs": getattr(simulator, "runs", 0),
         "cached_runs": getattr(simulator, "cached", 0),
     }
@@ -963,15 +1172,35 @@ def taken_from(source):
     return said + (" (disabled)" if source["disabled"] else "")
 
 
+def missing_no_more(data):
+    stale = data.get("listed_rows_missing_no_more", [])
+    if not stale:
+        return ""
+    verb, rows = ("misses", "that row") if len(stale) == 1 else ("miss", "those rows")
+    return f"{data['pending']} lists {', '.join(stale)}, which no longer {verb}; remove {rows}"
+
+
+def failures(data):
+    """The misses of a corner's result for the command's last line, with the listed rows that miss no more."""
+    stale = missing_no_more(data)
+    return f"{len(data['misses'])}" + (f" ({stale})" if stale else "")
+
+
 def describe(out, data):
     worst_point = data["worst"]
     verdict = "pass" if data["passed"] else f"{len(data['misses'])} MISS"
+    stale = missing_no_more(data)
     return (
         f"report_dcalc of {data['module']} at {data['corner']}: {verdict}, {data['gated']} gated arcs, "
-        f"{data['reported']} reported, worst {worst_point['share']:.2f} of the bound ({worst_point['quantity']} of "
-        f"{worst_point['from']} to {worst_point['to']} {worst_point['edge']}: {worst_point['opensta_ps']:.3f} ps against "
-        f"{worst_point['ngspice_ps']:.3f} ps); {out}"
+        f"{len(data['listed_misses'])} listed misses, {data['reported']} reported, worst {worst_point['share']:.2f} of the "
+        f"bound ({worst_point['quantity']} of {worst_point['from']} to {worst_point['to']} {worst_point['edge']}: "
+        f"{worst_point['opensta_ps']:.3f} ps against {worst_point['ngspice_ps']:.3f} ps)" + (f"; {stale}" if stale else "")
+        + f"; {out}"
     )
+
+
+def error_words(miss):
+    return f"{signed(miss['error_ps'])} ps ({signed(miss['error_pct'], 1)}%)"
 
 
 def corner_report(data):
@@ -986,8 +1215,8 @@ def corner_report(data):
         f"and slew lie within {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of ngspice, whichever is larger.",
         "",
         f"Result: {'pass' if data['passed'] else 'MISS'}, {data['gated']} gated arcs, {len(data['misses'])} misses, "
-        f"worst share {worst_point['share']:.2f} ({worst_point['quantity']} of {worst_point['from']} to "
-        f"{worst_point['to']}, {worst_point['edge']}).",
+        f"{len(data['listed_misses'])} listed misses, worst share {worst_point['share']:.2f} ({worst_point['quantity']} "
+        f"of {worst_point['from']} to {worst_point['to']}, {worst_point['edge']}).",
         "",
         "## Gated arcs",
         "",
@@ -1006,6 +1235,24 @@ def corner_report(data):
                 f"{signed(row['slew']['error_ps'])} | {row['slew']['share']:.2f} | "
                 f"{'-' if row['opensta']['inside_table'] else 'yes'} |"
             )
+    if data["listed_misses"] or data["listed_rows_missing_no_more"]:
+        lines += ["", "## Listed misses", ""]
+    if data["listed_misses"]:
+        lines += [
+            f"These cases miss and are listed by name in {data['pending']}, so they do not fail the check.",
+            "",
+            "| Case | Arc | Edge | Quantity | OpenSTA (ps) | ngspice (ps) | Error | Share |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        ]
+        for miss in data["listed_misses"]:
+            lines.append(
+                f"| {miss['case']} | {miss['from']} to {miss['to']} | {miss['edge']} | {miss['quantity']} | "
+                f"{miss['opensta_ps']:.2f} | {miss['ngspice_ps']:.2f} | {error_words(miss)} | {miss['share']:.2f} |"
+            )
+    if data["listed_rows_missing_no_more"]:
+        if data["listed_misses"]:
+            lines.append("")
+        lines.append(f"{missing_no_more(data)}.")
     reported = [row for row in data["arcs"] if not row["gated"]]
     if reported:
         lines += [
@@ -1035,13 +1282,15 @@ def section(results, command, heading="report_dcalc against ngspice"):
     lines = section_head(command, heading) + [
         "`uvdrop check dcalc` times a netlist with OpenSTA on the written library and compares report_dcalc's delay and",
         "slew of every arc with one ngspice transient of the same netlist. Each cell under test is driven by an INVx1",
-        "from a port and loads an INVx1 receiver, with its side inputs held by set_case_analysis. An arc holds when it",
-        f"lies within {BOUND_PCT:g}% or {BOUND_PS:g} ps of ngspice, whichever is larger, and the share is the error",
-        "over that bound. A receiver behind a cell with several arcs to its output is reported and not gated, because",
+        "from a port, and again by the smallest single-arc driver with a quarter of the receiving pin's capacitance",
+        "where that is not INVx1. It loads an INVx1 receiver, with its side inputs held by set_case_analysis. An arc",
+        f"holds when it lies within {BOUND_PCT:g}% or {BOUND_PS:g} ps of ngspice, whichever is larger, and the share is",
+        "the error over that bound. A miss of a case listed by name in the pending list is a listed miss and does not",
+        "fail the check. A receiver behind a cell with several arcs to its output is reported and not gated, because",
         "OpenSTA takes the slew there from arcs that case analysis disables.",
         "",
-        "| Corner | Netlist | Gated arcs | Misses | Worst share | Worst point | Receivers reported | Largest receiver delay error |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Corner | Netlist | Gated arcs | Misses | Listed misses | Worst share | Worst point | Receivers reported | Largest receiver delay error |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for corner, data in results:
         top = data["worst"]
@@ -1056,8 +1305,25 @@ def section(results, command, heading="report_dcalc against ngspice"):
                 f"{taken_from(used['source'])}, where the enabled arc gives {used['enabled_arc']:.2f} ps"
             )
         lines.append(
-            f"| {corner} | {data['module']} | {data['gated']} | {len(data['misses'])} | {top['share']:.2f} | "
-            f"{top['quantity']} of {top['from']} to {top['to']} {top['edge']}, {top['opensta_ps']:.2f} ps against "
-            f"{top['ngspice_ps']:.2f} ps | {data['reported']} | {largest} |"
+            f"| {corner} | {data['module']} | {data['gated']} | {len(data['misses'])} | {len(data['listed_misses'])} | "
+            f"{top['share']:.2f} | {top['quantity']} of {top['from']} to {top['to']} {top['edge']}, {top['opensta_ps']:.2f} "
+            f"ps against {top['ngspice_ps']:.2f} ps | {data['reported']} | {largest} |"
         )
+    listed = [miss for _, data in results for miss in data["listed_misses"]]
+    if listed:
+        lines += [
+            "",
+            "Listed misses:",
+            "",
+            "| Case | Arc | Edge | Quantity | Error | Share |",
+            "| --- | --- | --- | --- | --- | --- |",
+        ]
+        lines += [
+            f"| {miss['case']} | {miss['from']} to {miss['to']} | {miss['edge']} | {miss['quantity']} | {error_words(miss)} | "
+            f"{miss['share']:.2f} |"
+            for miss in listed
+        ]
+    stale = [missing_no_more(data) for _, data in results if missing_no_more(data)]
+    if stale:
+        lines += [""] + [f"{words}." for words in stale]
     return lines
