@@ -7,6 +7,7 @@
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
 # make check-lib     ECSM playback and report_dcalc on the whole library, after make lib
 # make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
+# make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
@@ -73,7 +74,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report check-carry check-sample check-lib checks-report check-ecsm-% check-dcalc-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report check-carry kit-library check-sample check-lib checks-report check-ecsm-% check-dcalc-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -155,6 +156,14 @@ $(eval $(call check_rules,dcalc,lib,LIB,DCALC))
 checks-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Checks of the whole R library" --run '$(CHECKS_RUN)' \
 		$(foreach set,sample lib,$(foreach check,ecsm dcalc,--section build/checks/$(set)/$(check).md)) --out reports/checks_r.md
+
+# The kit's own tables of the catalogue cells, for comparison in the report_dcalc check only. The
+# merge reads the kit, not the build, and takes no build lock.
+KIT_CORNERS := tt_700mv_25c ss_630mv_100c ff_770mv_0c
+
+.PHONY: kit-library
+kit-library: $(VENV)/stamp
+	$(UVDROP) kit-library --flavour $(FLAVOUR) $(addprefix --corner ,$(KIT_CORNERS)) --out build/kitlib
 
 # only the run folders that no running job holds
 clean-run: | $(VENV)/stamp

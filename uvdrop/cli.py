@@ -141,6 +141,12 @@ def command_con_sweep(args):
         )
 
 
+def command_kit_library(args):
+    from .kitlib import merge_kit_library
+
+    for path in merge_kit_library(_catalogue(args), args.flavour, args.corner, args.out, _command(args)):
+        print(f"wrote {path}")
+
 def command_step_study(args):
     from . import stepstudy
 
@@ -399,6 +405,12 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=1, help="worker processes, each running one ngspice at a time")
     step.add_argument("--summary", help="also write the short form of the section, one row a class of arcs")
     step.set_defaults(handler=command_con_sweep)
+
+    step = steps.add_parser("kit-library", help="merge the kit's own tables of the catalogue's cells at corners where the kit ships them")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", action="append", required=True)
+    step.add_argument("--out", default="build/kitlib", help="root of the merged kit libraries (default build/kitlib)")
+    step.set_defaults(handler=command_kit_library)
 
     step = steps.add_parser("check", help="the project's own checks of written libraries against fresh runs")
     checks = step.add_subparsers(dest="check", required=True)
