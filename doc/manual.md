@@ -17,7 +17,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `arcs` | cells.toml | a listing of each cell's arcs and timing groups |
 | `progress` | the arc result just written | one line of progress for make's log |
 | `clean-run` | build/run/ | deletes the run folders that no running job holds |
-| `pending` | signoff/pending | the list, or a failure on a row of an accuracy check or a line that is not a row |
+| `pending` | signoff/pending | the list, or a failure on a row that stands for a whole accuracy check or a line that is not a row |
 | `summary` | the arc results of a run and of an earlier one, signoff's report.json, a .ci/run log and the step study's section | a short report such as reports/sample.md |
 | `step-study` | whole arcs under candidate step policies, and a run of each at a 0.1 ps step | results under build/study/ and the study's report section |
 | `report` | signoff's report.json and reference tables of one run, and the arc results of its job list | error histograms by arc class under build/reports/ and a report such as reports/droop_r.md |
@@ -212,7 +212,7 @@ On the whole library, signoff's arcs check simulates every side state of a timin
 
 Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool.
 
-signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that excuses an accuracy check (signoff's arcs and reference, the project's ECSM playback, report_dcalc, timed paths and jitter bound).
+signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The one exception is a report_dcalc case named by its full key (see report_dcalc) whose reason gives its measured error in ps or percent. A report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
 
 ## Checks
 
@@ -305,9 +305,11 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 ### report_dcalc
 
-`uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
+`uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--pending signoff/pending] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
 
-`uvdrop check dcalc-netlist --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5, and tests/cases/dcalc_cells.v the nine cells of the catalogue. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance, because CON is an output and no port drives it.
+`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance, because CON is an output and no port drives it.
+
+Each receiving pin is also placed behind the smallest single-arc driver whose input capacitance is at least a quarter of the pin's, so that every pin has a case inside a fanout of four. The single-arc drivers are the cells of the catalogue with one timing group (INVx1, INVx2, INVx4, INVx8 and BUFx4f) that the given library holds, and the smallest is the one with the least input capacitance, INVx1 first among equal values and then the names in order. Each capacitance is the pin's `capacitance` attribute in that library. Where the rule gives INVx1, the pin has no second instance. Otherwise every instance of the pin is placed again after all the INVx1-driven instances, with the chosen driver in place of INVx1. The library is named in the command on the netlist's first line. The check takes the drivers from the netlist, requires the file to be exactly what the generator writes for them, and applies the rule again to the library of the first line. A netlist whose drivers disagree with that library stops the check with one line that gives the command to write it again.
 
 sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. For every output pin of the netlist it prints report_edges and report_dcalc, and then report_slews of each receiver input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
 
@@ -317,30 +319,34 @@ The check judges the arcs behind a single-arc driver:
 
 | Arc | Judged |
 | --- | --- |
-| each driver INVx1 | delay and slew of both edges |
+| each driver, INVx1 or the second driver | delay and slew of both edges |
 | each instance under test | delay and slew of both edges of the arc that case analysis leaves enabled |
 | each receiver behind an INVx1, INVx2, INVx4, INVx8 or BUFx4f under test | delay and slew of both edges |
 | each receiver behind a cell with several arcs to its output | reported, never judged |
 
-An arc holds when its delay and its slew each lie within 5% or 2 ps of ngspice's, whichever is larger. OpenSTA takes the slew at an output with several arcs from every arc into it, including the arcs that case analysis disables (DR-18 in the design review table). For each such receiver the report gives the slew that OpenSTA used, the arc it came from and whether case analysis disables that arc, the enabled arc's slew, ngspice's slew and the receiver's delay error.
+An arc holds when its delay and its slew each lie within 10% or 4 ps of ngspice's, whichever is larger. The arcs of this check form one class with the specification's wider bound, which no other check takes, for a measured reason. Over 80 driver-receiver points, no single pin capacitance held both a driver's delay and its slew within 5% or 2 ps at more than 59 (DR-19 in the design review table), and every delay calculator of OpenSTA 3.1 loads a driver with a constant pin capacitance and ignores the receiver_capacitance groups (DR-20).
 
-The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, and for each quantity the error and share. The command prints one line for each corner and exits with status 1 when a judged arc misses. It stops with one line and writes nothing for the corner when the library, a cell of the netlist or an arc of report_dcalc is missing, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
+OpenSTA takes the slew at an output with several arcs from every arc into it, including the arcs that case analysis disables (DR-18 in the design review table). For each such receiver the report gives the slew that OpenSTA used, the arc it came from and whether case analysis disables that arc, the enabled arc's slew, ngspice's slew and the receiver's delay error.
+
+A judged arc beyond the bound fails the check unless its case is listed by name in the pending list, signoff/pending unless `--pending` gives another. A listed case that misses stays in the netlist as a listed miss, which the corner's result, its line and the section give with its key, error and share, and which does not fail the check. The key of a case is `uvdrop:dcalc:CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC`, where the driving arc is the arc that misses and the receiving arc is the arc that its output drives:
+
+| Arc that misses | Driving cell and arc | Receiving cell and arc | Upstream |
+| --- | --- | --- | --- |
+| a driver | INVx1/A-Y or the second driver's arc | the instance's arc, which names its pin and side state (XNOR2xp5/A-Y-B), and for FAx1 the arc to CON | port |
+| an instance under test | its arc, as XNOR2xp5/A-Y-B | INVx1/A-Y, the receiver | the instance's driver |
+| a receiver | INVx1/A-Y | port/load, the output port with its 2 fF | the cell under test |
+
+A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both.
+
+A row's reason gives the measured error and its cause in words. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
+
+The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
 
 Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
 
-### The kit's library beside
-
-The report of the whole library shows the kit's own tables beside the project's library in the report_dcalc check, at the three corners where the kit ships tables. `uvdrop kit-library --flavour R --corner CORNER [--corner ...] [--out build/kitlib]` writes that library for each corner given, at build/kitlib/R/CORNER/asap7sc7p5t_R_CORNER.lib, where `uvdrop check dcalc --library-root build/kitlib` finds it. `make kit-library` writes it at tt_700mv_25c, ss_630mv_100c and ff_770mv_0c and takes no build lock. The library is built at run time, is never committed and is never an input to the project's own libraries.
-
-The library is the header of the kit's INVBUF library of the corner's process, which is everything before its first cell group, followed by the groups of the catalogue's cells in catalogue order and the closing brace. Each cell group is copied unchanged, found by its braces in the kit library of the cell's family, which is chosen as `uvdrop kit` chooses it (see Kit and corners). The first line names the command and says that the tables are the kit's own, merged for comparison.
-
-The kit's files of one process do not all declare the same templates. At FF the SIMPLE library names its tables' templates delay_template_7x7, power_template_7x7 and passive_power_template_7x1, which the INVBUF header does not declare, and OpenSTA does not read a table whose template it cannot find. The merge therefore copies each template that a cell's tables use and the INVBUF header lacks from the header of the cell's own file, beneath a comment that names that file. A template that the two headers declare differently stops the merge. OpenSTA reads each of the three libraries with no warning but 1212 on the seven groups of the kit's FAx1 from CON to SN, which the report_dcalc check drops as it does for the project's library.
-
-The command stops with one line and writes no library for any corner given when a corner is not one where the kit ships tables, a kit file is missing, a kit library does not hold a catalogue cell, or a cell uses a template that no header declares.
-
 ### State of the two checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Neither check is a CI gate yet, because both miss on the sample with the receiver model that the design gives, and signoff/pending holds them as not built. The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. ECSM playback is not a CI gate yet, because it misses on the sample with the receiver model that the design gives. report_dcalc fails on every judged miss whose case the pending list does not name (see report_dcalc). The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
 
 ## Error report
 
