@@ -7,76 +7,155 @@ import pytest
 from conftest import CASES, FLAVOUR, KIT_CORNER, deck_fields, run_reference, with_netlist
 from uvdrop import files, pins, spice
 from uvdrop.errors import UvdropError
+from uvdrop.measure import Thresholds
 from uvdrop.pins import characterise_pins, summarise
 
 VDD = 0.63
+TRIP_POINTS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9)
 
 
 def meaning_and_printed(charges):
-    """Capacitance runs of XNOR2xp5's pin A in both states of B, with the charges given in coulombs."""
+    """Capacitance runs of XNOR2xp5's pin A in both states of B, each with its charge over the whole swing
+    and up to the trip point in coulombs, and both edges of pin B."""
     meaning = {"leak0": ("leakage", {"A": 0, "B": 0}), "leak1": ("leakage", {"A": 1, "B": 0})}
     printed = {"leak0": 30e-12, "leak1": 50e-12}
-    count = 0
-    for (state, rising), charge in charges.items():
+    runs = [(("A", state, rising), values) for (state, rising), values in charges.items()]
+    runs += [(("B", 0, rising), (sign * 0.5e-15 * VDD, sign * 0.2e-15 * VDD)) for rising, sign in ((True, -1), (False, 1))]
+    for count, ((pin, state, rising), (swing, trip)) in enumerate(runs):
         name = f"charge{count}"
-        meaning[name] = ("capacitance", "A", rising, {"B": state})
-        printed[name] = charge
-        count += 1
-    for rising in (True, False):
-        name = f"charge{count}"
-        meaning[name] = ("capacitance", "B", rising, {"A": 0})
-        printed[name] = -0.5e-15 * VDD
-        count += 1
+        other = "B" if pin == "A" else "A"
+        meaning[name] = ("capacitance", pin, rising, {other: state})
+        meaning[name + "_trip"] = ("trip", pin, rising, {other: state})
+        printed[name] = swing
+        printed[name + "_trip"] = trip
     return meaning, printed
 
 
-@pytest.mark.parametrize("larger_state", [0, 1])
-def test_largest_charge_over_side_states_in_both_orders(sample_catalogue, larger_state):
-    smaller_state = 1 - larger_state
+def by_hand(swing, trip, trip_swing):
+    """The three definitions in fF from charges in C, as the pins step defines them."""
+    values = {"swing": abs(swing) / VDD * 1e15, "trip": abs(trip) / (trip_swing * VDD) * 1e15}
+    values["mean"] = (values["swing"] + values["trip"]) / 2
+    return values
+
+
+def reversed_runs(meaning):
+    """The capacitance runs in the opposite order, each still followed by its trip charge."""
+    leakage = [name for name, what in meaning.items() if what[0] == "leakage"]
+    runs = [name for name, what in meaning.items() if what[0] == "capacitance"]
+    order = leakage + [each for name in reversed(runs) for each in (name, name + "_trip")]
+    return {name: meaning[name] for name in order}
+
+
+def test_three_definitions_by_hand(sample_catalogue):
     charges = {
-        (larger_state, True): -0.9e-15 * VDD,
-        (smaller_state, True): -0.7e-15 * VDD,
-        (larger_state, False): 0.8e-15 * VDD,
-        (smaller_state, False): 0.6e-15 * VDD,
+        (0, True): (-0.9e-15 * VDD, -0.4e-15 * VDD),
+        (1, True): (-0.9e-15 * VDD, -0.4e-15 * VDD),
+        (0, False): (0.8e-15 * VDD, 0.2e-15 * VDD),
+        (1, False): (0.8e-15 * VDD, 0.2e-15 * VDD),
     }
     meaning, printed = meaning_and_printed(charges)
-    capacitance, leakage = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
+    capacitance, _, _ = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
 
     pin = capacitance["A"]
-    assert pin["rise"] == pytest.approx(0.9)
-    assert pin["fall"] == pytest.approx(0.8)
-    assert pin["capacitance"] == pytest.approx(0.9)
-    expected = "B" if larger_state else "!B"
-    assert pin["rise_state"] == expected and pin["fall_state"] == expected
+    assert set(pin) == {"swing", "trip", "mean"}
+    assert pin["swing"]["rise"] == pytest.approx(0.9, rel=1e-12)
+    assert pin["swing"]["fall"] == pytest.approx(0.8, rel=1e-12)
+    assert pin["trip"]["rise"] == pytest.approx(0.8, rel=1e-12)
+    assert pin["trip"]["fall"] == pytest.approx(0.4, rel=1e-12)
+    assert pin["mean"]["rise"] == pytest.approx(0.85, rel=1e-12)
+    assert pin["mean"]["fall"] == pytest.approx(0.6, rel=1e-12)
+    for definition in ("swing", "trip", "mean"):
+        assert pin[definition]["capacitance"] == pin[definition]["rise"]
 
 
-def test_capacitance_is_the_larger_edge(sample_catalogue):
-    charges = {(0, True): -0.6e-15 * VDD, (1, True): -0.6e-15 * VDD, (0, False): 0.7e-15 * VDD, (1, False): 0.7e-15 * VDD}
+def test_trip_charge_is_taken_over_the_swing_to_each_edges_trip_point(sample_catalogue):
+    # a rising input trips at 0.4 VDD and a falling one at 0.3 VDD, after a swing of 0.7 VDD
+    trip_points = Thresholds(0.4, 0.3, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9)
+    charges = {(state, rising): (sign * 0.9e-15 * VDD, sign * 0.28e-15 * VDD) for state in (0, 1) for rising, sign in ((True, -1), (False, 1))}
     meaning, printed = meaning_and_printed(charges)
-    capacitance, _ = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
-    assert capacitance["A"]["capacitance"] == pytest.approx(0.7)
+    capacitance, _, _ = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, trip_points)
+    assert capacitance["A"]["trip"]["rise"] == pytest.approx(0.7, rel=1e-12)
+    assert capacitance["A"]["trip"]["fall"] == pytest.approx(0.4, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ["as run", "reversed"])
+@pytest.mark.parametrize("larger_state", [0, 1])
+def test_largest_over_side_states_for_each_definition_apart(sample_catalogue, larger_state, order):
+    # the state with the larger full-swing charge has the smaller charge up to the trip point
+    other_state = 1 - larger_state
+    charges = {
+        (larger_state, True): (-1.0e-15 * VDD, -0.2e-15 * VDD),
+        (other_state, True): (-0.7e-15 * VDD, -0.3e-15 * VDD),
+        (larger_state, False): (0.9e-15 * VDD, 0.1e-15 * VDD),
+        (other_state, False): (0.6e-15 * VDD, 0.35e-15 * VDD),
+    }
+    meaning, printed = meaning_and_printed(charges)
+    if order == "reversed":
+        meaning = reversed_runs(meaning)
+    capacitance, charges_found, _ = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
+
+    pin = capacitance["A"]
+    for edge, rising in (("rise", True), ("fall", False)):
+        larger = by_hand(*charges[(larger_state, rising)], 0.5)
+        other = by_hand(*charges[(other_state, rising)], 0.5)
+        assert larger["swing"] > other["swing"] and larger["trip"] < other["trip"]
+        for definition in ("swing", "trip", "mean"):
+            expected = max(larger[definition], other[definition])
+            assert pin[definition][edge] == pytest.approx(expected, rel=1e-12), (definition, edge)
+    label = {larger_state: "B" if larger_state else "!B", other_state: "B" if other_state else "!B"}
+    assert pin["swing"]["rise_state"] == pin["swing"]["fall_state"] == label[larger_state]
+    assert pin["trip"]["rise_state"] == pin["trip"]["fall_state"] == label[other_state]
+    assert pin["swing"]["capacitance"] == pytest.approx(1.0, rel=1e-12)
+    assert pin["trip"]["capacitance"] == pytest.approx(0.7, rel=1e-12)
+    assert pin["mean"]["capacitance"] == pytest.approx(0.7, rel=1e-12)
+    assert (pin["mean"]["rise_state"], pin["mean"]["fall_state"]) == (label[larger_state], label[other_state])
+
+    # every run's charge in fC, drawn by the pin
+    found = {(run["pin"], run["edge"], run["when"]): (run["swing_fc"], run["trip_fc"]) for run in charges_found}
+    assert len(found) == len(charges_found) == 6
+    assert found[("A", "rise", label[larger_state])] == pytest.approx((1.0 * VDD, 0.2 * VDD), rel=1e-12)
+    assert found[("A", "fall", label[other_state])] == pytest.approx((-0.6 * VDD, -0.35 * VDD), rel=1e-12)
+
+
+def test_capacitance_is_the_larger_edge_for_each_definition(sample_catalogue):
+    # the larger edge differs between the definitions
+    charges = {(state, rising): values for state in (0, 1) for rising, values in ((True, (-0.6e-15 * VDD, -0.4e-15 * VDD)), (False, (0.7e-15 * VDD, 0.1e-15 * VDD)))}
+    meaning, printed = meaning_and_printed(charges)
+    capacitance, _, _ = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
+    assert capacitance["A"]["swing"]["capacitance"] == pytest.approx(0.7)
+    assert capacitance["A"]["trip"]["capacitance"] == pytest.approx(0.8)
+    assert capacitance["A"]["mean"]["capacitance"] == pytest.approx(0.7)
 
 
 def test_leakage_per_state_in_picowatts(sample_catalogue):
-    charges = {(0, True): -1e-16, (1, True): -1e-16, (0, False): 1e-16, (1, False): 1e-16}
+    charges = {(state, rising): (sign * 1e-16, sign * 4e-17) for state in (0, 1) for rising, sign in ((True, -1), (False, 1))}
     meaning, printed = meaning_and_printed(charges)
-    _, leakage = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
+    _, _, leakage = summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
     assert leakage == [{"when": "!A * !B", "power_pw": pytest.approx(30)}, {"when": "A * !B", "power_pw": pytest.approx(50)}]
 
 
-def test_missing_value_fails(sample_catalogue):
-    charges = {(0, True): -1e-16, (1, True): -1e-16, (0, False): 1e-16, (1, False): 1e-16}
+@pytest.mark.parametrize("name", ["charge2", "charge2_trip"])
+def test_missing_value_fails(sample_catalogue, name):
+    charges = {(state, rising): (sign * 1e-16, sign * 4e-17) for state in (0, 1) for rising, sign in ((True, -1), (False, 1))}
     meaning, printed = meaning_and_printed(charges)
-    del printed["charge2"]
-    with pytest.raises(UvdropError, match="no value printed for charge2"):
-        summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
+    del printed[name]
+    with pytest.raises(UvdropError, match=f"no value printed for {name}$"):
+        summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
+
+
+def test_missing_trip_value_fails_when_its_run_names_no_trip(sample_catalogue):
+    charges = {(state, rising): (sign * 1e-16, sign * 4e-17) for state in (0, 1) for rising, sign in ((True, -1), (False, 1))}
+    meaning, printed = meaning_and_printed(charges)
+    del meaning["charge1_trip"], printed["charge1_trip"]
+    with pytest.raises(UvdropError, match="no value printed for charge1_trip$"):
+        summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
 
 
 def test_pin_without_both_edges_fails(sample_catalogue):
-    charges = {(0, True): -1e-16, (1, True): -1e-16}
+    charges = {(0, True): (-1e-16, -4e-17), (1, True): (-1e-16, -4e-17)}
     meaning, printed = meaning_and_printed(charges)
     with pytest.raises(UvdropError, match="pin A has no capacitance run for both edges"):
-        summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD)
+        summarise(sample_catalogue.cell("XNOR2xp5"), meaning, printed, VDD, TRIP_POINTS)
 
 
 @pytest.mark.ngspice
@@ -103,7 +182,7 @@ def test_pins_command_fails_on_ngspice_error(description, catalogue, tmp_path, m
 def test_input_capacitance_against_admittance(description, catalogue, kit_root, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     _, data = characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
-    found = data["capacitance_ff"]["A"]
+    found = data["capacitance_ff"]["A"]["swing"]
 
     vdd = description["vdd"]
     levels = np.linspace(0.0, vdd, round(vdd / 0.005) + 1)
@@ -174,6 +253,18 @@ def test_runs_are_grouped_by_their_starting_state_with_its_nodesets(catalogue, d
     assert "nodeset" not in pins.pins_decks(description, cell, nodesets=False)[0][3][1].replace("* no nodesets", "")
 
 
+def test_each_charge_run_also_measures_up_to_the_inputs_trip_point(catalogue, description):
+    # a 20 ps slew from 10% to 90% is a 25 ps ramp from 10 ps, whose 50% point is at 22.5 ps
+    decks, meaning, _ = pins.pins_decks(description, catalogue.cell("INVx1"))
+    assert [part for _, _, part in decks] == [
+        {"leak0": ("leakage", {"A": 0}), "charge0": ("capacitance", "A", True, {}), "charge0_trip": ("trip", "A", True, {})},
+        {"leak1": ("leakage", {"A": 1}), "charge1": ("capacitance", "A", False, {}), "charge1_trip": ("trip", "A", False, {})},
+    ]
+    for (_, deck, _), name in zip(decks, ("charge0", "charge1")):
+        assert f"meas tran {name} integ i(va) from=0 to=335p" in deck
+        assert f"meas tran {name}_trip integ i(va) from=0 to=22.5p" in deck
+
+
 @pytest.mark.ngspice
 def test_a_state_that_fails_one_route_takes_the_next(catalogue, kit_root, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
@@ -192,7 +283,7 @@ def test_a_state_that_fails_one_route_takes_the_next(catalogue, kit_root, tmp_pa
 def test_a_state_that_fails_every_route_fails_the_pins(catalogue, kit_root, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(spice.Run, "simulate", lambda run, deck, label: (0, [], "no values printed"))
-    with pytest.raises(UvdropError, match="ngspice run failed from !A by every route; last 2 of 2 measurements missing under KLU"):
+    with pytest.raises(UvdropError, match="ngspice run failed from !A by every route; last 3 of 3 measurements missing under KLU"):
         characterise_pins(catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=tmp_path / "arcs", kit_root=kit_root)
     assert not (tmp_path / "arcs" / FLAVOUR / KIT_CORNER / "INVx1" / "pins.json").exists()
 
