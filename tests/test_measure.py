@@ -9,7 +9,17 @@ from conftest import CASES, ECSM_VOLTAGES, TABLES, WAVEFORMS, deck_fields, run_r
 from uvdrop import kit, liberty
 from uvdrop.arcs import timing_groups
 from uvdrop.errors import UvdropError
-from uvdrop.measure import ECSM_LEVELS, Thresholds, Unresolved, check_ecsm_identities, crossings, edge, read_waveform
+from uvdrop.measure import (
+    ECSM_LEVELS,
+    Thresholds,
+    Unresolved,
+    check_ecsm_identities,
+    crossings,
+    edge,
+    integral,
+    read_waveform,
+    receiver_capacitances,
+)
 
 VDD = 0.63
 PS = 1e-12
@@ -246,6 +256,103 @@ def test_garbled_waveform_is_unresolved(tmp_path):
         read_waveform(path)
 
 
+# receiver capacitances
+
+def test_integral_with_both_ends_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert integral(time, 2 * time + 1, 0.25, 2.5) == pytest.approx(8.4375, rel=1e-12)
+    values = np.array([0.0, 1.0, 0.0, 2.0])
+    assert integral(time, values, 0.5, 2.5) == pytest.approx(0.375 + 0.5 + 0.25, rel=1e-12)
+    assert integral(time, values, 1.25, 1.75) == pytest.approx(0.25, rel=1e-12)
+    assert integral(time, values, 0.0, 3.0) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 2.0), (1.0, 3.0 + 1e-9), (2.0, 2.0), (2.5, 1.5)])
+def test_integral_outside_the_samples_or_backwards_is_unresolved(start, end):
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(Unresolved, match="do not span"):
+        integral(time, time, start, end)
+
+
+def test_input_levels_run_in_the_order_the_input_passes_them():
+    trip_points = Thresholds(0.4, 0.3, 0.5, 0.5, 0.1, 0.9, 0.2, 0.8)
+    assert trip_points.input_levels(True) == (0.1, 0.4, 0.9)
+    assert trip_points.input_levels(False) == (0.8, 0.3, 0.2)
+
+
+RAMP_START = 10 * PS
+RAMP = 25 * PS
+# a rising input trips at 0.4 VDD and a falling one at 0.3 VDD, with slew points of their own
+UNEQUAL_TRIP_POINTS = Thresholds(0.4, 0.3, 0.5, 0.5, 0.1, 0.9, 0.2, 0.8)
+
+
+def source_current(first, second, input_rises, trip_points, stop=60.0, step=0.1):
+    """The current of a ramp's source, in A, into a pin of capacitance first (F) up to the input's trip
+    point and second after it; its step at the trip point is sampled on both sides of it."""
+    trip = RAMP_START + RAMP * trip_points.input_crossing(input_rises)
+    time = np.arange(0.0, stop + step / 2, step) * PS
+    time = np.sort(np.concatenate((time[np.abs(time - trip) > 1e-15], [trip - 1e-21, trip + 1e-21])))
+    slope = VDD / RAMP
+    sign = -1.0 if input_rises else 1.0
+    current = np.where(time < trip, sign * first * slope, sign * second * slope)
+    current[(time < RAMP_START) | (time > RAMP_START + RAMP)] = 0.0
+    return time, current
+
+
+@pytest.mark.parametrize("trip_points", [TRIP_POINTS, UNEQUAL_TRIP_POINTS], ids=["kit", "unequal"])
+@pytest.mark.parametrize("input_rises", [True, False], ids=["rising", "falling"])
+def test_receiver_capacitances_of_a_pin_that_changes_at_its_trip_point(input_rises, trip_points):
+    time, current = source_current(0.8e-15, 1.3e-15, input_rises, trip_points)
+    first, second = receiver_capacitances(time, current, VDD, input_rises, RAMP_START, RAMP, trip_points)
+    assert first == pytest.approx(0.8e-15, rel=1e-9)
+    assert second == pytest.approx(1.3e-15, rel=1e-9)
+
+    # the larger value after the trip point, and the larger before it
+    first, second = receiver_capacitances(*source_current(1.3e-15, 0.8e-15, input_rises, trip_points), VDD, input_rises, RAMP_START, RAMP, trip_points)
+    assert (first, second) == (pytest.approx(1.3e-15, rel=1e-9), pytest.approx(0.8e-15, rel=1e-9))
+
+
+def test_receiver_capacitances_take_each_edges_trip_points():
+    # A pin that changes at the unequal trip points, read with the rise and fall values swapped: the
+    # rising windows run from 20% to 30% and 30% to 80%, the falling ones from 90% to 40% and 40% to 10%,
+    # so each second window takes in some of the charge before the real trip point.
+    swapped = Thresholds(0.3, 0.4, 0.5, 0.5, 0.2, 0.8, 0.1, 0.9)
+    expected = {True: (0.8e-15, (0.1 * 0.8e-15 + 0.4 * 1.3e-15) / 0.5), False: (0.8e-15, (0.1 * 0.8e-15 + 0.2 * 1.3e-15) / 0.3)}
+    for input_rises in (True, False):
+        time, current = source_current(0.8e-15, 1.3e-15, input_rises, UNEQUAL_TRIP_POINTS)
+        found = receiver_capacitances(time, current, VDD, input_rises, RAMP_START, RAMP, swapped)
+        assert found == pytest.approx(expected[input_rises], rel=1e-9)
+
+
+@pytest.mark.parametrize("input_rises", [True, False], ids=["rising", "falling"])
+@pytest.mark.parametrize("where", ["both", "after the trip point"])
+def test_source_that_takes_charge_back_is_unresolved(input_rises, where):
+    time, current = source_current(0.8e-15, 1.3e-15, input_rises, TRIP_POINTS)
+    trip = RAMP_START + RAMP * 0.5
+    flipped = np.where(time > trip, -current, current) if where == "after the trip point" else -current
+    with pytest.raises(Unresolved, match="no capacitance"):
+        receiver_capacitances(time, flipped, VDD, input_rises, RAMP_START, RAMP, TRIP_POINTS)
+
+
+@pytest.mark.parametrize("input_rises", [True, False], ids=["rising", "falling"])
+def test_current_record_must_span_the_window(input_rises):
+    # the window runs from 12.5 ps to 32.5 ps; a record that reaches each end holds and one a sample short does not
+    time, current = source_current(0.8e-15, 1.3e-15, input_rises, TRIP_POINTS)
+    for kept in (time < 32.55 * PS, time > 12.35 * PS):
+        found = receiver_capacitances(time[kept], current[kept], VDD, input_rises, RAMP_START, RAMP, TRIP_POINTS)
+        assert found == (pytest.approx(0.8e-15, rel=1e-9), pytest.approx(1.3e-15, rel=1e-9))
+    for kept in (time < 32.45 * PS, time > 12.55 * PS):
+        with pytest.raises(Unresolved, match="do not span"):
+            receiver_capacitances(time[kept], current[kept], VDD, input_rises, RAMP_START, RAMP, TRIP_POINTS)
+
+
+def test_current_with_a_value_that_is_not_a_number_is_unresolved():
+    time, current = source_current(0.8e-15, 1.3e-15, True, TRIP_POINTS)
+    current[np.argmin(np.abs(time - 28 * PS))] = np.nan
+    with pytest.raises(Unresolved, match="no capacitance"):
+        receiver_capacitances(time, current, VDD, True, RAMP_START, RAMP, TRIP_POINTS)
+
+
 # ECSM against meas
 
 def written_waveforms(description, catalogue, point, measured):
@@ -257,6 +364,7 @@ def written_waveforms(description, catalogue, point, measured):
         "index_2": [point[1]],
         "tables": {name: [[measured[name]]] for name in TABLES},
         "ecsm": {name: [[measured[name]]] for name in WAVEFORMS},
+        "receiver": {name: [[value]] for name, value in measured.items() if name.startswith("receiver_capacitance")},
     }
     lines = liberty.header_lines(description)
     lines += [f"  cell ({cell.full_name}) {{", "    pin (Y) {"]
