@@ -11,13 +11,16 @@ from conftest import (
     POINT,
     ROOT,
     TABLES,
+    deck_fields,
     measured_values,
+    run_reference,
     simulator,
     with_netlist,
 )
-from uvdrop import characterise, cli, files, kit
+from uvdrop import characterise, cli, files, kit, spice
 from uvdrop.errors import UnresolvedPoint
 from uvdrop.measure import crossings, edge, read_waveform
+from uvdrop.pins import characterise_pins
 
 pytestmark = pytest.mark.ngspice
 
@@ -188,7 +191,7 @@ def test_fax1_sum_delay_depends_on_the_carry_load(description, catalogue, tmp_pa
     sum_load = 11.52
     delays = {}
     for carry_load in (1.44, sum_load):
-        block = arc_simulator._point_block(True, 20.0, sum_load, 800.0, 0.5, "sum.txt")
+        block = arc_simulator._point_block(True, 20.0, sum_load, 800.0, 0.5, "sum.txt", "sum_current.txt")
         block = block.replace(f"alter cload_con {sum_load:g}f", f"alter cload_con {carry_load:g}f")
         arc_simulator.run.simulate(header.replace("{points}", block), f"carry_{carry_load:g}")
         time, voltage = read_waveform(arc_simulator.run.path("sum.txt"))
@@ -214,7 +217,7 @@ def test_slew_follows_the_headers_trip_points(description, catalogue, tmp_path):
         assert measured[table] == pytest.approx(spread, abs=1e-9), table
 
     # a 20 ps slew between 30% and 70% is a 50 ps ramp from rail to rail
-    block = arc._point_block(True, POINT[0], POINT[1], 500.0, 0.5, "waveform.txt")
+    block = arc._point_block(True, POINT[0], POINT[1], 500.0, 0.5, "waveform.txt", "current.txt")
     assert f"[ 0 0 10p 0 60p {description['vdd']:g} ]" in block
 
 
@@ -226,7 +229,7 @@ def test_carry_driven_away_from_its_value_switches_the_sum(description, catalogu
     assert ".nodeset v(CON)" not in arc_simulator.decks["rise"]
     assert "vin CON 0" in arc_simulator.decks["rise"]
     result = arc_simulator.simulate([POINT])[POINT]
-    assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall"}
+    assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall", "receiver_capacitance1_rise", "receiver_capacitance2_rise"}
     assert 0 < result["cell_fall"] < 100 and 0 < result["fall_transition"] < 100
 
 
@@ -261,7 +264,7 @@ def test_joint_simulator_takes_each_worst_table_over_the_states_that_have_it():
 def test_sum_kicked_past_the_lower_trip_point_is_measured_from_its_edge(description, catalogue, tmp_path):
     arc_simulator = simulator(description, catalogue, "FAx1", "CI-SN-nA_B", tmp_path)
     point = (5.0, 0.72)
-    block = arc_simulator._point_block(True, *point, 400.0, 0.2, "kick.txt")
+    block = arc_simulator._point_block(True, *point, 400.0, 0.2, "kick.txt", "kick_current.txt")
     arc_simulator.run.simulate(arc_simulator.decks["rise"].replace("{points}", block), "kick")
     time, voltage = read_waveform(arc_simulator.run.path("kick.txt"))
     vdd = description["vdd"]
@@ -273,3 +276,95 @@ def test_sum_kicked_past_the_lower_trip_point_is_measured_from_its_edge(descript
     last_lower = crossings(time, voltage, 0.1 * vdd)[-1]
     assert found["slew"] == pytest.approx(crossings(time, voltage, 0.9 * vdd)[-1] - last_lower)
     assert arc_simulator.simulate([point])[point]["rise_transition"] == pytest.approx(found["slew"] * 1e12, rel=0.02)
+
+
+# receiver capacitances against meas
+
+# The arc run's step is coarser than the reference's 0.05 ps, and 0.5% leaves room for that while the
+# two edges of each value lie further apart, so a factor of 2 or a swapped edge fails.
+RECEIVER_SLEW_PS = 20.0
+RECEIVER_PCT = 0.5
+
+
+def reference_charges(description, folder, input_rises, load):
+    """Charge of the source on XNOR2xp5's pin A with B high, from each slew point to the trip point and from
+    time 0 to the trip point, by meas. With B high, Y starts where A starts."""
+    vdd = description["vdd"]
+    ramp = RECEIVER_SLEW_PS / 0.8
+    ramp_start = characterise.RAMP_START_PS
+    start, end = (0.0, vdd) if input_rises else (vdd, 0.0)
+
+    # both edges pass their first slew point at a tenth of the ramp and their trip point at half of it
+    lower, trip, upper = (ramp_start + share * ramp for share in (0.1, 0.5, 0.9))
+    output, values = run_reference(
+        "xnor_receiver_charge.sp",
+        folder,
+        **deck_fields(description, "XNOR2xp5"),
+        options=spice.options(vdd),
+        start=f"{start:g}",
+        end=f"{end:g}",
+        ramp_start=f"{ramp_start:g}",
+        ramp_end=f"{ramp_start + ramp:g}",
+        output_start=f"{start:g}",
+        load=f"{load:g}",
+        lower=f"{lower:g}",
+        trip=f"{trip:g}",
+        upper=f"{upper:g}",
+        stop=f"{ramp_start + ramp + 100.0:g}",
+    )
+    for name in ("before_trip", "after_trip", "up_to_trip"):
+        assert name in values, f"meas {name} missing:\n{output[-2000:]}"
+    return values
+
+
+def test_receiver_capacitances_against_meas_and_the_pins_charge(description, catalogue, kit_root, tmp_path):
+    header = description["header"]
+    assert [header[f"input_threshold_pct_{edge}"] for edge in ("rise", "fall")] == [50, 50]
+    assert [header[f"slew_{end}_threshold_pct_{edge}"] for end in ("lower", "upper") for edge in ("rise", "fall")] == [10, 10, 90, 90]
+    vdd = description["vdd"]
+    load = min(description["cells"]["XNOR2xp5"]["index"]["Y"]["load"])
+    point = (RECEIVER_SLEW_PS, load)
+
+    arc = simulator(description, catalogue, "XNOR2xp5", "A-Y-B", tmp_path / "arc")
+    measured = arc.simulate([point])[point]
+    _, pins_data = characterise_pins(
+        catalogue, FLAVOUR, KIT_CORNER, "XNOR2xp5", out_root=tmp_path / "arcs", kit_root=kit_root,
+        cache_root=tmp_path / "pins" / "cache", run_root=tmp_path / "pins" / "run",
+    )
+    assert (pins_data["capacitance_slew_ps"], pins_data["capacitance_load_ff"]) == point
+    pins_charges = {run["edge"]: run["trip_fc"] for run in pins_data["charges"] if (run["pin"], run["when"]) == ("A", "B")}
+
+    found = {}
+    for edge, input_rises in (("rise", True), ("fall", False)):
+        values = reference_charges(description, tmp_path / f"reference_{edge}", input_rises, load)
+
+        # charges in fC along the swing; the source's current is negative while it charges the pin
+        sign = -1.0 if input_rises else 1.0
+        drawn = {name: sign * value * 1e15 for name, value in values.items()}
+        expected = [drawn[name] / (0.4 * vdd) for name in ("before_trip", "after_trip")]
+        written = [measured[f"receiver_capacitance{order}_{edge}"] for order in (1, 2)]
+        assert all(value > 0 for value in expected), expected
+
+        # the pins step's charge up to the trip point also holds what the pin draws before 10%
+        pins_charge = -sign * pins_charges[edge]
+        from_arc = written[0] * 0.4 * vdd + drawn["up_to_trip"] - drawn["before_trip"]
+        found[edge] = (written, expected, drawn["up_to_trip"], pins_charge, from_arc)
+        print(
+            f"XNOR2xp5 A with B high, input {edge} at {RECEIVER_SLEW_PS:g} ps and {load:g} fF: "
+            f"receiver_capacitance1 {written[0]:.4f} fF (meas {expected[0]:.4f} fF), "
+            f"receiver_capacitance2 {written[1]:.4f} fF (meas {expected[1]:.4f} fF); "
+            f"charge up to the trip point {pins_charge:.5f} fC in the pins step, {drawn['up_to_trip']:.5f} fC by meas, "
+            f"{from_arc:.5f} fC from receiver_capacitance1 and the charge before 10% "
+            f"({drawn['up_to_trip'] - drawn['before_trip']:.5f} fC)"
+        )
+
+    for edge, (written, expected, up_to_trip, pins_charge, from_arc) in found.items():
+        for order, (value, reference) in enumerate(zip(written, expected), start=1):
+            assert value == pytest.approx(reference, rel=RECEIVER_PCT / 100), f"receiver_capacitance{order}_{edge}"
+        assert pins_charge == pytest.approx(up_to_trip, rel=RECEIVER_PCT / 100), edge
+        assert pins_charge == pytest.approx(from_arc, rel=RECEIVER_PCT / 100), edge
+
+    # each value differs from its other edge by more than the tolerance, so a swapped edge fails
+    for order in (0, 1):
+        rise, fall = found["rise"][1][order], found["fall"][1][order]
+        assert abs(rise - fall) > 2 * RECEIVER_PCT / 100 * max(rise, fall), (order + 1, rise, fall)
