@@ -51,17 +51,23 @@ def made_up_arc(arc, k):
             for rows in zip(delays, slews)
         ]
     edges = list(arc.output_edges)
+    receiver = {
+        name: [[0.4 + 0.1 * number + 0.01 * k + 0.001 * slew + 0.02 * load for load in LOADS] for slew in SLEWS]
+        for number, name in enumerate(arc.receiver_tables)
+    }
     return {
         "cell": "FAx1",
         "arc": arc.name,
         "job": arc.name,
         "corner": CORNER,
         "flavour": "R",
+        "sense": arc.sense,
         "output_edges": edges,
         "index_1": list(SLEWS),
         "index_2": list(LOADS),
         "tables": {name: tables[name] for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")},
         "ecsm": {f"ecsm_{edge}": waveforms[f"ecsm_{edge}"] for edge in edges},
+        "receiver": receiver,
     }
 
 
@@ -79,17 +85,20 @@ def write_case_library(folder):
             data = records[0]
         else:
             shared = {key: records[0][key] for key in ("cell", "corner", "flavour", "index_1", "index_2")}
-            states = [{key: record[key] for key in ("arc", "output_edges", "tables", "ecsm")} for record in records]
+            states = [{key: record[key] for key in ("arc", "sense", "output_edges", "tables", "ecsm", "receiver")} for record in records]
             data = {**shared, "job": job.name, "states": states}
         (arcs_root / f"{job.name}.json").write_text(json.dumps(data))
     states = [
         {"when": " * ".join(pin if value else f"!{pin}" for pin, value in zip(cell.inputs, values)), "power_pw": 10.0 + number}
         for number, values in enumerate(itertools.product((0, 1), repeat=len(cell.inputs)))
     ]
+    capacitance = {"rise": 0.51, "fall": 0.53, "capacitance": 0.53}
     pins = {
         "cell": "FAx1",
         "corner": CORNER,
-        "capacitance_ff": {pin: {"rise": 0.51, "fall": 0.53, "capacitance": 0.53} for pin in cell.inputs},
+        "vdd": 0.63,
+        "capacitance_ff": {pin: {definition: capacitance for definition in ("swing", "trip", "mean")} for pin in cell.inputs},
+        "charges": [],
         "leakage": states,
         "leakage_mean_pw": sum(state["power_pw"] for state in states) / len(states),
     }

@@ -9,6 +9,7 @@ from uvdrop import cli, conload, files, kit, spice
 from uvdrop.arcs import find_arc
 from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
+from uvdrop.liberty import PIN_CAPACITANCE
 from uvdrop.pins import characterise_pins
 
 CATALOGUE = str(ROOT / "cells.toml")
@@ -31,12 +32,15 @@ def swept(carry_load):
 
 
 def pin_result(corner=KIT_CORNER, capacitance=0.6):
-    entry = {"rise": capacitance, "fall": capacitance, "capacitance": capacitance}
+    """INVx1's pin result with each definition of the capacitance a value of its own."""
+    definitions = {"swing": capacitance, "trip": 0.75 * capacitance, "mean": 0.875 * capacitance}
     return {
         "cell": "INVx1",
         "corner": corner,
         "flavour": FLAVOUR,
-        "capacitance_ff": {"A": entry},
+        "vdd": 0.7,
+        "capacitance_ff": {"A": {name: {"rise": value, "fall": value, "capacitance": value} for name, value in definitions.items()}},
+        "charges": [],
         "leakage": [{"when": "A", "power_pw": 10.0}, {"when": "!A", "power_pw": 12.0}],
         "leakage_mean_pw": 11.0,
     }
@@ -50,7 +54,7 @@ def test_swept_point_against_meas(description, catalogue, receiver, tmp_path):
     arc = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path, kind=swept(carry_load))
     measured = arc.simulate([POINT])[POINT]
 
-    block = arc._point_block(True, *POINT, 300.0, 0.5, "waveform.txt")
+    block = arc._point_block(True, *POINT, 300.0, 0.5, "waveform.txt", "current.txt")
     assert f"alter cload_con {carry_load:.6g}f" in block
     assert "alter cload_sn 1.44f" in block
 
@@ -121,14 +125,14 @@ def test_con_switches_where_the_other_inputs_differ(catalogue):
 def test_table_condition_keeps_the_arc_deck(description, catalogue, tmp_path):
     plain = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path)
     table = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path, kind=swept(None))
-    arguments = (True, *POINT, 300.0, 0.5, "waveform.txt")
+    arguments = (True, *POINT, 300.0, 0.5, "waveform.txt", "current.txt")
     assert table._point_block(*arguments) == plain._point_block(*arguments)
 
 
 def test_only_the_con_load_is_swept(description, catalogue, tmp_path):
     plain = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path)
     heavy = simulator(description, catalogue, "FAx1", "A-SN-B_nCI", tmp_path, kind=swept(2.46))
-    arguments = (False, 20.0, 5.76, 300.0, 0.5, "waveform.txt")
+    arguments = (False, 20.0, 5.76, 300.0, 0.5, "waveform.txt", "current.txt")
     before = plain._point_block(*arguments).splitlines()
     after = heavy._point_block(*arguments).splitlines()
     changed = [(old, new) for old, new in zip(before, after, strict=True) if old != new]
@@ -331,15 +335,23 @@ def test_missing_receiver_pins_fail(capsys, workspace):
     "text, problem",
     [
         ("{", "garbled pin result"),
-        (json.dumps({**pin_result(), "capacitance_ff": {"A": {"rise": 0.6, "fall": 0.6, "capacitance": "abc"}}}),
-         "capacitance_ff.A.capacitance is 'abc', not a number"),
+        (json.dumps({**pin_result(), "capacitance_ff": {"A": {**pin_result()["capacitance_ff"]["A"], "swing": {"rise": 0.6, "fall": 0.6, "capacitance": "abc"}}}}),
+         "capacitance_ff.A.swing.capacitance is 'abc', not a number"),
+        (json.dumps({**pin_result(), "capacitance_ff": {"A": {"rise": 0.6, "fall": 0.6, "capacitance": 0.6}}}),
+         "capacitance_ff.A.swing is missing"),
         (json.dumps(pin_result(corner="ss_560mv_100c")), "is for 'R' at 'ss_560mv_100c'"),
     ],
-    ids=["unparsed", "not a number", "other corner"],
+    ids=["unparsed", "not a number", "one value", "other corner"],
 )
 def test_garbled_receiver_pins_fail(capsys, workspace, text, problem):
     files.write_atomic(f"build/arcs/R/{KIT_CORNER}/INVx1/pins.json", text)
     fails_with_one_line(capsys, workspace, ["--corner", KIT_CORNER], problem)
+
+
+def test_receiver_takes_the_definition_that_the_library_writes(tmp_path):
+    files.write_atomic(tmp_path / "R" / KIT_CORNER / "INVx1" / "pins.json", json.dumps(pin_result()))
+    expected = pin_result()["capacitance_ff"]["A"][PIN_CAPACITANCE]["capacitance"]
+    assert conload.receiver_capacitance(FLAVOUR, KIT_CORNER, tmp_path) == expected
 
 
 @pytest.mark.parametrize("corners", [["nokit"], [KIT_CORNER, "nokit"]], ids=["alone", "after a known corner"])
