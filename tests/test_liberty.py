@@ -1,24 +1,32 @@
 import hashlib
 import itertools
 import json
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, CORNER, LOADS, SLEWS, snapshot, write_description
+from conftest import CASES, CORNER, FLAVOUR, KIT_CORNER, LOADS, ROOT, SLEWS, snapshot, write_description
 from uvdrop import cli, kit
 from uvdrop.arcs import cell_arcs, cell_jobs, timing_groups
 from uvdrop.cells import Catalogue
 from uvdrop.errors import UvdropError
 from uvdrop.grid import allowed_miss, bilinear
-from uvdrop.liberty import combine_states, merge, timing_lines, vector, write_fragment
+from uvdrop.liberty import PIN_CAPACITANCE, combine_states, merge, timing_lines, vector, write_fragment
 from uvdrop.measure import ECSM_LEVELS
+from uvdrop.pins import characterise_pins
 
+FAULTS = Path(__file__).resolve().parent / "faults"
 LIBRARY = "asap7sc7p5t_R_tt_630mv_25c.lib"
+DEFINITIONS = ("swing", "trip", "mean")
+MEASURED_CELLS = ("INVx1", "XNOR2xp5")
+RECEIVER_NAMES = ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance1_fall", "receiver_capacitance2_fall")
 
 
 def waveform(delay, slew, output_rises):
@@ -459,7 +467,49 @@ def test_timing_lines_write_ecsm_groups_only_in_single_state_groups(catalogue):
     assert sum(not group.single_state for group in groups) == 3
 
 
-@pytest.mark.parametrize("key", ["tables", "ecsm", "index_2"])
+def written_tables(lines):
+    """The tables of timing group lines, read back with the Liberty parser, by name."""
+    text = "\n".join(["library (l) {", "  cell (c) {", "    pin (Y) {", *lines, "    }", "  }", "}"])
+    (timing,) = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")
+    return {str(group.group_name): np.asarray(group.get_array("values")) for group in timing.groups}
+
+
+def crossing_receivers(loads, state):
+    """Receiver tables in which each of two states is the larger at some points, and the larger of
+    receiver_capacitance1 and receiver_capacitance2 is not the same state."""
+    tables = {}
+    for number, name in enumerate(sorted(RECEIVER_NAMES)):
+        order = 1 if "capacitance1" in name else -1
+        slope = order * (0.02 if state else -0.02)
+        tables[name] = [[0.5 + 0.1 * number + 0.001 * slew + slope * (load - 1.5) for load in loads] for slew in SLEWS]
+    return tables
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_unconditional_receiver_tables_are_the_largest_over_the_states_at_each_point(catalogue, first):
+    cell = catalogue.cell("MAJx2")
+    loads, _, data = crossover_states()
+    for state, record in enumerate(data):
+        record["receiver"] = crossing_receivers(loads, state)
+    arcs_data = {arc.name: {**data[(number + first) % 2], "arc": arc.name} for number, arc in enumerate(cell_arcs(cell))}
+
+    unconditional = [group for group in timing_groups(cell) if not group.single_state]
+    assert len(unconditional) == 3
+    for group in timing_groups(cell):
+        written = written_tables(timing_lines(group, arcs_data, 6))
+        assert sorted(name for name in written if name.startswith("receiver")) == sorted(RECEIVER_NAMES), group
+        states = [arcs_data[arc.name]["receiver"] for arc in group.arcs]
+        for name in RECEIVER_NAMES:
+            expected = np.max([np.asarray(state[name]) for state in states], axis=0)
+            assert np.allclose(written[name], expected, rtol=1e-6, atol=0), (group, name)
+        if not group.single_state:
+            # every state sets some points of every table
+            for name in RECEIVER_NAMES:
+                for state in states:
+                    assert np.isclose(written[name], state[name], rtol=1e-6).any() and not np.isclose(written[name], state[name], rtol=1e-6).all()
+
+
+@pytest.mark.parametrize("key", ["tables", "ecsm", "receiver", "sense", "index_2"])
 def test_incomplete_arc_result_stops_the_writer_with_a_message(tree, key):
     data = inverter_arc()
     del data[key]
@@ -505,6 +555,24 @@ def test_text_in_an_arc_result_stops_the_writer_with_one_line(workspace, capsys)
         f"uvdrop liberty: error: arc result build/arcs/R/{CORNER}/INVx1/A-Y.json: "
         "tables.cell_fall[1][2] is 'abc', not a number"
     )
+
+
+@pytest.mark.parametrize(
+    "change, problem",
+    [
+        pytest.param(lambda tables: tables.pop("receiver_capacitance2_fall"), "receiver.receiver_capacitance2_fall is missing", id="missing"),
+        pytest.param(lambda tables: tables["receiver_capacitance1_rise"][1].__setitem__(2, "abc"), "receiver.receiver_capacitance1_rise[1][2] is 'abc', not a number", id="text"),
+        pytest.param(lambda tables: tables["receiver_capacitance2_rise"][0].__setitem__(0, None), "receiver.receiver_capacitance2_rise[0][0] is None, not a number", id="null"),
+        pytest.param(lambda tables: tables["receiver_capacitance1_fall"].pop(), "receiver.receiver_capacitance1_fall has 2 rows, index_1 has 3", id="short"),
+    ],
+)
+def test_bad_receiver_table_stops_the_writer_with_one_line(workspace, capsys, change, problem):
+    data = inverter_arc()
+    change(data["receiver"])
+    workspace.put("INVx1", "A-Y", data)
+    workspace.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+    line = failing_command(capsys, workspace.root.parent, command("liberty"))
+    assert line == f"uvdrop liberty: error: arc result build/arcs/R/{CORNER}/INVx1/A-Y.json: {problem}"
 
 
 def test_text_in_a_pin_result_stops_the_writer_with_one_line(workspace, capsys):
@@ -706,6 +774,32 @@ def test_carry_to_sum_groups_are_written_with_when_and_sdf_cond(tmp_path, catalo
 
 
 
+def test_receiver_tables_are_written_in_the_groups_from_inputs_alone(tmp_path, catalogue):
+    tree = Tree(tmp_path, catalogue)
+    put_full_adder(tree, catalogue)
+    _, cell = parsed_cell(tree.fragment("FAx1"))
+    counted = {"CON": 0, "inputs": 0}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            names = sorted(str(group.group_name) for group in timing.groups if str(group.group_name).startswith("receiver"))
+            if related == "CON":
+                assert names == [], timing
+                counted["CON"] += 1
+            else:
+                assert related in ("A", "B", "CI")
+                assert names == sorted(RECEIVER_NAMES), (related, str(timing["when"]))
+                counted["inputs"] += 1
+    assert counted["CON"] == 7 and counted["inputs"] > 0
+
+
+def read_with_yosys(library):
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True, timeout=120)
+    said = result.stdout + result.stderr
+    assert result.returncode == 0 and "Imported 1 cell types from liberty file." in said, said
+    return said
+
+
 def read_with_opensta(tmp_path, library, commands=""):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\n{commands}puts done\n")
@@ -749,3 +843,187 @@ def test_opensta_warns_only_on_the_carry_to_sum_groups_and_builds_their_arcs(tmp
     others = [line for line in said.splitlines() if re.search(r"warning|error", line, re.IGNORECASE) and "Warning 1212" not in line]
     assert others == []
     assert re.search(r"^\s*CON -> SN combinational", said, re.MULTILINE), said
+
+    # the groups from the inputs carry receiver tables, which OpenSTA passes without a word
+    assert sum(line.strip().startswith("receiver_capacitance") for line in lines) > 0
+
+
+def test_opensta_and_yosys_read_receiver_tables_under_when_without_a_warning(tmp_path, tree):
+    tree.put_xnor()
+    pins = pins_data("XNOR2xp5", ["A", "B"])
+    for state, values in zip(pins["leakage"], itertools.product((0, 1), repeat=2)):
+        state["when"] = " * ".join(pin if value else f"!{pin}" for pin, value in zip("AB", values))
+    tree.put("XNOR2xp5", "pins", pins)
+    path = tree.fragment("XNOR2xp5")
+    assert path.read_text().count("receiver_capacitance1_rise (delay_template) {") == 4
+    for said in (read_with_opensta(tmp_path, path), read_with_yosys(path)):
+        assert not re.search(r"warning|error", said, re.IGNORECASE), said
+
+
+def test_yosys_reads_the_receiver_tables_without_a_warning(full_adder_fragment):
+    assert "receiver_capacitance2_fall (delay_template) {" in full_adder_fragment.read_text()
+    said = read_with_yosys(full_adder_fragment)
+    assert not re.search(r"warning|error", said, re.IGNORECASE), said
+
+
+# written pin capacitances against the pins results
+
+def put_kit_corner_arcs(arcs_root, catalogue):
+    """Made-up arc results of the measured cells at the kit corner, one file per job."""
+    for cell_name in MEASURED_CELLS:
+        for number, job in enumerate(cell_jobs(catalogue.cell(cell_name))):
+            (arc,) = job.arcs
+            data = arc_data(
+                cell_name, arc.name, lambda s, l, k=number: 6.0 + k + 0.3 * s + 5.0 * l, lambda s, l: 9.0 + 0.5 * s + 8.0 * l,
+                corner=KIT_CORNER, sense=arc.sense,
+            )
+            path = Path(arcs_root) / FLAVOUR / KIT_CORNER / cell_name / f"{job.name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data))
+
+
+def from_charges(pins, header):
+    """Each input's capacitances in fF by each definition, the largest over side states for each edge,
+    recomputed from the charge of every run."""
+    vdd = pins["vdd"]
+    trip_swing = {"rise": header["input_threshold_pct_rise"] / 100, "fall": 1 - header["input_threshold_pct_fall"] / 100}
+    values = {}
+    for run in pins["charges"]:
+        swing = abs(run["swing_fc"]) / vdd
+        trip = abs(run["trip_fc"]) / (trip_swing[run["edge"]] * vdd)
+        for definition, value in (("swing", swing), ("trip", trip), ("mean", (swing + trip) / 2)):
+            edges = values.setdefault(run["pin"], {}).setdefault(definition, {})
+            edges[run["edge"]] = max(edges.get(run["edge"], value), value)
+    for by_definition in values.values():
+        for edges in by_definition.values():
+            edges["capacitance"] = max(edges["rise"], edges["fall"])
+    return values
+
+
+def misses(fragment, pins, header, definition):
+    """Every written capacitance of the fragment's input pins that differs from its definition."""
+    _, cell = parsed_cell(fragment)
+    expected = from_charges(pins, header)
+    found = []
+    written_pins = [pin for pin in cell.get_groups("pin") if str(pin["direction"]) == "input"]
+    assert sorted(str(pin.args[0]) for pin in written_pins) == sorted(expected)
+    for pin in written_pins:
+        name = str(pin.args[0])
+        for key, attribute in (("rise", "rise_capacitance"), ("fall", "fall_capacitance"), ("capacitance", "capacitance")):
+            written = float(pin[attribute])
+            value = expected[name][definition][key]
+            if written != pytest.approx(value, rel=1e-5):
+                found.append(f"{cell.args[0]} pin {name} {attribute} {written:g} fF, {definition} from the charges {value:.6g} fF")
+    return found
+
+
+@pytest.fixture(scope="module")
+def measured_pins(catalogue, kit_root, tmp_path_factory):
+    """Pins results of the measured cells at the kit corner, beside made-up arc results."""
+    folder = tmp_path_factory.mktemp("measured_pins")
+    for cell_name in MEASURED_CELLS:
+        characterise_pins(
+            catalogue, FLAVOUR, KIT_CORNER, cell_name, out_root=folder / "arcs", kit_root=kit_root,
+            cache_root=folder / "cache", run_root=folder / "run",
+        )
+    put_kit_corner_arcs(folder / "arcs", catalogue)
+    return folder
+
+
+def pins_result(arcs_root, cell_name):
+    return json.loads((Path(arcs_root) / FLAVOUR / KIT_CORNER / cell_name / "pins.json").read_text())
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("definition", DEFINITIONS)
+def test_written_capacitances_follow_their_definition_from_the_charges(catalogue, description, kit_root, measured_pins, definition):
+    header = description["header"]
+    assert (header["input_threshold_pct_rise"], header["input_threshold_pct_fall"]) == (50, 50)
+    for cell_name in MEASURED_CELLS:
+        pins = pins_result(measured_pins / "arcs", cell_name)
+        assert pins["vdd"] == description["vdd"]
+        runs = {(run["pin"], run["edge"]) for run in pins["charges"]}
+        cell = catalogue.cell(cell_name)
+        assert len(pins["charges"]) == len(runs) * 2 ** (len(cell.inputs) - 1) and len(runs) == 2 * len(cell.inputs)
+
+        fragment = write_fragment(
+            catalogue, FLAVOUR, KIT_CORNER, cell_name, measured_pins / "cells" / definition, measured_pins / "arcs", kit_root,
+            definition=definition,
+        )
+        for pin, values in from_charges(pins, header).items():
+            edges = values[definition]
+            print(f"{cell_name} pin {pin} {definition}: rise {edges['rise']:.4f} fF, fall {edges['fall']:.4f} fF")
+        assert misses(fragment, pins, header, definition) == []
+
+
+@pytest.mark.ngspice
+def test_fragment_without_a_definition_writes_the_librarys_own(catalogue, kit_root, measured_pins):
+    plain = write_fragment(catalogue, FLAVOUR, KIT_CORNER, "XNOR2xp5", measured_pins / "plain", measured_pins / "arcs", kit_root)
+    chosen = write_fragment(
+        catalogue, FLAVOUR, KIT_CORNER, "XNOR2xp5", measured_pins / "chosen", measured_pins / "arcs", kit_root, definition=PIN_CAPACITANCE
+    )
+    assert plain.read_text() == chosen.read_text()
+
+
+def test_unknown_definition_stops_the_writer(tree):
+    tree.put_inverter()
+    with pytest.raises(UvdropError, match="unknown pin capacitance definition 'median'; the pins step measures swing, trip, mean"):
+        write_fragment(tree.catalogue, "R", CORNER, "INVx1", tree.cells, tree.arcs, tree.kit, definition="median")
+    assert not tree.cells.exists()
+
+
+COPY_RUN = """
+import sys
+
+import uvdrop
+from uvdrop.cells import Catalogue
+from uvdrop.liberty import write_fragment
+from uvdrop.pins import characterise_pins
+
+catalogue_path, kit_root, folder, *cells = sys.argv[1:]
+catalogue = Catalogue(catalogue_path)
+print(uvdrop.__file__)
+for cell in cells:
+    characterise_pins(
+        catalogue, "R", "{corner}", cell, out_root=f"{{folder}}/arcs", kit_root=kit_root,
+        cache_root=f"{{folder}}/cache", run_root=f"{{folder}}/run",
+    )
+    for definition in ("swing", "trip", "mean"):
+        write_fragment(catalogue, "R", "{corner}", cell, f"{{folder}}/cells/{{definition}}", f"{{folder}}/arcs", kit_root, definition=definition)
+""".format(corner=KIT_CORNER)
+
+
+@pytest.mark.ngspice
+def test_planted_full_swing_divisor_fails_the_comparison(catalogue, description, kit_root, tmp_path):
+    assert shutil.which("patch"), "patch is not installed, so the planted divisor cannot be applied"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "uvdrop", copy / "uvdrop", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(
+        ["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / "pins_swing_over_0p8_vdd.patch")], capture_output=True, text=True
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    work = tmp_path / "work"
+    put_kit_corner_arcs(work / "arcs", catalogue)
+    result = subprocess.run(
+        [sys.executable, "-c", COPY_RUN, str(ROOT / "cells.toml"), str(kit_root), str(work), *MEASURED_CELLS],
+        cwd=tmp_path,
+        env={**os.environ, "PYTHONPATH": str(copy)},
+        capture_output=True,
+        text=True,
+        timeout=900,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[0] == str(copy / "uvdrop" / "__init__.py")
+
+    # the trip definition does not use the full-swing charge, so it alone still holds
+    header = description["header"]
+    for cell_name in MEASURED_CELLS:
+        pins = pins_result(work / "arcs", cell_name)
+        inputs = len(catalogue.cell(cell_name).inputs)
+        for definition in DEFINITIONS:
+            found = misses(work / "cells" / definition / FLAVOUR / KIT_CORNER / f"{cell_name}.lib", pins, header, definition)
+            if definition == "trip":
+                assert found == []
+            else:
+                assert len(found) == 3 * inputs, found
