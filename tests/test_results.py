@@ -102,6 +102,7 @@ def test_a_complete_arc_result_reads(tmp_path):
         pytest.param(("receiver", "receiver_capacitance1_rise", 1, 2), "abc", "receiver.receiver_capacitance1_rise[1][2] is 'abc', not a number", id="receiver-text"),
         pytest.param(("receiver", "receiver_capacitance2_fall", 0, 0), float("nan"), "receiver.receiver_capacitance2_fall[0][0] is nan, not a number", id="receiver-nan"),
         pytest.param(("receiver",), [], "receiver is [], not an object", id="receiver-list"),
+        pytest.param(("sense",), "positive", "sense is 'positive', not positive_unate or negative_unate", id="sense-misspelt"),
     ],
 )
 def test_bad_value_in_an_arc_result_names_the_file_and_field(tmp_path, field, value, problem):

@@ -151,8 +151,11 @@ def edge(time, voltage, vdd, output_rises, input_mid, thresholds):
 
 def integral(time, values, start, end):
     """Trapezoidal integral of sampled values from start to end, with the ends interpolated."""
-    if not time[0] <= start < end <= time[-1]:
+    # a bound that falls on the first or last sample may differ from it by rounding alone
+    slack = 1e-12 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < end <= time[-1] + slack):
         raise Unresolved(f"samples from {time[0] * 1e12:.4g} to {time[-1] * 1e12:.4g} ps do not span {start * 1e12:.4g} to {end * 1e12:.4g} ps")
+    start, end = max(start, time[0]), min(end, time[-1])
     inside = (time > start) & (time < end)
     times = np.concatenate(([start], time[inside], [end]))
     return float(np.trapezoid(np.interp(times, time, values), times))

@@ -1,7 +1,7 @@
 import math
 
 from . import files
-from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, POSITIVE, RECEIVER_TABLES
+from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, NEGATIVE, POSITIVE, RECEIVER_TABLES
 from .errors import UvdropError
 from .measure import ECSM_LEVELS
 
@@ -102,6 +102,12 @@ def grid(value, field, rows, columns, depth=None):
     return value
 
 
+def sense(value, field):
+    if value not in (POSITIVE, NEGATIVE):
+        raise BadField(field, f"is {_shown(value)}, not {POSITIVE} or {NEGATIVE}")
+    return value
+
+
 def output_edges(value, field):
     """A list of the output edges 'rise' and 'fall' that an arc has, each once."""
     if not _list(value, field) or len(set(value)) != len(value) or not set(value) <= {"rise", "fall"}:
@@ -116,7 +122,7 @@ def _edge_tables(data, field, kind):
         names = [name for edge in edges for name in EDGE_TABLES[edge]]
         return _tables(data, field, names, None)
     if kind == "receiver":
-        positive = text(_member(data, "sense", "sense"), "sense") == POSITIVE
+        positive = sense(_member(data, "sense", "sense"), "sense") == POSITIVE
         inputs = [edge if positive else {"rise": "fall", "fall": "rise"}[edge] for edge in edges]
         return _tables(data, field, [name for edge in inputs for name in RECEIVER_TABLES[edge]], None)
     return _tables(data, field, [EDGE_WAVEFORMS[edge] for edge in edges], len(ECSM_LEVELS))
@@ -151,7 +157,7 @@ ARC_CHECKS = {
     "job": lambda data, field: text(data[field], field),
     "related": lambda data, field: text(data[field], field),
     "output": lambda data, field: text(data[field], field),
-    "sense": lambda data, field: text(data[field], field),
+    "sense": lambda data, field: sense(data[field], field),
     "output_edges": lambda data, field: output_edges(data[field], field),
     "tables": lambda data, field: _edge_tables(data, field, "tables"),
     "ecsm": lambda data, field: _edge_tables(data, field, "ecsm"),
