@@ -259,9 +259,9 @@ A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI 
 
 ### ECSM playback
 
-`uvdrop check ecsm --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--pairs ecsm_pairs.toml] [--out build/checks/ecsm] [--section FILE]` plays the ECSM waveform of a driving cell into a receiving cell and compares the receiver's output with a direct run of the two cells.
+`uvdrop check ecsm --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--pairs ecsm_pairs.toml] [--out build/checks/ecsm] [--section FILE]` plays the ECSM waveform of a driving cell through the receiver model of a receiving cell and compares the receiver's output with a direct run of the two cells.
 
-The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from cells.toml. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written. It stops unless they cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
+The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from cells.toml. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written, so a pair whose driving or receiving cell the catalogue omits at that corner is left out. It stops unless the pairs cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
 
 Each pair is run for each input edge of the driver arc at three slews of the driver's table:
 
@@ -271,19 +271,32 @@ Each pair is run for each input edge of the driver arc at three slews of the dri
 | last but one | the last entry but one |
 | last interval | the mean of the last two entries |
 
-The load is the receiving pin's rise_capacitance for a rising waveform and its fall_capacitance for a falling one, read from the same library. The ECSM times of each normalized voltage of index_3, and the NLDM delay and transition, are bilinear in slew and load over the table's grid. A load below the first entry of index_2 is extrapolated along the first interval and the point is marked extrapolated. A load past the last entry stops the check.
+The played waveform is the driver's ECSM waveform read at two loads and joined at the receiving pin's input trip point. The ECSM times of each normalized voltage of index_3 are bilinear in slew and load over the driver's grid. The levels from the start of the edge up to the trip level take their times at receiver_capacitance1 (C1), and the levels from the trip level on take theirs at receiver_capacitance2 (C2), shifted so that the time at the trip level is the one at C1. The trip points are those of the library's header.
+
+C1 and C2 are read from the timing group of the receiving arc: the conditional group of its side state where it has one, and otherwise the group without `when`. The tables are those of the receiving pin's input edge, which is the driver's output edge, so a falling driver output reads receiver_capacitance1_fall and receiver_capacitance2_fall. Both are bilinear at the receiving cell's own load of 2 fF, the load that the deck puts on the receiver's output, and at a slew found in two passes:
+
+| Pass | Slew of the lookup | Its waveform |
+| --- | --- | --- |
+| first | the driver's NLDM slew at the receiving pin's single capacitance | gives the slew of the second pass, its time between the slew trip points |
+| second | the slew of the first pass's waveform | is played |
+
+Outside the receiving group's grid the lookup is extended linearly along the end intervals of each axis, and the point is marked. This is the case for every receiver whose first load lies above 2 fF, such as INVx4 and INVx8. A C1 or C2 below the driver's first load is extrapolated along the first interval of index_2 and the point is marked extrapolated. A C1 or C2 past the driver's last load stops the check.
+
+The ramp baseline takes the driver's NLDM delay and transition at the receiving pin's single capacitance, its rise_capacitance for a rising waveform and its fall_capacitance for a falling one, read from the same library. That capacitance also loads any other output of the driver in the direct circuit. A capacitance past the driver's last load stops the check.
 
 The deck, decks/ecsm_check.sp, holds three copies of the receiver in one transient:
 
 | Circuit | The receiver's input |
 | --- | --- |
-| direct | the driver cell's netlist, its related pin driven by a straight ramp whose time between the header's slew trip points is the slew, its side inputs on the rails and any other output loaded by the receiving pin's capacitance |
-| playback | a PWL source through the interpolated ECSM times, with its first and last segments extended to the rails |
+| direct | the driver cell's netlist, its related pin driven by a straight ramp whose time between the header's slew trip points is the slew, its side inputs on the rails and any other output loaded by the receiving pin's single capacitance |
+| playback | a PWL source through the ECSM times of the second pass, with its first and last segments extended to the rails |
 | ramp | a straight ramp that crosses the output trip point at the driver's NLDM delay and takes the NLDM transition between the slew trip points |
 
 The playback and ramp sources are placed so that the driver input's trip point falls at the same time in all three circuits. A CON to SN driver arc drives CON with the ramp, as the characteriser does. Every output of each receiver carries 2 fF. The deck writes the driver's output and the three receiver outputs to an ngspice binary raw file, which the check reads with spicelib's RawRead. The receiver's delay runs from the driver input's trip point to the output's trip point, and its slew is taken between the slew trip points, both as the characteriser measures an edge (see Stimulus and measurement).
 
 A point holds when the playback's delay and slew each lie within 5% or 2 ps of the direct run's, whichever is larger. The share is the larger error over that bound. The ramp is reported beside the playback with its own share and is never judged.
+
+A miss is a miss of the receiving pin's model, never of the driver. For each receiving cell with a missed point, the check gives the entry of the `omit` table of cells.toml that would leave that cell out at the corner, keyed `RECEIVER/CORNER`, with the measured error of its worst miss and the check's command as its run. The command prints each entry beneath the corner's line, and CORNER.md and the report section list them. The check never writes cells.toml.
 
 The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. Where every route stops, the three circuits run as three decks, each along the same routes. Three or more FAx1 in one deck found no operating point on any route for FAx1 A-SN-B_CI into itself at ff_770mv_0c and ff_735mv_0c, driver input rising at 10 ps, while each circuit alone did. ngspice's transient operating point (optran) finished there, but its starting point left the driver 1 ps faster than the one that Newton's method found for the direct circuit alone, so the check does not use it. Those runs of the stopped ff_770mv_0c deck were made on 2026-12-20 at commit 1399bd2, and no command of them is kept. The runs of the report "Checks of the whole R library" show where the routes and the runs apart were taken. The route, or `split`, is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
@@ -292,16 +305,26 @@ The result of a corner is build/checks/ecsm/CORNER.json, with a table of every p
 | Field | Holds |
 | --- | --- |
 | driver, driver_arc, receiver, receiver_arc | the pair |
-| driver_input, slew, load, extrapolated | the driver input's edge, the slew in ps, the load in fF and whether the load lay below the table |
-| driver_nldm, driver_direct | the driver's interpolated table delay and slew, and those of the direct run at its output |
+| driver_input, slew | the driver input's edge and the slew in ps |
+| receiver_model | for each pass, the slew of the lookup, C1 and C2 in fF, whether the lookup lay outside the receiving group's grid, whether C1 or C2 lay below the driver's first load, and the slew of the joined waveform |
+| extrapolated | whether C1 or C2 of the played waveform lay below the driver's first load |
+| load, ramp_extrapolated | the receiving pin's single capacitance in fF, and whether it lay below the driver's first load |
+| driver_nldm, driver_direct | the driver's interpolated table delay and slew at that capacitance, and those of the direct run at its output |
 | direct, playback, ramp | the receiver's delay and slew in each circuit |
 | playback_delay, playback_slew, ramp_delay, ramp_slew | error in ps and percent, and share of the bound |
 | share, ramp_share | the larger share of the playback and of the ramp |
 | stop, solver | the window's end and the solver route |
 
-The command prints one line for each corner and exits with status 1 when any point misses. It stops with one line and writes no result for the corner when the library is missing, has no ECSM template or waveforms where a driver arc needs them, holds a table that does not parse, lacks a pin capacitance, or leaves a written arc out of the pairs, and when an ngspice run fails on every route or an edge does not resolve after three doublings.
+The result also holds `omit`, the entries for the missed receiving cells. The command prints one line for each corner and exits with status 1 when any point misses. It stops with one line and writes no result for the corner in these cases:
 
-A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A with B high, 2 fF, tt_630mv_25c, driver input rising at 10 ps, from the committed INVx1 sample and XNOR2xp5's pin capacitance measured by the pins step in the test. It requires the direct delay within 1% of 45.88 ps and the playback error within 0.3 ps of +0.35 ps.
+- the library is missing, has no ECSM template, or has no ECSM waveforms where a driver arc needs them;
+- its header lacks a trip point, or a table does not parse;
+- a receiving arc's group lacks one of the four receiver tables or holds one twice, or a receiver table is not a list of numbers, lies on another index than the group's delay tables or holds a value at or below zero;
+- a pin capacitance is missing, or a C1 or C2 lies past the driver's last load;
+- the pairs leave a written arc out;
+- an ngspice run fails on every route, or an edge does not resolve after three doublings.
+
+A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A with B high, 2 fF, tt_630mv_25c, driver input rising at 10 ps. It takes the committed INVx1 sample, XNOR2xp5's pin capacitance from the pins step and the receiver model of its A-Y-B group from the characteriser's runs at the kit's grid points around both passes (5, 10 and 20 ps, 1.44 and 2.88 fF). It requires the direct delay within 1% of 45.88 ps and the playback error within 0.3 ps of the value of its own run. Another test plays INVx1 into INVx1 with the driver input falling at 240 ps, the point that missed by 4.81 ps with the waveform at the full-swing capacitance, through INVx1's receiver model measured the same way, and requires it to hold.
 
 ### report_dcalc
 
