@@ -367,6 +367,16 @@ The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside 
 
 Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
 
+### The kit's library beside
+
+The report of the whole library shows the kit's own tables beside the project's library in the report_dcalc check, at the three corners where the kit ships tables. `uvdrop kit-library --flavour R --corner CORNER [--corner ...] [--out build/kitlib]` writes that library for each corner given, at build/kitlib/R/CORNER/asap7sc7p5t_R_CORNER.lib, where `uvdrop check dcalc --library-root build/kitlib` finds it. `make kit-library` writes it at tt_700mv_25c, ss_630mv_100c and ff_770mv_0c and takes no build lock. The library is built at run time, is never committed and is never an input to the project's own libraries.
+
+The library is the header of the kit's INVBUF library of the corner's process, which is everything before its first cell group, followed by the groups of the catalogue's cells in catalogue order and the closing brace. Each cell group is copied unchanged, found by its braces in the kit library of the cell's family, which is chosen as `uvdrop kit` chooses it (see Kit and corners). The first line names the command and says that the tables are the kit's own, merged for comparison.
+
+The kit's files of one process do not all declare the same templates. At FF the SIMPLE library names its tables' templates delay_template_7x7, power_template_7x7 and passive_power_template_7x1, which the INVBUF header does not declare, and OpenSTA does not read a table whose template it cannot find. The merge therefore copies each template that a cell's tables use and the INVBUF header lacks from the header of the cell's own file, beneath a comment that names that file. A template that the two headers declare differently stops the merge. OpenSTA reads each of the three libraries with no warning but 1212 on the seven groups of the kit's FAx1 from CON to SN, which the report_dcalc check drops as it does for the project's library.
+
+The command stops with one line and writes no library for any corner given when a corner is not one where the kit ships tables, a kit file is missing, a kit library does not hold a catalogue cell, or a cell uses a template that no header declares.
+
 ### State of the two checks
 
 `make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. ECSM playback is not a CI gate yet, because it misses on the sample with the receiver model that the design gives. report_dcalc fails on every judged miss whose case the pending list does not name (see report_dcalc). The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
