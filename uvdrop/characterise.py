@@ -429,6 +429,18 @@ class JointSimulator:
         return sum(simulator.window_reruns for simulator in self.simulators)
 
 
+def table_loads(description, index):
+    """The kit's loads of a cell's tables, reaching down to the smallest first load over the cells of the description.
+
+    The kit starts INVx1's tables at 0.72 fF, while INVx1's own input draws about 0.4 fF up to its trip
+    point. ECSM playback through that receiver read INVx1's waveforms extrapolated below the table, up to
+    3.8 ps late at ss_560mv_100c, 280 ps, so every table takes the lowest load of the kit's tables too
+    and the loads that the library's own input pins present lie inside it.
+    """
+    lowest = min(min(entry["load"]) for cell in description["cells"].values() for entry in cell["index"].values())
+    return sorted({float(load) for load in index["load"]} | {float(lowest)})
+
+
 def summarise_residuals(entries):
     return {
         "worst_ps": max((abs(entry["error"]) for entry in entries), default=0.0),
@@ -468,6 +480,7 @@ def characterise_arc(
     if not arcs:
         raise UvdropError(f"every arc of {cell.name} job {job.name} is omitted at {corner_name}")
     index = description["cells"][cell.name]["index"][arcs[0].output]
+    loads = table_loads(description, index)
 
     started_wall = spice.wall_clock()
     run = spice.Run(f"{flavour}-{corner_name}-{cell.name}-{job.name}", run_root)
@@ -479,7 +492,7 @@ def characterise_arc(
     else:
         simulator = simulators[0]
         tables = arcs[0].tables
-    refinement = Refinement(index["slew"], index["load"], simulator.simulate, tables)
+    refinement = Refinement(index["slew"], loads, simulator.simulate, tables)
     try:
         refinement.run()
     except UnresolvedPoint:
