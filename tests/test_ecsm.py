@@ -22,8 +22,8 @@ CORNER = "tt_630mv_25c"
 SAMPLE_CELLS = ("INVx1", "XNOR2xp5")
 
 # the probe at review: INVx1 into XNOR2xp5 pin A with B high, 2 fF on Y, tt_630mv_25c, driver input
-# rising at 10 ps; the playback error through the receiver model is that of this test's own run on
-# 2026-12-20 (build/venv/bin/python -m pytest -q -s tests/test_ecsm.py -k probe_row)
+# rising at 10 ps; the playback error through the receiver model is that of the probe row on 2026-12-20 of
+# `uvdrop check ecsm --flavour R --corner tt_630mv_25c --library-root build/sample/lib --out /tmp/ecsm_try`
 PROBE_SLEW = 10.0
 PROBE_DIRECT_PS = 45.88
 PROBE_PLAYBACK_ERROR_PS = -0.54

@@ -324,7 +324,7 @@ The result also holds `omit`, the entries for the missed receiving cells. The co
 - the pairs leave a written arc out;
 - an ngspice run fails on every route, or an edge does not resolve after three doublings.
 
-A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A with B high, 2 fF, tt_630mv_25c, driver input rising at 10 ps. It takes the committed INVx1 sample, XNOR2xp5's pin capacitance from the pins step and the receiver model of its A-Y-B group from the characteriser's runs at the kit's grid points around both passes (5, 10 and 20 ps, 1.44 and 2.88 fF). It requires the direct delay within 1% of 45.88 ps and the playback error within 0.3 ps of the value of its own run. Another test plays INVx1 into INVx1 with the driver input falling at 240 ps, the point that missed by 4.81 ps with the waveform at the full-swing capacitance, through INVx1's receiver model measured the same way, and requires it to hold.
+A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A with B high, 2 fF, tt_630mv_25c, driver input rising at 10 ps. It takes the committed INVx1 sample, XNOR2xp5's pin capacitance from the pins step and the receiver model of its A-Y-B group from the characteriser's runs at the kit's grid points around both passes (5, 10 and 20 ps, 1.44 and 2.88 fF). It requires the direct delay within 1% of 45.88 ps and the playback error within 0.3 ps of -0.54 ps, the probe row of the check on the sample library. Another test plays INVx1 into INVx1 at tt_630mv_25c with the driver input falling at 240 ps, the point that missed by 4.81 ps with the waveform at the full-swing capacitance, through INVx1's receiver model measured the same way, and requires it to hold.
 
 ### report_dcalc
 
@@ -379,7 +379,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### State of the two checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. ECSM playback is not a CI gate yet, because it misses on the sample with the receiver model that the design gives. report_dcalc fails on every judged miss whose case the pending list does not name (see report_dcalc). The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Through the receiver model, ECSM playback holds on the sample at tt_700mv_25c, tt_630mv_25c and ff_770mv_0c, and misses 2 of 36 points at ss_560mv_100c: INVx1 into INVx1 with the driver input falling at 240 and 280 ps, where the receiver's slew is up to 2.90 ps (7.9%) fast and its delay within 1.01 ps. It is therefore not a CI gate yet. report_dcalc fails on every judged miss whose case the pending list does not name (see report_dcalc). The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
 
 ## Error report
 
