@@ -17,7 +17,10 @@ MEASURED = "delay 12.4% (3.1 ps) late: OpenSTA loads INVx1 with the pin's capaci
         "sample:arcs:INVx1_ASAP7_75t_R/tt_700mv_25c/delay/A-Y/rise",
         "droop_r:reference:tt_700mv_25c",
         "uvdrop:ecsm:INVx1",
-        "uvdrop:ecsm:tt_700mv_25c/INVx1/A-Y/INVx8/A-Y",
+        "uvdrop:ecsm:tt_700mv_25c/INVx1/A-Y/INVx8",
+        "uvdrop:ecsm:tt_700mv_25c/INVx1/A-Y/INVx8/A-Y/INVx1",
+        "uvdrop:ecsm:tt_700mv_25c/INVx1/*/INVx8/A-Y",
+        "uvdrop:ecsm:nokit/INVx1/A-Y/INVx8/A-Y",
         "uvdrop:dcalc",
         "uvdrop:dcalc:*",
         "uvdrop:dcalc:tt_700mv_25c",
@@ -44,6 +47,12 @@ def test_rows_that_excuse_an_accuracy_check_are_found(key):
     [CASE, CASE + "/INVx2", "uvdrop:dcalc:ss_560mv_100c/FAx1/CON-SN-nA_nB_CI/INVx1/A-Y", "uvdrop:dcalc:ff_700mv_0c/INVx1/A-Y/port/load/INVx8"],
 )
 def test_a_named_report_dcalc_case_with_its_error_stands(key):
+    assert accuracy_rows(rows(f"{key}  {MEASURED}\n")) == []
+    assert len(case_parts(key)) == len(key.split(":")[2].split("/"))
+
+
+@pytest.mark.parametrize("key", ["uvdrop:ecsm:ss_560mv_100c/INVx1/A-Y/INVx1/A-Y", "uvdrop:ecsm:tt_700mv_25c/XNOR2xp5/A-Y-B/XNOR2xp5/B-Y-nA"])
+def test_a_named_ecsm_playback_case_with_its_error_stands(key):
     assert accuracy_rows(rows(f"{key}  {MEASURED}\n")) == []
     assert len(case_parts(key)) == len(key.split(":")[2].split("/"))
 

@@ -177,7 +177,7 @@ def command_step_study(args):
 
 CHECK_MISSES = {
     "carry": lambda data: data["misses"],
-    "ecsm": lambda data: data["misses"],
+    "ecsm": lambda data: _check_module("ecsm").failures(data),
     "dcalc": lambda data: _check_module("dcalc").failures(data),
 }
 CHECK_WORDS = {"carry": "FAx1 CON to SN tables", "ecsm": "ECSM playback points", "dcalc": "report_dcalc arcs"}
@@ -257,7 +257,11 @@ def command_check_ecsm(args):
     from . import ecsm
 
     _check_corners(
-        args, "ecsm", lambda catalogue, name: ecsm.check_corner(catalogue, args.flavour, name, args.library_root, args.pairs, args.out)
+        args,
+        "ecsm",
+        lambda catalogue, name: ecsm.check_corner(
+            catalogue, args.flavour, name, args.library_root, args.pairs, args.out, pending_list=args.pending
+        ),
     )
 
 
@@ -419,6 +423,7 @@ def main(argv=None):
     ecsm = check_step(checks, "ecsm", "ECSM waveforms played back into receiving cells against direct ngspice runs", command_check_ecsm)
     ecsm.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
     ecsm.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
+    ecsm.add_argument("--pending", default="signoff/pending", help="the pending list, whose named cases miss without failing")
     sub = checks.add_parser("ecsm-pairs", help="write the pair list of the ECSM playback check from the catalogue")
     sub.add_argument("--out", default="ecsm_pairs.toml")
     sub.set_defaults(handler=command_check_ecsm_pairs)

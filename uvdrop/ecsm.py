@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, kit, spice
+from . import files, kit, pending, spice
 from .arcs import EDGE_TABLES, RECEIVER_TABLES, cell_arcs, find_arc
 from .cells import SUPPLY_PINS
 from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, section_head
@@ -23,6 +23,7 @@ from .raw import read_vectors
 from .results import is_number
 
 PAIRS_FILE = Path("ecsm_pairs.toml")
+PENDING = Path("signoff/pending")
 PAIRS_COMMAND = "uvdrop check ecsm-pairs --out ecsm_pairs.toml"
 OUT_ROOT = Path("build/checks/ecsm")
 RECEIVER_LOAD_FF = 2.0
@@ -734,6 +735,7 @@ def check_corner(
     cache_root=spice.CACHE_ROOT,
     run_root=spice.RUN_ROOT,
     simulator=None,
+    pending_list=PENDING,
 ):
     """Play back the ECSM waveforms of every pair in the library at one corner; write and return the result."""
     path = library_path(library_root, flavour, corner)
@@ -746,6 +748,10 @@ def check_corner(
         kit.corner_cell(catalogue, flavour, corner, name, kit_root)
     simulator = simulator or EcsmSimulator
     cases = library_cases(text, path, catalogue, pairs)
+    listed = listed_cases(pending_list, corner)
+    named = {case_key(corner, case.pair) for case in cases}
+    for key in sorted(set(listed) - named):
+        raise UvdropError(f"{pending_list} lists {key}, which names no pair that the check plays at {corner}")
 
     run = spice.Run(f"{flavour}-{corner}-ecsm-check", run_root)
     cache = spice.Cache(cache_root, measurer=__name__)
@@ -755,9 +761,12 @@ def check_corner(
         key = (case.pair.driver, case.pair.receiver)
         if key not in simulators:
             simulators[key] = simulator(description, catalogue.cell(key[0]), catalogue.cell(key[1]), run, cache)
-        rows.append(row(case, simulators[key](case)))
+        rows.append({**row(case, simulators[key](case)), "case": case_key(corner, case.pair)})
 
-    misses = [entry for entry in rows if entry["share"] > 1]
+    missed = [entry for entry in rows if entry["share"] > 1]
+    misses = [entry for entry in missed if entry["case"] not in listed]
+    listed_misses = [{**entry, "reason": listed[entry["case"]]} for entry in missed if entry["case"] in listed]
+    stale = sorted(set(listed) - {entry["case"] for entry in listed_misses})
     command = f"uvdrop check ecsm --flavour {flavour} --corner {corner} --library-root {library_root} --pairs {pairs_path}"
     data = {
         "check": "ecsm",
@@ -770,9 +779,12 @@ def check_corner(
         "receiver_load_ff": RECEIVER_LOAD_FF,
         "points": rows,
         "misses": len(misses),
+        "pending": str(pending_list),
+        "listed_misses": listed_misses,
+        "listed_rows_missing_no_more": stale,
         "worst": worst(rows, "share"),
         "worst_ramp": worst(rows, "ramp_share"),
-        "passed": not misses,
+        "passed": not misses and not stale,
         "omit": omissions(misses, corner, command),
         "ngspice_runs": sum(getattr(each, "runs", 0) for each in simulators.values()),
         "cached_runs": sum(getattr(each, "cached", 0) for each in simulators.values()),
@@ -783,6 +795,34 @@ def check_corner(
     files.write_atomic(out.with_suffix(".md"), "\n".join(corner_report(data)) + "\n")
     run.clean()
     return out, data
+
+
+def case_key(corner, pair):
+    return f"{pending.ECSM_PREFIX}{corner}/{pair.driver}/{pair.driver_arc}/{pair.receiver}/{pair.receiver_arc}"
+
+
+def listed_cases(path, corner):
+    """The ECSM playback cases that the pending list holds at the corner, with their reasons."""
+    listed = {}
+    for key, reason in pending.rows(files.read_text(path, "pending list"), path):
+        if key.startswith(pending.ECSM_PREFIX) and pending.case_parts(key)[0] == corner:
+            if not pending.MEASURED_ERROR.search(reason):
+                raise UvdropError(f"{path} lists {key} without its measured error")
+            listed[key] = reason
+    return listed
+
+
+def missing_no_more(data):
+    stale = data["listed_rows_missing_no_more"]
+    if not stale:
+        return ""
+    verb, rows = ("misses", "that row") if len(stale) == 1 else ("miss", "those rows")
+    return f"{data['pending']} lists {', '.join(stale)}, which no longer {verb}; remove {rows}"
+
+
+def failures(data):
+    """The misses of a corner's result for the command's last line, with the listed rows that miss no more."""
+    return "; ".join(part for part in (f"{data['misses']}" if data["misses"] else "", missing_no_more(data)) if part)
 
 
 def worst(rows, key):
@@ -827,13 +867,18 @@ def describe(out, data):
     """One line for the corner, and on a miss one more for each omit entry that would leave a receiving cell out."""
     entry = data["worst"]
     verdict = "pass" if data["passed"] else f"{data['misses']} MISS"
+    if data["listed_misses"]:
+        verdict += f", {len(data['listed_misses'])} listed misses"
     lines = [
         f"ECSM playback at {data['corner']}: {verdict}, {len(data['points'])} points, worst {entry['share']:.2f} of the bound "
         f"({point_label(entry)}: delay {entry['playback']['delay']:.3f} ps against {entry['direct']['delay']:.3f} ps, "
         f"slew {entry['playback']['slew']:.3f} ps against {entry['direct']['slew']:.3f} ps); "
         f"ramp baseline worst {data['worst_ramp']['ramp_share']:.2f}; {data['ngspice_runs']} runs, {data['cached_runs']} cached; {out}"
     ]
+    lines += [f"listed miss {entry['case']}: {miss_text(entry)}" for entry in data["listed_misses"]]
     lines += [f"to leave {omission['key'].split('/')[0]} out, [omit] of cells.toml: {omit_line(omission)}" for omission in data["omit"]]
+    if data["listed_rows_missing_no_more"]:
+        lines.append(missing_no_more(data))
     return "\n".join(lines)
 
 
@@ -871,10 +916,20 @@ def corner_report(data):
             f"{' MISS' if entry['share'] > 1 else ''} | {load} | {entry['ramp_delay']['error_ps']:+.2f} "
             f"| {entry['ramp_slew']['error_ps']:+.2f} | {entry['ramp_share']:.2f} |"
         )
+    lines += listed_lines(data["listed_misses"], data["pending"])
     if data["omit"]:
         lines += ["", "A miss is a miss of the receiving pin's model. These omit entries would leave each receiving cell out:", ""]
         lines += [f"    {omit_line(omission)}" for omission in data["omit"]]
+    if data["listed_rows_missing_no_more"]:
+        lines += ["", missing_no_more(data) + "."]
     return lines
+
+
+def listed_lines(entries, pending_list):
+    if not entries:
+        return []
+    lines = ["", f"These points miss and their cases are listed by name in {pending_list}, so they do not fail the check:", ""]
+    return lines + [f"- {entry['case']}: {miss_text(entry)}" for entry in entries]
 
 
 def section(results, command, heading="ECSM playback"):
@@ -888,21 +943,25 @@ def section(results, command, heading="ECSM playback"):
         "run, whichever is larger, and the share is the larger error over that bound. A straight ramp with the driver's",
         "NLDM delay and transition at the receiving pin's capacitance is reported beside it and not gated.",
         "",
-        "| Corner | Points | Misses | Worst share | Worst point | Worst ramp share |",
-        "| --- | --- | --- | --- | --- | --- |",
+        "A miss whose case is listed by name in the pending list is a listed miss and does not fail the check.",
+        "",
+        "| Corner | Points | Misses | Listed misses | Worst share | Worst point | Worst ramp share |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for corner, data in results:
         entry = data["worst"]
         lines.append(
-            f"| {corner} | {len(data['points'])} | {data['misses']} | {entry['share']:.2f} | {point_label(entry)}: delay "
+            f"| {corner} | {len(data['points'])} | {data['misses']} | {len(data['listed_misses'])} | {entry['share']:.2f} | {point_label(entry)}: delay "
             f"{entry['playback_delay']['error_ps']:+.2f} ps, slew {entry['playback_slew']['error_ps']:+.2f} ps against the "
             f"direct run | {data['worst_ramp']['ramp_share']:.2f} |"
         )
-    omitted = []
+    omitted, listed = [], []
     for corner, data in results:
-        if not isinstance(data.get("omit"), list):
-            raise UvdropError(f"ECSM playback result of {corner} holds no omit list; run the check again")
+        if not isinstance(data.get("omit"), list) or not isinstance(data.get("listed_misses"), list):
+            raise UvdropError(f"ECSM playback result of {corner} holds no omit list or listed misses; run the check again")
         omitted += data["omit"]
+        listed += data["listed_misses"]
+    lines += listed_lines(listed, results[0][1]["pending"] if results else PENDING)
     if omitted:
         lines += ["", "A miss is a miss of the receiving pin's model. These omit entries would leave each receiving cell out:", ""]
         lines += [f"    {omit_line(omission)}" for omission in omitted]

@@ -6,12 +6,15 @@ from .errors import UvdropError
 
 # A missed accuracy gate is never excused by a row. The gates are signoff's arcs and reference
 # checks and the project's ECSM playback, report_dcalc, timed paths and jitter bound. Only a named
-# report_dcalc case with its measured error may stand on the list.
+# ECSM playback or report_dcalc case with its measured error may stand on the list.
 GATE_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^uvdrop:(ecsm|dcalc|paths|psij)(:|$)")
 WHOLE_CHECK_ITEM = re.compile(r"^[^:\s]+:[^:\s]+:(check/)?(report_)?(ecsm|dcalc)")
 WHOLE_CHECK_REASON = re.compile(r"\bnot (yet )?a (CI )?gate\b", re.IGNORECASE)
 CASE_PREFIX = "uvdrop:dcalc:"
-CASE_FORM = "CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC[/UPSTREAM_CELL]"
+ECSM_PREFIX = "uvdrop:ecsm:"
+CASE_FORM = "CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC"
+# a report_dcalc case may name the cell upstream as a sixth part, where two cases would share a key
+CASE_FORMS = {CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM_CELL]", (5, 6)), ECSM_PREFIX: (CASE_FORM, (5,))}
 CASE_PART = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
 MEASURED_ERROR = re.compile(r"\d\s*(%|ps\b)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
@@ -30,11 +33,18 @@ def rows(text, path="signoff/pending"):
     return found
 
 
+def case_prefix(key):
+    return next((prefix for prefix in CASE_FORMS if key.startswith(prefix)), None)
+
+
 def case_parts(key):
-    """The parts of a report_dcalc case key, from the corner on. A key of another form fails."""
-    parts = key[len(CASE_PREFIX) :].split("/") if key.startswith(CASE_PREFIX) else []
-    if len(parts) not in (5, 6) or not all(CASE_PART.match(part) for part in parts) or parts[0] not in CORNERS:
-        raise UvdropError(f"{key} is not a report_dcalc case {CASE_PREFIX}{CASE_FORM} at one of the nine corners")
+    """The parts of an ECSM playback or report_dcalc case key, from the corner on. A key of another form fails."""
+    prefix = case_prefix(key)
+    form, counts = CASE_FORMS.get(prefix, (f"{CASE_FORM}[/UPSTREAM_CELL]", ()))
+    parts = key[len(prefix) :].split("/") if prefix else []
+    if len(parts) not in counts or not all(CASE_PART.match(part) for part in parts) or parts[0] not in CORNERS:
+        kinds = prefix or " or ".join(CASE_FORMS)
+        raise UvdropError(f"{key} is not a case {kinds}{form} at one of the nine corners")
     return parts
 
 
@@ -49,7 +59,7 @@ def is_case(key):
 def excuses_a_gate(key, reason):
     if WHOLE_CHECK_REASON.search(reason):
         return True
-    if key.startswith(CASE_PREFIX):
+    if case_prefix(key):
         return not (is_case(key) and MEASURED_ERROR.search(reason))
     return bool(GATE_KEY.match(key) or WHOLE_CHECK_ITEM.match(key))
 
@@ -69,7 +79,8 @@ def check(path):
     if excused:
         keys = ", ".join(key for key, _ in excused)
         raise UvdropError(
-            f"{path} holds rows that excuse an accuracy check, where only a report_dcalc case named "
-            f"{CASE_PREFIX}{CASE_FORM} with its measured error may stand: {keys}"
+            f"{path} holds rows that excuse an accuracy check, where only an ECSM playback case named "
+            f"{ECSM_PREFIX}{CASE_FORM} or a report_dcalc case named {CASE_PREFIX}{CASE_FORM}[/UPSTREAM_CELL] "
+            f"with its measured error may stand: {keys}"
         )
     return found
