@@ -110,7 +110,7 @@ The simulator options are those of signoff's own arc decks, read from its decks 
 
 ### Grid refinement
 
-A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads. The tables of an arc share one grid. A job is one arc, or all side states of a pair that share one sense (AOI221xp5, MAJx2, FAx1 to CON and CON to SN), which are refined together: each centre is tested on every table of every state and on the largest delay and largest slew over the states, which are the unconditional group's tables. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
+A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads, with one load more below them where the cell's first load lies above 0.36 fF, the lowest first load of the kit's tables over the catalogue's cells. That load keeps the receiving pins of the library's own cells inside the tables that drive them. INVx1's kit tables start at 0.72 fF, while INVx1's input takes about 0.4 fF up to its trip point, and INVx1's ECSM waveforms extrapolated below 0.72 fF at ss_560mv_100c and 280 ps came out up to 3.8 ps late against runs at 0.413 fF and 0.516 fF. The tables of an arc share one grid. A job is one arc, or all side states of a pair that share one sense (AOI221xp5, MAJx2, FAx1 to CON and CON to SN), which are refined together: each centre is tested on every table of every state and on the largest delay and largest slew over the states, which are the unconditional group's tables. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
 
 ### Cache
 
@@ -212,7 +212,7 @@ On the whole library, signoff's arcs check simulates every side state of a timin
 
 Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool.
 
-signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The one exception is a report_dcalc case named by its full key (see report_dcalc) whose reason gives its measured error in ps or percent. A report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
+signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The exceptions are an ECSM playback case and a report_dcalc case named by its full key (see ECSM playback and report_dcalc) whose reason gives its measured error in ps or percent. An ECSM playback key of other than five parts, a report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
 
 ## Checks
 
@@ -280,7 +280,7 @@ C1 and C2 are read from the timing group of the receiving arc: the conditional g
 | first | the driver's NLDM slew at the receiving pin's single capacitance | gives the slew of the second pass, its time between the slew trip points |
 | second | the slew of the first pass's waveform | is played |
 
-Outside the receiving group's grid the lookup is extended linearly along the end intervals of each axis, and the point is marked. This is the case for every receiver whose first load lies above 2 fF, such as INVx4 and INVx8. A C1 or C2 below the driver's first load is extrapolated along the first interval of index_2 and the point is marked extrapolated. A C1 or C2 past the driver's last load stops the check.
+Outside the receiving group's grid the lookup is extended linearly along the end intervals of each axis, and the point is marked. Every table starts at 0.36 fF (see Grid refinement), so no receiver's grid starts above the 2 fF of the lookup. A C1 or C2 below the driver's first load is extrapolated along the first interval of index_2 and the point is marked extrapolated. A C1 or C2 past the driver's last load stops the check.
 
 The ramp baseline takes the driver's NLDM delay and transition at the receiving pin's single capacitance, its rise_capacitance for a rising waveform and its fall_capacitance for a falling one, read from the same library. That capacitance also loads any other output of the driver in the direct circuit. A capacitance past the driver's last load stops the check.
 
@@ -297,6 +297,8 @@ The playback and ramp sources are placed so that the driver input's trip point f
 A point holds when the playback's delay and slew each lie within 5% or 2 ps of the direct run's, whichever is larger. The share is the larger error over that bound. The ramp is reported beside the playback with its own share and is never judged.
 
 A miss is a miss of the receiving pin's model, never of the driver. For each receiving cell with a missed point, the check gives the entry of the `omit` table of cells.toml that would leave that cell out at the corner, keyed `RECEIVER/CORNER`, with the measured error of its worst miss and the check's command as its run. The command prints each entry beneath the corner's line, and CORNER.md and the report section list them. The check never writes cells.toml.
+
+Where leaving the receiving cell out would take away the driver of a check's netlist, as for INVx1 into INVx1 on the sample, the pair stays in as a case listed by name in the pending list, signoff/pending unless `--pending` gives another. Its key is `uvdrop:ecsm:CORNER/DRIVER/DRIVER_ARC/RECEIVER/RECEIVER_ARC`, and its reason gives the measured error and its cause. A missed point of a listed case is a listed miss, which the corner's line, CORNER.md and the section give with the row's reason, and which neither fails the check nor gives an omit entry. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed, and stops with one line on a row of its corner that names no pair that it plays or that gives no measured error.
 
 The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. Where every route stops, the three circuits run as three decks, each along the same routes. Three or more FAx1 in one deck found no operating point on any route for FAx1 A-SN-B_CI into itself at ff_770mv_0c and ff_735mv_0c, driver input rising at 10 ps, while each circuit alone did. ngspice's transient operating point (optran) finished there, but its starting point left the driver 1 ps faster than the one that Newton's method found for the direct circuit alone, so the check does not use it. Those runs of the stopped ff_770mv_0c deck were made on 2026-12-20 at commit 1399bd2, and no command of them is kept. The runs of the report "Checks of the whole R library" show where the routes and the runs apart were taken. The route, or `split`, is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
@@ -315,7 +317,7 @@ The result of a corner is build/checks/ecsm/CORNER.json, with a table of every p
 | share, ramp_share | the larger share of the playback and of the ramp |
 | stop, solver | the window's end and the solver route |
 
-The result also holds `omit`, the entries for the missed receiving cells. The command prints one line for each corner and exits with status 1 when any point misses. It stops with one line and writes no result for the corner in these cases:
+The result also holds `omit`, the entries for the missed receiving cells that are not listed, the listed misses and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a point that is not listed misses or a listed case misses no more. It stops with one line and writes no result for the corner in these cases:
 
 - the library is missing, has no ECSM template, or has no ECSM waveforms where a driver arc needs them;
 - its header lacks a trip point, or a table does not parse;
@@ -379,7 +381,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### State of the two checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Through the receiver model, ECSM playback holds on the sample at tt_700mv_25c, tt_630mv_25c and ff_770mv_0c, and misses 2 of 36 points at ss_560mv_100c: INVx1 into INVx1 with the driver input falling at 240 and 280 ps, where the receiver's slew is up to 2.90 ps (7.9%) fast and its delay within 1.01 ps. It is therefore not a CI gate yet. report_dcalc fails on every judged miss whose case the pending list does not name (see report_dcalc). The report "Checks of the whole R library" gives the figures of both runs, and the design review table, under "Running the own checks", the measured causes.
+`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Both checks gate CI on the sample at the four sample corners, and each fails on a miss whose case the pending list does not name. The report "Checks of the whole R library" gives the figures of the sample and of the whole library, with the listed cases, and the design review table the measured causes.
 
 ## Error report
 
@@ -417,4 +419,4 @@ The command stops with one line and writes nothing in these cases:
 
 ## Continuous integration
 
-.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds an accuracy row. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
+.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs ECSM playback and report_dcalc on it with `make check-sample`, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, a miss of either check that the pending list does not name included, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds a row that excuses an accuracy check. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
