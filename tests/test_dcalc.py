@@ -299,6 +299,17 @@ def test_every_arc_of_the_netlist_is_found_in_opensta_output(made_up_output, net
     assert "u3 A Y when: !B constant positive_unate B=1" in report.disabled
 
 
+def test_report_dcalc_loads_a_driver_with_the_single_pin_capacitance_and_not_the_receiver_tables(made_up_output, made_up):
+    report = dcalc.parse_sta(made_up_output)
+    text = made_up.library().read_text()
+    assert "receiver_capacitance1_rise" in text and "capacitance_range" not in text
+    (driver,) = report.edges["u1_drive/Y"]
+
+    # INVx1's pin A takes 0.51 fF rising and 0.53 fF falling, while its made-up receiver tables hold more than 1.1 fF
+    assert driver.transitions[("fall", "rise")].load == pytest.approx(0.51)
+    assert driver.transitions[("rise", "fall")].load == pytest.approx(0.53)
+
+
 def test_multi_literal_conditions_pick_the_one_enabled_arc_of_the_state(tmp_path, catalogue):
     # OpenSTA prints AOI221xp5's conditions as ((B2*!C)*!A1)*!A2, and case analysis disables the
     # unconditional group of each input beside the conditional groups of the other states
