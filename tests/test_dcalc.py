@@ -305,9 +305,10 @@ def test_report_dcalc_loads_a_driver_with_the_single_pin_capacitance_and_not_the
     assert "receiver_capacitance1_rise" in text and "capacitance_range" not in text
     (driver,) = report.edges["u1_drive/Y"]
 
-    # INVx1's pin A takes 0.51 fF rising and 0.53 fF falling, while its made-up receiver tables hold more than 1.1 fF
-    assert driver.transitions[("fall", "rise")].load == pytest.approx(0.51)
-    assert driver.transitions[("rise", "fall")].load == pytest.approx(0.53)
+    # INVx1's pin A takes 0.44625 fF rising and 0.46375 fF falling by the written definition, which report_dcalc
+    # prints to four digits, while its made-up receiver tables hold more than 1.1 fF
+    assert driver.transitions[("fall", "rise")].load == pytest.approx(0.44625, abs=1e-4)
+    assert driver.transitions[("rise", "fall")].load == pytest.approx(0.46375, abs=1e-4)
 
 
 def test_multi_literal_conditions_pick_the_one_enabled_arc_of_the_state(tmp_path, catalogue):
@@ -635,8 +636,8 @@ def test_a_listed_case_that_misses_no_more_fails_with_one_line(tmp_path, made_up
         (f"uvdrop:dcalc:{CORNER}/INVx1/A-Y/XNOR2xp5/A-Y-C  {LISTED_REASON}", "names no judged arc of"),
         (f"uvdrop:dcalc:{CORNER}/INVx1/A-Y/port/load/XNOR2xp5  {LISTED_REASON}", "names no judged arc of"),
         (f"{LISTED_CASE}/INVx1  {LISTED_REASON}", "names no judged arc of"),
-        (f"uvdrop:dcalc:{CORNER}/XNOR2xp5/A-Y-B/INVx1  {LISTED_REASON}", "is not a report_dcalc case"),
-        (f"uvdrop:dcalc:{CORNER}/*/A-Y/XNOR2xp5/A-Y-B  {LISTED_REASON}", "is not a report_dcalc case"),
+        (f"uvdrop:dcalc:{CORNER}/XNOR2xp5/A-Y-B/INVx1  {LISTED_REASON}", "is not a case uvdrop:dcalc:"),
+        (f"uvdrop:dcalc:{CORNER}/*/A-Y/XNOR2xp5/A-Y-B  {LISTED_REASON}", "is not a case uvdrop:dcalc:"),
         (f"uvdrop:dcalc:{CORNER}/INVx1/A-Y/XNOR2xp5/A-Y-B", "not a row of a NAME:CHECK key and a reason"),
     ],
 )

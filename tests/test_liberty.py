@@ -646,7 +646,7 @@ def test_numbers_in_every_decimal_form_pass_the_merge(workspace, value):
     "old, new, problem",
     [
         pytest.param("    area : 0.04374;", "    area : nan;", "area 'nan' is not a number", id="area"),
-        pytest.param("      capacitance : 0.53;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
+        pytest.param("      capacitance : 0.46375;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
         pytest.param('      values ("', '      values (1, "', "table values is not a list of quoted numbers", id="unquoted"),
         pytest.param('    index_1 ("5");', "    index_1 (5);", "table index_1 is not a list of quoted numbers", id="index"),
     ],

@@ -16,8 +16,9 @@ GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
 ECSM_TEMPLATE = "ecsm_waveform_template"
 ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm", "receiver")
-# the definition of the single pin capacitance that the library carries (see the pins step)
-PIN_CAPACITANCE = "swing"
+# The definition of the single pin capacitance that the library carries, the one of the pins step's three
+# with the smallest worst share of the report_dcalc bound on the nine-cell netlist (make capacitance-study).
+PIN_CAPACITANCE = "mean"
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
