@@ -41,9 +41,11 @@ After `make lib`, four more targets cover what signoff does not:
 | `make check-carry` | compares FAx1's CON to SN tables, which signoff does not simulate, with fresh ngspice runs |
 | `make -j3 con-sweep` | measures how far FAx1's delays from A, B and CI to SN move with the load on CON |
 | `make report` | writes the error histograms by arc class of the droop_r sign-off and reports/droop_r.md |
-| `make check-lib` | plays the ECSM waveforms back into receiving cells and compares report_dcalc with ngspice, on the whole library |
+| `make check-lib` | plays the ECSM waveforms back through the receiver models of the receiving cells and compares report_dcalc with ngspice, on the whole library |
+| `make capacitance-study` | runs report_dcalc on the whole library written with each of the three definitions of the single pin capacitance |
+| `make kit-library` | merges the kit's own tables of the nine cells at its three nominal corners, for report_dcalc beside the project's library |
 
-`make check-sample` runs the same two checks on the sample after `make sample`, and `make checks-report` writes the sections of both into reports/checks_r.md. The reference manual in doc/ describes each of them.
+`make check-sample` runs the same two checks on the sample after `make sample`, and CI runs it as a gate. `make checks-report` writes the sections of both into reports/checks_r.md. A miss of either check fails it unless its case is listed by name, with its measured error, in signoff/pending. The reference manual in doc/ describes each of them.
 
 Each characterisation job is one arc, or the side states of one unate pair, at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 
