@@ -414,11 +414,12 @@ def stages(catalogue, instances):
     return found
 
 
-def case_keys(corner, found):
+def case_keys(corner, found, placed=None):
     """The case key of every stage, by the stage's key. A key of five parts that names more than one arc of
-    the netlist takes the upstream cell as a sixth part."""
+    the netlist takes the upstream cell as a sixth part. placed gives the stages of the netlist that decide
+    this, found by default, so that a netlist with instances left out keeps the keys of the whole one."""
     arcs = {}
-    for stage in found:
+    for stage in placed or found:
         arcs.setdefault(stage.case[:4], set()).add((stage.instance, stage.role, stage.arc.name if stage.arc else ""))
     return {
         stage.key: CASE_PREFIX + "/".join([corner, *(stage.case if len(arcs[stage.case[:4]]) > 1 else stage.case[:4])])
@@ -950,6 +951,24 @@ def check_library(text, path, header, description, names, catalogue):
             raise UvdropError(f"cell {name} is not in the corner description; run 'uvdrop kit' again")
 
 
+def kept_netlist(catalogue, netlist, corner):
+    """The cells of the netlist that the catalogue omits at the corner, and the cells and second drivers
+    that are left when each omitted cell's instances and the instances behind it are left out."""
+    used = [RECEIVER] + [cell.name for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)]
+    omitted = [name for name in dict.fromkeys(used) if catalogue.omitted(name, corner)]
+    kept = [] if RECEIVER in omitted else [
+        instance for instance in netlist.instances
+        if instance.cell.name not in omitted and instance.driver_cell.name not in omitted
+    ]
+    if not kept:
+        raise UvdropError(
+            f"{catalogue.path} omits {', '.join(omitted)} at {corner}, which leaves no instance of {netlist.path} to judge"
+        )
+    cells = list(dict.fromkeys(instance.cell.name for instance in kept))
+    drivers = {key: driver for key, driver in netlist.drivers.items() if key[0] in cells and driver not in omitted}
+    return omitted, cells, drivers
+
+
 def omitted_arc(catalogue, cell, corner, arc):
     """Whether the catalogue leaves the arc out at the corner, by its own name or by its job's."""
     jobs = [job.name for job in cell_jobs(cell) if arc in job.arcs]
@@ -1040,15 +1059,17 @@ def check_corner(
     header = kit.liberty_header(text, path)
     thresholds = Thresholds.from_header(header, f"library {path}")
     read = read_netlist(netlist, catalogue)
-    module, instances = read.module, read.instances
+    module = read.module
     confirm_drivers(catalogue, read)
     description = kit.corner_description(flavour, corner, kit_root)
+    omitted_cells, kept_cells, kept_drivers = kept_netlist(catalogue, read, corner)
+    instances = plan(catalogue, kept_cells, kept_drivers)
     names = list(dict.fromkeys([RECEIVER] + [cell.name for instance in instances for cell in (instance.driver_cell, instance.cell)]))
     check_library(text, path, header, description, names, catalogue)
 
     by_name = {instance.name: instance for instance in instances}
     found = stages(catalogue, instances)
-    keys = case_keys(corner, found)
+    keys = case_keys(corner, found, stages(catalogue, read.instances))
     omitted = [stage.key for stage in found if stage.arc is not None
                and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc)]
     judged = {keys[stage.key] for stage in found if stage.key not in omitted and is_gated(stage, by_name[stage.instance])}
@@ -1058,7 +1079,14 @@ def check_corner(
             raise UvdropError(f"{pending_list} lists {key}, which names no judged arc of {netlist}")
 
     run = spice.Run(f"{flavour}-{corner}-dcalc", run_root)
-    output = run_sta(sta_settings(path, netlist, module, instances), run.folder / "sta")
+    timed_netlist, timed_text = Path(netlist), None
+    if omitted_cells:
+        command = (f"uvdrop check dcalc --flavour {flavour} --corner {corner} --library-root {shlex.quote(str(library_root))} "
+                   f"--netlist {shlex.quote(str(netlist))}")
+        timed_text = netlist_text(catalogue, kept_cells, module, command, kept_drivers)
+        timed_netlist = run.folder / f"{module}.v"
+        files.write_atomic(timed_netlist, timed_text)
+    output = run_sta(sta_settings(path, timed_netlist, module, instances), run.folder / "sta")
     report = parse_sta(without_carry_warnings(output, path, text))
     timed = []
     for stage in found:
@@ -1129,6 +1157,7 @@ def check_corner(
     misses = [miss for miss in missed if miss["case"] not in listed]
     listed_misses = [{**miss, "reason": listed[miss["case"]]} for miss in missed if miss["case"] in listed]
     stale = sorted(set(listed) - {miss["case"] for miss in listed_misses})
+    out = Path(out_root) / f"{corner}.json"
     data = {
         "check": "dcalc",
         "corner": corner,
@@ -1136,6 +1165,8 @@ def check_corner(
         "library": str(path),
         "netlist": str(netlist),
         "module": module,
+        "omitted_cells": omitted_cells,
+        "timed_netlist": str(out.with_suffix(".v") if omitted_cells else netlist),
         "delay_calculator": "OpenSTA's default (dmp_ceff_elmore)",
         "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
         "input_slew_ps": INPUT_SLEW_PS,
@@ -1154,7 +1185,10 @@ def check_corner(
         "ngspice_runs": getattr(simulator, "runs", 0),
         "cached_runs": getattr(simulator, "cached", 0),
     }
-    out = Path(out_root) / f"{corner}.json"
+    if timed_text is None:
+        out.with_suffix(".v").unlink(missing_ok=True)
+    else:
+        files.write_atomic(out.with_suffix(".v"), timed_text)
     files.write_json(out, data)
     files.write_atomic(out.with_suffix(".md"), "\n".join(corner_report(data)) + "\n")
     run.clean()
@@ -1203,16 +1237,33 @@ def error_words(miss):
     return f"{signed(miss['error_ps'])} ps ({signed(miss['error_pct'], 1)}%)"
 
 
+def spoken_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def cells_left_out(data):
+    """The sentence that names the cells the catalogue omits at a corner's result, or "" where it omits none."""
+    omitted = data.get("omitted_cells", [])
+    if not omitted:
+        return ""
+    return (
+        f"The catalogue omits {spoken_list(omitted)} at {data['corner']}, so each instance of {data['netlist']} with "
+        f"{'it' if len(omitted) == 1 else 'one of them'} under test or as its driver is left out with its driver and "
+        f"receivers, and {data['timed_netlist']} holds the instances that are left."
+    )
+
+
 def corner_report(data):
     worst_point = data["worst"]
     lines = [
         f"# report_dcalc against ngspice, {data['module']} at {data['corner']}",
         "",
-        f"OpenSTA read {data['library']} and timed {data['netlist']} with its default delay calculator. Every input "
+        f"OpenSTA read {data['library']} and timed {data['timed_netlist']} with its default delay calculator. Every input "
         f"port had a {data['input_slew_ps']:g} ps transition and every receiver output a {data['receiver_load_ff']:g} fF "
         "load. One ngspice transient of the same netlist, each port rising once and falling once, measured the same "
         f"arcs at the library's trip points with a largest step of {data['step_ps']:g} ps. An arc holds when its delay "
         f"and slew lie within {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of ngspice, whichever is larger.",
+        *(["", cells_left_out(data)] if cells_left_out(data) else []),
         "",
         f"Result: {'pass' if data['passed'] else 'MISS'}, {data['gated']} gated arcs, {len(data['misses'])} misses, "
         f"{len(data['listed_misses'])} listed misses, worst share {worst_point['share']:.2f} ({worst_point['quantity']} "
@@ -1326,4 +1377,7 @@ def section(results, command, heading="report_dcalc against ngspice"):
     stale = [missing_no_more(data) for _, data in results if missing_no_more(data)]
     if stale:
         lines += [""] + [f"{words}." for words in stale]
+    left_out = [cells_left_out(data) for _, data in results if cells_left_out(data)]
+    if left_out:
+        lines += [""] + left_out
     return lines

@@ -365,7 +365,9 @@ A key covers both edges and both quantities of its arc. Where five parts name mo
 
 A row's reason gives the measured error and its cause in words. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
 
-The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
+A part that the catalogue omits at the corner is not in the library, and the check leaves it out too. An omitted arc is left out with its receiver. Where the catalogue omits a whole cell, every instance of that cell is left out with its driver and receivers, and so is every instance behind it as second driver. OpenSTA and ngspice then time the netlist that the generator writes for the instances that are left, which the check keeps beside the corner's result as CORNER.v, while the given netlist is still read and checked against its library. The cases keep the keys of the whole netlist, so a listed case of a part that is left out names no judged arc. The corner's result gives the omitted cells and arcs, and CORNER.md and the section name the omitted cells.
+
+The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist that the catalogue does not omit at the corner, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when the catalogue's omissions leave no instance of the netlist, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
 
 Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
 
