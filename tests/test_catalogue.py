@@ -21,7 +21,11 @@ def test_catalogue_holds_the_nine_cells(catalogue):
     assert list(catalogue.cells) == [
         "INVx1", "INVx2", "INVx4", "INVx8", "BUFx4f", "AOI221xp5", "XNOR2xp5", "MAJx2", "FAx1",
     ]
-    assert catalogue.omissions == []
+    # left out at ss_560mv_100c for their ECSM playback misses
+    assert [(omission.cell, omission.corner, omission.arc) for omission in catalogue.omissions] == [
+        (cell, "ss_560mv_100c", "*") for cell in ("AOI221xp5", "INVx2", "INVx4", "INVx8")
+    ]
+    assert all("of the bound" in omission.error and "make check-lib at commit" in omission.run for omission in catalogue.omissions)
 
 
 def test_cell_pins_and_names(catalogue):

@@ -668,12 +668,12 @@ def test_check_of_the_sample_runs_its_pairs_at_three_slews_and_both_edges(tmp_pa
     assert [(case.pair, case.input_rises, case.slew) for case in fake.cases] == [
         (ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y"), rises, slew) for rises in (True, False) for slew in (10.0, 240.0, 280.0)
     ]
-    # INVx1's pin A in the sample: rise_capacitance 0.600179 fF, fall_capacitance 0.60013 fF, the ramp's loads
-    assert [case.load for case in fake.cases] == [0.60013] * 3 + [0.600179] * 3
-    # the made-up C1 and C2 and the pin's capacitance lie below INVx1's first load of 0.72 fF
-    assert all(case.extrapolated and case.ramp_extrapolated for case in fake.cases)
+    # INVx1's pin A in the sample: rise_capacitance 0.51815 fF, fall_capacitance 0.518649 fF, the ramp's loads
+    assert [case.load for case in fake.cases] == [0.518649] * 3 + [0.51815] * 3
+    # the made-up C1 and C2 and the pin's capacitance lie above INVx1's first load of 0.36 fF
+    assert not any(case.extrapolated or case.ramp_extrapolated for case in fake.cases)
     points = json.loads(out.read_text())["points"]
-    assert points[0]["extrapolated"] is True and points[0]["ramp_extrapolated"] is True
+    assert points[0]["extrapolated"] is False and points[0]["ramp_extrapolated"] is False
     assert [len(entry["receiver_model"]) for entry in points] == [2] * 6
     report = out.with_suffix(".md").read_text()
     assert report.startswith(f"# ECSM playback at {CORNER}")
@@ -779,8 +779,8 @@ def test_library_without_ecsm_waveform_groups_fails(tmp_path, catalogue):
     "old, new, problem",
     [
         ('index_3 ("0.05, 0.1, 0.2,', 'index_3 ("0.1, 0.05, 0.2,', "not the normalized voltages"),
-        ('            values ("3.57, 4.008, ', '            values ("3.57, 3.8, 4.008, ', "holds 12 times, not 11"),
-        ('      index_2 ("0.72");\n', '      index_2 ("0.73");\n', "are not one for each of the table's 63 points"),
+        ('            values ("3.57, 4.009, ', '            values ("3.57, 3.8, 4.009, ', "holds 12 times, not 11"),
+        ('      index_2 ("0.72");\n', '      index_2 ("0.73");\n', "are not one for each of the table's 72 points"),
         ("cell (INVx1_ASAP7_75t_R)", "cell (nokit)", "unknown cell 'nokit'"),
     ],
 )
@@ -807,7 +807,7 @@ def receiver_group(text, name):
         ("text", "receiver_capacitance1_fall values holds '[0-9.]+, abc, .*', not a list of numbers"),
         ("other load index", "receiver_capacitance2_rise is not on the index of its cell_fall"),
         ("other slew index", "receiver_capacitance1_rise is not on the index of its cell_fall"),
-        ("short row", "receiver_capacitance2_fall values hold 9 rows of 6, 7, not 9 rows of 7"),
+        ("short row", "receiver_capacitance2_fall values hold 9 rows of 7, 8, not 9 rows of 8"),
         ("zero", "receiver_capacitance1_rise holds 0 fF, which is no capacitance"),
     ],
 )
