@@ -125,7 +125,7 @@ Each arc run also records the current of the ramp source that drives the related
 | receiver_capacitance1_EDGE | 10% to 50% of VDD | 90% to 50% of VDD | 0.4 VDD |
 | receiver_capacitance2_EDGE | 50% to 90% of VDD | 50% to 10% of VDD | 0.4 VDD |
 
-EDGE is the edge of the input, not of the output. The windows start and end at the ramp's crossing times, between simulated time points, and the current is interpolated there. A point whose charge in a window is not positive does not resolve. The values are kept in fF beside the delay, slew and ECSM times of the point, and every table of an arc shares its grid. Grid refinement tests the delay and slew tables only.
+EDGE is the edge of the input, not of the output. The windows start and end at the ramp's crossing times, between simulated time points, and the current is interpolated there. A point whose charge in a window is not positive does not resolve. The values are kept in fF beside the delay, slew and ECSM times of the point, and every table of an arc shares its grid. Grid refinement tests the delay and slew tables only. A test takes one point of XNOR2xp5 A-Y-B at tt_700mv_25c (20 ps, 0.36 fF) and compares both capacitances of both edges with the charge that `.meas ... integ` gives in a reference deck of the same circuit, and the charge up to the trip point with the pins step's, each within 0.5%.
 
 ### Pin capacitance and leakage
 
@@ -210,7 +210,7 @@ The command stops with one line and writes nothing when a corner is unknown, a c
 
 On the whole library, signoff's arcs check simulates every side state of a timing group that has no `when`, and its item gives the least and the largest value over the states in `ngspice_ps`, as in `ngspice 40.96 to 44.29 ps`. The comparison of the slew table takes in the slews of all the states, not the slew of the state with the largest delay. In the run of the report "Whole R library", FAx1's A to CON fall_transition at tt_700mv_25c passed with 44.04 ps in the table, the largest slew over the two states, while the state with the largest delay (A-CON-nB_CI) has a slew of 40.79 ps in its own table, 7.4% lower. Four more such items passed at ss_630mv_100c, ss_595mv_100c and ff_700mv_0c. The report does not say how the check places the table within the range of the states.
 
-Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool.
+Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool. A cell that an omit entry leaves out at a corner fails the liberty item CELL/CORNER/present there, and signoff/pending lists that item with the omission's measured error. Signoff does not simulate the receiver tables, whose second simulation is the project's own test (see Receiver capacitances).
 
 signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The exceptions are an ECSM playback case and a report_dcalc case named by its full key (see ECSM playback and report_dcalc) whose reason gives its measured error in ps or percent. An ECSM playback key of other than five parts, a report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
 
@@ -380,6 +380,10 @@ The library is the header of the kit's INVBUF library of the corner's process, w
 The kit's files of one process do not all declare the same templates. At FF the SIMPLE library names its tables' templates delay_template_7x7, power_template_7x7 and passive_power_template_7x1, which the INVBUF header does not declare, and OpenSTA does not read a table whose template it cannot find. The merge therefore copies each template that a cell's tables use and the INVBUF header lacks from the header of the cell's own file, beneath a comment that names that file. A template that the two headers declare differently stops the merge. OpenSTA reads each of the three libraries with no warning but 1212 on the seven groups of the kit's FAx1 from CON to SN, which the report_dcalc check drops as it does for the project's library.
 
 The command stops with one line and writes no library for any corner given when a corner is not one where the kit ships tables, a kit file is missing, a kit library does not hold a catalogue cell, or a cell uses a template that no header declares.
+
+### Choosing the pin capacitance
+
+The pins step measures three definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c, and runs the report_dcalc check of the nine-cell netlist on each. The first definition's run of a corner fills the cache with the netlist's transient, which the other two share. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] --section FILE` then reads the nine results and writes a section with the misses and the worst share of each definition at each corner. Misses count every judged arc beyond the bound, listed cases included. The definition with the smallest worst share over the corners is chosen, the first in the order swing, trip, mean on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. The command stops with one line on a missing or foreign result or an unknown definition. The figures of the study that chose the mean are in the design review table under DR-19.
 
 ### State of the two checks
 
