@@ -653,6 +653,19 @@ def test_rows_of_other_corners_are_left_alone(tmp_path, made_up, netlist, sample
     assert data["passed"] and [miss["case"] for miss in data["listed_misses"]] == [LISTED_CASE]
 
 
+@pytest.mark.parametrize(
+    "row",
+    [
+        f"uvdrop:dcalc:{CORNER}/INVx1/A-Y/INVx8/A-Y  delay 4.3 ps (12.1%) late in another netlist",
+        f"uvdrop:dcalc:{CORNER}/FAx1/A-CON-B_nCI/INVx1/A-Y  slew 6.1 ps (20.4%) fast in another netlist",
+        f"uvdrop:dcalc:{CORNER}/XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2  slew 4.5 ps (18%) fast behind a driver this netlist lacks",
+    ],
+)
+def test_rows_of_cells_that_the_netlist_does_not_place_are_left_alone(tmp_path, made_up, netlist, sample_catalogue, row):
+    _, data = check(tmp_path, made_up, netlist, sample_catalogue, SLOW_SLEW, listed=f"{LISTED_CASE}  {LISTED_REASON}\n{row}\n")
+    assert data["passed"] and [miss["case"] for miss in data["listed_misses"]] == [LISTED_CASE]
+
+
 def test_missing_pending_list_fails(tmp_path, made_up, netlist, sample_catalogue):
     with pytest.raises(UvdropError, match="missing pending list"):
         dcalc.check_corner(sample_catalogue, "R", CORNER, netlist, made_up.lib, tmp_path / "out", made_up.kit,

@@ -936,7 +936,7 @@ def test_a_listed_case_that_misses_no_more_fails(tmp_path, catalogue):
 @pytest.mark.parametrize(
     "listed, problem",
     [
-        (f"uvdrop:ecsm:{CORNER}/INVx1/A-Y/INVx8/A-Y  delay 3.1 ps late", "names no pair that the check plays"),
+        (f"uvdrop:ecsm:{CORNER}/INVx1/A-Y/XNOR2xp5/B-Y-A  delay 3.1 ps late", "names no pair that the check plays"),
         (f"{PROBE_CASE}  late by some amount", "without its measured error"),
         (f"uvdrop:ecsm:{CORNER}/INVx1/A-Y/XNOR2xp5  delay 3.1 ps late", "is not a case uvdrop:ecsm:"),
         ("not a row", "not a row"),
@@ -947,6 +947,12 @@ def test_a_listed_row_that_cannot_stand_fails_before_any_run(tmp_path, catalogue
     with pytest.raises(UvdropError, match=problem):
         checked(tmp_path, catalogue, fake, library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())), listed + "\n")
     assert fake.cases == []
+
+
+def test_a_listed_case_of_a_cell_that_the_library_does_not_hold_is_left_alone(tmp_path, catalogue):
+    listed = f"uvdrop:ecsm:{CORNER}/INVx8/A-Y/INVx8/A-Y  slew 2.2 ps (13.6%) fast\n"
+    _, data = checked(tmp_path, catalogue, Fake(), library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())), listed)
+    assert data["passed"] and data["listed_misses"] == [] and data["listed_rows_missing_no_more"] == []
 
 
 def test_missing_pending_list_fails(tmp_path, catalogue):

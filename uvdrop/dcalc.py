@@ -1035,6 +1035,19 @@ def listed_cases(path, corner):
     return listed
 
 
+def netlist_cases(listed, netlist):
+    """The listed cases whose cells all stand in the netlist. One pending list serves every netlist, so a case
+    that names a cell the netlist never places belongs to another netlist and is left alone."""
+    placed = {RECEIVER} | {cell.name for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)}
+    kept = {}
+    for key, reason in listed.items():
+        parts = pending.case_parts(key)
+        named = {part for part in (parts[1], parts[3], *parts[5:]) if part != "port"}
+        if named <= placed:
+            kept[key] = reason
+    return kept
+
+
 def is_gated(stage, instance):
     """Whether a stage is judged: every stage but a receiver behind a cell with several arcs to its output."""
     return stage.role != RECEIVING or single_arc(instance.cell, stage.arc.output)
@@ -1073,7 +1086,7 @@ def check_corner(
     omitted = [stage.key for stage in found if stage.arc is not None
                and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc)]
     judged = {keys[stage.key] for stage in found if stage.key not in omitted and is_gated(stage, by_name[stage.instance])}
-    listed = listed_cases(pending_list, corner)
+    listed = netlist_cases(listed_cases(pending_list, corner), read)
     for key in listed:
         if key not in judged:
             raise UvdropError(f"{pending_list} lists {key}, which names no judged arc of {netlist}")

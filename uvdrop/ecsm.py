@@ -748,7 +748,13 @@ def check_corner(
         kit.corner_cell(catalogue, flavour, corner, name, kit_root)
     simulator = simulator or EcsmSimulator
     cases = library_cases(text, path, catalogue, pairs)
-    listed = listed_cases(pending_list, corner)
+    # one pending list serves every library, so a case of cells that this library was never to hold is left alone
+    held = set(present) | {name for name in catalogue.cells if catalogue.omitted(name, corner)}
+    listed = {
+        key: reason
+        for key, reason in listed_cases(pending_list, corner).items()
+        if {pending.case_parts(key)[1], pending.case_parts(key)[3]} <= held
+    }
     named = {case_key(corner, case.pair) for case in cases}
     for key in sorted(set(listed) - named):
         raise UvdropError(f"{pending_list} lists {key}, which names no pair that the check plays at {corner}")

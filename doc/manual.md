@@ -298,7 +298,7 @@ A point holds when the playback's delay and slew each lie within 5% or 2 ps of t
 
 A miss is a miss of the receiving pin's model, never of the driver. For each receiving cell with a missed point, the check gives the entry of the `omit` table of cells.toml that would leave that cell out at the corner, keyed `RECEIVER/CORNER`, with the measured error of its worst miss and the check's command as its run. The command prints each entry beneath the corner's line, and CORNER.md and the report section list them. The check never writes cells.toml.
 
-Where leaving the receiving cell out would take away the driver of a check's netlist, as for INVx1 into INVx1 on the sample, the pair stays in as a case listed by name in the pending list, signoff/pending unless `--pending` gives another. Its key is `uvdrop:ecsm:CORNER/DRIVER/DRIVER_ARC/RECEIVER/RECEIVER_ARC`, and its reason gives the measured error and its cause. A missed point of a listed case is a listed miss, which the corner's line, CORNER.md and the section give with the row's reason, and which neither fails the check nor gives an omit entry. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed, and stops with one line on a row of its corner that names no pair that it plays or that gives no measured error.
+Where leaving the receiving cell out would take away the driver of a check's netlist, as for INVx1 into INVx1 on the sample, the pair stays in as a case listed by name in the pending list, signoff/pending unless `--pending` gives another. Its key is `uvdrop:ecsm:CORNER/DRIVER/DRIVER_ARC/RECEIVER/RECEIVER_ARC`, and its reason gives the measured error and its cause. A missed point of a listed case is a listed miss, which the corner's line, CORNER.md and the section give with the row's reason, and which neither fails the check nor gives an omit entry. One pending list serves the sample and the whole library, so a row whose driving or receiving cell the library neither holds nor leaves out by an omit entry is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed, and stops with one line on a row of its corner that names no pair that it plays or that gives no measured error.
 
 The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. Where every route stops, the three circuits run as three decks, each along the same routes. Three or more FAx1 in one deck found no operating point on any route for FAx1 A-SN-B_CI into itself at ff_770mv_0c and ff_735mv_0c, driver input rising at 10 ps, while each circuit alone did. ngspice's transient operating point (optran) finished there, but its starting point left the driver 1 ps faster than the one that Newton's method found for the direct circuit alone, so the check does not use it. Those runs of the stopped ff_770mv_0c deck were made on 2026-12-20 at commit 1399bd2, and no command of them is kept. The runs of the report "Checks of the whole R library" show where the routes and the runs apart were taken. The route, or `split`, is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
@@ -363,7 +363,7 @@ A judged arc beyond the bound fails the check unless its case is listed by name 
 
 A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both.
 
-A row's reason gives the measured error and its cause in words. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
+A row's reason gives the measured error and its cause in words. One pending list serves both netlists, so a row that names a cell the netlist does not place, as driving, receiving or upstream cell, belongs to the other netlist and is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
 
 A part that the catalogue omits at the corner is not in the library, and the check leaves it out too. An omitted arc is left out with its receiver. Where the catalogue omits a whole cell, every instance of that cell is left out with its driver and receivers, and so is every instance behind it as second driver. OpenSTA and ngspice then time the netlist that the generator writes for the instances that are left, which the check keeps beside the corner's result as CORNER.v, while the given netlist is still read and checked against its library. The cases keep the keys of the whole netlist, so a listed case of a part that is left out names no judged arc. The corner's result gives the omitted cells and arcs, and CORNER.md and the section name the omitted cells.
 
