@@ -92,6 +92,22 @@ def test_sample_report_sums_and_names_the_run(tmp_path, monkeypatch):
     assert "| total | 6.8 |" in text
 
 
+def arc_table_widths(text):
+    """The cells of the arc table's header, separator and first row."""
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith("| Corner | Cell | Arc |"))
+    return [line.count("|") - 1 for line in lines[start : start + 3]]
+
+
+@pytest.mark.parametrize("earlier", [False, True])
+def test_arc_table_separator_has_one_cell_a_column(tmp_path, monkeypatch, earlier):
+    monkeypatch.chdir(tmp_path)
+    listing, report = sample_run(tmp_path)
+    extra = {"before": earlier_run(tmp_path, {"tt_700mv_25c": 45.0, "ff_770mv_0c": 75.0}), "before_run": "a run"} if earlier else {}
+    widths = arc_table_widths(sample_report(listing, report, "make sample", "abc", **extra))
+    assert widths == [11 + earlier] * 3
+
+
 def test_sample_report_without_a_verdict_fails(tmp_path):
     listing = tmp_path / "sample.txt"
     listing.write_text(f"{arc_result(tmp_path, 'tt_700mv_25c', 'A-Y', 1.0, 1.0, 0.1)}\n")

@@ -118,7 +118,7 @@ def sample_report(
     before_header = " ngspice s before |" if earlier is not None else ""
     lines += [
         f"| Corner | Cell | Arc | Grid | Points | Passes | Runs | ngspice s |{before_header} ngspice share | Residual (ps) | Residual (%) |",
-        "|" + " --- |" * (12 + (earlier is not None)),
+        "|" + " --- |" * (11 + (earlier is not None)),
     ]
     for row in sorted(rows, key=lambda row: (row["corner"], row["cell"], row["arc"])):
         share = 100 * row["ngspice"] / row["cpu"] if row["cpu"] else 0.0

@@ -2,7 +2,7 @@
 
 # Sample characterisation
 
-The runs below were made by `make -j2 sample` at commit ecce65f, and this report was written from them on 2026-12-20.
+The runs below were made by `make -j2 sample` at commit 2c2f869, and this report was written from them on 2026-12-21.
 The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.
 
 ## Arcs
@@ -13,45 +13,43 @@ the arc's ngspice processes. The residual columns give the largest miss of bilin
 grid-cell centre in the last pass, in ps and in percent, each over every centre and table of the arc.
 A centre holds when it misses by at most 2.5% or 1 ps, whichever is larger.
 
-The column before gives the ngspice CPU time of the same arc in `make -j2 sample` at commit 31fd649 on 2026-12-20, run while other jobs shared the machine.
+| Corner | Cell | Arc | Grid | Points | Passes | Runs | ngspice s | ngspice share | Residual (ps) | Residual (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff_770mv_0c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 308 | 2.9 | 85.4% | 2.13 | 2.73 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 7.4 | 95.0% | 0.56 | 1.74 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.1 | 94.6% | 1.78 | 2.43 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 7.0 | 95.3% | 0.55 | 1.66 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 8.4 | 95.4% | 1.76 | 2.29 |
+| ss_560mv_100c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 313 | 2.7 | 84.4% | 2.78 | 2.35 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 8.4 | 95.6% | 1.39 | 1.46 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 6.2 | 94.2% | 2.67 | 2.03 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 8.6 | 95.7% | 1.35 | 1.45 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 7.5 | 95.0% | 2.68 | 2.00 |
+| tt_630mv_25c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 311 | 3.1 | 85.6% | 2.27 | 2.41 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 8.5 | 95.9% | 1.11 | 1.54 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 6.0 | 94.6% | 2.25 | 2.11 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 8.8 | 96.0% | 1.04 | 1.53 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 6.2 | 94.6% | 3.26 | 2.47 |
+| tt_700mv_25c | INVx1 | A-Y | 9 x 8 | 150 | 2 | 305 | 2.8 | 84.9% | 2.39 | 2.57 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 9.1 | 96.1% | 0.84 | 1.53 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.0 | 94.7% | 2.01 | 2.28 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 8.7 | 95.9% | 0.77 | 1.55 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 7.8 | 94.9% | 2.14 | 2.30 |
 
-| Corner | Cell | Arc | Grid | Points | Passes | Runs | ngspice s | ngspice s before | ngspice share | Residual (ps) | Residual (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff_770mv_0c | INVx1 | A-Y | 9 x 7 | 133 | 2 | 270 | 5.6 | 9.0 | 86.8% | 2.13 | 2.74 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 15.8 | 28.6 | 96.9% | 0.56 | 1.74 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 15.2 | 29.3 | 96.1% | 1.78 | 2.43 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 18.0 | 28.4 | 96.3% | 0.55 | 1.66 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 20.1 | 32.1 | 96.4% | 1.76 | 2.29 |
-| ss_560mv_100c | INVx1 | A-Y | 9 x 7 | 131 | 2 | 271 | 6.8 | 17.0 | 88.5% | 2.78 | 2.34 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 14.1 | 39.8 | 95.1% | 1.39 | 1.46 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 11.3 | 46.5 | 95.8% | 2.67 | 2.03 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 14.0 | 38.0 | 96.4% | 1.35 | 1.45 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 13.9 | 54.3 | 95.2% | 2.68 | 2.00 |
-| tt_630mv_25c | INVx1 | A-Y | 9 x 7 | 133 | 2 | 273 | 6.1 | 13.3 | 88.2% | 2.27 | 2.41 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 14.1 | 28.4 | 96.2% | 1.11 | 1.54 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 11.1 | 32.9 | 95.6% | 2.25 | 2.11 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 14.4 | 30.0 | 95.9% | 1.04 | 1.53 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 12.2 | 38.9 | 94.9% | 3.26 | 2.47 |
-| tt_700mv_25c | INVx1 | A-Y | 9 x 7 | 133 | 2 | 271 | 5.8 | 12.0 | 88.7% | 2.39 | 2.57 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 14.0 | 31.3 | 96.2% | 0.84 | 1.53 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 11.4 | 31.7 | 95.9% | 2.01 | 2.28 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 15.5 | 28.8 | 96.2% | 0.77 | 1.55 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 15.6 | 36.8 | 95.5% | 2.14 | 2.30 |
-
-All 20 arc jobs took 4.5 CPU minutes, of which ngspice took 95.1% (target: at least 90%). The same arcs took 10.1 ngspice CPU minutes in `make -j2 sample` at commit 31fd649 on 2026-12-20, run while other jobs shared the machine.
+All 20 arc jobs took 2.3 CPU minutes, of which ngspice took 94.3% (target: at least 90%).
 
 ## Fragments
 
 | Corner | Cell | Size (kB) |
 | --- | --- | --- |
-| ff_770mv_0c | INVx1 | 34 |
-| ff_770mv_0c | XNOR2xp5 | 105 |
-| ss_560mv_100c | INVx1 | 34 |
-| ss_560mv_100c | XNOR2xp5 | 105 |
-| tt_630mv_25c | INVx1 | 34 |
-| tt_630mv_25c | XNOR2xp5 | 102 |
-| tt_700mv_25c | INVx1 | 34 |
-| tt_700mv_25c | XNOR2xp5 | 105 |
+| ff_770mv_0c | INVx1 | 43 |
+| ff_770mv_0c | XNOR2xp5 | 119 |
+| ss_560mv_100c | INVx1 | 43 |
+| ss_560mv_100c | XNOR2xp5 | 119 |
+| tt_630mv_25c | INVx1 | 43 |
+| tt_630mv_25c | XNOR2xp5 | 115 |
+| tt_700mv_25c | INVx1 | 43 |
+| tt_700mv_25c | XNOR2xp5 | 119 |
 
 ## Signoff
 
@@ -69,17 +67,18 @@ All 20 arc jobs took 4.5 CPU minutes, of which ngspice took 95.1% (target: at le
 
 ## CI
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit ecce65f, limited to 2 cores, took 5.6 minutes against the budget of 45 minutes.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 2c2f869, limited to 2 cores, took 5.5 minutes against the budget of 45 minutes.
 
 | CI step | Measured on 2 cores (min) |
 | --- | --- |
 | debian packages | 0.0 |
-| python environment | 0.6 |
-| unit tests | 2.3 |
-| sample characterisation | 2.6 |
+| python environment | 0.4 |
+| unit tests | 2.2 |
+| sample characterisation | 1.4 |
+| own checks on the sample | 1.5 |
 | signoff sample.toml | 0.1 |
 | pending | 0.0 |
-| total | 5.6 |
+| total | 5.5 |
 
 ## Step policy study
 
