@@ -96,13 +96,16 @@ Findings
      - ECSM groups made AOI221xp5 fragments 11 MB at the 25-point cap.
      - index_3 is declared once and values carry four digits
        (test_liberty.py::test_ecsm_values_have_four_significant_digits); the fragment sizes of
-       the whole library and their bound at the cap are in the report "Whole R library"
-     - built
+       the whole library and their bound at the cap are in the report "Whole R library", where
+       the receiver tables take AOI221xp5 to 9.20 MB and FAx1 to 8.14 MB at the cap (row
+       uvdrop:unmet:budget/fragment-size)
+     - measured, unmet at the cap
    * - DR-12
      - A whole-library budget of 20 minutes on 8 cores was set before any point was timed.
      - the build times against 75 minutes cold and 2 minutes warm in the report "Whole R
-       library"; the warm build misses (row uvdrop:unmet:budget/warm-build)
-     - measured, warm build unmet
+       library", 26.4 and 1.62 minutes; 13 of 289 jobs spend less than 90% of their CPU in
+       ngspice (row uvdrop:unmet:budget/ngspice-share)
+     - measured, ngspice share of some jobs unmet
    * - DR-13
      - The paper's frozen linearisation misses the jitter bound on this kit.
      - row uvdrop:unbuilt:psij/model
@@ -212,7 +215,13 @@ Running the own checks
      - report_dcalc lumps the receiving pin into one capacitance and times each arc with a
        ramp, where the real input is the driver's output. At 5% or 2 ps, 23 to 146 of 214
        arcs of the nine-cell netlist missed at each corner.
-     - the check's own bound of 10% or 4 ps (DR-20) and its listed cases (DR-22)
+     - the check's own bound of 10% or 4 ps (DR-20) and its listed cases (DR-22). With the
+       mean capacitance, 7 to 32 of 220 judged arcs miss at each corner of the whole library,
+       and 11 of 112 at ss_560mv_100c, where the omitted cells' instances are left out. All 153
+       are slews that OpenSTA gives 10.6% to 37.7% fast, of FAx1, AOI221xp5 and INVx8 into
+       INVx1 and of INVx1 and INVx2 into the larger inverters. They stand as 128 listed cases
+       in signoff/pending (report "Checks of the whole R library"). The sample netlist holds
+       at every sample corner.
      - built, with listed cases
    * - Pin capacitance up to the trip point
      - A probe that rewrote the sample's pin capacitances with the charge up to the trip
