@@ -4,7 +4,7 @@ import pytest
 
 from uvdrop import cli
 from uvdrop.errors import UvdropError
-from uvdrop.pending import accuracy_rows, case_parts, check, rows
+from uvdrop.pending import accuracy_rows, case_parts, check, listed_cases, missing_no_more, rows
 
 CASE = "uvdrop:dcalc:tt_700mv_25c/INVx1/A-Y/XNOR2xp5/A-Y-B"
 MEASURED = "delay 12.4% (3.1 ps) late: OpenSTA loads INVx1 with the pin's capacitance over the whole swing"
@@ -119,3 +119,24 @@ def test_pending_command_exit_status(tmp_path, capsys):
     bad = tmp_path / "bad"
     bad.write_text("uvdrop:dcalc  3% off\n")
     assert cli.main(["pending", str(bad)]) == 1
+
+
+def test_listed_cases_take_one_check_at_one_corner_and_need_the_measured_error(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(
+        f"{CASE}  {MEASURED}\n"
+        "uvdrop:dcalc:ss_560mv_100c/INVx1/A-Y/INVx8/A-Y  delay 4.3 ps (12.1%) late\n"
+        "uvdrop:ecsm:tt_700mv_25c/INVx1/A-Y/INVx1/A-Y  slew 2.9 ps (7.9%) fast\n"
+        "uvdrop:unbuilt:internal-power  not built yet\n"
+    )
+    assert listed_cases(path, "uvdrop:dcalc:", "tt_700mv_25c") == {CASE: MEASURED}
+    path.write_text(f"{CASE}  late by some amount\n")
+    with pytest.raises(UvdropError, match="without its measured error"):
+        listed_cases(path, "uvdrop:dcalc:", "tt_700mv_25c")
+    with pytest.raises(UvdropError, match="missing pending list"):
+        listed_cases(tmp_path / "absent", "uvdrop:dcalc:", "tt_700mv_25c")
+
+
+@pytest.mark.parametrize("stale, said", [([], ""), ([CASE], f"p lists {CASE}, which no longer misses; remove that row")])
+def test_rows_that_miss_no_more_are_named(stale, said):
+    assert missing_no_more({"pending": "p", "listed_rows_missing_no_more": stale}) == said

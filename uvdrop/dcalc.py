@@ -1026,15 +1026,6 @@ def point(row, quantity):
     }
 
 
-def listed_cases(path, corner):
-    """The report_dcalc cases that the pending list holds at the corner, with their reasons."""
-    listed = {}
-    for key, reason in pending.rows(files.read_text(path, "pending list"), path):
-        if key.startswith(CASE_PREFIX) and pending.case_parts(key)[0] == corner:
-            listed[key] = reason
-    return listed
-
-
 def netlist_cases(listed, netlist):
     """The listed cases whose cells all stand in the netlist. One pending list serves every netlist, so a case
     that names a cell the netlist never places belongs to another netlist and is left alone."""
@@ -1086,7 +1077,7 @@ def check_corner(
     omitted = [stage.key for stage in found if stage.arc is not None
                and omitted_arc(catalogue, by_name[stage.instance].cell, corner, stage.arc)]
     judged = {keys[stage.key] for stage in found if stage.key not in omitted and is_gated(stage, by_name[stage.instance])}
-    listed = netlist_cases(listed_cases(pending_list, corner), read)
+    listed = netlist_cases(pending.listed_cases(pending_list, CASE_PREFIX, corner), read)
     for key in listed:
         if key not in judged:
             raise UvdropError(f"{pending_list} lists {key}, which names no judged arc of {netlist}")
@@ -1219,24 +1210,16 @@ def taken_from(source):
     return said + (" (disabled)" if source["disabled"] else "")
 
 
-def missing_no_more(data):
-    stale = data.get("listed_rows_missing_no_more", [])
-    if not stale:
-        return ""
-    verb, rows = ("misses", "that row") if len(stale) == 1 else ("miss", "those rows")
-    return f"{data['pending']} lists {', '.join(stale)}, which no longer {verb}; remove {rows}"
-
-
 def failures(data):
     """The misses of a corner's result for the command's last line, with the listed rows that miss no more."""
-    stale = missing_no_more(data)
+    stale = pending.missing_no_more(data)
     return f"{len(data['misses'])}" + (f" ({stale})" if stale else "")
 
 
 def describe(out, data):
     worst_point = data["worst"]
     verdict = "pass" if data["passed"] else f"{len(data['misses'])} MISS"
-    stale = missing_no_more(data)
+    stale = pending.missing_no_more(data)
     return (
         f"report_dcalc of {data['module']} at {data['corner']}: {verdict}, {data['gated']} gated arcs, "
         f"{len(data['listed_misses'])} listed misses, {data['reported']} reported, worst {worst_point['share']:.2f} of the "
@@ -1316,7 +1299,7 @@ def corner_report(data):
     if data["listed_rows_missing_no_more"]:
         if data["listed_misses"]:
             lines.append("")
-        lines.append(f"{missing_no_more(data)}.")
+        lines.append(f"{pending.missing_no_more(data)}.")
     reported = [row for row in data["arcs"] if not row["gated"]]
     if reported:
         lines += [
@@ -1387,7 +1370,7 @@ def section(results, command, heading="report_dcalc against ngspice"):
             f"{miss['share']:.2f} |"
             for miss in listed
         ]
-    stale = [missing_no_more(data) for _, data in results if missing_no_more(data)]
+    stale = [pending.missing_no_more(data) for _, data in results if pending.missing_no_more(data)]
     if stale:
         lines += [""] + [f"{words}." for words in stale]
     left_out = [cells_left_out(data) for _, data in results if cells_left_out(data)]

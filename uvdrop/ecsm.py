@@ -752,7 +752,7 @@ def check_corner(
     held = set(present) | {name for name in catalogue.cells if catalogue.omitted(name, corner)}
     listed = {
         key: reason
-        for key, reason in listed_cases(pending_list, corner).items()
+        for key, reason in pending.listed_cases(pending_list, pending.ECSM_PREFIX, corner).items()
         if {pending.case_parts(key)[1], pending.case_parts(key)[3]} <= held
     }
     named = {case_key(corner, case.pair) for case in cases}
@@ -807,28 +807,9 @@ def case_key(corner, pair):
     return f"{pending.ECSM_PREFIX}{corner}/{pair.driver}/{pair.driver_arc}/{pair.receiver}/{pair.receiver_arc}"
 
 
-def listed_cases(path, corner):
-    """The ECSM playback cases that the pending list holds at the corner, with their reasons."""
-    listed = {}
-    for key, reason in pending.rows(files.read_text(path, "pending list"), path):
-        if key.startswith(pending.ECSM_PREFIX) and pending.case_parts(key)[0] == corner:
-            if not pending.MEASURED_ERROR.search(reason):
-                raise UvdropError(f"{path} lists {key} without its measured error")
-            listed[key] = reason
-    return listed
-
-
-def missing_no_more(data):
-    stale = data["listed_rows_missing_no_more"]
-    if not stale:
-        return ""
-    verb, rows = ("misses", "that row") if len(stale) == 1 else ("miss", "those rows")
-    return f"{data['pending']} lists {', '.join(stale)}, which no longer {verb}; remove {rows}"
-
-
 def failures(data):
     """The misses of a corner's result for the command's last line, with the listed rows that miss no more."""
-    return "; ".join(part for part in (f"{data['misses']}" if data["misses"] else "", missing_no_more(data)) if part)
+    return "; ".join(part for part in (f"{data['misses']}" if data["misses"] else "", pending.missing_no_more(data)) if part)
 
 
 def worst(rows, key):
@@ -884,7 +865,7 @@ def describe(out, data):
     lines += [f"listed miss {entry['case']}: {miss_text(entry)}" for entry in data["listed_misses"]]
     lines += [f"to leave {omission['key'].split('/')[0]} out, [omit] of cells.toml: {omit_line(omission)}" for omission in data["omit"]]
     if data["listed_rows_missing_no_more"]:
-        lines.append(missing_no_more(data))
+        lines.append(pending.missing_no_more(data))
     return "\n".join(lines)
 
 
@@ -927,7 +908,7 @@ def corner_report(data):
         lines += ["", "A miss is a miss of the receiving pin's model. These omit entries would leave each receiving cell out:", ""]
         lines += [f"    {omit_line(omission)}" for omission in data["omit"]]
     if data["listed_rows_missing_no_more"]:
-        lines += ["", missing_no_more(data) + "."]
+        lines += ["", pending.missing_no_more(data) + "."]
     return lines
 
 

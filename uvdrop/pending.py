@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from . import files
 from .corners import CORNERS
 from .errors import UvdropError
 
@@ -84,3 +85,24 @@ def check(path):
             f"with its measured error may stand: {keys}"
         )
     return found
+
+
+def listed_cases(path, prefix, corner):
+    """The cases of one check that the pending list holds at the corner, with their reasons, each of which must
+    give the measured error."""
+    listed = {}
+    for key, reason in rows(files.read_text(path, "pending list"), path):
+        if key.startswith(prefix) and case_parts(key)[0] == corner:
+            if not MEASURED_ERROR.search(reason):
+                raise UvdropError(f"{path} lists {key} without its measured error")
+            listed[key] = reason
+    return listed
+
+
+def missing_no_more(data):
+    """The line that asks for the listed rows of a check's result that no longer miss to be removed, or nothing."""
+    stale = data.get("listed_rows_missing_no_more", [])
+    if not stale:
+        return ""
+    verb, these = ("misses", "that row") if len(stale) == 1 else ("miss", "those rows")
+    return f"{data['pending']} lists {', '.join(stale)}, which no longer {verb}; remove {these}"
