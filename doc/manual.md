@@ -110,7 +110,7 @@ The simulator options are those of signoff's own arc decks, read from its decks 
 
 ### Grid refinement
 
-A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads, with one load more below them where the cell's first load lies above 0.36 fF, the lowest first load of the kit's tables over the catalogue's cells. That load keeps the receiving pins of the library's own cells inside the tables that drive them. INVx1's kit tables start at 0.72 fF, while INVx1's input takes about 0.4 fF up to its trip point, and INVx1's ECSM waveforms extrapolated below 0.72 fF at ss_560mv_100c and 280 ps came out up to 3.8 ps late against runs at 0.413 fF and 0.516 fF. The tables of an arc share one grid. A job is one arc, or all side states of a pair that share one sense (AOI221xp5, MAJx2, FAx1 to CON and CON to SN), which are refined together: each centre is tested on every table of every state and on the largest delay and largest slew over the states, which are the unconditional group's tables. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
+A table starts from the kit's seven slews (5 to 320 ps) and the cell's own seven loads, with one load more below them where the cell's first load lies above 0.36 fF, the lowest first load of the kit's tables over the catalogue's cells. That load keeps the receiving pins of the library's own cells inside the tables that drive them. INVx1's kit tables start at 0.72 fF, while INVx1's input takes about 0.4 fF up to its trip point, and INVx1's ECSM waveforms extrapolated below 0.72 fF at ss_560mv_100c and 280 ps came out up to 3.8 ps late against ArcSimulator runs at 0.413 fF and 0.516 fF. Those runs were made on 2026-12-20 with the code of commit 32a88b7, by a script that is not kept. The tables of an arc share one grid. A job is one arc, or all side states of a pair that share one sense (AOI221xp5, MAJx2, FAx1 to CON and CON to SN), which are refined together: each centre is tested on every table of every state and on the largest delay and largest slew over the states, which are the unconditional group's tables. In each pass the centre of every grid cell is simulated and compared with bilinear interpolation of the four tables. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of the cell's four edges are simulated, and the centre is inserted into the axis whose line through it interpolates the centre better. The pass repeats until every centre holds, with at most 25 points on an axis. An arc that reaches the cap fails its job with its largest residual. The residuals of the last pass are kept in the arc result.
 
 ### Cache
 
