@@ -1,7 +1,21 @@
 import pytest
 
-from uvdrop.arcs import NEGATIVE, POSITIVE, Arc, cell_arcs, cell_jobs, find_arc, find_job, side_states, timing_groups
+from uvdrop.arcs import (
+    NEGATIVE,
+    POSITIVE,
+    Arc,
+    cell_arcs,
+    cell_jobs,
+    find_arc,
+    find_job,
+    side_states,
+    timed_through,
+    timing_groups,
+    written_arcs,
+)
+from uvdrop.cells import Cell
 from uvdrop.errors import UvdropError
+from uvdrop.function import Expression
 
 
 def groups_of(cell, related, output):
@@ -112,10 +126,41 @@ def test_full_adder_sum_is_conditional_only_and_carry_has_an_unconditional_group
         assert sum(not group.conditional for group in carry) == 1
         assert all(group.sense == NEGATIVE for group in carry)
 
+        # only the two states with CON static, which share one sense and still get no worst-of-states group
         total = groups_of(cell, related, "SN")
-        assert len(total) == 4
+        assert len(total) == 2
         assert all(group.conditional for group in total)
-        assert {group.sense for group in total} == {POSITIVE, NEGATIVE}
+        assert {group.sense for group in total} == {NEGATIVE}
+
+
+def test_sum_is_timed_through_the_carry_where_the_carry_switches(catalogue):
+    cell = catalogue.cell("FAx1")
+    through = {arc.name: timed_through(cell, arc) for arc in cell_arcs(cell) if arc.output == "SN"}
+    for related, others in (("A", ("B", "CI")), ("B", ("A", "CI")), ("CI", ("A", "B"))):
+        for first in (0, 1):
+            for second in (0, 1):
+                name = f"{related}-SN-" + "_".join(pin if value else "n" + pin for pin, value in zip(others, (first, second)))
+                assert through[name] == ("CON" if first != second else None), name
+    assert all(value is None for name, value in through.items() if name.startswith("CON-"))
+
+    written = {arc.name for arc in written_arcs(cell)}
+    assert "A-SN-B_nCI" not in written and "A-SN-B_CI" in written and "A-CON-B_nCI" in written
+    assert len(written) == len(cell_arcs(cell)) - 6
+    assert all(timed_through(catalogue.cell(name), arc) is None for name in ("XNOR2xp5", "MAJx2", "AOI221xp5")
+               for arc in cell_arcs(catalogue.cell(name)))
+
+
+def test_a_pair_with_an_arc_timed_through_gets_no_worst_of_states_group():
+    # a made-up cell whose output Y's stage reads Z: Y follows A in every state with one sense, and
+    # Z switches with A where B is high, so that the pair keeps one state and no unconditional group
+    cell = Cell("MADE", "MADE_nokit", "SIMPLE", ["VSS", "VDD", "A", "B", "Z", "Y"], 1.0,
+                functions={"Z": Expression("!(A & B)"), "Y": Expression("A")},
+                stages={"Y": Expression("A | (!Z & B)")})
+    (kept,) = [arc for arc in written_arcs(cell) if arc.output == "Y" and arc.related == "A"]
+    assert kept.state == (("B", 0),)
+    groups = [group for group in timing_groups(cell) if group.related == "A" and group.output == "Y"]
+    assert [group.conditional for group in groups] == [True]
+    assert [job.name for job in cell_jobs(cell) if job.arcs[0].related == "A" and job.arcs[0].output == "Y"] == ["A-Y-nB"]
 
 
 def test_full_adder_carry_to_sum_groups_follow_the_kit(catalogue):
@@ -152,7 +197,7 @@ def test_carry_to_sum_arcs_drive_carry_away_from_its_own_value(catalogue):
 def test_jobs_join_the_states_of_unate_pairs_only(catalogue):
     jobs = {job.name: len(job.arcs) for job in cell_jobs(catalogue.cell("FAx1"))}
     assert jobs["A-CON"] == 2 and jobs["CON-SN"] == 6
-    assert jobs["A-SN-B_nCI"] == 1 and "A-SN" not in jobs
+    assert jobs["A-SN-B_CI"] == 1 and "A-SN-B_nCI" not in jobs and "A-SN" not in jobs
     assert {job.name: len(job.arcs) for job in cell_jobs(catalogue.cell("AOI221xp5"))} == {
         "A1-Y": 3, "A2-Y": 3, "B1-Y": 3, "B2-Y": 3, "C-Y": 9,
     }

@@ -65,7 +65,12 @@ def test_netlist_has_one_instance_for_each_input_and_side_state(catalogue):
     assert len(carry_and_sum) == 6
     keys = [stage.key for stage in dcalc.stages(catalogue, instances)]
     assert len(set(keys)) == len(keys) == 2 * (48 + 2 * sum(len(instance.arcs) for instance in instances)) == 312
-    assert "u46/CI rise to u46/CON" in keys and "u46/CI rise to u46/SN" in keys
+    # CON switches with CI here, so SN is judged from CON, and the case names CI as its sixth part
+    assert "u46/CI rise to u46/CON" in keys and "u46/CON fall to u46/SN" in keys
+    assert not any(key.startswith("u46/CI") and key.endswith("u46/SN") for key in keys)
+    cases = dcalc.case_keys("tt_700mv_25c", dcalc.stages(catalogue, instances))
+    assert cases["u46/CON fall to u46/SN"] == "uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI"
+    assert len(set(cases.values())) == 117
     high = next(instance for instance in instances if instance.cell.name == "XNOR2xp5" and instance.state == (("B", 1),))
     (arc,) = high.arcs
     assert arc.name == "A-Y-B" and arc.sense == "positive_unate"

@@ -154,6 +154,26 @@ def cell_arcs(cell):
     return arcs
 
 
+def timed_through(cell, arc):
+    """The other output through which an input's arc to a stage output is timed, or None.
+
+    It is an output that the stage reads and that switches with the arc's input under the arc's state, so
+    the output follows the input only after it.
+    """
+    if arc.related not in cell.inputs:
+        return None
+    for other in cell.stage_outputs(arc.output):
+        function = cell.functions[other]
+        if function.evaluate(arc.inputs(0)) != function.evaluate(arc.inputs(1)):
+            return other
+    return None
+
+
+def written_arcs(cell):
+    """The arcs that the library carries as groups of their own."""
+    return [arc for arc in cell_arcs(cell) if timed_through(cell, arc) is None]
+
+
 def pairs(arcs):
     """The arcs of each (related, output) pair, in the order of the arc list."""
     grouped = {}
@@ -163,12 +183,17 @@ def pairs(arcs):
 
 
 def cell_jobs(cell, arcs=None):
-    """A joint job for each pair whose side states share one sense, and one job for every other arc."""
-    arcs = cell_arcs(cell) if arcs is None else arcs
+    """A joint job for each pair whose side states share one sense, and one job for every other arc.
+
+    Without arcs, the jobs are those of the written arcs, and a pair with an arc timed through another
+    output is never joint.
+    """
+    written = written_arcs(cell) if arcs is None else arcs
+    whole = pairs(cell_arcs(cell) if arcs is None else arcs)
     jobs = []
-    for (related, output), pair in pairs(arcs).items():
-        if len(pair) > 1 and len({arc.sense for arc in pair}) == 1:
-            jobs.append(Job(cell.name, f"{related}-{output}", tuple(pair)))
+    for key, pair in pairs(written).items():
+        if len(pair) > 1 and len(whole[key]) == len(pair) and len({arc.sense for arc in pair}) == 1:
+            jobs.append(Job(cell.name, f"{key[0]}-{key[1]}", tuple(pair)))
         else:
             jobs.extend(Job(cell.name, arc.name, (arc,)) for arc in pair)
     return jobs
@@ -185,16 +210,22 @@ def written_jobs(catalogue, corner, cell):
 
 
 def timing_groups(cell, arcs=None):
-    arcs = cell_arcs(cell) if arcs is None else arcs
+    """The groups of the given arcs, or without them of the written arcs.
+
+    A worst-of-states group needs every state of its pair, so a pair with an arc timed through another
+    output has none.
+    """
+    written = written_arcs(cell) if arcs is None else arcs
+    whole = pairs(cell_arcs(cell) if arcs is None else arcs)
     groups = []
-    for (related, output), pair in pairs(arcs).items():
+    for (related, output), pair in pairs(written).items():
         if len(pair) == 1 and not pair[0].state:
             groups.append(TimingGroup(related, output, pair[0].sense, tuple(pair), False))
             continue
         for arc in pair:
             groups.append(TimingGroup(related, output, arc.sense, (arc,), True))
         senses = {arc.sense for arc in pair}
-        if len(senses) == 1:
+        if len(senses) == 1 and len(whole[(related, output)]) == len(pair):
             groups.append(TimingGroup(related, output, senses.pop(), tuple(pair), False))
     return groups
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import files, kit, spice
-from .arcs import EDGE_TABLES, timing_groups
+from .arcs import EDGE_TABLES, cell_arcs, timed_through, timing_groups
 from .checks import CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .grid import ARC_BOUND_PCT as BOUND_PCT
@@ -73,13 +73,41 @@ def checked_groups(catalogue, cell, corner):
     ]
 
 
+def direct_groups(timings, cell, catalogue, corner, path):
+    """The conditions of the input-to-SN groups, which must be those of the states where CON stays static."""
+    expected = {
+        (group.related, group.when.replace(" ", ""))
+        for group in timing_groups(cell)
+        if group.output == OUTPUT and group.related in cell.inputs
+        and not any(catalogue.omitted(cell.name, corner, arc.name) for arc in group.arcs)
+    }
+    found = {
+        (unquoted(timing.get("related_pin")), unquoted(timing.get("when")).replace(" ", ""))
+        for timing in timings
+        if unquoted(timing.get("related_pin")) in cell.inputs
+    }
+    through = sorted(
+        (arc.related, arc.when.replace(" ", "")) for arc in cell_arcs(cell) if arc.output == OUTPUT and timed_through(cell, arc)
+    )
+    switching = sorted(found & set(through))
+    if switching:
+        shown = ", ".join(f"{related} when {when}" for related, when in switching)
+        raise UvdropError(f"library {path}: {CELL} has direct groups to {OUTPUT} where {RELATED} switches: {shown}")
+    if found != expected:
+        shown = ", ".join(f"{related} when {when or UNCONDITIONAL}" for related, when in sorted(found ^ expected))
+        raise UvdropError(f"library {path}: {CELL} input-to-{OUTPUT} groups differ from the derived ones: {shown}")
+    return sorted(found), through
+
+
 def read_groups(path, catalogue, corner):
-    """The tables of every CON to SN group in the library, keyed by the derived timing group."""
+    """The tables of every CON to SN group in the library, keyed by the derived timing group, then the
+    input-to-SN conditions kept and left out."""
     cell = catalogue.cell(CELL)
     text = files.read_text(path, "library")
     parsed = parse_cell(text, cell.full_name, path)
     found = {}
-    for timing in pin_group(parsed, OUTPUT, path).get_groups("timing"):
+    timings = pin_group(parsed, OUTPUT, path).get_groups("timing")
+    for timing in timings:
         if unquoted(timing.get("related_pin")) != RELATED:
             continue
         key = (unquoted(timing.get("when")).replace(" ", ""), unquoted(timing.get("timing_type")))
@@ -88,6 +116,7 @@ def read_groups(path, catalogue, corner):
         found[key] = timing
     if not found:
         raise UvdropError(f"library {path}: {CELL} pin {OUTPUT} has no timing group related to {RELATED}")
+    direct = direct_groups(timings, cell, catalogue, corner, path)
 
     expected = checked_groups(catalogue, cell, corner)
     if not expected:
@@ -107,7 +136,7 @@ def read_groups(path, catalogue, corner):
         where = f"library {path}: {CELL} {RELATED} to {OUTPUT} group {group_label(group)}"
         tables = {name: read_table(found[key], name, where) for edge in group.output_edges for name in EDGE_TABLES[edge]}
         groups.append((group, tables))
-    return groups
+    return groups, direct
 
 
 def table_points(group, tables):
@@ -285,7 +314,7 @@ def check_corner(
 ):
     """Compare every CON to SN table of FAx1 at two points with fresh runs; write and return the result."""
     path = library_path(library_root, flavour, corner)
-    groups = read_groups(path, catalogue, corner)
+    groups, (kept, through) = read_groups(path, catalogue, corner)
     cell = catalogue.cell(CELL)
     run = None
     if simulator is None:
@@ -343,6 +372,8 @@ def check_corner(
         "library": str(path),
         "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
         "step_ps": STEP_PS,
+        "direct_groups": [f"{related} when {when}" for related, when in kept],
+        "timed_through": [f"{related} when {when}" for related, when in through],
         "points": rows,
         "misses": len(misses),
         "worst": worst,

@@ -30,13 +30,15 @@ def command_kit(args):
 
 
 def command_arcs(args):
-    from .arcs import cell_arcs, timing_groups
+    from .arcs import cell_arcs, timed_through, timing_groups
 
     catalogue = _catalogue(args)
     cells = [catalogue.cell(name) for name in args.cell] if args.cell else list(catalogue.cells.values())
     for cell in cells:
         for arc in cell_arcs(cell):
-            print(f"{cell.name} {arc.name} {arc.sense} when={arc.when!r} sdf_cond={arc.sdf_cond!r}")
+            through = timed_through(cell, arc)
+            note = f" timed through {through}" if through else ""
+            print(f"{cell.name} {arc.name} {arc.sense} when={arc.when!r} sdf_cond={arc.sdf_cond!r}{note}")
         if args.groups:
             for group in timing_groups(cell):
                 kind = f"when {group.when!r}" if group.conditional else f"unconditional over {len(group.arcs)} states"

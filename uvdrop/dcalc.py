@@ -9,7 +9,7 @@ from importlib import resources
 from pathlib import Path
 
 from . import files, kit, pending, spice
-from .arcs import cell_arcs, cell_jobs, timing_groups
+from .arcs import cell_arcs, cell_jobs, timed_through, timing_groups
 from .checks import Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
 from .function import Expression
@@ -400,11 +400,7 @@ def stages(catalogue, instances):
             )
             for arc in instance.arcs:
                 output_rises = arc.output_rises(related_rises)
-                found.append(
-                    Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
-                          instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
-                          (cell.name, arc.name, receiver.name, receiver_arc.name, driver.name))
-                )
+                found.append(tested_stage(instance, arc, related_rises, port_rises, receiver.name, receiver_arc.name))
                 found.append(
                     Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), receiver_arc.related,
                           receiver_arc.output, instance.net(arc.output), instance.receiver_port(arc.output), output_rises,
@@ -412,6 +408,29 @@ def stages(catalogue, instances):
                           (receiver.name, receiver_arc.name, PORT_CELL, PORT_ARC, cell.name))
                 )
     return found
+
+
+def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_arc):
+    """The stage of an arc under test. An arc timed through another output, such as FAx1's A to SN where
+    CON switches, is judged as that output's arc to its own output, from the state before the edge, and
+    its case names the switching input as the sixth part."""
+    cell, output_rises = instance.cell, arc.output_rises(related_rises)
+    through = timed_through(cell, arc)
+    if through is None:
+        return Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
+                     instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
+                     (cell.name, arc.name, receiver, receiver_arc, instance.driver_cell.name))
+    before = arc.inputs(int(not related_rises))
+    carry = cell.functions[through]
+    carry_rises = bool(carry.evaluate(arc.inputs(int(related_rises)))) and not carry.evaluate(before)
+    state = tuple((pin, before[pin]) for pin in cell.inputs)
+    (stage_arc,) = [other for other in cell_arcs(cell) if other.related == through and other.output == arc.output
+                    and other.state == state]
+    if stage_arc.output_rises(carry_rises) != output_rises:
+        raise UvdropError(f"{cell.name} {stage_arc.name} gives {arc.output} the other edge than {arc.name}")
+    return Stage(instance.name, UNDER_TEST, cell, instance.name, through, arc.output, instance.net(through),
+                 instance.net(arc.output), carry_rises, output_rises, port_rises, stage_arc,
+                 (cell.name, stage_arc.name, receiver, receiver_arc, arc.related))
 
 
 def case_keys(corner, found, placed=None):
@@ -435,9 +454,9 @@ def single_arc(cell, output):
 # OpenSTA
 
 @lru_cache(maxsize=None)
-def sta_script():
+def sta_script(name=STA_SCRIPT):
     try:
-        path = Path(str(resources.files(STA_PACKAGE))) / STA_SCRIPT
+        path = Path(str(resources.files(STA_PACKAGE))) / name
     except ModuleNotFoundError:
         raise UvdropError(f"the OpenSTA scripts ({STA_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
     if not path.is_file():
@@ -498,15 +517,15 @@ def without_carry_warnings(output, library, text):
     return "\n".join(kept) + "\n"
 
 
-def run_sta(settings, folder):
-    """OpenSTA's output of sta/dcalc.tcl with the given settings, run in folder."""
+def run_sta(settings, folder, script=STA_SCRIPT, variable=SETTINGS_VARIABLE):
+    """OpenSTA's output of a script in sta/ with the given settings, run in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "settings.tcl").write_text(settings)
-    environment = {**os.environ, SETTINGS_VARIABLE: str((folder / "settings.tcl").resolve())}
+    environment = {**os.environ, variable: str((folder / "settings.tcl").resolve())}
     try:
         result = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script())],
+            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script(script))],
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
@@ -1029,11 +1048,13 @@ def point(row, quantity):
 def netlist_cases(listed, netlist):
     """The listed cases whose cells all stand in the netlist. One pending list serves every netlist, so a case
     that names a cell the netlist never places belongs to another netlist and is left alone."""
-    placed = {RECEIVER} | {cell.name for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)}
+    cells = {cell.name: cell for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)}
+    placed = {RECEIVER} | set(cells)
     kept = {}
     for key, reason in listed.items():
         parts = pending.case_parts(key)
-        named = {part for part in (parts[1], parts[3], *parts[5:]) if part != "port"}
+        pins = cells[parts[1]].inputs if parts[1] in cells else []
+        named = {part for part in (parts[1], parts[3], *parts[5:]) if part != "port" and part not in pins}
         if named <= placed:
             kept[key] = reason
     return kept
@@ -1118,7 +1139,7 @@ def check_corner(
     measured = measure_netlist(simulator, timed, apart)
 
     enabled = {
-        (stage.instance, stage.arc.name, stage.port_rises): values["slew"] for stage, values in timed if stage.role == UNDER_TEST
+        (stage.instance, stage.to_pin, stage.port_rises): values["slew"] for stage, values in timed if stage.role == UNDER_TEST
     }
     rows = []
     for stage, values in timed:
@@ -1150,7 +1171,7 @@ def check_corner(
                 raise UvdropError(f"OpenSTA's output has no report_slews of {stage.source}")
             row["slew_used"] = {
                 "opensta": used,
-                "enabled_arc": enabled[(stage.instance, stage.arc.name, stage.port_rises)],
+                "enabled_arc": enabled[(stage.instance, stage.arc.output, stage.port_rises)],
                 "ngspice": fresh["input_slew"],
                 "source": slew_source(report, by_name[stage.instance], stage, used),
             }

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import files, kit, pending, spice
-from .arcs import EDGE_TABLES, RECEIVER_TABLES, cell_arcs, find_arc
+from .arcs import EDGE_TABLES, RECEIVER_TABLES, find_arc, timed_through, written_arcs
 from .cells import SUPPLY_PINS
 from .checks import ROUTES, Aborted, CheckSimulator, MeasureFailed, section_head
 from .errors import UvdropError
@@ -73,8 +73,8 @@ PROBE = Pair("INVx1", "A-Y", "XNOR2xp5", "A-Y-B")
 # the pair list
 
 def receiving_arcs(cell):
-    """The arcs of a cell whose related pin is an input: every input pin under each of its side states."""
-    return [arc for arc in cell_arcs(cell) if arc.related in cell.inputs]
+    """The written arcs of a cell whose related pin is an input."""
+    return [arc for arc in written_arcs(cell) if arc.related in cell.inputs]
 
 
 def generate_pairs(catalogue):
@@ -85,7 +85,7 @@ def generate_pairs(catalogue):
     """
     pairs = [PROBE]
     for cell in catalogue.cells.values():
-        drivers, receivers = cell_arcs(cell), receiving_arcs(cell)
+        drivers, receivers = written_arcs(cell), receiving_arcs(cell)
         for number in range(max(len(drivers), len(receivers))):
             pairs.append(Pair(cell.name, drivers[number % len(drivers)].name, cell.name, receivers[number % len(receivers)].name))
     return pairs
@@ -123,8 +123,11 @@ def read_pairs(path, catalogue):
             raise UvdropError(f"pair list {path}: pair {number} does not hold exactly the strings {', '.join(fields)}")
         pair = Pair(*(entry[name] for name in fields))
         try:
-            find_arc(catalogue.cell(pair.driver), pair.driver_arc)
-            receiver = catalogue.cell(pair.receiver)
+            driver, receiver = catalogue.cell(pair.driver), catalogue.cell(pair.receiver)
+            for cell, arc in ((driver, find_arc(driver, pair.driver_arc)), (receiver, find_arc(receiver, pair.receiver_arc))):
+                through = timed_through(cell, arc)
+                if through:
+                    raise UvdropError(f"{cell.name} {arc.name} is timed through {through} and has no group of its own")
             if find_arc(receiver, pair.receiver_arc).related not in receiver.inputs:
                 raise UvdropError(f"receiver arc {pair.receiver_arc} is not related to an input pin")
         except UvdropError as error:
@@ -146,7 +149,7 @@ def covering_pairs(pairs, catalogue, corner, present, where):
     missing = []
     for name in present:
         cell = catalogue.cell(name)
-        for arc in cell_arcs(cell):
+        for arc in written_arcs(cell):
             if written(name, arc.name) and (name, arc.name) not in driven:
                 missing.append(f"{name} {arc.name} as a driver")
         for arc in receiving_arcs(cell):

@@ -14,8 +14,9 @@ WHOLE_CHECK_REASON = re.compile(r"\bnot (yet )?a (CI )?gate\b", re.IGNORECASE)
 CASE_PREFIX = "uvdrop:dcalc:"
 ECSM_PREFIX = "uvdrop:ecsm:"
 CASE_FORM = "CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC"
-# a report_dcalc case may name the cell upstream as a sixth part, where two cases would share a key
-CASE_FORMS = {CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM_CELL]", (5, 6)), ECSM_PREFIX: (CASE_FORM, (5,))}
+# A report_dcalc case may name a sixth part where two cases would share a key: the cell upstream, or the
+# input through which a sum timed through its carry switched.
+CASE_FORMS = {CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM]", (5, 6)), ECSM_PREFIX: (CASE_FORM, (5,))}
 CASE_PART = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
 MEASURED_ERROR = re.compile(r"\d\s*(%|ps\b)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
@@ -41,7 +42,7 @@ def case_prefix(key):
 def case_parts(key):
     """The parts of an ECSM playback or report_dcalc case key, from the corner on. A key of another form fails."""
     prefix = case_prefix(key)
-    form, counts = CASE_FORMS.get(prefix, (f"{CASE_FORM}[/UPSTREAM_CELL]", ()))
+    form, counts = CASE_FORMS.get(prefix, (f"{CASE_FORM}[/UPSTREAM]", ()))
     parts = key[len(prefix) :].split("/") if prefix else []
     if len(parts) not in counts or not all(CASE_PART.match(part) for part in parts) or parts[0] not in CORNERS:
         kinds = prefix or " or ".join(CASE_FORMS)
@@ -81,7 +82,7 @@ def check(path):
         keys = ", ".join(key for key, _ in excused)
         raise UvdropError(
             f"{path} holds rows that excuse an accuracy check, where only an ECSM playback case named "
-            f"{ECSM_PREFIX}{CASE_FORM} or a report_dcalc case named {CASE_PREFIX}{CASE_FORM}[/UPSTREAM_CELL] "
+            f"{ECSM_PREFIX}{CASE_FORM} or a report_dcalc case named {CASE_PREFIX}{CASE_FORM}[/UPSTREAM] "
             f"with its measured error may stand: {keys}"
         )
     return found
