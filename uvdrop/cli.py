@@ -181,8 +181,14 @@ CHECK_MISSES = {
     "carry": lambda data: data["misses"],
     "ecsm": lambda data: _check_module("ecsm").failures(data),
     "dcalc": lambda data: _check_module("dcalc").failures(data),
+    "through": lambda data: _check_module("through").failures(data),
 }
-CHECK_WORDS = {"carry": "FAx1 CON to SN tables", "ecsm": "ECSM playback points", "dcalc": "report_dcalc arcs"}
+CHECK_WORDS = {
+    "carry": "FAx1 CON to SN tables",
+    "ecsm": "ECSM playback points",
+    "dcalc": "report_dcalc arcs",
+    "through": "FAx1 arrivals at SN through CON",
+}
 
 
 def _check_module(name):
@@ -253,6 +259,14 @@ def command_check_carry(args):
     from . import carry
 
     _check_corners(args, "carry", lambda catalogue, name: carry.check_corner(catalogue, args.flavour, name, args.library_root, args.out))
+
+
+def command_check_through(args):
+    from . import through
+
+    _check_corners(
+        args, "through", lambda catalogue, name: through.check_corner(catalogue, args.flavour, name, args.library_root, args.out)
+    )
 
 
 def command_check_ecsm(args):
@@ -422,6 +436,8 @@ def main(argv=None):
     checks = step.add_subparsers(dest="check", required=True)
     carry = check_step(checks, "carry", "FAx1's CON to SN tables against fresh ngspice runs of the check's own deck", command_check_carry)
     carry.add_argument("--out", default="build/checks/carry", help="folder of the CORNER.json results")
+    through = check_step(checks, "through", "OpenSTA's arrival at FAx1's SN through CON against ngspice at two CON loads", command_check_through)
+    through.add_argument("--out", default="build/checks/through", help="folder of the CORNER.json results")
     ecsm = check_step(checks, "ecsm", "ECSM waveforms played back into receiving cells against direct ngspice runs", command_check_ecsm)
     ecsm.add_argument("--pairs", default="ecsm_pairs.toml", help="the pair list (default ecsm_pairs.toml)")
     ecsm.add_argument("--out", default="build/checks/ecsm", help="folder of the CORNER.json and CORNER.md results")
