@@ -5,7 +5,7 @@
 # make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
 # make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
-# make check-lib     ECSM playback and report_dcalc on the whole library, after make lib
+# make check-lib     ECSM playback, report_dcalc and FAx1's sum through its carry on the whole library, after make lib
 # make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
 # make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
@@ -51,7 +51,8 @@ JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
-	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set)) capacitance-study
+	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set)) check-through-lib \
+	capacitance-study
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -74,7 +75,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report check-carry kit-library check-sample check-lib checks-report check-ecsm-% check-dcalc-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report kit-library checks-report check-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -130,11 +131,13 @@ SAMPLE_WORDS := the sample
 LIB_WORDS := the whole library
 ECSM_HEADING := ECSM playback
 DCALC_HEADING := report_dcalc
+THROUGH_HEADING := FAx1's sum through its carry
 ecsm_options = --library-root $($(1)_LIBRARIES)
 dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
+through_options = --library-root $($(1)_LIBRARIES)
 
 check-sample: check-ecsm-sample check-dcalc-sample
-check-lib: check-ecsm-lib check-dcalc-lib
+check-lib: check-ecsm-lib check-dcalc-lib check-through-lib
 
 define check_rules
 check-$(1)-$(2): $$(addprefix check-$(1)-$(2)/,$$($(3)_CORNERS))
@@ -150,6 +153,7 @@ $(eval $(call check_rules,ecsm,sample,SAMPLE,ECSM))
 $(eval $(call check_rules,dcalc,sample,SAMPLE,DCALC))
 $(eval $(call check_rules,ecsm,lib,LIB,ECSM))
 $(eval $(call check_rules,dcalc,lib,LIB,DCALC))
+$(eval $(call check_rules,through,lib,LIB,THROUGH))
 
 # CHECKS_RUN names the runs of the sections: their commands, the commits of the checks and of the
 # libraries, and the dates

@@ -27,6 +27,11 @@ SUM_LOADS_FF = (1.44, 5.76)
 LIGHTEST_CARRY_FF = 0.72
 CARRY_STEPS = 5
 
+THROUGH_SENTENCE = (
+    "There the library has no direct group and times SN through CON, so those rows give the spread that a direct "
+    "table would carry, and `uvdrop check through` gives OpenSTA's arrival through CON against ngspice."
+)
+
 ARCS_ROOT = Path("build/arcs")
 OUT_ROOT = Path("build/reports/con_sweep")
 REPORT = Path("build/reports/con_sweep.md")
@@ -239,7 +244,7 @@ def report(results, command):
         "## Sum delay against the CON load",
         "",
         what_ran() + f" A delay holds when it lies within {BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger, of the "
-        "table's condition. CON switches with the input where the other two inputs differ.",
+        f"table's condition. CON switches with the input where the other two inputs differ. {THROUGH_SENTENCE}",
         "",
     ]
     for result in results:
@@ -257,7 +262,8 @@ def summary(results, command):
         what_ran()
         + " Each row takes, for every arc and output edge of its class, the largest change over the swept CON loads "
         "against the table's condition, and gives the least and the greatest of those over the class. CON switches "
-        "with the input where the other two inputs differ. The section of every arc is in build/reports/con_sweep.md.",
+        f"with the input where the other two inputs differ. {THROUGH_SENTENCE} The section of every arc is in "
+        "build/reports/con_sweep.md.",
         "",
         "| Corner | Up to (fF) | CON switches | SN load (fF) | Largest change (ps) | Largest change (%) | Worst arc and edge |",
         "| --- | --- | --- | --- | --- | --- | --- |",

@@ -75,7 +75,9 @@ FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does.
 | `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
 | `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
 
-All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge. Signoff does not simulate these groups, so `uvdrop check carry` compares them with fresh ngspice runs (see Checks). OpenSTA 3.1 reads these groups and builds the CON to SN arcs, but it warns `timing group from output port` (1212) on every timing group whose related pin is an output, on the kit's own FAx1 as well. The warning is listed in signoff/pending.
+All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge.
+
+Where CON switches with an input, which it does where the other two inputs differ, SN follows the input only after CON. A direct table from that input to SN, measured with both outputs at one load, would carry the time to charge SN's load on CON. So an arc from A, B or CI to SN under such a state is timed through CON: it has no job and no group of its own, and OpenSTA times SN through the input-to-CON group at CON's real load and then the CON to SN group. `uvdrop arcs` marks these six arcs `timed through CON`. The direct groups stay where CON is static (`!B * !CI` and `B * CI` for A, and likewise for B and CI), two negative_unate conditional groups for each input and no unconditional group, because a worst-of-states group would also stand for the states timed through CON. The rule follows from SN's stage in cells.toml and applies to any output whose stage reads another output. Signoff does not simulate these groups, so `uvdrop check carry` compares them with fresh ngspice runs (see Checks). OpenSTA 3.1 reads these groups and builds the CON to SN arcs, but it warns `timing group from output port` (1212) on every timing group whose related pin is an output, on the kit's own FAx1 as well. The warning is listed in signoff/pending.
 
 ## Characterisation
 
@@ -189,7 +191,7 @@ Each job makes a run folder of its own under build/run/, named after its arc wit
 
 ## CON load sweep
 
-Every FAx1 arc is characterised with CON and SN both loaded by the table's load, which is also the condition of signoff's arc decks. CON drives the gates of the SN stage, so the delays from A, B and CI to SN hold for that CON load only. `uvdrop con-sweep --flavour R --corner CORNER` measures how far they move when CON carries another load.
+Every FAx1 arc is characterised with CON and SN both loaded by the table's load, which is also the condition of signoff's arc decks. CON drives the gates of the SN stage, so the delays from A, B and CI to SN hold for that CON load only. `uvdrop con-sweep --flavour R --corner CORNER` measures how far they move when CON carries another load. Where CON switches, the library has no direct group and times SN through CON (see Arcs from another output), so those rows of the sweep show what a direct table would carry, and `uvdrop check through` judges the arrival that OpenSTA gives through CON (see Checks).
 
 For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A in build/arcs/R/CORNER/INVx1/pins.json. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
 
@@ -222,7 +224,7 @@ signoff/pending is the one list of what is not met. A row's key is signoff's `NA
 
 Signoff's arcs check does not simulate FAx1's groups from CON to SN, because no allowed sequence of input values shows those arcs, and its report lists them as not simulated. `uvdrop check carry --flavour R --corner CORNER [--corner ...] [--library-root build/lib]` judges them instead against fresh ngspice runs of a deck of its own, decks/carry_check.sp. The bound is that of the arcs: each delay and slew lies within 5% of the ngspice value or 2 ps, whichever is larger.
 
-The check reads each corner's merged library with liberty-parser and takes the timing groups of FAx1's pin SN whose related pin is CON. They must be exactly the groups that the catalogue gives (see Arcs from another output), with the same `when` and timing_type, less the groups of omitted arcs. Each table of a group is judged at two points, where its value is the bilinear interpolation of the table:
+The check reads each corner's merged library with liberty-parser and takes the timing groups of FAx1's pin SN whose related pin is CON. They must be exactly the groups that the catalogue gives (see Arcs from another output), with the same `when` and timing_type, less the groups of omitted arcs. The groups of pin SN related to A, B and CI must be those of the states where CON stays static, and a direct group under a state where CON switches fails the check. The result lists the direct groups kept and the arcs timed through CON. Each table of a group is judged at two points, where its value is the bilinear interpolation of the table:
 
 | Point | Slew | Load |
 | --- | --- | --- |
@@ -251,17 +253,30 @@ The result of a corner is build/checks/carry/CORNER.json, which holds the bound,
 The command prints one line for each corner with its verdict, its number of points and its worst share, and exits with status 1 when any point misses. It stops with one line and writes no result for the corner in these cases, and a failed ngspice run keeps its run folder for the diagnosis:
 
 - the library is missing, or holds no FAx1 or no group from CON to SN;
-- the groups differ from those that the catalogue gives, or a table is missing, is not a list of numbers or does not match its index vectors;
+- the groups differ from those that the catalogue gives, a direct group to SN stands where CON switches, or a table is missing, is not a list of numbers or does not match its index vectors;
 - SN does not start within 10% of VDD of its starting rail;
 - an ngspice run errors, or a measure has not resolved after three doublings of the window.
 
 A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI and CON-SN-nA_nB_CI at 20 ps and 1.44 fF at tt_700mv_25c and requires delay and slew to agree within 1%. `make check-carry` runs the check over the nine corners after `make lib`. It takes no build lock, like `make report`, and CI does not run it, because CI builds only INVx1 and XNOR2xp5.
 
+### Sum through the carry
+
+`uvdrop check through --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--out build/checks/through] [--section FILE]` judges the arrival that OpenSTA gives at FAx1's SN where the library times it through CON. sta/through.tcl reads the library and a netlist of one FAx1 whose pins are ports, holds B high and CI low with set_case_analysis, gives A a 20 ps input transition and reports the worst path from A rising to SN at four load points:
+
+| SN load (fF) | CON load |
+| --- | --- |
+| 1.44 | one input capacitance of INVx1 pin A in the same library |
+| 1.44 | eight of them |
+| 11.52 | one |
+| 11.52 | eight |
+
+The reference is FAx1's netlist in ngspice with the same two loads, run by the CON load sweep's simulator, with the characteriser's deck, step policy and measurement. The arrival holds when it lies within 10% or 4 ps of ngspice, whichever is larger, which is the report_dcalc check's bound, and the path must pass CON. The result, build/checks/through/CORNER.json, gives for each point the path's pins, OpenSTA's arrival at CON and at SN, the ngspice delay, the error and its share of the bound. The command stops with one line when the library or the corner description is missing, when OpenSTA prints a line that the check does not read or a warning other than 1212 on the CON to SN groups, or when it finds no path. `make check-through` runs it at the nine corners after `make lib`.
+
 ### ECSM playback
 
 `uvdrop check ecsm --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--pairs ecsm_pairs.toml] [--out build/checks/ecsm] [--section FILE]` plays the ECSM waveform of a driving cell through the receiver model of a receiving cell and compares the receiver's output with a direct run of the two cells.
 
-The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from cells.toml. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written, so a pair whose driving or receiving cell the catalogue omits at that corner is left out. It stops unless the pairs cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
+The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from the written arcs of cells.toml, so FAx1's arcs timed through CON are in no pair and a pair list that names one fails. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written, so a pair whose driving or receiving cell the catalogue omits at that corner is left out. It stops unless the pairs cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
 
 Each pair is run for each input edge of the driver arc at three slews of the driver's table:
 
@@ -332,7 +347,7 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 `uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--pending signoff/pending] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
 
-`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance, because CON is an output and no port drives it.
+`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance of their own, because CON is an output and no port drives it. Where an instance's input switches CON, its arc to SN is timed through CON, and the check judges the stage from CON to SN instead, under the CON to SN arc of the input state before the edge (for A falling with B high and CI low, CON-SN-A_B_nCI). Each such arc appears in two instances, so its case takes the switching input as a sixth part, as in `uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI`.
 
 Each receiving pin is also placed behind the smallest single-arc driver whose input capacitance is at least a quarter of the pin's, so that every pin has a case inside a fanout of four. The single-arc drivers are the cells of the catalogue with one timing group (INVx1, INVx2, INVx4, INVx8 and BUFx4f) that the given library holds, and the smallest is the one with the least input capacitance, INVx1 first among equal values and then the names in order. Each capacitance is the pin's `capacitance` attribute in that library. Where the rule gives INVx1, the pin has no second instance. Otherwise every instance of the pin is placed again after all the INVx1-driven instances, with the chosen driver in place of INVx1. The library is named in the command on the netlist's first line. The check takes the drivers from the netlist, requires the file to be exactly what the generator writes for them, and applies the rule again to the library of the first line. A netlist whose drivers disagree with that library stops the check with one line that gives the command to write it again.
 
