@@ -14,9 +14,9 @@ module paths_cells (a0, b0, a1, b1, a2, b2, cin, d, e, f, g, s0, s1, z, y, yn, w
   INVx1_ASAP7_75t_R carry3 (.A(con2), .Y(z));
   XNOR2xp5_ASAP7_75t_R parity (.A(sn2), .B(s0), .Y(p));
   AOI221xp5_ASAP7_75t_R select (.A1(p), .A2(d), .B1(s0), .B2(e), .C(f), .Y(q));
-  INVx2_ASAP7_75t_R stage1 (.A(q), .Y(r));
-  INVx4_ASAP7_75t_R stage2 (.A(r), .Y(t));
-  INVx8_ASAP7_75t_R stage3 (.A(t), .Y(u));
+  INVx2_ASAP7_75t_R taper1 (.A(q), .Y(r));
+  INVx4_ASAP7_75t_R taper2 (.A(r), .Y(t));
+  INVx8_ASAP7_75t_R taper3 (.A(t), .Y(u));
   BUFx4f_ASAP7_75t_R drive (.A(u), .Y(y));
   INVx4_ASAP7_75t_R invert (.A(u), .Y(yn));
   INVx4_ASAP7_75t_R invert2 (.A(u), .Y(w));
