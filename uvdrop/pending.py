@@ -7,16 +7,22 @@ from .errors import UvdropError
 
 # A missed accuracy gate is never excused by a row. The gates are signoff's arcs and reference
 # checks and the project's ECSM playback, report_dcalc, timed paths and jitter bound. Only a named
-# ECSM playback or report_dcalc case with its measured error may stand on the list.
+# ECSM playback, report_dcalc or timed-path case with its measured error may stand on the list.
 GATE_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^uvdrop:(ecsm|dcalc|paths|psij)(:|$)")
 WHOLE_CHECK_ITEM = re.compile(r"^[^:\s]+:[^:\s]+:(check/)?(report_)?(ecsm|dcalc)")
 WHOLE_CHECK_REASON = re.compile(r"\bnot (yet )?a (CI )?gate\b", re.IGNORECASE)
 CASE_PREFIX = "uvdrop:dcalc:"
 ECSM_PREFIX = "uvdrop:ecsm:"
+PATHS_PREFIX = "uvdrop:paths:"
 CASE_FORM = "CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC"
+PATH_FORM = "CORNER/DESIGN/START/EDGES/END"
 # A report_dcalc case may name a sixth part where two cases would share a key: the cell upstream, or the
 # input through which a sum timed through its carry switched.
-CASE_FORMS = {CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM]", (5, 6)), ECSM_PREFIX: (CASE_FORM, (5,))}
+CASE_FORMS = {
+    CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM]", (5, 6)),
+    ECSM_PREFIX: (CASE_FORM, (5,)),
+    PATHS_PREFIX: (PATH_FORM, (5,)),
+}
 CASE_PART = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
 MEASURED_ERROR = re.compile(r"\d\s*(%|ps\b)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
@@ -40,7 +46,8 @@ def case_prefix(key):
 
 
 def case_parts(key):
-    """The parts of an ECSM playback or report_dcalc case key, from the corner on. A key of another form fails."""
+    """The parts of an ECSM playback, report_dcalc or timed-path case key, from the corner on. A key of another
+    form fails."""
     prefix = case_prefix(key)
     form, counts = CASE_FORMS.get(prefix, (f"{CASE_FORM}[/UPSTREAM]", ()))
     parts = key[len(prefix) :].split("/") if prefix else []
@@ -82,8 +89,8 @@ def check(path):
         keys = ", ".join(key for key, _ in excused)
         raise UvdropError(
             f"{path} holds rows that excuse an accuracy check, where only an ECSM playback case named "
-            f"{ECSM_PREFIX}{CASE_FORM} or a report_dcalc case named {CASE_PREFIX}{CASE_FORM}[/UPSTREAM] "
-            f"with its measured error may stand: {keys}"
+            f"{ECSM_PREFIX}{CASE_FORM}, a report_dcalc case named {CASE_PREFIX}{CASE_FORM}[/UPSTREAM] "
+            f"or a timed-path case named {PATHS_PREFIX}{PATH_FORM} with its measured error may stand: {keys}"
         )
     return found
 
