@@ -182,19 +182,25 @@ CHECK_MISSES = {
     "ecsm": lambda data: _check_module("ecsm").failures(data),
     "dcalc": lambda data: _check_module("dcalc").failures(data),
     "through": lambda data: _check_module("through").failures(data),
+    "map": lambda data: _check_module("map").failures(data),
+    "sdf": lambda data: _check_module("sdf").failures(data),
 }
 CHECK_WORDS = {
     "carry": "FAx1 CON to SN tables",
     "ecsm": "ECSM playback points",
     "dcalc": "report_dcalc arcs",
     "through": "FAx1 arrivals at SN through CON",
+    "map": "mappings onto the library",
+    "sdf": "SDF round trips",
 }
+# the checks whose module is named otherwise
+CHECK_MODULES = {"map": "mapping"}
 
 
 def _check_module(name):
     from importlib import import_module
 
-    return import_module(f".{name}", __package__)
+    return import_module(f".{CHECK_MODULES.get(name, name)}", __package__)
 
 
 def _check_names(args):
@@ -215,6 +221,8 @@ def _finish_check(args, name, results):
         heading = {"heading": args.heading} if args.heading else {}
         files.write_atomic(args.section, "\n".join(module.section(results, _command(args), **heading)) + "\n")
     missed = [f"{CHECK_MISSES[name](data)} at {corner}" for corner, data in results if not data["passed"]]
+    if missed and not hasattr(module, "BOUND_PCT"):
+        raise UvdropError(f"{CHECK_WORDS[name]} fail: {', '.join(missed)}")
     if missed:
         raise UvdropError(f"{CHECK_WORDS[name]} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
 
@@ -298,6 +306,20 @@ def command_check_dcalc(args):
             catalogue, args.flavour, name, args.netlist, args.library_root, args.out, pending_list=args.pending
         ),
     )
+
+
+def command_check_map(args):
+    from . import mapping
+
+    _check_corners(
+        args, "map", lambda catalogue, name: mapping.check_corner(args.flavour, name, args.design, args.library_root, args.out)
+    )
+
+
+def command_check_sdf(args):
+    from . import sdf
+
+    _check_corners(args, "sdf", lambda catalogue, name: sdf.check_corner(args.flavour, name, args.netlist, args.library_root, args.out))
 
 
 def command_check_report(args):
@@ -449,6 +471,12 @@ def main(argv=None):
     dcalc.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
     dcalc.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
     dcalc.add_argument("--pending", default="signoff/pending", help="the pending list, whose named cases miss without failing")
+    mapped = check_step(checks, "map", "Yosys's abc -liberty mapping of an RTL design onto the library, proven equivalent", command_check_map)
+    mapped.add_argument("--design", required=True, help="the RTL, whose file name gives its top module")
+    mapped.add_argument("--out", default="build/checks/map", help="folder of the CORNER.json results and CORNER/ netlists")
+    timed = check_step(checks, "sdf", "OpenSTA's SDF of a netlist read back in a fresh OpenSTA", command_check_sdf)
+    timed.add_argument("--netlist", required=True, help="a gate-level netlist, where {corner} stands for the corner")
+    timed.add_argument("--out", default="build/checks/sdf", help="folder of the CORNER.json results and CORNER/ SDF files")
     sub = checks.add_parser("section", help="judge the results that a check wrote for each corner, and write its section")
     sub.add_argument("name", choices=sorted(CHECK_MISSES))
     sub.add_argument("--corner", action="append", required=True)
