@@ -400,6 +400,70 @@ The command stops with one line and writes no library for any corner given when 
 
 The pins step measures three definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c, and runs the report_dcalc check of the nine-cell netlist on each. The first definition's run of a corner fills the cache with the netlist's transient, which the other two share. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] --section FILE` then reads the nine results and writes a section with the misses and the worst share of each definition at each corner. Misses count every judged arc beyond the bound, listed cases included. The definition with the smallest worst share over the corners is chosen, the first in the order swing, trip, mean on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. The command stops with one line on a missing or foreign result or an unknown definition. The figures of the study that chose the mean are in the design review table under DR-19.
 
+### Mapping onto the library
+
+`uvdrop check map --flavour R --corner CORNER [--corner ...] --design FILE [--library-root build/lib] [--out build/checks/map] [--section FILE] [--heading TEXT]` maps an RTL design onto each corner's library with Yosys and proves the mapped netlist equivalent to the RTL. The design is tests/cases/parity_tree.v, the parity of a byte and of its low nibble, which INVx1 and XNOR2xp5 can build. The file's name gives the top module.
+
+Two Yosys scripts run, each in a Yosys process of its own, with the fields in braces filled in:
+
+| Script | Steps |
+| --- | --- |
+| sta/map.ys | read the library's cells as blackboxes and the RTL, `synth -flatten -noabc`, `abc -liberty` with ABC's own script for a Liberty target less scorr, `stat -json -liberty` and `write_verilog -noattr` |
+| sta/prove.ys | read the RTL as the gold module, the library's cells as logic from their functions and the mapped netlist as the gate module, build their miter with `miter -equiv -flatten` and prove it with `sat -prove-asserts` |
+
+scorr acts on registers only and warns on a design without them, so the script leaves it out. Each Yosys process has a TMPDIR of its own, because Yosys 0.69 keeps ABC's reading of a library there, keyed by the library's path and checked against its modification time in whole seconds.
+
+A corner fails on any of these, each given as one plain line in the result and on the corner's line:
+
+- a line of either log that says warning;
+- a mapped cell that the library does not hold, such as a register that no cell implements, in which case the proof is not run, because sat stops on a register;
+- a mapped cell without an area in the library, or a stat area that differs from the sum of the cells' areas times their counts by more than 1e-6, the last decimal that stat prints;
+- an equivalence that sat does not prove.
+
+The result of a corner is build/checks/map/CORNER.json. The folder CORNER/ beside it holds both scripts as they ran, their logs, stat's report and the mapped netlist TOP.v, which the SDF check times, and each recorded command runs again in that folder.
+
+| Field | Holds |
+| --- | --- |
+| area, cells | the area from stat and the count of each cell type |
+| proven | whether sat proved the equivalence, or null where the proof was not run |
+| warnings, problems | the warning lines of both logs and the plain line of each failure |
+| command, log, proof_command, proof_log | the two Yosys command lines and the paths of their logs |
+| netlist, passed | the mapped netlist and the verdict |
+
+The command prints one line for each corner and exits with status 1 when a corner fails. It stops with one line and writes nothing for the corner when the library or the design is missing, when Yosys is not on PATH, crashes, exits with an error or writes no netlist, when stat's report lacks the area or the cell counts, and when sat's log holds neither verdict.
+
+The tests map on a made-up library of INVx1, BUFx2, NAND2xp33 and XNOR2xp5, because ABC maps onto no library of the sample cells (see below). One sums by hand the made-up areas of the cells that the netlist places and requires stat's area within 1e-6, and another applies a deliberate test bug, tests/faults/parity_tree_inverter_as_buffer.patch, to a copy of the mapped netlist and requires the proof to fail. The library that the writer makes for the sample cells is the subject of a strict xfail test.
+
+No library that the project writes has been mapped. `uvdrop check map --corner CORNER --library-root build/sample/lib --design tests/cases/parity_tree.v` at the four sample corners, and the same at tt_700mv_25c on the whole library as built before FAx1's sum was timed through its carry (build/lib-before-carry), stopped each time at commit 0113444 on 2026-12-21 on `ERROR: ABC failed with status B`, after ABC's reading of the library ended in a segmentation fault. Hand runs of yosys-abc and Yosys on the same day found four causes:
+
+| Seen | Run |
+| --- | --- |
+| ABC's Liberty reader stops with signal 11 on a lu_table_template that declares its variables and no index vectors, as the writer's delay_template does, and on an assertion where the template's index has another length than a table's | `yosys-abc -c "read_lib -v LIBRARY"` on the sample library at tt_700mv_25c and on the whole library. Each read with the template's name left out of every table, and the kit's library, whose template holds the vectors of its tables, read. |
+| ABC refuses a library of fewer than three cell classes with "Library with only 2 cell classes cannot be used.", and the sample holds two | the sample library at tt_700mv_25c with the template's name left out of every table |
+| ABC finds no match for some AND node of the parity tree among the nine cells, none of which makes a two-input AND: &nf stops on an assertion in Nf_ManCutMatch, and `map` gives "Could not match both phases of AIG node" | `abc -liberty` on the kit's own library of the nine cells (build/kitlib) at tt_700mv_25c |
+| &nf stops with signal 11 on a library without a buffer | the made-up library of the tests less BUFx2 |
+
+### SDF written and read back
+
+`uvdrop check sdf --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--out build/checks/sdf] [--section FILE] [--heading TEXT]` writes the SDF of a gate-level netlist with OpenSTA and reads it back in a fresh OpenSTA. `{corner}` in the netlist's path stands for the corner, so that the check can time the netlist that the mapping check wrote at each corner. The netlist holds one module, which is the top.
+
+sta/sdf.tcl runs twice, each time in an OpenSTA process of its own, on the same library, netlist and constraints: a 20 ps input transition on every input and a 2 fF load on every output (uvdrop/designs.py), with OpenSTA's default delay calculator.
+
+| Run | Does |
+| --- | --- |
+| write | `write_sdf -digits 6 -no_timestamp` into the run folder |
+| read | `read_sdf` of that file |
+
+Both runs then print `report_annotated_delay -cell -report_unannotated` and, for each output port, the latest and the earliest arrival of each edge from `find_timing_paths -unconstrained`, with the path's startpoint. `-constant_arcs` only adds a count of the arcs at pins held by a constant, which the timed designs do not have, while the totals count every arc either way, so the script does not use it.
+
+A corner fails when an arc of the read run is not annotated, when the two runs count different numbers of cell arcs, when an arrival of the read run differs from the write run's by more than 0.1 ps, and when an arrival stands in one run only. The result of a corner is build/checks/sdf/CORNER.json, with the SDF as CORNER/MODULE.sdf beside it. It holds the cell arcs (total, annotated and not annotated), the arcs that are not annotated, each arrival with and without the SDF and their difference, the largest difference and the plain line of each failure.
+
+The command prints one line for each corner and exits with status 1 when a corner fails. It stops with one line and writes nothing for the corner when the library or the netlist is missing, the netlist holds other than one module, OpenSTA is not on PATH, crashes or exits with an error, OpenSTA writes no SDF, a run prints a warning or an error other than 1212 on FAx1's CON to SN groups (which the check drops as the report_dcalc check does), a line that the parser does not know or counts that do not add up, and when it finds no path to any output.
+
+A test times one INVx1 of a made-up library and requires each arrival, with and without the SDF, within 0.0001 ps of its table by hand at 20 ps and 2 fF.
+
+OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file by hand, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the same whole library left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree built by hand from XNOR2xp5 and INVx1 annotated, and no arrival moved.
+
 ### State of the two checks
 
 `make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Both checks gate CI on the sample at the four sample corners, and each fails on a miss whose case the pending list does not name. The report "Checks of the whole R library" gives the figures of the sample and of the whole library, with the listed cases, and the design review table the measured causes.
