@@ -184,6 +184,7 @@ CHECK_MISSES = {
     "through": lambda data: _check_module("through").failures(data),
     "map": lambda data: _check_module("map").failures(data),
     "sdf": lambda data: _check_module("sdf").failures(data),
+    "paths": lambda data: _check_module("paths").failures(data),
 }
 CHECK_WORDS = {
     "carry": "FAx1 CON to SN tables",
@@ -192,6 +193,7 @@ CHECK_WORDS = {
     "through": "FAx1 arrivals at SN through CON",
     "map": "mappings onto the library",
     "sdf": "SDF round trips",
+    "paths": "timed paths",
 }
 # the checks whose module is named otherwise
 CHECK_MODULES = {"map": "mapping"}
@@ -224,7 +226,8 @@ def _finish_check(args, name, results):
     if missed and not hasattr(module, "BOUND_PCT"):
         raise UvdropError(f"{CHECK_WORDS[name]} fail: {', '.join(missed)}")
     if missed:
-        raise UvdropError(f"{CHECK_WORDS[name]} miss {module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice: {', '.join(missed)}")
+        bound = getattr(module, "BOUND_WORDS", None) or f"{module.BOUND_PCT:g}% or {module.BOUND_PS:g} ps of ngspice"
+        raise UvdropError(f"{CHECK_WORDS[name]} miss {bound}: {', '.join(missed)}")
 
 
 def _check_corners(args, name, run_corner):
@@ -303,6 +306,18 @@ def command_check_dcalc(args):
         args,
         "dcalc",
         lambda catalogue, name: dcalc.check_corner(
+            catalogue, args.flavour, name, args.netlist, args.library_root, args.out, pending_list=args.pending
+        ),
+    )
+
+
+def command_check_paths(args):
+    from . import paths
+
+    _check_corners(
+        args,
+        "paths",
+        lambda catalogue, name: paths.check_corner(
             catalogue, args.flavour, name, args.netlist, args.library_root, args.out, pending_list=args.pending
         ),
     )
@@ -471,6 +486,10 @@ def main(argv=None):
     dcalc.add_argument("--netlist", required=True, help="a netlist written by 'uvdrop check dcalc-netlist'")
     dcalc.add_argument("--out", default="build/checks/dcalc", help="folder of the CORNER.json and CORNER.md results")
     dcalc.add_argument("--pending", default="signoff/pending", help="the pending list, whose named cases miss without failing")
+    timed = check_step(checks, "paths", "the worst timed paths of a design through OpenSTA against ngspice", command_check_paths)
+    timed.add_argument("--netlist", required=True, help="a gate-level design; {corner} in it stands for the corner's name")
+    timed.add_argument("--out", default="build/checks/paths", help="folder of the CORNER.json results")
+    timed.add_argument("--pending", default="signoff/pending", help="the pending list, whose named cases miss without failing")
     mapped = check_step(checks, "map", "Yosys's abc -liberty mapping of an RTL design onto the library, proven equivalent", command_check_map)
     mapped.add_argument("--design", required=True, help="the RTL, whose file name gives its top module")
     mapped.add_argument("--out", default="build/checks/map", help="folder of the CORNER.json results and CORNER/ netlists")
