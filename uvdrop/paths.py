@@ -1314,6 +1314,8 @@ def stage_table(entry):
         when = stage["when"] or "-"
         if stage["unconditional"] and stage["when"]:
             when = f"none, held as {stage['when']}"
+        if stage["contradicted"]:
+            when += ", which the held inputs contradict"
         own = f"{opensta['own_slew']:.2f}" if abs(opensta["own_slew"] - opensta["slew"]) > 0.005 else "-"
         lines.append(
             f"| {stage['from']} to {stage['to']} | {stage['cell']} | {when} | {stage['input_edge']} to {stage['edge']} | "
@@ -1328,11 +1330,12 @@ def stage_table(entry):
 def section(results, command, heading="Timed paths against ngspice"):
     """A report section over the results of several corners, as (corner, data) pairs in corner order."""
     lines = section_head(command, heading) + [
-        f"`uvdrop check paths` times a design with OpenSTA on the written library, takes its {PATH_COUNT} worst paths and",
-        "runs each in one ngspice transient, its start port switching along a straight ramp of "
-        f"{INPUT_SLEW_PS:g} ps and every output port loaded by {OUTPUT_LOAD_FF:g} fF.",
-        "A path holds when ngspice's delay from the input port's trip point to the output port's lies within "
-        f"{BOUND_PCT:g}% of OpenSTA's arrival. The error is OpenSTA's arrival less ngspice's delay, in percent of the arrival.",
+        f"`uvdrop check paths` times a design with OpenSTA on the written library, takes its {PATH_COUNT} worst paths and runs",
+        "each in one ngspice transient, its start port switching along a straight ramp of "
+        f"{INPUT_SLEW_PS:g} ps and every output port",
+        f"loaded by {OUTPUT_LOAD_FF:g} fF. A path holds when ngspice's delay from the input port's trip point to the output port's",
+        f"lies within {BOUND_PCT:g}% of OpenSTA's arrival. The error is OpenSTA's arrival less ngspice's delay, in percent of",
+        "the arrival.",
         "",
         "| Corner | Library | Design | Paths | Misses | Listed misses | Worst path | OpenSTA (ps) | ngspice (ps) | Error | Decks |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
