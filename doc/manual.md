@@ -400,6 +400,75 @@ The command stops with one line and writes no library for any corner given when 
 
 The pins step measures three definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c, and runs the report_dcalc check of the nine-cell netlist on each. The first definition's run of a corner fills the cache with the netlist's transient, which the other two share. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] --section FILE` then reads the nine results and writes a section with the misses and the worst share of each definition at each corner. Misses count every judged arc beyond the bound, listed cases included. The definition with the smallest worst share over the corners is chosen, the first in the order swing, trip, mean on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. The command stops with one line on a missing or foreign result or an unknown definition. The figures of the study that chose the mean are in the design review table under DR-19.
 
+### Timed paths
+
+`uvdrop check paths --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--pending signoff/pending] [--out build/checks/paths] [--section FILE] [--heading TEXT]` times a gate-level design with OpenSTA on each corner's library and runs its worst paths in ngspice. `{corner}` in the netlist's path stands for the corner. The netlist holds one module, which is the top.
+
+| Design | Cells | Where it runs |
+| --- | --- | --- |
+| tests/cases/paths_cells.v | all nine: three FAx1 ripple their carry through INVx1 into the next CI, and the last sum runs through XNOR2xp5, AOI221xp5, the inverter taper INVx2, INVx4 and INVx8, and MAJx2, with BUFx4f and INVx4 as other receivers | after `make lib` |
+| tests/cases/parity_tree_gates.v | XNOR2xp5 and INVx1, the parity tree built by hand, since ABC maps nothing onto the sample (see Mapping onto the library) | on the sample |
+
+sta/paths.tcl reads the library and the netlist, sets an input transition of 20 ps on every input and a load of 2 fF on every output (uvdrop/designs.py), and finds the five worst paths with `find_timing_paths -unconstrained -path_delay max -group_path_count 5 -endpoint_path_count 5 -unique_edges_to_endpoint`, so that no two paths share their pins and edges. It prints the instances and the pins of every net, `report_checks` of the same paths with the fields input_pin, net, cap and slew, and for each cell arc of each path `report_edges` and `report_dcalc` of that arc. OpenSTA's default delay calculator times the design. The check drops the warnings 1212 on FAx1's CON to SN groups as the report_dcalc check does, and fails on any other warning or error line and on a line that its parser does not know. The pins of each path must be those that report_checks gave, and report_checks' arrival must be the last pin's time.
+
+#### The timed arc and the held inputs
+
+For each cell arc of a path, the arc that OpenSTA timed is the one among report_edges' arcs with the path's edges whose delay equals the path's increment within 0.00012 ps. Where a conditional arc and the group without `when` have that delay, the condition of the conditional arc stands. Where only the group without `when` has it, the stage takes the condition of the slowest conditional arc with those edges and the result marks the stage.
+
+The other inputs of each instance on the path are held at values under which the cell's function gives the path's edges and the first arc through the instance meets its condition. A path through FAx1's CON to SN passes the instance twice, from an input to CON and from CON to SN. OpenSTA takes the slowest CON to SN arc whether or not its condition can hold while that input switches CON, so a state that meets the second condition too is taken where there is one, and otherwise the stage keeps OpenSTA's condition and the result marks it contradicted. Of several such states the first in binary order of the cell's inputs is taken.
+
+#### Decks
+
+write_path_spice writes the deck of each path in an OpenSTA process of its own, because it can stop the process. It reads a flat subcircuit file that the check writes into its run folder from the converted kit netlists, in which each cell's PM_ subcircuits are placed inline, since write_path_spice copies only the subcircuit that a cell names. Its path arguments name the start with its edge, every output pin on the path with its edge and the end with its edge.
+
+The check reads write_path_spice's deck, stage by stage, and fails on a line it does not know. It compares the deck with OpenSTA's path:
+
+| Compared | Fault where it differs | Outcome |
+| --- | --- | --- |
+| the title, the gate of each stage, its cell, its arc and the nodes of its pins | differs | the check's own deck |
+| each held input of each gate, against the held inputs above | side-input | corrected |
+| the receiver pins on each output net of each gate, the other output of FAx1 included, against the netlist | missing-load, extra-load | corrected |
+| a capacitor on each output port, the set_load of 2 fF | missing-load | corrected |
+| the supplies of every gate and load, on the deck's global VDD and VSS | local-supply | corrected |
+| the input source, a 20 ps ramp of the path's start edge between the slew trip points | input-source | corrected |
+| the OSDI module that the BSIM-CMG models need | no-osdi | corrected |
+
+Where OpenSTA stops inside write_path_spice with a signal, the fault is stops and the check writes the deck itself. A corrected deck is the circuit of the timed path, with every difference above mended. Both it and the check's own deck are rendered from the timed path with decks/path.sp, so they differ only in the words of their second line and in the faults that the result records. Every fault that makes the check write its own deck must stand in the pending list as a 'tool:' row keyed `uvdrop:tool:write_path_spice/FAULT`. A corner with such a fault and no row fails.
+
+The circuit holds:
+
+| Part | In the deck |
+| --- | --- |
+| the start port | a straight ramp from the rail opposite its end value, whose time between the header's slew trip points is 20 ps |
+| each instance on the path | the kit netlist of its cell, with each held input on a DC source of its own |
+| each other receiver of a net that an instance on the path drives | the receiving cell, its other inputs held at the first state under which its first output follows the net, and each of its outputs loaded by the single pin capacitances of that output's receivers in the library and the set_load of an output port |
+| each output port that an instance on the path drives | 2 fF |
+| the supplies | VDD and VSS, one source each for the whole deck |
+
+The start port's other receivers are not placed, because an ideal source drives them. The operating point is seeded with the logic value of every node before the start port switches, and a deck that stops runs again along the solver routes of the ECSM check. The largest step is fixed at 0.2 ps, the step of the report_dcalc check, and the window ends 50 ps plus twice the sum of OpenSTA's arrival and the largest slew on the path after the ramp. A run whose edges do not all resolve runs again with its window doubled, at most three times. Each path is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+
+#### Judging a path
+
+Each stage's delay runs from its input net's trip point to its output net's and its slew is taken on its output net, at the library's trip points as the report_dcalc check measures them. The path delay runs from the start port's trip point to the end port's. A path holds when ngspice's path delay lies within 10% of OpenSTA's arrival. The error is the arrival less ngspice's delay, in ps and in percent of the arrival, and the worst path is the one with the largest error in percent of its arrival, the first of equal ones.
+
+A path that misses stays in as a listed case where the pending list names it by the key `uvdrop:paths:CORNER/DESIGN/START/EDGES/END`. EDGES holds r or f for the start port and for each output pin on the path, and a name that holds other characters than letters, digits, `_` and `-` (`data[3]`) has each run of them written as `_`. The row's reason gives the measured error. One pending list serves every design, so a row of another design is left alone. The check fails on a listed row of its corner and design whose path misses no more, and stops with one line on such a row that names none of the five paths.
+
+A corner at which the catalogue omits a cell that the design places, and the library therefore lacks it, cannot be timed. The check then writes a result that says so with the omitted cells, prints NOT RUN on the corner's line and fails. paths_cells.v is not run at ss_560mv_100c for this reason, where INVx2, INVx4, INVx8 and AOI221xp5 are omitted.
+
+The result of a corner is build/checks/paths/CORNER.json. Each path records its key, ends and edges, OpenSTA's arrival, ngspice's delay, the error and share, whether it is listed, the deck and its faults, and each stage:
+
+| Field | Holds |
+| --- | --- |
+| from, to, input_edge, edge | the arc and its edges |
+| when, unconditional, contradicted | the condition that the held inputs follow, whether OpenSTA timed the group without `when`, and whether the held inputs contradict the condition |
+| held | the held inputs |
+| opensta | the increment, the slew at the output pin, the slew of the stage's own arc from report_dcalc, the input slew and the arrival |
+| ngspice | delay, slew and input slew |
+
+OpenSTA's slew at a pin is the worst over every arc into it, and the section gives the slew of the stage's own arc beside it where they differ. The command prints one line for each corner and exits with status 1 when a path that is not listed misses, a listed path misses no more, a fault that made the check write its own deck has no 'tool:' row, or a corner did not run. It stops with one line and writes nothing for the corner when the library, the design, the corner description or the pending list is missing, when OpenSTA is not on PATH, crashes in the timing run, exits with an error or prints a line that the parser does not take, when write_path_spice exits with an error, prints anything or writes other than one deck, when no arc or no held state fits the path, and when an ngspice run fails on every route or an edge has not resolved after three doublings.
+
+Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps and the sum within 5% of the path's delay. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform, and on that path the sum came 3.1% above, with no stage off by more than 1.0 ps.
+
 ### Mapping onto the library
 
 `uvdrop check map --flavour R --corner CORNER [--corner ...] --design FILE [--library-root build/lib] [--out build/checks/map] [--section FILE] [--heading TEXT]` maps an RTL design onto each corner's library with Yosys and proves the mapped netlist equivalent to the RTL. The design is tests/cases/parity_tree.v, the parity of a byte and of its low nibble, which INVx1 and XNOR2xp5 can build. The file's name gives the top module.
