@@ -214,7 +214,7 @@ On the whole library, signoff's arcs check simulates every side state of a timin
 
 Signoff's arcs check does not simulate FAx1's groups from CON to SN (see Checks). Its liberty item fails at every corner on OpenSTA's warning 1212 for those groups, which is listed in signoff/pending as a fault of the tool. A cell that an omit entry leaves out at a corner fails the liberty item CELL/CORNER/present there, and signoff/pending lists that item with the omission's measured error. Signoff does not simulate the receiver tables, whose second simulation is the project's own test (see Receiver capacitances).
 
-signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The exceptions are an ECSM playback case and a report_dcalc case named by its full key (see ECSM playback and report_dcalc) whose reason gives its measured error in ps or percent. An ECSM playback key of other than five parts, a report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
+signoff/pending is the one list of what is not met. A row's key is signoff's `NAME:CHECK:ITEM` for a part that a configuration judges, `uvdrop:unbuilt:ITEM` for a part of the specification that is not built, or `uvdrop:unmet:ITEM` for a budget figure that is measured and missed. `uvdrop pending` prints the list and fails on a line that is not a row and on a row that stands for a whole accuracy check. Such a row has a key of signoff's arcs or reference check or of the project's ECSM playback, report_dcalc, timed paths or jitter bound, or an item that names the ECSM playback or report_dcalc check (`uvdrop:unbuilt:check/dcalc`), or a reason that calls a check not yet a gate. The exceptions are an ECSM playback case, a report_dcalc case and a timed-path case named by its full key (see ECSM playback, report_dcalc and Timed paths) whose reason gives its measured error in ps or percent. An ECSM playback or timed-path key of other than five parts, a report_dcalc key with fewer than five parts or more than six, a part that is not a name (such as `*`) or an unknown corner fails.
 
 ## Checks
 
