@@ -163,17 +163,19 @@ def test_a_pair_with_an_arc_timed_through_gets_no_worst_of_states_group():
     assert [job.name for job in cell_jobs(cell) if job.arcs[0].related == "A" and job.arcs[0].output == "Y"] == ["A-Y-nB"]
 
 
-def test_full_adder_carry_to_sum_groups_follow_the_kit(catalogue):
+def test_full_adder_carry_to_sum_groups_take_the_state_after_the_input_edge(catalogue):
+    # CON moves to its own value under the state: it falls where two inputs are high and SN rises,
+    # the other way round from the kit's groups, which hold the state before the input edge
     cell = catalogue.cell("FAx1")
     groups = groups_of(cell, "CON", "SN")
     conditional = {group.when: group.timing_type for group in groups if group.conditional}
     assert conditional == {
-        "A * B * !CI": "combinational_fall",
-        "A * !B * CI": "combinational_fall",
-        "!A * B * CI": "combinational_fall",
-        "A * !B * !CI": "combinational_rise",
-        "!A * B * !CI": "combinational_rise",
-        "!A * !B * CI": "combinational_rise",
+        "A * B * !CI": "combinational_rise",
+        "A * !B * CI": "combinational_rise",
+        "!A * B * CI": "combinational_rise",
+        "A * !B * !CI": "combinational_fall",
+        "!A * B * !CI": "combinational_fall",
+        "!A * !B * CI": "combinational_fall",
     }
     assert all(group.sense == NEGATIVE for group in groups)
     (unconditional,) = [group for group in groups if not group.conditional]
@@ -182,14 +184,15 @@ def test_full_adder_carry_to_sum_groups_follow_the_kit(catalogue):
     assert {group.sdf_cond for group in groups if group.conditional} >= {"A & B & ~CI", "~A & ~B & CI"}
 
 
-def test_carry_to_sum_arcs_drive_carry_away_from_its_own_value(catalogue):
+def test_carry_to_sum_arcs_drive_carry_to_its_own_value(catalogue):
     cell = catalogue.cell("FAx1")
     for arc in cell_arcs(cell):
         if arc.related != "CON":
             continue
         (input_rises,) = arc.input_edges
         state = dict(arc.state)
-        assert cell.functions["CON"].evaluate(state) == (0 if input_rises else 1)
+        assert cell.functions["CON"].evaluate(state) == (1 if input_rises else 0)
+        assert cell.functions["SN"].evaluate(state) == (0 if input_rises else 1)
         assert arc.output_edges == (("fall",) if input_rises else ("rise",))
         assert arc.tables == (("cell_fall", "fall_transition") if input_rises else ("cell_rise", "rise_transition"))
 

@@ -24,7 +24,7 @@ SECOND_POINT = (20.0, 1.44)
 SECOND_PCT = 1.0
 GRID = (SLEWS[1], LOADS[1])
 BETWEEN = ((SLEWS[-2] + SLEWS[-1]) / 2, (LOADS[-2] + LOADS[-1]) / 2)
-FALLING = {"!A * B * CI": "CON-SN-nA_B_CI", "A * !B * CI": "CON-SN-A_nB_CI", "A * B * !CI": "CON-SN-A_B_nCI"}
+FALLING = {"!A * !B * CI": "CON-SN-nA_nB_CI", "!A * B * !CI": "CON-SN-nA_B_nCI", "A * !B * !CI": "CON-SN-A_nB_nCI"}
 
 
 # the made-up library
@@ -154,8 +154,8 @@ def test_case_library_is_what_the_writer_writes(tmp_path):
 def test_every_carry_group_of_the_case_library_is_read(case_groups):
     labels = {carry.group_label(group): (group.timing_type, sorted(tables)) for group, tables in case_groups}
     assert len(labels) == 7
-    assert labels["A * B * !CI"] == ("combinational_fall", ["cell_fall", "fall_transition"])
-    assert labels["!A * !B * CI"] == ("combinational_rise", ["cell_rise", "rise_transition"])
+    assert labels["!A * !B * CI"] == ("combinational_fall", ["cell_fall", "fall_transition"])
+    assert labels["A * B * !CI"] == ("combinational_rise", ["cell_rise", "rise_transition"])
     assert labels["unconditional"] == ("combinational", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"])
 
 
@@ -182,7 +182,7 @@ def test_a_direct_sum_group_where_the_carry_switches_or_a_missing_one_fails(tmp_
 
 
 def test_points_interpolate_off_the_grid_in_the_last_interval(case_groups):
-    (group, tables) = [(group, tables) for group, tables in case_groups if group.when == "A * B * !CI"][0]
+    (group, tables) = [(group, tables) for group, tables in case_groups if group.when == "!A * !B * CI"][0]
     table = tables["cell_fall"]
     corners = [table.values[i][j] for i in (1, 2) for j in (1, 2)]
     assert len(set(corners)) == 4
@@ -230,8 +230,8 @@ def test_bound_is_five_percent_or_two_picoseconds(table_ps, ngspice_ps, passes):
 
 
 def test_unconditional_expectation_is_the_largest_state_in_either_order():
-    assert carry.largest({"CON-SN-A_B_nCI": 31.0, "CON-SN-A_nB_CI": 29.5, "CON-SN-nA_B_CI": 30.2}) == 31.0
-    assert carry.largest({"CON-SN-nA_B_CI": 30.2, "CON-SN-A_nB_CI": 29.5, "CON-SN-A_B_nCI": 31.0}) == 31.0
+    assert carry.largest({"CON-SN-nA_nB_CI": 31.0, "CON-SN-nA_B_nCI": 29.5, "CON-SN-A_nB_nCI": 30.2}) == 31.0
+    assert carry.largest({"CON-SN-A_nB_nCI": 30.2, "CON-SN-nA_B_nCI": 29.5, "CON-SN-nA_nB_CI": 31.0}) == 31.0
     with pytest.raises(UvdropError):
         carry.largest({})
 
@@ -399,7 +399,7 @@ def test_measure_that_never_resolves_fails_after_three_doublings(tmp_path, catal
     monkeypatch.setattr(fresh, "measure", never)
     monkeypatch.setattr(spice.kit, "ngspice_version", lambda: "not run")
     with pytest.raises(UvdropError, match="did not resolve after 3 doublings"):
-        fresh({"A": 1, "B": 1, "CI": 0}, 20.0, 1.44, (20.0, 30.0))
+        fresh({"A": 0, "B": 0, "CI": 1}, 20.0, 1.44, (20.0, 30.0))
     assert len(stops) == 4
     assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
 
@@ -481,7 +481,7 @@ def test_command_that_cannot_run_fails_with_one_line_and_writes_nothing(capsys, 
 # the check's deck against the characteriser
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("arc_name", ["CON-SN-A_B_nCI", "CON-SN-nA_nB_CI"])
+@pytest.mark.parametrize("arc_name", ["CON-SN-nA_nB_CI", "CON-SN-A_B_nCI"])
 def test_check_deck_agrees_with_the_characteriser(description, catalogue, tmp_path, arc_name):
     arc_simulator = simulator(description, catalogue, "FAx1", arc_name, tmp_path / "arc")
     (edge,) = arc_simulator.arc.output_edges
@@ -508,8 +508,8 @@ def test_ngspice_error_fails_the_check(description, catalogue, tmp_path):
     broken = with_netlist(description, "FAx1", CASES / "full_adder_unknown_model.sp")
     fresh = carry.CarrySimulator(broken, catalogue.cell("FAx1"), spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
     with pytest.raises(UvdropError, match="ngspice run failed") as raised:
-        fresh({"A": 1, "B": 1, "CI": 0}, *SECOND_POINT, (20.0, 20.0))
-    assert "CON to SN under A * B * !CI" in str(raised.value)
+        fresh({"A": 0, "B": 0, "CI": 1}, *SECOND_POINT, (20.0, 20.0))
+    assert "CON to SN under !A * !B * CI" in str(raised.value)
     assert fresh.runs == 1
 
 
@@ -525,6 +525,6 @@ def test_settled_output_is_read_one_step_before_the_stop(description, catalogue,
     # At tt_665mv_25c a find at the stop time itself fell outside the last timepoint and failed the check.
     cell = catalogue.cell("FAx1")
     fresh = carry.CarrySimulator(description, cell, spice.Run("carry", tmp_path / "run"), spice.Cache(tmp_path / "cache", measurer=carry.__name__))
-    deck = fresh.deck({"A": 0, "B": 1, "CI": 1}, 280.0, 34.56, 1529.64)
+    deck = fresh.deck({"A": 1, "B": 0, "CI": 0}, 280.0, 34.56, 1529.64)
     assert ".tran 0.2p 1529.64p 0 0.2p" in deck
     assert ".meas tran final find v(SN) at=1529.44p" in deck

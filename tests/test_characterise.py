@@ -223,10 +223,12 @@ def test_slew_follows_the_headers_trip_points(description, catalogue, tmp_path):
 
 # carry to sum
 
-def test_carry_driven_away_from_its_value_switches_the_sum(description, catalogue, tmp_path):
-    arc_simulator = simulator(description, catalogue, "FAx1", "CON-SN-A_B_nCI", tmp_path)
+def test_carry_driven_to_its_value_switches_the_sum(description, catalogue, tmp_path):
+    # CON rises to its value with CI alone high, so SN starts high from its stage and falls
+    arc_simulator = simulator(description, catalogue, "FAx1", "CON-SN-nA_nB_CI", tmp_path)
     assert list(arc_simulator.decks) == ["rise"]
     assert ".nodeset v(CON)" not in arc_simulator.decks["rise"]
+    assert f".nodeset v(SN)={description['vdd']:g}" in arc_simulator.decks["rise"]
     assert "vin CON 0" in arc_simulator.decks["rise"]
     result = arc_simulator.simulate([POINT])[POINT]
     assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall", "receiver_capacitance1_rise", "receiver_capacitance2_rise"}

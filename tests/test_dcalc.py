@@ -69,7 +69,7 @@ def test_netlist_has_one_instance_for_each_input_and_side_state(catalogue):
     assert "u46/CI rise to u46/CON" in keys and "u46/CON fall to u46/SN" in keys
     assert not any(key.startswith("u46/CI") and key.endswith("u46/SN") for key in keys)
     cases = dcalc.case_keys("tt_700mv_25c", dcalc.stages(catalogue, instances))
-    assert cases["u46/CON fall to u46/SN"] == "uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI"
+    assert cases["u46/CON fall to u46/SN"] == "uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_CI/INVx1/A-Y/CI"
     assert len(set(cases.values())) == 117
     high = next(instance for instance in instances if instance.cell.name == "XNOR2xp5" and instance.state == (("B", 1),))
     (arc,) = high.arcs
@@ -788,7 +788,7 @@ def test_opensta_crash_fails_the_run(tmp_path, made_up, netlist, sample_catalogu
     position = next(number for number, line in enumerate(lines) if line.startswith("foreach pin $output_pins"))
     planted = ["# A deliberate test bug: this copy of sta/dcalc.tcl times with ccs_ceff, which crashed", "# OpenSTA 3.1 inside report_dcalc."]
     script.write_text("\n".join(planted + lines[:position] + ["set_delay_calculator ccs_ceff"] + lines[position:]) + "\n")
-    monkeypatch.setattr(dcalc, "sta_script", lambda: script)
+    monkeypatch.setattr(dcalc, "sta_script", lambda name=None: script)
     with pytest.raises(UvdropError, match="OpenSTA crashed with signal"):
         sta_output(made_up.library(), tmp_path / "sta", sample_catalogue, netlist)
 

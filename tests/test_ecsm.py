@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT, snapshot, write_description
 from uvdrop import characterise, cli, ecsm, kit, spice
-from uvdrop.arcs import RECEIVER_TABLES, cell_arcs, find_arc
+from uvdrop.arcs import RECEIVER_TABLES, cell_arcs, find_arc, written_arcs
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
@@ -20,6 +20,7 @@ from uvdrop.pins import route_name
 SAMPLE = ROOT / "libs" / "samples" / "INVx1_ASAP7_75t_R_tt_630mv_25c.lib"
 CORNER = "tt_630mv_25c"
 SAMPLE_CELLS = ("INVx1", "XNOR2xp5")
+THROUGH_CARRY = ("A-SN-nB_CI", "A-SN-B_nCI", "B-SN-nA_CI", "B-SN-A_nCI", "CI-SN-nA_B", "CI-SN-A_nB")
 
 # the probe at review: INVx1 into XNOR2xp5 pin A with B high, 2 fF on Y, tt_630mv_25c, driver input
 # rising at 10 ps; the playback error through the receiver model is that of the probe row on 2026-12-20 of
@@ -58,12 +59,14 @@ def test_pairs_among_any_cells_cover_them(catalogue, cells):
     kept = ecsm.covering_pairs(pairs, catalogue, CORNER, list(cells), "the pair list")
     assert all(pair.driver in cells and pair.receiver in cells for pair in kept)
     driven = {(pair.driver, pair.driver_arc) for pair in kept}
+    received = {(pair.receiver, pair.receiver_arc) for pair in kept}
     for name in cells:
-        assert {(name, arc.name) for arc in cell_arcs(catalogue.cell(name))} <= driven
+        assert {(name, arc.name) for arc in written_arcs(catalogue.cell(name))} <= driven
     if "FAx1" in cells:
         assert {arc for cell, arc in driven if cell == "FAx1" and arc.startswith("CON-SN-")} == {
             arc.name for arc in cell_arcs(catalogue.cell("FAx1")) if arc.related == "CON"
         }
+        assert not {arc for cell, arc in driven | received if cell == "FAx1" and arc in THROUGH_CARRY}
     if cells == SAMPLE_CELLS:
         assert kept[0] == ecsm.PROBE
         assert {(pair.receiver, pair.receiver_arc) for pair in kept} == {
@@ -84,6 +87,7 @@ def test_pairs_that_leave_an_arc_out_fail(catalogue):
     "entry, problem",
     [
         ('driver = "INVx1"\ndriver_arc = "A-Y"\nreceiver = "nokit"\nreceiver_arc = "A-Y"', "unknown cell 'nokit'"),
+        ('driver = "FAx1"\ndriver_arc = "A-SN-B_nCI"\nreceiver = "INVx1"\nreceiver_arc = "A-Y"', "timed through CON"),
         ('driver = "INVx1"\ndriver_arc = "B-Y"\nreceiver = "INVx1"\nreceiver_arc = "A-Y"', "has no arc 'B-Y'"),
         ('driver = "FAx1"\ndriver_arc = "A-CON-B_nCI"\nreceiver = "FAx1"\nreceiver_arc = "CON-SN-nA_nB_CI"', "not related to an input"),
         ('driver = "INVx1"\ndriver_arc = "A-Y"\nreceiver = "INVx1"', "exactly the strings"),
@@ -437,19 +441,19 @@ def test_deck_holds_the_three_circuits(simulator):
 
 def test_a_driver_with_two_outputs_loads_the_other_and_a_carry_arc_drives_con(simulator, catalogue):
     fresh = simulator("FAx1", "FAx1")
-    pair = ecsm.Pair("FAx1", "A-SN-B_nCI", "FAx1", "A-SN-B_nCI")
-    case = made_up_case(pair, True, [10.0 + 2 * k for k in range(11)], (20.0, 16.0), (20.0, 16.0), 0.55)
+    pair = ecsm.Pair("FAx1", "A-SN-B_CI", "FAx1", "A-SN-B_CI")
+    case = made_up_case(pair, False, [10.0 + 2 * k for k in range(11)], (20.0, 16.0), (20.0, 16.0), 0.55)
     deck = fresh.deck(case, fresh.layout(case), 300.0)
-    assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD din VDD VSS driver_con dout FAx1_ASAP7_75t_R"]
+    assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD din VDD VDD driver_con dout FAx1_ASAP7_75t_R"]
     assert deck_lines(deck, "cdriver") == ["cdriver_con driver_con 0 0.55f"]
     assert len(deck_lines(deck, ".include")) == 2
 
-    carry = find_arc(catalogue.cell("FAx1"), "CON-SN-A_B_nCI")
+    carry = find_arc(catalogue.cell("FAx1"), "CON-SN-nA_nB_CI")
     (input_rises,) = carry.input_edges
-    pair = ecsm.Pair("FAx1", carry.name, "FAx1", "A-SN-B_nCI")
+    pair = ecsm.Pair("FAx1", carry.name, "FAx1", "A-SN-B_CI")
     case = made_up_case(pair, input_rises, [10.0 - 0.5 * k for k in range(11)], (5.0, 8.0), (20.0, 16.0), 0.55)
     deck = fresh.deck(case, fresh.layout(case), 300.0)
-    assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD VDD VDD VSS din dout FAx1_ASAP7_75t_R"]
+    assert deck_lines(deck, "xdriver") == ["xdriver VSS VDD VSS VSS VDD din dout FAx1_ASAP7_75t_R"]
     assert deck_lines(deck, "cdriver") == []
     (source,) = deck_lines(deck, "vin")
     assert source.startswith("vin din 0 pwl(0 0 ") and source.endswith(" 0.7)")

@@ -768,8 +768,8 @@ def test_carry_to_sum_groups_are_written_with_when_and_sdf_cond(tmp_path, catalo
         tables = sorted(group.group_name for group in timing.groups if group.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
         when, sdf_cond = (str(timing[name] or "").strip('"') for name in ("when", "sdf_cond"))
         written[when] = (str(timing["timing_type"]), sdf_cond, tables)
-    assert written["A * B * !CI"] == ("combinational_fall", "A & B & ~CI", ["cell_fall", "fall_transition"])
-    assert written["!A * !B * CI"] == ("combinational_rise", "~A & ~B & CI", ["cell_rise", "rise_transition"])
+    assert written["!A * !B * CI"] == ("combinational_fall", "~A & ~B & CI", ["cell_fall", "fall_transition"])
+    assert written["A * B * !CI"] == ("combinational_rise", "A & B & ~CI", ["cell_rise", "rise_transition"])
     assert written[""] == ("combinational", "", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"])
 
 

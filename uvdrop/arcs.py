@@ -126,8 +126,9 @@ def side_states(cell, related, output):
 def stage_states(cell, related, output):
     """The input states under which output's stage follows related, another output that it reads.
 
-    The related output is driven against its own stage from its value in that state to the other
-    value, which gives one input edge per state.
+    The related output is driven from the other value to its own value in that state, which gives one
+    input edge per state. That is the edge it takes after an input edge that switches it, with the
+    inputs already at the state, so that a path timed through it sees the stage as it is then.
     """
     stage = cell.stages[output]
     states = []
@@ -138,7 +139,7 @@ def stage_states(cell, related, output):
         high = stage.evaluate({**assignment, related: 1})
         if low != high:
             sense = POSITIVE if high else NEGATIVE
-            states.append((tuple(zip(cell.inputs, values)), sense, (not natural,)))
+            states.append((tuple(zip(cell.inputs, values)), sense, (bool(natural),)))
     return states
 
 

@@ -162,16 +162,16 @@ def finite(text):
 
 
 def edges(cell, state):
-    """Whether CON and SN rise when CON is driven away from its value in an input state.
+    """Whether CON and SN rise when CON is driven from the other value to its own value in an input state.
 
     Both come from the catalogue's functions and SN's stage, apart from the arc list.
     """
     carry = bool(cell.functions[RELATED].evaluate(state))
-    start = bool(cell.functions[OUTPUT].evaluate(state))
-    end = bool(cell.stages[OUTPUT].evaluate({**state, RELATED: int(not carry)}))
+    end = bool(cell.functions[OUTPUT].evaluate(state))
+    start = bool(cell.stages[OUTPUT].evaluate({**state, RELATED: int(not carry)}))
     if end == start:
-        raise UvdropError(f"{cell.name}: SN's stage does not follow CON driven away from its value under {state_label(state)}")
-    return not carry, not start
+        raise UvdropError(f"{cell.name}: SN's stage does not follow CON driven to its value under {state_label(state)}")
+    return carry, end
 
 
 class CarrySimulator(CheckSimulator):

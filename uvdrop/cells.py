@@ -34,7 +34,13 @@ class Cell:
         return [pin for pin in self.pins if pin not in SUPPLY_PINS and pin not in self.functions]
 
     def output_values(self, inputs):
-        return {pin: expression.evaluate(inputs) for pin, expression in self.functions.items()}
+        """Each output's value. Where inputs also holds an output that another output's stage reads, as a
+        source on FAx1's CON does, that output follows its stage."""
+        values = {}
+        for pin, expression in self.functions.items():
+            held = [name for name in self.stage_outputs(pin) if name in inputs]
+            values[pin] = self.stages[pin].evaluate(inputs) if held else expression.evaluate(inputs)
+        return values
 
 
 @dataclass(frozen=True)

@@ -412,18 +412,18 @@ def stages(catalogue, instances):
 
 def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_arc):
     """The stage of an arc under test. An arc timed through another output, such as FAx1's A to SN where
-    CON switches, is judged as that output's arc to its own output, from the state before the edge, and
-    its case names the switching input as the sixth part."""
+    CON switches, is judged as that output's arc to its own output, under the input state after the
+    edge, and its case names the switching input as the sixth part."""
     cell, output_rises = instance.cell, arc.output_rises(related_rises)
     through = timed_through(cell, arc)
     if through is None:
         return Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
                      instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
                      (cell.name, arc.name, receiver, receiver_arc, instance.driver_cell.name))
-    before = arc.inputs(int(not related_rises))
+    after = arc.inputs(int(related_rises))
     carry = cell.functions[through]
-    carry_rises = bool(carry.evaluate(arc.inputs(int(related_rises)))) and not carry.evaluate(before)
-    state = tuple((pin, before[pin]) for pin in cell.inputs)
+    carry_rises = bool(carry.evaluate(after)) and not carry.evaluate(arc.inputs(int(not related_rises)))
+    state = tuple((pin, after[pin]) for pin in cell.inputs)
     (stage_arc,) = [other for other in cell_arcs(cell) if other.related == through and other.output == arc.output
                     and other.state == state]
     if stage_arc.output_rises(carry_rises) != output_rises:

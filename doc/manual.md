@@ -68,12 +68,14 @@ A conditional group carries `when` in Liberty syntax (`A1 * !B2`) and `sdf_cond`
 
 ### Arcs from another output
 
-FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does. cells.toml gives the function of SN's stage in terms of the inputs and CON, `!((A & B & CI) | ((A | B | CI) & CON))`, and the catalogue stops when that stage, with CON at its own value, differs from SN's function in any input state. For every input state in which SN's stage follows CON, the arc drives CON from its own value in that state to the other value, with A, B and CI held, so each state has one edge. Driving CON with an ideal ramp sets the table's input slew, and the carry stage works against the source.
+FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does. cells.toml gives the function of SN's stage in terms of the inputs and CON, `!((A & B & CI) | ((A | B | CI) & CON))`, and the catalogue stops when that stage, with CON at its own value, differs from SN's function in any input state. For every input state in which SN's stage follows CON, the arc drives CON from the other value to its own value in that state, with A, B and CI held, so each state has one edge. That is the edge that CON takes after an input edge that switches it, with the inputs already at the state. Driving CON with an ideal ramp sets the table's input slew.
 
 | Input state (`when`) | CON | SN | Group |
 | --- | --- | --- | --- |
-| `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
-| `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
+| `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
+| `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
+
+The kit writes the same six groups with the state before the input edge, so its `A * B * !CI` group is a combinational_fall. Its tables hold CON's fall with one input high, where two pMOS devices of SN's stage in parallel conduct, while after A rises with B high and CI low only one does. `uvdrop check through` measured the difference: with the groups in the kit's states, OpenSTA's arrival at SN through CON was 16% to 21% below ngspice with 11.52 fF on SN at every corner (see Sum through the carry).
 
 All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge.
 
@@ -233,7 +235,7 @@ The check reads each corner's merged library with liberty-parser and takes the t
 
 A conditional group is compared with the run of its own state. The unconditional group is compared with the largest value over the states that have its table's edge, which is the writer's rule.
 
-The deck holds A, B and CI at the rails of the state and drives CON with a straight ramp from its value in that state to the other value. The ramp's time between the header's slew trip points equals the point's slew, and SN and CON are both loaded by the point's load. `.meas tran` measures the delay from CON's crossing of its input trip point to SN's last crossing of its output trip point, and the slew between SN's last crossings of its two slew trip points. The deck also reads SN at the start of the ramp and at the end of the window. The edges of CON and SN come from the catalogue's functions and SN's stage, apart from the arc list.
+The deck holds A, B and CI at the rails of the state and drives CON with a straight ramp from the other value to its value in that state. The ramp's time between the header's slew trip points equals the point's slew, and SN and CON are both loaded by the point's load. `.meas tran` measures the delay from CON's crossing of its input trip point to SN's last crossing of its output trip point, and the slew between SN's last crossings of its two slew trip points. The deck also reads SN at the start of the ramp and at the end of the window. The edges of CON and SN come from the catalogue's functions and SN's stage, apart from the arc list.
 
 The largest step is fixed at 0.2 ps. Against a 0.1 ps step it moved no delay or slew by more than 0.004 ps, in runs made on 2026-12-20 while the check was written, before commit 8a85e9a, of which no command is kept. Those runs covered CON-SN-A_B_nCI and CON-SN-nA_nB_CI at three points (5 ps and 0.72 fF, 40 ps and 5.76 fF, 240 ps and 34.56 fF) at tt_700mv_25c and ss_560mv_100c. The first window ends 50 ps plus twice the library's delay and slew after CON's trip point, and no more than 2000 ps after it. A run whose measure fails, or whose SN ends more than 10% of VDD from its final rail, runs again with its window doubled past CON's trip point, at most three times. Each point is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
