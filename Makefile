@@ -51,8 +51,8 @@ JOBS_MK := build/make/$(JOB_SET).mk
 BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
-	check-sample check-lib checks-report $(foreach set,sample lib,check-ecsm-$(set) check-dcalc-$(set)) check-through-lib \
-	capacitance-study
+	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
+	check-through-lib capacitance-study
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -132,12 +132,23 @@ LIB_WORDS := the whole library
 ECSM_HEADING := ECSM playback
 DCALC_HEADING := report_dcalc
 THROUGH_HEADING := FAx1's sum through its carry
+MAP_HEADING := Mapping onto the library
+SDF_HEADING := SDF written and read back
+MAP_DESIGN := tests/cases/parity_tree.v
+# ABC maps the parity tree onto no written library, so the sample's timed design is the same tree
+# written out as XNOR2xp5 and INVx1 instances
+SAMPLE_TIMED := tests/cases/parity_tree_gates.v
+LIB_TIMED := tests/cases/paths_cells.v
 ecsm_options = --library-root $($(1)_LIBRARIES)
 dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
 through_options = --library-root $($(1)_LIBRARIES)
+map_options = --library-root $($(1)_LIBRARIES) --design $(MAP_DESIGN)
+sdf_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_TIMED)
 
-check-sample: check-ecsm-sample check-dcalc-sample
-check-lib: check-ecsm-lib check-dcalc-lib check-through-lib
+# The mapping check stays out of these two: Yosys 0.69's ABC maps onto none of the libraries (see
+# signoff/pending), and its targets check-map-sample and check-map-lib run it on its own.
+check-sample: check-ecsm-sample check-dcalc-sample check-sdf-sample
+check-lib: check-ecsm-lib check-dcalc-lib check-through-lib check-sdf-lib
 
 define check_rules
 check-$(1)-$(2): $$(addprefix check-$(1)-$(2)/,$$($(3)_CORNERS))
@@ -154,6 +165,10 @@ $(eval $(call check_rules,dcalc,sample,SAMPLE,DCALC))
 $(eval $(call check_rules,ecsm,lib,LIB,ECSM))
 $(eval $(call check_rules,dcalc,lib,LIB,DCALC))
 $(eval $(call check_rules,through,lib,LIB,THROUGH))
+$(eval $(call check_rules,map,sample,SAMPLE,MAP))
+$(eval $(call check_rules,sdf,sample,SAMPLE,SDF))
+$(eval $(call check_rules,map,lib,LIB,MAP))
+$(eval $(call check_rules,sdf,lib,LIB,SDF))
 
 # CHECKS_RUN names the runs of the sections: their commands, the commits of the checks and of the
 # libraries, and the dates
