@@ -160,7 +160,7 @@ def test_library_of_the_sample_cells_maps_and_proves(tmp_path, sample_catalogue)
     assert data["passed"]
 
 
-def test_hand_built_parity_tree_is_proven_through_the_functions_of_the_sample_library(tmp_path, sample_catalogue):
+def test_gate_level_parity_tree_is_proven_through_the_functions_of_the_sample_library(tmp_path, sample_catalogue):
     tree = made_up_tree(tmp_path / "tree", sample_catalogue)
     _, proven, warned, _ = mapping.prove(DESIGN, "parity_tree", tree.library(), GATES, tmp_path / "prove")
     assert proven and warned == []

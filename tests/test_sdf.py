@@ -164,7 +164,7 @@ def test_write_sdf_writes_the_carry_to_sum_arcs(tmp_path):
     assert "(IOPATH CON SN" in Path(data["sdf"]).read_text()
 
 
-def test_read_sdf_annotates_carry_to_sum_iopaths_written_by_hand_without_a_warning(tmp_path):
+def test_read_sdf_annotates_carry_to_sum_iopaths_added_to_the_sdf_without_a_warning(tmp_path):
     _, library, netlist = carry_root(tmp_path)
     first, path = written(tmp_path, library, netlist)
     text = path.read_text()

@@ -1,4 +1,4 @@
-// The parity tree of tests/cases/parity_tree.v built by hand from XNOR2xp5 and INVx1, since ABC maps no design
+// The parity tree of tests/cases/parity_tree.v written out as XNOR2xp5 and INVx1 instances, since ABC maps no design
 // onto these two cells alone, for the SDF check on the sample libraries.
 module parity_tree (data, parity, low);
   input [7:0] data;

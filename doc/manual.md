@@ -409,7 +409,7 @@ The pins step measures three definitions of the single pin capacitance (see Pin 
 | Design | Cells | Where it runs |
 | --- | --- | --- |
 | tests/cases/paths_cells.v | all nine: three FAx1 ripple their carry through INVx1 into the next CI, and the last sum runs through XNOR2xp5, AOI221xp5, the inverter taper INVx2, INVx4 and INVx8, and MAJx2, with BUFx4f and INVx4 as other receivers | after `make lib` |
-| tests/cases/parity_tree_gates.v | XNOR2xp5 and INVx1, the parity tree built by hand, since ABC maps nothing onto the sample (see Mapping onto the library) | on the sample |
+| tests/cases/parity_tree_gates.v | XNOR2xp5 and INVx1, the parity tree written out as instances, since ABC maps nothing onto the sample (see Mapping onto the library) | on the sample |
 
 sta/paths.tcl reads the library and the netlist, sets an input transition of 20 ps on every input and a load of 2 fF on every output (uvdrop/designs.py), and finds the five worst paths with `find_timing_paths -unconstrained -path_delay max -group_path_count 5 -endpoint_path_count 5 -unique_edges_to_endpoint`, so that no two paths share their pins and edges. It prints the instances and the pins of every net, `report_checks` of the same paths with the fields input_pin, net, cap and slew, and for each cell arc of each path `report_edges` and `report_dcalc` of that arc. OpenSTA's default delay calculator times the design. The check drops the warnings 1212 on FAx1's CON to SN groups as the report_dcalc check does, and fails on any other warning or error line and on a line that its parser does not know. The pins of each path must be those that report_checks gave, and report_checks' arrival must be the last pin's time.
 
@@ -533,7 +533,7 @@ The command prints one line for each corner and exits with status 1 when a corne
 
 A test times one INVx1 of a made-up library and requires each arrival, with and without the SDF, within 0.0001 ps of its table by hand at 20 ps and 2 fF.
 
-OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file by hand, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the same whole library left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree built by hand from XNOR2xp5 and INVx1 annotated, and no arrival moved.
+OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the same whole library left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree of XNOR2xp5 and INVx1 instances annotated, and no arrival moved.
 
 ### State of the two checks
 
