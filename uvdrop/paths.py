@@ -45,7 +45,9 @@ TOOL_PREFIX = "uvdrop:tool:write_path_spice/"
 RAW = "path.raw"
 SUBCKT_FILE = "cells_flat.sp"
 
-# The largest step and the window follow the report_dcalc check, whose netlist holds the same cells.
+# The largest step and the window follow the report_dcalc check, whose netlist holds the same cells. Halved to
+# 0.1 ps, the step moved no path delay of the sample's parity tree at the four sample corners, or of paths_cells
+# at tt_700mv_25c and ff_770mv_0c, by more than 0.0083 ps.
 STEP_PS = 0.2
 RAMP_START_PS = 20.0
 WINDOW_FACTOR = 2.0

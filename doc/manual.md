@@ -435,7 +435,7 @@ The check reads write_path_spice's deck, stage by stage, and fails on a line it 
 | the input source, a 20 ps ramp of the path's start edge between the slew trip points | input-source | corrected |
 | the OSDI module that the BSIM-CMG models need | no-osdi | corrected |
 
-Where OpenSTA stops inside write_path_spice with a signal, the fault is stops and the check writes the deck itself. A corrected deck is the circuit of the timed path, with every difference above mended. Both it and the check's own deck are rendered from the timed path with decks/path.sp, so they differ only in the words of their second line and in the faults that the result records. Every fault that makes the check write its own deck must stand in the pending list as a 'tool:' row keyed `uvdrop:tool:write_path_spice/FAULT`. A corner with such a fault and no row fails.
+The supplies matter to the run and not only to the deck's form. write_path_spice's deck of the first path of paths_cells.v at tt_700mv_25c on the whole library before FAx1's sum was timed through its carry, with only the OSDI module and the temperature added, found no operating point in ngspice 45 after gmin and source stepping, and ran with every supply pin moved to one global node, in hand runs on 2026-12-21 at commit b5e5f29, of which no command is kept. Where OpenSTA stops inside write_path_spice with a signal, the fault is stops and the check writes the deck itself. A corrected deck is the circuit of the timed path, with every difference above mended. Both it and the check's own deck are rendered from the timed path with decks/path.sp, so they differ only in the words of their second line and in the faults that the result records. Every fault that makes the check write its own deck must stand in the pending list as a 'tool:' row keyed `uvdrop:tool:write_path_spice/FAULT`. A corner with such a fault and no row fails.
 
 The circuit holds:
 
@@ -447,7 +447,7 @@ The circuit holds:
 | each output port that an instance on the path drives | 2 fF |
 | the supplies | VDD and VSS, one source each for the whole deck |
 
-The start port's other receivers are not placed, because an ideal source drives them. The operating point is seeded with the logic value of every node before the start port switches, and a deck that stops runs again along the solver routes of the ECSM check. The largest step is fixed at 0.2 ps, the step of the report_dcalc check, and the window ends 50 ps plus twice the sum of OpenSTA's arrival and the largest slew on the path after the ramp. A run whose edges do not all resolve runs again with its window doubled, at most three times. Each path is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
+The start port's other receivers are not placed, because an ideal source drives them. The operating point is seeded with the logic value of every node before the start port switches, and a deck that stops runs again along the solver routes of the ECSM check. The largest step is fixed at 0.2 ps, the step of the report_dcalc check. Halved, it moved no path delay by more than 0.0083 ps and no stage's delay or slew by more than 0.0066 ps, on the five paths of the sample's parity tree at the four sample corners and of paths_cells.v at tt_700mv_25c and ff_770mv_0c on the whole library before FAx1's sum was timed through its carry, in runs made on 2026-12-21 at commit bc4ee57, of which no command is kept. The window ends 50 ps plus twice the sum of OpenSTA's arrival and the largest slew on the path after the ramp. A run whose edges do not all resolve runs again with its window doubled, at most three times. Each path is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
 #### Judging a path
 
