@@ -63,6 +63,7 @@ def made_up_arc(arc, k):
         "flavour": "R",
         "sense": arc.sense,
         "output_edges": edges,
+        "receiving": arc.receiving,
         "index_1": list(SLEWS),
         "index_2": list(LOADS),
         "tables": {name: tables[name] for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")},
@@ -85,7 +86,7 @@ def write_case_library(folder):
             data = records[0]
         else:
             shared = {key: records[0][key] for key in ("cell", "corner", "flavour", "index_1", "index_2")}
-            states = [{key: record[key] for key in ("arc", "sense", "output_edges", "tables", "ecsm", "receiver")} for record in records]
+            states = [{key: record[key] for key in ("arc", "sense", "output_edges", "receiving", "tables", "ecsm", "receiver")} for record in records]
             data = {**shared, "job": job.name, "states": states}
         (arcs_root / f"{job.name}.json").write_text(json.dumps(data))
     states = [

@@ -231,7 +231,8 @@ def test_carry_driven_to_its_value_switches_the_sum(description, catalogue, tmp_
     assert f".nodeset v(SN)={description['vdd']:g}" in arc_simulator.decks["rise"]
     assert "vin CON 0" in arc_simulator.decks["rise"]
     result = arc_simulator.simulate([POINT])[POINT]
-    assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall", "receiver_capacitance1_rise", "receiver_capacitance2_rise"}
+    # CON is an output driven by a source, so the arc has no receiver model to measure
+    assert set(result) == {"cell_fall", "fall_transition", "ecsm_fall"}
     assert 0 < result["cell_fall"] < 100 and 0 < result["fall_transition"] < 100
 
 

@@ -181,6 +181,17 @@ def test_receiver_tables_follow_the_input_edge(tmp_path, sense, output_edge, nee
         read_arc_result(written(tmp_path, data), ARC_FIELDS)
 
 
+def test_an_arc_without_a_receiver_model_holds_no_receiver_tables(tmp_path):
+    data = {**arc(), "receiving": False, "receiver": {}}
+    assert read_arc_result(written(tmp_path, data), ARC_FIELDS)["receiver"] == {}
+
+    data["receiver"] = arc()["receiver"]
+    with pytest.raises(UvdropError, match="receiver holds receiver tables for an arc that has no receiver model"):
+        read_arc_result(written(tmp_path, data), ARC_FIELDS)
+    with pytest.raises(UvdropError, match="receiver.receiver_capacitance1_rise is missing|receiver_capacitance1_fall is missing"):
+        read_arc_result(written(tmp_path, {**arc(), "receiver": {}}), ARC_FIELDS)
+
+
 def test_zero_durations_and_counts_read(tmp_path):
     data = {**arc(), "cpu_seconds": 0, "wall_seconds": 0.0, "simulated_points": 0}
     assert read_arc_result(written(tmp_path, data), RUN_FIELDS)["simulated_points"] == 0
@@ -295,6 +306,12 @@ def test_cached_point_without_receiver_capacitances_is_not_valid():
     data = point()
     del data["receiver"]
     assert not characterise.valid_point(data)
+
+
+def test_cached_point_of_an_arc_without_a_receiver_model_holds_none():
+    assert characterise.valid_point({**point(), "receiver": {}}, receiving=False)
+    assert not characterise.valid_point(point(), receiving=False)
+    assert not characterise.valid_point({**point(), "receiver": {}})
 
 
 def test_cached_pins_run_with_a_non_number_is_not_valid():

@@ -24,6 +24,8 @@ class Arc:
     state: tuple
     sense: str
     input_edges: tuple = (True, False)
+    # an arc from another output, driven by a source in place of its stage, has no receiver model
+    receiving: bool = True
 
     @property
     def name(self):
@@ -59,6 +61,8 @@ class Arc:
 
     @property
     def receiver_tables(self):
+        if not self.receiving:
+            return ()
         edges = ["rise" if input_rises else "fall" for input_rises in self.input_edges]
         return tuple(table for edge in ("rise", "fall") if edge in edges for table in RECEIVER_TABLES[edge])
 
@@ -151,7 +155,7 @@ def cell_arcs(cell):
                 arcs.append(Arc(cell.name, related, output, state, sense))
         for related in cell.stage_outputs(output):
             for state, sense, input_edges in stage_states(cell, related, output):
-                arcs.append(Arc(cell.name, related, output, state, sense, input_edges))
+                arcs.append(Arc(cell.name, related, output, state, sense, input_edges, receiving=False))
     return arcs
 
 

@@ -32,9 +32,9 @@ TAIL_SLEW = 2.0
 TAIL_PS = 20.0
 
 
-def valid_point(value):
-    """A cached point holds a finite number for delay, slew, stop and step, every ECSM time and both
-    receiver capacitances of its input edge."""
+def valid_point(value, receiving=True):
+    """A cached point holds a finite number for delay, slew, stop and step, every ECSM time and, for an
+    arc from an input pin, both receiver capacitances of its input edge."""
     if not isinstance(value, dict):
         return False
     numbers = [value.get(name) for name in ("delay", "slew", "stop", "step")]
@@ -42,7 +42,7 @@ def valid_point(value):
     if not isinstance(ecsm, list) or len(ecsm) != len(ECSM_LEVELS):
         return False
     receiver = value.get("receiver")
-    if not isinstance(receiver, dict) or tuple(receiver) not in RECEIVER_TABLES.values():
+    if not isinstance(receiver, dict) or (tuple(receiver) not in RECEIVER_TABLES.values() if receiving else receiver):
         return False
     return all(is_number(number) for number in numbers + ecsm + list(receiver.values()))
 
@@ -337,7 +337,7 @@ class ArcSimulator:
             stop, step = windows[point]
             canonical = self._point_block(input_rises, point[0], point[1], stop, step, "waveform", "current")
             key = self.cache.key(header.replace("{points}", canonical), self.files)
-            cached = self.cache.get(key, valid=valid_point)
+            cached = self.cache.get(key, valid=lambda value: valid_point(value, self.arc.receiving))
             if cached is not None:
                 self.points_cached += 1
                 outcomes[point] = cached
@@ -363,16 +363,19 @@ class ArcSimulator:
                 time, voltage = read_waveform(paths[0])
                 ramp, trip = self.input_timing(point[0], input_rises)
                 found = edge(time, voltage, self.vdd, output_rises, trip * 1e-12, self.thresholds)
-                time, source_current = read_waveform(paths[1])
-                receiver = receiver_capacitances(
-                    time, source_current, self.vdd, input_rises, RAMP_START_PS * 1e-12, ramp * 1e-12, self.thresholds
-                )
-                names = RECEIVER_TABLES["rise" if input_rises else "fall"]
+                receiver = {}
+                if self.arc.receiving:
+                    time, source_current = read_waveform(paths[1])
+                    charges = receiver_capacitances(
+                        time, source_current, self.vdd, input_rises, RAMP_START_PS * 1e-12, ramp * 1e-12, self.thresholds
+                    )
+                    names = RECEIVER_TABLES["rise" if input_rises else "fall"]
+                    receiver = {name: value * 1e15 for name, value in zip(names, charges)}
                 result = {
                     "delay": found["delay"] * 1e12,
                     "slew": found["slew"] * 1e12,
                     "ecsm": [value * 1e12 for value in found["ecsm"]],
-                    "receiver": {name: value * 1e15 for name, value in zip(names, receiver)},
+                    "receiver": receiver,
                     "stop": windows[point][0],
                     "step": windows[point][1],
                 }
@@ -459,6 +462,7 @@ def arc_fields(arc):
         "when": arc.when,
         "sdf_cond": arc.sdf_cond,
         "output_edges": list(arc.output_edges),
+        "receiving": arc.receiving,
     }
 
 

@@ -192,7 +192,7 @@ def timing_lines(group, arcs_data, indent, receiving=True):
         # a worst-of-states group has no simulated waveform that matches both its delay and its slew
         slews, loads, tables = combine_states(data)
         ecsm = None
-        receiver = combine_states(data, receiver_names, "receiver")[2]
+        receiver = combine_states(data, receiver_names, "receiver")[2] if receiving else None
     for output_edge in group.output_edges:
         delay_name, slew_name = EDGE_TABLES[output_edge]
         waveforms = ecsm[EDGE_WAVEFORMS[output_edge]] if ecsm is not None else None

@@ -122,6 +122,11 @@ def _edge_tables(data, field, kind):
         names = [name for edge in edges for name in EDGE_TABLES[edge]]
         return _tables(data, field, names, None)
     if kind == "receiver":
+        # an arc from another output has no receiver model, and its record says so
+        if data.get("receiving", True) is False:
+            if _object(data[field], field):
+                raise BadField(field, "holds receiver tables for an arc that has no receiver model")
+            return data[field]
         positive = sense(_member(data, "sense", "sense"), "sense") == POSITIVE
         inputs = [edge if positive else {"rise": "fall", "fall": "rise"}[edge] for edge in edges]
         return _tables(data, field, [name for edge in inputs for name in RECEIVER_TABLES[edge]], None)
