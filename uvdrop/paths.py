@@ -763,31 +763,43 @@ class WpsDeck:
 
 
 def wps_lines(text):
+    """Each statement of a deck with the number of its first line, continuations joined."""
     lines = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((len(lines) + 1, line.strip()))
+            lines.append((number, line.strip()))
     return [(number, re.sub(r"\s+", " ", line).replace("( ", "(")) for number, line in lines]
 
 
 def parse_wps(text, path="deck"):
     """The stages of a deck that write_path_spice wrote. Any line that the check does not know fails."""
     title, source, placed, stages, current, gate = None, None, [], {}, None, None
-    ended = False
+    ended, control, osdi = False, False, False
     for number, line in wps_lines(text):
-        fault = lambda problem: UvdropError(f"write_path_spice deck {path} line {number}: {problem}: '{line}'")  # noqa: E731
+
+        def fault(problem):
+            return UvdropError(f"write_path_spice deck {path} line {number}: {problem}: '{line}'")
+
         if ended and line:
             raise fault("a line after .end")
         if not line:
             continue
-        if number == 1:
+        if title is None:
             match = WPS_TITLE.match(line)
             if not match:
                 raise fault("not the title of a path")
             title = (match.group(1), RISE_FALL[match.group(2)], match.group(3), RISE_FALL[match.group(4)])
             continue
+        lowered = line.lower()
+
+        # a control block, whose only line that the check reads loads the OSDI module
+        if control or lowered == ".control":
+            control = lowered != ".endc"
+            osdi = osdi or lowered.startswith("pre_osdi")
+            continue
+
         match = WPS_GATE.match(line)
         if match:
             if current is None or current.gate is not None:
@@ -796,12 +808,9 @@ def parse_wps(text, path="deck"):
             continue
         if WPS_COMMENT.match(line):
             continue
-        lowered = line.lower()
         if lowered == ".end":
             ended = True
             continue
-        if "pre_osdi" in lowered:
-            return WpsDeck(title, source, placed, stages, True)
         match = WPS_SUBCKT.match(line)
         if match:
             if current is not None:
@@ -847,7 +856,7 @@ def parse_wps(text, path="deck"):
         raise fault("a line that the check does not know")
     if title is None or source is None or not ended:
         raise UvdropError(f"write_path_spice deck {path} has no title, no input source or no .end")
-    return WpsDeck(title, source, placed, stages, False)
+    return WpsDeck(title, source, placed, stages, osdi)
 
 
 def connected_groups(stage):
@@ -924,16 +933,19 @@ def compare_wps(deck, path, netlist, description, vdd, thresholds):
     if local:
         faults.append(("local-supply", f"{', '.join(local)} take VDD and VSS from sources of their own stage"))
 
-    # the input ramp
+    # the input ramp: from one rail to the other, straight, in the full time of the slew
     node_name, points = deck.source
     rises = path.start_edge == "rise"
     first, last = (0.0, vdd) if rises else (vdd, 0.0)
+    starting = [time for time, value in points if abs(value - first) <= 1e-6]
+    ending = [time for time, value in points if abs(value - last) <= 1e-6]
     ramp = thresholds.ramp(INPUT_SLEW_PS, rises) * 1e-12
-    moving = [time for time, value in points if abs(value - first) > 1e-6]
-    settled = [time for time, value in points if abs(value - last) <= 1e-6]
-    if node_name != path.start or not moving or not settled or abs(points[0][1] - first) > 1e-6 \
-            or abs(min(settled) - max(time for time, value in points if abs(value - first) <= 1e-6) - ramp) > 1e-14:
-        faults.append(("input-source", f"the source on {node_name} is not a {INPUT_SLEW_PS:g} ps {edge_name(rises)} ramp"))
+    straight = (
+        node_name == path.start and starting and ending and abs(points[0][1] - first) <= 1e-6 and abs(points[-1][1] - last) <= 1e-6
+        and len(points) == len(starting) + len(ending) and abs(min(ending) - max(starting) - ramp) <= 1e-14
+    )
+    if not straight:
+        faults.append(("input-source", f"the source on {node_name} is not a straight {INPUT_SLEW_PS:g} ps {edge_name(rises)} ramp"))
     if not deck.osdi:
         faults.append(("no-osdi", "the deck loads no OSDI module, which the BSIM-CMG models need"))
     return faults
