@@ -21,9 +21,11 @@ GATES = CASES / "parity_tree_gates.v"
 # The direct runs load each arc with the receiving pins' single capacitance and drive it with a ramp, where
 # the path has the real receivers and the driver's own waveform. On the first path of the chain the sum came
 # 3.1% above the path's delay and no stage differed by more than 1.0 ps, while a stage timed on the other
-# edge would differ by 1.7 ps at the last inverter.
+# edge would differ by 1.7 ps at the last inverter. The first stage has the ramp of the direct run, and its
+# slew came 0.38 ps below it, where the other edge's slew lies 1.9 ps away.
 DIRECT_TOLERANCE_PCT = 5.0
 DIRECT_STAGE_PS = 1.5
+DIRECT_FIRST_SLEW_PS = 0.6
 
 
 @pytest.fixture(scope="module")
@@ -146,6 +148,18 @@ def test_opensta_output_that_stops_part_way_fails(chain_output):
         paths.parse_sta(chain_output.replace("paths done", ""))
 
 
+def test_listed_row_that_names_none_of_the_timed_paths_fails(tmp_path, catalogue, sample_kit, inverter_root):
+    row = f"{paths.CASE_PREFIX}{SAMPLE_CORNER}/paths_chain/a/rrrrr/y  measured +12.0% in a run of its own\n"
+    with pytest.raises(UvdropError, match=f"lists {paths.CASE_PREFIX}{SAMPLE_CORNER}/paths_chain/a/rrrrr/y, which names none of the 4"):
+        paths.check_corner(catalogue, "R", SAMPLE_CORNER, CHAIN, inverter_root, tmp_path / "out", sample_kit,
+                           run_root=tmp_path / "run", pending_list=pending_file(tmp_path, row))
+
+
+def test_write_path_spice_row_that_is_not_a_tool_row_fails(tmp_path):
+    with pytest.raises(UvdropError, match="is not a 'tool:' row"):
+        paths.tool_rows(pending_file(tmp_path, f"{paths.TOOL_PREFIX}stops  stops on the carry\n"))
+
+
 def test_missing_library_fails(tmp_path, catalogue, sample_kit):
     with pytest.raises(UvdropError, match="library"):
         paths.check_corner(catalogue, "R", SAMPLE_CORNER, CHAIN, tmp_path / "none", tmp_path / "out", sample_kit,
@@ -160,9 +174,13 @@ def test_a_cell_that_the_catalogue_omits_leaves_a_result_that_says_the_check_did
     target = Path(library_path(root, "R", SAMPLE_CORNER))
     target.parent.mkdir(parents=True)
     target.write_text(INVERTER_SAMPLE.read_text().replace("cell (INVx1_ASAP7_75t_R)", "cell (INVx2_ASAP7_75t_R)"))
-    out, data = paths.check_corner(Catalogue(catalogue_path), "R", SAMPLE_CORNER, CHAIN, root, tmp_path / "out", sample_kit,
-                                   run_root=tmp_path / "run", pending_list=pending_file(tmp_path))
+    design = tmp_path / SAMPLE_CORNER / "paths_chain.v"
+    design.parent.mkdir()
+    shutil.copy(CHAIN, design)
+    out, data = paths.check_corner(Catalogue(catalogue_path), "R", SAMPLE_CORNER, tmp_path / "{corner}" / "paths_chain.v", root,
+                                   tmp_path / "out", sample_kit, run_root=tmp_path / "run", pending_list=pending_file(tmp_path))
     assert not data["ran"] and not data["passed"] and data["reason"].startswith("the catalogue omits INVx1 at")
+    assert data["netlist"] == str(design)
     assert paths.describe(out, data).startswith(f"timed paths of paths_chain at {SAMPLE_CORNER}: NOT RUN")
 
 
@@ -271,8 +289,11 @@ def test_path_delay_is_the_sum_of_direct_arc_runs_at_the_slews_of_the_path(chain
         point = (stage["ngspice"]["input_slew"], loads[stage["instance"]])
         simulator = ArcSimulator(description, cell, find_arc(cell, "A-Y"), spice.Run("direct", folder / "run"),
                                  spice.Cache(folder / "cache", measurer="uvdrop.characterise"))
-        direct = simulator.simulate([point])[point][f"cell_{stage['edge']}"]
+        tables = simulator.simulate([point])[point]
+        direct = tables[f"cell_{stage['edge']}"]
         assert stage["ngspice"]["delay"] == pytest.approx(direct, abs=DIRECT_STAGE_PS)
+        if stage is result["stages"][0]:
+            assert stage["ngspice"]["slew"] == pytest.approx(tables[f"{stage['edge']}_transition"], abs=DIRECT_FIRST_SLEW_PS)
         total += direct
     print(f"path {result['ngspice_ps']:.3f} ps against direct arc runs {total:.3f} ps")
     assert total == pytest.approx(result["ngspice_ps"], rel=DIRECT_TOLERANCE_PCT / 100)
