@@ -19,11 +19,12 @@ INVERTER_SAMPLE = ROOT / "libs" / "samples" / "INVx1_ASAP7_75t_R_tt_630mv_25c.li
 CHAIN = CASES / "paths_chain.v"
 GATES = CASES / "parity_tree_gates.v"
 # The direct runs load each arc with the receiving pins' single capacitance and drive it with a ramp, where
-# the path has the real receivers and the driver's own waveform. On the first path of the chain the sum came
-# 3.1% above the path's delay and no stage differed by more than 1.0 ps, while a stage timed on the other
-# edge would differ by 1.7 ps at the last inverter. The first stage has the ramp of the direct run, and its
-# slew came 0.38 ps below it, where the other edge's slew lies 1.9 ps away.
-DIRECT_TOLERANCE_PCT = 5.0
+# the path has the real receivers and the driver's own waveform. The sum was to lie within 3% of the path's
+# delay, and on the first path of the chain it came 3.1% above it, which stays as a strict xfail. No stage
+# differed by more than 1.0 ps, while a stage timed on the other edge would differ by 1.7 ps at the last
+# inverter. The first stage has the ramp of the direct run, and its slew came 0.38 ps below it, where the
+# other edge's slew lies 1.9 ps away.
+DIRECT_TOLERANCE_PCT = 3.0
 DIRECT_STAGE_PS = 1.5
 DIRECT_FIRST_SLEW_PS = 0.6
 
@@ -274,8 +275,10 @@ def test_inverter_sample_paths_hold_on_corrected_write_path_spice_decks(chain_ch
         assert {"missing-load", "no-osdi"} <= kinds and all(fault["corrected"] for fault in result["faults"])
 
 
-@pytest.mark.ngspice
-def test_path_delay_is_the_sum_of_direct_arc_runs_at_the_slews_of_the_path(chain_check, sample_kit):
+@pytest.fixture(scope="module")
+def direct_runs(chain_check, sample_kit):
+    """The first path of the chain, and each stage's delay and slew from a direct run of INVx1's arc at the
+    input slew that the stage saw in the path."""
     folder, data = chain_check
     catalogue = Catalogue(ROOT / "cells.toml")
     description = kit.corner_description("R", SAMPLE_CORNER, sample_kit)
@@ -284,18 +287,31 @@ def test_path_delay_is_the_sum_of_direct_arc_runs_at_the_slews_of_the_path(chain
     result = data["paths"][0]
     loads = {"first": capacitance(cell, "A"), "second": 2 * capacitance(cell, "A"), "third": capacitance(cell, "A"),
              "last": paths.OUTPUT_LOAD_FF}
-    total = 0.0
+    direct = []
     for stage in result["stages"]:
         point = (stage["ngspice"]["input_slew"], loads[stage["instance"]])
         simulator = ArcSimulator(description, cell, find_arc(cell, "A-Y"), spice.Run("direct", folder / "run"),
                                  spice.Cache(folder / "cache", measurer="uvdrop.characterise"))
         tables = simulator.simulate([point])[point]
-        direct = tables[f"cell_{stage['edge']}"]
-        assert stage["ngspice"]["delay"] == pytest.approx(direct, abs=DIRECT_STAGE_PS)
-        if stage is result["stages"][0]:
-            assert stage["ngspice"]["slew"] == pytest.approx(tables[f"{stage['edge']}_transition"], abs=DIRECT_FIRST_SLEW_PS)
-        total += direct
-    print(f"path {result['ngspice_ps']:.3f} ps against direct arc runs {total:.3f} ps")
+        direct.append((tables[f"cell_{stage['edge']}"], tables[f"{stage['edge']}_transition"]))
+    return result, direct
+
+
+@pytest.mark.ngspice
+def test_each_stage_of_a_path_is_its_direct_arc_run_at_the_slew_of_the_path(direct_runs):
+    result, direct = direct_runs
+    for stage, (delay, slew) in zip(result["stages"], direct):
+        assert stage["ngspice"]["delay"] == pytest.approx(delay, abs=DIRECT_STAGE_PS)
+    first = result["stages"][0]
+    assert first["ngspice"]["slew"] == pytest.approx(direct[0][1], abs=DIRECT_FIRST_SLEW_PS)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="the sum of the direct arc runs came 3.1% above the path's delay on the first "
+                   "path of the INVx1 chain at tt_630mv_25c, past the 3% set for it")
+def test_path_delay_is_the_sum_of_direct_arc_runs_at_the_slews_of_the_path(direct_runs):
+    result, direct = direct_runs
+    total = sum(delay for delay, _ in direct)
     assert total == pytest.approx(result["ngspice_ps"], rel=DIRECT_TOLERANCE_PCT / 100)
 
 
