@@ -7,6 +7,7 @@
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
 # make check-lib     ECSM playback, report_dcalc and FAx1's sum through its carry on the whole library, after make lib
 # make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
+# make paths-report  the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md
 # make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
@@ -52,7 +53,7 @@ BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
-	check-through-lib capacitance-study
+	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -144,11 +145,18 @@ dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
 through_options = --library-root $($(1)_LIBRARIES)
 map_options = --library-root $($(1)_LIBRARIES) --design $(MAP_DESIGN)
 sdf_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_TIMED)
+paths_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_TIMED)
+PATHS_HEADING := Timed paths
+# the kit's own tables at its nominal corners, beside the whole library and never gated
+KIT_LIBRARIES := build/kitlib
+KIT_CORNERS := tt_700mv_25c ss_630mv_100c ff_770mv_0c
+KIT_TIMED := $(LIB_TIMED)
+KIT_WORDS := the kit's own tables
 
 # The mapping check stays out of these two: Yosys 0.69's ABC maps onto none of the libraries (see
 # signoff/pending), and its targets check-map-sample and check-map-lib run it on its own.
-check-sample: check-ecsm-sample check-dcalc-sample check-sdf-sample
-check-lib: check-ecsm-lib check-dcalc-lib check-through-lib check-sdf-lib
+check-sample: check-ecsm-sample check-dcalc-sample check-paths-sample check-sdf-sample
+check-lib: check-ecsm-lib check-dcalc-lib check-through-lib check-paths-lib check-sdf-lib
 
 define check_rules
 check-$(1)-$(2): $$(addprefix check-$(1)-$(2)/,$$($(3)_CORNERS))
@@ -169,6 +177,9 @@ $(eval $(call check_rules,map,sample,SAMPLE,MAP))
 $(eval $(call check_rules,sdf,sample,SAMPLE,SDF))
 $(eval $(call check_rules,map,lib,LIB,MAP))
 $(eval $(call check_rules,sdf,lib,LIB,SDF))
+$(eval $(call check_rules,paths,sample,SAMPLE,PATHS))
+$(eval $(call check_rules,paths,lib,LIB,PATHS))
+$(eval $(call check_rules,paths,kit,KIT,PATHS))
 
 # CHECKS_RUN names the runs of the sections: their commands, the commits of the checks and of the
 # libraries, and the dates
@@ -176,10 +187,13 @@ checks-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Checks of the whole R library" --run '$(CHECKS_RUN)' \
 		$(foreach set,sample lib,$(foreach check,ecsm dcalc,--section build/checks/$(set)/$(check).md)) --out reports/checks_r.md
 
+# PATHS_RUN names the runs of the timed-path sections in the same way
+paths-report: $(VENV)/stamp
+	$(UVDROP) check report --title "Timed paths of the whole R library" --run '$(PATHS_RUN)' \
+		$(foreach set,sample lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
+
 # The kit's own tables of the catalogue cells, for comparison in the report_dcalc check only. The
 # merge reads the kit, not the build, and takes no build lock.
-KIT_CORNERS := tt_700mv_25c ss_630mv_100c ff_770mv_0c
-
 .PHONY: kit-library
 kit-library: $(VENV)/stamp
 	$(UVDROP) kit-library --flavour $(FLAVOUR) $(addprefix --corner ,$(KIT_CORNERS)) --out build/kitlib
