@@ -34,18 +34,19 @@ The sample libraries are written to build/sample/lib/R/CORNER/. `make lib` build
     signoff run signoff/sample.toml
     signoff run signoff/droop_r.toml
 
-After `make lib`, four more targets cover what signoff does not:
+After `make lib`, these targets cover what signoff does not:
 
 | Target | Does |
 | --- | --- |
 | `make check-carry` | compares FAx1's CON to SN tables, which signoff does not simulate, with fresh ngspice runs |
 | `make -j3 con-sweep` | measures how far FAx1's delays from A, B and CI to SN move with the load on CON |
 | `make report` | writes the error histograms by arc class of the droop_r sign-off and reports/droop_r.md |
-| `make check-lib` | plays the ECSM waveforms back through the receiver models of the receiving cells and compares report_dcalc with ngspice, on the whole library |
+| `make check-lib` | on the whole library: plays the ECSM waveforms back through the receiver models of the receiving cells, compares report_dcalc with ngspice, times FAx1's sum through its carry, times the five worst paths of tests/cases/paths_cells.v against ngspice, and reads its SDF back |
+| `make check-map-lib` | maps the parity tree of tests/cases/parity_tree.v onto each library with Yosys and proves it against the RTL |
 | `make capacitance-study` | runs report_dcalc on the whole library written with each of the three definitions of the single pin capacitance |
-| `make kit-library` | merges the kit's own tables of the nine cells at its three nominal corners, for report_dcalc beside the project's library |
+| `make kit-library` | merges the kit's own tables of the nine cells at its three nominal corners, for report_dcalc and the timed paths beside the project's library (`make check-paths-kit`) |
 
-`make check-sample` runs the same two checks on the sample after `make sample`, and CI runs it as a gate. `make checks-report` writes the sections of both into reports/checks_r.md. A miss of either check fails it unless its case is listed by name, with its measured error, in signoff/pending. The reference manual in doc/ describes each of them.
+`make check-sample` runs ECSM playback, report_dcalc, the timed paths and the SDF check on the sample after `make sample`, and CI runs it as a gate. `make checks-report` and `make paths-report` write their sections into reports/checks_r.md and reports/paths_r.md. A miss of an accuracy check fails it unless its case is listed by name, with its measured error, in signoff/pending. Yosys's ABC maps the parity tree onto none of the written libraries, so the mapping check is not part of `make check-sample` and stands in signoff/pending as a fault of the tool. The reference manual in doc/ describes each check.
 
 Each characterisation job is one arc, or the side states of one unate pair, at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 
