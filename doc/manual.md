@@ -75,7 +75,7 @@ FAx1's sum stage reads CON, so the cell has arcs from CON to SN as the kit does.
 | `A * !B * !CI`, `!A * B * !CI`, `!A * !B * CI` | rises | falls | combinational_fall, cell_fall and fall_transition |
 | `A * B * !CI`, `A * !B * CI`, `!A * B * CI` | falls | rises | combinational_rise, cell_rise and rise_transition |
 
-The kit writes the same six groups with the state before the input edge, so its `A * B * !CI` group is a combinational_fall. Its tables hold CON's fall with one input high, where two pMOS devices of SN's stage in parallel conduct, while after A rises with B high and CI low only one does. `uvdrop check through` measured the difference: with the groups in the kit's states, OpenSTA's arrival at SN through CON was 16% to 21% below ngspice with 11.52 fF on SN at every corner (see Sum through the carry).
+The kit writes the same six groups with the state before the input edge, so its `A * B * !CI` group is a combinational_fall. Its tables hold CON's fall with one input high, where two pMOS devices of SN's stage in parallel conduct, while after A rises with B high and CI low only one does. `uvdrop check through` measured the difference: with the groups in the kit's states, OpenSTA's arrival at SN through CON was 14.9% to 20.6% below ngspice with 11.52 fF on SN at the nine corners, on the libraries that `make lib` built with the code of commit 9ae333b on 2026-12-21 (see Sum through the carry).
 
 All six are negative_unate and share one job and one grid, and an unconditional combinational group takes each edge's largest delay and slew over the three states that have that edge.
 
@@ -272,7 +272,17 @@ A test compares the deck with the characteriser's measurement of CON-SN-A_B_nCI 
 | 11.52 | one |
 | 11.52 | eight |
 
-The reference is FAx1's netlist in ngspice with the same two loads, run by the CON load sweep's simulator, with the characteriser's deck, step policy and measurement. The arrival holds when it lies within 10% or 4 ps of ngspice, whichever is larger, which is the report_dcalc check's bound, and the path must pass CON. The result, build/checks/through/CORNER.json, gives for each point the path's pins, OpenSTA's arrival at CON and at SN, the ngspice delay, the error and its share of the bound. The command stops with one line when the library or the corner description is missing, when OpenSTA prints a line that the check does not read or a warning other than 1212 on the CON to SN groups, or when it finds no path. `make check-through` runs it at the nine corners after `make lib`.
+The reference is FAx1's netlist in ngspice with the same two loads, run by the CON load sweep's simulator, with the characteriser's deck, step policy and measurement. The arrival holds when it lies within 10% or 4 ps of ngspice, whichever is larger, which is the report_dcalc check's bound, and the path must pass CON. The result, build/checks/through/CORNER.json, gives for each point the path's pins, OpenSTA's arrival at CON and at SN, the ngspice delay, the error and its share of the bound. The command stops with one line when the library or the corner description is missing, when OpenSTA prints a line that the check does not read or a warning other than 1212 on the CON to SN groups, or when it finds no path. `make check-through-lib` runs it at the nine corners after `make lib`, and `make check-lib` includes it.
+
+The errors of OpenSTA's arrival against ngspice, in percent of ngspice, on three forms of the library at the nine corners:
+
+| Library | SN 1.44 fF, CON 1 load | SN 1.44 fF, CON 8 loads | SN 11.52 fF, CON 1 load | SN 11.52 fF, CON 8 loads |
+| --- | --- | --- | --- | --- |
+| direct groups from A, B and CI to SN in every state | +18.9 to +24.9 | -4.9 to -2.2 | +89.3 to +93.1 | +40.8 to +49.1 |
+| SN through CON, CON to SN groups in the kit's states | -9.9 to -4.9 | -4.9 to -2.2 | -20.6 to -17.7 | -17.2 to -14.9 |
+| SN through CON, CON to SN groups in the state after the edge | +4.2 to +8.2 | +2.6 to +6.0 | +1.7 to +3.5 | -0.5 to 0.0 |
+
+With the direct groups, OpenSTA took the direct A to SN group at three of the four points and passed through CON only at SN 1.44 fF with eight loads on CON, where the path through CON was the longer. The first row is `uvdrop check through --library-root build/lib-before-carry` on the libraries of commit eee3724, the second the libraries that `make lib` built with the code of commit 9ae333b, and the third those it built with the code of commit 1b6684f, all on 2026-12-21. Only the last passes, with a largest share of 0.63 of the bound.
 
 ### ECSM playback
 
