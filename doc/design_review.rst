@@ -5,8 +5,8 @@ The document "Design review of the architecture" records its findings, each with
 to the design. DR-1 to DR-14 concern the plan, DR-15 to DR-18 were found by running the built
 sample, DR-19 to DR-21 by the second review of the built library, and DR-22 to DR-26 by the
 review of the receiver model. A second reading of the plan added four cases, and running the
-project's own checks added three more. DR-27 concerns the timing of FAx1's sum, which is not
-built yet, and has no row here. The table below
+project's own checks added three more. DR-27 concerns the timing of FAx1's sum, and timing it
+through the carry added one more case. The table below
 gives, for each finding and case, what failed, the test or run that shows the change in the
 code, and where it stands. Tests are named by file and function under tests/, and rows of
 signoff/pending by their key. The figures in the Case column are those that the design review
@@ -38,19 +38,26 @@ Findings
    * - DR-2
      - The timed-path design and the jitter paths use cells that CI does not build, and a
        library of INVx1 and XNOR2xp5 maps no AND or OR.
-     - ECSM playback and report_dcalc run on CI's own netlists of the sample cells
-       (tests/cases/dcalc_sample.v and the sample's pairs in ecsm_pairs.toml); mapping and
-       timed paths are rows uvdrop:unbuilt:check/map and check/paths
-     - partly built
+     - ECSM playback, report_dcalc, the timed paths and the SDF check run on CI's own designs
+       of the sample cells (tests/cases/dcalc_sample.v, the sample's pairs in ecsm_pairs.toml
+       and tests/cases/parity_tree_gates.v). Yosys's ABC maps the parity tree onto no written
+       library, the sample's two cell classes among the reasons, so the mapping check stands
+       as the 'tool:' row uvdrop:map:*/abc, with the gate-level tree proven against the RTL
+       through the sample library's functions
+       (test_mapping.py::test_gate_level_parity_tree_is_proven_through_the_functions_of_the_sample_library)
+     - built, mapping a tool row
    * - DR-3
      - CON of FAx1 drives the gates of the SN stage, so SN tables hold only for a stated CON
        load.
      - every output of the arc deck carries the table's load (decks/arc.sp); the CON to SN
        groups follow the kit (test_arcs.py::test_full_adder_carry_to_sum_groups_follow_the_kit)
        and `uvdrop check carry` compares them with fresh runs; `uvdrop con-sweep` reports SN
-       delay against CON load in the report "Whole R library" (test_conload.py); the
-       timed-path design with a loaded CON is not built (row uvdrop:unbuilt:check/paths)
-     - partly built
+       delay against CON load in the report "Whole R library" (test_conload.py); SN is timed
+       through CON where CON switches (second reading, first case), `uvdrop check through`
+       judges the arrival through CON at two CON loads, and tests/cases/paths_cells.v loads
+       each CON with the next adder's INVx1 in the timed-path check (report "Timed paths of the
+       whole R library")
+     - built
    * - DR-4
      - The kit declares one load template and overrides index_2 in each cell, so the
        template would put INVx8 on 0.72 to 46.08 fF.
@@ -165,12 +172,15 @@ Second reading of the plan
        1.44 fF on CON and 235.0 ps with 11.52 fF (``pytest tests/test_characterise.py -k
        fax1`` at commit 1360794, 2026-12-20). Where CON switches, the direct input-to-SN
        groups were to be left out and SN timed through CON.
-     - the direct groups stay as the kit writes them, beside the kit's CON to SN groups
-       (test_arcs.py::test_full_adder_carry_to_sum_groups_follow_the_kit), and the sum
-       delays against the CON load are in the report "Whole R library", where a light CON
-       under 5.76 fF on SN moves them by 38% to 51%
-       (test_conload.py::test_sum_delay_follows_the_con_load_only_where_con_switches)
-     - reported
+     - the direct groups are left out where CON switches and SN is timed through the
+       input-to-CON and CON to SN groups
+       (test_arcs.py::test_sum_is_timed_through_the_carry_where_the_carry_switches); the carry
+       check fails on a direct group where CON switches
+       (test_carry.py::test_a_direct_sum_group_where_the_carry_switches_or_a_missing_one_fails);
+       `uvdrop check through` at the nine corners: OpenSTA's arrival at SN within -0.5% to
+       +8.2% of ngspice at SN 1.44 and 11.52 fF and CON at one and eight INVx1 loads, where the
+       direct groups gave up to +93.1% (manual, Sum through the carry)
+     - built
    * - Unconditional groups over side states refined apart
      - Each side state of a unate pair is refined on its own grid, so the point-by-point
        largest value is never tested between points and two states crossing there miss the
@@ -228,6 +238,17 @@ Running the own checks
        point made ECSM playback hold at three corners and report_dcalc miss on slews at all
        four. One capacitance cannot hold both.
      - the three definitions are measured and compared (DR-19)
+     - built
+   * - CON to SN groups in the state before the input edge
+     - Timed through CON with the CON to SN groups in the kit's states, where CON is driven
+       away from its value under a state, OpenSTA's arrival at SN came 14.9% to 20.6% below
+       ngspice with 11.52 fF on SN at the nine corners. After A rises with B high and CI low,
+       CON falls with two inputs high, where one pMOS device of SN's stage conducts, while the
+       kit's group for that edge holds one input high and two devices.
+     - the CON to SN arcs drive CON to its own value under the state after the edge
+       (test_arcs.py::test_full_adder_carry_to_sum_groups_take_the_state_after_the_input_edge,
+       test_characterise.py::test_carry_driven_to_its_value_switches_the_sum); the arrival
+       through CON then holds at every corner (manual, Sum through the carry)
      - built
 
 Second review of the built library
@@ -332,3 +353,10 @@ Review of the receiver model
      - test_spice.py::test_check_edit_keeps_characterisation_keys (an edit to
        decks/dcalc.sp among them) and test_spice.py::test_template_edit_misses_only_its_decks
      - built
+   * - DR-27
+     - OpenSTA reads related_output_pin but times it at no load, so the sum cannot follow
+       CON's load through a third index.
+     - no related_output_pin is written; SN is timed through the CON to SN groups where CON
+       switches, as in the second reading's first case, and the warning 1212 stays the 'tool:'
+       row droop_r:liberty:*/opensta
+     - built, warning a tool row
