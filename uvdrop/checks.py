@@ -1,4 +1,8 @@
+import os
 import re
+import subprocess
+from functools import lru_cache
+from importlib import resources
 from pathlib import Path
 
 from . import spice
@@ -17,6 +21,43 @@ ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small|operating poin
 # itself at tt_665mv_25c, driver input falling at 10 ps, found no operating point with either solver while the
 # nodesets were set, and at ff_735mv_0c one FAx1 instance of the dcalc netlist needed the sparse solver.
 ROUTES = ({"klu": True, "nodesets": True}, *(route for route in PINS_ROUTES if route != {"klu": True, "nodesets": True}))
+
+
+SCRIPT_PACKAGE = "uvdrop.sta"
+
+
+@lru_cache(maxsize=None)
+def script_path(name, kind="OpenSTA"):
+    """An installed script of sta/, which holds the OpenSTA and Yosys scripts."""
+    try:
+        path = Path(str(resources.files(SCRIPT_PACKAGE))) / name
+    except ModuleNotFoundError:
+        raise UvdropError(f"the {kind} scripts ({SCRIPT_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
+    if not path.is_file():
+        raise UvdropError(f"missing {kind} script {path}")
+    return path
+
+
+def opensta(settings, folder, script, variable):
+    """OpenSTA's return code and output of a script with the given settings, whose file the environment
+    variable names, run in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "settings.tcl").write_text(settings)
+    environment = {**os.environ, variable: str((folder / "settings.tcl").resolve())}
+    try:
+        result = subprocess.run(
+            ["sta", "-no_init", "-no_splash", "-exit", str(script)],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            env=environment,
+        )
+    except FileNotFoundError:
+        raise UvdropError("OpenSTA (sta) is not on PATH") from None
+    (folder / "sta.out").write_text(result.stdout)
+    return result.returncode, result.stdout
 
 
 def route_deck(deck, route, vdd):

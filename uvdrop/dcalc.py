@@ -1,16 +1,12 @@
-import os
 import re
 import shlex
-import subprocess
 import textwrap
 from dataclasses import dataclass, field
-from functools import lru_cache
-from importlib import resources
 from pathlib import Path
 
 from . import files, kit, pending, spice
 from .arcs import cell_arcs, cell_jobs, timed_through, timing_groups
-from .checks import Aborted, CheckSimulator, MeasureFailed, section_head
+from .checks import Aborted, CheckSimulator, MeasureFailed, opensta, script_path, section_head
 from .errors import UvdropError
 from .function import Expression
 from .library import number_attribute, parse_cell, pin_group
@@ -30,7 +26,6 @@ RECEIVER_LOAD_FF = 2.0
 GENERATOR = "uvdrop check dcalc-netlist"
 OUT_ROOT = Path("build/checks/dcalc")
 PENDING = Path("signoff/pending")
-STA_PACKAGE = "uvdrop.sta"
 STA_SCRIPT = "dcalc.tcl"
 SETTINGS_VARIABLE = "UVDROP_DCALC_SETTINGS"
 DIGITS = 4
@@ -453,15 +448,8 @@ def single_arc(cell, output):
 
 # OpenSTA
 
-@lru_cache(maxsize=None)
 def sta_script(name=STA_SCRIPT):
-    try:
-        path = Path(str(resources.files(STA_PACKAGE))) / name
-    except ModuleNotFoundError:
-        raise UvdropError(f"the OpenSTA scripts ({STA_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
-    if not path.is_file():
-        raise UvdropError(f"missing OpenSTA script {path}")
-    return path
+    return script_path(name)
 
 
 def tcl_list(items):
@@ -518,29 +506,15 @@ def without_carry_warnings(output, library, text):
 
 
 def run_sta(settings, folder, script=STA_SCRIPT, variable=SETTINGS_VARIABLE):
-    """OpenSTA's output of a script in sta/ with the given settings, run in folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "settings.tcl").write_text(settings)
-    environment = {**os.environ, variable: str((folder / "settings.tcl").resolve())}
-    try:
-        result = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script(script))],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env=environment,
-        )
-    except FileNotFoundError:
-        raise UvdropError("OpenSTA (sta) is not on PATH") from None
-    output = result.stdout
-    (folder / "sta.out").write_text(output)
-    if result.returncode < 0:
-        raise UvdropError(f"OpenSTA crashed with signal {-result.returncode}; see {folder / 'sta.out'}")
-    if result.returncode:
+    """OpenSTA's output of a script in sta/ with the given settings, run in folder. A crash or an exit
+    status other than 0 fails."""
+    returncode, output = opensta(settings, folder, sta_script(script), variable)
+    log = Path(folder) / "sta.out"
+    if returncode < 0:
+        raise UvdropError(f"OpenSTA crashed with signal {-returncode}; see {log}")
+    if returncode:
         said = next((line for line in output.splitlines() if line.strip()), "no output")
-        raise UvdropError(f"OpenSTA exited with {result.returncode} ({said}); see {folder / 'sta.out'}")
+        raise UvdropError(f"OpenSTA exited with {returncode} ({said}); see {log}")
     return output
 
 

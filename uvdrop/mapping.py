@@ -2,18 +2,16 @@ import os
 import re
 import shlex
 import subprocess
-from importlib import resources
 from pathlib import Path
 
 from . import files, spice
-from .checks import section_head
+from .checks import script_path, section_head
 from .errors import UvdropError
 from .library import cell_text
 from .make import library_path
 from .results import is_number
 
 OUT_ROOT = Path("build/checks/map")
-SCRIPT_PACKAGE = "uvdrop.sta"
 MAP_SCRIPT = "map.ys"
 PROVE_SCRIPT = "prove.ys"
 STAT = "stat.json"
@@ -30,13 +28,7 @@ AREA_DIGITS = 6
 
 
 def script(name):
-    try:
-        path = Path(str(resources.files(SCRIPT_PACKAGE))) / name
-    except ModuleNotFoundError:
-        raise UvdropError(f"the Yosys scripts ({SCRIPT_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
-    if not path.is_file():
-        raise UvdropError(f"missing Yosys script {path}")
-    return path
+    return script_path(name, "Yosys")
 
 
 def render(name, folder, **fields):

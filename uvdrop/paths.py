@@ -1,16 +1,12 @@
 import itertools
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
-from functools import lru_cache
-from importlib import resources
 from pathlib import Path
 
 from . import files, kit, pending, spice
 from .arcs import side_states
 from .cells import SUPPLY_PINS
-from .checks import CheckSimulator, MeasureFailed, section_head
+from .checks import CheckSimulator, MeasureFailed, opensta, script_path, section_head
 from .dcalc import (
     COMPLAINT,
     NUMBER,
@@ -36,7 +32,6 @@ BOUND_WORDS = f"{BOUND_PCT:g}% of OpenSTA's arrival"
 PATH_COUNT = 5
 OUT_ROOT = Path("build/checks/paths")
 PENDING = Path("signoff/pending")
-STA_PACKAGE = "uvdrop.sta"
 STA_SCRIPT = "paths.tcl"
 SETTINGS_VARIABLE = "UVDROP_PATHS_SETTINGS"
 DIGITS = 4
@@ -89,15 +84,8 @@ def key_part(name):
 
 # OpenSTA
 
-@lru_cache(maxsize=None)
 def sta_script():
-    try:
-        path = Path(str(resources.files(STA_PACKAGE))) / STA_SCRIPT
-    except ModuleNotFoundError:
-        raise UvdropError(f"the OpenSTA scripts ({STA_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
-    if not path.is_file():
-        raise UvdropError(f"missing OpenSTA script {path}")
-    return path
+    return script_path(STA_SCRIPT)
 
 
 def tcl_word(value):
@@ -121,23 +109,7 @@ def sta_settings(library, netlist, module, mode="paths", **spice_settings):
 
 def run_sta(settings, folder):
     """OpenSTA's return code and output of sta/paths.tcl with the given settings, run in folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "settings.tcl").write_text(settings)
-    environment = {**os.environ, SETTINGS_VARIABLE: str((folder / "settings.tcl").resolve())}
-    try:
-        result = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script())],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env=environment,
-        )
-    except FileNotFoundError:
-        raise UvdropError("OpenSTA (sta) is not on PATH") from None
-    (folder / "sta.out").write_text(result.stdout)
-    return result.returncode, result.stdout
+    return opensta(settings, folder, sta_script(), SETTINGS_VARIABLE)
 
 
 def sta_failed(returncode, output, folder):

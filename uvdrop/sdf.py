@@ -1,19 +1,16 @@
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
-from importlib import resources
 from pathlib import Path
 
 from . import files, spice
 from .checks import section_head
 from .dcalc import COMPLAINT, NUMBER, sta_fault, without_carry_warnings
+from .dcalc import run_sta as dcalc_run_sta
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
 from .errors import UvdropError
 from .make import library_path
 
 OUT_ROOT = Path("build/checks/sdf")
-STA_PACKAGE = "uvdrop.sta"
 STA_SCRIPT = "sdf.tcl"
 SETTINGS_VARIABLE = "UVDROP_SDF_SETTINGS"
 WRITE, READ = "write", "read"
@@ -44,16 +41,6 @@ class Report:
     arrivals: dict = field(default_factory=dict)
 
 
-def sta_script():
-    try:
-        path = Path(str(resources.files(STA_PACKAGE))) / STA_SCRIPT
-    except ModuleNotFoundError:
-        raise UvdropError(f"the OpenSTA scripts ({STA_PACKAGE}) are not installed with uvdrop; run 'make venv'") from None
-    if not path.is_file():
-        raise UvdropError(f"missing OpenSTA script {path}")
-    return path
-
-
 def sta_settings(mode, library, netlist, module, sdf):
     lines = [
         f"set mode {mode}",
@@ -70,29 +57,7 @@ def sta_settings(mode, library, netlist, module, sdf):
 
 def run_sta(settings, folder):
     """OpenSTA's output of sta/sdf.tcl with the given settings, run in folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "settings.tcl").write_text(settings)
-    environment = {**os.environ, SETTINGS_VARIABLE: str((folder / "settings.tcl").resolve())}
-    try:
-        result = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(sta_script())],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env=environment,
-        )
-    except FileNotFoundError:
-        raise UvdropError("OpenSTA (sta) is not on PATH") from None
-    output = result.stdout
-    (folder / "sta.out").write_text(output)
-    if result.returncode < 0:
-        raise UvdropError(f"OpenSTA crashed with signal {-result.returncode}; see {folder / 'sta.out'}")
-    if result.returncode:
-        said = next((line for line in output.splitlines() if line.strip()), "no output")
-        raise UvdropError(f"OpenSTA exited with {result.returncode} ({said}); see {folder / 'sta.out'}")
-    return output
+    return dcalc_run_sta(settings, folder, STA_SCRIPT, SETTINGS_VARIABLE)
 
 
 def parse_line(line, mode, report):
