@@ -193,11 +193,14 @@ def test_missing_netlist_fails_and_writes_nothing(tmp_path, sample):
     assert not (tmp_path / "out").exists() and snapshot(tmp_path / "tree") == before
 
 
-def test_netlist_of_a_cell_that_the_library_lacks_fails(tmp_path, sample):
+def test_netlist_of_a_cell_that_the_library_lacks_fails_without_running(tmp_path, sample):
     netlist = tmp_path / "adder.v"
     netlist.write_text(ADDER)
-    with pytest.raises(UvdropError, match="OpenSTA"):
-        check(tmp_path, sample.lib, netlist)
+    out, data = check(tmp_path, sample.lib, netlist)
+    assert not data["passed"] and data["not_run"] == f"the library lacks FAx1_ASAP7_75t_R, which {netlist} places"
+    assert json.loads(out.read_text())["not_run"] == data["not_run"]
+    assert "NOT RUN" in sdf.describe(out, data)
+    assert not (tmp_path / "run").exists() or not any((tmp_path / "run").rglob("*.sdf"))
 
 
 # judging

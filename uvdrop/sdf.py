@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import files, spice
 from .checks import section_head
-from .dcalc import COMPLAINT, NUMBER, sta_fault, without_carry_warnings
+from .dcalc import COMPLAINT, NUMBER, holds_cell, sta_fault, without_carry_warnings
 from .dcalc import run_sta as dcalc_run_sta
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
 from .errors import UvdropError
@@ -175,6 +175,16 @@ def netlist_module(path):
     return modules[0]
 
 
+INSTANCE_LINE = re.compile(r"^\s*(\w+)\s+[\w\\\[\]]+\s*\(", re.MULTILINE)
+DECLARATIONS = {"module", "input", "output", "inout", "wire", "assign"}
+
+
+def missing_cells(netlist, library_text):
+    """The cells that the netlist places and the library does not hold, in order of first use."""
+    used = [name for name in INSTANCE_LINE.findall(files.read_text(netlist, "netlist")) if name not in DECLARATIONS]
+    return [name for name in dict.fromkeys(used) if not holds_cell(library_text, name)]
+
+
 def timed(library, netlist, module, sdf, mode, folder):
     """Run OpenSTA in one mode and give its parsed report, less the warnings 1212 on FAx1's CON to SN groups."""
     output = run_sta(sta_settings(mode, library, netlist, module, sdf), folder)
@@ -187,9 +197,19 @@ def check_corner(flavour, corner, netlist, library_root="build/lib", out_root=OU
     A CORNER_FIELD in the netlist's path stands for the corner.
     """
     library = Path(library_path(library_root, flavour, corner))
-    files.read_text(library, "library")
+    library_text = files.read_text(library, "library")
     netlist = Path(str(netlist).replace(CORNER_FIELD, corner))
     module = netlist_module(netlist)
+    out = Path(out_root) / f"{corner}.json"
+
+    # a library that lacks a cell of the netlist, as where the catalogue omits it: the check cannot run
+    missing = missing_cells(netlist, library_text)
+    if missing:
+        reason = f"the library lacks {', '.join(missing)}, which {netlist} places"
+        data = {"check": "sdf", "corner": corner, "flavour": flavour, "library": str(library), "netlist": str(netlist),
+                "module": module, "not_run": reason, "problems": [f"not run: {reason}"], "passed": False}
+        files.write_json(out, data)
+        return out, data
 
     run = spice.Run(f"{flavour}-{corner}-sdf", run_root)
     sdf = run.folder / f"{module}.sdf"
@@ -205,7 +225,6 @@ def check_corner(flavour, corner, netlist, library_root="build/lib", out_root=OU
     if unannotated:
         problems.insert(0, f"{unannotated} of {total} cell arcs are not annotated, first {second.unannotated[0]}")
 
-    out = Path(out_root) / f"{corner}.json"
     kept = Path(out_root) / corner / sdf.name
     data = {
         "check": "sdf",
@@ -236,6 +255,8 @@ def failures(data):
 
 
 def describe(out, data):
+    if "not_run" in data:
+        return f"SDF of {data['module']} at {data['corner']}: NOT RUN, {data['not_run']}; {out}"
     verdict = "pass" if data["passed"] else f"FAIL ({failures(data)})"
     arcs = data["cell_arcs"]
     top = data["worst"]
@@ -258,6 +279,9 @@ def section(results, command, heading="SDF written and read back"):
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for corner, data in results:
+        if "not_run" in data:
+            lines.append(f"| {corner} | {data['module']} | - | - | - | - | not run: {data['not_run']} |")
+            continue
         arcs, top = data["cell_arcs"], data["worst"]
         largest = f"{abs(top['difference_ps']):.4f}" if top else "-"
         lines.append(

@@ -537,13 +537,13 @@ sta/sdf.tcl runs twice, each time in an OpenSTA process of its own, on the same 
 
 Both runs then print `report_annotated_delay -cell -report_unannotated` and, for each output port, the latest and the earliest arrival of each edge from `find_timing_paths -unconstrained`, with the path's startpoint. `-constant_arcs` only adds a count of the arcs at pins held by a constant, which the timed designs do not have, while the totals count every arc either way, so the script does not use it.
 
-A corner fails when an arc of the read run is not annotated, when the two runs count different numbers of cell arcs, when an arrival of the read run differs from the write run's by more than 0.1 ps, and when an arrival stands in one run only. The result of a corner is build/checks/sdf/CORNER.json, with the SDF as CORNER/MODULE.sdf beside it. It holds the cell arcs (total, annotated and not annotated), the arcs that are not annotated, each arrival with and without the SDF and their difference, the largest difference and the plain line of each failure.
+A corner fails without running OpenSTA when the library lacks a cell that the netlist places, as at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and its result names the cells. It fails when an arc of the read run is not annotated, when the two runs count different numbers of cell arcs, when an arrival of the read run differs from the write run's by more than 0.1 ps, and when an arrival stands in one run only. The result of a corner is build/checks/sdf/CORNER.json, with the SDF as CORNER/MODULE.sdf beside it. It holds the cell arcs (total, annotated and not annotated), the arcs that are not annotated, each arrival with and without the SDF and their difference, the largest difference and the plain line of each failure.
 
 The command prints one line for each corner and exits with status 1 when a corner fails. It stops with one line and writes nothing for the corner when the library or the netlist is missing, the netlist holds other than one module, OpenSTA is not on PATH, crashes or exits with an error, OpenSTA writes no SDF, a run prints a warning or an error other than 1212 on FAx1's CON to SN groups (which the check drops as the report_dcalc check does), a line that the parser does not know or counts that do not add up, and when it finds no path to any output.
 
 A test times one INVx1 of a made-up library and requires each arrival, with and without the SDF, within 0.0001 ps of its table by hand at 20 ps and 2 fF.
 
-OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the same whole library left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree of XNOR2xp5 and INVx1 instances annotated, and no arrival moved.
+OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the whole library of commit eee3724 left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree of XNOR2xp5 and INVx1 instances annotated, and no arrival moved.
 
 ### State of the two checks
 
