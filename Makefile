@@ -6,7 +6,7 @@
 # make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
 # make check-lib     ECSM playback, report_dcalc and FAx1's sum through its carry on the whole library, after make lib
-# make checks-report the sections of both into reports/checks_r.md, after make check-sample check-lib
+# make checks-report the sections of the own checks into reports/checks_r.md, after make check-sample check-lib
 # make paths-report  the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md
 # make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
@@ -185,7 +185,8 @@ $(eval $(call check_rules,paths,kit,KIT,PATHS))
 # libraries, and the dates
 checks-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Checks of the whole R library" --run '$(CHECKS_RUN)' \
-		$(foreach set,sample lib,$(foreach check,ecsm dcalc,--section build/checks/$(set)/$(check).md)) --out reports/checks_r.md
+		$(foreach set,sample lib,$(foreach check,ecsm dcalc,--section build/checks/$(set)/$(check).md)) \
+		--section build/checks/lib/through.md $(foreach set,sample lib,--section build/checks/$(set)/sdf.md) --out reports/checks_r.md
 
 # PATHS_RUN names the runs of the timed-path sections in the same way
 paths-report: $(VENV)/stamp
