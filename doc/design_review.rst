@@ -42,7 +42,7 @@ Findings
        of the sample cells (tests/cases/dcalc_sample.v, the sample's pairs in ecsm_pairs.toml
        and tests/cases/parity_tree_gates.v). Yosys's ABC maps the parity tree onto no written
        library, the sample's two cell classes among the reasons, so the mapping check stands
-       as the 'tool:' row uvdrop:map:*/abc, with the gate-level tree proven against the RTL
+       as the 'tool:' row uvdrop:tool:abc/no-mapping, with the gate-level tree proven against the RTL
        through the sample library's functions
        (test_mapping.py::test_gate_level_parity_tree_is_proven_through_the_functions_of_the_sample_library)
      - built, mapping a tool row
