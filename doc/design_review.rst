@@ -226,12 +226,13 @@ Running the own checks
        ramp, where the real input is the driver's output. At 5% or 2 ps, 23 to 146 of 214
        arcs of the nine-cell netlist missed at each corner.
      - the check's own bound of 10% or 4 ps (DR-20) and its listed cases (DR-22). With the
-       mean capacitance, 7 to 32 of 220 judged arcs miss at each corner of the whole library,
-       and 11 of 112 at ss_560mv_100c, where the omitted cells' instances are left out. All 153
-       are slews that OpenSTA gives 10.6% to 37.7% fast, of FAx1, AOI221xp5 and INVx8 into
-       INVx1 and of INVx1 and INVx2 into the larger inverters. They stand as 128 listed cases
-       in signoff/pending (report "Checks of the whole R library"). The sample netlist holds
-       at every sample corner.
+       mean capacitance, 7 to 38 of 220 judged arcs miss at each corner of the whole library,
+       and 19 of 112 at ss_560mv_100c, where the omitted cells' instances are left out. All 176
+       are slews that OpenSTA gives 10.1% to 37.7% fast, of FAx1, AOI221xp5 and INVx8 into
+       INVx1 and of INVx1 and INVx2 into the larger inverters. 23 of them are SN's slews of
+       FAx1's CON to SN stages, which the check judges where SN is timed through CON. They
+       stand as 151 listed cases in signoff/pending (report "Checks of the whole R library").
+       The sample netlist holds at every sample corner.
      - built, with listed cases
    * - Pin capacitance up to the trip point
      - A probe that rewrote the sample's pin capacitances with the charge up to the trip
