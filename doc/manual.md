@@ -545,9 +545,9 @@ A test times one INVx1 of a made-up library and requires each arrival, with and 
 
 OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven groups from CON to SN therefore have no IOPATH, read_sdf leaves those seven arcs of every FAx1 unannotated, and the check fails on any netlist that places FAx1. read_sdf annotates all seven from an IOPATH CON SN added to the file, without a warning, which a test shows on tests/cases/carry_library.lib. At commit 0113444 on 2026-12-21, `uvdrop check sdf --corner tt_700mv_25c --netlist tests/cases/paths_cells.v` on the whole library of commit eee3724 left 21 of 132 cell arcs unannotated, all from CON to SN of the three FAx1, and no arrival moved by more than 0.00001 ps. In the same runs on the sample libraries, `uvdrop check sdf --library-root build/sample/lib --netlist tests/cases/parity_tree_gates.v` at the four sample corners had all 30 cell arcs of the parity tree of XNOR2xp5 and INVx1 instances annotated, and no arrival moved.
 
-### State of the two checks
+### State of the checks
 
-`make check-sample` runs both checks at the four sample corners after `make sample`, and `make check-lib` at the nine corners after `make lib`. Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/ecsm.md or dcalc.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the four sections into reports/checks_r.md under the words of CHECKS_RUN. Both checks gate CI on the sample at the four sample corners, and each fails on a miss whose case the pending list does not name. The report "Checks of the whole R library" gives the figures of the sample and of the whole library, with the listed cases, and the design review table the measured causes.
+`make check-sample` runs ECSM playback, report_dcalc, the timed paths and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
 
 ## Error report
 
