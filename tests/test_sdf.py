@@ -28,7 +28,7 @@ ADDER = """module adder (a, b, ci, con, sn);
   FAx1_ASAP7_75t_R u1 (.A(a), .B(b), .CI(ci), .CON(con), .SN(sn));
 endmodule
 """
-# the made-up CON to SN delays of the hand-written IOPATHs, one for each edge of SN
+# made-up CON to SN delays for IOPATHs added to the SDF, one for each edge of SN
 CARRY_IOPATHS = """    (IOPATH CON SN (1.5::2.5) (3.5::4.5))
 """
 
