@@ -2,7 +2,7 @@
 
 # Sample characterisation
 
-The runs below were made by `make -j2 sample` at commit 2c2f869, and this report was written from them on 2026-12-21.
+The runs below were made by `make -j2 sample` at commit 65af721, and this report was written from them on 2026-12-21.
 The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.
 
 ## Arcs
@@ -15,28 +15,28 @@ A centre holds when it misses by at most 2.5% or 1 ps, whichever is larger.
 
 | Corner | Cell | Arc | Grid | Points | Passes | Runs | ngspice s | ngspice share | Residual (ps) | Residual (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff_770mv_0c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 308 | 2.9 | 85.4% | 2.13 | 2.73 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 7.4 | 95.0% | 0.56 | 1.74 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.1 | 94.6% | 1.78 | 2.43 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 7.0 | 95.3% | 0.55 | 1.66 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 8.4 | 95.4% | 1.76 | 2.29 |
-| ss_560mv_100c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 313 | 2.7 | 84.4% | 2.78 | 2.35 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 8.4 | 95.6% | 1.39 | 1.46 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 6.2 | 94.2% | 2.67 | 2.03 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 8.6 | 95.7% | 1.35 | 1.45 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 7.5 | 95.0% | 2.68 | 2.00 |
-| tt_630mv_25c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 311 | 3.1 | 85.6% | 2.27 | 2.41 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 8.5 | 95.9% | 1.11 | 1.54 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 6.0 | 94.6% | 2.25 | 2.11 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 8.8 | 96.0% | 1.04 | 1.53 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 6.2 | 94.6% | 3.26 | 2.47 |
-| tt_700mv_25c | INVx1 | A-Y | 9 x 8 | 150 | 2 | 305 | 2.8 | 84.9% | 2.39 | 2.57 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 9.1 | 96.1% | 0.84 | 1.53 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.0 | 94.7% | 2.01 | 2.28 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 8.7 | 95.9% | 0.77 | 1.55 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 7.8 | 94.9% | 2.14 | 2.30 |
+| ff_770mv_0c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 308 | 4.7 | 86.8% | 2.13 | 2.73 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 9.2 | 94.2% | 0.56 | 1.74 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 8.3 | 93.6% | 1.78 | 2.43 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 9.1 | 95.4% | 0.55 | 1.66 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 10.9 | 94.2% | 1.76 | 2.29 |
+| ss_560mv_100c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 313 | 3.7 | 82.4% | 2.78 | 2.35 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 10.2 | 95.8% | 1.39 | 1.46 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 7.5 | 94.8% | 2.67 | 2.03 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 10.5 | 95.4% | 1.35 | 1.45 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 9.2 | 94.7% | 2.68 | 2.00 |
+| tt_630mv_25c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 311 | 3.7 | 85.3% | 2.27 | 2.41 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 12.2 | 96.0% | 1.11 | 1.54 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 8.3 | 94.6% | 2.25 | 2.11 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 10.6 | 95.9% | 1.04 | 1.53 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 7.5 | 94.0% | 3.26 | 2.47 |
+| tt_700mv_25c | INVx1 | A-Y | 9 x 8 | 150 | 2 | 305 | 3.8 | 82.9% | 2.39 | 2.57 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 10.5 | 95.9% | 0.84 | 1.53 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 8.9 | 95.3% | 2.01 | 2.28 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 10.4 | 95.5% | 0.77 | 1.55 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 9.3 | 94.8% | 2.14 | 2.30 |
 
-All 20 arc jobs took 2.3 CPU minutes, of which ngspice took 94.3% (target: at least 90%).
+All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at least 90%).
 
 ## Fragments
 
@@ -67,18 +67,18 @@ All 20 arc jobs took 2.3 CPU minutes, of which ngspice took 94.3% (target: at le
 
 ## CI
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit 2c2f869, limited to 2 cores, took 5.5 minutes against the budget of 45 minutes.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 65af721, limited to 2 cores, took 6.0 minutes against the budget of 45 minutes.
 
 | CI step | Measured on 2 cores (min) |
 | --- | --- |
 | debian packages | 0.0 |
-| python environment | 0.4 |
-| unit tests | 2.2 |
+| python environment | 0.5 |
+| unit tests | 2.5 |
 | sample characterisation | 1.4 |
-| own checks on the sample | 1.5 |
+| own checks on the sample | 1.6 |
 | signoff sample.toml | 0.1 |
 | pending | 0.0 |
-| total | 5.5 |
+| total | 6.0 |
 
 ## Step policy study
 
