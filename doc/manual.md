@@ -445,7 +445,7 @@ The check reads write_path_spice's deck, stage by stage, and fails on a line it 
 | the input source, a 20 ps ramp of the path's start edge between the slew trip points | input-source | corrected |
 | the OSDI module that the BSIM-CMG models need | no-osdi | corrected |
 
-The supplies matter to the run and not only to the deck's form. write_path_spice's deck of the first path of paths_cells.v at tt_700mv_25c on the whole library before FAx1's sum was timed through its carry, with only the OSDI module and the temperature added, found no operating point in ngspice 45 after gmin and source stepping, and ran with every supply pin moved to one global node, in hand runs on 2026-12-21 at commit b5e5f29, of which no command is kept. Where OpenSTA stops inside write_path_spice with a signal, the fault is stops and the check writes the deck itself. A corrected deck is the circuit of the timed path, with every difference above mended. Both it and the check's own deck are rendered from the timed path with decks/path.sp, so they differ only in the words of their second line and in the faults that the result records. Every fault that makes the check write its own deck must stand in the pending list as a 'tool:' row keyed `uvdrop:tool:write_path_spice/FAULT`. A corner with such a fault and no row fails.
+The supplies matter to the run and not only to the deck's form. write_path_spice's deck of the first path of paths_cells.v at tt_700mv_25c on the whole library before FAx1's sum was timed through its carry, with only the OSDI module and the temperature added, found no operating point in ngspice 45 after gmin and source stepping, and ran with every supply pin moved to one global node, in runs on 2026-12-21 at commit b5e5f29, of which no command is kept. Where OpenSTA stops inside write_path_spice with a signal, the fault is stops and the check writes the deck itself. A corrected deck is the circuit of the timed path, with every difference above mended. Both it and the check's own deck are rendered from the timed path with decks/path.sp, so they differ only in the words of their second line and in the faults that the result records. Every fault that makes the check write its own deck must stand in the pending list as a 'tool:' row keyed `uvdrop:tool:write_path_spice/FAULT`. A corner with such a fault and no row fails.
 
 The circuit holds:
 
@@ -513,9 +513,9 @@ The result of a corner is build/checks/map/CORNER.json. The folder CORNER/ besid
 
 The command prints one line for each corner and exits with status 1 when a corner fails. It stops with one line and writes nothing for the corner when the library or the design is missing, when Yosys is not on PATH, crashes, exits with an error or writes no netlist, when stat's report lacks the area or the cell counts, and when sat's log holds neither verdict.
 
-The tests map on a made-up library of INVx1, BUFx2, NAND2xp33 and XNOR2xp5, because ABC maps onto no library of the sample cells (see below). One sums by hand the made-up areas of the cells that the netlist places and requires stat's area within 1e-6, and another applies a deliberate test bug, tests/faults/parity_tree_inverter_as_buffer.patch, to a copy of the mapped netlist and requires the proof to fail. The library that the writer makes for the sample cells is the subject of a strict xfail test.
+The tests map on a made-up library of INVx1, BUFx2, NAND2xp33 and XNOR2xp5, because ABC maps onto no library of the sample cells (see below). One sums the made-up areas of the cells that the netlist places and requires stat's area within 1e-6, and another applies a deliberate test bug, tests/faults/parity_tree_inverter_as_buffer.patch, to a copy of the mapped netlist and requires the proof to fail. The library that the writer makes for the sample cells is the subject of a strict xfail test.
 
-No library that the project writes has been mapped. `uvdrop check map --corner CORNER --library-root build/sample/lib --design tests/cases/parity_tree.v` at the four sample corners, and the same at tt_700mv_25c on the whole library as built before FAx1's sum was timed through its carry (build/lib-before-carry), stopped each time at commit 0113444 on 2026-12-21 on `ERROR: ABC failed with status B`, after ABC's reading of the library ended in a segmentation fault. Hand runs of yosys-abc and Yosys on the same day found four causes:
+No library that the project writes has been mapped. `uvdrop check map --corner CORNER --library-root build/sample/lib --design tests/cases/parity_tree.v` at the four sample corners, and the same at tt_700mv_25c on the whole library as built before FAx1's sum was timed through its carry (build/lib-before-carry), stopped each time at commit 0113444 on 2026-12-21 on `ERROR: ABC failed with status B`, after ABC's reading of the library ended in a segmentation fault. Runs of yosys-abc and Yosys on the same day, of which no command is kept beyond the table, found four causes:
 
 | Seen | Run |
 | --- | --- |
