@@ -588,16 +588,27 @@ def sta_fault(number, line, problem):
     return UvdropError(f"OpenSTA output line {number}: {problem}: '{line.strip()}'")
 
 
-def parse_sta(output, digits=DIGITS):
-    """The edges, slews and disabled arcs that sta/dcalc.tcl printed. Any line it does not know fails."""
-    report = StaReport({}, {}, [])
-    mode, pin, edges, section, transition, done = None, None, None, -1, None, False
+def marked_lines(output, marker):
+    """Each line of a check script's output with its number and its match of the script's marker. A warning
+    or an error, a line after the marker done, or an output that ends before it fails."""
+    done = False
     for number, line in enumerate(output.splitlines(), 1):
         if COMPLAINT.match(line):
             raise sta_fault(number, line, "OpenSTA complained")
         if done:
             raise sta_fault(number, line, "output after the end of the script")
-        marker = MARKER.match(line)
+        found = marker.match(line)
+        done = bool(found) and found.group(1) == "done"
+        yield number, line, found
+    if not done:
+        raise UvdropError("OpenSTA's output ends before the script's end; it stopped part way")
+
+
+def parse_sta(output, digits=DIGITS):
+    """The edges, slews and disabled arcs that sta/dcalc.tcl printed. Any line it does not know fails."""
+    report = StaReport({}, {}, [])
+    mode, pin, edges, section, transition = None, None, None, -1, None
+    for number, line, marker in marked_lines(output, MARKER):
         if marker:
             if pin is not None:
                 pair_sections(pin, edges, section, digits)
@@ -607,7 +618,6 @@ def parse_sta(output, digits=DIGITS):
                 if pin in report.edges:
                     raise sta_fault(number, line, "a pin reported twice")
                 edges = report.edges[pin] = []
-            done = mode == "done"
             continue
         known = False
         if mode == "edges":
@@ -628,8 +638,6 @@ def parse_sta(output, digits=DIGITS):
                 known = True
         if not known:
             raise sta_fault(number, line, "a line that the check does not know")
-    if not done:
-        raise UvdropError("OpenSTA's output ends before the script's end; it stopped part way")
     return report
 
 

@@ -8,14 +8,15 @@ from .arcs import side_states
 from .cells import SUPPLY_PINS
 from .checks import CheckSimulator, MeasureFailed, opensta, script_path, section_head
 from .dcalc import (
-    COMPLAINT,
     NUMBER,
     RISE_FALL,
     check_library,
     holds_cell,
+    marked_lines,
     pair_sections,
     parse_dcalc_line,
     parse_edges_line,
+    sta_fault,
     without_carry_warnings,
 )
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
@@ -164,21 +165,12 @@ class StaPaths:
     paths: list
 
 
-def sta_fault(number, line, problem):
-    return UvdropError(f"OpenSTA output line {number}: {problem}: '{line.strip()}'")
-
-
 def parse_sta(output):
     """The netlist, the paths and each path's arcs that sta/paths.tcl printed. Any line it does not know fails."""
     found = StaPaths({}, {}, [])
-    mode, current, arc_edges, section, transition, done, arc_key = None, None, None, -1, None, False, None
+    mode, current, arc_edges, section, transition, arc_key = None, None, None, -1, None, None
     listed = 0
-    for number, line in enumerate(output.splitlines(), 1):
-        if COMPLAINT.match(line):
-            raise sta_fault(number, line, "OpenSTA complained")
-        if done:
-            raise sta_fault(number, line, "output after the end of the script")
-        marker = MARKER.match(line)
+    for number, line, marker in marked_lines(output, MARKER):
         if marker:
             if arc_key is not None:
                 pair_sections(" to ".join(arc_key), arc_edges, section, DIGITS)
@@ -203,7 +195,7 @@ def parse_sta(output):
                 arc_edges, section, transition = current.arcs.setdefault(arc_key, []), -1, None
                 mode = "edges"
             else:
-                mode, done = word, word == "done"
+                mode = word
             continue
         known = False
         if mode == "netlist":
@@ -218,8 +210,6 @@ def parse_sta(output):
             known, section, transition = parse_dcalc_line(line, " to ".join(arc_key), arc_edges, section, transition)
         if not known:
             raise sta_fault(number, line, "a line that the check does not know")
-    if not done:
-        raise UvdropError("OpenSTA's output ends before the script's end; it stopped part way")
     if listed != len(found.paths):
         raise UvdropError(f"OpenSTA gave the pins of {listed} paths where report_checks gave {len(found.paths)}")
     for path in found.paths:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import files, spice
 from .checks import section_head
-from .dcalc import COMPLAINT, NUMBER, holds_cell, sta_fault, without_carry_warnings
+from .dcalc import NUMBER, holds_cell, marked_lines, sta_fault, without_carry_warnings
 from .dcalc import run_sta as dcalc_run_sta
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
 from .errors import UvdropError
@@ -96,21 +96,13 @@ def parse_line(line, mode, report):
 def parse_sta(output):
     """The cell arcs and arrivals that sta/sdf.tcl printed. A warning, an error or any line it does not know fails."""
     report = Report()
-    mode, done = None, False
-    for number, line in enumerate(output.splitlines(), 1):
-        if COMPLAINT.match(line):
-            raise sta_fault(number, line, "OpenSTA complained")
-        if done:
-            raise sta_fault(number, line, "output after the end of the script")
-        marker = MARKER.match(line)
+    mode = None
+    for number, line, marker in marked_lines(output, MARKER):
         if marker:
             mode = marker.group(1)
-            done = mode == "done"
             continue
         if not parse_line(line, mode, report):
             raise sta_fault(number, line, "a line that the check does not know")
-    if not done:
-        raise UvdropError("OpenSTA's output ends before the script's end; it stopped part way")
     if report.cell_arcs is None or report.total is None or not report.listing:
         raise UvdropError("OpenSTA's report_annotated_delay lacks its cell arcs, its total or its list of unannotated arcs")
     total, annotated, unannotated = report.cell_arcs
