@@ -162,6 +162,16 @@ def holds_cell(text, full_name):
     return bool(re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full_name) + r"\"?\s*\)", text, re.MULTILINE))
 
 
+PLACED_CELL = re.compile(r"^\s*(\w+)\s+[\w\\\[\]]+\s*\(", re.MULTILINE)
+VERILOG_WORDS = {"module", "input", "output", "inout", "wire", "assign"}
+
+
+def lacking_cells(design_text, library_text):
+    """The cells that a gate-level design places and the library does not hold, in order of first use."""
+    used = [name for name in PLACED_CELL.findall(design_text) if name not in VERILOG_WORDS]
+    return [name for name in dict.fromkeys(used) if not holds_cell(library_text, name)]
+
+
 def pin_capacitance(text, library, cell, pin):
     group = pin_group(parse_cell(text, cell.full_name, library), pin, library)
     return number_attribute(group, "capacitance", f"library {library} cell {cell.full_name} pin {pin}")

@@ -11,7 +11,7 @@ from .dcalc import (
     NUMBER,
     RISE_FALL,
     check_library,
-    holds_cell,
+    lacking_cells,
     marked_lines,
     pair_sections,
     parse_dcalc_line,
@@ -1049,9 +1049,8 @@ def design_cases(listed, module):
 
 def omitted_design_cells(catalogue, design_text, corner, library_text):
     """The cells that the design places, the catalogue omits at the corner and the library lacks."""
-    return sorted(cell.name for cell in catalogue.cells.values()
-                  if re.search(rf"\b{re.escape(cell.full_name)}\b", design_text)
-                  and catalogue.omitted(cell.name, corner) and not holds_cell(library_text, cell.full_name))
+    lacking = [catalogue.cell(name).name for name in lacking_cells(design_text, library_text)]
+    return sorted(name for name in lacking if catalogue.omitted(name, corner))
 
 
 def check_corner(

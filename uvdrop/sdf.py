@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import files, spice
 from .checks import section_head
-from .dcalc import NUMBER, holds_cell, marked_lines, sta_fault, without_carry_warnings
+from .dcalc import NUMBER, lacking_cells, marked_lines, sta_fault, without_carry_warnings
 from .dcalc import run_sta as dcalc_run_sta
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
 from .errors import UvdropError
@@ -167,16 +167,6 @@ def netlist_module(path):
     return modules[0]
 
 
-INSTANCE_LINE = re.compile(r"^\s*(\w+)\s+[\w\\\[\]]+\s*\(", re.MULTILINE)
-DECLARATIONS = {"module", "input", "output", "inout", "wire", "assign"}
-
-
-def missing_cells(netlist, library_text):
-    """The cells that the netlist places and the library does not hold, in order of first use."""
-    used = [name for name in INSTANCE_LINE.findall(files.read_text(netlist, "netlist")) if name not in DECLARATIONS]
-    return [name for name in dict.fromkeys(used) if not holds_cell(library_text, name)]
-
-
 def timed(library, netlist, module, sdf, mode, folder):
     """Run OpenSTA in one mode and give its parsed report, less the warnings 1212 on FAx1's CON to SN groups."""
     output = run_sta(sta_settings(mode, library, netlist, module, sdf), folder)
@@ -195,7 +185,7 @@ def check_corner(flavour, corner, netlist, library_root="build/lib", out_root=OU
     out = Path(out_root) / f"{corner}.json"
 
     # a library that lacks a cell of the netlist, as where the catalogue omits it: the check cannot run
-    missing = missing_cells(netlist, library_text)
+    missing = lacking_cells(files.read_text(netlist, "netlist"), library_text)
     if missing:
         reason = f"the library lacks {', '.join(missing)}, which {netlist} places"
         data = {"check": "sdf", "corner": corner, "flavour": flavour, "library": str(library), "netlist": str(netlist),
