@@ -124,11 +124,12 @@ def read_pairs(path, catalogue):
         pair = Pair(*(entry[name] for name in fields))
         try:
             driver, receiver = catalogue.cell(pair.driver), catalogue.cell(pair.receiver)
-            for cell, arc in ((driver, find_arc(driver, pair.driver_arc)), (receiver, find_arc(receiver, pair.receiver_arc))):
+            receiving = find_arc(receiver, pair.receiver_arc)
+            for cell, arc in ((driver, find_arc(driver, pair.driver_arc)), (receiver, receiving)):
                 through = timed_through(cell, arc)
                 if through:
                     raise UvdropError(f"{cell.name} {arc.name} is timed through {through} and has no group of its own")
-            if find_arc(receiver, pair.receiver_arc).related not in receiver.inputs:
+            if receiving.related not in receiver.inputs:
                 raise UvdropError(f"receiver arc {pair.receiver_arc} is not related to an input pin")
         except UvdropError as error:
             raise UvdropError(f"pair list {path}: pair {number}: {error}") from None
