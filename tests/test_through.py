@@ -98,9 +98,11 @@ def test_a_path_that_does_not_pass_the_carry_fails(workspace, monkeypatch, catal
 @pytest.mark.parametrize(
     "output, problem",
     [
-        (sta_output(list(REFERENCE.values()), tail=""), "stops before its last marker"),
-        (sta_output(list(REFERENCE.values())) + "Warning: something\n", "after its last marker"),
-        ("Error: no such port\n" + sta_output(list(REFERENCE.values())), "does not read"),
+        (sta_output(list(REFERENCE.values()), tail=""), "ends before the script's end"),
+        (sta_output(list(REFERENCE.values())) + "through pin sn 1.0\n", "output after the end of the script"),
+        (sta_output(list(REFERENCE.values())) + "Warning: something\n", "OpenSTA complained"),
+        ("Error: no such port\n" + sta_output(list(REFERENCE.values())), "OpenSTA complained"),
+        ("through path a sn\n" + sta_output(list(REFERENCE.values())), "does not read"),
         ("\n".join(sta_output(list(REFERENCE.values())).splitlines()[6:]) + "\n", "timed 3 points, not 4"),
         ("through point 1.44 0.5\nthrough done\n", "found no path"),
     ],

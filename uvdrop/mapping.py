@@ -45,7 +45,7 @@ def within(path, folder):
     return path.name if path.parent == Path(folder).resolve() else str(path)
 
 
-def run_yosys(script_path, folder):
+def run_yosys(script_file, folder):
     """Yosys's command line and log of one script, run in folder. A crash or a non-zero exit fails.
 
     Yosys 0.69 keeps ABC's reading of a library under TMPDIR, keyed by the library's path and checked
@@ -53,7 +53,7 @@ def run_yosys(script_path, folder):
     second could be mapped with the old cells. Each run therefore gets a TMPDIR of its own.
     """
     folder = Path(folder).resolve()
-    name = Path(script_path).name
+    name = Path(script_file).name
     log = folder / Path(name).with_suffix(".log")
     temporary = folder / "tmp"
     temporary.mkdir(parents=True, exist_ok=True)

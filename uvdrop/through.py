@@ -5,7 +5,18 @@ from . import files, kit, spice
 from .arcs import find_arc, timed_through
 from .checks import section_head
 from .conload import CarryLoadSimulator
-from .dcalc import BOUND_PCT, BOUND_PS, NUMBER, judge, pin_capacitance, run_sta, tcl_list, without_carry_warnings
+from .dcalc import (
+    BOUND_PCT,
+    BOUND_PS,
+    NUMBER,
+    judge,
+    marked_lines,
+    pin_capacitance,
+    run_sta,
+    sta_fault,
+    tcl_list,
+    without_carry_warnings,
+)
 from .errors import UvdropError
 from .make import library_path
 
@@ -25,9 +36,8 @@ STA_SCRIPT = "through.tcl"
 SETTINGS_VARIABLE = "UVDROP_THROUGH_SETTINGS"
 OUT_ROOT = Path("build/checks/through")
 
-POINT_LINE = re.compile(rf"^through point ({NUMBER}) ({NUMBER})$")
+MARKER = re.compile(rf"^through (point|done)(?: ({NUMBER}) ({NUMBER}))?$")
 PIN_LINE = re.compile(rf"^through pin (\S+) ({NUMBER})$")
-DONE_LINE = "through done"
 
 
 def netlist_text(cell):
@@ -62,26 +72,16 @@ def sta_settings(library, netlist, arc, points):
 
 def parse_sta(output, count):
     """The path's pins and arrivals at each point, in the order of the settings. Any other line fails."""
-    paths, current, done = [], None, False
-    for line in output.splitlines():
-        text = line.strip()
-        if not text:
-            continue
-        if done:
-            raise UvdropError(f"OpenSTA printed after its last marker: {text!r}")
-        point = POINT_LINE.match(text)
-        pin = PIN_LINE.match(text)
-        if point:
+    paths, current = [], None
+    for number, line, marker in marked_lines(output, MARKER):
+        pin = PIN_LINE.match(line)
+        if marker and marker.group(1) == "point" and marker.group(2):
             current = []
-            paths.append(((float(point.group(1)), float(point.group(2))), current))
+            paths.append(((float(marker.group(2)), float(marker.group(3))), current))
         elif pin and current is not None:
             current.append((pin.group(1), float(pin.group(2))))
-        elif text == DONE_LINE:
-            done = True
-        else:
-            raise UvdropError(f"OpenSTA printed a line that the check does not read: {text!r}")
-    if not done:
-        raise UvdropError("OpenSTA's output stops before its last marker")
+        elif not (marker and marker.group(1) == "done" and not marker.group(2)):
+            raise sta_fault(number, line, "a line that the check does not read")
     if len(paths) != count:
         raise UvdropError(f"OpenSTA timed {len(paths)} points, not {count}")
     for (sum_load, carry_load), pins in paths:
