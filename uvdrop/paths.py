@@ -472,16 +472,17 @@ def side_inputs(path):
 
 
 def held_condition(cond, cell, state, pin, start):
-    """Whether a condition holds under the held values with the switching input at its first or its last value."""
-    for value in (start, 1 - start):
-        values = {**state, pin: value}
-        values.update(cell.output_values(values))
-        held = condition_holds(cond, values)
-        if held is None:
-            raise UvdropError(f"the condition {cond} names a pin that {cell.name} lacks")
-        if held:
-            return True
-    return False
+    """Whether a condition holds under the held values with the switching input at its last value.
+
+    An arc that follows the switching input inside the cell, as FAx1's CON to SN does, switches once that
+    input has moved, so its condition is read there. The condition of the input's own arc does not name it.
+    """
+    values = {**state, pin: 1 - start}
+    values.update(cell.output_values(values))
+    held = condition_holds(cond, values)
+    if held is None:
+        raise UvdropError(f"the condition {cond} names a pin that {cell.name} lacks")
+    return held
 
 
 def meets(cell, state, pin, start, group):
