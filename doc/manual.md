@@ -427,7 +427,7 @@ sta/paths.tcl reads the library and the netlist, sets an input transition of 20 
 
 For each cell arc of a path, the arc that OpenSTA timed is the one among report_edges' arcs with the path's edges whose delay equals the path's increment within 0.00012 ps. Where a conditional arc and the group without `when` have that delay, the condition of the conditional arc stands. Where only the group without `when` has it, the stage takes the condition of the slowest conditional arc with those edges and the result marks the stage.
 
-The other inputs of each instance on the path are held at values under which the cell's function gives the path's edges and the first arc through the instance meets its condition. A path through FAx1's CON to SN passes the instance twice, from an input to CON and from CON to SN. OpenSTA takes the slowest CON to SN arc whether or not its condition can hold while that input switches CON, so a state that meets the second condition too is taken where there is one, and otherwise the stage keeps OpenSTA's condition and the result marks it contradicted. The CON to SN condition is read with the switching input at its last value, because CON switches only after that input has moved. On the written libraries no stage is contradicted; on the kit's own tables, whose CON to SN groups hold the state before the edge, two stages at tt_700mv_25c are (`make check-paths-kit` at commit 6c1d1d4 on 2026-12-21). Of several such states the first in binary order of the cell's inputs is taken.
+The other inputs of each instance on the path are held at values under which the cell's function gives the path's edges and the first arc through the instance meets its condition. A path through FAx1's CON to SN passes the instance twice, from an input to CON and from CON to SN. OpenSTA takes the slowest CON to SN arc whether or not its condition can hold while that input switches CON, so a state that meets the second condition too is taken where there is one, and otherwise the stage keeps OpenSTA's condition and the result marks it contradicted. The CON to SN condition is read with the switching input at its last value, because CON switches only after that input has moved. On the written libraries no stage is contradicted; on the kit's own tables, whose CON to SN groups hold the state before the edge, two stages are at tt_700mv_25c, two at ss_630mv_100c and one at ff_770mv_0c (`make check-paths-kit` at commit 6c1d1d4 on 2026-12-21). Of several such states the first in binary order of the cell's inputs is taken.
 
 #### Decks
 
