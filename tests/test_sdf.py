@@ -8,6 +8,7 @@ import pytest
 from conftest import CASES, CORNER, ROOT, snapshot
 from test_dcalc import made_up_tree
 from uvdrop import cli, sdf
+from uvdrop.dcalc import top_module
 from uvdrop.errors import UvdropError
 from uvdrop.make import library_path
 
@@ -47,12 +48,12 @@ def written(tmp_path, library, netlist):
     """The first run's report and the SDF it wrote, in a folder of the test's own."""
     folder = tmp_path / "first"
     path = folder / "design.sdf"
-    report = sdf.timed(library, netlist, sdf.netlist_module(netlist), path, sdf.WRITE, folder / sdf.WRITE)
+    report = sdf.timed(library, netlist, top_module(netlist, "netlist"), path, sdf.WRITE, folder / sdf.WRITE)
     return report, path
 
 
 def read_back(tmp_path, library, netlist, path):
-    return sdf.timed(library, netlist, sdf.netlist_module(netlist), path, sdf.READ, tmp_path / "second")
+    return sdf.timed(library, netlist, top_module(netlist, "netlist"), path, sdf.READ, tmp_path / "second")
 
 
 def carry_root(tmp_path):

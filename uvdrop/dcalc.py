@@ -166,6 +166,17 @@ PLACED_CELL = re.compile(r"^\s*(\w+)\s+[\w\\\[\]]+\s*\(", re.MULTILINE)
 VERILOG_WORDS = {"module", "input", "output", "inout", "wire", "assign"}
 
 
+TOP_MODULE = re.compile(r"^\s*module\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)", re.MULTILINE)
+
+
+def top_module(path, kind="design"):
+    """The one module of a gate-level design, which is its top."""
+    modules = TOP_MODULE.findall(files.read_text(path, kind))
+    if len(modules) != 1:
+        raise UvdropError(f"{kind} {path} holds {len(modules)} modules, not one")
+    return modules[0]
+
+
 def lacking_cells(design_text, library_text):
     """The cells that a gate-level design places and the library does not hold, in order of first use."""
     used = [name for name in PLACED_CELL.findall(design_text) if name not in VERILOG_WORDS]

@@ -17,6 +17,7 @@ from .dcalc import (
     parse_dcalc_line,
     parse_edges_line,
     sta_fault,
+    top_module,
     without_carry_warnings,
 )
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
@@ -1075,7 +1076,7 @@ def check_corner(
     listed_all = pending.listed_cases(pending_list, CASE_PREFIX, corner)
     rows = tool_rows(pending_list)
 
-    module = design_module(netlist_path)
+    module = top_module(netlist_path)
     out = Path(out_root) / f"{corner}.json"
     base = {
         "check": "paths",
@@ -1162,16 +1163,6 @@ def verdict(results, listed, rows):
         "unlisted_faults": unlisted,
         "passed": not misses and not stale and not unlisted,
     }
-
-
-MODULE_LINE = re.compile(r"^\s*module\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)", re.MULTILINE)
-
-
-def design_module(path):
-    modules = MODULE_LINE.findall(files.read_text(path, "design"))
-    if len(modules) != 1:
-        raise UvdropError(f"design {path} holds {len(modules)} modules, not one")
-    return modules[0]
 
 
 def deck_faults(timed, library, netlist_path, module, subckt_file, description, vdd, thresholds, design, folder):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import files, spice
 from .checks import section_head
-from .dcalc import NUMBER, lacking_cells, marked_lines, sta_fault, without_carry_warnings
+from .dcalc import NUMBER, lacking_cells, marked_lines, sta_fault, top_module, without_carry_warnings
 from .dcalc import run_sta as dcalc_run_sta
 from .designs import INPUT_SLEW_PS, OUTPUT_LOAD_FF
 from .errors import UvdropError
@@ -19,7 +19,6 @@ CORNER_FIELD = "{corner}"
 # the specification's limit on a path's arrival with the SDF against the one without it
 LIMIT_PS = 0.1
 
-MODULE_LINE = re.compile(r"^\s*module\s+([A-Za-z_][A-Za-z0-9_]*)\b", re.MULTILINE)
 MARKER = re.compile(r"^sdf (annotation|arrivals|done)$")
 COUNT_HEAD = re.compile(r"^(\s+Not\s*|Delay type\s+Total\s+Annotated\s+Annotated)$")
 RULE = re.compile(r"^-+$")
@@ -160,13 +159,6 @@ def arrival_words(row):
     )
 
 
-def netlist_module(path):
-    modules = MODULE_LINE.findall(files.read_text(path, "netlist"))
-    if len(modules) != 1:
-        raise UvdropError(f"netlist {path} holds {len(modules)} modules, not one")
-    return modules[0]
-
-
 def timed(library, netlist, module, sdf, mode, folder):
     """Run OpenSTA in one mode and give its parsed report, less the warnings 1212 on FAx1's CON to SN groups."""
     output = run_sta(sta_settings(mode, library, netlist, module, sdf), folder)
@@ -181,7 +173,7 @@ def check_corner(flavour, corner, netlist, library_root="build/lib", out_root=OU
     library = Path(library_path(library_root, flavour, corner))
     library_text = files.read_text(library, "library")
     netlist = Path(str(netlist).replace(CORNER_FIELD, corner))
-    module = netlist_module(netlist)
+    module = top_module(netlist, "netlist")
     out = Path(out_root) / f"{corner}.json"
 
     # a library that lacks a cell of the netlist, as where the catalogue omits it: the check cannot run
