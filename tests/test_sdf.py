@@ -315,3 +315,11 @@ def test_command_prints_each_corner_writes_the_section_and_fails_on_a_miss(tmp_p
 
     status = cli.main([*CATALOGUE, "check", "section", "sdf", "--corner", "ss_560mv_100c", "--results", "sdf"])
     assert status == 0
+
+
+@pytest.mark.parametrize("text, count", [("", 0), (ADDER + ADDER.replace("module adder", "module other"), 2)])
+def test_netlist_without_exactly_one_module_fails(tmp_path, text, count):
+    netlist = tmp_path / "design.v"
+    netlist.write_text(text)
+    with pytest.raises(UvdropError, match=f"netlist {re.escape(str(netlist))} holds {count} modules, not one"):
+        top_module(netlist, "netlist")
