@@ -60,6 +60,17 @@ def opensta(settings, folder, script, variable):
     return result.returncode, result.stdout
 
 
+SAVES_PER_LINE = 8
+
+
+def save_lines(vectors):
+    """The .save card of a deck's vectors, with its continuation lines."""
+    return [
+        (".save " if first == 0 else "+ ") + " ".join(vectors[first : first + SAVES_PER_LINE])
+        for first in range(0, len(vectors), SAVES_PER_LINE)
+    ]
+
+
 def route_deck(deck, route, vdd):
     """The deck as rendered, with KLU or the sparse solver and with or without its nodesets."""
     if not route["klu"]:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import files, kit, pending, spice
 from .arcs import cell_arcs, cell_jobs, timed_through, timing_groups
-from .checks import Aborted, CheckSimulator, MeasureFailed, opensta, script_path, section_head
+from .checks import Aborted, CheckSimulator, MeasureFailed, opensta, save_lines, script_path, section_head
 from .errors import UvdropError
 from .function import Expression
 from .library import number_attribute, parse_cell, pin_group
@@ -47,7 +47,6 @@ STEP_PS = 0.2
 RAMP_START_PS = 20.0
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
-SAVES_PER_LINE = 8
 LINE_WIDTH = 100
 
 
@@ -880,10 +879,7 @@ class NetlistSimulator(CheckSimulator):
 
         nets = list(dict.fromkeys(net for stage in found for net in (stage.input_net, stage.output_net)))
         saved = [f"v({net})" for net in nets]
-        saves = [
-            (".save " if start == 0 else "+ ") + " ".join(saved[start : start + SAVES_PER_LINE])
-            for start in range(0, len(saved), SAVES_PER_LINE)
-        ]
+        saves = save_lines(saved)
         return spice.render(
             "dcalc.sp",
             module=self.module,

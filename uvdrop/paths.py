@@ -6,7 +6,7 @@ from pathlib import Path
 from . import files, kit, pending, spice
 from .arcs import side_states
 from .cells import SUPPLY_PINS
-from .checks import CheckSimulator, MeasureFailed, opensta, script_path, section_head
+from .checks import CheckSimulator, MeasureFailed, opensta, save_lines, script_path, section_head
 from .dcalc import (
     NUMBER,
     RISE_FALL,
@@ -49,7 +49,6 @@ STEP_PS = 0.2
 RAMP_START_PS = 20.0
 WINDOW_FACTOR = 2.0
 WINDOW_PS = 50.0
-SAVES_PER_LINE = 8
 
 # write_path_spice faults: those that the check corrects in the deck, and those that make it write its own
 CORRECTED = ("side-input", "missing-load", "extra-load", "local-supply", "no-osdi", "input-source")
@@ -960,7 +959,7 @@ class PathSimulator(CheckSimulator):
         ramp = f"v{start} {start} 0 pwl(0 {low} {spice.number(RAMP_START_PS, 'p')} {low} {spice.number(end, 'p')} {high})"
         nets = [path.stages[0].input_net] + [stage.output_net for stage in path.stages]
         saved = [f"v({node(net)})" for net in dict.fromkeys(nets)]
-        saves = [(".save " if start == 0 else "+ ") + " ".join(saved[start : start + SAVES_PER_LINE]) for start in range(0, len(saved), SAVES_PER_LINE)]
+        saves = save_lines(saved)
         return spice.render(
             "path.sp",
             module=self.module,
