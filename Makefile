@@ -5,7 +5,7 @@
 # make report   error histograms by arc class of the last droop_r sign-off, into reports/droop_r.md
 # make check-carry   FAx1's CON to SN tables of the whole library against fresh ngspice runs, after make lib
 # make check-sample  ECSM playback and report_dcalc on the sample, after make sample
-# make check-lib     ECSM playback, report_dcalc and FAx1's sum through its carry on the whole library, after make lib
+# make check-lib     ECSM playback, report_dcalc, FAx1's sum through its carry, the timed paths and SDF on the whole library, after make lib
 # make checks-report the sections of the own checks into reports/checks_r.md, after make check-sample check-lib
 # make paths-report  the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md
 # make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
@@ -193,7 +193,7 @@ paths-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Timed paths of the whole R library" --run '$(PATHS_RUN)' \
 		$(foreach set,sample lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
 
-# The kit's own tables of the catalogue cells, for comparison in the report_dcalc check only. The
+# The kit's own tables of the catalogue cells, for comparison in the timed-path check only. The
 # merge reads the kit, not the build, and takes no build lock.
 .PHONY: kit-library
 kit-library: $(VENV)/stamp

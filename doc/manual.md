@@ -400,7 +400,7 @@ Two tests stand in for a hand calculation and a second simulation. One interpola
 
 ### The kit's library beside
 
-The report of the whole library shows the kit's own tables beside the project's library in the report_dcalc check, at the three corners where the kit ships tables. `uvdrop kit-library --flavour R --corner CORNER [--corner ...] [--out build/kitlib]` writes that library for each corner given, at build/kitlib/R/CORNER/asap7sc7p5t_R_CORNER.lib, where `uvdrop check dcalc --library-root build/kitlib` finds it. `make kit-library` writes it at tt_700mv_25c, ss_630mv_100c and ff_770mv_0c and takes no build lock. The library is built at run time, is never committed and is never an input to the project's own libraries.
+The reports of the whole library show the kit's own tables beside the project's library in the timed-path check, at the three corners where the kit ships tables. `uvdrop kit-library --flavour R --corner CORNER [--corner ...] [--out build/kitlib]` writes that library for each corner given, at build/kitlib/R/CORNER/asap7sc7p5t_R_CORNER.lib, where `uvdrop check paths --library-root build/kitlib` finds it. The report_dcalc check judged it too until SN was timed through CON. It now stops on the kit's library, because the kit's CON to SN groups hold the state before the input edge and report_dcalc gives no arc for the CON to SN stage that the check judges, so the report "Checks of the whole R library" keeps the kit's section of the earlier run. `make kit-library` writes it at tt_700mv_25c, ss_630mv_100c and ff_770mv_0c and takes no build lock. The library is built at run time, is never committed and is never an input to the project's own libraries.
 
 The library is the header of the kit's INVBUF library of the corner's process, which is everything before its first cell group, followed by the groups of the catalogue's cells in catalogue order and the closing brace. Each cell group is copied unchanged, found by its braces in the kit library of the cell's family, which is chosen as `uvdrop kit` chooses it (see Kit and corners). The first line names the command and says that the tables are the kit's own, merged for comparison.
 
