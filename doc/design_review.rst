@@ -178,8 +178,9 @@ Second reading of the plan
        check fails on a direct group where CON switches
        (test_carry.py::test_a_direct_sum_group_where_the_carry_switches_or_a_missing_one_fails);
        `uvdrop check through` at the nine corners: OpenSTA's arrival at SN within -0.5% to
-       +8.2% of ngspice at SN 1.44 and 11.52 fF and CON at one and eight INVx1 loads, where the
-       direct groups gave up to +93.1% (manual, Sum through the carry)
+       +8.2% of ngspice at SN 1.44 and 11.52 fF and CON at one and eight INVx1 loads on the
+       libraries built with the code of commit 1b6684f, where the direct groups of the libraries
+       of commit eee3724 gave up to +93.1% (runs of 2026-12-21, manual, Sum through the carry)
      - built
    * - Unconditional groups over side states refined apart
      - Each side state of a unate pair is refined on its own grid, so the point-by-point
@@ -243,7 +244,8 @@ Running the own checks
    * - CON to SN groups in the state before the input edge
      - Timed through CON with the CON to SN groups in the kit's states, where CON is driven
        away from its value under a state, OpenSTA's arrival at SN came 14.9% to 20.6% below
-       ngspice with 11.52 fF on SN at the nine corners. After A rises with B high and CI low,
+       ngspice with 11.52 fF on SN at the nine corners (`uvdrop check through` on the
+       libraries built with the code of commit 9ae333b, 2026-12-21). After A rises with B high and CI low,
        CON falls with two inputs high, where one pMOS device of SN's stage conducts, while the
        kit's group for that edge holds one input high and two devices.
      - the CON to SN arcs drive CON to its own value under the state after the edge
