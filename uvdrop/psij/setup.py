@@ -1,0 +1,70 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..errors import UvdropError
+from ..measure import Thresholds
+
+STAGES = ("INVx1", "INVx2", "INVx4", "INVx8")
+FLAVOUR = "R"
+INPUT_SLEW = 20e-12
+HEADER_VARIABLE = "SIGNOFF_HEADER"
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What every jitter deck of one corner needs: the header, the OSDI module and the stage netlists."""
+
+    corner: str
+    vdd: float
+    temp: float
+    header: str
+    osdi: str
+    netlists: tuple
+    full_names: tuple
+    thresholds: Thresholds
+
+    def netlist_text(self):
+        return "\n".join(Path(path).read_text() for path in dict.fromkeys(self.netlists))
+
+    def input_ramp(self):
+        """Full rail-to-rail time of the chain's input ramp, which has INPUT_SLEW between the slew points."""
+        return self.thresholds.ramp(INPUT_SLEW * 1e12, True) * 1e-12
+
+
+def own_header(description):
+    return f".include {description['models']}\n.temp {description['temp']:g}\n"
+
+
+def corner_setup(corner, header_path=None, kit_root="build/kit", stages=STAGES):
+    """The setup of one corner from the kit step's corner description.
+
+    Under signoff the header that it writes for the corner is taken as it is, so that its model card and
+    temperature are the ones signoff uses. Its text goes into the decks, not its path, because each
+    signoff run writes it to a new folder and the cache is keyed by the deck text.
+    """
+    description = kit.corner_description(FLAVOUR, corner, kit_root)
+    if header_path is None:
+        header_path = os.environ.get(HEADER_VARIABLE) or None
+    if header_path is None:
+        header = own_header(description)
+    else:
+        try:
+            header = Path(header_path).read_text()
+        except OSError as error:
+            raise UvdropError(f"cannot read the corner header {header_path}: {error.strerror}") from None
+    missing = [name for name in stages if name not in description["cells"]]
+    if missing:
+        raise UvdropError(f"the corner description of {corner} holds no {', '.join(missing)}; run 'uvdrop kit' again")
+    cells = [description["cells"][name] for name in stages]
+    return Setup(
+        corner=corner,
+        vdd=float(description["vdd"]),
+        temp=float(description["temp"]),
+        header=header.rstrip("\n") + "\n",
+        osdi=description["osdi"],
+        netlists=tuple(cell["netlist"] for cell in cells),
+        full_names=tuple(cell["full_name"] for cell in cells),
+        thresholds=Thresholds.from_header(description["header"], f"header of {corner}"),
+    )
