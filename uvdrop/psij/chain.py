@@ -1,0 +1,247 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, spice
+from ..cells import Catalogue
+from ..errors import UvdropError
+from ..liberty import PIN_CAPACITANCE
+from ..measure import crossings
+from ..pins import characterise_pins
+from . import noise
+from .setup import FLAVOUR
+
+TEMPLATE = "psij_chain.sp"
+RAW = "chain.raw"
+STAGE_PORTS = ("VSS", "VDD", "A", "Y")
+INSTANCES = ("x1", "x2", "x3", "x4")
+CHAIN_NODES = ("in", "n1", "n2", "n3", "out")
+SUPPLY_NODE = "vddn"
+GROUND_NODE = "vssn"
+CLEAN_SUPPLY_NODE = "vddc"
+LOAD_CELL = "INVx8"
+LOAD_PIN = "A"
+LOAD_FACTOR = 2
+SAVES_PER_LINE = 8
+POINTS_PER_LINE = 4
+RELTOL = re.compile(r"\breltol=\S+")
+INLINE_COMMENT = re.compile(r"\s\$.*$")
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def exact(value):
+    """A number for the deck with the precision that noise phases over a long pattern need."""
+    return f"{value:.12g}"
+
+
+def _cell_block(setup, index):
+    full_name = setup.full_names[index]
+    blocks = kit.subcircuits(Path(setup.netlists[index]).read_text())
+    if full_name not in blocks:
+        raise UvdropError(f"{setup.netlists[index]} holds no subcircuit {full_name}")
+    lines = blocks[full_name]
+    ports = tuple(lines[0].split()[2:])
+    if ports != STAGE_PORTS:
+        raise UvdropError(f"{full_name} has ports {' '.join(ports)}; the chain deck connects {' '.join(STAGE_PORTS)}")
+    return lines[1:-1]
+
+
+def _element_nodes(fields, full_name):
+    letter = fields[0][0].lower()
+    if letter in "nm":
+        return fields[1:5]
+    if letter in "rcl":
+        return fields[1:3]
+    if letter == "x":
+        return [field for field in fields[1:-1] if "=" not in field]
+    raise UvdropError(f"{full_name}: cannot read the nodes of element {fields[0]}")
+
+
+def stage_nodes(setup, index):
+    """The nodes at the level of stage index's cell, lower case, without its ports.
+
+    The nodes inside the cell's parasitic subcircuits are not listed.
+    """
+    full_name = setup.full_names[index]
+    statements = []
+    for line in _cell_block(setup, index):
+        text = INLINE_COMMENT.sub("", line).strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not statements:
+                raise UvdropError(f"{full_name}: continuation line before any element")
+            statements[-1] += " " + text[1:]
+        else:
+            statements.append(text)
+    ports = {port.lower() for port in STAGE_PORTS}
+    found = {}
+    for statement in statements:
+        fields = statement.split()
+        if fields[0].startswith("."):
+            continue
+        for node in _element_nodes(fields, full_name):
+            node = node.lower()
+            if node not in ports and node != "0":
+                found[node] = None
+    return list(found)
+
+
+def node_vectors(setup):
+    """Every node of the chain and of its cells, as the name used here and the vector that ngspice saves."""
+    names = [*CHAIN_NODES, SUPPLY_NODE, GROUND_NODE]
+    for index, instance in enumerate(INSTANCES):
+        names += [f"{instance}.{node}" for node in stage_nodes(setup, index)]
+    return {name: f"v({name})" for name in names}
+
+
+def deck_inputs(setup):
+    """The files a chain deck reads besides its own text: the OSDI module and the models that the header includes."""
+    paths = [setup.osdi, *INCLUDE_LINE.findall(setup.header)]
+    missing = [path for path in paths if not Path(path).is_file()]
+    if missing:
+        raise UvdropError(f"the jitter deck of {setup.corner} reads {', '.join(missing)}, which does not exist")
+    return paths
+
+
+def rail_sources(source, amplitude, shift=0.0):
+    """The eight series sine sources of one rail, with a fixed shift of the rail on the first one."""
+    if source == "supply":
+        nodes = [CLEAN_SUPPLY_NODE] + [f"vdds{order}" for order in range(1, noise.HARMONICS)] + [SUPPLY_NODE]
+    elif source == "ground":
+        nodes = ["0"] + [f"vsss{order}" for order in range(1, noise.HARMONICS)] + [GROUND_NODE]
+    else:
+        raise UvdropError(f"unknown rail '{source}'")
+    lines = []
+    terms = noise.harmonics(source, amplitude)
+    for (order, frequency, term), (low, high) in zip(terms, zip(nodes, nodes[1:]), strict=True):
+        offset = shift if order == 1 else 0.0
+        lines.append(f"v{source}{order} {high} {low} sin({exact(offset)} {exact(term)} {exact(frequency)} 0 0 0)")
+    return lines
+
+
+def input_source(edges, vdd, ramp, stop):
+    """The PWL source of the chain input, full swing, from an initial level opposite to the first edge."""
+    level = 0.0 if not edges or edges[0].rising else vdd
+    points = [(0.0, level)]
+    for edge in edges:
+        end = vdd if edge.rising else 0.0
+        if (end == level) or edge.start <= points[-1][0]:
+            raise UvdropError(f"input edge at {edge.start * 1e12:.6g} ps does not follow the previous one")
+        points += [(edge.start, level), (edge.start + ramp, end)]
+        level = end
+    if stop <= points[-1][0]:
+        raise UvdropError(f"transient stop {stop * 1e12:.6g} ps ends before the input's last ramp")
+    points.append((stop, level))
+    pairs = [f"{exact(time)} {exact(value)}" for time, value in points]
+    lines = ["vin in 0 pwl("]
+    lines += ["+ " + " ".join(pairs[first : first + POINTS_PER_LINE]) for first in range(0, len(pairs), POINTS_PER_LINE)]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def save_card(vectors):
+    if not vectors:
+        raise UvdropError("a chain deck must save at least one vector")
+    return "\n".join(
+        (".save " if first == 0 else "+ ") + " ".join(vectors[first : first + SAVES_PER_LINE])
+        for first in range(0, len(vectors), SAVES_PER_LINE)
+    )
+
+
+def options(vdd, reltol=None):
+    """The project's options, with reltol tightened when a study asks for it."""
+    text = spice.options(vdd)
+    if reltol is None:
+        return text
+    text, count = RELTOL.subn(f"reltol={reltol:g}", text)
+    if count != 1:
+        raise UvdropError(f"the deck options '{spice.options(vdd)}' do not set reltol once")
+    return text
+
+
+def deck(
+    setup,
+    load,
+    edges,
+    stop,
+    max_step,
+    vectors,
+    supply=0.0,
+    ground=0.0,
+    supply_shift=0.0,
+    ground_shift=0.0,
+    reltol=None,
+    title="",
+    raw=RAW,
+):
+    """The chain transient deck.
+
+    supply and ground are the peak-to-peak amplitudes of the two sawtooth sources in V, and the shifts
+    move a rail by a fixed voltage. A positive value raises its rail: vddn is vddc plus the supply noise
+    and vssn is the ground noise. load is the capacitance on out in F, and times are in s.
+    """
+    if not max_step > 0 or not stop > max_step:
+        raise UvdropError(f"a transient to {stop!r} s with a largest step of {max_step!r} s cannot run")
+    return spice.render(
+        TEMPLATE,
+        corner=setup.corner,
+        title=title or "chain transient",
+        header=setup.header.rstrip("\n"),
+        options=options(setup.vdd, reltol),
+        netlist=setup.netlist_text(),
+        vdd=exact(setup.vdd),
+        supply_sources="\n".join(rail_sources("supply", supply, supply_shift)),
+        ground_sources="\n".join(rail_sources("ground", ground, ground_shift)),
+        input_source=input_source(edges, setup.vdd, setup.input_ramp(), stop),
+        stage1=setup.full_names[0],
+        stage2=setup.full_names[1],
+        stage3=setup.full_names[2],
+        stage4=setup.full_names[3],
+        load=spice.number(load * 1e15, "f"),
+        saves=save_card(list(vectors)),
+        max_step=exact(max_step),
+        stop=exact(stop),
+        osdi=setup.osdi,
+        raw=raw,
+    )
+
+
+def pattern_stop(bits, lead=noise.LEAD_TIME, bit_time=noise.BIT_TIME):
+    """Stop time of a pattern transient: the end of its last bit."""
+    return lead + len(bits) * bit_time
+
+
+def load_capacitance(
+    corner,
+    catalogue_path="cells.toml",
+    kit_root="build/kit",
+    out_root="build/psij/pins",
+    cache_root=spice.CACHE_ROOT,
+    run_root=spice.RUN_ROOT,
+):
+    """The chain's load in F: twice the input capacitance of INVx8's pin A at the corner.
+
+    The pins step measures the pin with ngspice. The value taken is the one that the Liberty writer puts
+    in the pin's capacitance attribute, the larger of its rise and fall values by the 'mean' definition:
+    the mean of the charge over the whole swing and the charge up to the trip point, each divided by its
+    swing.
+    """
+    catalogue = Catalogue(catalogue_path)
+    _, data = characterise_pins(catalogue, FLAVOUR, corner, LOAD_CELL, out_root, kit_root, cache_root, run_root)
+    capacitance = data["capacitance_ff"][LOAD_PIN][PIN_CAPACITANCE]["capacitance"]
+    if not capacitance > 0:
+        raise UvdropError(f"{LOAD_CELL} pin {LOAD_PIN} at {corner} measured {capacitance!r} fF")
+    return LOAD_FACTOR * capacitance * 1e-15
+
+
+def edge_crossings(time, voltage, level):
+    """Interpolated times at which voltage passes level, split into rising and falling passes."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    above = voltage >= level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    times = crossings(time, voltage, level)
+    rising = above[changes + 1]
+    return {"rise": [float(value) for value in times[rising]], "fall": [float(value) for value in times[~rising]]}
