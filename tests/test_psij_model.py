@@ -207,3 +207,22 @@ def test_speedup_refuses_zero_time():
     assert judge.speedup(500.0, 2.5) == pytest.approx(200.0)
     with pytest.raises(UvdropError):
         judge.speedup(500.0, 0.0)
+
+
+def test_zero_frequency_comparison_just_inside_and_past_ten_percent():
+    measured = {"supply": {"rise": -60.0, "fall": -80.0}, "ground": {"rise": 80.0, "fall": 55.0}}
+    inside = {"supply": {"rise": -60.0 * 1.099, "fall": -80.0 * 0.901}, "ground": {"rise": 80.0, "fall": 55.0}}
+    past = {"supply": {"rise": -60.0, "fall": -80.0}, "ground": {"rise": 80.0 * 1.101, "fall": 55.0 * 0.899}}
+
+    assert judge.zero_frequency(inside, measured)[1] == []
+    assert [(rail, direction) for rail, direction, *_ in judge.zero_frequency(past, measured)[1]] == [("ground", "rise"), ("ground", "fall")]
+
+
+def test_zero_frequency_comparison_catches_a_swapped_sign_and_missing_values():
+    measured = {"supply": {"rise": -60.0, "fall": -80.0}, "ground": {"rise": 80.0, "fall": 55.0}}
+    swapped = {"supply": {"rise": 60.0, "fall": -80.0}, "ground": {"rise": 80.0, "fall": 55.0}}
+    assert judge.zero_frequency(swapped, measured)[1][0][:2] == ("supply", "rise")
+    with pytest.raises(UvdropError, match="no sensitivity"):
+        judge.zero_frequency({"supply": {"rise": 1.0}}, measured)
+    with pytest.raises(UvdropError, match="needs one"):
+        judge.zero_frequency(measured, {**measured, "ground": {"rise": 0.0, "fall": 55.0}})

@@ -349,6 +349,32 @@ def command_check_dcalc_netlist(args):
     print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library))
 
 
+def command_psij_chain(args):
+    from . import files
+    from .psij.bench import chain_bench, printed_figures
+
+    result = chain_bench(args.corner, bits=args.bits, jobs=args.jobs)
+    out = Path(args.out or f"build/psij/{args.corner}/chain.json")
+    files.write_json(out, {"command": _command(args), **result})
+    for name, value in printed_figures(result).items():
+        print(f"{name} = {value:.6g}")
+    print(f"psij: {result['cached_transients']} of {len(result['amplitudes_mv'])} transients from the cache; results in {out}", file=sys.stderr)
+
+
+def command_psij_zero(args):
+    from .psij.bench import zero_check
+
+    found = zero_check(args.corner, jobs=args.jobs)
+    print(f"zero-frequency TIE per volt at {args.corner}, rails shifted by {found['shift'] * 1000:g} mV")
+    print("| Rail | Output edge | Model (ps/V) | ngspice (ps/V) | Error |")
+    print("| --- | --- | --- | --- | --- |")
+    for rail, direction, model, measured, error in found["rows"]:
+        print(f"| {rail} | {direction} | {model:.2f} | {measured:.2f} | {100 * error:+.1f}% |")
+    if found["misses"]:
+        named = ", ".join(f"{rail} {direction} {100 * error:+.1f}%" for rail, direction, _, _, error in found["misses"])
+        raise UvdropError(f"the model's zero-frequency sensitivity misses ngspice's by more than 10%: {named}")
+
+
 def cell_step(steps, name, help, handler):
     step = steps.add_parser(name, help=help)
     step.add_argument("--flavour", default="R")
@@ -521,6 +547,19 @@ def main(argv=None):
     sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
     sub.set_defaults(handler=command_check_dcalc_netlist)
 
+    step = steps.add_parser("psij", help="the jitter model of the INVx1 to INVx8 chain against ngspice")
+    actions = step.add_subparsers(dest="action", required=True)
+    sub = actions.add_parser("chain", help="the first example at one corner: every amplitude, both models, the bound's figures")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--bits", type=int, default=127, help="PRBS7 bits of each transient (default 127)")
+    sub.add_argument("--jobs", type=int, help="parallel ngspice processes (default: the cores this process may use)")
+    sub.add_argument("--out", help="result (default build/psij/CORNER/chain.json)")
+    sub.set_defaults(handler=command_psij_chain)
+    sub = actions.add_parser("zero", help="the model at zero frequency against ngspice runs with each rail shifted by 10 mV")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--jobs", type=int, help="parallel ngspice processes (default: the cores this process may use)")
+    sub.set_defaults(handler=command_psij_zero)
+
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)
     for action, text in (("run", "one whole arc under a policy, compared with the fine run"),
@@ -552,7 +591,7 @@ def main(argv=None):
             corner(args.corner)
         args.handler(args)
     except UvdropError as error:
-        command = " ".join(part for part in (args.step, getattr(args, "check", None)) if part)
+        command = " ".join(part for part in (args.step, getattr(args, "check", None), getattr(args, "action", None)) if part)
         print(f"uvdrop {command}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -91,3 +91,29 @@ def speedup(reference_seconds, model_seconds):
     if model_seconds <= 0 or reference_seconds <= 0:
         raise UvdropError(f"CPU seconds of {reference_seconds:g} (ngspice) and {model_seconds:g} (model) do not give a speed-up")
     return reference_seconds / model_seconds
+
+
+ZERO_FREQUENCY_LIMIT = 0.10
+
+
+def zero_frequency(model, measured, rails=("supply", "ground")):
+    """The model's TIE per volt of each rail held shifted against ngspice's, by rail and direction.
+
+    Returns rows of (rail, direction, model, ngspice, relative error) and the misses beyond
+    ZERO_FREQUENCY_LIMIT; a sensitivity that ngspice gives as zero cannot be compared and fails.
+    """
+    rows, misses = [], []
+    for rail in rails:
+        for direction in DIRECTIONS:
+            try:
+                found = _number(model[rail][direction], f"model sensitivity to the {rail}, {direction} edges")
+                expected = _number(measured[rail][direction], f"ngspice sensitivity to the {rail}, {direction} edges")
+            except (KeyError, TypeError):
+                raise UvdropError(f"no sensitivity to the {rail} on {direction} edges from the model or ngspice") from None
+            if expected == 0:
+                raise UvdropError(f"ngspice gives no shift of {direction} edges for the {rail}; the comparison needs one")
+            error = found / expected - 1
+            rows.append((rail, direction, found, expected, error))
+            if abs(error) > ZERO_FREQUENCY_LIMIT:
+                misses.append((rail, direction, found, expected, error))
+    return rows, misses
