@@ -10,6 +10,11 @@
 # make paths-report  the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md
 # make kit-library   the kit's own tables of the catalogue cells at its three nominal corners, into build/kitlib
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
+# make psij          the jitter model of the INVx1 to INVx8 chain against ngspice at tt_700mv_25c, and at zero frequency
+# make psij-zero     the jitter model at zero frequency against ngspice runs with each rail shifted, as CI runs it
+# make psij-study    the step study of the jitter reference transients
+# make psij-budget   the jitter model against 1,000-bit transients at ten amplitudes, for the speed-up budget
+# make psij-report   reports/psij.md from the three above
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -53,7 +58,8 @@ BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
-	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study
+	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study \
+	psij psij-zero psij-study psij-budget psij-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -76,7 +82,7 @@ $(JOBS_MK): cells.toml uvdrop/make.py uvdrop/arcs.py $(KIT_STAMP)
 # because the sample and the whole library share their arc results and fragments. A second
 # make stops here. One that passed this check in the same instant waits in flock for the first
 # and then finds its targets up to date.
-ifneq ($(filter test venv clean-run report sample-report kit-library checks-report check-% capacitance-study capacitance-study/%,$(MAKECMDGOALS)),)
+ifneq ($(filter test venv clean-run report sample-report kit-library checks-report check-% capacitance-study capacitance-study/% psij psij-%,$(MAKECMDGOALS)),)
 else ifeq ($(BUILD_LOCKED),)
 ifneq ($(shell mkdir -p build/make && flock --nonblock $(BUILD_LOCK) true || echo held),)
 $(error another make is building in this clone ($(BUILD_LOCK) is held); wait for it to finish)
@@ -115,6 +121,26 @@ report: $(VENV)/stamp
 sample-report: $(VENV)/stamp
 	$(UVDROP) report --signoff build/signoff/sample --jobs build/make/sample.txt --run '$(call report_run,sample)' \
 		--figures build/reports/sample --out build/reports/sample.md
+
+# The jitter targets run the package of this folder with python -m, as signoff/psij.toml does.
+PSIJ_CORNER := tt_700mv_25c
+PSIJ := $(PYTHON) -m uvdrop psij
+
+psij: $(KIT_STAMP)
+	$(PSIJ) chain --corner $(PSIJ_CORNER)
+	$(MAKE) psij-zero
+
+psij-zero: $(KIT_STAMP)
+	$(PSIJ) zero --corner $(PSIJ_CORNER)
+
+psij-study: $(KIT_STAMP)
+	$(PYTHON) -m uvdrop.psij.reference --corner $(PSIJ_CORNER)
+
+psij-budget: $(KIT_STAMP)
+	$(PSIJ) chain --corner $(PSIJ_CORNER) --bits 1000 --out build/psij/$(PSIJ_CORNER)/budget.json
+
+psij-report: $(VENV)/stamp
+	$(PSIJ) report
 
 # reads the libraries that make lib merged, and takes no build lock
 check-carry: $(VENV)/stamp

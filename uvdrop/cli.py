@@ -349,13 +349,27 @@ def command_check_dcalc_netlist(args):
     print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library))
 
 
+def _run_stamp(args):
+    import datetime
+
+    from .stepstudy import git_commit
+
+    return {"command": _command(args), "commit": git_commit(), "date": datetime.date.today().isoformat()}
+
+
+def command_psij_report(args):
+    from .psij.report import write
+
+    write(args.chain, args.zero, args.study, args.budget, args.out, args.plot, _command(args))
+
+
 def command_psij_chain(args):
     from . import files
     from .psij.bench import chain_bench, printed_figures
 
     result = chain_bench(args.corner, bits=args.bits, jobs=args.jobs)
     out = Path(args.out or f"build/psij/{args.corner}/chain.json")
-    files.write_json(out, {"command": _command(args), **result})
+    files.write_json(out, {**_run_stamp(args), **result})
     for name, value in printed_figures(result).items():
         print(f"{name} = {value:.6g}")
     print(f"psij: {result['cached_transients']} of {len(result['amplitudes_mv'])} transients from the cache; results in {out}", file=sys.stderr)
@@ -364,7 +378,10 @@ def command_psij_chain(args):
 def command_psij_zero(args):
     from .psij.bench import zero_check
 
+    from . import files
+
     found = zero_check(args.corner, jobs=args.jobs)
+    files.write_json(Path(f"build/psij/{args.corner}/zero.json"), {**_run_stamp(args), **found})
     print(f"zero-frequency TIE per volt at {args.corner}, rails shifted by {found['shift'] * 1000:g} mV")
     print("| Rail | Output edge | Model (ps/V) | ngspice (ps/V) | Error |")
     print("| --- | --- | --- | --- | --- |")
@@ -559,6 +576,14 @@ def main(argv=None):
     sub.add_argument("--corner", required=True)
     sub.add_argument("--jobs", type=int, help="parallel ngspice processes (default: the cores this process may use)")
     sub.set_defaults(handler=command_psij_zero)
+    sub = actions.add_parser("report", help="write reports/psij.md and the plot of PSIJ against amplitude from the results")
+    sub.add_argument("--chain", default="build/psij/tt_700mv_25c/chain.json")
+    sub.add_argument("--zero", default="build/psij/tt_700mv_25c/zero.json")
+    sub.add_argument("--study", default="build/psij/step_study_tt_700mv_25c.json")
+    sub.add_argument("--budget", default="build/psij/tt_700mv_25c/budget.json")
+    sub.add_argument("--out", default="reports/psij.md")
+    sub.add_argument("--plot", default="build/reports/psij_tt_700mv_25c.png")
+    sub.set_defaults(handler=command_psij_report)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")
     actions = step.add_subparsers(dest="action", required=True)

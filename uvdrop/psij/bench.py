@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import spice
 from ..errors import UvdropError
-from . import chain, extract, judge, model, netlist, noise, reference, stamp, trajectory
+from . import chain, coefficients, extract, judge, model, netlist, noise, reference, stamp, trajectory
 from .judge import DIRECTIONS
 from .setup import corner_setup
 from .stamp import SOURCES
@@ -90,6 +90,24 @@ def build_models(setup, load, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_RO
     return models, one_bit, stages, extractions, seconds
 
 
+def coefficient_tables(setup, stages, one_bit, extractions, load, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_ROOT, log=None):
+    """Each stage's parameters at t_m from the AC extraction and from the operating-point variables, with
+    the paper's coefficients from the AC values, by output edge."""
+    cache = spice.Cache(cache_root, measurer=extract.MEASURER, log=log)
+    run = spice.Run(f"psij-{setup.corner}-operating", run_root)
+    tables = {}
+    for direction in DIRECTIONS:
+        admittance = coefficients.from_admittance(stages, extractions[direction])
+        variables = coefficients.from_operating_points(stages, extract.operating_points(setup, stages, one_bit[direction], run, cache))
+        tables[direction] = {
+            "admittance": admittance,
+            "operating_points": variables,
+            "paper": coefficients.paper_coefficients(admittance, load),
+        }
+    run.clean()
+    return tables
+
+
 def millivolts(amplitude):
     return int(round(amplitude * 1000))
 
@@ -126,6 +144,7 @@ def chain_bench(corner, bits=noise.PATTERN_BITS, amplitudes=noise.AMPLITUDES, jo
 
     judged = judge.figures(resolved, frozen, ngspice)
     return {
+        "coefficients": coefficient_tables(setup, stages, one_bit, extractions, load, cache_root, run_root, log),
         "corner": corner,
         "bits": bits,
         "load": load,
