@@ -106,6 +106,8 @@ def valid(value):
     """A cached trajectory holds both edges, each with its fields and finite times."""
     if not isinstance(value, dict) or not all(isinstance(value.get(direction), dict) for direction in EDGES):
         return False
+    if not is_number(value.get("cpu_seconds")):
+        return False
     for direction in EDGES:
         entry = value[direction]
         if set(EDGE_FIELDS) - set(entry) or not all(is_number(entry[name]) for name in ("t_m", "input_start", "input_mid")):
@@ -119,7 +121,8 @@ def trajectory(setup, load, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_ROOT
     """The noiseless one-bit trajectory of the chain at the setup's corner, with load in F on out.
 
     The result holds 'rise' and 'fall', named by the direction of the chain output, each with t_m, times,
-    nodes, fine, input_start and input_mid, besides corner, vdd, load and max_step. Times are in s and
+    nodes, fine, input_start and input_mid, besides corner, vdd, load, max_step and the run's ngspice CPU
+    seconds, which a cached result keeps. Times are in s and
     voltages in V against the clean ground.
     """
     text, vectors = one_bit_deck(setup, load)
@@ -137,7 +140,7 @@ def trajectory(setup, load, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_ROOT
     time, values = read_vectors(run.path(chain.RAW), list(vectors.values()))
     nodes = {name: values[vector] for name, vector in vectors.items()}
     result = measure(time, nodes, setup.vdd, noise.one_bit_edges())
-    result.update(corner=setup.corner, vdd=setup.vdd, load=load, max_step=MAX_STEP)
+    result.update(corner=setup.corner, vdd=setup.vdd, load=load, max_step=MAX_STEP, cpu_seconds=run.ngspice_seconds)
     cache.put(key, result)
     run.clean()
     return result
