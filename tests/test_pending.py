@@ -32,6 +32,12 @@ MEASURED = "delay 12.4% (3.1 ps) late: OpenSTA loads INVx1 with the pin's capaci
         "uvdrop:dcalc:tt_700mv_25c//A-Y/XNOR2xp5/A-Y-B",
         "uvdrop:paths:parity",
         "uvdrop:psij:bound",
+        "psij:spec:chain_rise_bound",
+        "psij:spec:chain_fall_bound",
+        "psij:spec",
+        "psij:*",
+        "psij-fast:spec:chain_small_signal",
+        "*:spec:chain_rise_bound",
         "uvdrop:unbuilt:check/dcalc",
         "uvdrop:unbuilt:check/ecsm-playback",
         "uvdrop:unmet:dcalc",
@@ -140,3 +146,8 @@ def test_listed_cases_take_one_check_at_one_corner_and_need_the_measured_error(t
 @pytest.mark.parametrize("stale, said", [([], ""), ([CASE], f"p lists {CASE}, which no longer misses; remove that row")])
 def test_rows_that_miss_no_more_are_named(stale, said):
     assert missing_no_more({"pending": "p", "listed_rows_missing_no_more": stale}) == said
+
+
+@pytest.mark.parametrize("key", ["psij:lock", "psij:liberty", "droop_r:spec:chain_rise_bound"])
+def test_rows_of_the_jitter_configuration_that_are_not_its_spec_stand(key):
+    assert accuracy_rows(rows(f"{key}  tool: seen this way\n")) == []

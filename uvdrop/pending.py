@@ -9,6 +9,9 @@ from .errors import UvdropError
 # checks and the project's ECSM playback, report_dcalc, timed paths and jitter bound. Only a named
 # ECSM playback, report_dcalc or timed-path case with its measured error may stand on the list.
 GATE_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^uvdrop:(ecsm|dcalc|paths|psij)(:|$)")
+# signoff/psij.toml judges the jitter bound in its spec rows, so a row that covers them, by name or by
+# a wildcard of the configuration or the check, would excuse the bound
+JITTER_KEY = re.compile(r"^(\*|[^:\s]*psij[^:\s]*)(:(spec|\*)(:|$)|$)")
 WHOLE_CHECK_ITEM = re.compile(r"^[^:\s]+:[^:\s]+:(check/)?(report_)?(ecsm|dcalc)")
 WHOLE_CHECK_REASON = re.compile(r"\bnot (yet )?a (CI )?gate\b", re.IGNORECASE)
 CASE_PREFIX = "uvdrop:dcalc:"
@@ -70,7 +73,7 @@ def excuses_a_gate(key, reason):
         return True
     if case_prefix(key):
         return not (is_case(key) and MEASURED_ERROR.search(reason))
-    return bool(GATE_KEY.match(key) or WHOLE_CHECK_ITEM.match(key))
+    return bool(GATE_KEY.match(key) or JITTER_KEY.match(key) or WHOLE_CHECK_ITEM.match(key))
 
 
 def accuracy_rows(found):
