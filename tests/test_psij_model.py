@@ -226,3 +226,18 @@ def test_zero_frequency_comparison_catches_a_swapped_sign_and_missing_values():
         judge.zero_frequency({"supply": {"rise": 1.0}}, measured)
     with pytest.raises(UvdropError, match="needs one"):
         judge.zero_frequency(measured, {**measured, "ground": {"rise": 0.0, "fall": 55.0}})
+
+
+def test_substeps_follow_conductance_that_changes_between_samples():
+    # hand calculation: C dv/dt = -G(t) v with G rising linearly from 0 to g over the window gives
+    # v = exp(-g T / (2 C)) = 0.905 at its end for g T / C = 0.2, where one backward Euler step with G
+    # at the last sample gives 0.833 and G at the first sample 1
+    times = np.array([0.0, 10e-12])
+    capacitance = 1e-15
+    conductance = np.array([0.0, 2e-5])
+    system = one_node(conductance, [capacitance] * 2, source_conductance=1e-9)
+
+    table = model.edge_resolved([system], 0.0, times, {"supply": [0.0], "ground": []})
+
+    expected = math.exp(-2e-5 * 10e-12 / (2 * capacitance))
+    assert table[("supply", 0.0, "cos")] == pytest.approx(expected, rel=0.03)

@@ -8,6 +8,11 @@ from .stamp import SOURCES, solve_chain
 SLOPE_SPAN = 0.5e-12
 LEAST_SLOPE = 1e9
 
+# Each interval between extraction samples is integrated in this many steps, with G and C taken
+# linearly between the samples. With one step an interval PSIJ at 20 mV on the 31-bit pattern at
+# tt_700mv_25c came out 2% to 3% below that with eight, and with four within 0.5% of it.
+SUBSTEPS = 4
+
 
 def output_slope(fine, t_m):
     """α: the slope of the chain output at t_m, from a straight line fitted within SLOPE_SPAN of it."""
@@ -63,8 +68,8 @@ def _source_values(columns, tau):
 def edge_resolved(systems, load_capacitance, times, frequencies):
     """The output's response at t_m (the last sample) to sin(ωτ) and cos(ωτ) on each rail, τ = t - t_m.
 
-    The system's conductances and capacitances are taken at each sample and integrated by backward Euler
-    on the charges, d(C v)/dt, each step solved by the Thomas algorithm. The run starts from the phasor
+    The system's conductances and capacitances are taken at each sample, linearly between samples, and
+    integrated by backward Euler on the charges, d(C v)/dt, each step solved by the Thomas algorithm. The run starts from the phasor
     response of the first sample's system, as if the chain had sat there for ever.
     Returns {(source, frequency, shape): volts per volt of the rail}.
     """
@@ -92,21 +97,28 @@ def edge_resolved(systems, load_capacitance, times, frequencies):
                 voltages[stage][:, column] = turned.imag if shape == "sin" else turned.real
 
     previous_sources = _source_values(columns, tau[0])
+    earlier = [system.capacitance[0] for system in systems]
     for sample in range(1, samples):
-        step = times[sample] - times[sample - 1]
-        sources = _source_values(columns, tau[sample])
-        blocks = []
-        for system, before in zip(systems, voltages):
-            size = len(system.nodes)
-            conductance, capacitance = system.conductance[sample], system.capacitance[sample]
-            earlier = system.capacitance[sample - 1]
-            matrix = conductance[:, :size] + capacitance[:, :size] / step
-            history = (earlier[:, :size] @ before + earlier[:, size:] @ previous_sources) / step
-            injection = history - (conductance[:, size:] + capacitance[:, size:] / step) @ sources
-            blocks.append((matrix, injection))
-        output_before = voltages[-1][systems[-1].port_count - 1]
-        voltages = solve_chain(blocks, load_capacitance / step, load_capacitance * output_before / step)
-        previous_sources = sources
+        span = times[sample] - times[sample - 1]
+        step = span / SUBSTEPS
+        for part in range(1, SUBSTEPS + 1):
+            share = part / SUBSTEPS
+            sources = _source_values(columns, tau[sample - 1] + share * span)
+            blocks = []
+            present = []
+            for system, before, capacitance_before in zip(systems, voltages, earlier):
+                size = len(system.nodes)
+                conductance = (1 - share) * system.conductance[sample - 1] + share * system.conductance[sample]
+                capacitance = (1 - share) * system.capacitance[sample - 1] + share * system.capacitance[sample]
+                matrix = conductance[:, :size] + capacitance[:, :size] / step
+                history = (capacitance_before[:, :size] @ before + capacitance_before[:, size:] @ previous_sources) / step
+                injection = history - (conductance[:, size:] + capacitance[:, size:] / step) @ sources
+                blocks.append((matrix, injection))
+                present.append(capacitance)
+            output_before = voltages[-1][systems[-1].port_count - 1]
+            voltages = solve_chain(blocks, load_capacitance / step, load_capacitance * output_before / step)
+            previous_sources = sources
+            earlier = present
 
     output = voltages[-1][systems[-1].port_count - 1]
     return {(source, frequency, shape): float(output[column]) for column, (source, _, frequency, shape) in enumerate(columns)}
