@@ -10,6 +10,7 @@ STAGES = ("INVx1", "INVx2", "INVx4", "INVx8")
 FLAVOUR = "R"
 INPUT_SLEW = 20e-12
 HEADER_VARIABLE = "SIGNOFF_HEADER"
+NETLIST_VARIABLE = "SIGNOFF_NETLIST"
 
 
 @dataclass(frozen=True)
@@ -37,12 +38,24 @@ def own_header(description):
     return f".include {description['models']}\n.temp {description['temp']:g}\n"
 
 
-def corner_setup(corner, header_path=None, kit_root="build/kit", stages=STAGES):
+def _signoff_netlist(path, full_names):
+    try:
+        blocks = kit.subcircuits(Path(path).read_text())
+    except OSError as error:
+        raise UvdropError(f"cannot read the cell netlist {path}: {error.strerror}") from None
+    missing = [name for name in full_names if name not in blocks]
+    if missing:
+        raise UvdropError(f"the cell netlist {path} holds no subcircuit {', '.join(missing)}")
+    return str(path)
+
+
+def corner_setup(corner, header_path=None, kit_root="build/kit", stages=STAGES, netlist_path=None):
     """The setup of one corner from the kit step's corner description.
 
-    Under signoff the header that it writes for the corner is taken as it is, so that its model card and
-    temperature are the ones signoff uses. Its text goes into the decks, not its path, because each
-    signoff run writes it to a new folder and the cache is keyed by the deck text.
+    Under signoff the header and the cell netlist that it writes for the corner are taken as they are,
+    so that its model card, temperature and cells are the ones signoff uses. Their text goes into the
+    decks, not their paths, because each signoff run writes them to a new folder and the cache is keyed
+    by the deck text. Elsewhere the kit step's converted netlists serve.
     """
     description = kit.corner_description(FLAVOUR, corner, kit_root)
     if header_path is None:
@@ -58,13 +71,20 @@ def corner_setup(corner, header_path=None, kit_root="build/kit", stages=STAGES):
     if missing:
         raise UvdropError(f"the corner description of {corner} holds no {', '.join(missing)}; run 'uvdrop kit' again")
     cells = [description["cells"][name] for name in stages]
+    full_names = tuple(cell["full_name"] for cell in cells)
+    if netlist_path is None:
+        netlist_path = os.environ.get(NETLIST_VARIABLE) or None
+    if netlist_path is None:
+        netlists = tuple(cell["netlist"] for cell in cells)
+    else:
+        netlists = (_signoff_netlist(netlist_path, full_names),) * len(cells)
     return Setup(
         corner=corner,
         vdd=float(description["vdd"]),
         temp=float(description["temp"]),
         header=header.rstrip("\n") + "\n",
         osdi=description["osdi"],
-        netlists=tuple(cell["netlist"] for cell in cells),
-        full_names=tuple(cell["full_name"] for cell in cells),
+        netlists=netlists,
+        full_names=full_names,
         thresholds=Thresholds.from_header(description["header"], f"header of {corner}"),
     )
