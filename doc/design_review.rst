@@ -83,8 +83,9 @@ Findings
    * - DR-7
      - Signoff, the dcalc check and the jitter model could each put a different load on the
        FAx1 output that is off the path.
-     - the arc deck loads every output with the table's load; the reduced stage of the
-       jitter model is not built (row uvdrop:unbuilt:psij/model)
+     - the arc deck loads every output with the table's load; the jitter chain has no FAx1, and
+       the jitter paths whose reduced stages keep CON's load are not built (rows
+       uvdrop:unbuilt:psij/path-1 to path-3)
      - partly built
    * - DR-8
      - One serial job per cell and corner leaves FAx1's arcs on one core.
@@ -97,8 +98,12 @@ Findings
      - built
    * - DR-10
      - The jitter benches repeat long transients for every amplitude, corner and fault.
-     - row uvdrop:unbuilt:psij/model
-     - not built yet
+     - every reference transient is cached by its deck with its CPU seconds, the amplitudes run
+       as parallel processes, and the trajectory, reference and extraction modules import no
+       model code (test_psij_extract.py::test_extraction_imports_no_model_code); in each fault run
+       of `signoff run signoff/psij.toml` the bench's log reads "10 of 10 transients from the
+       cache"
+     - built
    * - DR-11
      - ECSM groups made AOI221xp5 fragments 11 MB at the 25-point cap.
      - index_3 is declared once and values carry four digits
@@ -115,12 +120,16 @@ Findings
      - measured, ngspice share of some jobs unmet
    * - DR-13
      - The paper's frozen linearisation misses the jitter bound on this kit.
-     - row uvdrop:unbuilt:psij/model
-     - not built yet
+     - the first example in the report "Jitter model of the INVx1 to INVx8 chain", both models
+       and ngspice at every amplitude; signoff/psij.toml gates the edge-resolved model and prints
+       the frozen model's ratios as stretch rows
+     - built
    * - DR-14
      - BSIM-CMG operating-point variables are not the whole device Jacobian.
-     - row uvdrop:unbuilt:psij/model
-     - not built yet
+     - extraction by AC analysis of each transistor; `make psij-zero` compares the model at zero
+       frequency with one-bit runs with each rail shifted by 10 mV, within 10%, as a CI step; the
+       report "Jitter model of the INVx1 to INVx8 chain" gives both sets of parameters at t_m
+     - built
    * - DR-15
      - A table value of a fragment changed to ``abc`` reached the merged library, and make
        exited 0.

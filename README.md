@@ -2,7 +2,7 @@
 
 uvdrop re-characterises ASAP7 standard cells with ngspice at supply-droop corners. It writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's extracted cell netlists.
 
-Release 1 covers the R flavour at nine corners: the three process corners of the kit at their nominal supply, and each 35 mV and 70 mV below it. The CI sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c. The reference manual and the design review table are in doc/.
+Release 1 covers the R flavour at nine corners: the three process corners of the kit at their nominal supply, and each 35 mV and 70 mV below it. Release 2 adds a model of the power-supply-induced jitter of an INVx1 to INVx8 buffer chain by the Thomas-algorithm method, checked against ngspice transients with the same noise on the rails. The CI sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c. The reference manual and the design review table are in doc/.
 
 ## Requirements
 
@@ -12,12 +12,12 @@ Release 1 covers the R flavour at nine corners: the three process corners of the
 | ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty headers, index vectors and the LEF |
 | ngspice 45 with OSDI | every simulation |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
-| `signoff` | the project's sign-off of the written libraries |
+| `signoff` | the project's sign-off of the written libraries and of the jitter model |
 | Python 3.11, GNU make | the package and its job control |
 
-The Python packages are numpy, liberty-parser, matplotlib, spicelib and pytest, installed from PyPI into build/venv by `make venv`. matplotlib draws the figures of `uvdrop report`, and spicelib reads the binary raw files of ngspice that the checks write. The design also names scipy. No code imports it yet, so it is not installed, and it is added with the first code that imports it.
+The Python packages are numpy, liberty-parser, matplotlib, spicelib and pytest, installed from PyPI into build/venv by `make venv`. matplotlib draws the figures of `uvdrop report` and the plot of `uvdrop psij report`, and spicelib reads the binary raw files of ngspice that the checks write. The design also names scipy. No code imports it yet, so it is not installed, and it is added with the first code that imports it.
 
-`signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`signoff` is the machine's sign-off command and the project needs it. It simulates every table again with ngspice and judges the libraries, and it judges the jitter model's figures and plants its faults. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Use
 
@@ -51,6 +51,13 @@ After `make lib`, these targets cover what signoff does not:
 Each characterisation job is one arc, or the side states of one unate pair, at one corner. `RUN` prefixes every job, so that a batch scheduler can take them:
 
     make -j200 lib RUN="srun -n1 -c1"
+
+The jitter model runs on its own, with no library built:
+
+    make psij
+    signoff run signoff/psij.toml
+
+`make psij` compares the model with ngspice at every amplitude of the first example at tt_700mv_25c and at zero frequency. signoff/psij.toml runs the same bench, judges its bound and plants the model's three faults, and CI runs it and `make psij-zero` after the sample. `make psij-study`, `make psij-budget` and `make psij-report` write the step study, the 1,000-bit speed-up run and reports/psij.md.
 
 One build runs in a clone at a time. A second `make` started while it runs stops with one line and leaves the first one's results alone.
 

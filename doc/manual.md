@@ -23,6 +23,9 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `report` | signoff's report.json and reference tables of one run, and the arc results of its job list | error histograms by arc class under build/reports/ and a report such as reports/droop_r.md |
 | `con-sweep` | the corner description, INVx1's pin result, decks/arc.sp and decks/arc_point.sp | build/reports/con_sweep/CORNER.json and the section build/reports/con_sweep.md |
 | `check carry` | the merged library and corner description of each corner, decks/carry_check.sp | FAx1's CON to SN tables against fresh ngspice runs, build/checks/carry/CORNER.json |
+| `psij chain` | the corner description, the four inverters' netlists, decks/psij_*.sp | the first example of the jitter model against ngspice, build/psij/CORNER/chain.json, and the bench's figures |
+| `psij zero` | the same | the jitter model at zero frequency against ngspice runs with each rail shifted, build/psij/CORNER/zero.json |
+| `psij report` | the results of `psij chain`, `psij zero`, the 1,000-bit run and the step study | reports/psij.md and the plot of PSIJ against amplitude |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
 
@@ -210,7 +213,7 @@ The command stops with one line and writes nothing when a corner is unknown, a c
 
 ## Sign-off
 
-`signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. Both include the locked limits of the specification (signoff/sample.limits.toml and signoff/droop_r.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
+`signoff run signoff/sample.toml` judges the sample and `signoff run signoff/droop_r.toml` the whole R library. `signoff run signoff/psij.toml` judges the jitter model (see Jitter model). Each includes the locked limits of the specification (signoff/sample.limits.toml, signoff/droop_r.limits.toml and signoff/psij.limits.toml). The sample configuration also compares the committed INVx1 sample in libs/samples/ with the one just built. Only `SIGNOFF PASS` is signed off.
 
 On the whole library, signoff's arcs check simulates every side state of a timing group that has no `when`, and its item gives the least and the largest value over the states in `ngspice_ps`, as in `ngspice 40.96 to 44.29 ps`. The comparison of the slew table takes in the slews of all the states, not the slew of the state with the largest delay. In the run of the report "Whole R library", FAx1's A to CON fall_transition at tt_700mv_25c passed with 44.04 ps in the table, the largest slew over the two states, while the state with the largest delay (A-CON-nB_CI) has a slew of 40.79 ps in its own table, 7.4% lower. Four more such items passed at ss_630mv_100c, ss_595mv_100c and ff_700mv_0c. The report does not say how the check places the table within the range of the states.
 
@@ -549,6 +552,88 @@ OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven
 
 `make check-sample` runs ECSM playback, report_dcalc, the timed paths and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
 
+## Jitter model
+
+`uvdrop psij` predicts the power-supply-induced jitter (PSIJ) of a buffer chain by the method of the paper "A Thomas Algorithm-Based Generic Approach for Modeling of Power Supply Induced Jitter in CMOS Buffers" (Sections II and III) and compares it with ngspice transients that carry the same noise on the rails. The code is the subpackage uvdrop/psij/, and its decks are decks/psij_chain.sp, decks/psij_device.sp and decks/psij_operating.sp.
+
+### Chain and noise
+
+The chain is INVx1, INVx2, INVx4 and INVx8 of the R flavour, instances x1 to x4, driven at node `in` by an ideal ramp of 20 ps slew against the clean ground and loaded at node `out` by a capacitor to the clean ground. The load is twice the input capacitance of INVx8's pin A at the corner, as the pins step measures it and the Liberty writer writes it. Every stage takes its supply from node `vddn` and its ground from node `vssn`.
+
+| Node | Connects |
+| --- | --- |
+| `in` | the data input, a PWL source from 0 V to VDD |
+| `n1`, `n2`, `n3` | the outputs of x1, x2 and x3 |
+| `out` | the output of x4 and the load |
+| `vddc` | the clean supply, VDD against the clean ground |
+| `vddn` | the supply pin of every stage, `vddc` plus the supply noise |
+| `vssn` | the ground pin of every stage, the ground noise against the clean ground |
+
+Each noise source is the sum of the first eight sine harmonics of a sawtooth, with phase zero at the start of the transient: 3.1 ns a period on the supply and 4.7 ns on ground. Harmonic k has an amplitude proportional to (-1)^(k+1)/k, scaled so that the peak-to-peak of the eight-term sum itself equals the amplitude asked for. The sweep applies the same amplitude to both rails, from 0 to 180 mV in 20 mV steps. Data run at 1 Gbps with PRBS7 (x^7 + x^6 + 1, seed 0x7F), 127 bits a period.
+
+### One-bit trajectory
+
+A noiseless run with one rising and one falling input edge gives the trajectory of every node at the level of the four cells. For each output edge it records t_m, the time at which `out` crosses half the nominal supply, the node voltages at samples 0.5 ps apart that end at t_m and start at least 10 ps ahead of the input ramp, and `in` and `out` on a 0.05 ps grid around the edge. The slope α is the slope of a straight line fitted to `out` within 0.5 ps of t_m.
+
+### Extraction
+
+Each transistor is simulated alone, with its drain, gate, source and bulk forced by DC sources to their voltages at a sample. Four copies of the device share those sources, and copy k has a 1 V AC source in series with terminal k, so that one AC analysis gives the 4×4 admittance Y = G + jωC, with currents flowing into the device. One deck runs every sample of a device, with `destroy all` after each analysis. The analysis runs at 1 GHz. At the last sample it also runs at 10 GHz, and the extraction fails when G or C differ by more than 1% between the two, which would mean that the device is not quasi-static. An operating point that needed gmin or source stepping, or fell back to the transient operating point, is counted and reported.
+
+BSIM-CMG's operating-point variables (gm, gds, cgs, cgd, cds and their kin) are read at t_m for the report only, because they are not the whole device Jacobian (design review DR-14).
+
+### Stamping and Kron reduction
+
+Each stage is stamped by nodal analysis with currents leaving each node. Its extracted resistors and capacitors are stamped as they are, and each transistor's G and C at the sample are stamped at its four terminals, so that the transconductance of each pMOS and nMOS device stands on its own. The chain input and the clean ground carry no small-signal voltage. The rails carry the noise and become the right-hand side. Kron reduction removes every node inside a stage, which leaves a tridiagonal system in the four stage outputs. The Thomas algorithm solves it: the forward sweep of the paper's eqs. (27) and (28), whose first row divides b_1 by d_1, and back substitution. The inner nodes then follow from the reduced solution.
+
+### Frozen and edge-resolved models
+
+The frozen model is the paper's: for each harmonic ω of each rail, the system at t_m with Y = G + jωC gives the output phasor b'_Q(jω) per unit rail phasor.
+
+The edge-resolved model integrates the same system along the edge, from the first sample to t_m, with G and C taken at each sample and linearly between samples. Backward Euler acts on the charges, so that d(C v)/dt is used, in four steps between samples, and each step is reduced and solved by the Thomas algorithm. The run starts from the phasor response of the first sample's system. It runs once with the rail driven by sin(ωτ) and once by cos(ωτ), with τ = 0 at t_m, which gives the response at t_m for any phase of that harmonic. The zero-frequency run holds the rail at 1 V. The bound applies to this model.
+
+### TIE and PSIJ
+
+Four inverting stages make the output follow the input, so each output edge of the pattern lies at its input ramp's start plus the one-bit run's delay from ramp start to t_m for that direction. At each edge the responses of all harmonics of both rails are superposed with the noise's phase at that edge. TIE is the noise voltage at t_m divided by α, with the sign that makes a positive voltage on a rising edge an early crossing. PSIJ is the peak-to-peak of TIE over the edges of one direction, reported separately for rising and falling output edges.
+
+### Reference transients
+
+The ngspice reference runs the whole pattern with the summed harmonics on the rails, one transient for each amplitude, and takes TIE as the shift of each output crossing of VDD/2 against the noiseless run at 0 mV. The amplitudes run as parallel processes of one ngspice thread each. The largest step of the transients is chosen by the step study (`make psij-study`): the 127-bit pattern at 20 and 180 mV with several steps against a run at 0.1 ps and reltol 1e-4, taking the largest step whose crossings stay within 0.1 ps, a fifth of the bound's 0.5 ps floor. A noiseless run with no output crossing, a differing count of crossings between a noisy run and the noiseless one, a missing run and an ngspice output that does not read all fail.
+
+Every transient, trajectory, extraction and operating-point run is cached under build/cache by the text of its deck, with the header's and the netlist's text in place of their paths, and by the code of the module that measures it. The cached entry keeps the ngspice CPU seconds of the run that made it, never a waveform. The trajectory, reference and extraction modules import no model code, so a fault patch that changes the model finds every ngspice result in the cache.
+
+### Judging the model
+
+An amplitude is small-signal for one edge direction when ngspice's PSIJ divided by the amplitude lies within 10% of the same ratio at 20 mV, decided from the ngspice results alone. At every small-signal amplitude the edge-resolved model must hold |PSIJ_model − PSIJ_ngspice| ≤ max(15% of PSIJ_ngspice, 0.5 ps). The bench prints these figures:
+
+| Figure | Meaning |
+| --- | --- |
+| `bound_ratio_rise`, `bound_ratio_fall` | the worst ratio of the edge-resolved model's error to its bound over the small-signal amplitudes; the bound holds at 1 or less |
+| `small_signal_amplitudes` | the smaller of the two directions' counts of small-signal amplitudes |
+| `frozen_ratio_rise`, `frozen_ratio_fall` | the same ratio for the frozen model, with no bound |
+| `speedup` | the ngspice CPU seconds of the sweep's transients over the model's, which count the trajectory, the extraction, the stamping and the superposition |
+
+`uvdrop psij zero` compares the edge-resolved model at zero frequency with one-bit ngspice runs whose supply or ground is held 10 mV higher. The model's TIE per volt of each rail on each edge direction must lie within 10% of ngspice's, which catches a factor of 2 or a swapped sign in the extraction or the stamp.
+
+signoff/psij.toml includes the locked signoff/psij.limits.toml and runs the bench `chain` at tt_700mv_25c with `python -m uvdrop psij chain`, so that a fault's patched copy of the project runs its own model code. Under signoff the decks take signoff's header and cell netlist. The three faults are patches in tests/faults/, each of which must push the bound's figures past 1:
+
+| Fault | The patch changes |
+| --- | --- |
+| pmos_gm_sign | the sign of every pMOS transconductance term in the stamp |
+| first_harmonic_only | the model superposes only the first harmonic of each source |
+| slope_at_input | α is taken from the input at its mid-point |
+
+### Commands
+
+| Command | Does |
+| --- | --- |
+| `make psij` | `uvdrop psij chain` and `uvdrop psij zero` at tt_700mv_25c, into build/psij/tt_700mv_25c/ |
+| `make psij-zero` | the zero-frequency comparison alone, as CI runs it |
+| `make psij-study` | the step study of the reference transients, into build/psij/step_study_tt_700mv_25c.json |
+| `make psij-budget` | the chain with 1,000 bits at the ten amplitudes, for the speed-up budget of 100 |
+| `make psij-report` | reports/psij.md from the three results, and the plot of PSIJ against amplitude in build/reports/ |
+
+`uvdrop psij chain --corner CORNER [--bits N] [--jobs N] [--out FILE]` runs at any of the nine corners. The report "Jitter model of the INVx1 to INVx8 chain" gives the figures of the last run.
+
 ## Error report
 
 `uvdrop report` collects the relative error of the written tables from three sources of one sign-off run and draws a histogram for each arc class. Every error is in percent of its reference.
@@ -585,4 +670,4 @@ The command stops with one line and writes nothing in these cases:
 
 ## Continuous integration
 
-.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs ECSM playback and report_dcalc on it with `make check-sample`, runs `signoff run signoff/sample.toml` and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, a miss of either check that the pending list does not name included, when signoff's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds a row that excuses an accuracy check. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
+.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs ECSM playback, report_dcalc, the timed paths and the SDF check on it with `make check-sample`, runs `signoff run signoff/sample.toml` and `signoff run signoff/psij.toml` with its three faults, compares the jitter model with ngspice at zero frequency with `make psij-zero`, and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, a miss of a check that the pending list does not name included, when a signoff run's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds a row that excuses an accuracy check. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
