@@ -21,9 +21,11 @@ JOBS = 3
 
 # The step study of the 127-bit transient at tt_700mv_25c (python -m uvdrop.psij.reference) chose this
 # step, the largest whose crossings differ by less than 0.1 ps from those of a 0.1 ps run at reltol 1e-4.
-MAX_STEP = 2e-12
+# Through the edges the truncation error control keeps the steps far shorter, so the crossings moved by
+# at most 0.06 ps at every step from 1 to 20 ps, and the CPU time stopped falling at 10 ps.
+MAX_STEP = 20e-12
 
-STUDY_STEPS = (0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12)
+STUDY_STEPS = (0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12, 10e-12, 20e-12)
 STUDY_REFERENCE_STEP = 0.1e-12
 STUDY_REFERENCE_RELTOL = 1e-4
 STUDY_AMPLITUDES = (0.02, 0.18)
