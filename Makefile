@@ -134,7 +134,7 @@ psij-zero: $(KIT_STAMP)
 	$(PSIJ) zero --corner $(PSIJ_CORNER)
 
 psij-study: $(KIT_STAMP)
-	$(PYTHON) -m uvdrop.psij.reference --corner $(PSIJ_CORNER)
+	$(PSIJ) study --corner $(PSIJ_CORNER)
 
 psij-budget: $(KIT_STAMP)
 	$(PSIJ) chain --corner $(PSIJ_CORNER) --bits 1000 --out build/psij/$(PSIJ_CORNER)/budget.json

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import KIT_CORNER
 from uvdrop.errors import UvdropError
-from uvdrop.psij import chain, noise, reference, trajectory
+from uvdrop.psij import chain, load, noise, reference, trajectory
 from uvdrop.psij.noise import Edge
 from uvdrop.psij.setup import corner_setup
 from uvdrop.raw import read_vectors
@@ -220,8 +220,8 @@ def test_load_is_twice_the_capacitance_that_the_library_writes(monkeypatch):
         "trip": {"rise": 3.2, "fall": 3.3, "capacitance": 3.3},
         "mean": {"rise": 3.85, "fall": 3.95, "capacitance": 3.95},
     }
-    monkeypatch.setattr(chain, "characterise_pins", lambda *args: (None, {"capacitance_ff": {"A": definitions}}))
-    assert chain.load_capacitance(KIT_CORNER) == pytest.approx(7.9e-15)
+    monkeypatch.setattr(load, "characterise_pins", lambda *args: (None, {"capacitance_ff": {"A": definitions}}))
+    assert load.load_capacitance(KIT_CORNER) == pytest.approx(7.9e-15)
 
 
 @pytest.fixture(scope="module")

@@ -375,6 +375,22 @@ def command_psij_chain(args):
     print(f"psij: {result['cached_transients']} of {len(result['amplitudes_mv'])} transients from the cache; results in {out}", file=sys.stderr)
 
 
+def command_psij_study(args):
+    from . import files
+    from .psij import reference
+    from .psij.load import load_capacitance
+    from .psij.setup import corner_setup
+
+    setup = corner_setup(args.corner)
+    study = reference.step_study(setup, load_capacitance(args.corner), jobs=args.jobs, bits=args.bits)
+    out = Path(args.out or reference.STUDY_ROOT / f"step_study_{args.corner}.json")
+    files.write_json(out, {**_run_stamp(args), **reference.json_ready(study)})
+    print(reference.study_table(study))
+    if study["chosen_step"] is None:
+        raise UvdropError(f"no step of the study stays under {study['bound'] * 1e12:g} ps; see {out}")
+    print(f"chosen largest step: {study['chosen_step'] * 1e12:g} ps ({out})")
+
+
 def command_psij_zero(args):
     from .psij.bench import zero_check
 
@@ -576,6 +592,12 @@ def main(argv=None):
     sub.add_argument("--corner", required=True)
     sub.add_argument("--jobs", type=int, help="parallel ngspice processes (default: the cores this process may use)")
     sub.set_defaults(handler=command_psij_zero)
+    sub = actions.add_parser("study", help="the step study of the reference transients at 20 and 180 mV against a 0.1 ps run")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--bits", type=int, default=127, help="PRBS7 bits of each transient (default 127)")
+    sub.add_argument("--jobs", type=int, default=3, help="parallel ngspice processes (default 3)")
+    sub.add_argument("--out", help="result (default build/psij/step_study_CORNER.json)")
+    sub.set_defaults(handler=command_psij_study)
     sub = actions.add_parser("report", help="write reports/psij.md and the plot of PSIJ against amplitude from the results")
     sub.add_argument("--chain", default="build/psij/tt_700mv_25c/chain.json")
     sub.add_argument("--zero", default="build/psij/tt_700mv_25c/zero.json")

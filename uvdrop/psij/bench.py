@@ -6,8 +6,9 @@ import numpy as np
 
 from .. import spice
 from ..errors import UvdropError
-from . import chain, coefficients, extract, judge, model, netlist, noise, reference, stamp, trajectory
+from . import coefficients, extract, judge, model, netlist, noise, reference, stamp, trajectory
 from .judge import DIRECTIONS
+from .load import load_capacitance
 from .setup import corner_setup
 from .stamp import SOURCES
 
@@ -123,7 +124,7 @@ def chain_bench(corner, bits=noise.PATTERN_BITS, amplitudes=noise.AMPLITUDES, jo
     the models follow from the one-bit trajectory and the AC extraction.
     """
     setup = corner_setup(corner)
-    load = chain.load_capacitance(corner, cache_root=cache_root, run_root=run_root)
+    load = load_capacitance(corner, cache_root=cache_root, run_root=run_root)
     runs = reference.sweep(setup, load, jobs or default_jobs(), amplitudes, bits, cache_root=cache_root, run_root=run_root)
     measured = reference.jitter(runs)
 
@@ -181,7 +182,7 @@ def printed_figures(result):
 def zero_check(corner, jobs=None, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_ROOT, log=None):
     """The edge-resolved model at zero frequency against one-bit ngspice runs with each rail shifted."""
     setup = corner_setup(corner)
-    load = chain.load_capacitance(corner, cache_root=cache_root, run_root=run_root)
+    load = load_capacitance(corner, cache_root=cache_root, run_root=run_root)
     measured = reference.rail_sensitivity(setup, load, jobs=jobs or default_jobs(), cache_root=cache_root, run_root=run_root)
     models = build_models(setup, load, cache_root, run_root, log)[0]
     found = {source: {direction: models[direction].sensitivity(source) for direction in DIRECTIONS} for source in SOURCES}

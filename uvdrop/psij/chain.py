@@ -4,13 +4,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, spice
-from ..cells import Catalogue
 from ..errors import UvdropError
-from ..liberty import PIN_CAPACITANCE
 from ..measure import crossings
-from ..pins import characterise_pins
-from . import noise
-from .setup import FLAVOUR
+from . import netlist, noise
 
 TEMPLATE = "psij_chain.sp"
 RAW = "chain.raw"
@@ -20,14 +16,9 @@ CHAIN_NODES = ("in", "n1", "n2", "n3", "out")
 SUPPLY_NODE = "vddn"
 GROUND_NODE = "vssn"
 CLEAN_SUPPLY_NODE = "vddc"
-LOAD_CELL = "INVx8"
-LOAD_PIN = "A"
-LOAD_FACTOR = 2
 SAVES_PER_LINE = 8
 POINTS_PER_LINE = 4
 RELTOL = re.compile(r"\breltol=\S+")
-INLINE_COMMENT = re.compile(r"\s\$.*$")
-INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 
 
 def exact(value):
@@ -64,20 +55,9 @@ def stage_nodes(setup, index):
     The nodes inside the cell's parasitic subcircuits are not listed.
     """
     full_name = setup.full_names[index]
-    statements = []
-    for line in _cell_block(setup, index):
-        text = INLINE_COMMENT.sub("", line).strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not statements:
-                raise UvdropError(f"{full_name}: continuation line before any element")
-            statements[-1] += " " + text[1:]
-        else:
-            statements.append(text)
     ports = {port.lower() for port in STAGE_PORTS}
     found = {}
-    for statement in statements:
+    for statement in netlist.statements(_cell_block(setup, index), full_name):
         fields = statement.split()
         if fields[0].startswith("."):
             continue
@@ -94,15 +74,6 @@ def node_vectors(setup):
     for index, instance in enumerate(INSTANCES):
         names += [f"{instance}.{node}" for node in stage_nodes(setup, index)]
     return {name: f"v({name})" for name in names}
-
-
-def deck_inputs(setup):
-    """The files a chain deck reads besides its own text: the OSDI module and the models that the header includes."""
-    paths = [setup.osdi, *INCLUDE_LINE.findall(setup.header)]
-    missing = [path for path in paths if not Path(path).is_file()]
-    if missing:
-        raise UvdropError(f"the jitter deck of {setup.corner} reads {', '.join(missing)}, which does not exist")
-    return paths
 
 
 def rail_sources(source, amplitude, shift=0.0):
@@ -211,29 +182,6 @@ def deck(
 def pattern_stop(bits, lead=noise.LEAD_TIME, bit_time=noise.BIT_TIME):
     """Stop time of a pattern transient: the end of its last bit."""
     return lead + len(bits) * bit_time
-
-
-def load_capacitance(
-    corner,
-    catalogue_path="cells.toml",
-    kit_root="build/kit",
-    out_root="build/psij/pins",
-    cache_root=spice.CACHE_ROOT,
-    run_root=spice.RUN_ROOT,
-):
-    """The chain's load in F: twice the input capacitance of INVx8's pin A at the corner.
-
-    The pins step measures the pin with ngspice. The value taken is the one that the Liberty writer puts
-    in the pin's capacitance attribute, the larger of its rise and fall values by the 'mean' definition:
-    the mean of the charge over the whole swing and the charge up to the trip point, each divided by its
-    swing.
-    """
-    catalogue = Catalogue(catalogue_path)
-    _, data = characterise_pins(catalogue, FLAVOUR, corner, LOAD_CELL, out_root, kit_root, cache_root, run_root)
-    capacitance = data["capacitance_ff"][LOAD_PIN][PIN_CAPACITANCE]["capacitance"]
-    if not capacitance > 0:
-        raise UvdropError(f"{LOAD_CELL} pin {LOAD_PIN} at {corner} measured {capacitance!r} fF")
-    return LOAD_FACTOR * capacitance * 1e-15
 
 
 def edge_crossings(time, voltage, level):

@@ -1,12 +1,10 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
 from .. import spice
 from ..errors import UvdropError
-from .netlist import header_models
 
 TEMPLATE = "psij_device.sp"
 OPERATING_TEMPLATE = "psij_operating.sp"
@@ -62,15 +60,6 @@ FALLBACK_METHODS = ("gmin", "source", "transient")
 
 def exact(volts):
     return f"{volts:.{VOLTAGE_DIGITS}g}"
-
-
-def deck_inputs(setup):
-    """The files an extraction deck reads besides its own text: the OSDI module and the header's model cards."""
-    paths = [setup.osdi, *header_models(setup.header)]
-    missing = [path for path in paths if not Path(path).is_file()]
-    if missing:
-        raise UvdropError(f"the extraction decks of {setup.corner} read {', '.join(missing)}, which does not exist")
-    return paths
 
 
 def terminal_voltages(trajectory, stages):
@@ -294,7 +283,7 @@ def admittances(setup, device, voltages, run, cache, frequency=FREQUENCY, check_
     if voltages.ndim != 2 or voltages.shape[1] != 4 or voltages.shape[0] == 0:
         raise UvdropError(f"the terminal voltages of {device.name} are not (samples, 4)")
     deck = device_deck(setup, device, voltages, frequency, check_frequency)
-    key = cache.key(deck, deck_inputs(setup))
+    key = cache.key(deck, setup.deck_inputs())
     entry = cache.get(key, _valid_entry(len(voltages)))
     if entry is not None:
         return entry
@@ -406,7 +395,7 @@ def operating_points(setup, stages, trajectory, run, cache, sample=-1):
     devices = [device for stage in stages for device in stage.devices]
     at = {name: rows[sample] for name, rows in voltages.items()}
     deck = operating_deck(setup, devices, at, times[sample])
-    key = cache.key(deck, deck_inputs(setup))
+    key = cache.key(deck, setup.deck_inputs())
 
     def valid(value):
         try:

@@ -5,7 +5,7 @@ from pathlib import Path
 from .. import kit
 from ..errors import UvdropError
 from ..files import read_text
-from .setup import STAGES
+from .setup import STAGES, header_models
 
 CHAIN_NODES = ("in", "n1", "n2", "n3", "out")
 SUPPLY = "vddn"
@@ -30,7 +30,6 @@ SCALES = {
     "a": 1e-18,
 }
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
-INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE)
 MODEL = re.compile(r"^\.model\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
 MODEL_TYPE = re.compile(r"(?:^|\s)type\s*=\s*([-+]?\d+)(?=\s|$)", re.IGNORECASE)
 INLINE_COMMENT = re.compile(r"\s\$.*$")
@@ -88,16 +87,6 @@ def statements(lines, where):
         else:
             joined.append(text)
     return joined
-
-
-def header_models(header):
-    """The model card files that a deck header includes, in its order."""
-    found = []
-    for line in header.splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            found.append(match.group(1))
-    return found
 
 
 def model_polarities(header):

@@ -1,17 +1,13 @@
-import argparse
-import datetime
-import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import files, spice
+from .. import spice
 from ..errors import UvdropError
 from ..raw import read_vectors
 from ..results import is_number
 from . import chain, noise, trajectory
-from .setup import corner_setup
 
 MEASURER = "uvdrop.psij.reference"
 EDGES = ("rise", "fall")
@@ -55,7 +51,7 @@ def _transient(setup, load, edges, stop, max_step, title, cache_root, run_root, 
     """One chain transient saving v(in) and v(out), cached by deck, with its crossings and CPU seconds."""
     text = chain.deck(setup, load, edges, stop, max_step, list(VECTORS), reltol=reltol, title=title, **rails)
     cache = spice.Cache(cache_root, measurer=MEASURER, log=log)
-    key = cache.key(text, chain.deck_inputs(setup))
+    key = cache.key(text, setup.deck_inputs())
     found = cache.get(key, valid=valid)
     if found is not None:
         return {**found, "cached": True}
@@ -347,39 +343,8 @@ def _by_millivolts(values):
     return {str(millivolts(amplitude)): value for amplitude, value in values.items()}
 
 
-def _json_ready(study):
+def json_ready(study):
     """The study with its amplitude keys in mV, since JSON keys are text."""
     columns = ("cpu_seconds", "worst_crossing", "worst_tie")
     rows = [{**row, **{name: _by_millivolts(row[name]) for name in columns}} for row in study["rows"]]
     return {**study, "rows": rows, "reference_cpu_seconds": _by_millivolts(study["reference_cpu_seconds"])}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m uvdrop.psij.reference", description="step study of the jitter reference transients"
-    )
-    parser.add_argument("--corner", default="tt_700mv_25c")
-    parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--bits", type=int, default=noise.PATTERN_BITS)
-    parser.add_argument("--out", default=None, help="study result (default build/psij/step_study_CORNER.json)")
-    args = parser.parse_args(argv)
-    try:
-        setup = corner_setup(args.corner)
-        load = chain.load_capacitance(args.corner)
-        started = datetime.datetime.now(datetime.timezone.utc)
-        study = step_study(setup, load, jobs=args.jobs, bits=args.bits)
-        study["started"] = started.isoformat(timespec="seconds")
-        out = Path(args.out) if args.out else STUDY_ROOT / f"step_study_{args.corner}.json"
-        files.write_json(out, _json_ready(study))
-        print(study_table(study))
-        if study["chosen_step"] is None:
-            raise UvdropError(f"no step of the study stays under {study['bound'] * 1e12:g} ps; see {out}")
-        print(f"chosen largest step: {study['chosen_step'] * 1e12:g} ps ({out})")
-    except UvdropError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,12 @@ FLAVOUR = "R"
 INPUT_SLEW = 20e-12
 HEADER_VARIABLE = "SIGNOFF_HEADER"
 NETLIST_VARIABLE = "SIGNOFF_NETLIST"
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE)
+
+
+def header_models(header):
+    """The model card files that a deck header includes, in its order."""
+    return [match.group(1) for match in map(INCLUDE.match, header.splitlines()) if match]
 
 
 @dataclass(frozen=True)
@@ -28,6 +35,15 @@ class Setup:
 
     def netlist_text(self):
         return "\n".join(Path(path).read_text() for path in dict.fromkeys(self.netlists))
+
+    def deck_inputs(self):
+        """The files that a jitter deck reads besides its own text: the OSDI module and the header's model
+        cards, whose digests join the cache key."""
+        paths = [self.osdi, *header_models(self.header)]
+        missing = [path for path in paths if not Path(path).is_file()]
+        if missing:
+            raise UvdropError(f"the jitter decks of {self.corner} read {', '.join(missing)}, which does not exist")
+        return paths
 
     def input_ramp(self):
         """Full rail-to-rail time of the chain's input ramp, which has INPUT_SLEW between the slew points."""

@@ -17,10 +17,10 @@ FINE_TAIL = 20e-12
 TAIL = 300e-12
 EDGE_FIELDS = ("t_m", "times", "nodes", "fine", "input_start", "input_mid")
 
-# The model takes the slope of the output from the fine grid, 0.05 ps apart, so the simulator's own
-# points must be no further apart than that through the edge. A coarser step would give the slope of a
-# chord spanning several fine points.
-MAX_STEP = FINE_STEP
+# The model fits the output's slope over 0.5 ps either side of t_m, which spans four steps of 0.25 ps.
+# Against a run at 0.05 ps, 0.25 ps moved t_m by at most 3 fs, the slope by 0.07% and the model's PSIJ
+# at 20 mV by 0.09% at tt_700mv_25c, and took a fifth of the CPU.
+MAX_STEP = 0.25e-12
 
 # Node voltages are kept to 0.1 uV, a tenth of ngspice's default vntol, and those of the fine grid to
 # 1 nV with its times to 1 as, which keeps the cached result to a few hundred kB.
@@ -122,12 +122,11 @@ def trajectory(setup, load, cache_root=spice.CACHE_ROOT, run_root=spice.RUN_ROOT
 
     The result holds 'rise' and 'fall', named by the direction of the chain output, each with t_m, times,
     nodes, fine, input_start and input_mid, besides corner, vdd, load, max_step and the run's ngspice CPU
-    seconds, which a cached result keeps. Times are in s and
-    voltages in V against the clean ground.
+    seconds, which a cached result keeps. Times are in s and voltages in V against the clean ground.
     """
     text, vectors = one_bit_deck(setup, load)
     cache = spice.Cache(cache_root, measurer=MEASURER, log=log)
-    key = cache.key(text, chain.deck_inputs(setup))
+    key = cache.key(text, setup.deck_inputs())
     found = cache.get(key, valid=valid)
     if found is not None:
         return found

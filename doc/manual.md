@@ -25,6 +25,7 @@ The work is split into steps, each a Python module with a command `uvdrop STEP`.
 | `check carry` | the merged library and corner description of each corner, decks/carry_check.sp | FAx1's CON to SN tables against fresh ngspice runs, build/checks/carry/CORNER.json |
 | `psij chain` | the corner description, the four inverters' netlists, decks/psij_*.sp | the first example of the jitter model against ngspice, build/psij/CORNER/chain.json, and the bench's figures |
 | `psij zero` | the same | the jitter model at zero frequency against ngspice runs with each rail shifted, build/psij/CORNER/zero.json |
+| `psij study` | the same | the step study of the reference transients, build/psij/step_study_CORNER.json |
 | `psij report` | the results of `psij chain`, `psij zero`, the 1,000-bit run and the step study | reports/psij.md and the plot of PSIJ against amplitude |
 
 Every command stops with a one-line message and exit status 1 on bad input, and writes nothing in that case. Every file is written to a temporary name and renamed, so an interrupted run leaves no half-written result and earlier results stay in place.
@@ -573,7 +574,7 @@ Each noise source is the sum of the first eight sine harmonics of a sawtooth, wi
 
 ### One-bit trajectory
 
-A noiseless run with one rising and one falling input edge gives the trajectory of every node at the level of the four cells. For each output edge it records t_m, the time at which `out` crosses half the nominal supply, the node voltages at samples 0.5 ps apart that end at t_m and start at least 10 ps ahead of the input ramp, and `in` and `out` on a 0.05 ps grid around the edge. The slope α is the slope of a straight line fitted to `out` within 0.5 ps of t_m.
+A noiseless run with one rising and one falling input edge, 1 ns apart and with a largest step of 0.25 ps, gives the trajectory of every node at the level of the four cells. For each output edge it records t_m, the time at which `out` crosses half the nominal supply, the node voltages at samples 0.5 ps apart that end at t_m and start at least 10 ps ahead of the input ramp, and `in` and `out` on a 0.05 ps grid around the edge. The slope α is the slope of a straight line fitted to `out` within 0.5 ps of t_m.
 
 ### Extraction
 
@@ -628,7 +629,7 @@ signoff/psij.toml includes the locked signoff/psij.limits.toml and runs the benc
 | --- | --- |
 | `make psij` | `uvdrop psij chain` and `uvdrop psij zero` at tt_700mv_25c, into build/psij/tt_700mv_25c/ |
 | `make psij-zero` | the zero-frequency comparison alone, as CI runs it |
-| `make psij-study` | the step study of the reference transients, into build/psij/step_study_tt_700mv_25c.json |
+| `make psij-study` | `uvdrop psij study`, the step study of the reference transients, into build/psij/step_study_tt_700mv_25c.json |
 | `make psij-budget` | the chain with 1,000 bits at the ten amplitudes, for the speed-up budget of 100 |
 | `make psij-report` | reports/psij.md from the three results, and the plot of PSIJ against amplitude in build/reports/ |
 
