@@ -241,3 +241,18 @@ def test_substeps_follow_conductance_that_changes_between_samples():
 
     expected = math.exp(-2e-5 * 10e-12 / (2 * capacitance))
     assert table[("supply", 0.0, "cos")] == pytest.approx(expected, rel=0.03)
+
+
+def test_figures_take_the_smaller_small_signal_count_in_either_order():
+    # rise stays small-signal to 60 mV, fall to 40 mV, and then the other way round
+    long = {20: 1.0, 40: 2.0, 60: 3.0, 80: 5.0}
+    short = {20: 1.0, 40: 2.0, 60: 4.0, 80: 5.0}
+    model = {amplitude: value * 1.05 for amplitude, value in long.items()}
+    short_model = {amplitude: value * 1.05 for amplitude, value in short.items()}
+
+    first = judge.figures({"rise": model, "fall": short_model}, {"rise": model, "fall": short_model}, {"rise": long, "fall": short})
+    second = judge.figures({"rise": short_model, "fall": model}, {"rise": short_model, "fall": model}, {"rise": short, "fall": long})
+
+    assert first["small_signal_amplitudes"] == second["small_signal_amplitudes"] == 2
+    assert first["rise"]["small_signal"] == [20, 40, 60] and first["fall"]["small_signal"] == [20, 40]
+    assert first["rise"]["breakdown"] == 80 and second["rise"]["breakdown"] == 60

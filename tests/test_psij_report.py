@@ -38,7 +38,7 @@ def write_inputs(folder, step=1e-12, chosen=1e-12):
     paths["zero"].write_text(json.dumps({"command": "uvdrop psij zero --corner tt_700mv_25c", "commit": "abc1234", "date": "2026-12-21", "shift": 0.01,
                                          "rows": [["supply", "rise", -57.8, -56.1, 0.031]]}))
     row = {"max_step": 1e-12, "cpu_seconds": {"0": 50.0, "20": 51.0}, "worst_crossing": {"0": 2e-14, "20": 3e-14}, "worst_tie": {"20": 1e-14}}
-    paths["study"].write_text(json.dumps({"rows": [row], "chosen_step": chosen, "reference_step": 1e-13, "reference_reltol": 1e-4, "bits": 127, "bound": 1e-13}))
+    paths["study"].write_text(json.dumps({"command": "uvdrop psij study --corner tt_700mv_25c", "commit": "abc1234", "date": "2026-12-21", "rows": [row], "chosen_step": chosen, "reference_step": 1e-13, "reference_reltol": 1e-4, "bits": 127, "bound": 1e-13}))
     return paths
 
 

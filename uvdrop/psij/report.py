@@ -130,7 +130,7 @@ def plot(result, path):
 def write(chain_path, zero_path, study_path, budget_path, out, plot_path, command):
     result = read_chain(chain_path)
     zero = _read(zero_path, "result of uvdrop psij zero", ("command", "rows", "shift"))
-    study = _read(study_path, "step study of the jitter reference", ("rows", "chosen_step", "reference_step", "bits"))
+    study = _read(study_path, "step study of the jitter reference", ("command", "commit", "date", "rows", "chosen_step", "reference_step", "bits"))
     budget = read_chain(budget_path)
     if study["chosen_step"] is None or abs(study["chosen_step"] - result["max_step"]) > 1e-18:
         raise UvdropError(f"the chain ran with a largest step of {result['max_step'] * 1e12:g} ps, not the step study's choice")
@@ -215,7 +215,9 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
         "",
         f"The {study['bits']}-bit transient ran at each largest step and against a reference at {study['reference_step'] * 1e12:g} ps "
         f"and reltol {study['reference_reltol']:g}. The chosen step is the largest whose crossings stay within "
-        f"{study['bound'] * 1e12:g} ps of the reference's, a fifth of the bound's 0.5 ps floor, at every amplitude of the study.",
+        f"{study['bound'] * 1e12:g} ps of the reference's, a fifth of the bound's 0.5 ps floor, at 0 mV and at every amplitude of the "
+        f"study. The study came from `{study['command']}` at commit {study['commit']} on {study['date']}; CPU seconds depend on the "
+        "load of the machine at the time.",
         "",
     ] + study_lines(study) + ["", f"Chosen largest step: {study['chosen_step'] * 1e12:g} ps.", ""]
 
