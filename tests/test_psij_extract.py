@@ -1,6 +1,7 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -377,3 +378,29 @@ def test_deck_that_ngspice_rejects_fails(setup, tmp_path):
     run, cache = tools(tmp_path)
     with pytest.raises(UvdropError, match="extraction of x1.n0 did not run"):
         extract.admittances(setup, device, [(0.35, 0.4, 0.0, 0.0)], run, cache)
+
+
+def test_repeated_samples_are_simulated_once_and_given_back_in_place(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(device, deck, count, run, frequency, check_frequency):
+        decks.append(deck)
+        rows = np.arange(count, dtype=float)
+        return {"G": [np.full((4, 4), row).tolist() for row in rows], "C": [np.full((4, 4), -row).tolist() for row in rows],
+                "check_G": np.zeros((4, 4)).tolist(), "check_C": np.zeros((4, 4)).tolist(), "fallbacks": 0,
+                "methods": dict.fromkeys(extract.FALLBACK_METHODS, 0), "seconds": 0.1}
+
+    monkeypatch.setattr(extract, "_simulate_device", simulate)
+    monkeypatch.setattr(extract.spice, "render", lambda template, **fields: fields["analyses"])
+    device = SimpleNamespace(name="x1.n0", model="nmos_rvt", parameters={"l": 2e-8, "nfin": 3})
+    setup = SimpleNamespace(corner="tt_700mv_25c", header="", vdd=0.7, osdi="osdi", deck_inputs=lambda: [])
+    still, moving, later = [0.0, 0.7, 0.0, 0.0], [0.2, 0.5, 0.0, 0.0], [0.4, 0.3, 0.0, 0.0]
+    voltages = [still, still, moving, still, later]
+    cache = extract.spice.Cache(tmp_path, measurer=extract.MEASURER)
+
+    entry = extract.admittances(setup, device, voltages, None, cache)
+
+    assert len(decks) == 1 and decks[0].count("ac lin") == 4
+    assert [row[0][0] for row in entry["G"]] == [0.0, 0.0, 1.0, 0.0, 2.0]
+    check = decks[0].splitlines()[-8:]
+    assert check[0] == "alter vdc_d dc=0.4" and check[5] == "echo admittance check"

@@ -111,8 +111,9 @@ def _analysis(voltages, frequency, label):
     return lines
 
 
-def device_deck(setup, device, voltages, frequency=FREQUENCY, check_frequency=CHECK_FREQUENCY):
-    """The deck of one device at every sample, with the quasi-static check at the last sample.
+def device_deck(setup, device, voltages, frequency=FREQUENCY, check_frequency=CHECK_FREQUENCY, check=None):
+    """The deck of one device at every row of voltages, with the quasi-static check at the row check, the
+    last row unless given.
 
     Every analysis is followed by destroy all: ngspice keeps each AC plot otherwise, and the extraction
     then runs ten times slower.
@@ -120,7 +121,7 @@ def device_deck(setup, device, voltages, frequency=FREQUENCY, check_frequency=CH
     analyses = []
     for sample, row in enumerate(voltages):
         analyses += _analysis(row, frequency, sample)
-    analyses += _analysis(voltages[-1], check_frequency, CHECK_LABEL)
+    analyses += _analysis(voltages[-1] if check is None else check, check_frequency, CHECK_LABEL)
     return spice.render(
         TEMPLATE,
         device=device.name,
@@ -276,32 +277,44 @@ def _simulate(run, deck, name, what):
 def admittances(setup, device, voltages, run, cache, frequency=FREQUENCY, check_frequency=CHECK_FREQUENCY):
     """G and C of one device at each row of voltages (drain, gate, source, bulk), from the cache or ngspice.
 
-    Returns the cache entry: G and C of shape (samples, 4, 4), the same at the last sample and
+    Returns the cache entry with G and C of shape (samples, 4, 4), the same at the last sample and
     check_frequency, the fallbacks, and the ngspice CPU seconds of the run that made it.
+
+    Samples whose four voltages equal those of an earlier sample, as where a stage has not yet started
+    to switch or has settled, are simulated once.
     """
     voltages = np.asarray(voltages, dtype=float)
     if voltages.ndim != 2 or voltages.shape[1] != 4 or voltages.shape[0] == 0:
         raise UvdropError(f"the terminal voltages of {device.name} are not (samples, 4)")
-    deck = device_deck(setup, device, voltages, frequency, check_frequency)
-    key = cache.key(deck, setup.deck_inputs())
-    entry = cache.get(key, _valid_entry(len(voltages)))
-    if entry is not None:
-        return entry
+    _, first, inverse = np.unique(voltages, axis=0, return_index=True, return_inverse=True)
+    order = np.sort(first)
+    rank = np.empty(len(voltages), dtype=int)
+    rank[order] = np.arange(len(order))
+    positions = rank[first[np.ravel(inverse)]]
+    rows = voltages[order]
 
+    deck = device_deck(setup, device, rows, frequency, check_frequency, check=voltages[-1])
+    key = cache.key(deck, setup.deck_inputs())
+    entry = cache.get(key, _valid_entry(len(rows)))
+    if entry is None:
+        entry = _simulate_device(device, deck, len(rows), run, frequency, check_frequency)
+        cache.put(key, entry)
+    return {**entry, "G": np.asarray(entry["G"])[positions].tolist(), "C": np.asarray(entry["C"])[positions].tolist()}
+
+
+def _simulate_device(device, deck, count, run, frequency, check_frequency):
     output, seconds = _simulate(run, deck, "device", f"extraction of {device.name}")
-    admittance, check = read_admittances(output, len(voltages))
-    count, methods = fallbacks(output)
-    entry = {
+    admittance, check = read_admittances(output, count)
+    fallback_count, methods = fallbacks(output)
+    return {
         "G": admittance.real.tolist(),
         "C": (admittance.imag / (2 * math.pi * frequency)).tolist(),
         "check_G": check.real.tolist(),
         "check_C": (check.imag / (2 * math.pi * check_frequency)).tolist(),
-        "fallbacks": count,
+        "fallbacks": fallback_count,
         "methods": methods,
         "seconds": seconds,
     }
-    cache.put(key, entry)
-    return entry
 
 
 def extract(setup, stages, trajectory, run, cache, frequency=FREQUENCY, check_frequency=CHECK_FREQUENCY):
