@@ -28,6 +28,7 @@ PAPER_UNITS = {
     "b_ground_imag": ("b ground imag", "aF", 1e18),
 }
 STAGE_CELLS = ("INVx1", "INVx2", "INVx4", "INVx8")
+EDGE_NAMES = {"rise": "Rising", "fall": "Falling"}
 
 
 def _read(path, what, keys):
@@ -163,11 +164,14 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
     ]
     for direction in DIRECTIONS:
         entry = judged[direction]
-        breakdown = f"{entry['breakdown']} mV" if entry["breakdown"] is not None else "no amplitude of the sweep"
-        lines += [f"### {direction.capitalize()} output edges", ""] + amplitude_table(result, direction) + [
+        if entry["breakdown"] is None:
+            breakdown = "Every amplitude of the sweep is small-signal."
+        else:
+            breakdown = f"The linearisation breaks down at {entry['breakdown']} mV, the first amplitude past the small-signal class."
+        lines += [f"### {EDGE_NAMES[direction]} output edges", ""] + amplitude_table(result, direction) + [
             "",
             f"Worst bound ratio {entry['bound_ratio']:.2f} at {entry['worst_amplitude']} mV (frozen model {entry['frozen_ratio']:.2f} at "
-            f"{entry['frozen_worst_amplitude']} mV). The linearisation breaks down at {breakdown}, the first amplitude past the small-signal class.",
+            f"{entry['frozen_worst_amplitude']} mV). {breakdown}",
             "",
         ]
     lines += [
@@ -191,7 +195,7 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
     ]
     for direction in DIRECTIONS:
         tables = result["coefficients"][direction]
-        lines += [f"### {direction.capitalize()} output edge", "", "AC analysis:", ""] + coefficient_table(tables["admittance"], PARAMETER_UNITS)
+        lines += [f"### {EDGE_NAMES[direction]} output edge", "", "AC analysis:", ""] + coefficient_table(tables["admittance"], PARAMETER_UNITS)
         lines += ["", "Operating-point variables:", ""] + coefficient_table(tables["operating_points"], PARAMETER_UNITS)
         lines += ["", "The paper's coefficients:", ""] + coefficient_table(tables["paper"], PAPER_UNITS) + [""]
 
@@ -209,12 +213,13 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
             f"{100 * entry['quasi_static']['error']:.4f}% | {entry['fallbacks']} |"
         )
 
+    reltol = f"{study['reference_reltol']:.0e}".replace("e-0", "e-")
     lines += [
         "",
         "## Step study",
         "",
         f"The {study['bits']}-bit transient ran at each largest step and against a reference at {study['reference_step'] * 1e12:g} ps "
-        f"and reltol {study['reference_reltol']:g}. The chosen step is the largest whose crossings stay within "
+        f"and reltol {reltol}. The chosen step is the largest whose crossings stay within "
         f"{study['bound'] * 1e12:g} ps of the reference's, a fifth of the bound's 0.5 ps floor, at 0 mV and at every amplitude of the "
         f"study. The study came from `{study['command']}` at commit {study['commit']} on {study['date']}; CPU seconds depend on the "
         "load of the machine at the time.",
@@ -226,7 +231,8 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
         "",
         "CPU seconds of the ngspice transients against those of the model on the same sweep. The model's time counts the one-bit "
         "trajectory, the AC extraction, the stamping and integration of both models and the superposition over every edge and amplitude. "
-        "Cached runs count the CPU seconds stored with them.",
+        "Cached runs count the CPU seconds stored with them. The model's stamping and superposition are Python and slow down when the "
+        "machine is loaded, which moves the speed-up of a run.",
         "",
         "| Sweep | Transients (s) | Model (s) | Trajectory | Extraction | Stamping | Superposition | Speed-up |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
