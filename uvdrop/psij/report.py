@@ -117,7 +117,7 @@ def plot(result, path):
             values = result["psij_ps"][name][direction]
             amplitudes = sorted(values, key=int)
             axis.plot([int(amplitude) for amplitude in amplitudes], [values[amplitude] for amplitude in amplitudes], style, label=label)
-        axis.set_title(f"{direction} output edges")
+        axis.set_title(f"{EDGE_NAMES[direction].lower()} output edges")
         axis.set_xlabel("peak-to-peak amplitude on each rail (mV)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("PSIJ (ps)")
