@@ -14,7 +14,9 @@
 # make psij-zero     the jitter model at zero frequency against ngspice runs with each rail shifted, as CI runs it
 # make psij-study    the step study of the jitter reference transients
 # make psij-budget   the jitter model against 1,000-bit transients at ten amplitudes, for the speed-up budget
-# make psij-report   reports/psij.md from the three above
+# make psij-corners the jitter chain at the eight other corners, with the step of the first corner's study
+# make psij-corner-studies  the step study again at ss_560mv_100c and ff_770mv_0c
+# make psij-report   reports/psij.md from the results above
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
 FLAVOUR ?= R
@@ -59,7 +61,7 @@ BUILD_LOCK := build/make/build.lock
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
 	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study \
-	psij psij-zero psij-study psij-budget psij-report
+	psij psij-zero psij-study psij-budget psij-corners psij-corner-studies psij-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -139,8 +141,18 @@ psij-study: $(KIT_STAMP)
 psij-budget: $(KIT_STAMP)
 	$(PSIJ) chain --corner $(PSIJ_CORNER) --bits 1000 --out build/psij/$(PSIJ_CORNER)/budget.json
 
+PSIJ_OTHER_CORNERS := $(filter-out $(PSIJ_CORNER),$(LIB_CORNERS))
+PSIJ_STUDY_CORNERS := ss_560mv_100c ff_770mv_0c
+
+psij-corners: $(KIT_STAMP)
+	$(foreach corner,$(PSIJ_OTHER_CORNERS),$(PSIJ) chain --corner $(corner) --out build/psij/corners/$(corner).json &&) true
+
+psij-corner-studies: $(KIT_STAMP)
+	$(foreach corner,$(PSIJ_STUDY_CORNERS),$(PSIJ) study --corner $(corner) &&) true
+
 psij-report: $(VENV)/stamp
-	$(PSIJ) report
+	$(PSIJ) report $(foreach corner,$(PSIJ_OTHER_CORNERS),--corner-result build/psij/corners/$(corner).json) \
+		$(foreach corner,$(PSIJ_STUDY_CORNERS),--corner-study build/psij/step_study_$(corner).json)
 
 # reads the libraries that make lib merged, and takes no build lock
 check-carry: $(VENV)/stamp

@@ -66,3 +66,27 @@ def test_report_refuses_a_chain_run_at_another_step_or_a_missing_input(tmp_path)
     with pytest.raises(UvdropError, match="lacks command"):
         report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], tmp_path / "psij.md", tmp_path / "psij.png", "uvdrop psij report")
     assert not (tmp_path / "psij.md").exists()
+
+
+def test_other_corners_need_the_first_corners_step_and_a_study_row_at_it(tmp_path):
+    paths = write_inputs(tmp_path)
+    corner = chain_result()
+    corner["corner"] = "ss_560mv_100c"
+    corner_path = tmp_path / "ss_560mv_100c.json"
+    corner_path.write_text(json.dumps(corner))
+    study = json.loads(paths["study"].read_text())
+    study["corner"] = "ss_560mv_100c"
+    study_path = tmp_path / "study_ss.json"
+    study_path.write_text(json.dumps(study))
+    out = tmp_path / "psij.md"
+
+    report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path], [study_path])
+
+    text = out.read_text()
+    assert "| ss_560mv_100c | 7.800 | 20 to 60 / 20 to 60 | 0.68 at 60 mV | 0.68 at 60 mV | 2.00 / 2.00 |" in text
+    assert "| ss_560mv_100c | 1 | 0.0200 / 0.0300 |" in text
+
+    corner["max_step"] = 2e-12
+    corner_path.write_text(json.dumps(corner))
+    with pytest.raises(UvdropError, match="not 1 ps"):
+        report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path], [study_path])

@@ -360,7 +360,7 @@ def _run_stamp(args):
 def command_psij_report(args):
     from .psij.report import write
 
-    write(args.chain, args.zero, args.study, args.budget, args.out, args.plot, _command(args))
+    write(args.chain, args.zero, args.study, args.budget, args.out, args.plot, _command(args), args.corner_result or (), args.corner_study or ())
 
 
 def command_psij_chain(args):
@@ -605,6 +605,8 @@ def main(argv=None):
     sub.add_argument("--budget", default="build/psij/tt_700mv_25c/budget.json")
     sub.add_argument("--out", default="reports/psij.md")
     sub.add_argument("--plot", default="build/reports/psij_tt_700mv_25c.png")
+    sub.add_argument("--corner-result", action="append", help="the result of uvdrop psij chain at another corner")
+    sub.add_argument("--corner-study", action="append", help="the step study at another corner")
     sub.set_defaults(handler=command_psij_report)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")

@@ -128,8 +128,53 @@ def plot(result, path):
     pyplot.close(figure)
 
 
-def write(chain_path, zero_path, study_path, budget_path, out, plot_path, command):
+def corner_lines(results, studies, step):
+    """The bench at the other corners, and the step study at the corners where it ran again."""
+    lines = [
+        "## Other corners",
+        "",
+        f"The same bench ran at each other corner with the largest step of {step * 1e12:g} ps that the study at the first corner chose. "
+        "Each row names its run. signoff/psij.toml holds the first corner only, so these runs are the project's own and are not signed off.",
+        "",
+        "| Corner | Load (fF) | Small-signal rising / falling (mV) | Worst bound ratio rising | Worst bound ratio falling | Frozen ratio rising / falling | Run |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for result in results:
+        if abs(result["max_step"] - step) > 1e-18:
+            raise UvdropError(f"the run at {result['corner']} took a largest step of {result['max_step'] * 1e12:g} ps, not {step * 1e12:g} ps")
+        judged = result["judged"]
+        spans = " / ".join(f"{min(judged[direction]['small_signal'])} to {max(judged[direction]['small_signal'])}" for direction in DIRECTIONS)
+        worst = [f"{judged[direction]['bound_ratio']:.2f} at {judged[direction]['worst_amplitude']} mV" for direction in DIRECTIONS]
+        frozen = " / ".join(f"{judged[direction]['frozen_ratio']:.2f}" for direction in DIRECTIONS)
+        lines.append(
+            f"| {result['corner']} | {result['load'] * 1e15:.3f} | {spans} | {worst[0]} | {worst[1]} | {frozen} | "
+            f"`{result['command']}` at {result['commit']} on {result['date']} |"
+        )
+    if studies:
+        lines += [
+            "",
+            "The step study ran again at these corners, each against its own 0.1 ps reference:",
+            "",
+            "| Corner | Chosen step (ps) | Worst crossing at the first corner's step, 0 / 20 / 180 mV (ps) | Run |",
+            "| --- | --- | --- | --- |",
+        ]
+        for study in studies:
+            row = next((row for row in study["rows"] if abs(row["max_step"] - step) < 1e-18), None)
+            if row is None or study["chosen_step"] is None:
+                raise UvdropError(f"the step study at {study['corner']} ran no step of {step * 1e12:g} ps or chose none")
+            worst = " / ".join(f"{row['worst_crossing'][amplitude] * 1e12:.4f}" for amplitude in sorted(row["worst_crossing"], key=int))
+            lines.append(
+                f"| {study['corner']} | {study['chosen_step'] * 1e12:g} | {worst} | `{study['command']}` at {study['commit']} on {study['date']} |"
+            )
+    return lines + [""]
+
+
+def write(chain_path, zero_path, study_path, budget_path, out, plot_path, command, corner_paths=(), corner_study_paths=()):
     result = read_chain(chain_path)
+    corner_results = [read_chain(path) for path in corner_paths]
+    corner_studies = [
+        _read(path, "step study of the jitter reference", ("command", "commit", "date", "corner", "rows", "chosen_step")) for path in corner_study_paths
+    ]
     zero = _read(zero_path, "result of uvdrop psij zero", ("command", "rows", "shift"))
     study = _read(study_path, "step study of the jitter reference", ("command", "commit", "date", "rows", "chosen_step", "reference_step", "bits"))
     budget = read_chain(budget_path)
@@ -225,6 +270,9 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
         "load of the machine at the time.",
         "",
     ] + study_lines(study) + ["", f"Chosen largest step: {study['chosen_step'] * 1e12:g} ps.", ""]
+
+    if corner_results:
+        lines += corner_lines(corner_results, corner_studies, result["max_step"])
 
     lines += [
         "## Speed",
