@@ -2,7 +2,7 @@
 
 # Sample characterisation
 
-The runs below were made by `make -j2 sample` at commit 65af721, and this report was written from them on 2026-12-21.
+The runs below were made by `make -j2 sample` at commit 454af97, and this report was written from them on 2026-12-21.
 The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.
 
 ## Arcs
@@ -67,18 +67,20 @@ All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at le
 
 ## CI
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit 65af721, limited to 2 cores, took 6.0 minutes against the budget of 45 minutes.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 454af97, limited to 2 cores, took 7.2 minutes against the budget of 45 minutes.
 
 | CI step | Measured on 2 cores (min) |
 | --- | --- |
 | debian packages | 0.0 |
-| python environment | 0.5 |
+| python environment | 0.4 |
 | unit tests | 2.5 |
-| sample characterisation | 1.4 |
-| own checks on the sample | 1.6 |
+| sample characterisation | 1.3 |
+| own checks on the sample | 1.5 |
 | signoff sample.toml | 0.1 |
+| signoff psij.toml | 1.2 |
+| jitter model at zero frequency | 0.2 |
 | pending | 0.0 |
-| total | 6.0 |
+| total | 7.2 |
 
 ## Step policy study
 
