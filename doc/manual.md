@@ -631,9 +631,11 @@ signoff/psij.toml includes the locked signoff/psij.limits.toml and runs the benc
 | `make psij-zero` | the zero-frequency comparison alone, as CI runs it |
 | `make psij-study` | `uvdrop psij study`, the step study of the reference transients, into build/psij/step_study_tt_700mv_25c.json |
 | `make psij-budget` | the chain with 1,000 bits at the ten amplitudes, for the speed-up budget of 100 |
-| `make psij-report` | reports/psij.md from the three results, and the plot of PSIJ against amplitude in build/reports/ |
+| `make psij-corners` | the chain at the eight other corners, into build/psij/corners/ |
+| `make psij-corner-studies` | the step study at ss_560mv_100c and ff_770mv_0c, the slowest and the fastest corners |
+| `make psij-report` | reports/psij.md from the results above, and the plot of PSIJ against amplitude in build/reports/ |
 
-`uvdrop psij chain --corner CORNER [--bits N] [--jobs N] [--out FILE]` runs at any of the nine corners. The report "Jitter model of the INVx1 to INVx8 chain" gives the figures of the last run.
+`uvdrop psij chain --corner CORNER [--bits N] [--jobs N] [--out FILE]` runs at any of the nine corners, always with the largest step that the study at tt_700mv_25c chose. The studies at the slowest and the fastest corners show whether that step holds there. The report "Jitter model of the INVx1 to INVx8 chain" gives the figures of the last runs. Only tt_700mv_25c is signed off, because the locked limits hold that corner alone.
 
 ## Error report
 
