@@ -47,7 +47,6 @@ class EdgeModel:
         if not math.isclose(self.times[-1], one_bit_edge["t_m"], rel_tol=0, abs_tol=1e-18):
             raise UvdropError("the AC samples do not end at the trajectory's t_m")
         self.slope = model.output_slope(one_bit_edge["fine"], one_bit_edge["t_m"])
-        self.load = load
         frequencies = {source: sorted({frequency for _, frequency, _ in noise.harmonics(source, 1.0)} | {ZERO}) for source in SOURCES}
         self.resolved = model.edge_resolved(self.systems, load, self.times, frequencies)
         self.frozen = {}
