@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from uvdrop.cli import main
@@ -37,3 +40,13 @@ def test_an_output_edge_that_follows_the_other_input_edge_fails():
 def test_jitter_commands_refuse_an_unknown_corner(action, capsys):
     assert main(["psij", action, "--corner", "nokit"]) == 1
     assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("fault", ["pmos_gm_sign", "first_harmonic_only", "slope_at_input"])
+def test_each_jitter_fault_patch_says_what_it_is_and_applies_to_the_tree(fault):
+    root = Path(__file__).resolve().parent.parent
+    path = root / "tests" / "faults" / f"{fault}.patch"
+    assert path.read_text().startswith("A deliberate test bug:")
+    applied = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(path)], cwd=root, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout
