@@ -673,4 +673,4 @@ The command stops with one line and writes nothing in these cases:
 
 ## Continuous integration
 
-.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs ECSM playback, report_dcalc, the timed paths and the SDF check on it with `make check-sample`, runs `signoff run signoff/sample.toml` and `signoff run signoff/psij.toml` with its three faults, compares the jitter model with ngspice at zero frequency with `make psij-zero`, and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, a miss of a check that the pending list does not name included, when a signoff run's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds a row that excuses an accuracy check. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
+.ci/run installs the Debian packages that it needs where they are missing (make, util-linux for flock, patch and python3-venv), creates the environment, runs `make test`, builds the sample from an empty cache, runs ECSM playback, report_dcalc, the timed paths and the SDF check on it with `make check-sample`, runs `signoff run signoff/sample.toml` and `signoff run signoff/psij.toml` with its three faults, compares the jitter model with ngspice at zero frequency with `make psij-zero`, and prints signoff/pending. It sets HOME to an empty folder of its own and uses as many make jobs as `nproc` gives. It fails when a step fails, a miss of a check that the pending list does not name included, when a signoff run's last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, and when signoff/pending holds a row that excuses an accuracy check. Each step prints its start time, and the report "Sample characterisation" gives the time of each step on 2 cores against the budget of 45 minutes.
