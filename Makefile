@@ -12,10 +12,9 @@
 # make capacitance-study  report_dcalc of the nine-cell netlist with each pin capacitance definition, after make lib
 # make psij          the jitter model of the INVx1 to INVx8 chain against ngspice at tt_700mv_25c, and at zero frequency
 # make psij-zero     the jitter model at zero frequency against ngspice runs with each rail shifted, as CI runs it
-# make psij-study    the step study of the jitter reference transients
+# make psij-study    the step study of the jitter reference transients at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c
 # make psij-budget   the jitter model against 1,000-bit transients at ten amplitudes, for the speed-up budget
-# make psij-corners the jitter chain at the eight other corners, with the step of the first corner's study
-# make psij-corner-studies  the step study again at ss_560mv_100c and ff_770mv_0c
+# make psij-corners  the jitter chain at the eight other corners
 # make psij-report   reports/psij.md from the results above
 # RUN prefixes every characterisation job, e.g. make -j200 lib RUN="srun -n1 -c1"
 
@@ -61,7 +60,7 @@ BUILD_LOCK := build/make/build.lock
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
 	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study \
-	psij psij-zero psij-study psij-budget psij-corners psij-corner-studies psij-report
+	psij psij-zero psij-study psij-budget psij-corners psij-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -126,6 +125,7 @@ sample-report: $(VENV)/stamp
 
 # The jitter targets run the package of this folder with python -m, as signoff/psij.toml does.
 PSIJ_CORNER := tt_700mv_25c
+PSIJ_STUDY_CORNERS := tt_700mv_25c ss_560mv_100c ff_770mv_0c
 PSIJ := $(PYTHON) -m uvdrop psij
 
 psij: $(KIT_STAMP)
@@ -136,23 +136,19 @@ psij-zero: $(KIT_STAMP)
 	$(PSIJ) zero --corner $(PSIJ_CORNER)
 
 psij-study: $(KIT_STAMP)
-	$(PSIJ) study --corner $(PSIJ_CORNER)
+	$(foreach corner,$(PSIJ_STUDY_CORNERS),$(PSIJ) study --corner $(corner) &&) true
 
 psij-budget: $(KIT_STAMP)
 	$(PSIJ) chain --corner $(PSIJ_CORNER) --bits 1000 --out build/psij/$(PSIJ_CORNER)/budget.json
 
 PSIJ_OTHER_CORNERS := $(filter-out $(PSIJ_CORNER),$(LIB_CORNERS))
-PSIJ_STUDY_CORNERS := ss_560mv_100c ff_770mv_0c
 
 psij-corners: $(KIT_STAMP)
 	$(foreach corner,$(PSIJ_OTHER_CORNERS),$(PSIJ) chain --corner $(corner) --out build/psij/corners/$(corner).json &&) true
 
-psij-corner-studies: $(KIT_STAMP)
-	$(foreach corner,$(PSIJ_STUDY_CORNERS),$(PSIJ) study --corner $(corner) &&) true
-
 psij-report: $(VENV)/stamp
 	$(PSIJ) report $(foreach corner,$(PSIJ_OTHER_CORNERS),--corner-result build/psij/corners/$(corner).json) \
-		$(foreach corner,$(PSIJ_STUDY_CORNERS),--corner-study build/psij/step_study_$(corner).json)
+		$(foreach corner,$(PSIJ_STUDY_CORNERS),--study build/psij/step_study_$(corner).json)
 
 # reads the libraries that make lib merged, and takes no build lock
 check-carry: $(VENV)/stamp

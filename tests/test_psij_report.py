@@ -38,7 +38,7 @@ def write_inputs(folder, step=1e-12, chosen=1e-12):
     paths["zero"].write_text(json.dumps({"command": "uvdrop psij zero --corner tt_700mv_25c", "commit": "abc1234", "date": "2026-12-21", "shift": 0.01,
                                          "rows": [["supply", "rise", -57.8, -56.1, 0.031]]}))
     row = {"max_step": 1e-12, "cpu_seconds": {"0": 50.0, "20": 51.0}, "worst_crossing": {"0": 2e-14, "20": 3e-14}, "worst_tie": {"20": 1e-14}}
-    paths["study"].write_text(json.dumps({"command": "uvdrop psij study --corner tt_700mv_25c", "commit": "abc1234", "date": "2026-12-21", "rows": [row], "chosen_step": chosen, "reference_step": 1e-13, "reference_reltol": 1e-4, "bits": 127, "bound": 1e-13}))
+    paths["study"].write_text(json.dumps({"command": "uvdrop psij study --corner tt_700mv_25c", "commit": "abc1234", "date": "2026-12-21", "corner": "tt_700mv_25c", "rows": [row], "chosen_step": chosen, "reference_step": 1e-13, "reference_reltol": 1e-4, "bits": 127, "bound": 1e-13}))
     return paths
 
 
@@ -46,7 +46,7 @@ def test_report_names_its_runs_and_gives_every_section(tmp_path):
     paths = write_inputs(tmp_path)
     out = tmp_path / "psij.md"
 
-    report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report")
+    report.write(paths["chain"], paths["zero"], [paths["study"]], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report")
 
     text = out.read_text()
     assert "`uvdrop psij chain --corner tt_700mv_25c --bits 127` at commit abc1234 on 2026-12-21" in text
@@ -58,35 +58,40 @@ def test_report_names_its_runs_and_gives_every_section(tmp_path):
 
 def test_report_refuses_a_chain_run_at_another_step_or_a_missing_input(tmp_path):
     paths = write_inputs(tmp_path, step=2e-12)
-    with pytest.raises(UvdropError, match="step study's choice"):
-        report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], tmp_path / "psij.md", tmp_path / "psij.png", "uvdrop psij report")
+    with pytest.raises(UvdropError, match="the least that the step studies chose"):
+        report.write(paths["chain"], paths["zero"], [paths["study"]], paths["budget"], tmp_path / "psij.md", tmp_path / "psij.png", "uvdrop psij report")
 
     paths = write_inputs(tmp_path)
     paths["zero"].write_text(json.dumps({"rows": []}))
     with pytest.raises(UvdropError, match="lacks command"):
-        report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], tmp_path / "psij.md", tmp_path / "psij.png", "uvdrop psij report")
+        report.write(paths["chain"], paths["zero"], [paths["study"]], paths["budget"], tmp_path / "psij.md", tmp_path / "psij.png", "uvdrop psij report")
     assert not (tmp_path / "psij.md").exists()
 
 
-def test_other_corners_need_the_first_corners_step_and_a_study_row_at_it(tmp_path):
+def test_runs_must_take_the_least_step_that_the_studies_chose(tmp_path):
     paths = write_inputs(tmp_path)
     corner = chain_result()
     corner["corner"] = "ss_560mv_100c"
     corner_path = tmp_path / "ss_560mv_100c.json"
     corner_path.write_text(json.dumps(corner))
     study = json.loads(paths["study"].read_text())
-    study["corner"] = "ss_560mv_100c"
+    study.update(corner="ss_560mv_100c", chosen_step=2e-12)
     study_path = tmp_path / "study_ss.json"
     study_path.write_text(json.dumps(study))
     out = tmp_path / "psij.md"
 
-    report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path], [study_path])
+    report.write(paths["chain"], paths["zero"], [paths["study"], study_path], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path])
 
     text = out.read_text()
     assert "| ss_560mv_100c | 7.800 | 20 to 60 / 20 to 60 | 0.68 at 60 mV | 0.68 at 60 mV | 2.00 / 2.00 |" in text
-    assert "| ss_560mv_100c | 1 | 0.0200 / 0.0300 |" in text
+    assert "### ss_560mv_100c" in text and "The reference transients run at 1 ps, the least of the chosen steps" in text
 
-    corner["max_step"] = 2e-12
-    corner_path.write_text(json.dumps(corner))
-    with pytest.raises(UvdropError, match="not 1 ps"):
-        report.write(paths["chain"], paths["zero"], paths["study"], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path], [study_path])
+    for first, second in ((1e-12, 0.5e-12), (0.5e-12, 1e-12)):
+        study["chosen_step"] = first
+        study_path.write_text(json.dumps(study))
+        other = json.loads(paths["study"].read_text())
+        other["chosen_step"] = second
+        other_path = tmp_path / "study_other.json"
+        other_path.write_text(json.dumps(other))
+        with pytest.raises(UvdropError, match="not 0.5 ps, the least"):
+            report.write(paths["chain"], paths["zero"], [other_path, study_path], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path])

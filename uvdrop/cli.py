@@ -360,7 +360,8 @@ def _run_stamp(args):
 def command_psij_report(args):
     from .psij.report import write
 
-    write(args.chain, args.zero, args.study, args.budget, args.out, args.plot, _command(args), args.corner_result or (), args.corner_study or ())
+    studies = args.study or [f"build/psij/step_study_{corner}.json" for corner in ("tt_700mv_25c", "ss_560mv_100c", "ff_770mv_0c")]
+    write(args.chain, args.zero, studies, args.budget, args.out, args.plot, _command(args), args.corner_result or ())
 
 
 def command_psij_chain(args):
@@ -601,12 +602,11 @@ def main(argv=None):
     sub = actions.add_parser("report", help="write reports/psij.md and the plot of PSIJ against amplitude from the results")
     sub.add_argument("--chain", default="build/psij/tt_700mv_25c/chain.json")
     sub.add_argument("--zero", default="build/psij/tt_700mv_25c/zero.json")
-    sub.add_argument("--study", default="build/psij/step_study_tt_700mv_25c.json")
+    sub.add_argument("--study", action="append", help="a step study, the first corner's first (default: those of tt_700mv_25c, ss_560mv_100c, ff_770mv_0c)")
     sub.add_argument("--budget", default="build/psij/tt_700mv_25c/budget.json")
     sub.add_argument("--out", default="reports/psij.md")
     sub.add_argument("--plot", default="build/reports/psij_tt_700mv_25c.png")
     sub.add_argument("--corner-result", action="append", help="the result of uvdrop psij chain at another corner")
-    sub.add_argument("--corner-study", action="append", help="the step study at another corner")
     sub.set_defaults(handler=command_psij_report)
 
     step = steps.add_parser("step-study", help="study the step policy against a 0.1 ps reference")

@@ -15,11 +15,11 @@ VECTORS = ("v(in)", "v(out)")
 RAIL_SHIFT = 0.01
 JOBS = 3
 
-# The step study of the 127-bit transient at tt_700mv_25c (python -m uvdrop.psij.reference) chose this
-# step, the largest whose crossings differ by less than 0.1 ps from those of a 0.1 ps run at reltol 1e-4.
-# Through the edges the truncation error control keeps the steps far shorter, so the crossings moved by
-# at most 0.06 ps at every step from 1 to 20 ps, and the CPU time stopped falling at 10 ps.
-MAX_STEP = 20e-12
+# The largest step that the step study (uvdrop psij study) chose at every corner where it ran: the
+# crossings of the 127-bit transient differ by less than 0.1 ps from those of a 0.1 ps run at reltol
+# 1e-4. At tt_700mv_25c and ff_770mv_0c every step up to 20 ps held, but at ss_560mv_100c the crossings
+# at 180 mV moved by 0.24 ps at 2 ps and by 0.07 ps at 1 ps.
+MAX_STEP = 1e-12
 
 STUDY_STEPS = (0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12, 10e-12, 20e-12)
 STUDY_REFERENCE_STEP = 0.1e-12

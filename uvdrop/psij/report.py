@@ -128,20 +128,18 @@ def plot(result, path):
     pyplot.close(figure)
 
 
-def corner_lines(results, studies, step):
-    """The bench at the other corners, and the step study at the corners where it ran again."""
+def corner_lines(results, step):
+    """The bench at the other corners."""
     lines = [
         "## Other corners",
         "",
-        f"The same bench ran at each other corner with the largest step of {step * 1e12:g} ps that the study at the first corner chose. "
-        "Each row names its run. signoff/psij.toml holds the first corner only, so these runs are the project's own and are not signed off.",
+        f"The same bench ran at each other corner with the same largest step of {step * 1e12:g} ps. Each row names its run. "
+        "signoff/psij.toml holds the first corner only, so these runs are the project's own and are not signed off.",
         "",
         "| Corner | Load (fF) | Small-signal rising / falling (mV) | Worst bound ratio rising | Worst bound ratio falling | Frozen ratio rising / falling | Run |",
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for result in results:
-        if abs(result["max_step"] - step) > 1e-18:
-            raise UvdropError(f"the run at {result['corner']} took a largest step of {result['max_step'] * 1e12:g} ps, not {step * 1e12:g} ps")
         judged = result["judged"]
         spans = " / ".join(f"{min(judged[direction]['small_signal'])} to {max(judged[direction]['small_signal'])}" for direction in DIRECTIONS)
         worst = [f"{judged[direction]['bound_ratio']:.2f} at {judged[direction]['worst_amplitude']} mV" for direction in DIRECTIONS]
@@ -150,36 +148,57 @@ def corner_lines(results, studies, step):
             f"| {result['corner']} | {result['load'] * 1e15:.3f} | {spans} | {worst[0]} | {worst[1]} | {frozen} | "
             f"`{result['command']}` at {result['commit']} on {result['date']} |"
         )
-    if studies:
-        lines += [
-            "",
-            "The step study ran again at these corners, each against its own 0.1 ps reference:",
-            "",
-            "| Corner | Chosen step (ps) | Worst crossing at the first corner's step, 0 / 20 / 180 mV (ps) | Run |",
-            "| --- | --- | --- | --- |",
-        ]
-        for study in studies:
-            row = next((row for row in study["rows"] if abs(row["max_step"] - step) < 1e-18), None)
-            if row is None or study["chosen_step"] is None:
-                raise UvdropError(f"the step study at {study['corner']} ran no step of {step * 1e12:g} ps or chose none")
-            worst = " / ".join(f"{row['worst_crossing'][amplitude] * 1e12:.4f}" for amplitude in sorted(row["worst_crossing"], key=int))
-            lines.append(
-                f"| {study['corner']} | {study['chosen_step'] * 1e12:g} | {worst} | `{study['command']}` at {study['commit']} on {study['date']} |"
-            )
     return lines + [""]
 
 
-def write(chain_path, zero_path, study_path, budget_path, out, plot_path, command, corner_paths=(), corner_study_paths=()):
-    result = read_chain(chain_path)
-    corner_results = [read_chain(path) for path in corner_paths]
-    corner_studies = [
-        _read(path, "step study of the jitter reference", ("command", "commit", "date", "corner", "rows", "chosen_step")) for path in corner_study_paths
+def step_in_use(studies, results):
+    """The least of the studies' chosen steps, which every run must have taken."""
+    if not studies:
+        raise UvdropError("no step study to take the reference's largest step from")
+    unchosen = [study["corner"] for study in studies if study["chosen_step"] is None]
+    if unchosen:
+        raise UvdropError(f"the step study at {', '.join(unchosen)} chose no step")
+    step = min(study["chosen_step"] for study in studies)
+    for result in results:
+        if abs(result["max_step"] - step) > 1e-18:
+            raise UvdropError(
+                f"the run at {result['corner']} took a largest step of {result['max_step'] * 1e12:g} ps, not {step * 1e12:g} ps, "
+                "the least that the step studies chose"
+            )
+    return step
+
+
+def study_section(studies, step):
+    first = studies[0]
+    reltol = f"{first['reference_reltol']:.0e}".replace("e-0", "e-")
+    lines = [
+        "## Step study",
+        "",
+        f"At each studied corner the {first['bits']}-bit transient ran at each largest step and against a reference at "
+        f"{first['reference_step'] * 1e12:g} ps and reltol {reltol}. A corner's chosen step is the largest whose crossings stay within "
+        f"{first['bound'] * 1e12:g} ps of the reference's, a fifth of the bound's 0.5 ps floor, at 0 mV and at every amplitude of the "
+        f"study. The reference transients run at {step * 1e12:g} ps, the least of the chosen steps, at every corner. CPU seconds depend "
+        "on the load of the machine at the time.",
+        "",
     ]
+    for study in studies:
+        lines += [
+            f"### {study['corner']}",
+            "",
+            f"From `{study['command']}` at commit {study['commit']} on {study['date']}.",
+            "",
+        ] + study_lines(study) + ["", f"Chosen largest step: {study['chosen_step'] * 1e12:g} ps.", ""]
+    return lines
+
+
+def write(chain_path, zero_path, study_paths, budget_path, out, plot_path, command, corner_paths=()):
+    result = read_chain(chain_path)
     zero = _read(zero_path, "result of uvdrop psij zero", ("command", "rows", "shift"))
-    study = _read(study_path, "step study of the jitter reference", ("command", "commit", "date", "rows", "chosen_step", "reference_step", "bits"))
+    keys = ("command", "commit", "date", "corner", "rows", "chosen_step", "reference_step", "reference_reltol", "bits", "bound")
+    studies = [_read(path, "step study of the jitter reference", keys) for path in study_paths]
     budget = read_chain(budget_path)
-    if study["chosen_step"] is None or abs(study["chosen_step"] - result["max_step"]) > 1e-18:
-        raise UvdropError(f"the chain ran with a largest step of {result['max_step'] * 1e12:g} ps, not the step study's choice")
+    corner_results = [read_chain(path) for path in corner_paths]
+    step = step_in_use(studies, [result, budget, *corner_results])
     corner = result["corner"]
     judged = result["judged"]
 
@@ -197,7 +216,7 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
         f"loaded by {result['load'] * 1e15:.3f} fF, twice the measured input capacitance of INVx8. Data run at 1 Gbps with {result['bits']} "
         "PRBS7 bits. Each rail carries the sum of the first eight sine harmonics of a sawtooth, with periods of 3.1 ns on the supply and "
         "4.7 ns on ground, scaled so that the sum's own peak-to-peak equals the amplitude. The ngspice transients ran with a largest step of "
-        f"{result['max_step'] * 1e12:g} ps, chosen by the step study below.",
+        f"{step * 1e12:g} ps, chosen by the step studies below.",
         "",
         "## PSIJ against amplitude",
         "",
@@ -258,21 +277,9 @@ def write(chain_path, zero_path, study_path, budget_path, out, plot_path, comman
             f"{100 * entry['quasi_static']['error']:.4f}% | {entry['fallbacks']} |"
         )
 
-    reltol = f"{study['reference_reltol']:.0e}".replace("e-0", "e-")
-    lines += [
-        "",
-        "## Step study",
-        "",
-        f"The {study['bits']}-bit transient ran at each largest step and against a reference at {study['reference_step'] * 1e12:g} ps "
-        f"and reltol {reltol}. The chosen step is the largest whose crossings stay within "
-        f"{study['bound'] * 1e12:g} ps of the reference's, a fifth of the bound's 0.5 ps floor, at 0 mV and at every amplitude of the "
-        f"study. The study came from `{study['command']}` at commit {study['commit']} on {study['date']}; CPU seconds depend on the "
-        "load of the machine at the time.",
-        "",
-    ] + study_lines(study) + ["", f"Chosen largest step: {study['chosen_step'] * 1e12:g} ps.", ""]
-
+    lines += [""] + study_section(studies, step)
     if corner_results:
-        lines += corner_lines(corner_results, corner_studies, result["max_step"])
+        lines += corner_lines(corner_results, step)
 
     lines += [
         "## Speed",

@@ -57,7 +57,7 @@ The jitter model runs on its own, with no library built:
     make psij
     signoff run signoff/psij.toml
 
-`make psij` compares the model with ngspice at every amplitude of the first example at tt_700mv_25c and at zero frequency. signoff/psij.toml runs the same bench, judges its bound and plants the model's three faults, and CI runs it and `make psij-zero` after the sample. `make psij-study`, `make psij-budget` and `make psij-report` write the step study, the 1,000-bit speed-up run and reports/psij.md. `make psij-corners` runs the chain at the eight other corners and `make psij-corner-studies` the step study at the slowest and the fastest, which only the project's own runs cover, since the locked limits of signoff/psij.toml hold tt_700mv_25c alone.
+`make psij` compares the model with ngspice at every amplitude of the first example at tt_700mv_25c and at zero frequency. signoff/psij.toml runs the same bench, judges its bound and plants the model's three faults, and CI runs it and `make psij-zero` after the sample. `make psij-study`, `make psij-budget` and `make psij-report` write the step study, the 1,000-bit speed-up run and reports/psij.md. `make psij-corners` runs the chain at the eight other corners, which only the project's own runs cover, since the locked limits of signoff/psij.toml hold tt_700mv_25c alone.
 
 One build runs in a clone at a time. A second `make` started while it runs stops with one line and leaves the first one's results alone.
 

@@ -598,7 +598,7 @@ Four inverting stages make the output follow the input, so each output edge of t
 
 ### Reference transients
 
-The ngspice reference runs the whole pattern with the summed harmonics on the rails, one transient for each amplitude, and takes TIE as the shift of each output crossing of VDD/2 against the noiseless run at 0 mV. The amplitudes run as parallel processes of one ngspice thread each. The largest step of the transients is chosen by the step study (`make psij-study`): the 127-bit pattern at 20 and 180 mV with several steps against a run at 0.1 ps and reltol 1e-4, taking the largest step whose crossings stay within 0.1 ps, a fifth of the bound's 0.5 ps floor. A noiseless run with no output crossing, a differing count of crossings between a noisy run and the noiseless one, a missing run and an ngspice output that does not read all fail.
+The ngspice reference runs the whole pattern with the summed harmonics on the rails, one transient for each amplitude, and takes TIE as the shift of each output crossing of VDD/2 against the noiseless run at 0 mV. The amplitudes run as parallel processes of one ngspice thread each. The largest step of the transients is chosen by the step study (`make psij-study`). At tt_700mv_25c, ss_560mv_100c and ff_770mv_0c the 127-bit pattern runs at 0, 20 and 180 mV with several steps against a run at 0.1 ps and reltol 1e-4. Each corner chooses the largest step whose crossings stay within 0.1 ps, a fifth of the bound's 0.5 ps floor, and the transients run at every corner with the least of the three. A noiseless run with no output crossing, a differing count of crossings between a noisy run and the noiseless one, a missing run and an ngspice output that does not read all fail.
 
 Every transient, trajectory, extraction and operating-point run is cached under build/cache by the text of its deck, with the header's and the netlist's text in place of their paths, and by the code of the module that measures it. The cached entry keeps the ngspice CPU seconds of the run that made it, never a waveform. The trajectory, reference and extraction modules import no model code, so a fault patch that changes the model finds every ngspice result in the cache.
 
@@ -629,13 +629,12 @@ signoff/psij.toml includes the locked signoff/psij.limits.toml and runs the benc
 | --- | --- |
 | `make psij` | `uvdrop psij chain` and `uvdrop psij zero` at tt_700mv_25c, into build/psij/tt_700mv_25c/ |
 | `make psij-zero` | the zero-frequency comparison alone, as CI runs it |
-| `make psij-study` | `uvdrop psij study`, the step study of the reference transients, into build/psij/step_study_tt_700mv_25c.json |
+| `make psij-study` | `uvdrop psij study`, the step study of the reference transients at the three corners, into build/psij/step_study_CORNER.json |
 | `make psij-budget` | the chain with 1,000 bits at the ten amplitudes, for the speed-up budget of 100 |
 | `make psij-corners` | the chain at the eight other corners, into build/psij/corners/ |
-| `make psij-corner-studies` | the step study at ss_560mv_100c and ff_770mv_0c, the slowest and the fastest corners |
 | `make psij-report` | reports/psij.md from the results above, and the plot of PSIJ against amplitude in build/reports/ |
 
-`uvdrop psij chain --corner CORNER [--bits N] [--jobs N] [--out FILE]` runs at any of the nine corners, always with the largest step that the study at tt_700mv_25c chose. The studies at the slowest and the fastest corners show whether that step holds there. The report "Jitter model of the INVx1 to INVx8 chain" gives the figures of the last runs. Only tt_700mv_25c is signed off, because the locked limits hold that corner alone.
+`uvdrop psij chain --corner CORNER [--bits N] [--jobs N] [--out FILE]` runs at any of the nine corners, always with the step that the studies chose. The report "Jitter model of the INVx1 to INVx8 chain" gives the figures of the last runs. Only tt_700mv_25c is signed off, because the locked limits hold that corner alone.
 
 ## Error report
 
