@@ -393,9 +393,8 @@ def command_psij_study(args):
 
 
 def command_psij_zero(args):
-    from .psij.bench import zero_check
-
     from . import files
+    from .psij.bench import zero_check
 
     found = zero_check(args.corner, jobs=args.jobs)
     files.write_json(Path(f"build/psij/{args.corner}/zero.json"), {**_run_stamp(args), **found})
