@@ -95,3 +95,8 @@ def test_runs_must_take_the_least_step_that_the_studies_chose(tmp_path):
         other_path.write_text(json.dumps(other))
         with pytest.raises(UvdropError, match="not 0.5 ps, the least"):
             report.write(paths["chain"], paths["zero"], [other_path, study_path], paths["budget"], out, tmp_path / "psij.png", "uvdrop psij report", [corner_path])
+
+
+def test_amplitude_span_lists_amplitudes_that_do_not_follow_one_another():
+    assert report.amplitude_span([60, 20, 40]) == "20 to 60"
+    assert report.amplitude_span([20, 40, 80]) == "20, 40, 80"

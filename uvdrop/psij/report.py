@@ -128,6 +128,14 @@ def plot(result, path):
     pyplot.close(figure)
 
 
+def amplitude_span(amplitudes):
+    """Amplitudes in mV as a span where they follow one another 20 mV apart, else listed."""
+    amplitudes = sorted(int(amplitude) for amplitude in amplitudes)
+    if amplitudes == list(range(amplitudes[0], amplitudes[-1] + 1, 20)):
+        return f"{amplitudes[0]} to {amplitudes[-1]}"
+    return ", ".join(str(amplitude) for amplitude in amplitudes)
+
+
 def corner_lines(results, step):
     """The bench at the other corners."""
     lines = [
@@ -141,7 +149,7 @@ def corner_lines(results, step):
     ]
     for result in results:
         judged = result["judged"]
-        spans = " / ".join(f"{min(judged[direction]['small_signal'])} to {max(judged[direction]['small_signal'])}" for direction in DIRECTIONS)
+        spans = " / ".join(amplitude_span(judged[direction]["small_signal"]) for direction in DIRECTIONS)
         worst = [f"{judged[direction]['bound_ratio']:.2f} at {judged[direction]['worst_amplitude']} mV" for direction in DIRECTIONS]
         frozen = " / ".join(f"{judged[direction]['frozen_ratio']:.2f}" for direction in DIRECTIONS)
         lines.append(
