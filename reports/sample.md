@@ -2,7 +2,7 @@
 
 # Sample characterisation
 
-The runs below were made by `make -j2 sample` at commit 454af97, and this report was written from them on 2026-12-21.
+The runs below were made by `make -j2 sample` at commit 9a49b4c, and this report was written from them on 2026-12-21.
 The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.
 
 ## Arcs
@@ -67,20 +67,20 @@ All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at le
 
 ## CI
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit 454af97, limited to 2 cores, took 7.2 minutes against the budget of 45 minutes.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 9a49b4c, limited to 2 cores, took 10.9 minutes against the budget of 45 minutes.
 
 | CI step | Measured on 2 cores (min) |
 | --- | --- |
 | debian packages | 0.0 |
-| python environment | 0.4 |
-| unit tests | 2.5 |
-| sample characterisation | 1.3 |
-| own checks on the sample | 1.5 |
+| python environment | 0.5 |
+| unit tests | 2.7 |
+| sample characterisation | 1.4 |
+| own checks on the sample | 1.6 |
 | signoff sample.toml | 0.1 |
-| signoff psij.toml | 1.2 |
-| jitter model at zero frequency | 0.2 |
+| signoff psij.toml | 4.3 |
+| jitter model at zero frequency | 0.3 |
 | pending | 0.0 |
-| total | 7.2 |
+| total | 10.9 |
 
 ## Step policy study
 
