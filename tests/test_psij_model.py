@@ -1,10 +1,11 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from uvdrop.errors import UvdropError
-from uvdrop.psij import judge, model, thomas
+from uvdrop.psij import judge, model, stamp, thomas
 from uvdrop.psij.stamp import StageSystem, solve_chain
 
 
@@ -256,3 +257,44 @@ def test_figures_take_the_smaller_small_signal_count_in_either_order():
     assert first["small_signal_amplitudes"] == second["small_signal_amplitudes"] == 2
     assert first["rise"]["small_signal"] == [20, 40, 60] and first["fall"]["small_signal"] == [20, 40]
     assert first["rise"]["breakdown"] == 80 and second["rise"]["breakdown"] == 60
+
+
+def stamp_case():
+    stage = SimpleNamespace(
+        index=2,
+        internal=("x2.g",),
+        resistors=[("n1", "x2.g", 100.0)],
+        capacitors=[("x2.g", "vssn", 1e-15)],
+        devices=[SimpleNamespace(name="x2.n0")],
+    )
+    conductance = np.arange(1.0, 17.0).reshape(1, 4, 4) * 1e-6
+    capacitance = np.arange(1.0, 17.0).reshape(1, 4, 4) * 1e-18
+    device = {"stage": 2, "polarity": "n", "terminals": ["n2", "x2.g", "vssn", "vssn"], "G": conductance, "C": capacitance}
+    return stage, {"times": [0.0], "devices": {"x2.n0": device}}, conductance[0], capacitance[0]
+
+
+def test_stamp_of_a_stage_by_hand():
+    stage, extraction, g, c = stamp_case()
+
+    system = stamp.stage_system(stage, extraction, "n2", "n1")
+
+    assert system.nodes == ("n1", "n2", "x2.g")
+    at = {node: position for position, node in enumerate(system.nodes + ("vddn", "vssn"))}
+    matrix, charge = system.conductance[0], system.capacitance[0]
+    assert matrix[at["n1"], at["n1"]] == pytest.approx(0.01)
+    assert matrix[at["x2.g"], at["n1"]] == pytest.approx(-0.01)
+    assert matrix[at["x2.g"], at["x2.g"]] == pytest.approx(0.01 + g[1, 1])
+    assert matrix[at["n2"], at["x2.g"]] == pytest.approx(g[0, 1])
+    assert matrix[at["n2"], at["vssn"]] == pytest.approx(g[0, 2] + g[0, 3])
+    assert matrix[at["n2"], at["vddn"]] == 0.0
+    assert charge[at["x2.g"], at["vssn"]] == pytest.approx(-1e-15 + c[1, 2] + c[1, 3])
+    assert charge[at["x2.g"], at["x2.g"]] == pytest.approx(1e-15 + c[1, 1])
+
+
+def test_stamp_refuses_a_missing_device_and_a_foreign_node():
+    stage, extraction, _, _ = stamp_case()
+    with pytest.raises(UvdropError, match="no admittance of x2.n0"):
+        stamp.stage_system(stage, {"times": [0.0], "devices": {}}, "n2", "n1")
+    stage.resistors.append(("x2.g", "x3.a", 10.0))
+    with pytest.raises(UvdropError, match="node x3.a"):
+        stamp.stage_system(stage, extraction, "n2", "n1")

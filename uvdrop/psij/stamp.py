@@ -49,14 +49,13 @@ def _device_arrays(device, name, samples):
 def stage_system(stage, extraction, output_node, input_node):
     """Stamp one stage: its extracted RC network as it is and each transistor's admittance at each sample."""
     samples = len(extraction["times"])
-    devices = {name: device for name, device in extraction["devices"].items() if device.get("stage") == stage.index}
-    if not devices:
-        raise UvdropError(f"the AC result holds no device of stage {stage.index}")
+    found = extraction["devices"]
+    missing = [device.name for device in stage.devices if device.name not in found or found[device.name].get("stage") != stage.index]
+    if missing or not stage.devices:
+        raise UvdropError(f"the AC result holds no admittance of {', '.join(missing) or 'any device'} of stage {stage.index}")
 
     ports = (output_node,) if input_node == CHAIN_INPUT else (input_node, output_node)
-    known = {CHAIN_INPUT, GROUND, *RAILS.values()}
-    internal = sorted({node for node in _stage_nodes(stage, devices) if node not in known and node not in ports})
-    nodes = ports + tuple(internal)
+    nodes = ports + tuple(node for node in stage.internal if node not in ports)
     index = {node: position for position, node in enumerate(nodes)}
     for column, source in enumerate(SOURCES):
         index[RAILS[source]] = len(nodes) + column
@@ -65,7 +64,11 @@ def stage_system(stage, extraction, output_node, input_node):
     conductance = np.zeros((samples, size, size + len(SOURCES)))
     capacitance = np.zeros((samples, size, size + len(SOURCES)))
 
+    # the chain input and the clean ground carry no small-signal voltage, so their rows and columns go
     def scatter(target, terminals, block):
+        unknown = [node for node in terminals if node not in index and node not in (CHAIN_INPUT, GROUND)]
+        if unknown:
+            raise UvdropError(f"stage {stage.index} stamps node {unknown[0]}, which is neither its port, its own node nor a rail")
         for row, row_node in enumerate(terminals):
             if row_node not in index or index[row_node] >= size:
                 continue
@@ -80,20 +83,13 @@ def stage_system(stage, extraction, output_node, input_node):
     for first, second, farads in stage.capacitors:
         scatter(capacitance, (first, second), np.array([[1, -1], [-1, 1]]) * farads)
 
+    devices = {device.name: found[device.name] for device in stage.devices}
     for name, device in sorted(devices.items()):
         terminals, device_conductance, device_capacitance = _device_arrays(device, name, samples)
         scatter(conductance, terminals, device_conductance)
         scatter(capacitance, terminals, device_capacitance)
 
     return StageSystem(stage.index, ports, nodes, conductance, capacitance)
-
-
-def _stage_nodes(stage, devices):
-    for first, second, _ in list(stage.resistors) + list(stage.capacitors):
-        yield first
-        yield second
-    for device in devices.values():
-        yield from device["terminals"]
 
 
 def chain_systems(stages, extraction, outputs, inputs):
