@@ -1,17 +1,14 @@
 import re
-from pathlib import Path
 
 import numpy as np
 
-from .. import kit, spice
+from .. import spice
 from ..errors import UvdropError
 from ..measure import crossings
 from . import netlist, noise
 
 TEMPLATE = "psij_chain.sp"
 RAW = "chain.raw"
-STAGE_PORTS = ("VSS", "VDD", "A", "Y")
-INSTANCES = ("x1", "x2", "x3", "x4")
 CHAIN_NODES = ("in", "n1", "n2", "n3", "out")
 SUPPLY_NODE = "vddn"
 GROUND_NODE = "vssn"
@@ -26,54 +23,12 @@ def exact(value):
     return f"{value:.12g}"
 
 
-def _cell_block(setup, index):
-    full_name = setup.full_names[index]
-    blocks = kit.subcircuits(Path(setup.netlists[index]).read_text())
-    if full_name not in blocks:
-        raise UvdropError(f"{setup.netlists[index]} holds no subcircuit {full_name}")
-    lines = blocks[full_name]
-    ports = tuple(lines[0].split()[2:])
-    if ports != STAGE_PORTS:
-        raise UvdropError(f"{full_name} has ports {' '.join(ports)}; the chain deck connects {' '.join(STAGE_PORTS)}")
-    return lines[1:-1]
-
-
-def _element_nodes(fields, full_name):
-    letter = fields[0][0].lower()
-    if letter in "nm":
-        return fields[1:5]
-    if letter in "rcl":
-        return fields[1:3]
-    if letter == "x":
-        return [field for field in fields[1:-1] if "=" not in field]
-    raise UvdropError(f"{full_name}: cannot read the nodes of element {fields[0]}")
-
-
-def stage_nodes(setup, index):
-    """The nodes at the level of stage index's cell, lower case, without its ports.
-
-    The nodes inside the cell's parasitic subcircuits are not listed.
-    """
-    full_name = setup.full_names[index]
-    ports = {port.lower() for port in STAGE_PORTS}
-    found = {}
-    for statement in netlist.statements(_cell_block(setup, index), full_name):
-        fields = statement.split()
-        if fields[0].startswith("."):
-            continue
-        for node in _element_nodes(fields, full_name):
-            node = node.lower()
-            if node not in ports and node != "0":
-                found[node] = None
-    return list(found)
-
-
 def node_vectors(setup):
-    """Every node of the chain and of its cells, as the name used here and the vector that ngspice saves."""
+    """The chain nodes, the rails and every transistor terminal of the four cells, as the name used here
+    and the vector that ngspice saves."""
     names = [*CHAIN_NODES, SUPPLY_NODE, GROUND_NODE]
-    for index, instance in enumerate(INSTANCES):
-        names += [f"{instance}.{node}" for node in stage_nodes(setup, index)]
-    return {name: f"v({name})" for name in names}
+    names += [node for stage in netlist.read_chain(setup) for device in stage.devices for node in device.terminals]
+    return {name: f"v({name})" for name in dict.fromkeys(names)}
 
 
 def rail_sources(source, amplitude, shift=0.0):
