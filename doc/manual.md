@@ -574,7 +574,7 @@ Each noise source is the sum of the first eight sine harmonics of a sawtooth, wi
 
 ### One-bit trajectory
 
-A noiseless run with one rising and one falling input edge, 1 ns apart and with a largest step of 0.25 ps, gives the trajectory of every node at the level of the four cells. For each output edge it records t_m, the time at which `out` crosses half the nominal supply, the node voltages at samples 0.5 ps apart that end at t_m and start at least 10 ps ahead of the input ramp, and `in` and `out` on a 0.05 ps grid around the edge. The slope α is the slope of a straight line fitted to `out` within 0.5 ps of t_m.
+A noiseless run with one rising and one falling input edge, 1 ns apart and with a largest step of 0.25 ps, gives the trajectory of the chain nodes and of every transistor terminal of the four cells, as the stage netlists are read for the model. For each output edge it records t_m, the time at which `out` crosses half the nominal supply, those voltages at samples 0.5 ps apart that end at t_m and start at least 10 ps ahead of the input ramp, and `in` and `out` on a 0.05 ps grid around the edge. The slope α is the slope of a straight line fitted to `out` within 0.5 ps of t_m.
 
 ### Extraction
 
