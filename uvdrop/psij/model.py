@@ -10,7 +10,8 @@ LEAST_SLOPE = 1e9
 
 # Each interval between extraction samples is integrated in this many steps, with G and C taken
 # linearly between the samples. With one step an interval PSIJ at 20 mV on the 31-bit pattern at
-# tt_700mv_25c came out 2% to 3% below that with eight, and with four within 0.5% of it.
+# tt_700mv_25c came out 2% to 3% below that with eight, and with four within 0.5% of it (a script
+# at commit 48214e0, not kept).
 SUBSTEPS = 4
 
 

@@ -19,7 +19,7 @@ EDGE_FIELDS = ("t_m", "times", "nodes", "fine", "input_start", "input_mid")
 
 # The model fits the output's slope over 0.5 ps either side of t_m, which spans four steps of 0.25 ps.
 # Against a run at 0.05 ps, 0.25 ps moved t_m by at most 3 fs, the slope by 0.07% and the model's PSIJ
-# at 20 mV by 0.09% at tt_700mv_25c, and took a fifth of the CPU.
+# at 20 mV by 0.09% at tt_700mv_25c, and took a fifth of the CPU (a script at commit 16eaff2, not kept).
 MAX_STEP = 0.25e-12
 
 # Node voltages are kept to 0.1 uV, a tenth of ngspice's default vntol, and those of the fine grid to
