@@ -59,7 +59,7 @@ BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
-	check-through-lib check-paths-sample check-paths-lib check-paths-kit paths-report capacitance-study \
+	check-through-lib check-paths-sample check-paths-fanout check-paths-lib check-paths-kit paths-report capacitance-study \
 	psij psij-zero psij-study psij-budget psij-corners psij-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
@@ -173,6 +173,11 @@ MAP_DESIGN := tests/cases/parity_tree.v
 # ABC maps the parity tree onto no written library, so the sample's timed design is the same tree
 # written out as XNOR2xp5 and INVx1 instances
 SAMPLE_TIMED := tests/cases/parity_tree_gates.v
+# an INVx1 chain whose every net carries lightly loaded receivers, timed on the sample libraries
+FANOUT_LIBRARIES := $(SAMPLE_LIBRARIES)
+FANOUT_CORNERS := $(SAMPLE_CORNERS)
+FANOUT_TIMED := tests/cases/fo4_chain.v
+FANOUT_WORDS := the sample's FO4 chain
 LIB_TIMED := tests/cases/paths_cells.v
 ecsm_options = --library-root $($(1)_LIBRARIES)
 dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
@@ -189,7 +194,7 @@ KIT_WORDS := the kit's own tables
 
 # The mapping check stays out of these two: Yosys 0.69's ABC maps onto none of the libraries (see
 # signoff/pending), and its targets check-map-sample and check-map-lib run it on its own.
-check-sample: check-ecsm-sample check-dcalc-sample check-paths-sample check-sdf-sample
+check-sample: check-ecsm-sample check-dcalc-sample check-paths-sample check-paths-fanout check-sdf-sample
 check-lib: check-ecsm-lib check-dcalc-lib check-through-lib check-paths-lib check-sdf-lib
 
 define check_rules
@@ -212,6 +217,7 @@ $(eval $(call check_rules,sdf,sample,SAMPLE,SDF))
 $(eval $(call check_rules,map,lib,LIB,MAP))
 $(eval $(call check_rules,sdf,lib,LIB,SDF))
 $(eval $(call check_rules,paths,sample,SAMPLE,PATHS))
+$(eval $(call check_rules,paths,fanout,FANOUT,PATHS))
 $(eval $(call check_rules,paths,lib,LIB,PATHS))
 $(eval $(call check_rules,paths,kit,KIT,PATHS))
 
@@ -225,7 +231,7 @@ checks-report: $(VENV)/stamp
 # PATHS_RUN names the runs of the timed-path sections in the same way
 paths-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Timed paths of the whole R library" --run '$(PATHS_RUN)' \
-		$(foreach set,sample lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
+		$(foreach set,sample fanout lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
 
 # The kit's own tables of the catalogue cells, for comparison in the timed-path check only. The
 # merge reads the kit, not the build, and takes no build lock.

@@ -16,7 +16,7 @@ if {$mode == "spice"} {
   exit
 }
 
-set path_options [list -unconstrained -path_delay max -group_path_count $path_count \
+set path_options [list -to [all_outputs] -unconstrained -path_delay max -group_path_count $path_count \
   -endpoint_path_count $path_count -unique_edges_to_endpoint]
 
 puts "paths netlist"

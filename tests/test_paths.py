@@ -18,6 +18,7 @@ SAMPLE_CORNER = "tt_630mv_25c"
 INVERTER_SAMPLE = ROOT / "libs" / "samples" / "INVx1_ASAP7_75t_R_tt_630mv_25c.lib"
 CHAIN = CASES / "paths_chain.v"
 GATES = CASES / "parity_tree_gates.v"
+FANOUT_CHAIN = CASES / "fo4_chain.v"
 # The direct runs load each arc with the receiving pins' single capacitance and drive it with a ramp, where
 # the path has the real receivers and the driver's own waveform. The sum was to lie within 3% of the path's
 # delay, and on the first path of the chain it came 3.1% above it, which stays as a strict xfail. No stage
@@ -117,6 +118,16 @@ def test_every_path_and_arc_of_the_report_is_read(chain_output, catalogue):
         f"{SAMPLE_CORNER}/paths_chain/a/rfrfr/y", f"{SAMPLE_CORNER}/paths_chain/a/frfrf/y",
         f"{SAMPLE_CORNER}/paths_chain/a/frfr/branch", f"{SAMPLE_CORNER}/paths_chain/a/rfrf/branch",
     ]
+
+
+def test_paths_end_at_output_ports_where_the_design_leaves_outputs_open(inverter_root, catalogue, tmp_path):
+    library = library_path(inverter_root, "R", SAMPLE_CORNER)
+    returncode, output = paths.run_sta(paths.sta_settings(library, FANOUT_CHAIN, "fo4_chain"), tmp_path)
+    assert returncode == 0
+    found_paths, found = timed(output, catalogue, "fo4_chain")
+    assert [(path.start, path.end) for path in found_paths] == [("a", "y")] * 2
+    assert [[stage.instance for stage in path.stages] for path in found_paths] == [[f"stage{number}" for number in range(1, 9)]] * 2
+    assert len(found.instances) == 56
 
 
 def test_arrival_is_the_sum_of_report_dcalc_arc_delays_along_the_path(chain_output, catalogue):

@@ -424,8 +424,9 @@ The pins step measures three definitions of the single pin capacitance (see Pin 
 | --- | --- | --- |
 | tests/cases/paths_cells.v | all nine: three FAx1 ripple their carry through INVx1 into the next CI, and the last sum runs through XNOR2xp5, AOI221xp5, the inverter taper INVx2, INVx4 and INVx8, and MAJx2, with BUFx4f and INVx4 as other receivers | after `make lib` |
 | tests/cases/parity_tree_gates.v | XNOR2xp5 and INVx1, the parity tree written out as instances, since ABC maps nothing onto the sample (see Mapping onto the library) | on the sample |
+| tests/cases/fo4_chain.v | eight INVx1 in a chain, each driving the next stage or the output port and three more INVx1, each of which drives one INVx1 with its output open | on the sample |
 
-sta/paths.tcl reads the library and the netlist, sets an input transition of 20 ps on every input and a load of 2 fF on every output (uvdrop/designs.py), and finds the five worst paths with `find_timing_paths -unconstrained -path_delay max -group_path_count 5 -endpoint_path_count 5 -unique_edges_to_endpoint`, so that no two paths share their pins and edges. It prints the instances and the pins of every net, `report_checks` of the same paths with the fields input_pin, net, cap and slew, and for each cell arc of each path `report_edges` and `report_dcalc` of that arc. OpenSTA's default delay calculator times the design. The check drops the warnings 1212 on FAx1's CON to SN groups as the report_dcalc check does, and fails on any other warning or error line and on a line that its parser does not know. The pins of each path must be those that report_checks gave, and report_checks' arrival must be the last pin's time.
+sta/paths.tcl reads the library and the netlist, sets an input transition of 20 ps on every input and a load of 2 fF on every output (uvdrop/designs.py), and finds the five worst paths to the output ports with `find_timing_paths -to [all_outputs] -unconstrained -path_delay max -group_path_count 5 -endpoint_path_count 5 -unique_edges_to_endpoint`, so that no two paths share their pins and edges. An output left open, as in the FO4 chain, is no endpoint. It prints the instances and the pins of every net, `report_checks` of the same paths with the fields input_pin, net, cap and slew, and for each cell arc of each path `report_edges` and `report_dcalc` of that arc. OpenSTA's default delay calculator times the design. The check drops the warnings 1212 on FAx1's CON to SN groups as the report_dcalc check does, and fails on any other warning or error line and on a line that its parser does not know. The pins of each path must be those that report_checks gave, and report_checks' arrival must be the last pin's time.
 
 #### The timed arc and the held inputs
 
@@ -551,7 +552,7 @@ OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven
 
 ### State of the checks
 
-`make check-sample` runs ECSM playback, report_dcalc, the timed paths and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
+`make check-sample` runs ECSM playback, report_dcalc, the timed paths of both sample designs and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample's two designs, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
 
 ## Jitter model
 
