@@ -50,7 +50,13 @@ def test_rows_that_excuse_an_accuracy_check_are_found(key):
 
 @pytest.mark.parametrize(
     "key",
-    [CASE, CASE + "/INVx2", "uvdrop:dcalc:ss_560mv_100c/FAx1/CON-SN-nA_nB_CI/INVx1/A-Y", "uvdrop:dcalc:ff_700mv_0c/INVx1/A-Y/port/load/INVx8"],
+    [
+        CASE,
+        CASE + "/INVx2",
+        "uvdrop:dcalc:ss_560mv_100c/FAx1/CON-SN-nA_nB_CI/INVx1/A-Y",
+        "uvdrop:dcalc:ff_700mv_0c/INVx1/A-Y/port/load/INVx8",
+        "uvdrop:dcalc:ss_560mv_100c/XNOR2xp5/A-Y-nB/INVx1/A-Y/fo4",
+    ],
 )
 def test_a_named_report_dcalc_case_with_its_error_stands(key):
     assert accuracy_rows(rows(f"{key}  {MEASURED}\n")) == []

@@ -346,7 +346,7 @@ def command_check_report(args):
 def command_check_dcalc_netlist(args):
     from . import dcalc
 
-    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library))
+    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library, args.receiver_set))
 
 
 def _run_stamp(args):
@@ -577,6 +577,7 @@ def main(argv=None):
     sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")
     sub.add_argument("--library", required=True, help="a written library, whose pin capacitances choose the second drivers")
     sub.add_argument("--cell", action="append", required=True)
+    sub.add_argument("--receiver-set", help="place each instance behind INVx1 again, each output driving this many INVx1 receivers")
     sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
     sub.set_defaults(handler=command_check_dcalc_netlist)
 

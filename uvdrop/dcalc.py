@@ -34,6 +34,7 @@ RAW = "dcalc.raw"
 DRIVEN, UNDER_TEST, RECEIVING = "driver", "under test", "receiver"
 # the receiving part of a last receiver's case, whose load is its output port
 PORT_CELL, PORT_ARC = "port", "load"
+LEAST_RECEIVER_SET = 2
 
 # OpenSTA loads a driver with one pin capacitance and no receiver model, so the arcs of this check form
 # one class with the wider bound, not the arc bound of the tables.
@@ -72,7 +73,8 @@ def judge(value, reference):
 
 @dataclass(frozen=True)
 class Instance:
-    """One instance under test: a cell with one input switching under one state of its other inputs, behind a driver."""
+    """One instance under test: a cell with one input switching under one state of its other inputs, behind a driver.
+    receiver_set gives the number of receivers on each output of a set instance, and is None for one receiver."""
 
     name: str
     cell: object
@@ -80,6 +82,7 @@ class Instance:
     state: tuple
     arcs: tuple
     driver_cell: object
+    receiver_set: int = None
 
     def net(self, pin):
         return f"{self.name}_{pin.lower()}"
@@ -103,6 +106,16 @@ class Instance:
     def receiver_port(self, output):
         return f"{self.name}_{output.lower()}_out"
 
+    def set_receivers(self, output):
+        """The receivers of a set on one output, each as its name, its output net, and the name and open
+        output of the INVx1 behind it."""
+        pin = output.lower()
+        return [
+            (f"{self.name}_receive_{pin}_{number}", f"{self.name}_{pin}_{number}", f"{self.name}_load_{pin}_{number}",
+             f"{self.name}_{pin}_{number}_open")
+            for number in range(1, (self.receiver_set or 0) + 1)
+        ]
+
     @property
     def side_ports(self):
         return [(self.net(pin), value) for pin, value in self.state]
@@ -111,7 +124,8 @@ class Instance:
     def label(self):
         held = ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in self.state)
         label = f"{self.cell.name} {self.related} switching" + (f", {held}" if held else "")
-        return label + (f", behind {self.driver_cell.name}" if self.driver_cell.name != DRIVER else "")
+        label += f", behind {self.driver_cell.name}" if self.driver_cell.name != DRIVER else ""
+        return label + (f", into {self.receiver_set} receivers" if self.receiver_set else "")
 
     def start_values(self):
         """Every output of the instance, its driver and its receivers with the port low, as 0 or 1."""
@@ -121,13 +135,18 @@ class Instance:
         values = {self.net(self.related): related}
         for output, value in outputs.items():
             values[self.net(output)] = value
-            values[self.receiver_port(output)] = 1 - value
+            if not self.receiver_set:
+                values[self.receiver_port(output)] = 1 - value
+            for _, net, _, open_net in self.set_receivers(output):
+                values[net] = 1 - value
+                values[open_net] = value
         return values
 
 
-def plan(catalogue, cell_names, drivers=None):
+def plan(catalogue, cell_names, drivers=None, receiver_set=None):
     """One instance for each input and side state of each cell under which some output follows that input,
-    behind INVx1, then a second instance of each behind the driver that drivers gives for its pin.
+    behind INVx1, then a second instance of each behind the driver that drivers gives for its pin, then with
+    a receiver set a third instance of each behind INVx1 whose outputs each drive receiver_set receivers.
 
     drivers maps (cell name, pin) to a driver's name. FAx1's CON to SN arcs are driven by an output, not by
     a port, and have no instance.
@@ -145,10 +164,12 @@ def plan(catalogue, cell_names, drivers=None):
             first.append((cell, arcs[0].related, arcs[0].state, arcs))
     second = [(cell, related, state, arcs, drivers[(cell.name, related)]) for cell, related, state, arcs in first
               if (cell.name, related) in drivers]
-    placed = [(*entry, DRIVER) for entry in first] + second
+    placed = [(*entry, DRIVER, None) for entry in first] + [(*entry, None) for entry in second]
+    if receiver_set:
+        placed += [(*entry, DRIVER, receiver_set) for entry in first]
     return [
-        Instance(f"u{number}", cell, related, state, arcs, catalogue.cell(driver))
-        for number, (cell, related, state, arcs, driver) in enumerate(placed, 1)
+        Instance(f"u{number}", cell, related, state, arcs, catalogue.cell(driver), size)
+        for number, (cell, related, state, arcs, driver, size) in enumerate(placed, 1)
     ]
 
 
@@ -224,17 +245,21 @@ def wrapped(start, names, end):
     return textwrap.wrap(start + ", ".join(names) + end, LINE_WIDTH, subsequent_indent="    ", break_on_hyphens=False)
 
 
-def netlist_text(catalogue, cell_names, module, command, drivers=None):
+def netlist_text(catalogue, cell_names, module, command, drivers=None, receiver_set=None):
     """The structural Verilog of the check's netlist, first line included."""
     receiver = catalogue.cell(RECEIVER)
-    instances = plan(catalogue, cell_names, drivers)
+    instances = plan(catalogue, cell_names, drivers, receiver_set)
     inputs, outputs, wires, body = [], [], [], []
     for instance in instances:
         cell, driver, arc = instance.cell, instance.driver_cell, instance.driver_arc
         inputs.append(instance.port)
         inputs += [port for port, _ in instance.side_ports]
-        outputs += [instance.receiver_port(output) for output in cell.outputs]
+        if not instance.receiver_set:
+            outputs += [instance.receiver_port(output) for output in cell.outputs]
         wires += [instance.net(instance.related)] + [instance.net(output) for output in cell.outputs]
+        for output in cell.outputs:
+            for _, net, _, open_net in instance.set_receivers(output):
+                wires += [net, open_net]
         connections = {pin: instance.net(pin) for pin in cell.inputs + cell.outputs}
         driven = {arc.related: instance.port, arc.output: instance.net(instance.related)}
         body += [
@@ -244,8 +269,14 @@ def netlist_text(catalogue, cell_names, module, command, drivers=None):
             f"  {cell.full_name} {instance.name} ({verilog_pins(cell, connections)});",
         ]
         for output in cell.outputs:
-            pins = {"A": instance.net(output), "Y": instance.receiver_port(output)}
-            body.append(f"  {receiver.full_name} {instance.receiver(output)} ({verilog_pins(receiver, pins)});")
+            if not instance.receiver_set:
+                pins = {"A": instance.net(output), "Y": instance.receiver_port(output)}
+                body.append(f"  {receiver.full_name} {instance.receiver(output)} ({verilog_pins(receiver, pins)});")
+            for name, net, load, open_net in instance.set_receivers(output):
+                body += [
+                    f"  {receiver.full_name} {name} ({verilog_pins(receiver, {'A': instance.net(output), 'Y': net})});",
+                    f"  {receiver.full_name} {load} ({verilog_pins(receiver, {'A': net, 'Y': open_net})});",
+                ]
     lines = [
         f"// Generated by `{command}`; do not edit.",
         *wrapped(f"module {module} (", inputs + outputs, ");"),
@@ -258,19 +289,31 @@ def netlist_text(catalogue, cell_names, module, command, drivers=None):
     return "\n".join(lines) + "\n"
 
 
-def netlist_command(cell_names, out, library):
+def netlist_command(cell_names, out, library, receiver_set=None):
     cells = " ".join(f"--cell {shlex.quote(name)}" for name in dict.fromkeys(cell_names))
-    return f"{GENERATOR} --library {shlex.quote(str(library))} {cells} --out {shlex.quote(str(out))}"
+    sets = f" --receiver-set {receiver_set}" if receiver_set else ""
+    return f"{GENERATOR} --library {shlex.quote(str(library))} {cells}{sets} --out {shlex.quote(str(out))}"
 
 
-def write_netlist(catalogue, cell_names, out, library):
+def receiver_set_size(value):
+    """The number of receivers in a set, from the command's word, or None where none is given."""
+    if value is None:
+        return None
+    if not re.fullmatch(r"[0-9]+", str(value)) or int(value) < LEAST_RECEIVER_SET:
+        raise UvdropError(f"--receiver-set {value!r} is not a whole number of {LEAST_RECEIVER_SET} or more")
+    return int(value)
+
+
+def write_netlist(catalogue, cell_names, out, library, receiver_set=None):
+    size = receiver_set_size(receiver_set)
     for name in cell_names:
         catalogue.cell(name)
     module = Path(out).stem
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", module):
         raise UvdropError(f"netlist file name {out} does not give a Verilog module name")
     drivers = second_drivers(catalogue, cell_names, library)
-    files.write_atomic(out, netlist_text(catalogue, cell_names, module, netlist_command(cell_names, out, library), drivers))
+    command = netlist_command(cell_names, out, library, size)
+    files.write_atomic(out, netlist_text(catalogue, cell_names, module, command, drivers, size))
     return out
 
 
@@ -281,6 +324,7 @@ class Netlist:
     instances: list
     library: str
     drivers: dict
+    receiver_set: int = None
 
     @property
     def cell_names(self):
@@ -288,7 +332,7 @@ class Netlist:
 
     @property
     def command(self):
-        return netlist_command(self.cell_names, self.path, self.library)
+        return netlist_command(self.cell_names, self.path, self.library, self.receiver_set)
 
 
 FIRST_LINE = re.compile(r"^// Generated by `(.*)`; do not edit\.$")
@@ -298,7 +342,8 @@ MODULE_LINE = re.compile(r"^module\s+(\w+)\s*\(", re.MULTILINE)
 
 
 def generated_options(line):
-    """The library and out of the generator's command in a netlist's first line, or None where it has none."""
+    """The library, out and receiver set of the generator's command in a netlist's first line, or None where
+    it has none or its receiver set is not one the generator takes."""
     found = FIRST_LINE.match(line)
     try:
         words = shlex.split(found.group(1)) if found else []
@@ -308,9 +353,16 @@ def generated_options(line):
         return None
     options = list(zip(words[3::2], words[4::2]))
     named = dict(options)
-    if set(named) - {"--library", "--cell", "--out"} or [key for key, _ in options].count("--library") != 1:
+    keys = [key for key, _ in options]
+    if set(named) - {"--library", "--cell", "--receiver-set", "--out"} or keys.count("--library") != 1:
         return None
-    return named["--library"], named.get("--out")
+    if keys.count("--receiver-set") > 1:
+        return None
+    try:
+        size = receiver_set_size(named.get("--receiver-set"))
+    except UvdropError:
+        return None
+    return named["--library"], named.get("--out"), size
 
 
 def read_netlist(path, catalogue):
@@ -342,13 +394,13 @@ def read_netlist(path, catalogue):
         raise UvdropError(f"dcalc netlist {path} holds no module with instances under test")
     names = list(dict.fromkeys(cells))
     options = generated_options(text.splitlines()[0])
-    library, out = options if options else ("LIBRARY", path)
-    command = netlist_command(names, out, library)
-    if options is None or text != netlist_text(catalogue, names, module.group(1), command, drivers):
+    library, out, size = options if options else ("LIBRARY", path, None)
+    command = netlist_command(names, out, library, size)
+    if options is None or text != netlist_text(catalogue, names, module.group(1), command, drivers, size):
         raise UvdropError(
-            f"dcalc netlist {path} is not what `{netlist_command(names, path, library)}` writes; write it again with that command"
+            f"dcalc netlist {path} is not what `{netlist_command(names, path, library, size)}` writes; write it again with that command"
         )
-    return Netlist(Path(path), module.group(1), plan(catalogue, names, drivers), library, drivers)
+    return Netlist(Path(path), module.group(1), plan(catalogue, names, drivers, size), library, drivers, size)
 
 
 def confirm_drivers(catalogue, netlist):
@@ -369,7 +421,8 @@ def confirm_drivers(catalogue, netlist):
 class Stage:
     """One cell arc between two nets of the netlist for one input edge.
 
-    case holds the driving cell and arc, the receiving cell and arc, and the cell or port upstream.
+    case holds the driving cell and arc, the receiving cell and arc, and the cell or port upstream, or for
+    the arc under test of a set instance the set's size, as fo4.
     """
 
     instance: str
@@ -400,7 +453,8 @@ class Stage:
 
 
 def stages(catalogue, instances):
-    """The driver, the arcs under test and the receivers of every instance, each for both port edges."""
+    """The driver, the arcs under test and the receivers of every instance, each for both port edges. The
+    receivers of a set are loads and have no stage."""
     receiver = catalogue.cell(RECEIVER)
     (receiver_arc,) = cell_arcs(receiver)
     found = []
@@ -416,6 +470,8 @@ def stages(catalogue, instances):
             for arc in instance.arcs:
                 output_rises = arc.output_rises(related_rises)
                 found.append(tested_stage(instance, arc, related_rises, port_rises, receiver.name, receiver_arc.name))
+                if instance.receiver_set:
+                    continue
                 found.append(
                     Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), receiver_arc.related,
                           receiver_arc.output, instance.net(arc.output), instance.receiver_port(arc.output), output_rises,
@@ -428,13 +484,15 @@ def stages(catalogue, instances):
 def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_arc):
     """The stage of an arc under test. An arc timed through another output, such as FAx1's A to SN where
     CON switches, is judged as that output's arc to its own output, under the input state after the
-    edge, and its case names the switching input as the sixth part."""
+    edge, and its case names the switching input as the sixth part. The case of a set instance names the
+    set's size instead, as fo4."""
     cell, output_rises = instance.cell, arc.output_rises(related_rises)
+    fanout = f"fo{instance.receiver_set}" if instance.receiver_set else None
     through = timed_through(cell, arc)
     if through is None:
         return Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
                      instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
-                     (cell.name, arc.name, receiver, receiver_arc, instance.driver_cell.name))
+                     (cell.name, arc.name, receiver, receiver_arc, fanout or instance.driver_cell.name))
     after = arc.inputs(int(related_rises))
     carry = cell.functions[through]
     carry_rises = bool(carry.evaluate(after)) and not carry.evaluate(arc.inputs(int(not related_rises)))
@@ -445,12 +503,13 @@ def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_ar
         raise UvdropError(f"{cell.name} {stage_arc.name} gives {arc.output} the other edge than {arc.name}")
     return Stage(instance.name, UNDER_TEST, cell, instance.name, through, arc.output, instance.net(through),
                  instance.net(arc.output), carry_rises, output_rises, port_rises, stage_arc,
-                 (cell.name, stage_arc.name, receiver, receiver_arc, arc.related))
+                 (cell.name, stage_arc.name, receiver, receiver_arc, fanout or arc.related))
 
 
 def case_keys(corner, found, placed=None):
     """The case key of every stage, by the stage's key. A key of five parts that names more than one arc of
-    the netlist takes the upstream cell as a sixth part. placed gives the stages of the netlist that decide
+    the netlist takes the last part of its case as a sixth part: the upstream cell or port, the switching
+    input or the receiver set. placed gives the stages of the netlist that decide
     this, found by default, so that a netlist with instances left out keeps the keys of the whole one."""
     arcs = {}
     for stage in placed or found:
@@ -479,13 +538,15 @@ def tcl_list(items):
 def sta_settings(library, netlist, module, instances):
     ports = [instance.port for instance in instances]
     case = [f"{port} {value}" for instance in instances for port, value in instance.side_ports]
-    loads = [instance.receiver_port(output) for instance in instances for output in instance.cell.outputs]
+    single = [instance for instance in instances if not instance.receiver_set]
+    loads = [instance.receiver_port(output) for instance in single for output in instance.cell.outputs]
     outputs, slews = [], []
     for instance in instances:
         outputs.append(f"{instance.driver}/{instance.driver_arc.output}")
         outputs += [f"{instance.name}/{output}" for output in instance.cell.outputs]
-        outputs += [f"{instance.receiver(output)}/Y" for output in instance.cell.outputs]
-        slews += [f"{instance.receiver(output)}/A" for output in instance.cell.outputs]
+        if not instance.receiver_set:
+            outputs += [f"{instance.receiver(output)}/Y" for output in instance.cell.outputs]
+            slews += [f"{instance.receiver(output)}/A" for output in instance.cell.outputs]
     lines = [
         f"set library {{{Path(library).resolve()}}}",
         f"set netlist {{{Path(netlist).resolve()}}}",
@@ -873,6 +934,11 @@ class NetlistSimulator(CheckSimulator):
             place(instance.driver, instance.driver_cell, {arc.related: instance.port, arc.output: instance.net(instance.related)})
             place(instance.name, cell, {pin: instance.net(pin) for pin in cell.inputs + cell.outputs})
             for output in cell.outputs:
+                for name, net, load, open_net in instance.set_receivers(output):
+                    place(name, self.receiver_cell, {"A": instance.net(output), "Y": net})
+                    place(load, self.receiver_cell, {"A": net, "Y": open_net})
+                if instance.receiver_set:
+                    continue
                 place(instance.receiver(output), self.receiver_cell, {"A": instance.net(output), "Y": instance.receiver_port(output)})
                 loads.append(f"c{instance.receiver_port(output)} {instance.receiver_port(output)} 0 {spice.number(RECEIVER_LOAD_FF, 'f')}")
             nodesets += [f".nodeset v({net})={high if value else 0}" for net, value in instance.start_values().items()]
@@ -1046,9 +1112,10 @@ def point(row, quantity):
 
 def netlist_cases(listed, netlist):
     """The listed cases whose cells all stand in the netlist. One pending list serves every netlist, so a case
-    that names a cell the netlist never places belongs to another netlist and is left alone."""
+    that names a cell the netlist never places, or a receiver set that it does not hold, belongs to another
+    netlist and is left alone."""
     cells = {cell.name: cell for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)}
-    placed = {RECEIVER} | set(cells)
+    placed = {RECEIVER} | set(cells) | ({f"fo{netlist.receiver_set}"} if netlist.receiver_set else set())
     kept = {}
     for key, reason in listed.items():
         parts = pending.case_parts(key)
@@ -1087,7 +1154,7 @@ def check_corner(
     confirm_drivers(catalogue, read)
     description = kit.corner_description(flavour, corner, kit_root)
     omitted_cells, kept_cells, kept_drivers = kept_netlist(catalogue, read, corner)
-    instances = plan(catalogue, kept_cells, kept_drivers)
+    instances = plan(catalogue, kept_cells, kept_drivers, read.receiver_set)
     names = list(dict.fromkeys([RECEIVER] + [cell.name for instance in instances for cell in (instance.driver_cell, instance.cell)]))
     check_library(text, path, header, description, names, catalogue)
 
@@ -1107,7 +1174,7 @@ def check_corner(
     if omitted_cells:
         command = (f"uvdrop check dcalc --flavour {flavour} --corner {corner} --library-root {shlex.quote(str(library_root))} "
                    f"--netlist {shlex.quote(str(netlist))}")
-        timed_text = netlist_text(catalogue, kept_cells, module, command, kept_drivers)
+        timed_text = netlist_text(catalogue, kept_cells, module, command, kept_drivers, read.receiver_set)
         timed_netlist = run.folder / f"{module}.v"
         files.write_atomic(timed_netlist, timed_text)
     output = run_sta(sta_settings(path, timed_netlist, module, instances), run.folder / "sta")
@@ -1195,6 +1262,7 @@ def check_corner(
         "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
         "input_slew_ps": INPUT_SLEW_PS,
         "receiver_load_ff": RECEIVER_LOAD_FF,
+        "receiver_set": read.receiver_set,
         "step_ps": STEP_PS,
         "arcs": rows,
         "gated": sum(row["gated"] for row in rows),
@@ -1269,16 +1337,29 @@ def cells_left_out(data):
     )
 
 
+def receiver_sets(data):
+    """The sentence that describes a result's set instances, or "" where the netlist holds none."""
+    size = data.get("receiver_set")
+    if not size:
+        return ""
+    return (
+        f"Each instance behind INVx1 is placed again with each output driving {size} INVx1 receivers, each loaded by "
+        "one more INVx1 whose output is open. Those receivers are loads and are not judged, and the cases of the "
+        f"set instances' arcs under test take fo{size} as their sixth part."
+    )
+
+
 def corner_report(data):
     worst_point = data["worst"]
     lines = [
         f"# report_dcalc against ngspice, {data['module']} at {data['corner']}",
         "",
         f"OpenSTA read {data['library']} and timed {data['timed_netlist']} with its default delay calculator. Every input "
-        f"port had a {data['input_slew_ps']:g} ps transition and every receiver output a {data['receiver_load_ff']:g} fF "
+        f"port had a {data['input_slew_ps']:g} ps transition and every receiver's output port a {data['receiver_load_ff']:g} fF "
         "load. One ngspice transient of the same netlist, each port rising once and falling once, measured the same "
         f"arcs at the library's trip points with a largest step of {data['step_ps']:g} ps. An arc holds when its delay "
         f"and slew lie within {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of ngspice, whichever is larger.",
+        *(["", receiver_sets(data)] if receiver_sets(data) else []),
         *(["", cells_left_out(data)] if cells_left_out(data) else []),
         "",
         f"Result: {'pass' if data['passed'] else 'MISS'}, {data['gated']} gated arcs, {len(data['misses'])} misses, "
@@ -1355,6 +1436,7 @@ def section(results, command, heading="report_dcalc against ngspice"):
         "the error over that bound. A miss of a case listed by name in the pending list is a listed miss and does not",
         "fail the check. A receiver behind a cell with several arcs to its output is reported and not gated, because",
         "OpenSTA takes the slew there from arcs that case analysis disables.",
+        *[line for words in dict.fromkeys(receiver_sets(data) for _, data in results) if words for line in ("", words)],
         "",
         "| Corner | Netlist | Gated arcs | Misses | Listed misses | Worst share | Worst point | Receivers reported | Largest receiver delay error |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",

@@ -363,13 +363,15 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 `uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--pending signoff/pending] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
 
-`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance of their own, because CON is an output and no port drives it. Where an instance's input switches CON, its arc to SN is timed through CON, and the check judges the stage from CON to SN instead, under the CON to SN arc of the input state before the edge (for A falling with B high and CI low, CON-SN-A_B_nCI). Each such arc appears in two instances, so its case takes the switching input as a sixth part, as in `uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI`.
+`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] [--receiver-set N] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 with receiver sets of four and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance of their own, because CON is an output and no port drives it. Where an instance's input switches CON, its arc to SN is timed through CON, and the check judges the stage from CON to SN instead, under the CON to SN arc of the input state before the edge (for A falling with B high and CI low, CON-SN-A_B_nCI). Each such arc appears in two instances, so its case takes the switching input as a sixth part, as in `uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI`.
 
 Each receiving pin is also placed behind the smallest single-arc driver whose input capacitance is at least a quarter of the pin's, so that every pin has a case inside a fanout of four. The single-arc drivers are the cells of the catalogue with one timing group (INVx1, INVx2, INVx4, INVx8 and BUFx4f) that the given library holds, and the smallest is the one with the least input capacitance, INVx1 first among equal values and then the names in order. Each capacitance is the pin's `capacitance` attribute in that library. Where the rule gives INVx1, the pin has no second instance. Otherwise every instance of the pin is placed again after all the INVx1-driven instances, with the chosen driver in place of INVx1. The library is named in the command on the netlist's first line. The check takes the drivers from the netlist, requires the file to be exactly what the generator writes for them, and applies the rule again to the library of the first line. A netlist whose drivers disagree with that library stops the check with one line that gives the command to write it again.
 
-sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. For every output pin of the netlist it prints report_edges and report_dcalc, and then report_slews of each receiver input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
+A single receiver misses a fault of nets that carry several lightly loaded receivers. A receiving INVx1 whose own output switches within its driver's edge draws its Miller charge inside that edge, which the single pin capacitance that OpenSTA loads the driver with does not hold. `--receiver-set N`, a whole number of 2 or more, adds receiver sets. After the second-driver instances, every instance behind INVx1 is placed once more in the same order, with the same driver and side ports, and each of its outputs drives N INVx1 receivers. Each receiver drives one more INVx1, whose output is a wire left open, with no port and no load. For u7 with output Y, the receivers are u7_receive_y_1 to u7_receive_y_N on nets u7_y_1 to u7_y_N, and the INVx1 behind them are u7_load_y_1 to u7_load_y_N with open outputs u7_y_1_open to u7_y_N_open. The option stands in the command on the first line, and the check reads the set size from there. A value below 2 or not a whole number stops the generator with one line and writes nothing.
 
-The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver output carries 2 fF. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. A deck that stops runs again along the solver routes of the ECSM check. Where the whole netlist stops on every route, each instance under test runs with its driver and receivers in a transient of its own, along the same routes, which is the same circuit, because the instances share no net but the rails. In the whole-library runs of the report "Checks of the whole R library", the nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c, and at ff_735mv_0c one FAx1 instance alone needed the sparse solver. Runs of the stopped ff_770mv_0c deck on 2026-12-20 at commit 3020431, of which no command is kept, failed with KLU and with the sparse solver, with and without the nodesets. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
+sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. A set instance has no output port. For the output of every driver, instance under test and single receiver it prints report_edges and report_dcalc, and then report_slews of each single receiver's input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
+
+The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver's output port carries 2 fF. The receivers of a set and the INVx1 behind each are placed from the kit netlists, their open outputs carry no capacitor, and every net has a nodeset at its logic value before the port switches. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. A deck that stops runs again along the solver routes of the ECSM check. Where the whole netlist stops on every route, each instance under test runs with its driver and receivers in a transient of its own, along the same routes, which is the same circuit, because the instances share no net but the rails. In the whole-library runs of the report "Checks of the whole R library", the nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c, and at ff_735mv_0c one FAx1 instance alone needed the sparse solver. Runs of the stopped ff_770mv_0c deck on 2026-12-20 at commit 3020431, of which no command is kept, failed with KLU and with the sparse solver, with and without the nodesets. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
 
 The check judges the arcs behind a single-arc driver:
 
@@ -379,6 +381,9 @@ The check judges the arcs behind a single-arc driver:
 | each instance under test | delay and slew of both edges of the arc that case analysis leaves enabled |
 | each receiver behind an INVx1, INVx2, INVx4, INVx8 or BUFx4f under test | delay and slew of both edges |
 | each receiver behind a cell with several arcs to its output | reported, never judged |
+| each receiver of a set and the INVx1 behind it | a load, neither judged nor reported |
+
+A set instance is thus judged on its driver and on its arc under test into the N receivers.
 
 An arc holds when its delay and its slew each lie within 10% or 4 ps of ngspice's, whichever is larger. The arcs of this check form one class with the specification's wider bound, which no other check takes, for a measured reason. Over 80 driver-receiver points, no single pin capacitance held both a driver's delay and its slew within 5% or 2 ps at more than 59 (DR-19 in the design review table), and every delay calculator of OpenSTA 3.1 loads a driver with a constant pin capacitance and ignores the receiver_capacitance groups (DR-20).
 
@@ -391,14 +396,15 @@ A judged arc beyond the bound fails the check unless its case is listed by name 
 | a driver | INVx1/A-Y or the second driver's arc | the instance's arc, which names its pin and side state (XNOR2xp5/A-Y-B), and for FAx1 the arc to CON | port |
 | an instance under test | its arc, as XNOR2xp5/A-Y-B | INVx1/A-Y, the receiver | the instance's driver |
 | a receiver | INVx1/A-Y | port/load, the output port with its 2 fF | the cell under test |
+| a set instance's arc under test | its arc, as XNOR2xp5/A-Y-B | INVx1/A-Y, the receivers | fo and the set size, as fo4 |
 
-A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both.
+A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. It is also the case for an arc under test placed with one receiver and in a set (`XNOR2xp5/A-Y-B/INVx1/A-Y/INVx1` and `XNOR2xp5/A-Y-B/INVx1/A-Y/fo4`), and for an arc of FAx1 timed through CON in a set instance, which takes fo4 in place of the switching input. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both, and so do the drivers of an instance with one receiver and of its set instance.
 
-A row's reason gives the measured error and its cause in words. One pending list serves both netlists, so a row that names a cell the netlist does not place, as driving, receiving or upstream cell, belongs to the other netlist and is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
+A row's reason gives the measured error and its cause in words. One pending list serves both netlists, so a row that names a cell the netlist does not place, as driving, receiving or upstream cell, or a set size that it does not hold, belongs to the other netlist and is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
 
 A part that the catalogue omits at the corner is not in the library, and the check leaves it out too. An omitted arc is left out with its receiver. Where the catalogue omits a whole cell, every instance of that cell is left out with its driver and receivers, and so is every instance behind it as second driver. OpenSTA and ngspice then time the netlist that the generator writes for the instances that are left, which the check keeps beside the corner's result as CORNER.v, while the given netlist is still read and checked against its library. The cases keep the keys of the whole netlist, so a listed case of a part that is left out names no judged arc. The corner's result gives the omitted cells and arcs, and CORNER.md and the section name the omitted cells.
 
-The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist that the catalogue does not omit at the corner, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when the catalogue's omissions leave no instance of the netlist, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
+The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the receiver set size, the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist that the catalogue does not omit at the corner, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when the catalogue's omissions leave no instance of the netlist, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
 
 Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
 
