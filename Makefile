@@ -34,9 +34,9 @@ SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
 CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
-LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
+LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/window.py uvdrop/grid.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
 CON_SWEEP_JOBS ?= 3
-CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),build/arcs/$(FLAVOUR)/$(corner)/INVx1/pins.json)
+CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),build/arcs/$(FLAVOUR)/$(corner)/INVx1/pins.json build/arcs/$(FLAVOUR)/$(corner)/INVx1/A-Y.json)
 
 # the set of jobs: the sample unless the goal is lib or con-sweep, whose INVx1 pin results come from
 # the rules of the whole library
@@ -244,27 +244,35 @@ clean-run: | $(VENV)/stamp
 	$(UVDROP) clean-run
 
 # The written libraries of the whole build again, with each definition of the single pin capacitance, under
-# build/study/capacitance/DEFINITION/, and the report_dcalc check of the nine-cell netlist on each. One job a
-# definition and corner; the last step compares them and writes the section.
+# build/study/capacitance/DEFINITION/, and on each the report_dcalc check of the nine-cell netlist and the
+# timed paths of the whole library's design and the FO4 chain. One job a definition and corner; the last step
+# compares them and writes the section.
 CAPACITANCE_ROOT := build/study/capacitance
-CAPACITANCE_DEFINITIONS := swing trip mean
+CAPACITANCE_DEFINITIONS := swing trip mean window
 CAPACITANCE_CORNERS := tt_700mv_25c ss_560mv_100c ff_770mv_0c
+
+CAPACITANCE_TIMED := $(LIB_TIMED) $(FANOUT_TIMED)
+# the cells that the catalogue writes at a corner, less its omissions
+written_cells = $(shell $(PYTHON) -c "from uvdrop.cells import Catalogue; print(*(cell.name for cell in Catalogue('cells.toml').written_cells('$(1)')))")
 
 capacitance-study: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(addprefix capacitance-study/$(definition)/,$(CAPACITANCE_CORNERS)))
 	$(UVDROP) check capacitance --results $(CAPACITANCE_ROOT) $(addprefix --corner ,$(CAPACITANCE_CORNERS)) \
-		--section $(CAPACITANCE_ROOT)/capacitance.md
+		$(foreach design,$(CAPACITANCE_TIMED),--design $(basename $(notdir $(design)))) --section $(CAPACITANCE_ROOT)/capacitance.md
 
 # the first definition's run of a corner fills the cache with the netlist's transient, which is the same for all
-$(foreach corner,$(CAPACITANCE_CORNERS),$(foreach definition,$(wordlist 2,3,$(CAPACITANCE_DEFINITIONS)),\
+$(foreach corner,$(CAPACITANCE_CORNERS),$(foreach definition,$(wordlist 2,$(words $(CAPACITANCE_DEFINITIONS)),$(CAPACITANCE_DEFINITIONS)),\
 	$(eval capacitance-study/$(definition)/$(corner): capacitance-study/$(firstword $(CAPACITANCE_DEFINITIONS))/$(corner))))
 
 capacitance-study/%: | $(VENV)/stamp
 	$(eval study_definition := $(firstword $(subst /, ,$*)))
 	$(eval study_corner := $(lastword $(subst /, ,$*)))
-	$(foreach cell,$(LIB_CELLS),$(UVDROP) liberty --flavour $(FLAVOUR) --corner $(study_corner) --cell $(cell) \
+	$(foreach cell,$(call written_cells,$(study_corner)),$(UVDROP) liberty --flavour $(FLAVOUR) --corner $(study_corner) --cell $(cell) \
 		--capacitance $(study_definition) --out $(CAPACITANCE_ROOT)/$(study_definition)/cells &&) true
 	$(UVDROP) merge --flavour $(FLAVOUR) --corner $(study_corner) --cells $(CAPACITANCE_ROOT)/$(study_definition)/cells \
 		--out $(CAPACITANCE_ROOT)/$(study_definition)/lib
 	rm -f $(CAPACITANCE_ROOT)/$(study_definition)/dcalc/$(study_corner).json
 	-$(UVDROP) check dcalc --flavour $(FLAVOUR) --library-root $(CAPACITANCE_ROOT)/$(study_definition)/lib \
 		--netlist $(LIB_NETLIST) --corner $(study_corner) --out $(CAPACITANCE_ROOT)/$(study_definition)/dcalc
+	$(foreach design,$(CAPACITANCE_TIMED),rm -f $(CAPACITANCE_ROOT)/$(study_definition)/paths/$(basename $(notdir $(design)))/$(study_corner).json; \
+		$(UVDROP) check paths --flavour $(FLAVOUR) --library-root $(CAPACITANCE_ROOT)/$(study_definition)/lib --netlist $(design) \
+		--corner $(study_corner) --out $(CAPACITANCE_ROOT)/$(study_definition)/paths/$(basename $(notdir $(design))) || true;)

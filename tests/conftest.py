@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from uvdrop import characterise, kit, spice
-from uvdrop.arcs import find_arc
+from uvdrop import characterise, files, kit, spice
+from uvdrop.arcs import EDGE_WAVEFORMS, find_arc
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
+from uvdrop.pins import characterise_pins
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,6 +23,11 @@ LOADS = [0.72, 1.44, 2.88]
 FLAVOUR = "R"
 KIT_CORNER = "tt_700mv_25c"
 POINT = (20.0, 5.76)
+# INVx1's grid where the tests that run ngspice measure the FO4 slew and the window capacitance as the library
+# does: the kit's slews around the FO4 slew of tt_630mv_25c and tt_700mv_25c, and the lowest load of the kit's
+# tables beside the kit's loads around four times INVx1's pin
+REFERENCE_SLEWS = (20.0, 40.0)
+REFERENCE_LOADS = (0.36, 1.44, 2.88)
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 WAVEFORMS = ("ecsm_rise", "ecsm_fall")
 ECSM_VOLTAGES = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
@@ -169,3 +175,46 @@ def deck_fields(description, cell_name="INVx1"):
         "temp": f"{description['temp']:g}",
         "vdd": f"{description['vdd']:g}",
     }
+
+
+def measured_arc(description, catalogue, cell_name, arc_name, folder, slews, loads):
+    """One arc's result on the given grid, in the shape characterise writes, from the characteriser's own runs.
+    The first load must be the lowest of the kit's tables, which every table of the library starts at."""
+    cell = catalogue.cell(cell_name)
+    index = description["cells"][cell_name]["index"][find_arc(cell, arc_name).output]
+    assert loads[0] == characterise.table_loads(description, index)[0], "the grid must start at the kit's lowest load"
+    arc_simulator = simulator(description, catalogue, cell_name, arc_name, folder, name=f"{cell_name}-{arc_name}")
+    arc = arc_simulator.arc
+    measured = arc_simulator.simulate([(slew, load) for slew in slews for load in loads])
+
+    def table(name):
+        return [[measured[(slew, load)][name] for load in loads] for slew in slews]
+
+    return {
+        "cell": cell_name,
+        "arc": arc_name,
+        "job": arc_name,
+        "corner": description["corner"],
+        "flavour": description["flavour"],
+        "sense": arc.sense,
+        "output_edges": list(arc.output_edges),
+        "index_1": list(slews),
+        "index_2": list(loads),
+        "tables": {name: table(name) for name in arc.tables},
+        "ecsm": {EDGE_WAVEFORMS[edge]: table(EDGE_WAVEFORMS[edge]) for edge in arc.output_edges},
+        "receiver": {name: table(name) for name in arc.receiver_tables},
+    }
+
+
+def put_measured_reference(description, catalogue, kit_root, folder, slews=REFERENCE_SLEWS, loads=REFERENCE_LOADS):
+    """INVx1's pin result and its A-Y result on the given grid at the description's corner, under folder/arcs,
+    where the window capacitance reads them. Returns the arcs root."""
+    folder = Path(folder)
+    corner_name = description["corner"]
+    characterise_pins(
+        catalogue, FLAVOUR, corner_name, "INVx1", out_root=folder / "arcs", kit_root=kit_root,
+        cache_root=folder / "cache", run_root=folder / "run",
+    )
+    arc = measured_arc(description, catalogue, "INVx1", "A-Y", folder, slews, loads)
+    files.write_json(folder / "arcs" / FLAVOUR / corner_name / "INVx1" / "A-Y.json", arc)
+    return folder / "arcs"

@@ -4,13 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from conftest import FLAVOUR, KIT_CORNER, ROOT, deck_fields, run_reference, simulator, snapshot
+from conftest import FLAVOUR, KIT_CORNER, ROOT, deck_fields, put_measured_reference, run_reference, simulator, snapshot
+from test_liberty import FO4_SLEW, inverter_arc
 from uvdrop import cli, conload, files, kit, spice
 from uvdrop.arcs import find_arc
 from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
 from uvdrop.liberty import PIN_CAPACITANCE
-from uvdrop.pins import characterise_pins
+from uvdrop.results import DEFINITIONS
 
 CATALOGUE = str(ROOT / "cells.toml")
 POINT = (20.0, 1.44)
@@ -18,13 +19,11 @@ POINT = (20.0, 1.44)
 
 @pytest.fixture(scope="module")
 def receiver(catalogue, kit_root, tmp_path_factory):
-    """INVx1's input capacitance at the kit corner, measured by the pins step."""
-    folder = tmp_path_factory.mktemp("receiver")
-    characterise_pins(
-        catalogue, FLAVOUR, KIT_CORNER, "INVx1", out_root=folder / "arcs", kit_root=kit_root,
-        cache_root=folder / "cache", run_root=folder / "run",
-    )
-    return conload.receiver_capacitance(FLAVOUR, KIT_CORNER, folder / "arcs")
+    """INVx1's input capacitance at the kit corner as the library writes it, from the pins step and INVx1's arc
+    measured around the corner's FO4 slew."""
+    description = kit.corner_description(FLAVOUR, KIT_CORNER, kit_root)
+    arcs_root = put_measured_reference(description, catalogue, kit_root, tmp_path_factory.mktemp("receiver"))
+    return conload.receiver_capacitance(FLAVOUR, KIT_CORNER, arcs_root)
 
 
 def swept(carry_load):
@@ -350,8 +349,20 @@ def test_garbled_receiver_pins_fail(capsys, workspace, text, problem):
 
 def test_receiver_takes_the_definition_that_the_library_writes(tmp_path):
     files.write_atomic(tmp_path / "R" / KIT_CORNER / "INVx1" / "pins.json", json.dumps(pin_result()))
-    expected = pin_result()["capacitance_ff"]["A"][PIN_CAPACITANCE]["capacitance"]
-    assert conload.receiver_capacitance(FLAVOUR, KIT_CORNER, tmp_path) == expected
+    files.write_atomic(tmp_path / "R" / KIT_CORNER / "INVx1" / "A-Y.json", json.dumps(inverter_arc(corner=KIT_CORNER)))
+
+    # Four times the 0.6 fF swing takes the made-up INVx1's FO4 slew to (4.5 + 2.5 * 2.4) / 0.6 = 17.5 ps. Its
+    # falling window capacitance, the larger, is 0.53 fF at FO4_SLEW and grows by 0.003 fF/ps. The chain stops
+    # within 1e-6 ps of that slew, some 3e-9 fF.
+    expected = {definition: pin_result()["capacitance_ff"]["A"][definition]["capacitance"] for definition in DEFINITIONS}
+    expected["window"] = 0.53 + 0.003 * (17.5 - FO4_SLEW)
+    assert len(set(expected.values())) == len(expected)
+    assert conload.receiver_capacitance(FLAVOUR, KIT_CORNER, tmp_path) == pytest.approx(expected[PIN_CAPACITANCE], abs=1e-8)
+
+
+def test_missing_receiver_arc_fails(capsys, workspace):
+    files.write_atomic(f"build/arcs/R/{KIT_CORNER}/INVx1/pins.json", json.dumps(pin_result()))
+    fails_with_one_line(capsys, workspace, ["--corner", KIT_CORNER], f"missing arc result build/arcs/R/{KIT_CORNER}/INVx1/A-Y.json")
 
 
 @pytest.mark.parametrize("corners", [["nokit"], [KIT_CORNER, "nokit"]], ids=["alone", "after a known corner"])

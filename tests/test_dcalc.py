@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, CORNER, LOADS, ROOT, SLEWS, run_reference, snapshot
-from test_liberty import Tree, arc_data, capacitances
+from test_liberty import Tree, arc_data, capacitances, inverter_arc
 from uvdrop import cli, dcalc, spice
 from uvdrop.arcs import cell_jobs
 from uvdrop.cells import Catalogue
@@ -345,8 +345,9 @@ def test_deck_places_each_set_receiver_and_its_load_without_a_capacitor(descript
 
 # OpenSTA on a made-up library
 
-def put_complex(tree, cell):
-    """Made-up results of every job of a cell, each side state of a joint job a little slower than the one before."""
+def put_complex(tree, cell, window=(0.51, 0.53)):
+    """Made-up results of every job of a cell, each side state of a joint job a little slower than the one before,
+    and window the rise and fall window capacitance of every input."""
     path = tree.kit / "R" / f"{CORNER}.json"
     description = json.loads(path.read_text())
     description["cells"][cell.name] = {"pins": cell.pins, "index": {output: {"slew": SLEWS, "load": LOADS} for output in cell.outputs}}
@@ -354,7 +355,7 @@ def put_complex(tree, cell):
     for job in cell_jobs(cell):
         records = [
             arc_data(cell.name, arc.name, lambda s, l, k=k: 8.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 11.0 + k + 0.5 * s + 8.0 * l,
-                     sense=arc.sense)
+                     sense=arc.sense, window=window)
             for k, arc in enumerate(job.arcs)
         ]
         if job.joint:
@@ -366,25 +367,27 @@ def put_complex(tree, cell):
 
 
 def made_up_tree(root, catalogue, scale=1.0, cells=("INVx1", "XNOR2xp5"), capacitance=None):
-    """A library that the writer makes from made-up tables, with its tree. INVx1's tables are scaled by scale,
-    and capacitance gives a cell's input capacitance in fF where it is not 0.53."""
+    """A library that the writer makes from made-up tables, with its tree. INVx1's delays are scaled by scale,
+    and capacitance gives a cell's input capacitance in fF where it is not 0.53: its falling window capacitance
+    and the pins step's, with the rising ones 0.02 fF less."""
+    farads = {name: (capacitance or {}).get(name, 0.53) for name in {"INVx1", "XNOR2xp5", *cells}}
     tree = Tree(root, catalogue)
-    tree.put_inverter(scale)
-    tree.put_xnor()
+    tree.put_inverter(scale, window=(farads["INVx1"] - 0.02, farads["INVx1"]))
+    tree.put_xnor(window=(farads["XNOR2xp5"] - 0.02, farads["XNOR2xp5"]))
     for name in cells:
         cell = catalogue.cell(name)
         if name not in ("INVx1", "XNOR2xp5"):
-            put_complex(tree, cell)
+            put_complex(tree, cell, window=(farads[name] - 0.02, farads[name]))
         states = [
             {"when": " * ".join(pin if value else f"!{pin}" for pin, value in zip(cell.inputs, values)), "power_pw": 10.0 + number}
             for number, values in enumerate(itertools.product((0, 1), repeat=len(cell.inputs)))
         ]
-        farads = (capacitance or {}).get(name, 0.53)
         tree.put(name, "pins", {
             "cell": name,
             "corner": CORNER,
+            "flavour": "R",
             "vdd": 0.63,
-            "capacitance_ff": {pin: capacitances(rise=farads - 0.02, fall=farads) for pin in cell.inputs},
+            "capacitance_ff": {pin: capacitances(rise=farads[name] - 0.02, fall=farads[name]) for pin in cell.inputs},
             "charges": [],
             "leakage": states,
             "leakage_mean_pw": sum(state["power_pw"] for state in states) / len(states),
@@ -441,10 +444,15 @@ def test_report_dcalc_loads_a_driver_with_the_single_pin_capacitance_and_not_the
     assert "receiver_capacitance1_rise" in text and "capacitance_range" not in text
     (driver,) = report.edges["u1_drive/Y"]
 
-    # INVx1's pin A takes 0.44625 fF rising and 0.46375 fF falling by the written definition, which report_dcalc
-    # prints to four digits, while its made-up receiver tables hold more than 1.1 fF
-    assert driver.transitions[("fall", "rise")].load == pytest.approx(0.44625, abs=1e-4)
-    assert driver.transitions[("rise", "fall")].load == pytest.approx(0.46375, abs=1e-4)
+    # INVx1's pin A takes 0.51 fF rising and 0.53 fF falling by the window definition, the mean of its two
+    # receiver tables at the FO4 slew and the first load, which report_dcalc prints to four digits, while each
+    # table alone lies more than 0.1 fF from that mean everywhere
+    receiver = inverter_arc()["receiver"]
+    for edge, mean in (("rise", 0.51), ("fall", 0.53)):
+        for order in (1, 2):
+            assert min(abs(value - mean) for row in receiver[f"receiver_capacitance{order}_{edge}"] for value in row) > 0.1
+    assert driver.transitions[("fall", "rise")].load == pytest.approx(0.51, abs=1e-4)
+    assert driver.transitions[("rise", "fall")].load == pytest.approx(0.53, abs=1e-4)
 
 
 def test_multi_literal_conditions_pick_the_one_enabled_arc_of_the_state(tmp_path, catalogue):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, snapshot, write_description
-from uvdrop import characterise, cli, ecsm, kit, spice
+from conftest import REFERENCE_LOADS, REFERENCE_SLEWS, ROOT, measured_arc, put_measured_reference, snapshot, write_description
+from uvdrop import characterise, cli, ecsm, kit, spice, window
 from uvdrop.arcs import RECEIVER_TABLES, cell_arcs, find_arc, written_arcs
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
@@ -16,6 +16,7 @@ from uvdrop.library import Table, number_attribute, parse_cell, pin_group
 from uvdrop.make import library_path
 from uvdrop.measure import ECSM_LEVELS, Thresholds
 from uvdrop.pins import route_name
+from uvdrop.window import pin_capacitances
 
 SAMPLE = ROOT / "libs" / "samples" / "INVx1_ASAP7_75t_R_tt_630mv_25c.lib"
 CORNER = "tt_630mv_25c"
@@ -672,8 +673,8 @@ def test_check_of_the_sample_runs_its_pairs_at_three_slews_and_both_edges(tmp_pa
     assert [(case.pair, case.input_rises, case.slew) for case in fake.cases] == [
         (ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y"), rises, slew) for rises in (True, False) for slew in (10.0, 240.0, 280.0)
     ]
-    # INVx1's pin A in the sample: rise_capacitance 0.51815 fF, fall_capacitance 0.518649 fF, the ramp's loads
-    assert [case.load for case in fake.cases] == [0.518649] * 3 + [0.51815] * 3
+    # INVx1's pin A in the sample: rise_capacitance 0.575577 fF, fall_capacitance 0.549361 fF, the ramp's loads
+    assert [case.load for case in fake.cases] == [0.549361] * 3 + [0.575577] * 3
     # the made-up C1 and C2 and the pin's capacitance lie above INVx1's first load of 0.36 fF
     assert not any(case.extrapolated or case.ramp_extrapolated for case in fake.cases)
     points = json.loads(out.read_text())["points"]
@@ -1074,8 +1075,12 @@ def test_command_that_cannot_run_fails_with_one_line_and_writes_nothing(capsys, 
 
 @pytest.fixture(scope="module")
 def probe_corner(tmp_path_factory):
-    """The kit at the probe's corner, XNOR2xp5's pin capacitances from the project's pins step there, and a
-    function that measures the receiver model of an arc with the characteriser at a few points."""
+    """The kit at the probe's corner, XNOR2xp5's pin A capacitances there as the library writes them, and a
+    function that measures the receiver model of an arc with the characteriser at a few points.
+
+    INVx1's arc and the arcs of pin A are measured on the cells of the kit's grid that hold the corner's FO4 slew,
+    where the window capacitance reads them, so that pin A takes the value that the library writes.
+    """
     from uvdrop.pins import characterise_pins
 
     root = tmp_path_factory.mktemp("probe")
@@ -1083,6 +1088,12 @@ def probe_corner(tmp_path_factory):
     kit.build_kit(catalogue, "R", [corner(CORNER)], out_root=root / "kit")
     description = kit.corner_description("R", CORNER, root / "kit")
     _, pins = characterise_pins(catalogue, "R", CORNER, "XNOR2xp5", root / "arcs", root / "kit", root / "cache", root / "run")
+    arcs_root = put_measured_reference(description, catalogue, root / "kit", root)
+    arcs = [
+        ("A", measured_arc(description, catalogue, "XNOR2xp5", name, root, REFERENCE_SLEWS, REFERENCE_LOADS[:1] + (0.72,)))
+        for name in ("A-Y-B", "A-Y-nB")
+    ]
+    capacitances = pin_capacitances(PIN_CAPACITANCE, ["A"], pins, arcs, window.reference_slew("R", CORNER, arcs_root))
 
     def receiver_models(cell_name, arc_name, slews, loads):
         cell = catalogue.cell(cell_name)
@@ -1093,15 +1104,15 @@ def probe_corner(tmp_path_factory):
             for edge, names in RECEIVER_TABLES.items()
         }
 
-    return description, pins, receiver_models, root
+    return description, capacitances, receiver_models, root
 
 
 @pytest.mark.ngspice
 def test_probe_row_rise_at_10_ps_is_reproduced(probe_corner, catalogue):
-    description, pins, receiver_models, root = probe_corner
+    description, capacitances, receiver_models, root = probe_corner
     # INVx1's output falls, so the receiving pin presents its fall capacitance and its falling receiver model
     models = receiver_models("XNOR2xp5", "A-Y-B", PROBE_RECEIVER_SLEWS, PROBE_RECEIVER_LOADS)
-    case = sample_case(ecsm.PROBE, True, PROBE_SLEW, pins["capacitance_ff"]["A"][PIN_CAPACITANCE]["fall"], models["fall"])
+    case = sample_case(ecsm.PROBE, True, PROBE_SLEW, capacitances["A"]["fall"], models["fall"])
     assert not any(each["outside"] for each in case.passes)
     fresh = ecsm.EcsmSimulator(
         description, catalogue.cell("INVx1"), catalogue.cell("XNOR2xp5"), spice.Run("ecsm", root / "run"), spice.Cache(root / "cache", measurer=ecsm.__name__)
@@ -1109,8 +1120,8 @@ def test_probe_row_rise_at_10_ps_is_reproduced(probe_corner, catalogue):
     result = fresh(case)
     error = result["playback"]["delay"] - result["direct"]["delay"]
     print(
-        f"probe rise at {PROBE_SLEW:g} ps: C1 and C2 {case.passes[-1]['c1']:.4g} and {case.passes[-1]['c2']:.4g} fF, direct "
-        f"{result['direct']['delay']:.3f} ps, playback error {error:+.3f} ps, slew error "
+        f"probe rise at {PROBE_SLEW:g} ps: pin A {case.load:.4f} fF, C1 and C2 {case.passes[-1]['c1']:.4g} and "
+        f"{case.passes[-1]['c2']:.4g} fF, direct {result['direct']['delay']:.3f} ps, playback error {error:+.3f} ps, slew error "
         f"{result['playback']['slew'] - result['direct']['slew']:+.3f} ps, ramp error {result['ramp']['delay'] - result['direct']['delay']:+.3f} ps"
     )
     assert result["direct"]["delay"] == pytest.approx(PROBE_DIRECT_PS, rel=PROBE_DIRECT_PCT / 100)

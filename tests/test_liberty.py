@@ -21,6 +21,7 @@ from uvdrop.grid import allowed_miss, bilinear
 from uvdrop.liberty import PIN_CAPACITANCE, combine_states, merge, timing_lines, vector, write_fragment
 from uvdrop.measure import ECSM_LEVELS
 from uvdrop.pins import characterise_pins
+from uvdrop.window import WINDOW, WRITTEN_DEFINITIONS
 
 FAULTS = Path(__file__).resolve().parent / "faults"
 LIBRARY = "asap7sc7p5t_R_tt_630mv_25c.lib"
@@ -34,18 +35,32 @@ def waveform(delay, slew, output_rises):
     return [delay + sign * (level - 0.5) * slew / 0.8 for level in ECSM_LEVELS]
 
 
-def receiver_tables(slews, loads, offset=0.0):
-    """Made-up receiver capacitances in fF, each table with corners that all differ."""
+def inverter_slew(slew, load):
+    """The made-up INVx1's rise_transition in ps; its fall_transition is 2.5 ps less."""
+    return 4.5 + 0.4 * slew + 2.5 * load
+
+
+# The made-up INVx1's FO4 slew by hand: its rise_transition at four times the 0.53 fF swing capacitance of
+# pins_data, (4.5 + 2.5 * 2.12) / (1 - 0.4), in the last slew interval and off the load grid.
+FO4_SLEW = (4.5 + 2.5 * 4 * 0.53) / (1 - 0.4)
+
+
+def receiver_tables(slews, loads, rise=0.51, fall=0.53, at=FO4_SLEW):
+    """Made-up receiver capacitances in fF, each table with corners that all differ. The two tables of an edge
+    lie 0.4 fF apart at the slew at and the first load, where their mean is rise or fall, and the mean grows by
+    0.003 fF/ps along the slew."""
     tables = {}
-    for number, edge in enumerate(("rise", "fall")):
-        for order in (1, 2):
-            base = offset + 0.4 * order + 0.05 * number
-            tables[f"receiver_capacitance{order}_{edge}"] = [[base + 0.001 * s + 0.01 * order * l for l in loads] for s in slews]
+    for edge, window in (("rise", rise), ("fall", fall)):
+        for order, (spread, per_ps, per_ff) in enumerate(((-0.2, 0.004, 0.01), (0.2, 0.002, 0.03)), start=1):
+            tables[f"receiver_capacitance{order}_{edge}"] = [
+                [window + spread + per_ps * (s - at) + per_ff * (l - loads[0]) for l in loads] for s in slews
+            ]
     return tables
 
 
-def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER, sense="negative_unate"):
-    """Arc JSON in the shape characterise writes, from delay and slew functions of (slew, load)."""
+def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER, sense="negative_unate", window=(0.51, 0.53)):
+    """Arc JSON in the shape characterise writes, from delay and slew functions of (slew, load); window gives
+    the rise and fall window capacitance of the related pin at FO4_SLEW."""
 
     def grid(function, shift):
         return [[function(s, l) + shift for l in loads] for s in slews]
@@ -72,7 +87,7 @@ def arc_data(cell, arc, delay, slew, slews=SLEWS, loads=LOADS, corner=CORNER, se
             "ecsm_rise": [[waveform(d, s, True) for d, s in zip(*row)] for row in zip(rise_delay, rise_slew)],
             "ecsm_fall": [[waveform(d, s, False) for d, s in zip(*row)] for row in zip(fall_delay, fall_slew)],
         },
-        "receiver": receiver_tables(slews, loads, 0.1 * delay(slews[0], loads[0])),
+        "receiver": receiver_tables(slews, loads, *window),
     }
 
 
@@ -84,11 +99,12 @@ def capacitances(rise=0.51, fall=0.53):
     }
 
 
-def pins_data(cell, inputs):
+def pins_data(cell, inputs, corner=CORNER):
     states = [{"when": f"state{number}", "power_pw": 10.0 + number} for number in range(2 ** len(inputs))]
     return {
         "cell": cell,
-        "corner": CORNER,
+        "corner": corner,
+        "flavour": "R",
         "vdd": 0.63,
         "capacitance_ff": {pin: capacitances() for pin in inputs},
         "charges": [],
@@ -97,24 +113,39 @@ def pins_data(cell, inputs):
     }
 
 
-def inverter_arc(scale=1.0):
+def inverter_arc(scale=1.0, corner=CORNER, window=(0.51, 0.53)):
+    """The made-up INVx1's arc, its delays scaled by scale. Its transitions stay as they are, so that the chain
+    of the FO4 slew settles at FO4_SLEW whatever the scale."""
     return arc_data(
         "INVx1",
         "A-Y",
         lambda s, l: scale * (3.217 + 0.31337 * s + 4.1234 * l),
-        lambda s, l: scale * (5.5 + 0.4 * s + 7.77 * l),
+        inverter_slew,
+        corner=corner,
+        window=window,
     )
 
 
-def xnor_arcs():
+def xnor_arcs(window=(0.51, 0.53)):
     return {
-        name: arc_data("XNOR2xp5", name, lambda s, l, k=k: 6.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 9.0 + k + 0.5 * s + 8.0 * l)
+        name: arc_data(
+            "XNOR2xp5", name, lambda s, l, k=k: 6.0 + k + 0.3 * s + 5.0 * l, lambda s, l, k=k: 9.0 + k + 0.5 * s + 8.0 * l, window=window
+        )
         for k, name in enumerate(["A-Y-B", "A-Y-nB", "B-Y-A", "B-Y-nA"])
     }
 
 
+def put_reference(arcs_root, corner=CORNER):
+    """The made-up INVx1's arc and pin results, which every fragment of the corner reads for its FO4 slew."""
+    folder = Path(arcs_root) / "R" / corner / "INVx1"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "A-Y.json").write_text(json.dumps(inverter_arc(corner=corner)))
+    (folder / "pins.json").write_text(json.dumps(pins_data("INVx1", ["A"], corner)))
+
+
 class Tree:
-    """A build tree under tmp_path with the kit, arcs, cells and lib roots."""
+    """A build tree under tmp_path with the kit, arcs, cells and lib roots, and the made-up INVx1's results
+    that every fragment reads."""
 
     def __init__(self, root, catalogue):
         self.root = Path(root)
@@ -124,6 +155,7 @@ class Tree:
         self.cells = self.root / "cells"
         self.lib = self.root / "lib"
         write_description(self.kit)
+        put_reference(self.arcs)
 
     def put(self, cell, name, data):
         path = self.arcs / "R" / CORNER / cell / f"{name}.json"
@@ -131,12 +163,12 @@ class Tree:
         path.write_text(json.dumps(data))
         return path
 
-    def put_inverter(self, scale=1.0):
-        self.put("INVx1", "A-Y", inverter_arc(scale))
+    def put_inverter(self, scale=1.0, window=(0.51, 0.53)):
+        self.put("INVx1", "A-Y", inverter_arc(scale, window=window))
         self.put("INVx1", "pins", pins_data("INVx1", ["A"]))
 
-    def put_xnor(self, skip=()):
-        for name, data in xnor_arcs().items():
+    def put_xnor(self, skip=(), window=(0.51, 0.53)):
+        for name, data in xnor_arcs(window).items():
             if name not in skip:
                 self.put("XNOR2xp5", name, data)
         self.put("XNOR2xp5", "pins", pins_data("XNOR2xp5", ["A", "B"]))
@@ -213,7 +245,7 @@ def test_fragment_reads_back_with_its_tables(tree):
 def test_ecsm_values_have_four_significant_digits(tree):
     tree.put_inverter()
     text = tree.fragment("INVx1").read_text()
-    first = waveform(3.217 + 0.31337 * 5.0 + 4.1234 * 0.72, 5.5 + 0.4 * 5.0 + 7.77 * 0.72, True)
+    first = waveform(3.217 + 0.31337 * 5.0 + 4.1234 * 0.72, 4.5 + 0.4 * 5.0 + 2.5 * 0.72, True)
     assert f'values ("{", ".join(f"{value:.4g}" for value in first)}");' in text
     assert '    index_1 ("5");' in text and '    index_2 ("0.72");' in text
 
@@ -587,6 +619,21 @@ def test_text_in_a_pin_result_stops_the_writer_with_one_line(workspace, capsys):
     )
 
 
+@pytest.mark.parametrize("definition, rise, fall", [("window", 0.51, 0.53), ("trip", 0.3825, 0.3975)])
+def test_liberty_command_writes_the_definition_given(workspace, definition, rise, fall):
+    workspace.put_inverter()
+    assert cli.main(command("liberty", "--capacitance", definition)) == 0
+    text = (workspace.cells / "R" / CORNER / "INVx1.lib").read_text()
+    assert f"      capacitance : {fall:g};\n      rise_capacitance : {rise:g};\n      fall_capacitance : {fall:g};\n" in text
+    assert text.splitlines()[1].endswith("--cell INVx1 */" if definition == PIN_CAPACITANCE else f"--capacitance {definition} */")
+
+
+def test_liberty_command_with_an_unknown_definition_names_the_four(workspace, capsys):
+    workspace.put_inverter()
+    line = failing_command(capsys, workspace.root.parent, command("liberty", "--capacitance", "median"))
+    assert line == "uvdrop liberty: error: unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window"
+
+
 def first_table_value(path):
     """The line number and text of the first value of the first table row in a fragment."""
     lines = path.read_text().splitlines()
@@ -646,7 +693,7 @@ def test_numbers_in_every_decimal_form_pass_the_merge(workspace, value):
     "old, new, problem",
     [
         pytest.param("    area : 0.04374;", "    area : nan;", "area 'nan' is not a number", id="area"),
-        pytest.param("      capacitance : 0.46375;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
+        pytest.param("      capacitance : 0.53;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
         pytest.param('      values ("', '      values (1, "', "table values is not a list of quoted numbers", id="unquoted"),
         pytest.param('    index_1 ("5");', "    index_1 (5);", "table index_1 is not a list of quoted numbers", id="index"),
     ],
@@ -869,13 +916,14 @@ def test_yosys_reads_the_receiver_tables_without_a_warning(full_adder_fragment):
 # written pin capacitances against the pins results
 
 def put_kit_corner_arcs(arcs_root, catalogue):
-    """Made-up arc results of the measured cells at the kit corner, one file per job."""
+    """Made-up arc results of the measured cells at the kit corner, one file per job, each arc with window
+    capacitances of its own so that another arc of a pin gives each edge's largest."""
     for cell_name in MEASURED_CELLS:
         for number, job in enumerate(cell_jobs(catalogue.cell(cell_name))):
             (arc,) = job.arcs
             data = arc_data(
-                cell_name, arc.name, lambda s, l, k=number: 6.0 + k + 0.3 * s + 5.0 * l, lambda s, l: 9.0 + 0.5 * s + 8.0 * l,
-                corner=KIT_CORNER, sense=arc.sense,
+                cell_name, arc.name, lambda s, l, k=number: 6.0 + k + 0.3 * s + 5.0 * l, inverter_slew,
+                corner=KIT_CORNER, sense=arc.sense, window=(0.5 + 0.02 * number, 0.56 - 0.02 * number),
             )
             path = Path(arcs_root) / FLAVOUR / KIT_CORNER / cell_name / f"{job.name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -900,10 +948,47 @@ def from_charges(pins, header):
     return values
 
 
-def misses(fragment, pins, header, definition):
-    """Every written capacitance of the fragment's input pins that differs from its definition."""
+def straight_in_slew(table, slews, slew, column):
+    """A table's value at slew along one load column, by hand along the slew interval that holds it."""
+    i = max(index for index in range(len(slews) - 1) if slews[index] <= slew)
+    share = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return table[i][column] + share * (table[i + 1][column] - table[i][column])
+
+
+def fo4_by_hand(arc, swing):
+    """The made-up INVx1's FO4 slew: where its rise_transition, the larger one, meets the input slew at four times
+    swing, solved in the last slew interval, where its value runs straight in the slew."""
+    slews, loads, table = arc["index_1"], arc["index_2"], arc["tables"]["rise_transition"]
+    load = 4 * swing
+    j = max(index for index in range(len(loads) - 1) if loads[index] <= load)
+    share = (load - loads[j]) / (loads[j + 1] - loads[j])
+    first, last = (row[j] + share * (row[j + 1] - row[j]) for row in table[-2:])
+    slope = (last - first) / (slews[-1] - slews[-2])
+    slew = (first - slope * slews[-2]) / (1 - slope)
+    assert slews[-2] < slew < slews[-1] and load not in loads
+    return slew
+
+
+def window_by_hand(arcs_root, cell, slew):
+    """Each input's window capacitances in fF: the mean of its two receiver tables at slew and the first load,
+    the largest over its arcs for each edge, read from the arc results by hand."""
+    values = {pin: {} for pin in cell.inputs}
+    for job in cell_jobs(cell):
+        arc = json.loads((Path(arcs_root) / FLAVOUR / KIT_CORNER / cell.name / f"{job.name}.json").read_text())
+        edges = values[job.arcs[0].related]
+        for edge in ("rise", "fall"):
+            first, second = (
+                straight_in_slew(arc["receiver"][f"receiver_capacitance{order}_{edge}"], arc["index_1"], slew, 0) for order in (1, 2)
+            )
+            edges[edge] = max(edges.get(edge, 0.0), (first + second) / 2)
+    for edges in values.values():
+        edges["capacitance"] = max(edges["rise"], edges["fall"])
+    return values
+
+
+def misses(fragment, expected, definition):
+    """Every written capacitance of the fragment's input pins that differs from its definition's value."""
     _, cell = parsed_cell(fragment)
-    expected = from_charges(pins, header)
     found = []
     written_pins = [pin for pin in cell.get_groups("pin") if str(pin["direction"]) == "input"]
     assert sorted(str(pin.args[0]) for pin in written_pins) == sorted(expected)
@@ -911,9 +996,9 @@ def misses(fragment, pins, header, definition):
         name = str(pin.args[0])
         for key, attribute in (("rise", "rise_capacitance"), ("fall", "fall_capacitance"), ("capacitance", "capacitance")):
             written = float(pin[attribute])
-            value = expected[name][definition][key]
+            value = expected[name][key]
             if written != pytest.approx(value, rel=1e-5):
-                found.append(f"{cell.args[0]} pin {name} {attribute} {written:g} fF, {definition} from the charges {value:.6g} fF")
+                found.append(f"{cell.args[0]} pin {name} {attribute} {written:g} fF, {definition} by hand {value:.6g} fF")
     return found
 
 
@@ -935,25 +1020,35 @@ def pins_result(arcs_root, cell_name):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("definition", DEFINITIONS)
-def test_written_capacitances_follow_their_definition_from_the_charges(catalogue, description, kit_root, measured_pins, definition):
+@pytest.mark.parametrize("definition", WRITTEN_DEFINITIONS)
+def test_written_capacitances_follow_their_definition_by_hand(catalogue, description, kit_root, measured_pins, definition):
     header = description["header"]
     assert (header["input_threshold_pct_rise"], header["input_threshold_pct_fall"]) == (50, 50)
+    arcs_root = measured_pins / "arcs"
+    reference = json.loads((arcs_root / FLAVOUR / KIT_CORNER / "INVx1" / "A-Y.json").read_text())
+    slew = fo4_by_hand(reference, pins_result(arcs_root, "INVx1")["capacitance_ff"]["A"]["swing"]["capacitance"])
     for cell_name in MEASURED_CELLS:
-        pins = pins_result(measured_pins / "arcs", cell_name)
+        pins = pins_result(arcs_root, cell_name)
         assert pins["vdd"] == description["vdd"]
         runs = {(run["pin"], run["edge"]) for run in pins["charges"]}
         cell = catalogue.cell(cell_name)
         assert len(pins["charges"]) == len(runs) * 2 ** (len(cell.inputs) - 1) and len(runs) == 2 * len(cell.inputs)
 
         fragment = write_fragment(
-            catalogue, FLAVOUR, KIT_CORNER, cell_name, measured_pins / "cells" / definition, measured_pins / "arcs", kit_root,
+            catalogue, FLAVOUR, KIT_CORNER, cell_name, measured_pins / "cells" / definition, arcs_root, kit_root,
             definition=definition,
         )
-        for pin, values in from_charges(pins, header).items():
-            edges = values[definition]
+        if definition == WINDOW:
+            expected = window_by_hand(arcs_root, cell, slew)
+        else:
+            expected = {pin: values[definition] for pin, values in from_charges(pins, header).items()}
+        for pin, edges in expected.items():
             print(f"{cell_name} pin {pin} {definition}: rise {edges['rise']:.4f} fF, fall {edges['fall']:.4f} fF")
-        assert misses(fragment, pins, header, definition) == []
+        assert misses(fragment, expected, definition) == []
+
+    # the FO4 slew lies more than 1 ps from FO4_SLEW, where the window values were set, so a window read at
+    # another slew misses
+    assert abs(slew - FO4_SLEW) > 1.0
 
 
 @pytest.mark.ngspice
@@ -967,8 +1062,55 @@ def test_fragment_without_a_definition_writes_the_librarys_own(catalogue, kit_ro
 
 def test_unknown_definition_stops_the_writer(tree):
     tree.put_inverter()
-    with pytest.raises(UvdropError, match="unknown pin capacitance definition 'median'; the pins step measures swing, trip, mean"):
+    with pytest.raises(UvdropError, match="unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window$"):
         write_fragment(tree.catalogue, "R", CORNER, "INVx1", tree.cells, tree.arcs, tree.kit, definition="median")
+    assert not tree.cells.exists()
+
+
+def written_capacitances(fragment):
+    _, cell = parsed_cell(fragment)
+    names = ("rise_capacitance", "fall_capacitance", "capacitance")
+    return {
+        str(pin.args[0]): [float(pin[name]) for name in names] for pin in cell.get_groups("pin") if str(pin["direction"]) == "input"
+    }
+
+
+def test_window_capacitance_is_each_edges_largest_side_state_at_the_fo4_slew_by_hand(tree):
+    windows = {"A-Y-B": (0.61, 0.52), "A-Y-nB": (0.55, 0.58), "B-Y-A": (0.7, 0.8), "B-Y-nA": (0.72, 0.75)}
+    for name, data in xnor_arcs().items():
+        tree.put("XNOR2xp5", name, {**data, "receiver": receiver_tables(SLEWS, LOADS, *windows[name])})
+    tree.put("XNOR2xp5", "pins", pins_data("XNOR2xp5", ["A", "B"]))
+    pins = pins_data("INVx1", ["A"])
+    pins["capacitance_ff"]["A"]["swing"]["capacitance"] = 0.6
+    tree.put("INVx1", "pins", pins)
+
+    # four times 0.6 fF takes the FO4 slew to (4.5 + 2.5 * 2.4) / 0.6 = 17.5 ps, where each mean lies 0.003 fF/ps on
+    shift = 0.003 * (17.5 - FO4_SLEW)
+    written = written_capacitances(tree.fragment("XNOR2xp5"))
+    assert written["A"] == pytest.approx([0.61 + shift, 0.58 + shift, 0.61 + shift], rel=1e-5)
+    assert written["B"] == pytest.approx([0.72 + shift, 0.8 + shift, 0.8 + shift], rel=1e-5)
+
+    # the pins step's definitions leave the receiver tables and the FO4 slew alone
+    mean = written_capacitances(write_fragment(tree.catalogue, "R", CORNER, "XNOR2xp5", tree.root / "mean", tree.arcs, tree.kit, definition="mean"))
+    assert mean == {pin: pytest.approx([0.875 * 0.51, 0.875 * 0.53, 0.875 * 0.53], rel=1e-5) for pin in ("A", "B")}
+
+
+def test_changed_reference_inverter_makes_every_fragment_stale(tree):
+    tree.put_xnor()
+    tree.fragment("XNOR2xp5")
+    tree.merge(["XNOR2xp5"])
+    tree.put("INVx1", "A-Y", inverter_arc(scale=1.01))
+    with pytest.raises(UvdropError, match="XNOR2xp5.lib is out of date"):
+        tree.merge(["XNOR2xp5"])
+
+
+@pytest.mark.parametrize("definition", ["swing", "window"])
+@pytest.mark.parametrize("name", ["A-Y", "pins"])
+def test_missing_reference_result_stops_the_writer_for_every_definition(tree, definition, name):
+    tree.put_xnor()
+    (tree.arcs / "R" / CORNER / "INVx1" / f"{name}.json").unlink()
+    with pytest.raises(UvdropError, match=f"missing characterisation result .*/INVx1/{name}.json"):
+        write_fragment(tree.catalogue, "R", CORNER, "XNOR2xp5", tree.cells, tree.arcs, tree.kit, definition=definition)
     assert not tree.cells.exists()
 
 
@@ -1022,7 +1164,8 @@ def test_planted_full_swing_divisor_fails_the_comparison(catalogue, description,
         pins = pins_result(work / "arcs", cell_name)
         inputs = len(catalogue.cell(cell_name).inputs)
         for definition in DEFINITIONS:
-            found = misses(work / "cells" / definition / FLAVOUR / KIT_CORNER / f"{cell_name}.lib", pins, header, definition)
+            expected = {pin: values[definition] for pin, values in from_charges(pins, header).items()}
+            found = misses(work / "cells" / definition / FLAVOUR / KIT_CORNER / f"{cell_name}.lib", expected, definition)
             if definition == "trip":
                 assert found == []
             else:

@@ -11,8 +11,10 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from uvdrop import spice
+from uvdrop.arcs import written_jobs
+from uvdrop.corners import corner
 from uvdrop.errors import UvdropError
-from uvdrop.make import progress
+from uvdrop.make import progress, write_jobs
 
 CORNER = "tt_700mv_25c"
 LIBRARY = f"build/sample/lib/R/{CORNER}/asap7sc7p5t_R_{CORNER}.lib"
@@ -59,6 +61,30 @@ def test_progress_without_its_job_list_fails(tmp_path, monkeypatch):
     finished_arc(tmp_path, "A-Y", 1_700_000_000_000_000_000)
     with pytest.raises(UvdropError, match="missing job list build/make/sample.txt"):
         progress("build/make/sample.txt", "R", CORNER, "INVx1", "A-Y")
+
+
+# fragment rules
+
+def test_every_fragment_rule_needs_the_reference_inverters_results_once(tmp_path, monkeypatch, sample_catalogue):
+    monkeypatch.chdir(tmp_path)
+    for name in ("INVx1", "XNOR2xp5"):
+        netlist = Path("build/kit/R/cells") / f"{name}.sp"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text("N1 Y A VSS VSS nmos_rvt\nN2 Y A VDD VDD pmos_rvt\n")
+    write_jobs(sample_catalogue, "R", ["INVx1", "XNOR2xp5"], [corner(CORNER)], "build/make/sample.mk", "build/sample/lib")
+    rules = {
+        target: needs.split()
+        for target, _, needs in (line.partition(":") for line in Path("build/make/sample.mk").read_text().splitlines())
+        if target.startswith("build/cells/")
+    }
+
+    folder = f"build/arcs/R/{CORNER}"
+    reference = [f"{folder}/INVx1/A-Y.json", f"{folder}/INVx1/pins.json"]
+    jobs = [f"{folder}/XNOR2xp5/{job.name}.json" for job in written_jobs(sample_catalogue, CORNER, sample_catalogue.cell("XNOR2xp5"))]
+    assert rules == {
+        f"build/cells/R/{CORNER}/INVx1.lib": [*reference, "$(LIBERTY_SOURCES)"],
+        f"build/cells/R/{CORNER}/XNOR2xp5.lib": [*jobs, f"{folder}/XNOR2xp5/pins.json", *reference, "$(LIBERTY_SOURCES)"],
+    }
 
 
 # two builds in one clone

@@ -214,7 +214,7 @@ def test_a_one_bit_run_whose_output_crosses_twice_fails():
         trajectory.measure(time, nodes, 0.7, noise.one_bit_edges())
 
 
-def test_load_is_twice_the_capacitance_that_the_library_writes(monkeypatch):
+def test_load_is_twice_the_mean_capacitance_of_the_pins_step(monkeypatch):
     definitions = {
         "swing": {"rise": 4.5, "fall": 4.6, "capacitance": 4.6},
         "trip": {"rise": 3.2, "fall": 3.3, "capacitance": 3.3},

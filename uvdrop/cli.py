@@ -259,11 +259,17 @@ def command_check_section(args):
 def command_check_capacitance(args):
     from . import files
     from .capacitance import section, study
+    from .window import WRITTEN_DEFINITIONS
 
-    found = study(args.results, args.corner, tuple(args.definition)) if args.definition else study(args.results, args.corner)
+    definitions = tuple(args.definition) if args.definition else WRITTEN_DEFINITIONS
+    found = study(args.results, args.corner, definitions, tuple(args.design or ()))
     lines = section(found, args.corner, _command(args))
     files.write_atomic(args.section, "\n".join(lines) + "\n")
-    print(f"pin capacitance: {found['chosen']} has the smallest worst share, {found['worst'][found['chosen']]:.2f}; {args.section}")
+    chosen = found["chosen"]
+    if chosen is None:
+        raise UvdropError(f"no definition holds every timed path; {args.section}")
+    print(f"pin capacitance: {chosen} holds every timed path and has the smallest worst share of those that do, "
+          f"{found['worst'][chosen]:.2f}; {args.section}")
 
 
 def command_check_carry(args):
@@ -458,7 +464,7 @@ def main(argv=None):
     cell_step(steps, "pins", "measure pin capacitance and leakage of one cell", command_pins)
     step = cell_step(steps, "liberty", "write the Liberty fragment of one cell and corner", command_liberty)
     step.add_argument("--out", default="build/cells", help="root of the fragments")
-    step.add_argument("--capacitance", help="definition of the single pin capacitance written: swing, trip or mean")
+    step.add_argument("--capacitance", help="definition of the single pin capacitance written: swing, trip, mean or window")
 
     step = steps.add_parser("merge", help="merge the fragments of one corner into its library")
     step.add_argument("--flavour", default="R")
@@ -568,10 +574,11 @@ def main(argv=None):
     sub.add_argument("--section", action="append", required=True)
     sub.add_argument("--out", required=True)
     sub.set_defaults(handler=command_check_report)
-    sub = checks.add_parser("capacitance", help="compare the report_dcalc results of the pin capacitance definitions")
+    sub = checks.add_parser("capacitance", help="compare the report_dcalc and timed-path results of the pin capacitance definitions")
     sub.add_argument("--results", default="build/study/capacitance", help="the folder of DEFINITION/dcalc/CORNER.json")
     sub.add_argument("--corner", action="append", required=True)
-    sub.add_argument("--definition", action="append", help="the definitions compared (default: all three)")
+    sub.add_argument("--definition", action="append", help="the definitions compared (default: all four)")
+    sub.add_argument("--design", action="append", help="a timed design's module, whose results are DEFINITION/paths/MODULE/CORNER.json")
     sub.add_argument("--section", required=True, help="the section to write")
     sub.set_defaults(handler=command_check_capacitance)
     sub = checks.add_parser("dcalc-netlist", help="write the dcalc check's netlist for the given cells")

@@ -15,12 +15,13 @@ from .grid import arc_bound
 from .liberty import PIN_CAPACITANCE
 from .results import read_pin_result
 from .stepstudy import git_commit
+from .window import REFERENCE_CELL, REFERENCE_PIN, reference_capacitance
 
 CELL = "FAx1"
 SUM = "SN"
 CARRY = "CON"
-RECEIVER = "INVx1"
-RECEIVER_PIN = "A"
+RECEIVER = REFERENCE_CELL
+RECEIVER_PIN = REFERENCE_PIN
 RECEIVERS = 4
 SLEW_PS = 20.0
 SUM_LOADS_FF = (1.44, 5.76)
@@ -86,7 +87,7 @@ def receiver_capacitance(flavour, corner_name, arcs_root=ARCS_ROOT):
     data = read_pin_result(path, [RECEIVER_PIN])
     if data.get("corner") != corner_name or data.get("flavour") != flavour:
         raise UvdropError(f"pin result {path} is for {data.get('flavour')!r} at {data.get('corner')!r}, not {flavour} at {corner_name}")
-    return data["capacitance_ff"][RECEIVER_PIN][PIN_CAPACITANCE]["capacitance"]
+    return reference_capacitance(flavour, corner_name, PIN_CAPACITANCE, arcs_root)
 
 
 def within_bound(change_ps, table_delay_ps):

@@ -5,6 +5,7 @@ from .arcs import written_jobs
 from .corners import corner as find_corner
 from .errors import UvdropError
 from .results import read_arc_result
+from .window import reference_inputs
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}
 
@@ -68,11 +69,12 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
             fragment = f"build/cells/{flavour}/{corner.name}/{cell.name}.lib"
             fragments.append(fragment)
             arcs = [arc_result(flavour, corner.name, cell.name, job.name) for job in written_jobs(catalogue, corner.name, cell)]
+            reference = [str(path) for path in reference_inputs(flavour, corner.name) if str(path) not in arcs + [pins]]
             lines += [
                 f"{pins}: $(KIT_STAMP) $(CHARACTERISE_SOURCES)",
                 f"\t$(RUN) $(UVDROP) pins --flavour {flavour} --corner {corner.name} --cell {cell.name}",
                 "",
-                f"{fragment}: {' '.join(arcs)} {pins} $(LIBERTY_SOURCES)",
+                f"{fragment}: {' '.join(arcs + [pins] + reference)} $(LIBERTY_SOURCES)",
                 f"\t$(UVDROP) liberty --flavour {flavour} --corner {corner.name} --cell {cell.name}",
                 "",
             ]

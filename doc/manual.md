@@ -145,7 +145,15 @@ The pins step drives each input with a 20 ps ramp, with the outputs loaded by th
 | trip | the charge up to the input's trip point divided by the swing up to it, 0.5 VDD with the kit's trip point |
 | mean | the mean of the two |
 
-For each definition apart, rise and fall are the largest over states and capacitance is the larger of the two. The pin result keeps the charges of every run with VDD, so each definition can be computed again from them. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
+For each definition apart, rise and fall are the largest over states and capacitance is the larger of the two. The pin result keeps the charges of every run with VDD, so each definition can be computed again from them.
+
+The liberty step adds a fourth definition from the arc runs, which the library writes:
+
+| Definition | Capacitance |
+| --- | --- |
+| window | the charge drawn between the input's two slew trip points divided by the swing between them, which is the mean of receiver_capacitance1 and receiver_capacitance2 (see Receiver capacitances), read at the first load of the arc's grid and at the corner's FO4 slew |
+
+The first load of every grid is 0.36 fF (see Grid refinement), the lightest that the library describes, where the receiving cell's own output switches soonest and the most of its Miller charge falls inside its driver's edge. The FO4 slew is the slew at which a chain of INVx1 settles when each stage drives four times INVx1's charge over the swing: starting at the first slew of INVx1's tables, the larger of its rise_transition and fall_transition at that load is taken as the next slew until it moves by less than 1e-6 ps. At the four sample corners it is 26.3 ps at tt_700mv_25c, 29.6 ps at tt_630mv_25c, 48.1 ps at ss_560mv_100c and 19.4 ps at ff_770mv_0c. The slew is read between the grid's slews, linearly, and rise and fall are each the largest over the pin's arcs, which are its side states. Every fragment therefore also depends on INVx1's arc and pin results at its corner, which the merge's digest and make's rules include. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
 
 ## Liberty
 
@@ -166,7 +174,7 @@ The line says to delete the fragment and run make again. The library in place is
 
 Every timing group whose related pin is an input carries receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise and receiver_capacitance2_fall on `delay_template`, with the index vectors of the group's delay tables. A conditional group takes the tables of its side state. A group without `when` takes, at each point, the largest value over the states that it covers. FAx1's groups from CON to SN carry none, because CON is an output. OpenSTA 3.1 and Yosys read these groups without a warning, and no delay calculator of OpenSTA uses them (design review, DR-20), so the project's ECSM playback is their reader.
 
-The pin groups carry one single value, which is all that OpenSTA's delay calculation uses. A rise_capacitance_range or fall_capacitance_range would replace that value in OpenSTA's max and min analysis, so none is written. Which of the three definitions is written was chosen by the report_dcalc check (see Choosing the pin capacitance), and `uvdrop liberty --capacitance DEFINITION` writes another one for that comparison.
+The pin groups carry one single value, which is all that OpenSTA's delay calculation uses. A rise_capacitance_range or fall_capacitance_range would replace that value in OpenSTA's max and min analysis, so none is written. Which of the four definitions is written was chosen by the timed paths and the report_dcalc check (see Choosing the pin capacitance), and `uvdrop liberty --capacitance DEFINITION` writes another one for that comparison.
 
 ### Corrupt results
 
@@ -420,7 +428,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### Choosing the pin capacitance
 
-The pins step measures three definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c, and runs the report_dcalc check of the nine-cell netlist on each. The first definition's run of a corner fills the cache with the netlist's transient, which the other two share. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] --section FILE` then reads the nine results and writes a section with the misses and the worst share of each definition at each corner. Misses count every judged arc beyond the bound, listed cases included. The definition with the smallest worst share over the corners is chosen, the first in the order swing, trip, mean on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. The command stops with one line on a missing or foreign result or an unknown definition. The figures of the study that chose the mean are in the design review table under DR-19.
+The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the off-path receivers' outputs with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
 
 ### Timed paths
 
@@ -490,7 +498,7 @@ The result of a corner is build/checks/paths/CORNER.json. Each path records its 
 
 OpenSTA's slew at a pin is the worst over every arc into it, and the section gives the slew of the stage's own arc beside it where they differ. The command prints one line for each corner and exits with status 1 when a path that is not listed misses, a listed path misses no more, a fault that made the check write its own deck has no 'tool:' row, or a corner did not run. It stops with one line and writes nothing for the corner when the library, the design, the corner description or the pending list is missing, when OpenSTA is not on PATH, crashes in the timing run, exits with an error or prints a line that the parser does not take, when write_path_spice exits with an error, prints anything or writes other than one deck, when no arc or no held state fits the path, and when an ngspice run fails on every route or an edge has not resolved after three doublings.
 
-Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path no stage was off by more than 1.0 ps, and the sum came 3.1% above the path's delay, past the 3% first set for it, which a strict xfail test keeps.
+Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path no stage was off by more than 1.28 ps. The sum came 5.6% above the path's delay, past the 3% first set for it, and the first stage's slew 0.735 ps below its direct run, past the 0.6 ps set for it, and a strict xfail test keeps each of the two misses.
 
 ### Mapping onto the library
 
@@ -566,7 +574,7 @@ OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven
 
 ### Chain and noise
 
-The chain is INVx1, INVx2, INVx4 and INVx8 of the R flavour, instances x1 to x4, driven at node `in` by an ideal ramp of 20 ps slew against the clean ground and loaded at node `out` by a capacitor to the clean ground. The load is twice the input capacitance of INVx8's pin A at the corner, as the pins step measures it and the Liberty writer writes it. Every stage takes its supply from node `vddn` and its ground from node `vssn`.
+The chain is INVx1, INVx2, INVx4 and INVx8 of the R flavour, instances x1 to x4, driven at node `in` by an ideal ramp of 20 ps slew against the clean ground and loaded at node `out` by a capacitor to the clean ground. The load is twice the input capacitance of INVx8's pin A at the corner by the pins step's mean definition (see Pin capacitance and leakage), whichever definition the library writes. Every stage takes its supply from node `vddn` and its ground from node `vssn`.
 
 | Node | Connects |
 | --- | --- |
