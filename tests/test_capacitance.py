@@ -206,3 +206,17 @@ def test_command_fails_where_no_definition_holds_every_timed_path(tmp_path, caps
     assert cli.main(arguments + [item for corner in CORNERS for item in ("--corner", corner)]) == 1
     assert "No definition holds every timed path, so none is chosen." in section_file.read_text()
     assert "no definition holds every timed path" in capsys.readouterr().err
+
+
+def test_section_says_per_design_whether_it_holds_and_which_definitions_hold_them_all(tmp_path):
+    put_all(tmp_path, {"swing": (0.9, 1.3), "mean": (0.8, 1.2)})
+    put_chain(tmp_path, {"swing": (3.4, -0.7), "mean": (-8.5, -14.0)})
+    for definition, error in (("swing", 10.3), ("mean", 6.0)):
+        for corner in CORNERS:
+            put_paths(tmp_path, definition, "paths_cells", corner, error, misses=int(error > 10))
+    found = study(tmp_path, CORNERS, ("swing", "mean"), ("paths_cells", "fo4_chain"))
+    text = "\n".join(section(found, CORNERS, "uvdrop check capacitance"))
+    assert "| swing | 0 of 5 | +3.4% | 0 of 5 | -0.7% | yes |" in text
+    assert "| swing | 1 of 5 | +10.3% | 1 of 5 | +10.3% | no |" in text
+    assert "Definitions that hold every timed path: none." in text
+    assert "No definition holds every timed path, so none is chosen." in text

@@ -110,17 +110,20 @@ def section(found, corners, command, heading="Choosing the pin capacitance"):
             "",
             f"Timed paths of {design}, the paths beyond the bound and the worst error in percent of OpenSTA's arrival:",
             "",
-            "| Definition | " + " | ".join(f"{corner} misses | {corner} worst error" for corner in corners) + " | Qualifies |",
+            "| Definition | " + " | ".join(f"{corner} misses | {corner} worst error" for corner in corners) + " | Holds |",
             "| --- | " + " | ".join("--- | ---" for _ in corners) + " | --- |",
         ]
         for name, by_design in found["paths"].items():
             cells = " | ".join(path_cells(by_design[design][corner]) for corner in corners)
-            lines.append(f"| {name} | {cells} | {'yes' if name in found['qualified'] else 'no'} |")
+            holds = all(entry["misses"] == 0 for entry in by_design[design].values() if entry["ran"])
+            lines.append(f"| {name} | {cells} | {'yes' if holds else 'no'} |")
         reasons = sorted({entry["reason"] for by_design in found["paths"].values() for entry in by_design[design].values()
                           if not entry["ran"]})
         if reasons:
             lines += ["", *[f"Not run: {reason}." for reason in reasons]]
     chosen = found["chosen"]
+    if designs:
+        lines += ["", f"Definitions that hold every timed path: {', '.join(found['qualified']) or 'none'}."]
     if chosen is None:
         lines += ["", "No definition holds every timed path, so none is chosen."]
     else:
