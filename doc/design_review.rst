@@ -5,7 +5,7 @@ The document "Design review of the architecture" records its findings, each with
 to the design. DR-1 to DR-14 concern the plan, DR-15 to DR-18 were found by running the built
 sample, DR-19 to DR-21 by the second review of the built library, and DR-22 to DR-26 by the
 review of the receiver model. A second reading of the plan added four cases, and running the
-project's own checks added three more. DR-27 concerns the timing of FAx1's sum, and timing it
+project's own checks added four more. DR-27 concerns the timing of FAx1's sum, and timing it
 through the carry added one more case. The table below
 gives, for each finding and case, what failed, the test or run that shows the change in the
 code, and where it stands. Tests are named by file and function under tests/, and rows of
@@ -236,19 +236,24 @@ Running the own checks
        ramp, where the real input is the driver's output. At 5% or 2 ps, 23 to 146 of 214
        arcs of the nine-cell netlist missed at each corner.
      - the check's own bound of 10% or 4 ps (DR-20) and its listed cases (DR-22). With the
-       mean capacitance, 7 to 38 of 220 judged arcs miss at each corner of the whole library,
-       and 19 of 112 at ss_560mv_100c, where the omitted cells' instances are left out. All 176
-       are slews that OpenSTA gives 10.1% to 37.7% fast, of FAx1, AOI221xp5 and INVx8 into
-       INVx1 and of INVx1 and INVx2 into the larger inverters. 23 of them are SN's slews of
-       FAx1's CON to SN stages, which the check judges where SN is timed through CON. They
-       stand as 151 listed cases in signoff/pending (report "Checks of the whole R library").
-       The sample netlist holds at every sample corner.
+       window capacitance, 2 to 10 of the judged arcs of the nine-cell netlist miss at each
+       corner of the whole library, 54 cases in all (make check-dcalc-lib at commit 6cb039a on
+       2026-12-21). OpenSTA gives 43 slews of FAx1 and INVx8 into INVx1 10.2% to 27.0% fast,
+       and 19 delays of INVx1 and INVx2 into INVx4 and INVx8 23.0% to 31.4% late. They stand
+       as listed cases in signoff/pending (report "Checks of the whole R library"). The
+       sample netlist's one-receiver instances hold at every sample corner, and its receiver
+       sets of four miss at three (DR-19).
      - built, with listed cases
+   * - Light receivers sharing a net
+     - With the mean pin capacitance an INVx1 chain at a fanout of four came 14.0% fast at
+       ss_560mv_100c. Its receivers draw Miller charge inside the driver's edge.
+     - the window definition (DR-19)
+     - built, receiver sets listed
    * - Pin capacitance up to the trip point
      - A probe that rewrote the sample's pin capacitances with the charge up to the trip
        point made ECSM playback hold at three corners and report_dcalc miss on slews at all
        four. One capacitance cannot hold both.
-     - the three definitions are measured and compared (DR-19)
+     - the four definitions are measured and compared (DR-19)
      - built
    * - CON to SN groups in the state before the input edge
      - Timed through CON with the CON to SN groups in the kit's states, where CON is driven
@@ -284,20 +289,27 @@ Second review of the built library
        test_characterise.py::test_receiver_capacitances_against_meas_and_the_pins_charge,
        test_liberty.py::test_unconditional_receiver_tables_are_the_largest_over_the_states_at_each_point).
        ECSM playback plays through them and gates CI on the sample. The single value is
-       the one of three definitions with the smallest worst share of the report_dcalc bound,
-       from `make -k -j8 capacitance-study` at commit 0eca70a on 2026-12-20, on the
-       libraries of `make -k -j8 lib` at commit 0e2ea7b:
+       window, the charge between the input's slew trip points over that swing at the corner's
+       FO4 slew and the lightest load. It is the only one of four definitions under which every
+       timed path holds, from `make -k capacitance-study` at commits 6cb039a and 4f9c3b0 on
+       2026-12-21, on the libraries of `make -k -j7 lib` at commit 2da6ce4:
 
-       ========== ============= ============= ============= ===========
-       Definition tt_700mv_25c  ss_560mv_100c ff_770mv_0c   Worst share
-       ========== ============= ============= ============= ===========
-       swing      6, 1.42       14, 2.35      2, 1.07       2.35
-       trip       33, 2.93      63, 3.37      27, 2.28      3.37
-       mean       18, 1.72      22, 2.12      7, 1.34       2.12
-       ========== ============= ============= ============= ===========
+       ========== ============= ============= ============= =========== ====================
+       Definition tt_700mv_25c  ss_560mv_100c ff_770mv_0c   Worst share Worst path error
+       ========== ============= ============= ============= =========== ====================
+       swing      6, 1.42       8, 1.53       2, 1.07       1.53        +10.3% (paths_cells)
+       trip       39, 2.93      35, 2.31      29, 2.28      2.93        -31.2% (fo4_chain)
+       mean       18, 1.72      19, 1.92      7, 1.34       1.92        -14.0% (fo4_chain)
+       window     7, 1.48       6, 1.68       2, 1.05       1.68        +9.3% (paths_cells)
+       ========== ============= ============= ============= =========== ====================
 
-       Each entry gives the misses of 220 judged arcs and the worst share. The library
-       writes the mean. ECSM playback through the receiver model still misses where a
+       Each entry gives the report_dcalc misses of the nine-cell netlist (220 judged arcs, 112
+       at ss_560mv_100c) and the worst share. The last column is the timed path of
+       paths_cells.v or the FO4 chain farthest from OpenSTA's arrival over the three corners.
+       Every definition misses on the sample's receiver sets of four at tt_700mv_25c,
+       tt_630mv_25c and ss_560mv_100c, because their receivers draw more charge inside the
+       driver's slew window and less up to its trip point than any single value stands for.
+       ECSM playback through the receiver model still misses where a
        receiver's slew comes out fast at slow slews, INVx1 into INVx1 at ss_560mv_100c by
        up to 1.45 of the bound and at ss_595mv_100c by up to 1.15, and INVx2, INVx4, INVx8
        and AOI221xp5 into themselves at ss_560mv_100c by up to 1.12 (make check-lib at

@@ -153,7 +153,7 @@ The liberty step adds a fourth definition from the arc runs, which the library w
 | --- | --- |
 | window | the charge drawn between the input's two slew trip points divided by the swing between them, which is the mean of receiver_capacitance1 and receiver_capacitance2 (see Receiver capacitances), read at the first load of the arc's grid and at the corner's FO4 slew |
 
-The first load of every grid is 0.36 fF (see Grid refinement), the lightest that the library describes, where the receiving cell's own output switches soonest and the most of its Miller charge falls inside its driver's edge. The FO4 slew is the slew at which a chain of INVx1 settles when each stage drives four times INVx1's charge over the swing: starting at the first slew of INVx1's tables, the larger of its rise_transition and fall_transition at that load is taken as the next slew until it moves by less than 1e-6 ps. At the four sample corners it is 26.3 ps at tt_700mv_25c, 29.6 ps at tt_630mv_25c, 48.1 ps at ss_560mv_100c and 19.4 ps at ff_770mv_0c. The slew is read between the grid's slews, linearly, and rise and fall are each the largest over the pin's arcs, which are its side states. Every fragment therefore also depends on INVx1's arc and pin results at its corner, which the merge's digest and make's rules include. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
+The first load of every grid is 0.36 fF (see Grid refinement), the lightest that the library describes, where the receiving cell's own output switches soonest and the most of its Miller charge falls inside its driver's edge. The FO4 slew is the slew at which a chain of INVx1 settles when each stage drives four times INVx1's charge over the swing: starting at the first slew of INVx1's tables, the larger of its rise_transition and fall_transition at that load is taken as the next slew until it moves by less than 1e-6 ps. At the four sample corners it is 26.3 ps at tt_700mv_25c, 29.6 ps at tt_630mv_25c, 48.1 ps at ss_560mv_100c and 19.4 ps at ff_770mv_0c, from the arc results of `make -k -j7 lib` at commit 2da6ce4 on 2026-12-21. The slew is read between the grid's slews, linearly, and rise and fall are each the largest over the pin's arcs, which are its side states. Every fragment therefore also depends on INVx1's arc and pin results at its corner, which the merge's digest and make's rules include. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
 
 ## Liberty
 
@@ -375,7 +375,7 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 Each receiving pin is also placed behind the smallest single-arc driver whose input capacitance is at least a quarter of the pin's, so that every pin has a case inside a fanout of four. The single-arc drivers are the cells of the catalogue with one timing group (INVx1, INVx2, INVx4, INVx8 and BUFx4f) that the given library holds, and the smallest is the one with the least input capacitance, INVx1 first among equal values and then the names in order. Each capacitance is the pin's `capacitance` attribute in that library. Where the rule gives INVx1, the pin has no second instance. Otherwise every instance of the pin is placed again after all the INVx1-driven instances, with the chosen driver in place of INVx1. The library is named in the command on the netlist's first line. The check takes the drivers from the netlist, requires the file to be exactly what the generator writes for them, and applies the rule again to the library of the first line. A netlist whose drivers disagree with that library stops the check with one line that gives the command to write it again.
 
-A single receiver misses a fault of nets that carry several lightly loaded receivers. A receiving INVx1 whose own output switches within its driver's edge draws its Miller charge inside that edge, which the single pin capacitance that OpenSTA loads the driver with does not hold. `--receiver-set N`, a whole number of 2 or more, adds receiver sets. After the second-driver instances, every instance behind INVx1 is placed once more in the same order, with the same driver and side ports, and each of its outputs drives N INVx1 receivers. Each receiver drives one more INVx1, whose output is a wire left open, with no port and no load. For u7 with output Y, the receivers are u7_receive_y_1 to u7_receive_y_N on nets u7_y_1 to u7_y_N, and the INVx1 behind them are u7_load_y_1 to u7_load_y_N with open outputs u7_y_1_open to u7_y_N_open. The option stands in the command on the first line, and the check reads the set size from there. A value below 2 or not a whole number stops the generator with one line and writes nothing.
+Receiver sets place several lightly loaded receivers on one net. A receiving INVx1 whose own output switches within its driver's edge draws its Miller charge inside that edge. `--receiver-set N`, a whole number of 2 or more, adds them. After the second-driver instances, every instance behind INVx1 is placed once more in the same order, with the same driver and side ports, and each of its outputs drives N INVx1 receivers. Each receiver drives one more INVx1, whose output is a wire left open, with no port and no load. For u7 with output Y, the receivers are u7_receive_y_1 to u7_receive_y_N on nets u7_y_1 to u7_y_N, and the INVx1 behind them are u7_load_y_1 to u7_load_y_N with open outputs u7_y_1_open to u7_y_N_open. The option stands in the command on the first line, and the check reads the set size from there. A value below 2 or not a whole number stops the generator with one line and writes nothing.
 
 sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. A set instance has no output port. For the output of every driver, instance under test and single receiver it prints report_edges and report_dcalc, and then report_slews of each single receiver's input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
 
@@ -394,6 +394,8 @@ The check judges the arcs behind a single-arc driver:
 A set instance is thus judged on its driver and on its arc under test into the N receivers.
 
 An arc holds when its delay and its slew each lie within 10% or 4 ps of ngspice's, whichever is larger. The arcs of this check form one class with the specification's wider bound, which no other check takes, for a measured reason. Over 80 driver-receiver points, no single pin capacitance held both a driver's delay and its slew within 5% or 2 ps at more than 59 (DR-19 in the design review table), and every delay calculator of OpenSTA 3.1 loads a driver with a constant pin capacitance and ignores the receiver_capacitance groups (DR-20).
+
+The arcs under test of the sample's set instances fail the check at tt_700mv_25c, tt_630mv_25c and ss_560mv_100c, and stand in signoff/pending as listed cases with their errors. In `make check-dcalc-sample` at commit 6cb039a on 2026-12-21, OpenSTA gave the slew of each such arc 10% to 21% fast, and the delays of XNOR2xp5 A-Y-nB and B-Y-nA 13% to 20% late. The four receivers take more charge between the driver's slew trip points, and less up to its trip point, than any single pin capacitance stands for, and no value of INVx1's and XNOR2xp5's pin capacitances from 0.85 to 1.5 times the charge over the swing held both the delays and the slews of the set instances (design review, DR-19). The set instances hold at ff_770mv_0c.
 
 OpenSTA takes the slew at an output with several arcs from every arc into it, including the arcs that case analysis disables (DR-18 in the design review table). For each such receiver the report gives the slew that OpenSTA used, the arc it came from and whether case analysis disables that arc, the enabled arc's slew, ngspice's slew and the receiver's delay error.
 
@@ -428,7 +430,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### Choosing the pin capacitance
 
-The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the off-path receivers' outputs with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
+The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the off-path receivers' outputs with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. The section says for each design whether its paths hold under each definition, and which definitions hold them all. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
 
 ### Timed paths
 
