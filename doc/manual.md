@@ -207,7 +207,7 @@ Each job makes a run folder of its own under build/run/, named after its arc wit
 
 Every FAx1 arc is characterised with CON and SN both loaded by the table's load, which is also the condition of signoff's arc decks. CON drives the gates of the SN stage, so the delays from A, B and CI to SN hold for that CON load only. `uvdrop con-sweep --flavour R --corner CORNER` measures how far they move when CON carries another load. Where CON switches, the library has no direct group and times SN through CON (see Arcs from another output), so those rows of the sweep show what a direct table would carry, and `uvdrop check through` judges the arrival that OpenSTA gives through CON (see Checks).
 
-For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A in build/arcs/R/CORNER/INVx1/pins.json. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
+For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A that the library writes, from INVx1's pin and arc results in build/arcs/R/CORNER/INVx1/. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
 
 | Output | Holds |
 | --- | --- |
@@ -216,9 +216,9 @@ For each corner given, the sweep takes the twelve arcs from an input to SN and r
 
 The arc column of the section names the side state, and a second column says whether CON switches with the input, which it does where the other two inputs differ. `--jobs N` runs the arcs in N worker processes, each with one single-threaded ngspice at a time. One corner is 288 points and about 90 s of ngspice CPU at tt_700mv_25c.
 
-`make con-sweep` builds INVx1's pin results at the nine corners through the job rules of the whole library, then runs the sweep at those corners with `CON_SWEEP_JOBS` workers (3 unless set). It holds the build lock like any build and stops at once when combined with `make sample`.
+`make con-sweep` builds INVx1's pin and arc results at the nine corners through the job rules of the whole library, then runs the sweep at those corners with `CON_SWEEP_JOBS` workers (3 unless set). It holds the build lock like any build and stops at once when combined with `make sample`.
 
-The command stops with one line and writes nothing when a corner is unknown, a corner description is missing, or INVx1's pin result is missing, garbled or written for another corner. The line for a missing pin result gives the `uvdrop pins` command that writes it. A point that does not resolve stops the sweep as it stops a characterisation job, and its message names the CON load.
+The command stops with one line and writes nothing when a corner is unknown, a corner description is missing, or INVx1's pin or arc result is missing, garbled or written for another corner. The line for a missing pin result gives the `uvdrop pins` command that writes it. A point that does not resolve stops the sweep as it stops a characterisation job, and its message names the CON load.
 
 ## Sign-off
 
