@@ -291,8 +291,8 @@ Second review of the built library
        ECSM playback plays through them and gates CI on the sample. The single value is
        window, the charge between the input's slew trip points over that swing at the corner's
        FO4 slew and the lightest load. It is the only one of four definitions under which every
-       timed path holds, from `make -k capacitance-study` at commits 6cb039a and 4f9c3b0 on
-       2026-12-21, on the libraries of `make -k -j7 lib` at commit 2da6ce4:
+       timed path holds, from `make -k -j8 capacitance-study` at commit 4f9c3b0 on 2026-12-21,
+       on the arc and pin results of `make -k -j7 lib` at commit 2da6ce4:
 
        ========== ============= ============= ============= =========== ====================
        Definition tt_700mv_25c  ss_560mv_100c ff_770mv_0c   Worst share Worst path error
