@@ -262,12 +262,17 @@ def cell_lines(cell, description, pins, arcs_data, capacitances):
     return lines
 
 
-def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
-    """The job results of one cell and corner, less the omitted ones, then its pin result, then the reference
-    inverter's arc and pin results, which give the corner's FO4 slew."""
+def cell_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
+    """The job results of one cell and corner, less the omitted ones, then its pin result."""
     folder = Path(arcs_root) / flavour / corner / cell.name
     paths = [folder / f"{job.name}.json" for job in written_jobs(catalogue, corner, cell)]
-    return paths + [folder / "pins.json"] + reference_inputs(flavour, corner, arcs_root)
+    return paths + [folder / "pins.json"]
+
+
+def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
+    """The results that a fragment is written from: the cell's own, then the reference inverter's arc and pin
+    results, which give the corner's FO4 slew."""
+    return cell_inputs(catalogue, flavour, corner, cell, arcs_root) + reference_inputs(flavour, corner, arcs_root)
 
 
 def inputs_digest(paths):
@@ -288,15 +293,15 @@ def write_fragment(
         raise UvdropError(f"unknown pin capacitance definition '{definition}'; the library writes {', '.join(WRITTEN_DEFINITIONS)}")
     description = kit.corner_description(flavour, corner, kit_root)
     cell = catalogue.cell(cell_name)
-    paths = fragment_inputs(catalogue, flavour, corner, cell, arcs_root)
-    digest = inputs_digest(paths)
+    own = cell_inputs(catalogue, flavour, corner, cell, arcs_root)
+    digest = inputs_digest(own + reference_inputs(flavour, corner, arcs_root))
     arcs_data = {}
-    for path in paths[:-3]:
+    for path in own[:-1]:
         for data in read_job_result(path, ARC_FIELDS):
             if data["corner"] != corner or data["cell"] != cell.name:
                 raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
             arcs_data[data["arc"]] = data
-    pins = read_pin_result(paths[-3], cell.inputs)
+    pins = read_pin_result(own[-1], cell.inputs)
     slew = reference_slew(flavour, corner, arcs_root) if definition == WINDOW else None
     related = [(arc.related, arcs_data[arc.name]) for arc in cell_arcs(cell) if arc.name in arcs_data]
     capacitances = pin_capacitances(definition, cell.inputs, pins, related, slew)

@@ -86,16 +86,19 @@ def reference_results(flavour, corner, arcs_root="build/arcs"):
     return arc, pins
 
 
+def chain_slew(arc, pins):
+    return fo4_slew(arc, pins["capacitance_ff"][REFERENCE_PIN]["swing"]["capacitance"])
+
+
 def reference_slew(flavour, corner, arcs_root="build/arcs"):
     """The FO4 slew of the corner from the reference inverter's arc and pin results."""
-    arc, pins = reference_results(flavour, corner, arcs_root)
-    return fo4_slew(arc, pins["capacitance_ff"][REFERENCE_PIN]["swing"]["capacitance"])
+    return chain_slew(*reference_results(flavour, corner, arcs_root))
 
 
 def reference_capacitance(flavour, corner, definition, arcs_root="build/arcs"):
     """The reference inverter's input capacitance in fF by a definition, the larger of its edges."""
     arc, pins = reference_results(flavour, corner, arcs_root)
-    slew = fo4_slew(arc, pins["capacitance_ff"][REFERENCE_PIN]["swing"]["capacitance"]) if definition == WINDOW else None
+    slew = chain_slew(arc, pins) if definition == WINDOW else None
     return pin_capacitances(definition, [REFERENCE_PIN], pins, [(REFERENCE_PIN, arc)], slew)[REFERENCE_PIN]["capacitance"]
 
 
