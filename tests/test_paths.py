@@ -380,3 +380,43 @@ def test_command_prints_a_corner_that_did_not_run_and_fails(tmp_path, capsys, sa
     captured = capsys.readouterr()
     assert code == 1 and "NOT RUN" in captured.out and "timed paths miss 10% of OpenSTA's arrival" in captured.err
     assert "not run: the catalogue omits INVx1" in section.read_text()
+
+
+# the loads of the deck
+
+RECONVERGING = """module reconverging (a, y);
+  input a;
+  output y;
+  wire n1, m, o;
+  INVx1_ASAP7_75t_R first (.A(a), .Y(n1));
+  INVx1_ASAP7_75t_R side (.A(n1), .Y(m));
+  XNOR2xp5_ASAP7_75t_R join (.A(n1), .B(m), .Y(y));
+  INVx1_ASAP7_75t_R tail (.A(m), .Y(o));
+endmodule
+"""
+
+
+def test_off_path_receivers_drive_their_own_receivers_and_the_path_stays_a_capacitance(tmp_path, sample_catalogue, sample_kit):
+    tree = made_up_tree(tmp_path / "tree", sample_catalogue)
+    design = tmp_path / "reconverging.v"
+    design.write_text(RECONVERGING)
+    returncode, output = paths.run_sta(paths.sta_settings(tree.library(), design, "reconverging"), tmp_path / "sta")
+    assert returncode == 0
+    found = paths.parse_sta(output)
+    netlist = paths.read_netlist(found, sample_catalogue)
+    path = next(timed for timed in paths.timed_paths(found, netlist, SAMPLE_CORNER, "reconverging")
+                if [stage.instance for stage in timed.stages] == ["first", "join"] and timed.stages[1].from_pin == "A")
+    description = kit.corner_description("R", SAMPLE_CORNER, sample_kit)
+    capacitances = {("INVx1", "A"): 0.7, ("XNOR2xp5", "A"): 1.1, ("XNOR2xp5", "B"): 1.3}
+    circuit = paths.build_circuit(path, netlist, description, description["vdd"], lambda cell, pin: capacitances[(cell.name, pin)])
+
+    # side is an off-path receiver of n1 and tail its receiver, both placed, while join's pin B on side's output
+    # stays the library's 1.3 fF because join is on the path; tail's output is open
+    placed = [line.split()[0] for line in circuit.instances]
+    assert placed == ["xfirst", "xjoin", "xload1_side", "xload2_tail"]
+    side_output = "load1_side_Y"
+    assert [line for line in circuit.loads if line.split()[1] == side_output] == [f"c{side_output} {side_output} 0 1.3f"]
+    assert not [line for line in circuit.loads if line.split()[1] == "load2_tail_Y"]
+    tail = next(line for line in circuit.instances if line.startswith("xload2_tail "))
+    assert side_output in tail.split()
+    assert {circuit.nodesets[side_output], circuit.nodesets["load2_tail_Y"]} == {0.0, description["vdd"]}

@@ -604,30 +604,51 @@ def build_circuit(path, netlist, description, vdd, capacitance):
 
     # every load of the nets that the stages drive
     next_pins = {stage.source for stage in path.stages}
+    first_loads = {member.rpartition("/")[0] for _, _, net in driven for member in netlist.receivers(net)
+                   if member not in next_pins}
+    placed = set(on_path) | first_loads
     count = 0
+
+    def place_load(member, input_node, value):
+        nonlocal count
+        count += 1
+        receiver, _, receiver_pin = member.rpartition("/")
+        cell = netlist.instances[receiver]
+        name = f"load{count}_{receiver}"
+        state = first_state(cell, receiver_pin)
+        connections = {receiver_pin: input_node}
+        connections.update({held: hold(name, held, level) for held, level in state.items()})
+        outputs = cell.output_values({**state, receiver_pin: value})
+        for output in cell.outputs:
+            output_node = f"{name}_{output}"
+            connections[output] = output_node
+            nodesets[output_node] = outputs[output]
+            yield output_node, netlist.net_of(f"{receiver}/{output}"), outputs[output]
+        place(name, cell, connections)
+
     for instance, pin, net in driven:
         if netlist.is_output_port(net):
             loads.append(f"c{node(net)} {node(net)} 0 {spice.number(OUTPUT_LOAD_FF, 'f')}")
         for member in netlist.receivers(net):
             if member in next_pins:
                 continue
-            count += 1
-            receiver, _, receiver_pin = member.rpartition("/")
-            cell = netlist.instances[receiver]
-            name = f"load{count}_{receiver}"
-            state = first_state(cell, receiver_pin)
-            connections = {receiver_pin: node(net)}
-            connections.update({held: hold(name, held, value) for held, value in state.items()})
-            outputs = cell.output_values({**state, receiver_pin: values[net]})
-            for output in cell.outputs:
-                output_node = f"{name}_{output}"
-                connections[output] = output_node
-                nodesets[output_node] = outputs[output]
-                real = netlist.net_of(member.rpartition("/")[0] + "/" + output)
-                load = net_load(netlist, real, capacitance) if real else 0.0
+            for output_node, real, value in list(place_load(member, node(net), values[net])):
+                load = OUTPUT_LOAD_FF if real and netlist.is_output_port(real) else 0.0
+                for second in netlist.receivers(real) if real else []:
+                    # A receiver of an off-path receiver is placed too, so that the charge that the off-path
+                    # receiver draws does not rest on the library's pin capacitances under test. Instances
+                    # already in the deck stay capacitances.
+                    second_instance, _, second_pin = second.rpartition("/")
+                    if second_instance in placed:
+                        load += capacitance(netlist.instances[second_instance], second_pin)
+                        continue
+                    placed.add(second_instance)
+                    for third_node, third, _ in list(place_load(second, output_node, value)):
+                        third_load = net_load(netlist, third, capacitance) if third else 0.0
+                        if third_load > 0:
+                            loads.append(f"c{third_node} {third_node} 0 {spice.number(third_load, 'f')}")
                 if load > 0:
                     loads.append(f"c{output_node} {output_node} 0 {spice.number(load, 'f')}")
-            place(name, cell, connections)
     return Circuit(sources, instances, loads, {name: vdd * value for name, value in nodesets.items()}, nodes)
 
 

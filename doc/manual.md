@@ -430,7 +430,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### Choosing the pin capacitance
 
-The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the off-path receivers' outputs with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. The section says for each design whether its paths hold under each definition, and which definitions hold them all. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
+The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the receivers of the off-path receivers with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. The section says for each design whether its paths hold under each definition, and which definitions hold them all. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
 
 ### Timed paths
 
@@ -474,7 +474,8 @@ The circuit holds:
 | --- | --- |
 | the start port | a straight ramp from the rail opposite its end value, whose time between the header's slew trip points is 20 ps |
 | each instance on the path | the kit netlist of its cell, with each held input on a DC source of its own |
-| each other receiver of a net that an instance on the path drives | the receiving cell, its other inputs held at the first state under which its first output follows the net, and each of its outputs loaded by the single pin capacitances of that output's receivers in the library and the set_load of an output port |
+| each other receiver of a net that an instance on the path drives | the receiving cell, its other inputs held at the first state under which its first output follows the net, and each of its outputs loaded by its own receivers and the set_load of an output port |
+| each receiver of such an output | the receiving cell, placed and held in the same way, with each of its outputs loaded by the single pin capacitances of that output's receivers in the library and the set_load of an output port. An instance that the deck already holds stays its pin capacitance. |
 | each output port that an instance on the path drives | 2 fF |
 | the supplies | VDD and VSS, one source each for the whole deck |
 
