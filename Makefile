@@ -34,9 +34,9 @@ SAMPLE_COMMITTED := libs/samples/INVx1_ASAP7_75t_R_tt_630mv_25c.lib
 
 KIT_STAMP := build/kit/$(FLAVOUR)/stamp
 CHARACTERISE_SOURCES := $(shell find uvdrop -name '*.py') $(wildcard decks/*.sp) cells.toml
-LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/window.py uvdrop/grid.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
+LIBERTY_SOURCES := uvdrop/liberty.py uvdrop/window.py uvdrop/fanout.py uvdrop/grid.py uvdrop/measure.py uvdrop/arcs.py uvdrop/results.py
 CON_SWEEP_JOBS ?= 3
-CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),build/arcs/$(FLAVOUR)/$(corner)/INVx1/pins.json build/arcs/$(FLAVOUR)/$(corner)/INVx1/A-Y.json)
+CON_SWEEP_PINS := $(foreach corner,$(LIB_CORNERS),$(addprefix build/arcs/$(FLAVOUR)/$(corner)/INVx1/,pins.json A-Y.json chain.json))
 
 # the set of jobs: the sample unless the goal is lib or con-sweep, whose INVx1 pin results come from
 # the rules of the whole library
@@ -59,7 +59,7 @@ BUILD_LOCK := build/make/build.lock
 
 .PHONY: all sample lib con-sweep test venv samples clean-run locked report sample-report check-carry \
 	check-sample check-lib checks-report $(foreach set,sample lib,$(foreach check,ecsm dcalc map sdf,check-$(check)-$(set))) \
-	check-through-lib check-paths-sample check-paths-fanout check-paths-lib check-paths-kit paths-report capacitance-study \
+	check-through-lib check-paths-sample check-paths-fanout check-paths-tree check-paths-lib check-paths-kit paths-report capacitance-study \
 	psij psij-zero psij-study psij-budget psij-corners psij-report
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
@@ -178,6 +178,11 @@ FANOUT_LIBRARIES := $(SAMPLE_LIBRARIES)
 FANOUT_CORNERS := $(SAMPLE_CORNERS)
 FANOUT_TIMED := tests/cases/fo4_chain.v
 FANOUT_WORDS := the sample's FO4 chain
+# the same chain with every off-path receiver switching a fanout of four
+TREE_LIBRARIES := $(SAMPLE_LIBRARIES)
+TREE_CORNERS := $(SAMPLE_CORNERS)
+TREE_TIMED := tests/cases/fo4_tree.v
+TREE_WORDS := the sample's FO4 tree
 LIB_TIMED := tests/cases/paths_cells.v
 ecsm_options = --library-root $($(1)_LIBRARIES)
 dcalc_options = --library-root $($(1)_LIBRARIES) --netlist $($(1)_NETLIST)
@@ -194,7 +199,7 @@ KIT_WORDS := the kit's own tables
 
 # The mapping check stays out of these two: Yosys 0.69's ABC maps onto none of the libraries (see
 # signoff/pending), and its targets check-map-sample and check-map-lib run it on its own.
-check-sample: check-ecsm-sample check-dcalc-sample check-paths-sample check-paths-fanout check-sdf-sample
+check-sample: check-ecsm-sample check-dcalc-sample check-paths-sample check-paths-fanout check-paths-tree check-sdf-sample
 check-lib: check-ecsm-lib check-dcalc-lib check-through-lib check-paths-lib check-sdf-lib
 
 define check_rules
@@ -218,6 +223,7 @@ $(eval $(call check_rules,map,lib,LIB,MAP))
 $(eval $(call check_rules,sdf,lib,LIB,SDF))
 $(eval $(call check_rules,paths,sample,SAMPLE,PATHS))
 $(eval $(call check_rules,paths,fanout,FANOUT,PATHS))
+$(eval $(call check_rules,paths,tree,TREE,PATHS))
 $(eval $(call check_rules,paths,lib,LIB,PATHS))
 $(eval $(call check_rules,paths,kit,KIT,PATHS))
 
@@ -231,7 +237,7 @@ checks-report: $(VENV)/stamp
 # PATHS_RUN names the runs of the timed-path sections in the same way
 paths-report: $(VENV)/stamp
 	$(UVDROP) check report --title "Timed paths of the whole R library" --run '$(PATHS_RUN)' \
-		$(foreach set,sample fanout lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
+		$(foreach set,sample fanout tree lib kit,--section build/checks/$(set)/paths.md) --out reports/paths_r.md
 
 # The kit's own tables of the catalogue cells, for comparison in the timed-path check only. The
 # merge reads the kit, not the build, and takes no build lock.
@@ -248,10 +254,10 @@ clean-run: | $(VENV)/stamp
 # timed paths of the whole library's design and the FO4 chain. One job a definition and corner; the last step
 # compares them and writes the section.
 CAPACITANCE_ROOT := build/study/capacitance
-CAPACITANCE_DEFINITIONS := swing trip mean window
+CAPACITANCE_DEFINITIONS := swing trip mean window matched
 CAPACITANCE_CORNERS := tt_700mv_25c ss_560mv_100c ff_770mv_0c
 
-CAPACITANCE_TIMED := $(LIB_TIMED) $(FANOUT_TIMED)
+CAPACITANCE_TIMED := $(LIB_TIMED) $(FANOUT_TIMED) $(TREE_TIMED)
 # the cells that the catalogue writes at a corner, less its omissions
 written_cells = $(shell $(PYTHON) -c "from uvdrop.cells import Catalogue; print(*(cell.name for cell in Catalogue('cells.toml').written_cells('$(1)')))")
 

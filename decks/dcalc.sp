@@ -1,4 +1,4 @@
-* uvdrop dcalc check: {module} at {corner}, every input port rising and falling at {slew} ps
+* uvdrop dcalc check: {module} at {corner}, each switching port rising and falling at its own transition, {slew} ps
 * trip points of the library: {trip_points}
 .include {models}
 {includes}

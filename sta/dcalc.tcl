@@ -5,7 +5,9 @@ read_liberty $library
 read_verilog $netlist
 link_design $top
 
-set_input_transition $input_transition [get_ports $input_ports]
+foreach {transition ports} $input_transitions {
+  set_input_transition $transition [get_ports $ports]
+}
 foreach {port value} $case_values {
   set_case_analysis $value [get_ports $port]
 }

@@ -12,6 +12,7 @@ from uvdrop.arcs import EDGE_WAVEFORMS, find_arc
 from uvdrop.cells import Catalogue
 from uvdrop.corners import corner
 from uvdrop.pins import characterise_pins
+from uvdrop.fanout import characterise_chain
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,6 +28,8 @@ POINT = (20.0, 5.76)
 # does: the kit's slews around the FO4 slew of tt_630mv_25c and tt_700mv_25c, and the lowest load of the kit's
 # tables beside the kit's loads around four times INVx1's pin
 REFERENCE_SLEWS = (20.0, 40.0)
+# INVx1's grid for the chain factor adds 10 ps, since the bisection's lightest loads take the chain's slews below 20 ps
+CHAIN_SLEWS = (10.0, 20.0, 40.0)
 REFERENCE_LOADS = (0.36, 1.44, 2.88)
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 WAVEFORMS = ("ecsm_rise", "ecsm_fall")
@@ -206,9 +209,9 @@ def measured_arc(description, catalogue, cell_name, arc_name, folder, slews, loa
     }
 
 
-def put_measured_reference(description, catalogue, kit_root, folder, slews=REFERENCE_SLEWS, loads=REFERENCE_LOADS):
-    """INVx1's pin result and its A-Y result on the given grid at the description's corner, under folder/arcs,
-    where the window capacitance reads them. Returns the arcs root."""
+def put_measured_reference(description, catalogue, kit_root, folder, slews=CHAIN_SLEWS, loads=REFERENCE_LOADS, chain=True):
+    """INVx1's pin result, its A-Y result on the given grid and, with chain, its chain result at the description's
+    corner, under folder/arcs, where the window and matched capacitances read them. Returns the arcs root."""
     folder = Path(folder)
     corner_name = description["corner"]
     characterise_pins(
@@ -217,4 +220,6 @@ def put_measured_reference(description, catalogue, kit_root, folder, slews=REFER
     )
     arc = measured_arc(description, catalogue, "INVx1", "A-Y", folder, slews, loads)
     files.write_json(folder / "arcs" / FLAVOUR / corner_name / "INVx1" / "A-Y.json", arc)
+    if chain:
+        characterise_chain(catalogue, FLAVOUR, corner_name, kit_root, folder / "arcs", folder / "cache", folder / "run")
     return folder / "arcs"

@@ -45,16 +45,16 @@ def put_all(root, shares):
 
 
 def test_the_smallest_worst_share_over_the_corners_is_chosen(tmp_path):
-    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.2001, 0.6)})
+    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.2001, 0.6), "matched": (1.3, 1.25)})
     found = study(tmp_path, CORNERS)
-    assert found["worst"] == {"swing": 1.6, "trip": 1.2, "mean": 1.3, "window": 1.2001}
+    assert found["worst"] == {"swing": 1.6, "trip": 1.2, "mean": 1.3, "window": 1.2001, "matched": 1.3}
     assert found["chosen"] == "trip"
 
 
-def test_the_four_written_definitions_are_compared_by_default(tmp_path):
-    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.1999, 0.6)})
+def test_the_five_written_definitions_are_compared_by_default(tmp_path):
+    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.1999, 0.6), "matched": (1.3, 0.5)})
     found = study(tmp_path, CORNERS)
-    assert list(found["results"]) == ["swing", "trip", "mean", "window"]
+    assert list(found["results"]) == ["swing", "trip", "mean", "window", "matched"]
     assert found["chosen"] == "window"
 
 
@@ -99,7 +99,7 @@ def test_unknown_definition_fails(tmp_path):
 
 
 def test_command_writes_the_section(tmp_path, capsys):
-    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.25, 0.5)})
+    put_all(tmp_path, {"swing": (0.9, 1.6), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (1.25, 0.5), "matched": (1.3, 0.4)})
     section = tmp_path / "capacitance.md"
     arguments = ["check", "capacitance", "--results", str(tmp_path), "--section", str(section)]
     assert cli.main(arguments + [item for corner in CORNERS for item in ("--corner", corner)]) == 0
@@ -131,17 +131,17 @@ def test_a_definition_whose_timed_path_misses_does_not_qualify_in_either_order(t
 
 
 def test_of_qualifying_definitions_the_smallest_worst_share_is_chosen(tmp_path):
-    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (0.8, 1.5), "mean": (0.8, 1.2), "window": (0.7, 1.1)})
-    put_chain(tmp_path, {"swing": (3.4, -0.7), "trip": (-9.9, -9.0), "mean": (-8.5, -10.1), "window": (10.1, 2.0)})
+    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (0.8, 1.5), "mean": (0.8, 1.2), "window": (0.7, 1.1), "matched": (0.6, 1.0)})
+    put_chain(tmp_path, {"swing": (3.4, -0.7), "trip": (-9.9, -9.0), "mean": (-8.5, -10.1), "window": (10.1, 2.0), "matched": (1.0, 10.5)})
     found = study(tmp_path, CORNERS, designs=("fo4_chain",))
     assert found["qualified"] == ["swing", "trip"] and found["chosen"] == "swing"
 
 
-def test_the_window_is_chosen_where_it_holds_every_timed_path_with_the_smallest_worst_share(tmp_path):
-    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (0.8, 1.5), "mean": (0.8, 1.2), "window": (0.7, 1.1)})
-    put_chain(tmp_path, {"swing": (3.4, -0.7), "trip": (-9.9, -9.0), "mean": (-8.5, -10.1), "window": (9.9, 2.0)})
+def test_the_matched_is_chosen_where_it_holds_every_timed_path_with_the_smallest_worst_share(tmp_path):
+    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (0.8, 1.5), "mean": (0.8, 1.2), "window": (0.7, 1.1), "matched": (1.0999, 0.6)})
+    put_chain(tmp_path, {"swing": (3.4, -0.7), "trip": (-9.9, -9.0), "mean": (-8.5, -10.1), "window": (9.9, 2.0), "matched": (-2.5, 4.0)})
     found = study(tmp_path, CORNERS, designs=("fo4_chain",))
-    assert found["qualified"] == ["swing", "trip", "window"] and found["chosen"] == "window"
+    assert found["qualified"] == ["swing", "trip", "window", "matched"] and found["chosen"] == "matched"
 
 
 def test_a_listed_path_miss_counts_against_its_definition(tmp_path):
@@ -199,8 +199,8 @@ def test_garbled_path_result_fails(tmp_path, change):
 
 
 def test_command_fails_where_no_definition_holds_every_timed_path(tmp_path, capsys):
-    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (0.6, 0.7)})
-    put_chain(tmp_path, {"swing": (3.4, -10.7), "trip": (-12.0, -19.0), "mean": (-8.5, -14.0), "window": (-10.2, 1.0)})
+    put_all(tmp_path, {"swing": (0.9, 1.3), "trip": (1.2, 0.8), "mean": (0.7, 1.3), "window": (0.6, 0.7), "matched": (0.5, 0.6)})
+    put_chain(tmp_path, {"swing": (3.4, -10.7), "trip": (-12.0, -19.0), "mean": (-8.5, -14.0), "window": (-10.2, 1.0), "matched": (10.4, 1.0)})
     section_file = tmp_path / "capacitance.md"
     arguments = ["check", "capacitance", "--results", str(tmp_path), "--section", str(section_file), "--design", "fo4_chain"]
     assert cli.main(arguments + [item for corner in CORNERS for item in ("--corner", corner)]) == 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import FLAVOUR, KIT_CORNER, ROOT, deck_fields, put_measured_reference, run_reference, simulator, snapshot
-from test_liberty import FO4_SLEW, inverter_arc
+from test_liberty import CHAIN_FACTOR, FO4_SLEW, inverter_arc, put_chain
 from uvdrop import cli, conload, files, kit, spice
 from uvdrop.arcs import find_arc
 from uvdrop.corners import corner
@@ -356,6 +356,8 @@ def test_receiver_takes_the_definition_that_the_library_writes(tmp_path):
     # within 1e-6 ps of that slew, some 3e-9 fF.
     expected = {definition: pin_result()["capacitance_ff"]["A"][definition]["capacitance"] for definition in DEFINITIONS}
     expected["window"] = 0.53 + 0.003 * (17.5 - FO4_SLEW)
+    put_chain(tmp_path, KIT_CORNER)
+    expected["matched"] = CHAIN_FACTOR * expected["window"]
     assert len(set(expected.values())) == len(expected)
     assert conload.receiver_capacitance(FLAVOUR, KIT_CORNER, tmp_path) == pytest.approx(expected[PIN_CAPACITANCE], abs=1e-8)
 

@@ -673,8 +673,8 @@ def test_check_of_the_sample_runs_its_pairs_at_three_slews_and_both_edges(tmp_pa
     assert [(case.pair, case.input_rises, case.slew) for case in fake.cases] == [
         (ecsm.Pair("INVx1", "A-Y", "INVx1", "A-Y"), rises, slew) for rises in (True, False) for slew in (10.0, 240.0, 280.0)
     ]
-    # INVx1's pin A in the sample: rise_capacitance 0.575577 fF, fall_capacitance 0.549361 fF, the ramp's loads
-    assert [case.load for case in fake.cases] == [0.549361] * 3 + [0.575577] * 3
+    # INVx1's pin A in the sample: rise_capacitance 0.590661 fF, fall_capacitance 0.563757 fF, the ramp's loads
+    assert [case.load for case in fake.cases] == [0.563757] * 3 + [0.590661] * 3
     # the made-up C1 and C2 and the pin's capacitance lie above INVx1's first load of 0.36 fF
     assert not any(case.extrapolated or case.ramp_extrapolated for case in fake.cases)
     points = json.loads(out.read_text())["points"]
@@ -1093,7 +1093,7 @@ def probe_corner(tmp_path_factory):
         ("A", measured_arc(description, catalogue, "XNOR2xp5", name, root, REFERENCE_SLEWS, REFERENCE_LOADS[:1] + (0.72,)))
         for name in ("A-Y-B", "A-Y-nB")
     ]
-    capacitances = pin_capacitances(PIN_CAPACITANCE, ["A"], pins, arcs, window.reference_slew("R", CORNER, arcs_root))
+    capacitances = pin_capacitances(PIN_CAPACITANCE, ["A"], pins, arcs, *window.reference_terms("R", CORNER, PIN_CAPACITANCE, arcs_root))
 
     def receiver_models(cell_name, arc_name, slews, loads):
         cell = catalogue.cell(cell_name)

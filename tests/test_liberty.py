@@ -21,7 +21,8 @@ from uvdrop.grid import allowed_miss, bilinear
 from uvdrop.liberty import PIN_CAPACITANCE, combine_states, merge, timing_lines, vector, write_fragment
 from uvdrop.measure import ECSM_LEVELS
 from uvdrop.pins import characterise_pins
-from uvdrop.window import WINDOW, WRITTEN_DEFINITIONS
+from uvdrop import fanout, window
+from uvdrop.window import MATCHED, WINDOW, WRITTEN_DEFINITIONS, table_chain
 
 FAULTS = Path(__file__).resolve().parent / "faults"
 LIBRARY = "asap7sc7p5t_R_tt_630mv_25c.lib"
@@ -43,6 +44,8 @@ def inverter_slew(slew, load):
 # The made-up INVx1's FO4 slew by hand: its rise_transition at four times the 0.53 fF swing capacitance of
 # pins_data, (4.5 + 2.5 * 2.12) / (1 - 0.4), in the last slew interval and off the load grid.
 FO4_SLEW = (4.5 + 2.5 * 4 * 0.53) / (1 - 0.4)
+# the made-up chain's factor on the window, which the written capacitances carry
+CHAIN_FACTOR = 0.9
 
 
 def receiver_tables(slews, loads, rise=0.51, fall=0.53, at=FO4_SLEW):
@@ -135,12 +138,38 @@ def xnor_arcs(window=(0.51, 0.53)):
     }
 
 
-def put_reference(arcs_root, corner=CORNER):
-    """The made-up INVx1's arc and pin results, which every fragment of the corner reads for its FO4 slew."""
+def chain_data(arc, window, factor=CHAIN_FACTOR, corner=CORNER):
+    """A chain result whose timed delays the arc's tables give with the window capacitances times factor."""
+    capacitances = {edge: factor * window[edge] for edge in ("rise", "fall")}
+    edges = {}
+    for name in fanout.EDGES:
+        delays = table_chain(arc, capacitances, name == "rise")
+        stages = [{"delay": delay, "slew": 10.0, "input_slew": 10.0} for delay in delays]
+        edges[name] = {"stop": 500.0, "stages": stages, "timed_delay": fanout.timed_delay(stages)}
+    return {
+        "cell": "INVx1", "corner": corner, "flavour": "R", "input_slew_ps": fanout.INPUT_SLEW_PS, "stages": fanout.STAGES,
+        "fanout": fanout.FANOUT, "branch": fanout.BRANCH, "timed_stages": [fanout.FIRST_TIMED, fanout.LAST_TIMED],
+        "step_ps": fanout.STEP_PS, "edges": edges, "ngspice_runs": 2, "cached": 0,
+    }
+
+
+def put_chain(arcs_root, corner=CORNER, factor=CHAIN_FACTOR):
+    """The chain result of the INVx1 results in place, with its factor on their window planted."""
+    arc, pins = window.reference_results("R", corner, arcs_root)
+    capacitances = window.window_capacitances(["A"], [("A", arc)], window.chain_slew(arc, pins))["A"]
+    path = fanout.result_path("R", corner, arcs_root)
+    path.write_text(json.dumps(chain_data(arc, capacitances, factor, corner)))
+    return path
+
+
+def put_reference(arcs_root, corner=CORNER, arc=None):
+    """The made-up INVx1's arc, pin and chain results, which every fragment of the corner reads for its FO4 slew
+    and the chain's factor."""
     folder = Path(arcs_root) / "R" / corner / "INVx1"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "A-Y.json").write_text(json.dumps(inverter_arc(corner=corner)))
+    (folder / "A-Y.json").write_text(json.dumps(arc or inverter_arc(corner=corner)))
     (folder / "pins.json").write_text(json.dumps(pins_data("INVx1", ["A"], corner)))
+    put_chain(arcs_root, corner)
 
 
 class Tree:
@@ -164,8 +193,7 @@ class Tree:
         return path
 
     def put_inverter(self, scale=1.0, window=(0.51, 0.53)):
-        self.put("INVx1", "A-Y", inverter_arc(scale, window=window))
-        self.put("INVx1", "pins", pins_data("INVx1", ["A"]))
+        put_reference(self.arcs, arc=inverter_arc(scale, window=window))
 
     def put_xnor(self, skip=(), window=(0.51, 0.53)):
         for name, data in xnor_arcs(window).items():
@@ -628,10 +656,10 @@ def test_liberty_command_writes_the_definition_given(workspace, definition, rise
     assert text.splitlines()[1].endswith("--cell INVx1 */" if definition == PIN_CAPACITANCE else f"--capacitance {definition} */")
 
 
-def test_liberty_command_with_an_unknown_definition_names_the_four(workspace, capsys):
+def test_liberty_command_with_an_unknown_definition_names_the_five(workspace, capsys):
     workspace.put_inverter()
     line = failing_command(capsys, workspace.root.parent, command("liberty", "--capacitance", "median"))
-    assert line == "uvdrop liberty: error: unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window"
+    assert line == "uvdrop liberty: error: unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window, matched"
 
 
 def first_table_value(path):
@@ -693,7 +721,7 @@ def test_numbers_in_every_decimal_form_pass_the_merge(workspace, value):
     "old, new, problem",
     [
         pytest.param("    area : 0.04374;", "    area : nan;", "area 'nan' is not a number", id="area"),
-        pytest.param("      capacitance : 0.53;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
+        pytest.param("      capacitance : 0.477;", "      capacitance : abc;", "capacitance 'abc' is not a number", id="capacitance"),
         pytest.param('      values ("', '      values (1, "', "table values is not a list of quoted numbers", id="unquoted"),
         pytest.param('    index_1 ("5");', "    index_1 (5);", "table index_1 is not a list of quoted numbers", id="index"),
     ],
@@ -928,6 +956,10 @@ def put_kit_corner_arcs(arcs_root, catalogue):
             path = Path(arcs_root) / FLAVOUR / KIT_CORNER / cell_name / f"{job.name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data))
+            if cell_name == "INVx1":
+                # the pins step has not run yet, so the chain takes the arc's window at FO4_SLEW until put_chain
+                chain = chain_data(data, {"rise": 0.5, "fall": 0.56}, corner=KIT_CORNER)
+                fanout.result_path(FLAVOUR, KIT_CORNER, arcs_root).write_text(json.dumps(chain))
 
 
 def from_charges(pins, header):
@@ -1012,6 +1044,7 @@ def measured_pins(catalogue, kit_root, tmp_path_factory):
             cache_root=folder / "cache", run_root=folder / "run",
         )
     put_kit_corner_arcs(folder / "arcs", catalogue)
+    put_chain(folder / "arcs", KIT_CORNER)
     return folder
 
 
@@ -1038,8 +1071,10 @@ def test_written_capacitances_follow_their_definition_by_hand(catalogue, descrip
             catalogue, FLAVOUR, KIT_CORNER, cell_name, measured_pins / "cells" / definition, arcs_root, kit_root,
             definition=definition,
         )
-        if definition == WINDOW:
-            expected = window_by_hand(arcs_root, cell, slew)
+        if definition in (WINDOW, MATCHED):
+            factor = CHAIN_FACTOR if definition == MATCHED else 1.0
+            expected = {pin: {key: factor * value for key, value in edges.items()}
+                        for pin, edges in window_by_hand(arcs_root, cell, slew).items()}
         else:
             expected = {pin: values[definition] for pin, values in from_charges(pins, header).items()}
         for pin, edges in expected.items():
@@ -1062,7 +1097,7 @@ def test_fragment_without_a_definition_writes_the_librarys_own(catalogue, kit_ro
 
 def test_unknown_definition_stops_the_writer(tree):
     tree.put_inverter()
-    with pytest.raises(UvdropError, match="unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window$"):
+    with pytest.raises(UvdropError, match="unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window, matched$"):
         write_fragment(tree.catalogue, "R", CORNER, "INVx1", tree.cells, tree.arcs, tree.kit, definition="median")
     assert not tree.cells.exists()
 
@@ -1086,9 +1121,14 @@ def test_window_capacitance_is_each_edges_largest_side_state_at_the_fo4_slew_by_
 
     # four times 0.6 fF takes the FO4 slew to (4.5 + 2.5 * 2.4) / 0.6 = 17.5 ps, where each mean lies 0.003 fF/ps on
     shift = 0.003 * (17.5 - FO4_SLEW)
-    written = written_capacitances(tree.fragment("XNOR2xp5"))
+    written = written_capacitances(write_fragment(tree.catalogue, "R", CORNER, "XNOR2xp5", tree.root / "window", tree.arcs, tree.kit, definition=WINDOW))
     assert written["A"] == pytest.approx([0.61 + shift, 0.58 + shift, 0.61 + shift], rel=1e-5)
     assert written["B"] == pytest.approx([0.72 + shift, 0.8 + shift, 0.8 + shift], rel=1e-5)
+
+    # the library's own definition carries the chain's factor on each of them
+    put_chain(tree.arcs)
+    matched = written_capacitances(tree.fragment("XNOR2xp5"))
+    assert matched == {pin: pytest.approx([CHAIN_FACTOR * value for value in values], rel=1e-5) for pin, values in written.items()}
 
     # the pins step's definitions leave the receiver tables and the FO4 slew alone
     mean = written_capacitances(write_fragment(tree.catalogue, "R", CORNER, "XNOR2xp5", tree.root / "mean", tree.arcs, tree.kit, definition="mean"))

@@ -79,12 +79,17 @@ def test_every_fragment_rule_needs_the_reference_inverters_results_once(tmp_path
     }
 
     folder = f"build/arcs/R/{CORNER}"
-    reference = [f"{folder}/INVx1/A-Y.json", f"{folder}/INVx1/pins.json"]
+    reference = [f"{folder}/INVx1/A-Y.json", f"{folder}/INVx1/pins.json", f"{folder}/INVx1/chain.json"]
     jobs = [f"{folder}/XNOR2xp5/{job.name}.json" for job in written_jobs(sample_catalogue, CORNER, sample_catalogue.cell("XNOR2xp5"))]
     assert rules == {
         f"build/cells/R/{CORNER}/INVx1.lib": [*reference, "$(LIBERTY_SOURCES)"],
         f"build/cells/R/{CORNER}/XNOR2xp5.lib": [*jobs, f"{folder}/XNOR2xp5/pins.json", *reference, "$(LIBERTY_SOURCES)"],
     }
+
+    # the chain step has a rule of its own, and its result is a job result of the set
+    text = Path("build/make/sample.mk").read_text()
+    assert f"{folder}/INVx1/chain.json: $(KIT_STAMP) $(CHARACTERISE_SOURCES)\n\t$(RUN) $(UVDROP) chain --flavour R --corner {CORNER}\n" in text
+    assert f"{folder}/INVx1/chain.json" in next(line for line in text.splitlines() if line.startswith("JOB_RESULTS :="))
 
 
 # two builds in one clone

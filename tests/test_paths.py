@@ -21,10 +21,10 @@ GATES = CASES / "parity_tree_gates.v"
 FANOUT_CHAIN = CASES / "fo4_chain.v"
 # The direct runs load each arc with the receiving pins' single capacitance and drive it with a ramp, where
 # the path has the real receivers and the driver's own waveform. The sum was to lie within 3% of the path's
-# delay, and on the first path of the chain it came 5.6% above it, which stays as a strict xfail. No stage
-# differed by more than 1.28 ps, while a stage timed on the other edge would differ by 1.7 ps at the last
-# inverter. The first stage has the ramp of the direct run, and its slew came 0.735 ps below it, past the
-# 0.6 ps set for it, which stays as a strict xfail too, where the other edge's slew lies 1.9 ps away.
+# delay, and on the first path of the chain it came 6.3% above it, which stays as a strict xfail. No stage
+# differed by more than 1.36 ps, while a stage timed on the other edge would differ by 2.9 ps at the last
+# inverter. The first stage has the ramp of the direct run, and its slew came 0.823 ps below it, past the
+# 0.6 ps set for it, which stays as a strict xfail too, where the other edge's slew lies 2.9 ps away.
 DIRECT_TOLERANCE_PCT = 3.0
 DIRECT_STAGE_PS = 1.5
 DIRECT_FIRST_SLEW_PS = 0.6
@@ -318,15 +318,15 @@ def test_each_stage_of_a_path_is_its_direct_arc_run_at_the_slew_of_the_path(dire
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the first stage's slew in the path came 0.735 ps below its direct arc run "
-                   "loaded by the window capacitance of its receivers, past the 0.6 ps set for it")
+@pytest.mark.xfail(strict=True, reason="the first stage's slew in the path came 0.823 ps below its direct arc run "
+                   "loaded by the written capacitance of its receivers, past the 0.6 ps set for it")
 def test_first_stage_slew_of_a_path_is_its_direct_arc_run(direct_runs):
     result, direct = direct_runs
     assert result["stages"][0]["ngspice"]["slew"] == pytest.approx(direct[0][1], abs=DIRECT_FIRST_SLEW_PS)
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the sum of the direct arc runs came 5.6% above the path's delay on the first "
+@pytest.mark.xfail(strict=True, reason="the sum of the direct arc runs came 6.3% above the path's delay on the first "
                    "path of the INVx1 chain at tt_630mv_25c, past the 3% set for it")
 def test_path_delay_is_the_sum_of_direct_arc_runs_at_the_slews_of_the_path(direct_runs):
     result, direct = direct_runs

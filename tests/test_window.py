@@ -3,8 +3,8 @@ import json
 import pytest
 
 from conftest import CORNER, FLAVOUR, KIT_CORNER, REFERENCE_LOADS, deck_fields, put_measured_reference, run_reference
-from test_liberty import FO4_SLEW, pins_data, put_reference
-from uvdrop import spice, window
+from test_liberty import CHAIN_FACTOR, FO4_SLEW, chain_data, pins_data, put_reference
+from uvdrop import fanout, spice, window
 from uvdrop.characterise import RAMP_START_PS
 from uvdrop.errors import UvdropError
 from uvdrop.measure import Thresholds
@@ -195,10 +195,10 @@ def test_slew_just_outside_the_arcs_slews_fails(slew, holds):
 
 # the definitions
 
-def test_unknown_definition_fails_naming_the_four():
+def test_unknown_definition_fails_naming_the_five():
     fails_with_one_line(
         lambda: window.pin_capacitances("median", ["A"], pins_data("INVx1", ["A"]), []),
-        "^unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window$",
+        "^unknown pin capacitance definition 'median'; the library writes swing, trip, mean, window, matched$",
     )
 
 
@@ -227,8 +227,9 @@ def test_reference_capacitance_by_each_definition(tmp_path):
     for definition in DEFINITIONS:
         expected = pins_data("INVx1", ["A"])["capacitance_ff"]["A"][definition]["capacitance"]
         assert window.reference_capacitance(FLAVOUR, CORNER, definition, tmp_path) == expected
+    assert window.reference_capacitance(FLAVOUR, CORNER, window.MATCHED, tmp_path) == pytest.approx(CHAIN_FACTOR * 0.53, abs=1e-8)
     folder = tmp_path / "R" / CORNER / "INVx1"
-    assert window.reference_inputs(FLAVOUR, CORNER, tmp_path) == [folder / "A-Y.json", folder / "pins.json"]
+    assert window.reference_inputs(FLAVOUR, CORNER, tmp_path) == [folder / "A-Y.json", folder / "pins.json", folder / "chain.json"]
 
 
 @pytest.mark.parametrize(
@@ -256,6 +257,132 @@ def test_missing_or_foreign_reference_result_fails(tmp_path, name, change, probl
         change(data)
         path.write_text(json.dumps(data))
     fails_with_one_line(lambda: window.reference_capacitance(FLAVOUR, CORNER, window.WINDOW, tmp_path), problem)
+
+
+# the chain's factor
+
+# A made-up inverter for the chain by hand. Its delays and transitions are straight in the slew and the load,
+# so that bilinear interpolation is exact and each stage can be written out. Every table's corners differ.
+CHAIN_SLEWS = [5.0, 20.0, 40.0]
+CHAIN_LOADS = [1.0, 2.0, 4.0]
+CHAIN_WINDOW = {"rise": 0.5, "fall": 0.6}
+
+
+def chain_arc(delay_rise=(2.0, 0.1, 3.0), delay_fall=(1.0, 0.2, 2.0), slew_rise=(4.0, 0.2, 2.5), slew_fall=(3.0, 0.3, 2.0)):
+    def table(intercept, per_ps, per_ff):
+        return [[intercept + per_ps * slew + per_ff * load for load in CHAIN_LOADS] for slew in CHAIN_SLEWS]
+
+    return {
+        "cell": "INVx1", "arc": "A-Y", "index_1": list(CHAIN_SLEWS), "index_2": list(CHAIN_LOADS),
+        "tables": {"cell_rise": table(*delay_rise), "cell_fall": table(*delay_fall),
+                   "rise_transition": table(*slew_rise), "fall_transition": table(*slew_fall)},
+    }
+
+
+def chain_by_hand(factor, start_rises):
+    """The made-up inverter's stage delays along the chain, each stage by its straight lines."""
+    lines = {"rise": ((2.0, 0.1, 3.0), (4.0, 0.2, 2.5)), "fall": ((1.0, 0.2, 2.0), (3.0, 0.3, 2.0))}
+    slew, rises, delays = 20.0, start_rises, []
+    for _ in range(7):
+        output = "fall" if rises else "rise"
+        load = 4 * factor * CHAIN_WINDOW[output]
+        (a, b, c), (d, e, f) = lines[output]
+        delays.append(a + b * slew + c * load)
+        slew = d + e * slew + f * load
+        rises = not rises
+    return delays
+
+
+def measured_chain(factor):
+    """A chain result whose timed delays are those by hand at factor."""
+    edges = {}
+    for name in fanout.EDGES:
+        delays = chain_by_hand(factor, name == "rise")
+        edges[name] = {"stop": 500.0, "stages": [{"delay": delay, "slew": 1.0, "input_slew": 1.0} for delay in delays],
+                       "timed_delay": sum(delays[2:6])}
+    return {"edges": edges}
+
+
+def test_table_chain_follows_the_stages_by_hand_off_the_grid():
+    arc = chain_arc()
+    capacitances = {edge: 0.93 * value for edge, value in CHAIN_WINDOW.items()}
+    for start_rises in (True, False):
+        delays = window.table_chain(arc, capacitances, start_rises)
+        assert delays == pytest.approx(chain_by_hand(0.93, start_rises), abs=1e-9)
+
+    # each stage's load, 1.86 fF rising and 2.232 fF falling, lies off the grid, the falling one in the last interval
+    assert {4 * 0.93 * value for value in CHAIN_WINDOW.values()} & set(CHAIN_LOADS) == set()
+
+
+@pytest.mark.parametrize("factor", [0.85, 1.0, 1.37])
+def test_chain_factor_gives_back_the_factor_of_the_measured_delays(factor):
+    found = window.chain_factor(chain_arc(), CHAIN_WINDOW, measured_chain(factor))
+    assert found == pytest.approx(factor, abs=1e-8)
+
+
+def test_chain_factor_takes_the_sum_of_both_edges():
+    # the rising chain's delay alone at 1.1 and the falling one's at 0.9 meet at their sum's factor
+    chain = measured_chain(1.1)
+    chain["edges"]["fall"] = measured_chain(0.9)["edges"]["fall"]
+    found = window.chain_factor(chain_arc(), CHAIN_WINDOW, chain)
+    total = sum(chain["edges"][name]["timed_delay"] for name in fanout.EDGES)
+    by_hand = sum(sum(chain_by_hand(found, name == "rise")[2:6]) for name in fanout.EDGES)
+    assert by_hand == pytest.approx(total, abs=1e-6) and 0.9 < found < 1.1
+
+
+@pytest.mark.parametrize("factor, holds", [(1.666, True), (1.6667, False), (0.5001, True), (0.4999, False)])
+def test_chain_factor_just_past_the_loads_or_the_least_factor_fails(factor, holds):
+    # the falling window of 0.6 fF reaches the last load of 4 fF at a factor of 1.66667, and 0.5 is the least
+    chain = measured_chain(factor)
+    if holds:
+        assert window.chain_factor(chain_arc(), CHAIN_WINDOW, chain) == pytest.approx(factor, abs=1e-8)
+    else:
+        fails_with_one_line(
+            lambda: window.chain_factor(chain_arc(), CHAIN_WINDOW, chain),
+            r"^INVx1 A-Y: no factor from [0-9.]+ to [0-9.]+ on the window gives the chain's [0-9.]+ ps$",
+        )
+
+
+def test_matched_without_a_factor_fails_and_with_one_scales_the_window():
+    arcs = [("A", receiving())]
+    pins = pins_data("INVx1", ["A"])
+    fails_with_one_line(lambda: window.pin_capacitances(window.MATCHED, ["A"], pins, arcs, 15.0),
+                        "^the matched capacitance needs the corner's chain factor$")
+    plain = window.pin_capacitances(window.WINDOW, ["A"], pins, arcs, 15.0)["A"]
+    scaled = window.pin_capacitances(window.MATCHED, ["A"], pins, arcs, 15.0, 0.8)["A"]
+    assert {key: scaled[key] for key in ("rise", "fall", "capacitance")} == pytest.approx(
+        {key: 0.8 * plain[key] for key in ("rise", "fall", "capacitance")}, abs=1e-12
+    )
+
+
+@pytest.mark.parametrize(
+    "change, problem",
+    [
+        (None, "missing chain result .*/INVx1/chain.json"),
+        (lambda data: data.update(corner=KIT_CORNER), f"is for 'R' at '{KIT_CORNER}', not R at {CORNER}"),
+        (lambda data: data.update(branch=1), "is not that of the present chain"),
+        (lambda data: data.update(timed_stages=[2, 6]), "is not that of the present chain"),
+        (lambda data: data["edges"].pop("fall"), "lacks a positive timed delay for each input edge"),
+        (lambda data: data["edges"]["rise"].update(timed_delay="abc"), "lacks a positive timed delay for each input edge"),
+        (lambda data: data["edges"]["rise"]["stages"].pop(), "lacks a positive timed delay for each input edge"),
+        (lambda data: data["edges"]["fall"].update(timed_delay=-1.0), "lacks a positive timed delay for each input edge"),
+    ],
+    ids=["missing", "another corner", "another branch", "other stages", "one edge", "garbled delay", "a stage short",
+         "negative delay"],
+)
+def test_missing_foreign_or_garbled_chain_result_fails(tmp_path, change, problem):
+    put_reference(tmp_path)
+    path = fanout.result_path(FLAVOUR, CORNER, tmp_path)
+    if change is None:
+        path.unlink()
+    else:
+        data = json.loads(path.read_text())
+        change(data)
+        path.write_text(json.dumps(data))
+    fails_with_one_line(lambda: window.reference_capacitance(FLAVOUR, CORNER, window.MATCHED, tmp_path), problem)
+
+    # the other definitions do not read the chain
+    assert window.reference_capacitance(FLAVOUR, CORNER, window.WINDOW, tmp_path) == pytest.approx(0.53, abs=1e-8)
 
 
 # against a second simulation
@@ -301,7 +428,7 @@ def test_window_capacitance_of_inverter_one_against_meas_at_the_fo4_slew(descrip
     header = description["header"]
     assert [header[f"slew_{end}_threshold_pct_{edge}"] for end in ("lower", "upper") for edge in ("rise", "fall")] == [10, 10, 90, 90]
     thresholds = Thresholds.from_header(header)
-    arcs_root = put_measured_reference(description, catalogue, kit_root, tmp_path, WINDOW_SLEWS, REFERENCE_LOADS)
+    arcs_root = put_measured_reference(description, catalogue, kit_root, tmp_path, WINDOW_SLEWS, REFERENCE_LOADS, chain=False)
     arc, pins = window.reference_results(FLAVOUR, KIT_CORNER, arcs_root)
     slew = window.reference_slew(FLAVOUR, KIT_CORNER, arcs_root)
     found = window.pin_capacitances(window.WINDOW, ["A"], pins, [("A", arc)], slew)["A"]

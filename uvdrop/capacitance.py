@@ -12,6 +12,7 @@ WORDS = {
     "trip": "the charge up to the input's trip point divided by that swing",
     "mean": "the mean of the two",
     "window": "the charge between the input's slew trip points divided by that swing, at the corner's FO4 slew and the lightest load",
+    "matched": "the window times the factor under which INVx1's tables give its FO4 chain's delay in ngspice",
 }
 
 

@@ -68,6 +68,14 @@ def command_pins(args):
     characterise_pins(_catalogue(args), args.flavour, args.corner, args.cell)
 
 
+def command_chain(args):
+    from .fanout import characterise_chain
+
+    out, data = characterise_chain(_catalogue(args), args.flavour, args.corner)
+    delays = ", ".join(f"{name} {data['edges'][name]['timed_delay']:.2f} ps" for name in data["edges"])
+    print(f"{data['cell']} chain at {args.corner}: stages {data['timed_stages'][0]} to {data['timed_stages'][1]} take {delays}; {out}")
+
+
 def command_liberty(args):
     from .liberty import write_fragment
 
@@ -352,7 +360,7 @@ def command_check_report(args):
 def command_check_dcalc_netlist(args):
     from . import dcalc
 
-    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library, args.receiver_set))
+    print(dcalc.write_netlist(_catalogue(args), args.cell, args.out, args.library, args.receiver_set, args.ramp_group))
 
 
 def _run_stamp(args):
@@ -464,7 +472,11 @@ def main(argv=None):
     cell_step(steps, "pins", "measure pin capacitance and leakage of one cell", command_pins)
     step = cell_step(steps, "liberty", "write the Liberty fragment of one cell and corner", command_liberty)
     step.add_argument("--out", default="build/cells", help="root of the fragments")
-    step.add_argument("--capacitance", help="definition of the single pin capacitance written: swing, trip, mean or window")
+    step.add_argument("--capacitance", help="definition of the single pin capacitance written: swing, trip, mean, window or matched")
+    step = steps.add_parser("chain", help="run the reference inverter's FO4 chain of one corner, for the matched pin capacitance")
+    step.add_argument("--flavour", default="R")
+    step.add_argument("--corner", required=True)
+    step.set_defaults(handler=command_chain)
 
     step = steps.add_parser("merge", help="merge the fragments of one corner into its library")
     step.add_argument("--flavour", default="R")
@@ -585,6 +597,13 @@ def main(argv=None):
     sub.add_argument("--library", required=True, help="a written library, whose pin capacitances choose the second drivers")
     sub.add_argument("--cell", action="append", required=True)
     sub.add_argument("--receiver-set", help="place each instance behind INVx1 again, each output driving this many INVx1 receivers")
+    sub.add_argument(
+        "--ramp-group",
+        action="append",
+        metavar="SLEW:COUNT:CELL:PIN",
+        help="place each instance again, driven from its own port by a ramp of SLEW ps, each output driving "
+        "COUNT receivers of CELL on PIN (repeatable)",
+    )
     sub.add_argument("--out", required=True, help="the Verilog file, whose name gives the module's")
     sub.set_defaults(handler=command_check_dcalc_netlist)
 

@@ -35,6 +35,7 @@ DRIVEN, UNDER_TEST, RECEIVING = "driver", "under test", "receiver"
 # the receiving part of a last receiver's case, whose load is its output port
 PORT_CELL, PORT_ARC = "port", "load"
 LEAST_RECEIVER_SET = 2
+RAMP_GROUP_FORM = "SLEW:COUNT:CELL:PIN"
 
 # OpenSTA loads a driver with one pin capacitance and no receiver model, so the arcs of this check form
 # one class with the wider bound, not the arc bound of the tables.
@@ -72,9 +73,70 @@ def judge(value, reference):
 # the netlist
 
 @dataclass(frozen=True)
+class RampGroup:
+    """Instances driven straight from their ports by a ramp of slew ps, each output driving count receivers
+    of a cell on one pin. The receiver's other inputs are held in the first state under which its output
+    follows that pin, which arc gives."""
+
+    slew: int
+    count: int
+    cell: object
+    pin: str
+    arc: object
+
+    @property
+    def name(self):
+        return f"ramp{self.slew}-fo{self.count}"
+
+    @property
+    def text(self):
+        return f"{self.slew}:{self.count}:{self.cell.name}:{self.pin}"
+
+    def output_value(self, value):
+        """The receiver's output with the driven pin at value."""
+        return self.cell.output_values({**dict(self.arc.state), self.pin: value})[self.arc.output]
+
+
+def ramp_group(value, catalogue):
+    """The ramp group of one --ramp-group value."""
+    said = f"--ramp-group {value!r}"
+    parts = str(value).split(":")
+    if len(parts) != 4:
+        raise UvdropError(f"{said} is not {RAMP_GROUP_FORM}")
+    slew, count, cell_name, pin = parts
+    if not re.fullmatch(r"[0-9]+", slew) or int(slew) < 1:
+        raise UvdropError(f"{said}: the slew {slew!r} is not a whole number of ps above 0")
+    if not re.fullmatch(r"[0-9]+", count) or int(count) < 1:
+        raise UvdropError(f"{said}: the count {count!r} is not a whole number of 1 or more")
+    try:
+        cell = catalogue.cell(cell_name)
+    except UvdropError as error:
+        raise UvdropError(f"{said}: {error}") from None
+    if len(cell.outputs) != 1:
+        raise UvdropError(f"{said}: {cell.name} has {len(cell.outputs)} outputs, and a receiver must have one")
+    if pin not in cell.inputs:
+        raise UvdropError(f"{said}: {cell.name} has no input {pin}")
+    followed = [arc for arc in cell_arcs(cell) if arc.related == pin]
+    if not followed:
+        raise UvdropError(f"{said}: the output of {cell.name} follows {pin} in no state of its other inputs")
+    return RampGroup(int(slew), int(count), cell, pin, followed[0])
+
+
+def ramp_groups(values, catalogue):
+    """The ramp groups of the command's values, in the order given."""
+    groups = [ramp_group(value, catalogue) for value in values or ()]
+    texts = [group.text for group in groups]
+    for text in texts:
+        if texts.count(text) > 1:
+            raise UvdropError(f"--ramp-group {text!r} is given twice")
+    return tuple(groups)
+
+
+@dataclass(frozen=True)
 class Instance:
     """One instance under test: a cell with one input switching under one state of its other inputs, behind a driver.
-    receiver_set gives the number of receivers on each output of a set instance, and is None for one receiver."""
+    receiver_set gives the number of receivers on each output of a set instance, and is None for one receiver.
+    An instance of a ramp group has no driver, and its switching input is its port."""
 
     name: str
     cell: object
@@ -83,9 +145,22 @@ class Instance:
     arcs: tuple
     driver_cell: object
     receiver_set: int = None
+    ramp: RampGroup = None
 
     def net(self, pin):
+        if self.ramp and pin == self.related:
+            return self.port
         return f"{self.name}_{pin.lower()}"
+
+    @property
+    def slew(self):
+        """The transition of the port in ps."""
+        return float(self.ramp.slew) if self.ramp else INPUT_SLEW_PS
+
+    @property
+    def receivers(self):
+        """The number of receivers on each output that are loads, or None for one receiver into a port."""
+        return self.ramp.count if self.ramp else self.receiver_set
 
     @property
     def port(self):
@@ -107,46 +182,71 @@ class Instance:
         return f"{self.name}_{output.lower()}_out"
 
     def set_receivers(self, output):
-        """The receivers of a set on one output, each as its name, its output net, and the name and open
-        output of the INVx1 behind it."""
+        """The receivers of a set or a ramp group on one output, each as its name, its output net, the name and
+        open output of the INVx1 behind it, and its held ports with their values."""
         pin = output.lower()
-        return [
-            (f"{self.name}_receive_{pin}_{number}", f"{self.name}_{pin}_{number}", f"{self.name}_load_{pin}_{number}",
-             f"{self.name}_{pin}_{number}_open")
-            for number in range(1, (self.receiver_set or 0) + 1)
-        ]
+        sides = self.ramp.arc.state if self.ramp else ()
+        receivers = []
+        for number in range(1, (self.receivers or 0) + 1):
+            net = f"{self.name}_{pin}_{number}"
+            held = [(f"{net}_{side.lower()}", value) for side, value in sides]
+            receivers.append((f"{self.name}_receive_{pin}_{number}", net, f"{self.name}_load_{pin}_{number}", f"{net}_open", held))
+        return receivers
+
+    def receiver_pins(self, output, net, held):
+        """The connections of a set or ramp group receiver on output whose own output is net."""
+        if not self.ramp:
+            return {"A": self.net(output), "Y": net}
+        sides = dict(zip((side for side, _ in self.ramp.arc.state), (port for port, _ in held)))
+        return {self.ramp.pin: self.net(output), **sides, self.ramp.arc.output: net}
 
     @property
     def side_ports(self):
         return [(self.net(pin), value) for pin, value in self.state]
 
     @property
+    def held_ports(self):
+        """The side ports, then the held ports of the receivers."""
+        held = [port for output in self.cell.outputs for *_, ports in self.set_receivers(output) for port in ports]
+        return self.side_ports + held
+
+    @property
     def label(self):
         held = ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in self.state)
         label = f"{self.cell.name} {self.related} switching" + (f", {held}" if held else "")
+        if self.ramp:
+            plural = "s" if self.ramp.count > 1 else ""
+            sides = ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in self.ramp.arc.state)
+            return label + (f", from a {self.ramp.slew} ps port ramp, into {self.ramp.count} {self.ramp.cell.name} "
+                            f"receiver{plural} on {self.ramp.pin}" + (f" with {sides}" if sides else ""))
         label += f", behind {self.driver_cell.name}" if self.driver_cell.name != DRIVER else ""
         return label + (f", into {self.receiver_set} receivers" if self.receiver_set else "")
 
     def start_values(self):
         """Every output of the instance, its driver and its receivers with the port low, as 0 or 1."""
-        related = self.driver_cell.output_values({self.driver_arc.related: 0})[self.driver_arc.output]
+        if self.ramp:
+            related, values = 0, {}
+        else:
+            related = self.driver_cell.output_values({self.driver_arc.related: 0})[self.driver_arc.output]
+            values = {self.net(self.related): related}
         inputs = {**dict(self.state), self.related: related}
         outputs = self.cell.output_values(inputs)
-        values = {self.net(self.related): related}
         for output, value in outputs.items():
             values[self.net(output)] = value
-            if not self.receiver_set:
+            if not self.receivers:
                 values[self.receiver_port(output)] = 1 - value
-            for _, net, _, open_net in self.set_receivers(output):
-                values[net] = 1 - value
-                values[open_net] = value
+            for _, net, _, open_net, _ in self.set_receivers(output):
+                received = self.ramp.output_value(value) if self.ramp else 1 - value
+                values[net] = received
+                values[open_net] = 1 - received
         return values
 
 
-def plan(catalogue, cell_names, drivers=None, receiver_set=None):
+def plan(catalogue, cell_names, drivers=None, receiver_set=None, groups=()):
     """One instance for each input and side state of each cell under which some output follows that input,
     behind INVx1, then a second instance of each behind the driver that drivers gives for its pin, then with
-    a receiver set a third instance of each behind INVx1 whose outputs each drive receiver_set receivers.
+    a receiver set a third instance of each behind INVx1 whose outputs each drive receiver_set receivers,
+    then for each ramp group one more instance of each, driven from its port.
 
     drivers maps (cell name, pin) to a driver's name. FAx1's CON to SN arcs are driven by an output, not by
     a port, and have no instance.
@@ -167,9 +267,14 @@ def plan(catalogue, cell_names, drivers=None, receiver_set=None):
     placed = [(*entry, DRIVER, None) for entry in first] + [(*entry, None) for entry in second]
     if receiver_set:
         placed += [(*entry, DRIVER, receiver_set) for entry in first]
-    return [
+    instances = [
         Instance(f"u{number}", cell, related, state, arcs, catalogue.cell(driver), size)
         for number, (cell, related, state, arcs, driver, size) in enumerate(placed, 1)
+    ]
+    ramped = [(*entry, group) for group in groups for entry in first]
+    return instances + [
+        Instance(f"u{number}", cell, related, state, arcs, None, ramp=group)
+        for number, (cell, related, state, arcs, group) in enumerate(ramped, len(instances) + 1)
     ]
 
 
@@ -245,36 +350,37 @@ def wrapped(start, names, end):
     return textwrap.wrap(start + ", ".join(names) + end, LINE_WIDTH, subsequent_indent="    ", break_on_hyphens=False)
 
 
-def netlist_text(catalogue, cell_names, module, command, drivers=None, receiver_set=None):
+def netlist_text(catalogue, cell_names, module, command, drivers=None, receiver_set=None, groups=()):
     """The structural Verilog of the check's netlist, first line included."""
     receiver = catalogue.cell(RECEIVER)
-    instances = plan(catalogue, cell_names, drivers, receiver_set)
+    instances = plan(catalogue, cell_names, drivers, receiver_set, groups)
     inputs, outputs, wires, body = [], [], [], []
     for instance in instances:
-        cell, driver, arc = instance.cell, instance.driver_cell, instance.driver_arc
+        cell, driver = instance.cell, instance.driver_cell
         inputs.append(instance.port)
-        inputs += [port for port, _ in instance.side_ports]
-        if not instance.receiver_set:
+        inputs += [port for port, _ in instance.held_ports]
+        if not instance.receivers:
             outputs += [instance.receiver_port(output) for output in cell.outputs]
-        wires += [instance.net(instance.related)] + [instance.net(output) for output in cell.outputs]
+        wires += ([] if instance.ramp else [instance.net(instance.related)]) + [instance.net(output) for output in cell.outputs]
         for output in cell.outputs:
-            for _, net, _, open_net in instance.set_receivers(output):
+            for _, net, _, open_net, _ in instance.set_receivers(output):
                 wires += [net, open_net]
         connections = {pin: instance.net(pin) for pin in cell.inputs + cell.outputs}
-        driven = {arc.related: instance.port, arc.output: instance.net(instance.related)}
-        body += [
-            "",
-            f"  // {instance.name}: {instance.label}",
-            f"  {driver.full_name} {instance.driver} ({verilog_pins(driver, driven)});",
-            f"  {cell.full_name} {instance.name} ({verilog_pins(cell, connections)});",
-        ]
+        body += ["", f"  // {instance.name}: {instance.label}"]
+        if driver:
+            arc = instance.driver_arc
+            driven = {arc.related: instance.port, arc.output: instance.net(instance.related)}
+            body.append(f"  {driver.full_name} {instance.driver} ({verilog_pins(driver, driven)});")
+        body.append(f"  {cell.full_name} {instance.name} ({verilog_pins(cell, connections)});")
+        receiving = instance.ramp.cell if instance.ramp else receiver
         for output in cell.outputs:
-            if not instance.receiver_set:
+            if not instance.receivers:
                 pins = {"A": instance.net(output), "Y": instance.receiver_port(output)}
                 body.append(f"  {receiver.full_name} {instance.receiver(output)} ({verilog_pins(receiver, pins)});")
-            for name, net, load, open_net in instance.set_receivers(output):
+            for name, net, load, open_net, held in instance.set_receivers(output):
+                pins = instance.receiver_pins(output, net, held)
                 body += [
-                    f"  {receiver.full_name} {name} ({verilog_pins(receiver, {'A': instance.net(output), 'Y': net})});",
+                    f"  {receiving.full_name} {name} ({verilog_pins(receiving, pins)});",
                     f"  {receiver.full_name} {load} ({verilog_pins(receiver, {'A': net, 'Y': open_net})});",
                 ]
     lines = [
@@ -289,9 +395,10 @@ def netlist_text(catalogue, cell_names, module, command, drivers=None, receiver_
     return "\n".join(lines) + "\n"
 
 
-def netlist_command(cell_names, out, library, receiver_set=None):
+def netlist_command(cell_names, out, library, receiver_set=None, groups=()):
     cells = " ".join(f"--cell {shlex.quote(name)}" for name in dict.fromkeys(cell_names))
     sets = f" --receiver-set {receiver_set}" if receiver_set else ""
+    sets += "".join(f" --ramp-group {group.text}" for group in groups)
     return f"{GENERATOR} --library {shlex.quote(str(library))} {cells}{sets} --out {shlex.quote(str(out))}"
 
 
@@ -304,16 +411,17 @@ def receiver_set_size(value):
     return int(value)
 
 
-def write_netlist(catalogue, cell_names, out, library, receiver_set=None):
+def write_netlist(catalogue, cell_names, out, library, receiver_set=None, ramp_group_values=()):
     size = receiver_set_size(receiver_set)
+    groups = ramp_groups(ramp_group_values, catalogue)
     for name in cell_names:
         catalogue.cell(name)
     module = Path(out).stem
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", module):
         raise UvdropError(f"netlist file name {out} does not give a Verilog module name")
     drivers = second_drivers(catalogue, cell_names, library)
-    command = netlist_command(cell_names, out, library, size)
-    files.write_atomic(out, netlist_text(catalogue, cell_names, module, command, drivers, size))
+    command = netlist_command(cell_names, out, library, size, groups)
+    files.write_atomic(out, netlist_text(catalogue, cell_names, module, command, drivers, size, groups))
     return out
 
 
@@ -325,6 +433,7 @@ class Netlist:
     library: str
     drivers: dict
     receiver_set: int = None
+    ramp_groups: tuple = ()
 
     @property
     def cell_names(self):
@@ -332,7 +441,7 @@ class Netlist:
 
     @property
     def command(self):
-        return netlist_command(self.cell_names, self.path, self.library, self.receiver_set)
+        return netlist_command(self.cell_names, self.path, self.library, self.receiver_set, self.ramp_groups)
 
 
 FIRST_LINE = re.compile(r"^// Generated by `(.*)`; do not edit\.$")
@@ -342,8 +451,8 @@ MODULE_LINE = re.compile(r"^module\s+(\w+)\s*\(", re.MULTILINE)
 
 
 def generated_options(line):
-    """The library, out and receiver set of the generator's command in a netlist's first line, or None where
-    it has none or its receiver set is not one the generator takes."""
+    """The library, out, receiver set and ramp group values of the generator's command in a netlist's first
+    line, or None where it has none or its receiver set is not one the generator takes."""
     found = FIRST_LINE.match(line)
     try:
         words = shlex.split(found.group(1)) if found else []
@@ -354,7 +463,7 @@ def generated_options(line):
     options = list(zip(words[3::2], words[4::2]))
     named = dict(options)
     keys = [key for key, _ in options]
-    if set(named) - {"--library", "--cell", "--receiver-set", "--out"} or keys.count("--library") != 1:
+    if set(named) - {"--library", "--cell", "--receiver-set", "--ramp-group", "--out"} or keys.count("--library") != 1:
         return None
     if keys.count("--receiver-set") > 1:
         return None
@@ -362,12 +471,12 @@ def generated_options(line):
         size = receiver_set_size(named.get("--receiver-set"))
     except UvdropError:
         return None
-    return named["--library"], named.get("--out"), size
+    return named["--library"], named.get("--out"), size, [value for key, value in options if key == "--ramp-group"]
 
 
 def read_netlist(path, catalogue):
-    """The module, instances and drivers of a netlist, which must be what the generator writes for its cells
-    and drivers. The drivers come from the file and are compared with its library by confirm_drivers."""
+    """The module, instances and drivers of a netlist, which must be what the generator writes for its cells,
+    drivers, receiver set and ramp groups. The drivers come from the file and are compared with its library by confirm_drivers."""
     text = files.read_text(path, "dcalc netlist")
     module = MODULE_LINE.search(text)
     by_full_name = {cell.full_name: cell for cell in catalogue.cells.values()}
@@ -394,13 +503,17 @@ def read_netlist(path, catalogue):
         raise UvdropError(f"dcalc netlist {path} holds no module with instances under test")
     names = list(dict.fromkeys(cells))
     options = generated_options(text.splitlines()[0])
-    library, out, size = options if options else ("LIBRARY", path, None)
-    command = netlist_command(names, out, library, size)
-    if options is None or text != netlist_text(catalogue, names, module.group(1), command, drivers, size):
-        raise UvdropError(
-            f"dcalc netlist {path} is not what `{netlist_command(names, path, library, size)}` writes; write it again with that command"
-        )
-    return Netlist(Path(path), module.group(1), plan(catalogue, names, drivers, size), library, drivers, size)
+    library, out, size, groups = options if options else ("LIBRARY", path, None, ())
+    try:
+        groups = ramp_groups(groups, catalogue)
+    except UvdropError:
+        options, groups = None, ()
+    command = netlist_command(names, out, library, size, groups)
+    if options is None or text != netlist_text(catalogue, names, module.group(1), command, drivers, size, groups):
+        written = netlist_command(names, path, library, size, groups)
+        raise UvdropError(f"dcalc netlist {path} is not what `{written}` writes; write it again with that command")
+    instances = plan(catalogue, names, drivers, size, groups)
+    return Netlist(Path(path), module.group(1), instances, library, drivers, size, groups)
 
 
 def confirm_drivers(catalogue, netlist):
@@ -422,7 +535,8 @@ class Stage:
     """One cell arc between two nets of the netlist for one input edge.
 
     case holds the driving cell and arc, the receiving cell and arc, and the cell or port upstream, or for
-    the arc under test of a set instance the set's size, as fo4.
+    the arc under test of a set instance the set's size, as fo4, and of a ramp group the group's name. group
+    is that name, and empty outside the ramp groups.
     """
 
     instance: str
@@ -438,6 +552,7 @@ class Stage:
     port_rises: bool
     arc: object = None
     case: tuple = ()
+    group: str = ""
 
     @property
     def key(self):
@@ -454,23 +569,27 @@ class Stage:
 
 def stages(catalogue, instances):
     """The driver, the arcs under test and the receivers of every instance, each for both port edges. The
-    receivers of a set are loads and have no stage."""
+    receivers of a set or a ramp group are loads and have no stage, and an instance of a ramp group has no driver."""
     receiver = catalogue.cell(RECEIVER)
     (receiver_arc,) = cell_arcs(receiver)
     found = []
     for instance in instances:
-        cell, driver, driver_arc = instance.cell, instance.driver_cell, instance.driver_arc
+        cell, driver = instance.cell, instance.driver_cell
+        receiving = (instance.ramp.cell.name, instance.ramp.arc.name) if instance.ramp else (receiver.name, receiver_arc.name)
         for port_rises in (True, False):
-            related_rises = driver_arc.output_rises(port_rises)
-            found.append(
-                Stage(instance.name, DRIVEN, driver, instance.driver, driver_arc.related, driver_arc.output, instance.port,
-                      instance.net(instance.related), port_rises, related_rises, port_rises,
-                      case=(driver.name, driver_arc.name, cell.name, instance.arcs[0].name, PORT_CELL))
-            )
+            related_rises = port_rises
+            if driver:
+                driver_arc = instance.driver_arc
+                related_rises = driver_arc.output_rises(port_rises)
+                found.append(
+                    Stage(instance.name, DRIVEN, driver, instance.driver, driver_arc.related, driver_arc.output, instance.port,
+                          instance.net(instance.related), port_rises, related_rises, port_rises,
+                          case=(driver.name, driver_arc.name, cell.name, instance.arcs[0].name, PORT_CELL))
+                )
             for arc in instance.arcs:
                 output_rises = arc.output_rises(related_rises)
-                found.append(tested_stage(instance, arc, related_rises, port_rises, receiver.name, receiver_arc.name))
-                if instance.receiver_set:
+                found.append(tested_stage(instance, arc, related_rises, port_rises, *receiving))
+                if instance.receivers:
                     continue
                 found.append(
                     Stage(instance.name, RECEIVING, receiver, instance.receiver(arc.output), receiver_arc.related,
@@ -485,14 +604,15 @@ def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_ar
     """The stage of an arc under test. An arc timed through another output, such as FAx1's A to SN where
     CON switches, is judged as that output's arc to its own output, under the input state after the
     edge, and its case names the switching input as the sixth part. The case of a set instance names the
-    set's size instead, as fo4."""
+    set's size instead, as fo4, and the case of a ramp group's instance the group."""
     cell, output_rises = instance.cell, arc.output_rises(related_rises)
-    fanout = f"fo{instance.receiver_set}" if instance.receiver_set else None
+    group = instance.ramp.name if instance.ramp else ""
+    fanout = group or (f"fo{instance.receiver_set}" if instance.receiver_set else None)
     through = timed_through(cell, arc)
     if through is None:
         return Stage(instance.name, UNDER_TEST, cell, instance.name, arc.related, arc.output,
                      instance.net(arc.related), instance.net(arc.output), related_rises, output_rises, port_rises, arc,
-                     (cell.name, arc.name, receiver, receiver_arc, fanout or instance.driver_cell.name))
+                     (cell.name, arc.name, receiver, receiver_arc, fanout or instance.driver_cell.name), group)
     after = arc.inputs(int(related_rises))
     carry = cell.functions[through]
     carry_rises = bool(carry.evaluate(after)) and not carry.evaluate(arc.inputs(int(not related_rises)))
@@ -503,19 +623,24 @@ def tested_stage(instance, arc, related_rises, port_rises, receiver, receiver_ar
         raise UvdropError(f"{cell.name} {stage_arc.name} gives {arc.output} the other edge than {arc.name}")
     return Stage(instance.name, UNDER_TEST, cell, instance.name, through, arc.output, instance.net(through),
                  instance.net(arc.output), carry_rises, output_rises, port_rises, stage_arc,
-                 (cell.name, stage_arc.name, receiver, receiver_arc, fanout or arc.related))
+                 (cell.name, stage_arc.name, receiver, receiver_arc, fanout or arc.related), group)
 
 
 def case_keys(corner, found, placed=None):
     """The case key of every stage, by the stage's key. A key of five parts that names more than one arc of
     the netlist takes the last part of its case as a sixth part: the upstream cell or port, the switching
     input or the receiver set. placed gives the stages of the netlist that decide
-    this, found by default, so that a netlist with instances left out keeps the keys of the whole one."""
+    this, found by default, so that a netlist with instances left out keeps the keys of the whole one.
+    A stage of a ramp group always takes its group as the sixth part and decides nothing, so that the
+    groups leave the keys of the other instances as they are."""
     arcs = {}
     for stage in placed or found:
-        arcs.setdefault(stage.case[:4], set()).add((stage.instance, stage.role, stage.arc.name if stage.arc else ""))
+        if not stage.group:
+            arcs.setdefault(stage.case[:4], set()).add((stage.instance, stage.role, stage.arc.name if stage.arc else ""))
     return {
-        stage.key: CASE_PREFIX + "/".join([corner, *(stage.case if len(arcs[stage.case[:4]]) > 1 else stage.case[:4])])
+        stage.key: CASE_PREFIX + "/".join(
+            [corner, *(stage.case if stage.group or len(arcs[stage.case[:4]]) > 1 else stage.case[:4])]
+        )
         for stage in found
     }
 
@@ -535,24 +660,32 @@ def tcl_list(items):
     return "{" + " ".join(items) + "}"
 
 
+def port_slews(instances):
+    """The switching ports of each transition in ps, in the order of the instances."""
+    ports = {}
+    for instance in instances:
+        ports.setdefault(instance.slew, []).append(instance.port)
+    return ports
+
+
 def sta_settings(library, netlist, module, instances):
-    ports = [instance.port for instance in instances]
-    case = [f"{port} {value}" for instance in instances for port, value in instance.side_ports]
-    single = [instance for instance in instances if not instance.receiver_set]
+    transitions = [f"{slew:g} {tcl_list(ports)}" for slew, ports in port_slews(instances).items()]
+    case = [f"{port} {value}" for instance in instances for port, value in instance.held_ports]
+    single = [instance for instance in instances if not instance.receivers]
     loads = [instance.receiver_port(output) for instance in single for output in instance.cell.outputs]
     outputs, slews = [], []
     for instance in instances:
-        outputs.append(f"{instance.driver}/{instance.driver_arc.output}")
+        if instance.driver_cell:
+            outputs.append(f"{instance.driver}/{instance.driver_arc.output}")
         outputs += [f"{instance.name}/{output}" for output in instance.cell.outputs]
-        if not instance.receiver_set:
+        if not instance.receivers:
             outputs += [f"{instance.receiver(output)}/Y" for output in instance.cell.outputs]
             slews += [f"{instance.receiver(output)}/A" for output in instance.cell.outputs]
     lines = [
         f"set library {{{Path(library).resolve()}}}",
         f"set netlist {{{Path(netlist).resolve()}}}",
         f"set top {module}",
-        f"set input_ports {tcl_list(ports)}",
-        f"set input_transition {INPUT_SLEW_PS:g}",
+        f"set input_transitions {tcl_list(transitions)}",
         f"set case_values {tcl_list(case)}",
         f"set load_ports {tcl_list(loads)}",
         f"set load {RECEIVER_LOAD_FF:g}",
@@ -892,17 +1025,20 @@ class NetlistSimulator(CheckSimulator):
 
     def __init__(self, description, thresholds, module, instances, catalogue, run, cache):
         self.receiver_cell = catalogue.cell(RECEIVER)
-        used = [self.receiver_cell] + [cell for instance in instances for cell in (instance.driver_cell, instance.cell)]
+        used = [self.receiver_cell] + [cell for instance in instances for cell in (instance.driver_cell, instance.cell) if cell]
+        used += [instance.ramp.cell for instance in instances if instance.ramp]
         super().__init__(description, used, run, cache)
         self.thresholds = thresholds
         self.module = module
         self.instances = instances
 
     def times(self, tail):
-        """The start of the rising ramp, of the falling one, and the end of the run, in ps."""
+        """The start of the rising ramps, of the falling ones, and the end of the run, in ps. The falling ramps
+        start after the slowest rising ramp and the run ends after the slowest falling one, each with the tail."""
         rise = RAMP_START_PS
-        fall = rise + self.thresholds.ramp(INPUT_SLEW_PS, True) + tail
-        return rise, fall, fall + self.thresholds.ramp(INPUT_SLEW_PS, False) + tail
+        slowest = max(instance.slew for instance in self.instances)
+        fall = rise + self.thresholds.ramp(slowest, True) + tail
+        return rise, fall, fall + self.thresholds.ramp(slowest, False) + tail
 
     def trip_points(self):
         levels = self.thresholds
@@ -925,19 +1061,21 @@ class NetlistSimulator(CheckSimulator):
 
         for instance in self.instances:
             cell = instance.cell
-            ramp_up = rise + self.thresholds.ramp(INPUT_SLEW_PS, True)
-            ramp_down = fall + self.thresholds.ramp(INPUT_SLEW_PS, False)
+            ramp_up = rise + self.thresholds.ramp(instance.slew, True)
+            ramp_down = fall + self.thresholds.ramp(instance.slew, False)
             points = f"0 0 {spice.number(rise, 'p')} 0 {spice.number(ramp_up, 'p')} {high} {spice.number(fall, 'p')} {high} {spice.number(ramp_down, 'p')} 0"
             sources.append(f"v{instance.port} {instance.port} 0 pwl({points})")
-            sources += [f"v{port} {port} 0 {high if value else 0}" for port, value in instance.side_ports]
-            arc = instance.driver_arc
-            place(instance.driver, instance.driver_cell, {arc.related: instance.port, arc.output: instance.net(instance.related)})
+            sources += [f"v{port} {port} 0 {high if value else 0}" for port, value in instance.held_ports]
+            if instance.driver_cell:
+                arc = instance.driver_arc
+                place(instance.driver, instance.driver_cell, {arc.related: instance.port, arc.output: instance.net(instance.related)})
             place(instance.name, cell, {pin: instance.net(pin) for pin in cell.inputs + cell.outputs})
+            receiving = instance.ramp.cell if instance.ramp else self.receiver_cell
             for output in cell.outputs:
-                for name, net, load, open_net in instance.set_receivers(output):
-                    place(name, self.receiver_cell, {"A": instance.net(output), "Y": net})
+                for name, net, load, open_net, held in instance.set_receivers(output):
+                    place(name, receiving, instance.receiver_pins(output, net, held))
                     place(load, self.receiver_cell, {"A": net, "Y": open_net})
-                if instance.receiver_set:
+                if instance.receivers:
                     continue
                 place(instance.receiver(output), self.receiver_cell, {"A": instance.net(output), "Y": instance.receiver_port(output)})
                 loads.append(f"c{instance.receiver_port(output)} {instance.receiver_port(output)} 0 {spice.number(RECEIVER_LOAD_FF, 'f')}")
@@ -950,7 +1088,7 @@ class NetlistSimulator(CheckSimulator):
             "dcalc.sp",
             module=self.module,
             corner=self.description["corner"],
-            slew=spice.number(INPUT_SLEW_PS),
+            slew=spoken_list([spice.number(slew) for slew in sorted(port_slews(self.instances))]),
             trip_points=self.trip_points(),
             models=self.description["models"],
             includes="\n".join(f".include {path}" for path in self.netlists),
@@ -1035,14 +1173,23 @@ def check_library(text, path, header, description, names, catalogue):
             raise UvdropError(f"cell {name} is not in the corner description; run 'uvdrop kit' again")
 
 
+def placed_cells(instances):
+    """The names of the cells that the instances place, the receiver first, in order of first use."""
+    used = [RECEIVER]
+    for instance in instances:
+        used += [cell.name for cell in (instance.driver_cell, instance.cell) if cell]
+        used += [instance.ramp.cell.name] if instance.ramp else []
+    return list(dict.fromkeys(used))
+
+
 def kept_netlist(catalogue, netlist, corner):
-    """The cells of the netlist that the catalogue omits at the corner, and the cells and second drivers
-    that are left when each omitted cell's instances and the instances behind it are left out."""
-    used = [RECEIVER] + [cell.name for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)]
-    omitted = [name for name in dict.fromkeys(used) if catalogue.omitted(name, corner)]
+    """The cells of the netlist that the catalogue omits at the corner, and the cells, second drivers and
+    ramp groups that are left when each omitted cell's instances, the instances behind it and the ramp
+    groups that it receives are left out."""
+    omitted = [name for name in placed_cells(netlist.instances) if catalogue.omitted(name, corner)]
     kept = [] if RECEIVER in omitted else [
         instance for instance in netlist.instances
-        if instance.cell.name not in omitted and instance.driver_cell.name not in omitted
+        if not {name for name in placed_cells([instance]) if name in omitted}
     ]
     if not kept:
         raise UvdropError(
@@ -1050,7 +1197,8 @@ def kept_netlist(catalogue, netlist, corner):
         )
     cells = list(dict.fromkeys(instance.cell.name for instance in kept))
     drivers = {key: driver for key, driver in netlist.drivers.items() if key[0] in cells and driver not in omitted}
-    return omitted, cells, drivers
+    groups = tuple(group for group in netlist.ramp_groups if group.cell.name not in omitted)
+    return omitted, cells, drivers, groups
 
 
 def omitted_arc(catalogue, cell, corner, arc):
@@ -1088,6 +1236,20 @@ def window_tail(timed):
     return WINDOW_FACTOR * max(delay + slew for delay, slew in spans.values()) + WINDOW_PS
 
 
+def group_record(group, instances):
+    """A ramp group as the result gives it, with the instances it places."""
+    return {
+        "name": group.name,
+        "slew_ps": group.slew,
+        "count": group.count,
+        "cell": group.cell.name,
+        "pin": group.pin,
+        "arc": group.arc.name,
+        "held": dict(group.arc.state),
+        "instances": [instance.name for instance in instances if instance.ramp is group],
+    }
+
+
 def worst(rows):
     """The gated point with the largest share of the bound, as (row, quantity); the first of equal shares."""
     points = [(row, quantity) for row in rows if row["gated"] for quantity in QUANTITIES]
@@ -1112,10 +1274,11 @@ def point(row, quantity):
 
 def netlist_cases(listed, netlist):
     """The listed cases whose cells all stand in the netlist. One pending list serves every netlist, so a case
-    that names a cell the netlist never places, or a receiver set that it does not hold, belongs to another
-    netlist and is left alone."""
-    cells = {cell.name: cell for instance in netlist.instances for cell in (instance.driver_cell, instance.cell)}
+    that names a cell the netlist never places, or a receiver set or ramp group that it does not hold, belongs
+    to another netlist and is left alone."""
+    cells = {cell.name: cell for instance in netlist.instances for cell in (instance.driver_cell, instance.cell) if cell}
     placed = {RECEIVER} | set(cells) | ({f"fo{netlist.receiver_set}"} if netlist.receiver_set else set())
+    placed |= {name for group in netlist.ramp_groups for name in (group.cell.name, group.name)}
     kept = {}
     for key, reason in listed.items():
         parts = pending.case_parts(key)
@@ -1153,10 +1316,9 @@ def check_corner(
     module = read.module
     confirm_drivers(catalogue, read)
     description = kit.corner_description(flavour, corner, kit_root)
-    omitted_cells, kept_cells, kept_drivers = kept_netlist(catalogue, read, corner)
-    instances = plan(catalogue, kept_cells, kept_drivers, read.receiver_set)
-    names = list(dict.fromkeys([RECEIVER] + [cell.name for instance in instances for cell in (instance.driver_cell, instance.cell)]))
-    check_library(text, path, header, description, names, catalogue)
+    omitted_cells, kept_cells, kept_drivers, kept_groups = kept_netlist(catalogue, read, corner)
+    instances = plan(catalogue, kept_cells, kept_drivers, read.receiver_set, kept_groups)
+    check_library(text, path, header, description, placed_cells(instances), catalogue)
 
     by_name = {instance.name: instance for instance in instances}
     found = stages(catalogue, instances)
@@ -1174,7 +1336,7 @@ def check_corner(
     if omitted_cells:
         command = (f"uvdrop check dcalc --flavour {flavour} --corner {corner} --library-root {shlex.quote(str(library_root))} "
                    f"--netlist {shlex.quote(str(netlist))}")
-        timed_text = netlist_text(catalogue, kept_cells, module, command, kept_drivers, read.receiver_set)
+        timed_text = netlist_text(catalogue, kept_cells, module, command, kept_drivers, read.receiver_set, kept_groups)
         timed_netlist = run.folder / f"{module}.v"
         files.write_atomic(timed_netlist, timed_text)
     output = run_sta(sta_settings(path, timed_netlist, module, instances), run.folder / "sta")
@@ -1260,9 +1422,10 @@ def check_corner(
         "timed_netlist": str(out.with_suffix(".v") if omitted_cells else netlist),
         "delay_calculator": "OpenSTA's default (dmp_ceff_elmore)",
         "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
-        "input_slew_ps": INPUT_SLEW_PS,
+        "input_slew_ps": {port: slew for slew, ports in port_slews(instances).items() for port in ports},
         "receiver_load_ff": RECEIVER_LOAD_FF,
         "receiver_set": read.receiver_set,
+        "ramp_groups": [group_record(group, instances) for group in kept_groups],
         "step_ps": STEP_PS,
         "arcs": rows,
         "gated": sum(row["gated"] for row in rows),
@@ -1349,17 +1512,70 @@ def receiver_sets(data):
     )
 
 
+def group_ports(data):
+    return {f"{name}_in" for group in data.get("ramp_groups", []) for name in group["instances"]}
+
+
+def port_transitions(data):
+    """The words on the input ports' transitions of a result."""
+    slews = data["input_slew_ps"]
+    if len(set(slews.values())) == 1:
+        return f"Every input port had a {next(iter(slews.values())):g} ps transition"
+    grouped = group_ports(data)
+    driven = sorted({slew for port, slew in slews.items() if port not in grouped})
+    said = spoken_list([f"{slew:g}" for slew in driven])
+    return f"Every port into a driver had a {said} ps transition, every port of a ramp group its group's slew"
+
+
+def held_words(held):
+    return ", ".join(f"{pin} {'high' if value else 'low'}" for pin, value in held.items())
+
+
+def receivers_words(group):
+    plural = "s" if group["count"] > 1 else ""
+    held = f" with {held_words(group['held'])}" if group["held"] else ""
+    return f"{group['count']} {group['cell']} receiver{plural} on {group['pin']}{held}"
+
+
+def ramp_groups_words(data):
+    """The sentences that describe a result's ramp groups, or "" where the netlist holds none."""
+    groups = data.get("ramp_groups", [])
+    if not groups:
+        return ""
+    named = spoken_list([f"{group['name']} ({group['slew_ps']} ps, {receivers_words(group)})" for group in groups])
+    return (
+        f"The ramp groups {named} each place every instance behind INVx1 again without its driver, its switching "
+        "input driven straight from its port by a ramp of the group's slew between the slew trip points. Each output "
+        "drives the group's receivers, whose other inputs are held by ports of their own, and each receiver is loaded "
+        "by one more INVx1 whose output is open. The receivers are loads and are not judged, and the cases of the "
+        "groups' arcs under test take the group's name as their sixth part."
+    )
+
+
+def ramp_groups_table(data):
+    lines = [
+        "| Group | Port slew (ps) | Receivers on each output | Instances |",
+        "| --- | --- | --- | --- |",
+    ]
+    for group in data.get("ramp_groups", []):
+        names = group["instances"]
+        placed = names[0] if len(names) == 1 else f"{names[0]} to {names[-1]}"
+        lines.append(f"| {group['name']} | {group['slew_ps']} | {receivers_words(group)} | {placed} |")
+    return lines
+
+
 def corner_report(data):
     worst_point = data["worst"]
     lines = [
         f"# report_dcalc against ngspice, {data['module']} at {data['corner']}",
         "",
-        f"OpenSTA read {data['library']} and timed {data['timed_netlist']} with its default delay calculator. Every input "
-        f"port had a {data['input_slew_ps']:g} ps transition and every receiver's output port a {data['receiver_load_ff']:g} fF "
+        f"OpenSTA read {data['library']} and timed {data['timed_netlist']} with its default delay calculator. "
+        f"{port_transitions(data)} and every receiver's output port a {data['receiver_load_ff']:g} fF "
         "load. One ngspice transient of the same netlist, each port rising once and falling once, measured the same "
         f"arcs at the library's trip points with a largest step of {data['step_ps']:g} ps. An arc holds when its delay "
         f"and slew lie within {data['bound']['pct']:g}% or {data['bound']['ps']:g} ps of ngspice, whichever is larger.",
         *(["", receiver_sets(data)] if receiver_sets(data) else []),
+        *(["", ramp_groups_words(data), "", *ramp_groups_table(data)] if ramp_groups_words(data) else []),
         *(["", cells_left_out(data)] if cells_left_out(data) else []),
         "",
         f"Result: {'pass' if data['passed'] else 'MISS'}, {data['gated']} gated arcs, {len(data['misses'])} misses, "
@@ -1437,6 +1653,7 @@ def section(results, command, heading="report_dcalc against ngspice"):
         "fail the check. A receiver behind a cell with several arcs to its output is reported and not gated, because",
         "OpenSTA takes the slew there from arcs that case analysis disables.",
         *[line for words in dict.fromkeys(receiver_sets(data) for _, data in results) if words for line in ("", words)],
+        *[line for words in dict.fromkeys(ramp_groups_words(data) for _, data in results) if words for line in ("", words)],
         "",
         "| Corner | Netlist | Gated arcs | Misses | Listed misses | Worst share | Worst point | Receivers reported | Largest receiver delay error |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",

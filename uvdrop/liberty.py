@@ -11,7 +11,7 @@ from .arcs import EDGE_TABLES, EDGE_WAVEFORMS, POSITIVE, RECEIVER_TABLES, cell_a
 from .errors import UvdropError
 from .measure import ECSM_LEVELS, Thresholds, check_ecsm_identities
 from .results import read_job_result, read_pin_result
-from .window import WINDOW, WRITTEN_DEFINITIONS, pin_capacitances, reference_inputs, reference_slew
+from .window import MATCHED, WRITTEN_DEFINITIONS, pin_capacitances, reference_inputs, reference_terms
 
 GENERATOR = "uvdrop liberty"
 DELAY_TEMPLATE = "delay_template"
@@ -19,7 +19,7 @@ ECSM_TEMPLATE = "ecsm_waveform_template"
 ARC_FIELDS = ("cell", "arc", "corner", "index_1", "index_2", "tables", "ecsm", "receiver")
 # The definition of the single pin capacitance that the library carries: of those under which every timed
 # path of make capacitance-study holds, the one with the smallest worst share of the report_dcalc bound.
-PIN_CAPACITANCE = WINDOW
+PIN_CAPACITANCE = MATCHED
 TABLE_DIGITS = 6
 ECSM_DIGITS = 4
 
@@ -270,8 +270,8 @@ def cell_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
 
 
 def fragment_inputs(catalogue, flavour, corner, cell, arcs_root="build/arcs"):
-    """The results that a fragment is written from: the cell's own, then the reference inverter's arc and pin
-    results, which give the corner's FO4 slew."""
+    """The results that a fragment is written from: the cell's own, then the reference inverter's arc, pin and
+    chain results, which give the corner's FO4 slew and the chain's factor."""
     return cell_inputs(catalogue, flavour, corner, cell, arcs_root) + reference_inputs(flavour, corner, arcs_root)
 
 
@@ -302,9 +302,9 @@ def write_fragment(
                 raise UvdropError(f"{path} holds {data['cell']} at {data['corner']}, not {cell.name} at {corner}")
             arcs_data[data["arc"]] = data
     pins = read_pin_result(own[-1], cell.inputs)
-    slew = reference_slew(flavour, corner, arcs_root) if definition == WINDOW else None
+    slew, factor = reference_terms(flavour, corner, definition, arcs_root)
     related = [(arc.related, arcs_data[arc.name]) for arc in cell_arcs(cell) if arc.name in arcs_data]
-    capacitances = pin_capacitances(definition, cell.inputs, pins, related, slew)
+    capacitances = pin_capacitances(definition, cell.inputs, pins, related, slew, factor)
 
     thresholds = Thresholds.from_header(description["header"], f"header of {corner}")
     problems = []

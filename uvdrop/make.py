@@ -5,6 +5,7 @@ from .arcs import written_jobs
 from .corners import corner as find_corner
 from .errors import UvdropError
 from .results import read_arc_result
+from .fanout import result_path as chain_result
 from .window import reference_inputs
 
 PROCESS_ORDER = {"SS": 0, "TT": 1, "FF": 2}
@@ -56,7 +57,12 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
     for corner in corners:
         written = [cell for cell in cells if not catalogue.omitted(cell.name, corner.name)]
         corner_fragments = [f"build/cells/{flavour}/{corner.name}/{cell.name}.lib" for cell in written]
+        chain = chain_result(flavour, corner.name)
+        results.append(str(chain))
         lines += [
+            f"{chain}: $(KIT_STAMP) $(CHARACTERISE_SOURCES)",
+            f"\t$(RUN) $(UVDROP) chain --flavour {flavour} --corner {corner.name}",
+            "",
             f"{library_path(library_root, flavour, corner.name)}: {' '.join(corner_fragments)} cells.toml",
             f"\t$(UVDROP) merge --flavour {flavour} --corner {corner.name} "
             + " ".join(f"--cell {cell.name}" for cell in written) + f" --out {library_root}",

@@ -20,7 +20,8 @@ PATHS_PREFIX = "uvdrop:paths:"
 CASE_FORM = "CORNER/DRIVING_CELL/DRIVING_ARC/RECEIVING_CELL/RECEIVING_ARC"
 PATH_FORM = "CORNER/DESIGN/START/EDGES/END"
 # A report_dcalc case may name a sixth part where two cases would share a key: the cell upstream, the
-# input through which a sum timed through its carry switched, or the size of a receiver set, as fo4.
+# input through which a sum timed through its carry switched, the size of a receiver set, as fo4, or a
+# ramp group, as ramp160-fo4.
 CASE_FORMS = {
     CASE_PREFIX: (f"{CASE_FORM}[/UPSTREAM]", (5, 6)),
     ECSM_PREFIX: (CASE_FORM, (5,)),
