@@ -236,24 +236,26 @@ Running the own checks
        ramp, where the real input is the driver's output. At 5% or 2 ps, 23 to 146 of 214
        arcs of the nine-cell netlist missed at each corner.
      - the check's own bound of 10% or 4 ps (DR-20) and its listed cases (DR-22). With the
-       window capacitance, 2 to 10 of the judged arcs of the nine-cell netlist miss at each
-       corner of the whole library, 54 cases in all (make check-dcalc-lib at commit 6cb039a on
-       2026-12-21). OpenSTA gives 43 slews of FAx1 and INVx8 into INVx1 10.2% to 27.0% fast,
-       and 19 delays of INVx1 and INVx2 into INVx4 and INVx8 23.0% to 31.4% late. They stand
-       as listed cases in signoff/pending (report "Checks of the whole R library"). The
-       sample netlist's one-receiver instances hold at every sample corner, and its receiver
-       sets of four miss at three (DR-19).
+       matched capacitance, the nine-cell netlist has 3 to 13 misses at each corner of the
+       whole library, 60 cases in all (make check-dcalc-lib at commit 2d15a07 on 2026-12-21).
+       OpenSTA gives 49 slews of FAx1 and INVx8 into INVx1 10.2% to 29.0% fast, and 18 delays
+       of INVx1 and INVx2 into INVx4 and INVx8 21.8% to 32.0% late. They stand as listed
+       cases in signoff/pending (report "Checks of the whole R library"). On the sample
+       netlist the arcs with one receiver hold at every sample corner, and the arcs into
+       three XNOR2xp5 or four INVx1 that switch a load of their own miss at some corners
+       (manual, report_dcalc).
      - built, with listed cases
-   * - Light receivers sharing a net
+   * - Receivers sharing a net
      - With the mean pin capacitance an INVx1 chain at a fanout of four came 14.0% fast at
-       ss_560mv_100c. Its receivers draw Miller charge inside the driver's edge.
-     - the window definition (DR-19)
-     - built, receiver sets listed
+       ss_560mv_100c, and with the window an INVx1 tree whose off-path receivers each drive
+       four came 11.6% slow at ff_770mv_0c.
+     - the matched definition (DR-19); the FO4 chain and tree in make check-sample
+     - built, report_dcalc cases listed
    * - Pin capacitance up to the trip point
      - A probe that rewrote the sample's pin capacitances with the charge up to the trip
        point made ECSM playback hold at three corners and report_dcalc miss on slews at all
        four. One capacitance cannot hold both.
-     - the four definitions are measured and compared (DR-19)
+     - the five definitions are measured and compared (DR-19)
      - built
    * - CON to SN groups in the state before the input edge
      - Timed through CON with the CON to SN groups in the kit's states, where CON is driven
@@ -289,26 +291,29 @@ Second review of the built library
        test_characterise.py::test_receiver_capacitances_against_meas_and_the_pins_charge,
        test_liberty.py::test_unconditional_receiver_tables_are_the_largest_over_the_states_at_each_point).
        ECSM playback plays through them and gates CI on the sample. The single value is
-       window, the charge between the input's slew trip points over that swing at the corner's
-       FO4 slew and the lightest load. It is the only one of four definitions under which every
-       timed path holds, from `make -k -j8 capacitance-study` at commit 4f9c3b0 on 2026-12-21,
-       on the arc and pin results of `make -k -j7 lib` at commit 2da6ce4:
+       matched, the window times the factor under which INVx1's tables give a direct run of
+       its FO4 chain at the corner. The window is the charge between the input's slew trip
+       points over that swing, at the corner's FO4 slew and the lightest load. Matched is the
+       only one of five definitions under which every timed path holds, from
+       `make -k -j3 capacitance-study` at commit 2d15a07 on 2026-12-21:
 
        ========== ============= ============= ============= =========== ====================
        Definition tt_700mv_25c  ss_560mv_100c ff_770mv_0c   Worst share Worst path error
        ========== ============= ============= ============= =========== ====================
-       swing      6, 1.42       8, 1.53       2, 1.07       1.53        +10.3% (paths_cells)
-       trip       39, 2.93      35, 2.31      29, 2.28      2.93        -31.2% (fo4_chain)
-       mean       18, 1.72      19, 1.92      7, 1.34       1.92        -14.0% (fo4_chain)
-       window     7, 1.48       6, 1.68       2, 1.05       1.68        +9.3% (paths_cells)
+       swing      6, 1.42       8, 1.53       2, 1.07       1.53        +10.7% (fo4_tree)
+       trip       39, 2.93      35, 2.31      29, 2.28      2.93        -30.5% (fo4_chain)
+       mean       18, 1.72      19, 1.92      7, 1.34       1.92        -13.8% (fo4_chain)
+       window     7, 1.48       6, 1.68       2, 1.05       1.68        +11.6% (fo4_tree)
+       matched    8, 1.53       6, 1.55       3, 1.23       1.55        +7.2% (paths_cells)
        ========== ============= ============= ============= =========== ====================
 
        Each entry gives the report_dcalc misses of the nine-cell netlist (220 judged arcs, 112
        at ss_560mv_100c) and the worst share. The last column is the timed path of
-       paths_cells.v or the FO4 chain farthest from OpenSTA's arrival over the three corners.
-       Every definition misses on the sample's receiver sets of four at tt_700mv_25c,
-       tt_630mv_25c and ss_560mv_100c, because their receivers draw more charge inside the
-       driver's slew window and less up to its trip point than any single value stands for.
+       paths_cells.v, the FO4 chain or the FO4 tree farthest from OpenSTA's arrival over the
+       three corners. Under the matched value the sample's arcs into three XNOR2xp5 or four
+       INVx1 that switch a load of their own miss at some sample corners (manual,
+       report_dcalc), because those receivers draw more charge inside the driver's slew window
+       and less up to its trip point than any single value stands for.
        ECSM playback through the receiver model still misses where a
        receiver's slew comes out fast at slow slews, INVx1 into INVx1 at ss_560mv_100c by
        up to 1.45 of the bound and at ss_595mv_100c by up to 1.15, and INVx2, INVx4, INVx8

@@ -43,7 +43,7 @@ After `make lib`, these targets cover what signoff does not:
 | `make report` | writes the error histograms by arc class of the droop_r sign-off and reports/droop_r.md |
 | `make check-lib` | on the whole library: plays the ECSM waveforms back through the receiver models of the receiving cells, compares report_dcalc with ngspice, times FAx1's sum through its carry, times the five worst paths of tests/cases/paths_cells.v against ngspice, and reads its SDF back |
 | `make check-map-lib` | maps the parity tree of tests/cases/parity_tree.v onto each library with Yosys and proves it against the RTL |
-| `make capacitance-study` | runs report_dcalc and the timed paths on the whole library written with each of the four definitions of the single pin capacitance |
+| `make capacitance-study` | runs report_dcalc and the timed paths on the whole library written with each of the five definitions of the single pin capacitance |
 | `make kit-library` | merges the kit's own tables of the nine cells at its three nominal corners, for the timed paths beside the project's library (`make check-paths-kit`) |
 
 `make check-sample` runs ECSM playback, report_dcalc, the timed paths and the SDF check on the sample after `make sample`, and CI runs it as a gate. `make checks-report` and `make paths-report` write their sections into reports/checks_r.md and reports/paths_r.md. A miss of an accuracy check fails it unless its case is listed by name, with its measured error, in signoff/pending. Yosys's ABC maps the parity tree onto none of the written libraries, so the mapping check is not part of `make check-sample` and stands in signoff/pending as a fault of the tool. The reference manual in doc/ describes each check.

@@ -147,13 +147,25 @@ The pins step drives each input with a 20 ps ramp, with the outputs loaded by th
 
 For each definition apart, rise and fall are the largest over states and capacitance is the larger of the two. The pin result keeps the charges of every run with VDD, so each definition can be computed again from them.
 
-The liberty step adds a fourth definition from the arc runs, which the library writes:
+The liberty step adds two definitions from the arc runs, and the library writes the second:
 
 | Definition | Capacitance |
 | --- | --- |
 | window | the charge drawn between the input's two slew trip points divided by the swing between them, which is the mean of receiver_capacitance1 and receiver_capacitance2 (see Receiver capacitances), read at the first load of the arc's grid and at the corner's FO4 slew |
+| matched | the window times the corner's chain factor |
 
-The first load of every grid is 0.36 fF (see Grid refinement), the lightest that the library describes, where the receiving cell's own output switches soonest and the most of its Miller charge falls inside its driver's edge. The FO4 slew is the slew at which a chain of INVx1 settles when each stage drives four times INVx1's charge over the swing: starting at the first slew of INVx1's tables, the larger of its rise_transition and fall_transition at that load is taken as the next slew until it moves by less than 1e-6 ps. At the four sample corners it is 26.3 ps at tt_700mv_25c, 29.6 ps at tt_630mv_25c, 48.1 ps at ss_560mv_100c and 19.4 ps at ff_770mv_0c, from the arc results of `make -k -j7 lib` at commit 2da6ce4 on 2026-12-21. The slew is read between the grid's slews, linearly, and rise and fall are each the largest over the pin's arcs, which are its side states. Every fragment therefore also depends on INVx1's arc and pin results at its corner, which the merge's digest and make's rules include. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
+The first load of every grid is 0.36 fF (see Grid refinement), the lightest that the library describes, where the receiving cell's own output switches soonest and the most of its Miller charge falls inside its driver's edge. The FO4 slew is the slew at which a chain of INVx1 settles when each stage drives four times INVx1's charge over the swing: starting at the first slew of INVx1's tables, the larger of its rise_transition and fall_transition at that load is taken as the next slew until it moves by less than 1e-6 ps. The slew is read between the grid's slews, linearly, and rise and fall are each the largest over the pin's arcs, which are its side states.
+
+A receiving pin draws less charge up to its driver's trip point than the window stands for, and more after it, so OpenSTA times the driver late and its slew fast, and the next stage early (DR-19 in the design review table). How much of that cancels along a path depends on the corner, and on how heavily the receivers are loaded themselves. The chain factor takes the corner's part from a direct run. The chain step, `uvdrop chain --flavour R --corner CORNER`, runs seven INVx1 stages in ngspice from a straight 20 ps ramp. Each stage drives four INVx1, the next stage and three others, and each of the others drives two INVx1 whose outputs are left open. That load lies between receivers that switch no load and receivers that switch a fanout of four. The step measures each stage's delay at the library's trip points for a rising and a falling input and writes build/arcs/R/CORNER/INVx1/chain.json. The liberty step then seeks the factor on INVx1's rising and falling window capacitance under which INVx1's own tables give the same delay from the third stage's input to the sixth stage's output, summed over both input edges. In the tables' chain each stage is loaded by four times the capacitance of its output's edge and takes the slew that the stage before it gives, as OpenSTA's delay calculation does. The factor is found by bisection to within 1e-9, from 0.5 to 2 and within the loads of INVx1's grid, and a chain delay that no factor there gives stops the step with one line. Every input pin's window capacitances are multiplied by the factor of their corner.
+
+| Corner | FO4 slew (ps) | Chain factor | INVx1 A, window (fF) | INVx1 A, matched (fF) |
+| --- | --- | --- | --- | --- |
+| tt_700mv_25c | 26.3 | 0.963 | 0.608 | 0.586 |
+| tt_630mv_25c | 29.6 | 1.026 | 0.576 | 0.591 |
+| ss_560mv_100c | 48.1 | 1.052 | 0.531 | 0.558 |
+| ff_770mv_0c | 19.4 | 0.897 | 0.699 | 0.628 |
+
+The figures come from the arc, pin and chain results of `make -j8 sample` at commit 2d15a07 on 2026-12-21. The chain runs at a fixed largest step of 0.2 ps, each input edge as one ngspice process along the solver routes of the ECSM check, cached by its rendered deck (see Cache). Its first window ends 1450 ps after the ramp, ten times the input slew for each stage and 50 ps, and doubles past the ramp, at most three times, where a stage does not resolve. A test compares its stage delays with `meas` in a deck of its own at tt_700mv_25c. Every fragment therefore also depends on INVx1's arc, pin and chain results at its corner, which the merge's digest and make's rules include. The library writes one definition as rise_capacitance, fall_capacitance and capacitance, and no capacitance range (see Receiver model). Leakage is the supply current times VDD at the operating point of every static input state, written per state with `when` and as the cell's mean. The operating point of a leakage state is solved with abstol set to 10 pA, because the arc decks' abstol of about 1 nA is larger than the smallest leakage currents. At 1 pA and tighter, FAx1's operating point with only CI high at tt_700mv_25c failed gmin and source stepping. INVx1's leakage is compared with the settled supply current of a transient in the tests.
 
 ## Liberty
 
@@ -174,7 +186,7 @@ The line says to delete the fragment and run make again. The library in place is
 
 Every timing group whose related pin is an input carries receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise and receiver_capacitance2_fall on `delay_template`, with the index vectors of the group's delay tables. A conditional group takes the tables of its side state. A group without `when` takes, at each point, the largest value over the states that it covers. FAx1's groups from CON to SN carry none, because CON is an output. OpenSTA 3.1 and Yosys read these groups without a warning, and no delay calculator of OpenSTA uses them (design review, DR-20), so the project's ECSM playback is their reader.
 
-The pin groups carry one single value, which is all that OpenSTA's delay calculation uses. A rise_capacitance_range or fall_capacitance_range would replace that value in OpenSTA's max and min analysis, so none is written. Which of the four definitions is written was chosen by the timed paths and the report_dcalc check (see Choosing the pin capacitance), and `uvdrop liberty --capacitance DEFINITION` writes another one for that comparison.
+The pin groups carry one single value, which is all that OpenSTA's delay calculation uses. A rise_capacitance_range or fall_capacitance_range would replace that value in OpenSTA's max and min analysis, so none is written. Which of the five definitions is written was chosen by the timed paths and the report_dcalc check (see Choosing the pin capacitance), and `uvdrop liberty --capacitance DEFINITION` writes another one for that comparison.
 
 ### Corrupt results
 
@@ -192,10 +204,10 @@ Every reader of an arc or pin result (the liberty step, `progress` and `summary`
 | `make clean-run` | deletes the run folders of finished or failed jobs |
 | `make report` | the error report of the last droop_r sign-off, reports/droop_r.md, with its figures in build/reports/droop_r/ |
 | `make sample-report` | the same for the sample sign-off, build/reports/sample.md with its figures in build/reports/sample/ |
-| `make con-sweep` | INVx1's pin results at the nine corners, then the CON load sweep of FAx1 at those corners |
+| `make con-sweep` | INVx1's arc, pin and chain results at the nine corners, then the CON load sweep of FAx1 at those corners |
 | `make check-carry` | `uvdrop check carry` over the nine corners of the whole library, after `make lib` |
 
-`uvdrop jobs` writes the rules of a set, one job for each arc, or each pair refined on one grid, at each corner. Jobs are ordered by the cell's transistor count times the states of the job, so that the longest jobs start first. A job's result is build/arcs/R/CORNER/CELL/JOB.json, named after the arc (`A-Y-nB`) or the pair (`A1-Y`, `CON-SN`), and a pair's result holds each state under `states`. A fragment depends on its arc and pin results. `RUN` prefixes each characterisation job. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
+`uvdrop jobs` writes the rules of a set, one job for each arc, or each pair refined on one grid, at each corner. Jobs are ordered by the cell's transistor count times the states of the job, so that the longest jobs start first. A job's result is build/arcs/R/CORNER/CELL/JOB.json, named after the arc (`A-Y-nB`) or the pair (`A1-Y`, `CON-SN`), and a pair's result holds each state under `states`. The set also holds one chain step for each corner, whose result is build/arcs/R/CORNER/INVx1/chain.json. A fragment depends on its arc and pin results and on INVx1's arc, pin and chain results at its corner. `RUN` prefixes each characterisation job and chain step. Each finished job prints a line with its place among the finished arcs of the set, counted in the order in which their results were written, and the job's time.
 
 ### Two builds at once
 
@@ -207,7 +219,7 @@ Each job makes a run folder of its own under build/run/, named after its arc wit
 
 Every FAx1 arc is characterised with CON and SN both loaded by the table's load, which is also the condition of signoff's arc decks. CON drives the gates of the SN stage, so the delays from A, B and CI to SN hold for that CON load only. `uvdrop con-sweep --flavour R --corner CORNER` measures how far they move when CON carries another load. Where CON switches, the library has no direct group and times SN through CON (see Arcs from another output), so those rows of the sweep show what a direct table would carry, and `uvdrop check through` judges the arrival that OpenSTA gives through CON (see Checks).
 
-For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A that the library writes, from INVx1's pin and arc results in build/arcs/R/CORNER/INVx1/. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
+For each corner given, the sweep takes the twelve arcs from an input to SN and runs both input edges of each at an input slew of 20 ps and SN loads of 1.44 fF and 5.76 fF. Each of these runs once under the table's condition and once at each of five CON loads. The CON loads are spaced geometrically from 0.72 fF up to four input loads of INVx1, the capacitance of pin A that the library writes, from INVx1's arc, pin and chain results in build/arcs/R/CORNER/INVx1/. The runs use the characteriser's deck templates, windows, step check, cache and measurement. Only the `alter` line of `cload_con` differs from a characterisation point, so the table's condition renders the same deck as the characteriser. A delay holds when it lies within 5% or 2 ps, whichever is larger, of the delay under the table's condition, the arc bound of signoff's arcs check.
 
 | Output | Holds |
 | --- | --- |
@@ -371,17 +383,27 @@ A test reproduces the row of the design's probe for INVx1 into XNOR2xp5 pin A wi
 
 `uvdrop check dcalc --flavour R --corner CORNER [--corner ...] --netlist FILE [--library-root build/lib] [--pending signoff/pending] [--out build/checks/dcalc] [--section FILE]` compares OpenSTA's report_dcalc with a direct ngspice run of the same netlist.
 
-`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] [--receiver-set N] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5 with receiver sets of four and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance of their own, because CON is an output and no port drives it. Where an instance's input switches CON, its arc to SN is timed through CON, and the check judges the stage from CON to SN instead, under the CON to SN arc of the input state before the edge (for A falling with B high and CI low, CON-SN-A_B_nCI). Each such arc appears in two instances, so its case takes the switching input as a sixth part, as in `uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI`.
+`uvdrop check dcalc-netlist --library LIBRARY --cell CELL [--cell ...] [--receiver-set N] [--ramp-group SLEW:COUNT:CELL:PIN ...] --out FILE` writes the netlist. tests/cases/dcalc_sample.v holds INVx1 and XNOR2xp5, with receiver sets of four and the three ramp groups below, and is written from the sample library at tt_700mv_25c, and tests/cases/dcalc_cells.v holds the nine cells of the catalogue and is written from the whole library at tt_700mv_25c. There is one instance under test for each input pin of a cell and each side state under which an output follows it. Its switching input is driven by an INVx1 whose input is a port, each side input is a port of its own, and each output drives an INVx1 receiver whose output is a port. FAx1's CON to SN arcs have no instance of their own, because CON is an output and no port drives it. Where an instance's input switches CON, its arc to SN is timed through CON, and the check judges the stage from CON to SN instead, under the CON to SN arc of the input state before the edge (for A falling with B high and CI low, CON-SN-A_B_nCI). Each such arc appears in two instances, so its case takes the switching input as a sixth part, as in `uvdrop:dcalc:tt_700mv_25c/FAx1/CON-SN-nA_B_nCI/INVx1/A-Y/CI`.
 
 Each receiving pin is also placed behind the smallest single-arc driver whose input capacitance is at least a quarter of the pin's, so that every pin has a case inside a fanout of four. The single-arc drivers are the cells of the catalogue with one timing group (INVx1, INVx2, INVx4, INVx8 and BUFx4f) that the given library holds, and the smallest is the one with the least input capacitance, INVx1 first among equal values and then the names in order. Each capacitance is the pin's `capacitance` attribute in that library. Where the rule gives INVx1, the pin has no second instance. Otherwise every instance of the pin is placed again after all the INVx1-driven instances, with the chosen driver in place of INVx1. The library is named in the command on the netlist's first line. The check takes the drivers from the netlist, requires the file to be exactly what the generator writes for them, and applies the rule again to the library of the first line. A netlist whose drivers disagree with that library stops the check with one line that gives the command to write it again.
 
 Receiver sets place several lightly loaded receivers on one net. A receiving INVx1 whose own output switches within its driver's edge draws its Miller charge inside that edge. `--receiver-set N`, a whole number of 2 or more, adds them. After the second-driver instances, every instance behind INVx1 is placed once more in the same order, with the same driver and side ports, and each of its outputs drives N INVx1 receivers. Each receiver drives one more INVx1, whose output is a wire left open, with no port and no load. For u7 with output Y, the receivers are u7_receive_y_1 to u7_receive_y_N on nets u7_y_1 to u7_y_N, and the INVx1 behind them are u7_load_y_1 to u7_load_y_N with open outputs u7_y_1_open to u7_y_N_open. The option stands in the command on the first line, and the check reads the set size from there. A value below 2 or not a whole number stops the generator with one line and writes nothing.
 
-sta/dcalc.tcl reads the library and the netlist, sets an input transition of 20 ps on the switching ports, holds each side port with set_case_analysis and puts 2 fF on each receiver's output port. A set instance has no output port. For the output of every driver, instance under test and single receiver it prints report_edges and report_dcalc, and then report_slews of each single receiver's input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
+Ramp groups time each cell without a driver, from an ideal input ramp. `--ramp-group SLEW:COUNT:CELL:PIN` adds one group, and the option may be given several times. After the set instances, each group in the order given places every instance behind INVx1 once more, in the same order and with the same side ports, but with its switching input on its port, which ramps at SLEW ps, a whole number above 0. Each output of the instance drives COUNT receivers of CELL on PIN, and each receiver drives one more INVx1 whose output is a wire left open. The receiver's other inputs take the first state under which its output follows PIN, counting up in binary over them in the cell's pin order (A low for XNOR2xp5 pin B), and each of them is a port of its own, held by set_case_analysis in OpenSTA and by a DC source in the deck. For u16 with output Y and receivers on XNOR2xp5 pin B, the receivers are u16_receive_y_1 to u16_receive_y_3 on nets u16_y_1 to u16_y_3, their held pins A are the ports u16_y_1_a to u16_y_3_a, and the INVx1 behind them are u16_load_y_1 to u16_load_y_3. The name of a group is `rampSLEW-foCOUNT`. The sample's groups are these:
 
-The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp of 20 ps between the header's slew trip points, the side ports are held on the rails, and each receiver's output port carries 2 fF. The receivers of a set and the INVx1 behind each are placed from the kit netlists, their open outputs carry no capacitor, and every net has a nodeset at its logic value before the port switches. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. A deck that stops runs again along the solver routes of the ECSM check. Where the whole netlist stops on every route, each instance under test runs with its driver and receivers in a transient of its own, along the same routes, which is the same circuit, because the instances share no net but the rails. In the whole-library runs of the report "Checks of the whole R library", the nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c, and at ff_735mv_0c one FAx1 instance alone needed the sparse solver. Runs of the stopped ff_770mv_0c deck on 2026-12-20 at commit 3020431, of which no command is kept, failed with KLU and with the sparse solver, with and without the nodesets. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
+| Option | Group | Port ramp | Receivers on each output |
+| --- | --- | --- | --- |
+| `--ramp-group 10:1:INVx1:A` | ramp10-fo1 | 10 ps | one INVx1 on A |
+| `--ramp-group 10:3:XNOR2xp5:B` | ramp10-fo3 | 10 ps | three XNOR2xp5 on B, each with A held low |
+| `--ramp-group 160:4:INVx1:A` | ramp160-fo4 | 160 ps | four INVx1 on A |
 
-The check judges the arcs behind a single-arc driver:
+The options stand in the command on the first line, and the check reads the groups from there. A value that is not four fields, a slew or count that is not a whole number above 0, an unknown cell, a cell with more than one output, a pin that is not an input of the cell, a pin that the cell's output follows in no state, or a group given twice stops the generator with one line and writes nothing.
+
+sta/dcalc.tcl reads the library and the netlist, sets the input transition of each group of switching ports with set_input_transition, 20 ps on the ports into a driver and the group's slew on the ports of a ramp group, holds each side port and each held receiver port with set_case_analysis and puts 2 fF on each receiver's output port. A set instance and an instance of a ramp group have no output port. For the output of every driver, instance under test and single receiver it prints report_edges and report_dcalc, and then report_slews of each single receiver's input and report_disabled_edges. It uses OpenSTA's default delay calculator, dmp_ceff_elmore. With ccs_ceff, OpenSTA 3.1 crashed with signal 11 inside report_dcalc on these libraries, which test_dcalc.py::test_opensta_crash_fails_the_run plants in a copy of the script. OpenSTA warns 1212 on each of FAx1's CON to SN groups (see Sign-off). The check drops exactly those warnings, by the library line that each names, and fails on any other warning or error line and on any line of the output that its parser does not know.
+
+The ngspice deck, decks/dcalc.sp, holds the whole netlist in one transient. Every switching port rises once and falls once along a straight ramp whose time between the header's slew trip points is the port's transition, the side ports and held receiver ports are held on the rails, and each receiver's output port carries 2 fF. All rising ramps start 20 ps into the run. The falling ramps all start once the slowest rising ramp has ended and a tail has passed, and the run ends the same tail after the slowest falling ramp. The tail is 50 ps plus twice the largest, over the instances and both port edges, of the sum of OpenSTA's delays along an instance's stages and the largest of their slews. The receivers of a set or a ramp group and the INVx1 behind each are placed from the kit netlists, their open outputs carry no capacitor, and every net has a nodeset at its logic value before the port switches. The deck saves every net that an arc uses into a binary raw file. An arc's delay runs from its input net's trip point to its output net's, and its slew is taken on the output net, all at the library's trip points. A deck that stops runs again along the solver routes of the ECSM check. Where the whole netlist stops on every route, each instance under test runs with its driver and receivers in a transient of its own, along the same routes, which is the same circuit, because the instances share no net but the rails. In the whole-library runs of the report "Checks of the whole R library", the nine-cell netlist found no operating point at ff_770mv_0c, ff_735mv_0c and ff_700mv_0c, and at ff_735mv_0c one FAx1 instance alone needed the sparse solver. Runs of the stopped ff_770mv_0c deck on 2026-12-20 at commit 3020431, of which no command is kept, failed with KLU and with the sparse solver, with and without the nodesets. The largest step is fixed at 0.2 ps. Halved, it moved no delay, slew or input slew of the sample netlist by more than 0.0062 ps at the four sample corners, in runs made on 2026-12-20 while the check was written, before commit a1e3f26, of which no command is kept.
+
+The check judges these arcs:
 
 | Arc | Judged |
 | --- | --- |
@@ -390,12 +412,24 @@ The check judges the arcs behind a single-arc driver:
 | each receiver behind an INVx1, INVx2, INVx4, INVx8 or BUFx4f under test | delay and slew of both edges |
 | each receiver behind a cell with several arcs to its output | reported, never judged |
 | each receiver of a set and the INVx1 behind it | a load, neither judged nor reported |
+| each instance of a ramp group | delay and slew of both edges of the arc that case analysis leaves enabled |
+| each receiver of a ramp group and the INVx1 behind it | a load, neither judged nor reported |
 
-A set instance is thus judged on its driver and on its arc under test into the N receivers.
+A set instance is thus judged on its driver and on its arc under test into the N receivers, and an instance of a ramp group on its arc under test alone.
 
 An arc holds when its delay and its slew each lie within 10% or 4 ps of ngspice's, whichever is larger. The arcs of this check form one class with the specification's wider bound, which no other check takes, for a measured reason. Over 80 driver-receiver points, no single pin capacitance held both a driver's delay and its slew within 5% or 2 ps at more than 59 (DR-19 in the design review table), and every delay calculator of OpenSTA 3.1 loads a driver with a constant pin capacitance and ignores the receiver_capacitance groups (DR-20).
 
-The arcs under test of the sample's set instances fail the check at tt_700mv_25c, tt_630mv_25c and ss_560mv_100c, and stand in signoff/pending as listed cases with their errors. In `make check-dcalc-sample` at commit 6cb039a on 2026-12-21, OpenSTA gave the slew of each such arc 10% to 21% fast, and the delays of XNOR2xp5 A-Y-nB and B-Y-nA 13% to 20% late. The four receivers take more charge between the driver's slew trip points, and less up to its trip point, than any single pin capacitance stands for, and no value of INVx1's and XNOR2xp5's pin capacitances from 0.85 to 1.5 times the charge over the swing held both the delays and the slews of the set instances (design review, DR-19). The set instances hold at ff_770mv_0c.
+On the sample netlist, the drivers, the arcs under test with one receiver and the arcs under test of the 10 ps ramp into one INVx1 hold at the four sample corners. The arcs under test whose receivers each switch a load of their own, three XNOR2xp5 or four INVx1, miss at some corners, and stand in signoff/pending as listed cases with their errors. Each cell of the table gives the judged values beyond the bound among the 20 of the group, the delay and slew of both edges of its five arcs under test, and the range of their errors, in `make check-dcalc-sample` at commit 2d15a07 on 2026-12-21:
+
+| Receivers on each output | Input of the arc under test | tt_700mv_25c | tt_630mv_25c | ss_560mv_100c | ff_770mv_0c |
+| --- | --- | --- | --- | --- | --- |
+| one INVx1 with 2 fF | INVx1 from a 20 ps port | none | none | none | none |
+| one INVx1 driving one INVx1 | 10 ps ramp | none | none | none | none |
+| three XNOR2xp5 on pin B, each driving one INVx1 | 10 ps ramp | none | 4: delay +12% to +19% | 6: delay +13% to +21%, slew +17% | 2: slew -13% |
+| four INVx1, each driving one INVx1 | INVx1 from a 20 ps port | 10: delay +17%, slew -19% to -10% | 10: delay +20% to +21%, slew -18% to -14% | 13: delay +17% to +22%, slew -18% to -13% | 8: slew -24% to -11% |
+| four INVx1, each driving one INVx1 | 160 ps ramp | 8: slew -16% to -10% | 11: delay +10% to +11%, slew -16% to -10% | 11: delay +10% to +13%, slew -14% to -12% | 6: slew -16% to -10% |
+
+Receivers that switch within their driver's edge take more charge between its slew trip points, and less up to its trip point, than any single pin capacitance stands for, so OpenSTA mostly gives the driver's delay late and its slew fast. INVx1 into the three XNOR2xp5 at ss_560mv_100c is the exception, whose slew comes out slow. No value of INVx1's and XNOR2xp5's pin capacitances from 0.85 to 1.5 times the charge over the swing held both the delays and the slews of the set instances (design review, DR-19).
 
 OpenSTA takes the slew at an output with several arcs from every arc into it, including the arcs that case analysis disables (DR-18 in the design review table). For each such receiver the report gives the slew that OpenSTA used, the arc it came from and whether case analysis disables that arc, the enabled arc's slew, ngspice's slew and the receiver's delay error.
 
@@ -407,14 +441,15 @@ A judged arc beyond the bound fails the check unless its case is listed by name 
 | an instance under test | its arc, as XNOR2xp5/A-Y-B | INVx1/A-Y, the receiver | the instance's driver |
 | a receiver | INVx1/A-Y | port/load, the output port with its 2 fF | the cell under test |
 | a set instance's arc under test | its arc, as XNOR2xp5/A-Y-B | INVx1/A-Y, the receivers | fo and the set size, as fo4 |
+| a ramp group's arc under test | its arc, as XNOR2xp5/A-Y-B | the group's receiving cell and its arc in the held state, as XNOR2xp5/B-Y-nA | the group's name, as ramp10-fo3 |
 
-A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. It is also the case for an arc under test placed with one receiver and in a set (`XNOR2xp5/A-Y-B/INVx1/A-Y/INVx1` and `XNOR2xp5/A-Y-B/INVx1/A-Y/fo4`), and for an arc of FAx1 timed through CON in a set instance, which takes fo4 in place of the switching input. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both, and so do the drivers of an instance with one receiver and of its set instance.
+A key covers both edges and both quantities of its arc. Where five parts name more than one arc of the netlist, each of those keys takes the upstream of the table as a sixth part. This is the case for an arc under test placed behind INVx1 and behind a second driver (`XNOR2xp5/B-Y-nA/INVx1/A-Y/INVx2`), for INVx1 as driver and as instance under test, and for the receivers of every cell. It is also the case for an arc under test placed with one receiver and in a set (`XNOR2xp5/A-Y-B/INVx1/A-Y/INVx1` and `XNOR2xp5/A-Y-B/INVx1/A-Y/fo4`), and for an arc of FAx1 timed through CON in a set instance, which takes fo4 in place of the switching input. The receivers behind the two instances of one single-arc cell under test share their six-part key, so one row covers both, and so do the drivers of an instance with one receiver and of its set instance. The arc under test of a ramp group always takes the group's name as its sixth part, as in `uvdrop:dcalc:tt_700mv_25c/XNOR2xp5/A-Y-B/INVx1/A-Y/ramp160-fo4`, and the ramp groups add no sixth part to the key of any other instance.
 
-A row's reason gives the measured error and its cause in words. One pending list serves both netlists, so a row that names a cell the netlist does not place, as driving, receiving or upstream cell, or a set size that it does not hold, belongs to the other netlist and is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
+A row's reason gives the measured error and its cause in words. One pending list serves both netlists, so a row that names a cell the netlist does not place, as driving, receiving or upstream cell, or a set size or ramp group that it does not hold, belongs to the other netlist and is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed. It stops with one line on a row of its corner that names no judged arc of the netlist and on a report_dcalc row that does not parse, and leaves the rows of other corners alone.
 
-A part that the catalogue omits at the corner is not in the library, and the check leaves it out too. An omitted arc is left out with its receiver. Where the catalogue omits a whole cell, every instance of that cell is left out with its driver and receivers, and so is every instance behind it as second driver. OpenSTA and ngspice then time the netlist that the generator writes for the instances that are left, which the check keeps beside the corner's result as CORNER.v, while the given netlist is still read and checked against its library. The cases keep the keys of the whole netlist, so a listed case of a part that is left out names no judged arc. The corner's result gives the omitted cells and arcs, and CORNER.md and the section name the omitted cells.
+A part that the catalogue omits at the corner is not in the library, and the check leaves it out too. An omitted arc is left out with its receiver. Where the catalogue omits a whole cell, every instance of that cell is left out with its driver and receivers, and so is every instance behind it as second driver and every ramp group whose receivers it is. OpenSTA and ngspice then time the netlist that the generator writes for the instances that are left, which the check keeps beside the corner's result as CORNER.v, while the given netlist is still read and checked against its library. The cases keep the keys of the whole netlist, so a listed case of a part that is left out names no judged arc. The corner's result gives the omitted cells and arcs, and CORNER.md and the section name the omitted cells.
 
-The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the receiver set size, the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist that the catalogue does not omit at the corner, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when the catalogue's omissions leave no instance of the netlist, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
+The result of a corner is build/checks/dcalc/CORNER.json, with CORNER.md beside it. Each arc records its instance, cell, pins, condition, edge, OpenSTA's and ngspice's delay and slew, the input slew and load of report_dcalc, whether they lay inside the table's index, its case key, whether the case is listed, and for each quantity the error and share. The result also holds the receiver set size, the ramp groups with the instances of each, the input transition of each switching port, the listed misses, each with the row's reason, and the listed rows that miss no more. The command prints one line for each corner and exits with status 1 when a judged arc that is not listed misses or a listed case misses no more. It stops with one line and writes nothing for the corner when the library, the netlist's library, a cell of the netlist that the catalogue does not omit at the corner, the pending list or an arc of report_dcalc is missing, when the netlist's drivers disagree with its library, when the catalogue's omissions leave no instance of the netlist, when a listed row names no judged arc, when OpenSTA crashes, exits with an error or prints a line that the parser does not take, and when the ngspice run fails or an edge has not resolved after three doublings of the window.
 
 Two tests stand in for a hand calculation and a second simulation. One interpolates a table of a made-up library by hand at the slew and load that report_dcalc printed, in the last interval of both axes, and requires report_dcalc's delay within 0.0001 ps. The other times the first chain of the sample netlist with a deck of its own and `.meas` and requires every delay and slew of the netlist run within 0.05 ps.
 
@@ -430,7 +465,7 @@ The command stops with one line and writes no library for any corner given when 
 
 ### Choosing the pin capacitance
 
-The pins step and the liberty step give four definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v and tests/cases/fo4_chain.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other three share. The path decks load the receivers of the off-path receivers with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. The section says for each design whether its paths hold under each definition, and which definitions hold them all. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
+The pins step and the liberty step give five definitions of the single pin capacitance (see Pin capacitance and leakage), and the library writes the one that keeps every timed path within its bound and, among those, lets report_dcalc come closest to ngspice. `make capacitance-study`, after `make lib`, writes the nine cells' fragments and libraries again with each definition under build/study/capacitance/DEFINITION/, at tt_700mv_25c, ss_560mv_100c and ff_770mv_0c. On each it runs the report_dcalc check of the nine-cell netlist and the timed-path check of tests/cases/paths_cells.v, tests/cases/fo4_chain.v and tests/cases/fo4_tree.v. The first definition's run of a corner fills the cache with the netlist's transient, which the other four share. The path decks load the receivers of the off-path receivers with the library's pin capacitances, so each definition has path runs of its own. paths_cells.v does not run at ss_560mv_100c, where the catalogue omits four of its cells. `uvdrop check capacitance --results build/study/capacitance --corner CORNER [--corner ...] [--definition NAME ...] [--design MODULE ...] --section FILE` then reads the results and writes a section with the misses and the worst share of report_dcalc, and the misses and the worst error of each design's paths, for each definition at each corner. Misses count every judged arc or path beyond its bound, listed cases included, and a design that did not run at a corner is written so with its reason. The section says for each design whether its paths hold under each definition, and which definitions hold them all. A definition qualifies where every timed path that ran holds. Of those, the one with the smallest worst report_dcalc share over the corners is chosen, the first in the order swing, trip, mean, window, matched on equal shares, and it stands as PIN_CAPACITANCE in uvdrop/liberty.py. Where no definition qualifies the command writes the section and fails. The command stops with one line on a missing or foreign result, on a design that ran at none of the corners and on an unknown definition. The figures of the study are in the design review table under DR-19.
 
 ### Timed paths
 
@@ -441,6 +476,9 @@ The pins step and the liberty step give four definitions of the single pin capac
 | tests/cases/paths_cells.v | all nine: three FAx1 ripple their carry through INVx1 into the next CI, and the last sum runs through XNOR2xp5, AOI221xp5, the inverter taper INVx2, INVx4 and INVx8, and MAJx2, with BUFx4f and INVx4 as other receivers | after `make lib` |
 | tests/cases/parity_tree_gates.v | XNOR2xp5 and INVx1, the parity tree written out as instances, since ABC maps nothing onto the sample (see Mapping onto the library) | on the sample |
 | tests/cases/fo4_chain.v | eight INVx1 in a chain, each driving the next stage or the output port and three more INVx1, each of which drives one INVx1 with its output open | on the sample |
+| tests/cases/fo4_tree.v | the same chain, with each of the three other INVx1 driving four INVx1 with their outputs open | on the sample |
+
+`python3 tests/cases/fo4_designs.py` writes the FO4 chain and the FO4 tree.
 
 sta/paths.tcl reads the library and the netlist, sets an input transition of 20 ps on every input and a load of 2 fF on every output (uvdrop/designs.py), and finds the five worst paths to the output ports with `find_timing_paths -to [all_outputs] -unconstrained -path_delay max -group_path_count 5 -endpoint_path_count 5 -unique_edges_to_endpoint`, so that no two paths share their pins and edges. An output left open, as in the FO4 chain, is no endpoint. It prints the instances and the pins of every net, `report_checks` of the same paths with the fields input_pin, net, cap and slew, and for each cell arc of each path `report_edges` and `report_dcalc` of that arc. OpenSTA's default delay calculator times the design. The check drops the warnings 1212 on FAx1's CON to SN groups as the report_dcalc check does, and fails on any other warning or error line and on a line that its parser does not know. The pins of each path must be those that report_checks gave, and report_checks' arrival must be the last pin's time.
 
@@ -501,7 +539,7 @@ The result of a corner is build/checks/paths/CORNER.json. Each path records its 
 
 OpenSTA's slew at a pin is the worst over every arc into it, and the section gives the slew of the stage's own arc beside it where they differ. The command prints one line for each corner and exits with status 1 when a path that is not listed misses, a listed path misses no more, a fault that made the check write its own deck has no 'tool:' row, or a corner did not run. It stops with one line and writes nothing for the corner when the library, the design, the corner description or the pending list is missing, when OpenSTA is not on PATH, crashes in the timing run, exits with an error or prints a line that the parser does not take, when write_path_spice exits with an error, prints anything or writes other than one deck, when no arc or no held state fits the path, and when an ngspice run fails on every route or an edge has not resolved after three doublings.
 
-Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path no stage was off by more than 1.28 ps. The sum came 5.6% above the path's delay, past the 3% first set for it, and the first stage's slew 0.735 ps below its direct run, past the 0.6 ps set for it, and a strict xfail test keeps each of the two misses.
+Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path no stage was off by more than 1.36 ps. The sum came 6.3% above the path's delay, past the 3% first set for it, and the first stage's slew 0.823 ps below its direct run, past the 0.6 ps set for it, and a strict xfail test keeps each of the two misses.
 
 ### Mapping onto the library
 
@@ -569,7 +607,7 @@ OpenSTA 3.1's write_sdf writes IOPATH entries from input pins only. FAx1's seven
 
 ### State of the checks
 
-`make check-sample` runs ECSM playback, report_dcalc, the timed paths of both sample designs and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample's two designs, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
+`make check-sample` runs ECSM playback, report_dcalc, the timed paths of the three sample designs and the SDF check at the four sample corners after `make sample`, and `make check-lib` runs them and the check of FAx1's sum through its carry at the nine corners after `make lib`. The mapping check runs on its own as `make check-map-sample` and `make check-map-lib`, because ABC maps onto none of the libraries (see Mapping onto the library). Each corner is one make job, which removes the corner's result and writes it again, and a miss there does not stop make. The last step of each check, `uvdrop check section NAME --corner CORNER [--corner ...] --results FOLDER [--section FILE] [--heading TEXT]`, reads the result of every corner, writes build/checks/SET/NAME.md and fails on a missing or foreign result and on any miss. `make checks-report` puts the sections into reports/checks_r.md under the words of CHECKS_RUN, and `make paths-report` the timed-path sections of the sample's two designs, the whole library and the kit's tables into reports/paths_r.md under PATHS_RUN. The four checks of `make check-sample` gate CI, and each fails on a miss whose case the pending list does not name. On the whole library the timed paths and the SDF check do not run at ss_560mv_100c, where the catalogue omits four cells of tests/cases/paths_cells.v, and the SDF check fails at every corner on write_sdf's fault (see SDF written and read back). The reports "Checks of the whole R library" and "Timed paths of the whole R library" give the figures, with the listed cases, and the design review table the measured causes.
 
 ## Jitter model
 
