@@ -91,6 +91,9 @@ def test_every_fragment_rule_needs_the_reference_inverters_results_once(tmp_path
     assert f"{folder}/INVx1/chain.json: $(KIT_STAMP) $(CHARACTERISE_SOURCES)\n\t$(RUN) $(UVDROP) chain --flavour R --corner {CORNER}\n" in text
     assert f"{folder}/INVx1/chain.json" in next(line for line in text.splitlines() if line.startswith("JOB_RESULTS :="))
 
+    # the listing that the progress lines, the budget and the reports read holds the arc results alone
+    assert all(line.endswith(".json") and not line.endswith("/chain.json") for line in Path("build/make/sample.txt").read_text().split())
+
 
 # two builds in one clone
 

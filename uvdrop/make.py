@@ -53,12 +53,12 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
             f"\t@$(UVDROP) progress --jobs {listing} --flavour {flavour} --corner {corner.name} --cell {cell.name} --arc {job.name}",
             "",
         ]
-    fragments = []
+    fragments, chains = [], []
     for corner in corners:
         written = [cell for cell in cells if not catalogue.omitted(cell.name, corner.name)]
         corner_fragments = [f"build/cells/{flavour}/{corner.name}/{cell.name}.lib" for cell in written]
         chain = chain_result(flavour, corner.name)
-        results.append(str(chain))
+        chains.append(str(chain))
         lines += [
             f"{chain}: $(KIT_STAMP) $(CHARACTERISE_SOURCES)",
             f"\t$(RUN) $(UVDROP) chain --flavour {flavour} --corner {corner.name}",
@@ -84,7 +84,7 @@ def write_jobs(catalogue, flavour, cell_names, corners, out, library_root):
                 f"\t$(UVDROP) liberty --flavour {flavour} --corner {corner.name} --cell {cell.name}",
                 "",
             ]
-    lines.append("JOB_RESULTS := " + " ".join(results + [
+    lines.append("JOB_RESULTS := " + " ".join(results + chains + [
         f"build/arcs/{flavour}/{corner.name}/{cell.name}/pins.json"
         for corner in corners for cell in cells if not catalogue.omitted(cell.name, corner.name)
     ]))
