@@ -82,8 +82,9 @@ def window_capacitances(inputs, arcs, slew):
 
 
 def table_chain(arc, capacitances, start_rises):
-    """The stage delays in ps that the reference inverter's tables give along the chain of the fanout module,
-    each stage loaded by its receivers' capacitance of its output's edge, the input a ramp of its slew."""
+    """The stage delays in ps that the reference inverter's tables give along the chain step's chain, each
+    stage loaded by its receivers' capacitance of its output's edge and driven at the slew of the stage before,
+    the first from a ramp of the chain's input slew."""
     slews, loads = arc["index_1"], arc["index_2"]
     slew, rises, delays = fanout.INPUT_SLEW_PS, start_rises, []
     for _ in range(fanout.STAGES):
@@ -145,8 +146,13 @@ def reference_terms(flavour, corner, definition, arcs_root="build/arcs"):
     """The corner's FO4 slew and chain factor that a definition needs, each None where it needs none."""
     if definition not in (WINDOW, MATCHED):
         return None, None
-    slew = reference_slew(flavour, corner, arcs_root)
-    return slew, reference_factor(flavour, corner, arcs_root) if definition == MATCHED else None
+    arc, pins = reference_results(flavour, corner, arcs_root)
+    slew = chain_slew(arc, pins)
+    if definition == WINDOW:
+        return slew, None
+    window = window_capacitances([REFERENCE_PIN], [(REFERENCE_PIN, arc)], slew)[REFERENCE_PIN]
+    chain = fanout.read_chain(fanout.result_path(flavour, corner, arcs_root), flavour, corner)
+    return slew, chain_factor(arc, window, chain)
 
 
 def reference_capacitance(flavour, corner, definition, arcs_root="build/arcs"):
@@ -163,10 +169,7 @@ def reference_inputs(flavour, corner, arcs_root="build/arcs"):
 
 def reference_factor(flavour, corner, arcs_root="build/arcs"):
     """The chain's factor on the window at the corner, from the reference inverter's results."""
-    arc, pins = reference_results(flavour, corner, arcs_root)
-    window = window_capacitances([REFERENCE_PIN], [(REFERENCE_PIN, arc)], chain_slew(arc, pins))[REFERENCE_PIN]
-    chain = fanout.read_chain(fanout.result_path(flavour, corner, arcs_root), flavour, corner)
-    return chain_factor(arc, window, chain)
+    return reference_terms(flavour, corner, MATCHED, arcs_root)[1]
 
 
 def pin_capacitances(definition, inputs, pins, arcs, slew=None, factor=None):
