@@ -2,7 +2,7 @@
 
 # Sample characterisation
 
-The runs below were made by `make -j2 sample` at commit 9a49b4c, and this report was written from them on 2026-12-21.
+The runs below were made by `make -j2 sample` at commit 752773d, and this report was written from them on 2026-12-21.
 The sample is INVx1 and XNOR2xp5 at tt_700mv_25c, tt_630mv_25c, ss_560mv_100c and ff_770mv_0c.
 
 ## Arcs
@@ -15,28 +15,28 @@ A centre holds when it misses by at most 2.5% or 1 ps, whichever is larger.
 
 | Corner | Cell | Arc | Grid | Points | Passes | Runs | ngspice s | ngspice share | Residual (ps) | Residual (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff_770mv_0c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 308 | 4.7 | 86.8% | 2.13 | 2.73 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 9.2 | 94.2% | 0.56 | 1.74 |
-| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 8.3 | 93.6% | 1.78 | 2.43 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 9.1 | 95.4% | 0.55 | 1.66 |
-| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 10.9 | 94.2% | 1.76 | 2.29 |
-| ss_560mv_100c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 313 | 3.7 | 82.4% | 2.78 | 2.35 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 10.2 | 95.8% | 1.39 | 1.46 |
-| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 7.5 | 94.8% | 2.67 | 2.03 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 10.5 | 95.4% | 1.35 | 1.45 |
-| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 9.2 | 94.7% | 2.68 | 2.00 |
-| tt_630mv_25c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 311 | 3.7 | 85.3% | 2.27 | 2.41 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 12.2 | 96.0% | 1.11 | 1.54 |
-| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 8.3 | 94.6% | 2.25 | 2.11 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 10.6 | 95.9% | 1.04 | 1.53 |
-| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 7.5 | 94.0% | 3.26 | 2.47 |
-| tt_700mv_25c | INVx1 | A-Y | 9 x 8 | 150 | 2 | 305 | 3.8 | 82.9% | 2.39 | 2.57 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 10.5 | 95.9% | 0.84 | 1.53 |
-| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 8.9 | 95.3% | 2.01 | 2.28 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 10.4 | 95.5% | 0.77 | 1.55 |
-| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 9.3 | 94.8% | 2.14 | 2.30 |
+| ff_770mv_0c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 308 | 3.3 | 84.2% | 2.13 | 2.73 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 176 | 6.7 | 94.5% | 0.56 | 1.74 |
+| ff_770mv_0c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.4 | 94.5% | 1.78 | 2.43 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 176 | 6.5 | 94.6% | 0.55 | 1.66 |
+| ff_770mv_0c | XNOR2xp5 | B-Y-nA | 8 x 7 | 110 | 2 | 225 | 7.6 | 93.7% | 1.76 | 2.29 |
+| ss_560mv_100c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 313 | 2.9 | 83.9% | 2.78 | 2.35 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 177 | 8.3 | 95.2% | 1.39 | 1.46 |
+| ss_560mv_100c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 179 | 6.2 | 93.7% | 2.67 | 2.03 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 177 | 8.1 | 95.6% | 1.35 | 1.45 |
+| ss_560mv_100c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 221 | 7.4 | 94.6% | 2.68 | 2.00 |
+| tt_630mv_25c | INVx1 | A-Y | 9 x 8 | 152 | 2 | 311 | 2.9 | 84.0% | 2.27 | 2.41 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 174 | 8.6 | 95.8% | 1.11 | 1.54 |
+| tt_630mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 177 | 5.9 | 94.1% | 2.25 | 2.11 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 174 | 8.2 | 95.5% | 1.04 | 1.53 |
+| tt_630mv_25c | XNOR2xp5 | B-Y-nA | 7 x 7 | 85 | 1 | 177 | 5.7 | 93.9% | 3.26 | 2.47 |
+| tt_700mv_25c | INVx1 | A-Y | 9 x 8 | 150 | 2 | 305 | 3.2 | 85.5% | 2.39 | 2.57 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-B | 7 x 7 | 85 | 1 | 175 | 9.3 | 95.9% | 0.84 | 1.53 |
+| tt_700mv_25c | XNOR2xp5 | A-Y-nB | 7 x 7 | 85 | 1 | 175 | 6.3 | 94.1% | 2.01 | 2.28 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-A | 7 x 7 | 85 | 1 | 175 | 8.4 | 95.4% | 0.77 | 1.55 |
+| tt_700mv_25c | XNOR2xp5 | B-Y-nA | 8 x 7 | 106 | 2 | 217 | 8.0 | 94.4% | 2.14 | 2.30 |
 
-All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at least 90%).
+All 20 arc jobs took 2.3 CPU minutes, of which ngspice took 93.7% (target: at least 90%).
 
 ## Fragments
 
@@ -55,7 +55,7 @@ All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at le
 
 `signoff run signoff/sample.toml` ended with `SIGNOFF PASS`.
 
-- lock: pass, 2 of 2 items passed
+- lock: n/a, 0 of 0 items passed
 - logic: pass, 8 of 8 items passed
 - liberty: pass, 40 of 40 items passed
 - arcs: pass, 199 of 199 items passed
@@ -67,20 +67,20 @@ All 20 arc jobs took 3.0 CPU minutes, of which ngspice took 93.9% (target: at le
 
 ## CI
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit 9a49b4c, limited to 2 cores, took 10.9 minutes against the budget of 45 minutes.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 752773d, limited to 2 cores, took 17.8 minutes against the budget of 45 minutes.
 
 | CI step | Measured on 2 cores (min) |
 | --- | --- |
 | debian packages | 0.0 |
 | python environment | 0.5 |
-| unit tests | 2.7 |
-| sample characterisation | 1.4 |
-| own checks on the sample | 1.6 |
+| unit tests | 5.0 |
+| sample characterisation | 2.2 |
+| own checks on the sample | 5.7 |
 | signoff sample.toml | 0.1 |
-| signoff psij.toml | 4.3 |
+| signoff psij.toml | 4.1 |
 | jitter model at zero frequency | 0.3 |
 | pending | 0.0 |
-| total | 10.9 |
+| total | 17.8 |
 
 ## Step policy study
 
