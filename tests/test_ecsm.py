@@ -69,7 +69,9 @@ def test_pairs_among_any_cells_cover_them(catalogue, cells):
         }
         assert not {arc for cell, arc in driven | received if cell == "FAx1" and arc in THROUGH_CARRY}
     if cells == SAMPLE_CELLS:
-        assert kept[0] == ecsm.PROBE
+        assert kept[:3] == [ecsm.PROBE, *ecsm.ACROSS]
+        assert {(pair.driver, pair.driver_arc) for pair in ecsm.ACROSS} == {("XNOR2xp5", "A-Y-B"), ("XNOR2xp5", "B-Y-nA")}
+        assert {(pair.receiver, pair.receiver_arc) for pair in ecsm.ACROSS} == {("INVx1", "A-Y")}
         assert {(pair.receiver, pair.receiver_arc) for pair in kept} == {
             ("INVx1", "A-Y"), ("XNOR2xp5", "A-Y-nB"), ("XNOR2xp5", "A-Y-B"), ("XNOR2xp5", "B-Y-nA"), ("XNOR2xp5", "B-Y-A")
         }

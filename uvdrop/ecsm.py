@@ -68,6 +68,8 @@ class Pair:
 
 # the case that a probe measured at review, which the check reproduces
 PROBE = Pair("INVx1", "A-Y", "XNOR2xp5", "A-Y-B")
+# XNOR2xp5 into INVx1, whose receiver's slew came out fast at ss_560mv_100c as INVx1 into itself does
+ACROSS = (Pair("XNOR2xp5", "A-Y-B", "INVx1", "A-Y"), Pair("XNOR2xp5", "B-Y-nA", "INVx1", "A-Y"))
 
 
 # the pair list
@@ -78,12 +80,13 @@ def receiving_arcs(cell):
 
 
 def generate_pairs(catalogue):
-    """The probe's pair, then for each cell its arcs driving its own receiving arcs, in turn.
+    """The probe's pair and the pairs across cells, then for each cell its arcs driving its own receiving arcs,
+    in turn.
 
     Each cell covers itself, so the pairs of any set of cells cover those cells, whichever others
     a library leaves out.
     """
-    pairs = [PROBE]
+    pairs = [PROBE, *ACROSS]
     for cell in catalogue.cells.values():
         drivers, receivers = written_arcs(cell), receiving_arcs(cell)
         for number in range(max(len(drivers), len(receivers))):
