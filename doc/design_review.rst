@@ -314,14 +314,18 @@ Second review of the built library
        INVx1 that switch a load of their own miss at some sample corners (manual,
        report_dcalc), because those receivers draw more charge inside the driver's slew window
        and less up to its trip point than any single value stands for.
-       ECSM playback through the receiver model still misses where a
-       receiver's slew comes out fast at slow slews, INVx1 into INVx1 at ss_560mv_100c by
-       up to 1.45 of the bound and at ss_595mv_100c by up to 1.15, and INVx2, INVx4, INVx8
-       and AOI221xp5 into themselves at ss_560mv_100c by up to 1.12 (make check-lib at
-       commit e72069f).
-     - built; the four cells are left out at ss_560mv_100c by omit entries, and INVx1 into
-       INVx1 stands as the listed cases uvdrop:ecsm:ss_560mv_100c/INVx1/A-Y/INVx1/A-Y and
-       uvdrop:ecsm:ss_595mv_100c/INVx1/A-Y/INVx1/A-Y
+       ECSM playback through the receiver model still misses where a receiver's slew comes
+       out fast. Into INVx1 it misses with every driver played into it. At ss_560mv_100c
+       these are INVx1 A-Y with its input falling at 240 ps and 280 ps (up to 1.45 of the
+       bound), XNOR2xp5 A-Y-B at each of its slews but 10 ps rising (up to 1.11) and XNOR2xp5
+       B-Y-nA at all six (up to 1.48). At ss_595mv_100c they are INVx1 A-Y falling at 240 ps
+       and 280 ps (up to 1.15), XNOR2xp5 A-Y-B falling at 10 ps, 160 ps and 240 ps (up to
+       1.04) and B-Y-nA rising at 10 ps and 240 ps and falling at 10 ps (up to 1.14), all
+       from make check-ecsm-lib at commit b406b11. INVx2, INVx4, INVx8 and AOI221xp5 miss
+       into themselves at ss_560mv_100c by up to 1.12 (make check-lib at commit e72069f).
+     - built; the four cells are left out at ss_560mv_100c by omit entries, and the pairs
+       into INVx1 stand as listed cases at ss_560mv_100c and ss_595mv_100c, keyed by
+       INVx1/A-Y, XNOR2xp5/A-Y-B and XNOR2xp5/B-Y-nA as drivers of INVx1/A-Y
    * - DR-20
      - OpenSTA ignores receiver models and lets a capacitance range replace the pin
        capacitance.

@@ -312,7 +312,7 @@ With the direct groups, OpenSTA took the direct A to SN group at three of the fo
 
 `uvdrop check ecsm --flavour R --corner CORNER [--corner ...] [--library-root build/lib] [--pairs ecsm_pairs.toml] [--out build/checks/ecsm] [--section FILE]` plays the ECSM waveform of a driving cell through the receiver model of a receiving cell and compares the receiver's output with a direct run of the two cells.
 
-The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from the written arcs of cells.toml, so FAx1's arcs timed through CON are in no pair and a pair list that names one fails. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B. After it, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written, so a pair whose driving or receiving cell the catalogue omits at that corner is left out. It stops unless the pairs cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
+The pairs are listed in ecsm_pairs.toml, which `uvdrop check ecsm-pairs --out ecsm_pairs.toml` writes from the written arcs of cells.toml, so FAx1's arcs timed through CON are in no pair and a pair list that names one fails. Each pair names a driver arc and a receiver arc. The driver arc's output drives the related pin of the receiver arc, and the receiver's other inputs are held at that arc's side state. The first pair is INVx1 A-Y into XNOR2xp5 A-Y-B, and the next two are XNOR2xp5 A-Y-B and B-Y-nA into INVx1 A-Y. After them, the arcs of each cell drive the receiving arcs of the same cell in turn, so that the pairs among any set of cells cover those cells. At a corner the check takes the pairs whose two arcs are both written, so a pair whose driving or receiving cell the catalogue omits at that corner is left out. It stops unless the pairs cover every written arc of the library's cells as a driver, FAx1's CON to SN arcs included, and every written arc from an input pin as a receiver.
 
 Each pair is run for each input edge of the driver arc at three slews of the driver's table:
 
@@ -349,7 +349,7 @@ A point holds when the playback's delay and slew each lie within 5% or 2 ps of t
 
 A miss is a miss of the receiving pin's model, never of the driver. For each receiving cell with a missed point, the check gives the entry of the `omit` table of cells.toml that would leave that cell out at the corner, keyed `RECEIVER/CORNER`, with the measured error of its worst miss and the check's command as its run. The command prints each entry beneath the corner's line, and CORNER.md and the report section list them. The check never writes cells.toml.
 
-Where leaving the receiving cell out would take away the driver of a check's netlist, as for INVx1 into INVx1 on the sample, the pair stays in as a case listed by name in the pending list, signoff/pending unless `--pending` gives another. Its key is `uvdrop:ecsm:CORNER/DRIVER/DRIVER_ARC/RECEIVER/RECEIVER_ARC`, and its reason gives the measured error and its cause. A missed point of a listed case is a listed miss, which the corner's line, CORNER.md and the section give with the row's reason, and which neither fails the check nor gives an omit entry. One pending list serves the sample and the whole library, so a row whose driving or receiving cell the library neither holds nor leaves out by an omit entry is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed, and stops with one line on a row of its corner that names no pair that it plays or that gives no measured error.
+Where leaving the receiving cell out would take away the driver of a check's netlist, as for INVx1 on the sample, into which INVx1 A-Y and XNOR2xp5 A-Y-B and B-Y-nA miss at ss_560mv_100c (design review, DR-19), the pair stays in as a case listed by name in the pending list, signoff/pending unless `--pending` gives another. Its key is `uvdrop:ecsm:CORNER/DRIVER/DRIVER_ARC/RECEIVER/RECEIVER_ARC`, and its reason gives the measured error and its cause. A missed point of a listed case is a listed miss, which the corner's line, CORNER.md and the section give with the row's reason, and which neither fails the check nor gives an omit entry. One pending list serves the sample and the whole library, so a row whose driving or receiving cell the library neither holds nor leaves out by an omit entry is left alone. The check fails on a listed row of its corner whose case misses no more, with one line that asks for the row to be removed, and stops with one line on a row of its corner that names no pair that it plays or that gives no measured error.
 
 The largest step is fixed at 0.2 ps. Against 0.1 ps it moved no receiver delay or slew of the three circuits by more than 0.0061 ps, and the driver's own delay by 0.0083 ps, at the sample's slowest point (ss_560mv_100c, XNOR2xp5 A-Y-B into itself at 240 ps) and its fastest (ff_770mv_0c, INVx1 A-Y into itself at 10 ps), both driver input edges. Those runs were made on 2026-12-20 while the check was written, before commit 5b32def, and no command of them is kept. The first window ends 50 ps plus twice the sum of the driver's and the receiver's table delay and slew after the driver input's trip point, and a run whose edges do not all resolve runs again with its window doubled, at most three times. A deck whose transient or operating point stops runs again along the solver routes in this order: KLU with the output nodesets, the sparse solver with them, and the sparse solver alone. Where every route stops, the three circuits run as three decks, each along the same routes. Three or more FAx1 in one deck found no operating point on any route for FAx1 A-SN-B_CI into itself at ff_770mv_0c and ff_735mv_0c, driver input rising at 10 ps, while each circuit alone did. ngspice's transient operating point (optran) finished there, but its starting point left the driver 1 ps faster than the one that Newton's method found for the direct circuit alone, so the check does not use it. Those runs of the stopped ff_770mv_0c deck were made on 2026-12-20 at commit 1399bd2, and no command of them is kept. The runs of the report "Checks of the whole R library" show where the routes and the runs apart were taken. The route, or `split`, is recorded with the point. Each deck is one ngspice process in the check's run folder, and its result is cached by its rendered deck (see Cache).
 
