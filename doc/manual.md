@@ -389,7 +389,7 @@ Each receiving pin is also placed behind the smallest single-arc driver whose in
 
 Receiver sets place several lightly loaded receivers on one net. A receiving INVx1 whose own output switches within its driver's edge draws its Miller charge inside that edge. `--receiver-set N`, a whole number of 2 or more, adds them. After the second-driver instances, every instance behind INVx1 is placed once more in the same order, with the same driver and side ports, and each of its outputs drives N INVx1 receivers. Each receiver drives one more INVx1, whose output is a wire left open, with no port and no load. For u7 with output Y, the receivers are u7_receive_y_1 to u7_receive_y_N on nets u7_y_1 to u7_y_N, and the INVx1 behind them are u7_load_y_1 to u7_load_y_N with open outputs u7_y_1_open to u7_y_N_open. The option stands in the command on the first line, and the check reads the set size from there. A value below 2 or not a whole number stops the generator with one line and writes nothing.
 
-Ramp groups time each cell without a driver, from an ideal input ramp. `--ramp-group SLEW:COUNT:CELL:PIN` adds one group, and the option may be given several times. After the set instances, each group in the order given places every instance behind INVx1 once more, in the same order and with the same side ports, but with its switching input on its port, which ramps at SLEW ps, a whole number above 0. Each output of the instance drives COUNT receivers of CELL on PIN, and each receiver drives one more INVx1 whose output is a wire left open. The receiver's other inputs take the first state under which its output follows PIN, counting up in binary over them in the cell's pin order (A low for XNOR2xp5 pin B), and each of them is a port of its own, held by set_case_analysis in OpenSTA and by a DC source in the deck. For u16 with output Y and receivers on XNOR2xp5 pin B, the receivers are u16_receive_y_1 to u16_receive_y_3 on nets u16_y_1 to u16_y_3, their held pins A are the ports u16_y_1_a to u16_y_3_a, and the INVx1 behind them are u16_load_y_1 to u16_load_y_3. The name of a group is `rampSLEW-foCOUNT`. The sample's groups are these:
+Ramp groups time each cell without a driver, from an ideal input ramp. `--ramp-group SLEW:COUNT:CELL:PIN` adds one group, and the option may be given several times. After the set instances, each group in the order given places the instances behind INVx1 once more, in the same order and with the same side ports but with no driver. The switching input of each is its port, which ramps at SLEW ps, a whole number above 0. Each output of the instance drives COUNT receivers of CELL on PIN, and each receiver drives one more INVx1 whose output is a wire left open. The receiver's other inputs take the first state under which its output follows PIN, counting up in binary over them in the cell's pin order (A low for XNOR2xp5 pin B), and each of them is a port of its own, held by set_case_analysis in OpenSTA and by a DC source in the deck. For u16 with output Y and receivers on XNOR2xp5 pin B, the receivers are u16_receive_y_1 to u16_receive_y_3 on nets u16_y_1 to u16_y_3, their held pins A are the ports u16_y_1_a to u16_y_3_a, and the INVx1 behind them are u16_load_y_1 to u16_load_y_3. The name of a group is `rampSLEW-foCOUNT`. The sample's groups are these:
 
 | Option | Group | Port ramp | Receivers on each output |
 | --- | --- | --- | --- |
