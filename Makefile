@@ -251,7 +251,7 @@ clean-run: | $(VENV)/stamp
 
 # The written libraries of the whole build again, with each definition of the single pin capacitance, under
 # build/study/capacitance/DEFINITION/, and on each the report_dcalc check of the nine-cell netlist and the
-# timed paths of the whole library's design and the FO4 chain. One job a definition and corner; the last step
+# timed paths of the whole library's design and the FO4 chain and tree. One job a definition and corner; the last step
 # compares them and writes the section.
 CAPACITANCE_ROOT := build/study/capacitance
 CAPACITANCE_DEFINITIONS := swing trip mean window matched
