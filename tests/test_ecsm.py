@@ -710,7 +710,8 @@ def test_receiver_model_is_looked_up_for_the_drivers_output_edge_in_two_passes(t
 def test_receiver_model_comes_from_the_conditional_group_of_the_receiving_arc(tmp_path, catalogue):
     fake = Fake()
     checked(tmp_path, catalogue, fake, library_root(tmp_path, with_made_up_xnor(SAMPLE.read_text())))
-    assert len(fake.cases) == 36
+    # eight pairs of the sample at three slews and two edges
+    assert len(fake.cases) == 48
     for case in fake.cases:
         if case.pair.receiver != "XNOR2xp5":
             continue
