@@ -232,6 +232,16 @@ def test_reference_capacitance_by_each_definition(tmp_path):
     assert window.reference_inputs(FLAVOUR, CORNER, tmp_path) == [folder / "A-Y.json", folder / "pins.json", folder / "chain.json"]
 
 
+def spoil(path, change):
+    """Delete the result at path where change is None, and otherwise rewrite it with change applied."""
+    if change is None:
+        path.unlink()
+        return
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
 @pytest.mark.parametrize(
     "name, change, problem",
     [
@@ -250,12 +260,7 @@ def test_reference_capacitance_by_each_definition(tmp_path):
 def test_missing_or_foreign_reference_result_fails(tmp_path, name, change, problem):
     put_reference(tmp_path)
     path = tmp_path / "R" / CORNER / "INVx1" / name
-    if change is None:
-        path.unlink()
-    else:
-        data = json.loads(path.read_text())
-        change(data)
-        path.write_text(json.dumps(data))
+    spoil(path, change)
     fails_with_one_line(lambda: window.reference_capacitance(FLAVOUR, CORNER, window.WINDOW, tmp_path), problem)
 
 
@@ -373,12 +378,7 @@ def test_matched_without_a_factor_fails_and_with_one_scales_the_window():
 def test_missing_foreign_or_garbled_chain_result_fails(tmp_path, change, problem):
     put_reference(tmp_path)
     path = fanout.result_path(FLAVOUR, CORNER, tmp_path)
-    if change is None:
-        path.unlink()
-    else:
-        data = json.loads(path.read_text())
-        change(data)
-        path.write_text(json.dumps(data))
+    spoil(path, change)
     fails_with_one_line(lambda: window.reference_capacitance(FLAVOUR, CORNER, window.MATCHED, tmp_path), problem)
 
     # the other definitions do not read the chain
