@@ -539,7 +539,7 @@ The result of a corner is build/checks/paths/CORNER.json. Each path records its 
 
 OpenSTA's slew at a pin is the worst over every arc into it, and the section gives the slew of the stage's own arc beside it where they differ. The command prints one line for each corner and exits with status 1 when a path that is not listed misses, a listed path misses no more, a fault that made the check write its own deck has no 'tool:' row, or a corner did not run. It stops with one line and writes nothing for the corner when the library, the design, the corner description or the pending list is missing, when OpenSTA is not on PATH, crashes in the timing run, exits with an error or prints a line that the parser does not take, when write_path_spice exits with an error, prints anything or writes other than one deck, when no arc or no held state fits the path, and when an ngspice run fails on every route or an edge has not resolved after three doublings.
 
-Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path no stage was off by more than 1.36 ps. The sum came 6.3% above the path's delay, past the 3% first set for it, and the first stage's slew 0.823 ps below its direct run, past the 0.6 ps set for it, and a strict xfail test keeps each of the two misses.
+Two tests stand in for a hand calculation and a second simulation, both on the committed INVx1 sample at tt_630mv_25c with tests/cases/paths_chain.v. One sums report_dcalc's delays of the timed arcs along a path and requires OpenSTA's arrival within 0.001 ps. The other runs each arc of the first path alone with the characteriser at the input slew that ngspice measured in the path and at the library's pin capacitances of its receivers, and requires each stage within 1.5 ps. The direct runs load each arc with a constant capacitance and drive it with a ramp, where the path has real receivers and the driver's waveform. On that path, in the direct runs of tests/test_paths.py on the sample committed in 2d15a07, read out on 2026-12-21 by a probe that is not kept, no stage was off by more than 1.36 ps. The sum came 6.3% above the path's delay, past the 3% first set for it, and the first stage's slew 0.823 ps below its direct run, past the 0.6 ps set for it, and a strict xfail test keeps each of the two misses.
 
 ### Mapping onto the library
 
